@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""DRC one cell with the kit's run_drc.py and count violations per rule.
+
+Extra rules stay ON (never --disable_extra_rules: it skips NW.*, pSD.*, Cnt.f,
+M1.c1/d, nmosi.*, LU.a). Density is off: a lone cell always fails fill rules.
+The verdict comes from the *_full.lyrdb, not the tool's exit code; a missing
+lyrdb is a failure (a crashed tool must not pass).
+"""
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import flowenv  # noqa: E402  (sets PDK=ihp-sg13g2)
+
+
+def count_items(lyrdb):
+    """Number of <item> entries per rule category (klayout.rdb)."""
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("drc")
+    db.load(str(lyrdb))
+    names = {}
+
+    def walk(cat, prefix=""):
+        names[cat.rdb_id()] = prefix + cat.name()
+        for sub in cat.each_sub_category():
+            walk(sub, names[cat.rdb_id()] + ".")
+
+    for cat in db.each_category():
+        walk(cat)
+    per_rule = {}
+    for item in db.each_item():
+        name = names.get(item.category_id(), "?%d" % item.category_id())
+        per_rule[name] = per_rule.get(name, 0) + 1
+    return per_rule
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--run-dir", required=True)
+    ap.add_argument("--mp", type=int, default=None,
+                    help="passed to run_drc.py --mp (parts run in parallel)")
+    a = ap.parse_args()
+
+    run = flowenv.fresh_dir(a.run_dir)
+    cmd = [flowenv.PYTHON, str(flowenv.KLAYOUT_TECH / "drc" / "run_drc.py"),
+           "--path=" + str(Path(a.gds).resolve()), "--topcell=" + a.top,
+           "--run_dir=" + str(run), "--no_density"]
+    if a.mp:
+        cmd.append("--mp=%d" % a.mp)
+    t0 = time.time()
+    with open(run / "run_drc.out", "w") as log:
+        rc = subprocess.call(cmd, stdout=log, stderr=subprocess.STDOUT,
+                             env=flowenv.tool_env(), cwd=run)
+    dt = time.time() - t0
+
+    dbs = sorted(run.glob("*_full.lyrdb"))
+    result = {"top": a.top, "gds": str(Path(a.gds).resolve()),
+              "tool_exit": rc, "seconds": round(dt, 2)}
+    if len(dbs) != 1:
+        result.update(errors_total=None, per_rule={},
+                      error="expected one *_full.lyrdb, found %d" % len(dbs))
+        flowenv.write_json(run / "drc_result.json", result)
+        print("DRC %s: FAIL (no result database; see %s)" % (a.top, run / "run_drc.out"))
+        return 1
+    per_rule = count_items(dbs[0])
+    total = sum(per_rule.values())
+    result.update(errors_total=total, per_rule=per_rule, lyrdb=str(dbs[0]))
+    flowenv.write_json(run / "drc_result.json", result)
+    detail = "" if not total else " (" + ", ".join(
+        "%s:%d" % kv for kv in sorted(per_rule.items())) + ")"
+    print("DRC %s: %d errors%s" % (a.top, total, detail))
+    return 0 if total == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,46 @@
+// yabis: writes every YABIS layout and view from source.
+//   yabis --out DIR   ->  DIR/gds/*.gds (cells, DRC contexts), DIR/lib/yabis.lef
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <string>
+
+#include "blocks/drc_contexts.h"
+#include "cells/catalog.h"
+#include "geom/gds_writer.h"
+#include "geom/library.h"
+#include "views/lef_writer.h"
+
+namespace fs = std::filesystem;
+using namespace yabis;
+
+int main(int argc, char** argv) {
+  fs::path out = "build";
+  for (int i = 1; i < argc; ++i) {
+    std::string a = argv[i];
+    if (a == "--out" && i + 1 < argc) out = argv[++i];
+    else { std::cerr << "usage: yabis [--out DIR]\n"; return 2; }
+  }
+  fs::create_directories(out / "gds");
+  fs::create_directories(out / "lib");
+
+  geom::Library lib("yabis");
+  const auto row_cells = cells::build_row_cells(lib);
+  const geom::Cell* tap = lib.find("yb_tap");
+
+  geom::write_gds(lib, (out / "gds" / "yabis.gds").string());
+  std::vector<const geom::Cell*> all;
+  for (const auto& e : row_cells) {
+    geom::write_gds(lib, *e.cell, (out / "gds" / (e.cell->name() + ".gds")).string());
+    const geom::Cell& ctx = blocks::between_taps(lib, *e.cell, *tap);
+    geom::write_gds(lib, ctx, (out / "gds" / (ctx.name() + ".gds")).string());
+    all.push_back(e.cell);
+  }
+  const geom::Cell& arr = blocks::abutment_array(lib, all, *tap);
+  geom::write_gds(lib, arr, (out / "gds" / "abutment_array.gds").string());
+
+  std::ofstream lef(out / "lib" / "yabis.lef");
+  views::write_lef(lef, row_cells);
+  std::cout << "yabis: " << row_cells.size() << " row cells written to " << out.string() << "\n";
+  return 0;
+}

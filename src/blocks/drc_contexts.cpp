@@ -1,0 +1,57 @@
+#include "blocks/drc_contexts.h"
+
+#include "cells/row_cell.h"
+#include "tech/row.h"
+
+namespace yabis::blocks {
+using geom::Cell;
+using geom::Coord;
+using geom::Orient;
+using geom::Transform;
+
+namespace {
+
+// Places c with its prBoundary at [x, x+w] whatever the orientation; returns the next x.
+Coord place(Cell& parent, const Cell& c, Coord x, Coord row_y, bool mirror_x, bool flip_row) {
+  const Coord w = cells::cell_width(c);
+  Orient o = Orient::R0;
+  Coord dx = x, dy = row_y;
+  if (mirror_x && flip_row) { o = Orient::R180; dx = x + w; dy = row_y + row::kHeight; }
+  else if (mirror_x) { o = Orient::MY; dx = x + w; }
+  else if (flip_row) { o = Orient::MX; dy = row_y + row::kHeight; }
+  parent.add_instance(c, Transform{o, geom::Point{dx, dy}});
+  return x + w;
+}
+
+}  // namespace
+
+Cell& between_taps(geom::Library& lib, const Cell& cell, const Cell& tap) {
+  Cell& ctx = lib.new_cell("ctx_" + cell.name());
+  Coord x = place(ctx, tap, 0, 0, false, false);
+  x = place(ctx, cell, x, 0, false, false);
+  place(ctx, tap, x, 0, false, false);
+  return ctx;
+}
+
+Cell& abutment_array(geom::Library& lib, const std::vector<const Cell*>& cells, const Cell& tap) {
+  Cell& arr = lib.new_cell("abutment_array");
+  // Segments stay well inside LU.a: each is a tap and two cells.
+  constexpr int kSegmentsPerRow = 8;
+  int segment = 0;
+  Coord x = 0;
+  for (bool mirror : {false, true})
+    for (const Cell* a : cells)
+      for (const Cell* b : cells) {
+        const int row_index = segment / kSegmentsPerRow;
+        const bool flip = row_index % 2 == 1;
+        const Coord row_y = row_index * row::kHeight;
+        if (segment % kSegmentsPerRow == 0) x = 0;
+        x = place(arr, tap, x, row_y, mirror, flip);
+        x = place(arr, *a, x, row_y, mirror, flip);
+        x = place(arr, *b, x, row_y, mirror, flip);
+        ++segment;
+      }
+  return arr;
+}
+
+}  // namespace yabis::blocks

@@ -1,0 +1,4 @@
+// Behavioural model of the test inverter (supply pins omitted).
+module yb_inv_1(input A, output Y);
+  assign Y = ~A;
+endmodule

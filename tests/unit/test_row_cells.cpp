@@ -1,0 +1,51 @@
+// Row cells: frame, pins and sizes; the LEF writer's pins follow the layout's pin shapes.
+#include <sstream>
+#include <string>
+
+#include "../geom/check.h"
+#include "cells/catalog.h"
+#include "cells/row_cell.h"
+#include "tech/layers.h"
+#include "tech/row.h"
+#include "views/lef_writer.h"
+
+using namespace yabis;
+
+static bool has_label(const geom::Cell& c, geom::Layer l, const std::string& t) {
+  for (const auto& lb : c.flat_labels(l))
+    if (lb.text == t) return true;
+  return false;
+}
+
+int main() {
+  geom::Library lib("t");
+  const auto cells = cells::build_row_cells(lib);
+  CHECK(cells.size() >= 3);
+  for (const auto& e : cells) {
+    const auto& c = *e.cell;
+    // On the site grid, one row high.
+    CHECK_EQ(cells::cell_width(c) % row::kSite, 0);
+    CHECK(has_label(c, tech::Metal1_text, "VDD"));
+    CHECK(has_label(c, tech::Metal1_text, "VSS"));
+    CHECK(has_label(c, tech::NWell_text, "VNW"));
+    for (const auto& r : c.flat_rects(tech::Metal1)) {
+      CHECK(geom::on_grid(r.x0) && geom::on_grid(r.y0) && geom::on_grid(r.x1) && geom::on_grid(r.y1));
+    }
+  }
+  const geom::Cell* inv = lib.find("yb_inv_1");
+  CHECK(inv && cells::cell_width(*inv) == 3 * row::kSite);
+  CHECK(inv && has_label(*inv, tech::Metal1_text, "A") && has_label(*inv, tech::Metal1_text, "Y"));
+  const geom::Cell* tap = lib.find("yb_tap");
+  CHECK(tap && has_label(*tap, tech::Metal2_text, "VNW") && has_label(*tap, tech::Metal2_text, "VPW"));
+
+  std::ostringstream lef;
+  views::write_lef(lef, cells);
+  const std::string s = lef.str();
+  CHECK(s.find("MACRO yb_inv_1") != std::string::npos);
+  CHECK(s.find("CLASS CORE WELLTAP") != std::string::npos);
+  CHECK(s.find("CLASS CORE SPACER") != std::string::npos);
+  CHECK(s.find("PIN Y\n    DIRECTION OUTPUT") != std::string::npos);
+  CHECK(s.find("PIN A\n    DIRECTION INPUT") != std::string::npos);
+  CHECK(s.find("SIZE 1.440 BY 3.780") != std::string::npos);
+  return yabis_test::report("test_row_cells");
+}

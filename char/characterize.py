@@ -199,6 +199,7 @@ def run_timing_job(ctx, arc, side, out_hi_when_from_hi, i, slew, loads):
         if ok:
             return i, rows
         settle *= 2.0
+        sys.stderr.write('%s: not settled, retry with settle %g ns\n' % (c['name_hint'], settle))
     raise RuntimeError('%s: output never settled' % c['name_hint'])
 
 
@@ -367,7 +368,10 @@ def main(argv=None):
     results = {c: [] for c in corners}
     if all_jobs:
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futs = [(c, (kind, a, None), pool.submit(fn)) for c, (kind, a, fn) in all_jobs]
+            # slowest corner first, so that the pool drains evenly
+            order = {'ss': 0, 'tt': 1, 'ff': 2}
+            ordered = sorted(all_jobs, key=lambda cj: order[cj[0]])
+            futs = [(c, (kind, a, None), pool.submit(fn)) for c, (kind, a, fn) in ordered]
             for c, key, f in futs:
                 results[c].append((key, f.result()))
     for c in corners:

@@ -44,6 +44,7 @@ def model_lines(corner):
     kit = kit_root()
     return [
         '.control',
+        'set num_threads=1',  # one OpenMP thread: decks run in parallel processes instead
         'pre_osdi %s' % os.path.join(kit, 'libs.tech/ngspice/osdi/psp103.osdi'),
         '.endc',
         '.lib %s %s' % (os.path.join(kit, 'libs.tech/ngspice/models/cornerMOSlv.lib'),

@@ -1,0 +1,44 @@
+# char/: NLDM characterisation of the YABIS cells
+
+Flow (paths are arguments; outputs go under build/ until they are committed to lib/):
+
+```
+python3 char/characterize.py --spec char/cells/yb_inv_1.json --netlist EXTRACTED.spice \
+        [--subckt yb_inv_1] --corner tt,ss,ff --out 'build/char/{corner}/yb_inv_1.json' [--lef lib/yabis.lef]
+python3 char/characterize.py --spec char/cells/yb_fill_1.json --corner tt,ss,ff --out 'build/char/{corner}/yb_fill_1.json'
+python3 char/liberty_writer.py --corners tt,ss,ff --json-root build/char --out-dir lib [--lef lib/yabis.lef] [--compare DIR]
+char/sta_read_check.sh lib/yabis_*.lib                  # OpenSTA: any warning/error line = FAIL
+python3 char/compare_liberty.py lib build/lib            # structure identical, numbers equal to 4 digits
+python3 char/resim_check.py --lib lib/yabis_typ_1p20V_25C.lib --cell yb_inv_1 --netlist N --corner tt
+python3 char/damage_liberty.py --in LIB --out DAMAGED.lib --cell yb_inv_1   # halves cell_rise[4][4]
+python3 char/func_check.py --netlist N --model models/yb_inv_1.v --corner tt|ss
+python3 char/kit_compare.py --ours lib/yabis_typ_1p20V_25C.lib --map yb_inv_1=sg13g2_inv_1 --out reports/kit_comparison.md
+tests/char/run_all.sh
+```
+
+Corners: tt = mos_tt 1.20 V 25 C (yabis_typ_1p20V_25C), ss = mos_ss 1.08 V 125 C
+(yabis_slow_1p08V_125C), ff = mos_ff 1.32 V -40 C (yabis_fast_1p32V_m40C).
+
+Cell spec (char/cells/<cell>.json, hand-written): cell, area (a LEF MACRO SIZE overrides it when
+--lef is given), footprint, inputs, outputs {pin: Liberty function}, arcs [{from, to, sense
+[, when]}], supplies {pin: power|ground|nwell|pwell}. A cell without inputs is physical-only
+(area, footprint, pg_pins, cell_leakage_power 0, or a DC figure if a netlist is given); flags
+is_filler_cell / is_tap_cell / is_decap_cell are copied to Liberty.
+
+Method (all from the kit's own Liberty header and sg13g2_inv_1 tables):
+- index_1 / index_2 and templates TIMING_DELAY_7x7ds1 / POWER_7x7ds1 (ns, pF).
+- delay 50 % -> 50 %; transition 20 % -> 80 % divided by slew_derate_from_library (1).
+- Input: linear ramp whose 20-80 % time equals index_1 (ramp 0-100 % = index / 0.6).
+- Benches connect the subckt by port name (Magic's port order is arbitrary); VNW on VDD, VPW on
+  VSS; side inputs from the first vector that sensitises the arc (or the arc's `when`).
+- One ngspice deck per (arc, input transition), holding 7 copies of the cell (one per load),
+  each with its own VDD and input sources; rising then falling ramp; binary raw file analysed
+  with numpy. Decks run in parallel (os.cpu_count()), ngspice with `set num_threads=1`.
+- Internal energy (pJ) = VDD * (charge from VDD over the edge - leakage charge) - load charge
+  (C_load * dV on a rising output). Leakage currents come from the DC leakage deck. With this
+  convention fall_power of an inverter is slightly negative (the PMOS gate-source charge returns
+  to VDD when the input rises); rise + fall is the cell's energy per cycle beyond C*V^2.
+- Input capacitance: charge from the input source during its ramp / VDD, mean over the 49
+  points (range = min, max).
+- Leakage: DC operating point for every input state (when = input state), cell_leakage_power =
+  mean.

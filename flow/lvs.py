@@ -3,8 +3,9 @@
 
 run_lvs.py exits 0 on a mismatch and its summary can say PASS when KLayout
 failed, so the verdict is ours: every circuit pair of the cross-reference
-must be Match (MatchWithWarning is not accepted), and the lvsdb text must
-hold no 'Port mismatch' or error entry. A missing lvsdb is a failure.
+must be Match (MatchWithWarning is not accepted), the lvsdb text must
+hold no 'Port mismatch' or error entry, and the top circuit's pin names must
+be the same set in layout and schematic. A missing lvsdb is a failure.
 """
 import argparse
 import re
@@ -57,7 +58,10 @@ def read_lvsdb(path):
                     nm = lambda o: None if o is None else (
                         o.expanded_name() if hasattr(o, "expanded_name") else o.name())
                     bad.append("%s %s/%s: %s" % (kind, nm(a), nm(b), status_name(p.status())))
+        pins = lambda c: sorted(p.name().upper() for p in c.each_pin()) if c else []
         circuits.append({
+            "pins_layout": pins(lay),
+            "pins_schematic": pins(sch),
             "layout": lay.name if lay else None,
             "schematic": sch.name if sch else None,
             "status": status_name(cp.status()),
@@ -104,6 +108,12 @@ def main():
         for c in circuits:
             if c["status"] != "Match":
                 problems.append("%s/%s %s" % (c["layout"], c["schematic"], c["status"]))
+            # the deck's flag_missing_ports only catches schematic pins missing
+            # in the layout; a labelled layout pin absent from the schematic
+            # passes it, so compare the pin name sets of the top circuit too
+            if c["layout"] == a.top and c["pins_layout"] != c["pins_schematic"]:
+                problems.append("pins differ: layout %s vs schematic %s"
+                                % (c["pins_layout"], c["pins_schematic"]))
         text = lvsdb.read_text(errors="replace")
         # log entries in the lvsdb: M(E|W|I B('message')) ; errors and port mismatches
         if "Port mismatch" in text:

@@ -8,6 +8,9 @@ without a ptap labelled VPW, and runs flow/lvs.py against three schematics:
   pin  - .subckt with pin VPW on the bulk
   node - bulk on an internal node VPW (no pin)
   src  - bulk tied to S
+Layouts: notap (no tap, no bulk label), ptapVPW (control: ptap with Metal1
+label VPW), sub4025 (text VPW on Substrate.text 40/25), pmosNW (a PMOS in
+an NWell carrying text VPW on NWell.text 31/25, which the deck connects).
 Prints one line per combination; exits 1 if the control case (ptap labelled
 VPW vs pin schematic) does not match, since then the experiment says nothing.
 Usage: lone_nmos_bulk.py OUT_DIR
@@ -24,7 +27,7 @@ LVS = HERE.parent.parent / "flow" / "lvs.py"
 CELL = "lone_nmos"
 
 
-def build(out, ptap):
+def build(out, ptap, bulk_text=None, pmos=False):
     ly = db.Layout()
     ly.dbu = 0.001
     c = ly.create_cell(CELL)
@@ -47,9 +50,21 @@ def build(out, ptap):
         box((8, 0), x1, y1, x2, y2)
         box((8, 2), x1, y1, x2, y2)
         c.shapes(L(8, 25)).insert(db.Text(name, db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
+    if pmos:                                     # PMOS: pSD over Activ, NWell around
+        box((14, 0), -300, -300, 1110, 1040)
+        box((31, 0), -310, -310, 1120, 1400)
+    if bulk_text:                                # a bare text on a well layer
+        c.shapes(L(*bulk_text[1])).insert(db.Text(bulk_text[0], db.Trans(400, 1250)))
     box((189, 4), -300, -300, 1600, 1300)
     c.write(str(out))
 
+
+LAYOUTS = {  # name: (ptap, bulk text, pmos)
+    "notap": (False, None, False),
+    "ptapVPW": (True, None, False),
+    "sub4025": (False, ("VPW", (40, 25)), False),
+    "pmosNW": (False, ("VPW", (31, 25)), True),
+}
 
 SCHEMATICS = {
     "pin": ".SUBCKT lone_nmos D G S VPW\nM0 D G S VPW sg13_lv_nmos w=0.74u l=0.13u\n.ENDS\n",
@@ -62,10 +77,12 @@ def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/tests/lone_nmos").resolve()
     out.mkdir(parents=True, exist_ok=True)
     results = {}
-    for lay_name, ptap in (("notap", False), ("ptapVPW", True)):
+    for lay_name, (ptap, btext, pmos) in LAYOUTS.items():
         gds = out / ("%s_%s.gds" % (CELL, lay_name))
-        build(gds, ptap)
+        build(gds, ptap, btext, pmos)
         for sch_name, text in SCHEMATICS.items():
+            if pmos:  # same three schematics with a PMOS; the bulk keeps the name VPW
+                text = text.replace("sg13_lv_nmos", "sg13_lv_pmos")
             cdl = out / ("%s_%s.cdl" % (CELL, sch_name))
             cdl.write_text(text)
             run = out / ("lvs_%s_%s" % (lay_name, sch_name))

@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Parasitic extraction of one cell with Magic (kit magicrc), ngspice format.
+
+Writes OUT/CELL.pex.spice and OUT/pex_result.json. Passes when the netlist has
+a '.subckt CELL' line and at least one sg13_lv device (Magic writes the kit
+MOS as subcircuit instances, X... sg13_lv_nmos). Each run gets its own dir:
+Magic writes .ext files into the current directory.
+"""
+import argparse
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import flowenv  # noqa: E402  (sets PDK=ihp-sg13g2)
+
+TCL = """\
+gds read {gds}
+load {top}
+select top cell
+extract do local
+{res_extract}
+extract all
+{res_tol}
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice subcircuit top on
+{res_spice}
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+def analyse(spice, top):
+    """Check and summarise the netlist (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", spice.read_text())
+    lines = [l.strip() for l in text.splitlines()]
+    subckt = [l for l in lines if re.match(r"(?i)^\.subckt\s+%s(\s|$)" % re.escape(top), l)]
+    devices = {}
+    for l in lines:
+        if l[:1].upper() in "XM":
+            m = re.search(r"\s(sg13_\w+)", l)
+            if m:
+                devices[m.group(1)] = devices.get(m.group(1), 0) + 1
+    caps = [l for l in lines if l[:1].upper() == "C"]
+    res = [l for l in lines if l[:1].upper() == "R"]
+    total_c = 0.0
+    unit = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "": 1.0}
+    for l in caps:
+        m = re.match(r"\S+\s+\S+\s+\S+\s+([\d.eE+-]+)([fapn]?)", l)
+        if m:
+            total_c += float(m.group(1)) * unit[m.group(2).lower()]
+    return {"subckt_lines": subckt, "devices": devices, "capacitors": len(caps),
+            "total_cap_fF": round(total_c * 1e15, 4), "resistors": len(res)}
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--out-dir", required=True)
+    ap.add_argument("--resistance", action="store_true", help="also extract wire resistance")
+    a = ap.parse_args()
+
+    out = flowenv.fresh_dir(a.out_dir)
+    spice = out / (a.top + ".pex.spice")
+    r = a.resistance
+    (out / "pex.tcl").write_text(TCL.format(
+        gds=Path(a.gds).resolve(), top=a.top, out=spice.name,
+        res_extract="extract do resistance" if r else "",
+        res_tol="extresist tolerance 10\nextresist all" if r else "",
+        res_spice="ext2spice extresist on" if r else ""))
+    rc_file = flowenv.KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    t0 = time.time()
+    with open(out / "magic.log", "w") as log:
+        rc = subprocess.call(["magic", "-dnull", "-noconsole", "-rcfile", str(rc_file),
+                              "pex.tcl"], stdout=log, stderr=subprocess.STDOUT,
+                             stdin=subprocess.DEVNULL, env=flowenv.tool_env(), cwd=out)
+    dt = time.time() - t0
+    result = {"top": a.top, "tool_exit": rc, "seconds": round(dt, 2),
+              "resistance": r, "netlist": str(spice)}
+    problems = []
+    if not spice.is_file():
+        problems.append("no netlist written (see magic.log)")
+    else:
+        result.update(analyse(spice, a.top))
+        if len(result["subckt_lines"]) != 1:
+            problems.append("expected one '.subckt %s' line, found %d"
+                            % (a.top, len(result["subckt_lines"])))
+        if not any(k.startswith("sg13_lv_") for k in result["devices"]):
+            problems.append("no sg13_lv device in the netlist")
+    result["problems"] = problems
+    flowenv.write_json(out / "pex_result.json", result)
+    if problems:
+        print("PEX %s: FAIL (%s)" % (a.top, "; ".join(problems)))
+        return 1
+    print("PEX %s: %s, %d capacitors (%.3f fF total), %d resistors" % (
+        a.top, ", ".join("%d %s" % (n, k) for k, n in sorted(result["devices"].items())),
+        result["capacitors"], result["total_cap_fF"], result["resistors"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

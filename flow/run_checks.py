@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Run every check of the suite in parallel and end with 'N passed, N failed'.
+
+Each check is a named command (from flow/checks.py); its output goes to
+build/checks/<name>.log and its verdict is its exit code.
+"""
+import argparse
+import concurrent.futures as cf
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import checks  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_one(name, cmd, logdir):
+    t0 = time.time()
+    log = logdir / (name.replace("/", "_") + ".log")
+    with open(log, "w") as f:
+        rc = subprocess.call(cmd, shell=True, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
+    return name, rc, time.time() - t0, log
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--only", default="", help="substring filter on check names")
+    ap.add_argument("--times", default="build/checks/stage_times.csv")
+    a = ap.parse_args()
+    logdir = ROOT / "build" / "checks"
+    logdir.mkdir(parents=True, exist_ok=True)
+    todo = [(n, c) for n, c in checks.all_checks() if a.only in n]
+    passed = failed = 0
+    rows = []
+    with cf.ThreadPoolExecutor(max_workers=a.jobs) as pool:
+        futs = [pool.submit(run_one, n, c, logdir) for n, c in todo]
+        for fut in cf.as_completed(futs):
+            name, rc, dt, log = fut.result()
+            verdict = "PASS" if rc == 0 else "FAIL"
+            passed += rc == 0
+            failed += rc != 0
+            rows.append((name, verdict, dt))
+            print("%s %-48s %6.1f s" % (verdict, name, dt), flush=True)
+            if rc != 0:
+                print("  --- last lines of %s" % log)
+                for line in log.read_text(errors="replace").splitlines()[-15:]:
+                    print("  | " + line)
+    with open(ROOT / a.times, "w") as f:
+        f.write("check,verdict,seconds\n")
+        for name, verdict, dt in sorted(rows):
+            f.write("%s,%s,%.1f\n" % (name, verdict, dt))
+    print("%d passed, %d failed" % (passed, failed))
+    return 0 if failed == 0 and passed > 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -186,3 +186,32 @@ def move_lef_pin(lef, macro, pin, dx, out, dy=0.0):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("".join(lines))
     return "moved %d RECT of %s/%s by (%g, %g)" % (moved, macro, pin, dx, dy)
+
+
+def cut_net_metal(gds, top, net, out, metal=METAL1, label=(8, 25), band_um=0.3):
+    """Cut the Metal1 island carrying text `net` across its middle (a band
+    band_um tall, the island's full width): an inner node split in two."""
+    ly, cell = _load_flat(gds, top)
+    pts = _label_points(ly, cell, net, [label])
+    if not pts:
+        raise ValueError("no label %s on %s in %s" % (net, label, top))
+    li = _layer(ly, metal)
+    m1 = db.Region(cell.begin_shapes_rec(li)).merged()
+    island = db.Region([p for p in m1.each() if any(p.inside(pt) for pt in pts)])
+    box = island.bbox()
+    half = int(round(band_um / ly.dbu / 2))
+    yc = (box.bottom + box.top) // 2
+    band = db.Region(db.Box(box.left, yc - half, box.right, yc + half))
+    kept = m1 - (island & band)
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(kept)
+    _write(cell, out)
+    return "cut Metal1 of %s across y=%.3f" % (net, yc * ly.dbu)
+
+
+def add_box(gds, top, layer, box_um, out):
+    """Add one rectangle (x0, y0, x1, y1 in um) on `layer`: a planted short."""
+    ly, cell = _load_flat(gds, top)
+    cell.shapes(_layer(ly, layer)).insert(db.DBox(*box_um))
+    _write(cell, out)
+    return "added %s box %s" % (layer, box_um)

@@ -90,8 +90,15 @@ def check_macro(ly, name, m):
         errs.append("%s: SIZE %s BY %s but %s is %s" % (name, m["size"][0], m["size"][1],
                     "prBoundary" if not prb.is_empty() else "bbox", box))
     lef_pins = set()
+    nwell_texts = {t for t, _ in texts(ly, cell, (31, 25))}
     for pin, rects in m["pins"].items():
         if not rects:
+            # Bulk pins of tapless cells are the wells themselves: no metal to draw.
+            # VNW must then be the NWell's own text; VPW (no text layer in the deck) is
+            # accepted by name alone.
+            if pin == "VPW" or (pin == "VNW" and "VNW" in nwell_texts):
+                lef_pins.add(pin)
+                continue
             errs.append("%s/%s: PIN without RECT" % (name, pin))
         for layer, r in rects:
             if layer not in LAYERS:

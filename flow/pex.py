@@ -62,6 +62,8 @@ def main():
     ap.add_argument("--top", required=True)
     ap.add_argument("--out-dir", required=True)
     ap.add_argument("--resistance", action="store_true", help="also extract wire resistance")
+    ap.add_argument("--allow-no-devices", action="store_true",
+                    help="a physical-only cell (tap, filler) extracts to wiring and caps alone")
     a = ap.parse_args()
 
     out = flowenv.fresh_dir(a.out_dir)
@@ -89,7 +91,7 @@ def main():
         if len(result["subckt_lines"]) != 1:
             problems.append("expected one '.subckt %s' line, found %d"
                             % (a.top, len(result["subckt_lines"])))
-        if not any(k.startswith("sg13_lv_") for k in result["devices"]):
+        if not a.allow_no_devices and not any(k.startswith("sg13_lv_") for k in result["devices"]):
             problems.append("no sg13_lv device in the netlist")
     result["problems"] = problems
     flowenv.write_json(out / "pex_result.json", result)

@@ -1,5 +1,7 @@
 // yabis: writes every YABIS layout and view from source.
 //   yabis --out DIR   ->  DIR/gds/*.gds (cells, DRC contexts), DIR/lib/yabis.lef
+//   yabis --list      ->  the row cell names
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -16,10 +18,22 @@ using namespace yabis;
 
 int main(int argc, char** argv) {
   fs::path out = "build";
+  bool list_only = false;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     if (a == "--out" && i + 1 < argc) out = argv[++i];
-    else { std::cerr << "usage: yabis [--out DIR]\n"; return 2; }
+    else if (a == "--list") list_only = true;
+    else { std::cerr << "usage: yabis [--out DIR] [--list]\n"; return 2; }
+  }
+  if (list_only) {
+    // Row cell names, sorted, space-separated: compared with cells.mk by the suite.
+    geom::Library lib("yabis");
+    std::vector<std::string> names;
+    for (const auto& e : cells::build_row_cells(lib)) names.push_back(e.cell->name());
+    std::sort(names.begin(), names.end());
+    for (size_t i = 0; i < names.size(); ++i) std::cout << (i ? " " : "") << names[i];
+    std::cout << "\n";
+    return 0;
   }
   fs::create_directories(out / "gds");
   fs::create_directories(out / "lib");

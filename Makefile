@@ -1,0 +1,72 @@
+# YABIS: every layout, view and report from source, and the checks that prove them.
+#   make setup   install what a fresh machine lacks
+#   make all     build the generator, write cells, extract, characterise, write views/reports
+#   make test    all of the above, then every check (ends with 'N passed, N failed')
+include cells.mk
+
+export PDK := ihp-sg13g2
+PY    ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+B     := build
+JOBS  ?= $(shell nproc)
+CORNERS := tt,ss,ff
+LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
+
+.PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean
+
+all: report
+
+setup:
+	bash flow/setup.sh
+
+build:
+	cmake -S . -B $(B)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(B)/cmake -j $(JOBS)
+
+# yabis writes every GDS and the LEF in one run.
+cells: build
+	$(B)/cmake/yabis --out $(B)
+
+flat: cells $(ROW_CELLS:%=$(B)/flat/ctx_%.gds)
+$(B)/flat/ctx_%.gds: $(B)/gds/ctx_%.gds
+	$(PY) flow/flatten.py --gds $< --top ctx_$* --out $@
+
+# Netlist of cell X: $(B)/pex/X/ctx_X.pex.spice (Magic, from the flattened tap context).
+pex: flat $(ROW_CELLS:%=$(B)/pex/%.done)
+$(B)/pex/%.done: $(B)/flat/ctx_%.gds
+	$(PY) flow/pex.py --gds $< --top ctx_$* --out-dir $(B)/pex/$* --allow-no-devices > /dev/null
+	touch $@
+
+# Logic cells are characterised on their extracted netlist; physical cells need no bench.
+char: pex $(ROW_CELLS:%=$(B)/char/%.done)
+$(LOGIC_CELLS:%=$(B)/char/%.done): $(B)/char/%.done: $(B)/pex/%.done char/cells/%.json
+	$(PY) char/characterize.py --spec char/cells/$*.json --netlist $(B)/pex/$*/ctx_$*.pex.spice --subckt ctx_$* \
+	  --corner $(CORNERS) --out '$(B)/char/{corner}/$*.json' --lef $(B)/lib/yabis.lef --jobs $(JOBS) \
+	  --work $(B)/char/work/$*
+	touch $@
+$(PHYSICAL_CELLS:%=$(B)/char/%.done): $(B)/char/%.done: char/cells/%.json
+	$(PY) char/characterize.py --spec $< --corner $(CORNERS) --out '$(B)/char/{corner}/$*.json' \
+	  --lef $(B)/lib/yabis.lef
+	touch $@
+
+lib: char
+	$(PY) char/liberty_writer.py --corners $(CORNERS) --json-root $(B)/char --out-dir $(B)/lib \
+	  --lef $(B)/lib/yabis.lef
+
+report: lib
+	mkdir -p $(B)/reports
+	$(PY) char/kit_compare.py --ours $(B)/lib/yabis_typ_1p20V_25C.lib --map $(KIT_MAP) \
+	  --out $(B)/reports/kit_comparison.md
+
+# After a deliberate change: take the regenerated views and report into the repository.
+update-views: report
+	cp $(B)/lib/yabis.lef $(LIBS:%=$(B)/lib/%.lib) lib/
+	cp $(B)/reports/kit_comparison.md reports/
+
+checks:
+	$(PY) flow/run_checks.py --jobs $(JOBS)
+
+test: all
+	$(MAKE) --no-print-directory checks
+
+clean:
+	rm -rf $(B)

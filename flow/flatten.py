@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""Flatten a cell into its own GDS, texts kept.
+
+LVS and PEX of a tapless cell run on its tap context (ctx_<cell>) flattened: the
+p-well has no text layer in the kit's deck, so only the tap's VPW pin can name it,
+and pin texts inside subcells do not become top-level ports.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args()
+    ly = db.Layout()
+    ly.read(a.gds)
+    top = ly.cell(a.top)
+    if top is None:
+        print("flatten: no cell %s in %s" % (a.top, a.gds))
+        return 1
+    top.flatten(-1, True)
+    Path(a.out).parent.mkdir(parents=True, exist_ok=True)
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(top.cell_index())
+    ly.write(a.out, opt)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

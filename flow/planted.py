@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Planted faults on our own cells: each damages a copy and requires the named
+check to FAIL on it (exit 0 = the fault was caught).
+
+  planted.py drc-spacing   --cell C     M1 gap cut below M1.b   -> drc.py names M1.b
+  planted.py lvs-contact   --cell C --net A   only Cont of A removed -> lvs.py fails
+  planted.py lvs-cut       --cell C --net Y   inner node cut          -> lvs.py fails
+  planted.py lvs-swap      --cell C --swap A,B inputs swapped         -> lvs.py fails
+  planted.py lef-pin       --cell C --pin A   LEF pin moved off shape -> lef_gds_check fails
+  planted.py lib-halved    --cell C           Liberty delay halved    -> resim_check fails
+  planted.py xor-copy      --kit-cell K       kit cell copied         -> xor_kit fails
+  planted.py dc-short      --cell C           VSS rail tied to VPW    -> dc_check fails
+"""
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import damage  # noqa: E402
+import flowenv  # noqa: E402
+
+PY = flowenv.PYTHON
+B = ROOT / "build"
+
+
+def run(args):
+    p = subprocess.run([PY] + [str(a) for a in args], capture_output=True, text=True, cwd=ROOT)
+    out = (p.stdout + p.stderr).strip()
+    print(out.splitlines()[-1] if out else "(no output)")
+    return p.returncode, out
+
+
+def caught(what, rc, out, must_contain=None):
+    ok = rc != 0 and (must_contain is None or must_contain in out)
+    print("%s: %s" % ("CAUGHT" if ok else "MISSED", what))
+    return 0 if ok else 1
+
+
+def flat(cell):
+    return B / "flat" / ("ctx_%s.gds" % cell)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
+    ap.add_argument("fault")
+    ap.add_argument("--cell", default="yb_inv_1")
+    ap.add_argument("--net", default="A")
+    ap.add_argument("--pin", default="A")
+    ap.add_argument("--swap", default="A,B")
+    ap.add_argument("--kit-cell", default="sg13g2_inv_1")
+    a = ap.parse_args()
+    work = B / "planted" / ("%s_%s" % (a.fault, a.cell))
+    work.mkdir(parents=True, exist_ok=True)
+    top = "ctx_" + a.cell
+    cdl = ROOT / "schematics" / "ctx" / (top + ".cdl")
+    bad_gds = work / (top + ".gds")
+
+    if a.fault == "drc-spacing":
+        print(damage.damage_spacing(flat(a.cell), top, damage.METAL1, bad_gds))
+        rc, out = run([HERE / "drc.py", "--gds", bad_gds, "--top", top, "--run-dir", work / "drc"])
+        return caught("M1 spacing below M1.b", rc, out, "M1.b")
+    if a.fault in ("lvs-contact", "lvs-cut", "lvs-swap"):
+        if a.fault == "lvs-contact":
+            print(damage.remove_contact_of_net(flat(a.cell), top, a.net, bad_gds))
+        elif a.fault == "lvs-cut":
+            print(damage.cut_net_metal(flat(a.cell), top, a.net, bad_gds))
+        else:
+            x, y = a.swap.split(",")
+            print(damage.swap_labels(flat(a.cell), top, x, y, bad_gds))
+        rc, out = run([HERE / "lvs.py", "--gds", bad_gds, "--top", top, "--netlist", cdl,
+                       "--run-dir", work / "lvs"])
+        return caught(a.fault, rc, out)
+    if a.fault == "lef-pin":
+        bad_lef = work / "yabis.lef"
+        print(damage.move_lef_pin(B / "lib" / "yabis.lef", a.cell, a.pin, 0.5, bad_lef))
+        rc, out = run([HERE / "lef_gds_check.py", "--lef", bad_lef, "--gds", B / "gds" / "yabis.gds",
+                       "--macros", a.cell])
+        return caught("LEF pin moved off its shape", rc, out)
+    if a.fault == "lib-halved":
+        good = ROOT / "lib" / "yabis_typ_1p20V_25C.lib"
+        bad_lib = work / good.name
+        rc0, out0 = run([ROOT / "char" / "damage_liberty.py", "--in", good, "--out", bad_lib,
+                         "--cell", a.cell])
+        if rc0 != 0:
+            return 1
+        rc, out = run([ROOT / "char" / "resim_check.py", "--lib", bad_lib, "--cell", a.cell,
+                       "--netlist", B / "pex" / a.cell / (top + ".pex.spice"), "--subckt", top,
+                       "--corner", "tt", "--work", work / "resim"])
+        return caught("Liberty delay halved", rc, out)
+    if a.fault == "xor-copy":
+        bad = work / "kit_copy.gds"
+        print(damage.rename_cell(flowenv.STDCELL / "gds" / "sg13g2_stdcell.gds", a.kit_cell,
+                                 "yb_copied", bad))
+        rc, out = run([HERE / "xor_kit.py", "--gds", bad, "--report", work / "xor.csv"])
+        return caught("kit cell copied under our name", rc, out)
+    if a.fault == "dc-short":
+        # Metal1 from the VSS rail up over the ptap's bar of the tap at x = 0: VSS = VPW.
+        print(damage.add_box(flat(a.cell), top, damage.METAL1, (0.64, 0.0, 0.80, 0.90), bad_gds))
+        pex = work / "pex"
+        rc0, _ = run([HERE / "pex.py", "--gds", bad_gds, "--top", top, "--out-dir", pex,
+                      "--allow-no-devices"])
+        rc, out = run([ROOT / "char" / "dc_check.py", "--netlist", pex / (top + ".pex.spice"),
+                       "--subckt", top, "--corner", "tt"])
+        return caught("VSS shorted to VPW", rc, out)
+    print("unknown fault %s" % a.fault)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+# YABIS — a tapless cell library and bulk-sensor test chip for IHP SG13G2
+
+YABIS generates, from C++17 source, the layouts of a bulk built-in current sensor (BBICS) test
+chip on the IHP SG13G2 130 nm open process kit, at 1.2 V on `sg13_lv` devices: tapless row cells
+with VNW/VPW bulk pins and tap cells, then (next issues) the NMOS/PMOS sleep-mode sensors, the
+isolated-NMOS monitored block, test structures, pads and seal ring. The program `yabis` has its
+own geometry core and GDSII writer (`src/geom`, no layout library); the kit's own tools (KLayout
+DRC/LVS decks, Magic, ngspice with the PSP models, OpenSTA) check everything it writes.
+
+## The two commands
+```
+make setup all     # install what the machine lacks, build yabis, write every cell, view and report into build/
+make test          # rebuild from source, then run every check; ends with 'N passed, N failed'
+```
+`.ci/run` runs `make test`. `JOBS=N` sets the parallelism (default `nproc`).
+
+## Layout of the repository
+| folder | what |
+|---|---|
+| `src/geom` | geometry core: Rect, Polygon, Transform (8 orientations), Label, Cell, Library, GDS writer and reader |
+| `src/tech` | SG13G2 layers by kit name (`layers.h`), rules by kit rule name (`rules.h`: `M1_b` is M1.b), row frame |
+| `src/devices` | MOS primitive owning the front-end rules, contacts, Via1 |
+| `src/cells` | row cells: frame, inverter, tap, filler; `catalog.cpp` lists them |
+| `src/blocks` | DRC contexts: each cell between taps; the abutment array |
+| `src/views` | LEF writer (pins read from the layout's pin shapes) |
+| `schematics/` | hand-written CDL per cell; `schematics/ctx/` the LVS contexts (cell between two taps) |
+| `models/` | Verilog model per cell |
+| `char/` | ngspice characterisation, Liberty writer, functional/DC/re-simulation checks, kit comparison |
+| `flow/` | DRC, LVS, PEX, XOR, LEF checks, damages, planted faults, check runner |
+| `lib/` | committed LEF and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V −40 C) |
+| `reports/` | `kit_comparison.md` |
+| `tests/` | C++ unit tests (`tests/geom`, `tests/unit`), characterisation tests (`tests/char`) |
+| `docs/references` | the reference papers, copied unchanged |
+
+## Make targets
+| target | makes |
+|---|---|
+| `build` | CMake build of `yabis` and the unit tests (`build/cmake`) |
+| `cells` | `build/gds/*.gds` (each cell, `ctx_<cell>` between taps, `abutment_array`), `build/lib/yabis.lef` |
+| `flat` | `build/flat/ctx_<cell>.gds`: the tap context flattened for LVS and PEX |
+| `pex` | `build/pex/<cell>/ctx_<cell>.pex.spice`: Magic extraction (C, coupling) |
+| `char` | NLDM 7x7 tables on the extracted netlists at tt/ss/ff (`build/char`) |
+| `lib` | `build/lib/yabis_<corner>.lib` |
+| `report` | `build/reports/kit_comparison.md` |
+| `update-views` | copies the regenerated LEF, Liberty and report into `lib/` and `reports/` (after a deliberate change) |
+| `checks` | runs the suite (`flow/checks.py` lists it, `flow/run_checks.py` runs it) |
+| `test` | `all` then `checks` |
+
+## The checks (flow/checks.py)
+- `unit/*`: C++ unit tests (ctest), including a GDS round trip through KLayout's reader; the cell catalog equals `cells.mk`.
+- `drc/ctx_<cell>`, `drc/abutment_array`: the kit's `run_drc.py --no_density` (extra rules on), zero errors, counted from the lyrdb.
+- `lvs/<cell>`: the kit's `run_lvs.py --run_mode=deep` on the cell between two taps (flattened) against the hand-written schematic; decided from the lvsdb (every circuit Match, no port mismatch, same pin names). A lone tapless cell cannot pass: the p-well has no text layer, so only the tap's VPW pin names it.
+- `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
+- `resim/<cell>`: one arc re-simulated on the extracted netlist at the mid-table point, within 10 % of the committed Liberty.
+- `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
+- `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
+- `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), output node cut (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test).
+
+## Stage times
+Clean clone, `JOBS=2 make test` on the 8-core development machine (CI gets 2 cores: expect up to twice these).
+
+| stage | seconds |
+|---|---|
+| build + cells + flatten + PEX + characterisation (3 corners) + Liberty | 30 |
+| DRC per context (4 runs) | 11–13 each |
+| LVS per cell | 4 |
+| planted faults (7) | 1–11 each |
+| characterisation tool tests | 37 |
+| whole `make test` | 88 |
+
+## Where the packages came from
+Everything the statement of work names ships with the machine image: the IHP SG13G2 kit 0.3.0
+(`$PDK_ROOT/ihp-sg13g2`), KLayout 0.30 and its Python module (`$PYTHON_EXE`, with pandas, PyYAML,
+docopt for the kit's scripts), Magic 8.3, ngspice 45 with the kit's PSP OSDI models, OpenROAD and
+OpenSTA, Icarus Verilog, CMake and GCC 12. `flow/setup.sh` installs CMake, g++ and make from
+Debian when missing and verifies the rest. No other package is used.

@@ -26,9 +26,12 @@ build:
 cells: build
 	$(B)/cmake/yabis --out $(B)
 
-flat: cells $(ROW_CELLS:%=$(B)/flat/ctx_%.gds)
+flat: cells $(ROW_CELLS:%=$(B)/flat/ctx_%.gds) $(LOGIC_CELLS:%=$(B)/lvs_ref/ctx_%.cdl)
 $(B)/flat/ctx_%.gds: $(B)/gds/ctx_%.gds
 	$(PY) flow/flatten.py --gds $< --top ctx_$* --out $@
+# LVS reference of the tap context: wraps the hand-written schematic.
+$(B)/lvs_ref/ctx_%.cdl: schematics/%.cdl schematics/yb_tap.cdl
+	$(PY) flow/lvs_context_cdl.py --cell $* --out $@
 
 # Netlist of cell X: $(B)/pex/X/ctx_X.pex.spice (Magic, from the flattened tap context).
 pex: flat $(ROW_CELLS:%=$(B)/pex/%.done)

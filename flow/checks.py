@@ -49,7 +49,7 @@ def all_checks():
             # their DC test below proves the four supplies stay four nets, and the tap is in
             # every logic cell's LVS context, where its VPW pin names the p-well.
             c.append(("lvs/" + cell, "%s flow/lvs.py --gds %s/flat/%s.gds --top %s --netlist "
-                      "schematics/ctx/%s.cdl --run-dir %s/lvs/%s" % (PY, B, ctx, ctx, ctx, B, ctx)))
+                      "%s/lvs_ref/%s.cdl --run-dir %s/lvs/%s" % (PY, B, ctx, ctx, B, ctx, B, ctx)))
             for corner in ("tt", "ss"):
                 c.append(("sim/%s/%s" % (cell, corner),
                           "%s char/func_check.py --netlist %s --subckt %s --model models/%s.v "
@@ -79,6 +79,9 @@ def all_checks():
     faults = [("drc-spacing", first), ("lvs-contact", first), ("lef-pin", first),
               ("lib-halved", first), ("xor-copy", first), ("dc-short", "yb_tap")]
     faults += [("lvs-cut --net Y", cell) for cell in logic]
+    for pair in mk.get("SWAP_PAIRS", []):
+        cell, inputs = pair.split("=")
+        faults.append(("lvs-swap --swap " + inputs, cell))
     for f, cell in faults:
         c.append(("fault/%s/%s" % (f.split()[0], cell),
                   "%s flow/planted.py %s --cell %s" % (PY, f, cell)))

@@ -55,7 +55,7 @@ def main():
     work = B / "planted" / ("%s_%s" % (a.fault, a.cell))
     work.mkdir(parents=True, exist_ok=True)
     top = "ctx_" + a.cell
-    cdl = ROOT / "schematics" / "ctx" / (top + ".cdl")
+    cdl = B / "lvs_ref" / (top + ".cdl")
     bad_gds = work / (top + ".gds")
 
     if a.fault == "drc-spacing":

@@ -20,6 +20,11 @@ void add_pin(Cell& cell, Layer draw, Layer pin, Layer text, const Rect& r,
 
 Cell& begin_row_cell(Library& lib, const std::string& name, int sites, FrameOptions opt) {
   Cell& cell = lib.new_cell(name);
+  draw_row_frame(cell, sites, opt);
+  return cell;
+}
+
+void draw_row_frame(Cell& cell, int sites, FrameOptions opt) {
   const Coord w = row::sites(sites);
   cell.add_rect(tech::prBoundary, Rect(0, 0, w, row::kHeight));
   add_metal1_pin(cell, Rect(0, -row::kRailHalf, w, row::kRailHalf), "VSS");
@@ -33,7 +38,6 @@ Cell& begin_row_cell(Library& lib, const std::string& name, int sites, FrameOpti
   cell.add_label(tech::NWell_text, Point{w / 2 - (w / 2) % geom::kGrid, row::kWellEdge + 200},
                  "VNW");
   if (opt.p_implant_top) cell.add_rect(tech::pSD, upper);
-  return cell;
 }
 
 void add_metal1_pin(Cell& cell, const Rect& r, const std::string& name) {

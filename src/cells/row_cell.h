@@ -21,6 +21,8 @@ struct FrameOptions {
 
 Cell& begin_row_cell(Library& lib, const std::string& name, int sites,
                      FrameOptions opt = {});
+// The same frame drawn into an existing cell.
+void draw_row_frame(Cell& cell, int sites, FrameOptions opt = {});
 
 // Metal1 shape that is also pin `name` (drawing + pin layer + text at the centre).
 void add_metal1_pin(Cell& cell, const Rect& r, const std::string& name);

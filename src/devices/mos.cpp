@@ -41,7 +41,7 @@ MosGeometry draw_mos(Cell& cell, const MosSpec& s, Coord x0, Coord y0) {
     const Coord cw = column_width(s, i);
     Rect col(x, y0, x + cw, y0 + s.w);
     g.columns.push_back(col);
-    if (s.contacted[i]) {
+    if (s.contacted[i] && s.draw_contacts) {
       // Contact sits Cnt.f from the gate on its right (or, for the last column, its left).
       const Coord cx0 = outer_left ? x + rule::Cnt_c : x + rule::Cnt_f;
       g.strips.push_back(draw_contact_column(cell, cx0, g.activ.y0, g.activ.y1));

@@ -18,6 +18,9 @@ struct MosSpec {
   // One entry per diffusion column (fingers + 1): true = contacted (source/drain wired),
   // false = shared diffusion between series gates, drawn at the Gat.b poly space.
   std::vector<bool> contacted{true, true};
+  // false: the caller places the contacts of contacted columns itself (cells routed on
+  // tracks contact only where their wiring needs it); the columns keep their widths.
+  bool draw_contacts = true;
 };
 
 struct MosGeometry {

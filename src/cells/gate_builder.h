@@ -1,0 +1,67 @@
+// Builder for logic cells drawn on a track grid: segments of shared gate columns over the
+// NMOS and PMOS rows, contacts placed on horizontal Metal1 tracks, wires between grid points.
+// A cell file then reads as its Euler path (the gate order) plus its wiring.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "geom/cell.h"
+#include "geom/library.h"
+
+namespace yabis::cells {
+using geom::Cell;
+using geom::Coord;
+using geom::Point;
+using geom::Rect;
+
+enum class Side { N, P };
+
+// One Activ island pair: gate inputs left to right; for each diffusion column (gates + 1)
+// whether it is contacted ("" = shared diffusion between series gates on both rows).
+struct Segment {
+  std::vector<std::string> gates;
+  std::vector<bool> contacted;
+};
+
+class GateBuilder {
+ public:
+  // extra_sites widens the cell beyond its Activ (room for pins and wiring).
+  GateBuilder(geom::Library& lib, const std::string& name, std::vector<Segment> segments,
+              int extra_sites = 0);
+
+  Cell& cell() { return cell_; }
+  // x of a diffusion column's contacts / of a gate's centre.
+  Coord col_x(int seg, int col) const;
+  Coord gate_x(int seg, int gate) const;
+  // y of track t: 0,1 over the NMOS, 2..5 in the channel (3, 4 hold poly contacts),
+  // 6,7,8 over the PMOS.
+  static Coord track(int t);
+
+  // A diffusion contact of column (seg, col) on track t (t in 0..1 for N, 6..8 for P).
+  void contact(int seg, int col, int t);
+  // A poly contact for gate (seg, g) on channel track t (3 or 4), shifted by dx so that
+  // pads of closely spaced gates keep Gat.b.
+  void poly_contact(int seg, int g, int t, Coord dx = 0);
+  // Metal1 wire (M1.a wide) through the points, Manhattan.
+  void wire(std::vector<Point> pts);
+  // Strap a column's contact on track t to its rail (VSS for N tracks, VDD for P tracks).
+  void to_rail(int seg, int col, int t);
+  // Pin: Metal1 rectangle that is also the pin shape, with its text.
+  void pin(const std::string& name, const Rect& r);
+  // Poly contact plus its Metal1 pin bar (M1.a x 0.6 um) named `name`; returns the bar.
+  Rect input_pin(const std::string& name, int seg, int g, int t, Coord dx = 0);
+  // Vertical Metal1 bar at x from track t0 to t1 that is also pin `name`.
+  Rect column_pin(const std::string& name, Coord x, int t0, int t1);
+  Coord width() const { return width_; }
+
+ private:
+  Cell& cell_;
+  std::vector<Segment> segs_;
+  std::vector<std::vector<Coord>> col_x_, gate_x_;
+  Coord width_ = 0;
+};
+
+// Grid point helpers: (column or gate x, track y).
+inline Point at(Coord x, int t) { return Point{x, GateBuilder::track(t)}; }
+
+}  // namespace yabis::cells

@@ -49,12 +49,32 @@ def charge(ipk):
     return amplitude_for_peak(ipk) * (TF - TR)
 
 
+def pwl_points(ipk, t0):
+    """(t, I) samples of the pulse: 1 ps steps over the peak, then 2.5 ps, to 12 tf.
+
+    A PWL source puts a breakpoint at every sample, so the simulator steps through the
+    pulse finely while a large print step keeps the rest of the bench fast. The sampled
+    charge is checked against A*(tf - tr) by the unit test.
+    """
+    a = amplitude_for_peak(ipk)
+    ts = list(np.arange(0.0, 60e-12, 1e-12)) + list(np.arange(60e-12, 12 * TF, 2.5e-12))
+    pts = [(t0 + t, a * float(_shape(t, TR, TF))) for t in ts]
+    pts.append((t0 + 12 * TF + 5e-12, 0.0))
+    return pts
+
+
 def source_line(name, n_from, n_to, ipk, t0):
     """ngspice current source drawing the pulse out of n_from into n_to, starting at t0."""
-    a = amplitude_for_peak(ipk)
-    return '%s %s %s EXP(0 %.6e %.6e %.6e %.6e %.6e)' % (name, n_from, n_to, a, t0, TR, t0, TF)
+    body = ' '.join('%.5e %.5e' % p for p in pwl_points(ipk, t0))
+    return '%s %s %s PWL(0 0 %s)' % (name, n_from, n_to, body)
+
+
+def sampled_charge(ipk):
+    pts = np.array(pwl_points(ipk, 0.0))
+    return float(np.trapz(pts[:, 1], pts[:, 0]))
 
 
 if __name__ == '__main__':
+    print('sampled Q %.4g fC' % (sampled_charge(250e-6) * 1e15))
     print('tr %.3g ps  tf %.4g ps  fwhm %.4g ps  peak/A %.4f  Q per 250uA peak %.3g fC'
           % (TR * 1e12, TF * 1e12, fwhm(TR, TF) * 1e12, PEAK_PER_A, charge(250e-6) * 1e15))

@@ -60,8 +60,10 @@ GateBuilder::GateBuilder(geom::Library& lib, const std::string& name,
     }
     for (size_t g = 0; g < n.gates.size(); ++g) {
       gx.push_back((n.gates[g].x0 + n.gates[g].x1) / 2);
-      // Join each gate's N and P stripes across the channel.
-      cell_.add_rect(tech::GatPoly, Rect(n.gates[g].x0, n.gates[g].y1, n.gates[g].x1, p.gates[g].y0));
+      // Join each gate's N and P stripes across the channel unless the gate is split.
+      const bool split = g < s.split.size() && s.split[g];
+      if (!split)
+        cell_.add_rect(tech::GatPoly, Rect(n.gates[g].x0, n.gates[g].y1, n.gates[g].x1, p.gates[g].y0));
     }
     col_x_.push_back(cx);
     gate_x_.push_back(gx);
@@ -81,9 +83,15 @@ void GateBuilder::contact(int seg, int col, int t) {
   cell_.add_rect(tech::Metal1, Rect(cx - h - rule::M1_c1, cy - h, cx + h + rule::M1_c1, cy + h));
 }
 
-void GateBuilder::poly_contact(int seg, int g, int t, Coord dx) {
+void GateBuilder::poly_contact(int seg, int g, int t, Coord dx, Stripe which) {
   const Coord gx = gate_x(seg, g), cy = track(t);
   const Rect pad = devices::draw_poly_contact(cell_, Point{gx + dx, cy});
+  const Coord gh = rule::Gat_a / 2;
+  // A split gate's stripe ends Gat.c beyond its Activ: run poly on to the pad's centre.
+  if (which == Stripe::N)
+    cell_.add_rect(tech::GatPoly, Rect(gx - gh, stack::kNmosY0 + stack::kNmosW, gx + gh, cy));
+  if (which == Stripe::P)
+    cell_.add_rect(tech::GatPoly, Rect(gx - gh, cy, gx + gh, stack::kPmosY0));
   // Poly bridge from the pad back to the gate stripe.
   cell_.add_rect(tech::GatPoly, Rect(std::min(pad.x0, gx - rule::Gat_a / 2), pad.y0,
                                      std::max(pad.x1, gx + rule::Gat_a / 2), pad.y1));
@@ -111,8 +119,9 @@ void GateBuilder::to_rail(int seg, int col, int t) {
 
 void GateBuilder::pin(const std::string& name, const Rect& r) { add_metal1_pin(cell_, r, name); }
 
-Rect GateBuilder::input_pin(const std::string& name, int seg, int g, int t, Coord dx) {
-  poly_contact(seg, g, t, dx);
+Rect GateBuilder::input_pin(const std::string& name, int seg, int g, int t, Coord dx,
+                            Stripe which) {
+  poly_contact(seg, g, t, dx, which);
   const Coord x = gate_x(seg, g) + dx, y = track(t);
   // M1.a wide and tall enough for M1.d; a Via1 from the router lands on it.
   const Rect r(x - rule::M1_a / 2, y - kInputPinHalfHeight, x + rule::M1_a / 2, y + kInputPinHalfHeight);
@@ -128,5 +137,23 @@ Rect GateBuilder::column_pin(const std::string& name, Coord x, int t0, int t1) {
   const Rect r(x - h, track(t0) - h, x + h, track(t1) + h);
   pin(name, r);
   return r;
+}
+}  // namespace yabis::cells
+
+namespace yabis::cells {
+void GateBuilder::via1(Point p) { devices::draw_via1(cell_, p); }
+
+void GateBuilder::wire2(std::vector<Point> pts) {
+  // Half width plus the M2.c1 end cap so a Via1 at either end is enclosed.
+  const Coord h = rule::M2_a / 2, e = rule::V1_a / 2 + rule::M2_c1;
+  if (pts.size() == 1) pts.push_back(pts[0]);
+  for (size_t i = 0; i + 1 < pts.size(); ++i) {
+    const Point a = pts[i], b = pts[i + 1];
+    if (a.x != b.x && a.y != b.y) throw std::invalid_argument("wire2 segment not Manhattan");
+    const bool vertical = a.x == b.x;
+    const Coord hx = vertical ? h : e, hy = vertical ? e : h;
+    cell_.add_rect(tech::Metal2, Rect(std::min(a.x, b.x) - hx, std::min(a.y, b.y) - hy,
+                                      std::max(a.x, b.x) + hx, std::max(a.y, b.y) + hy));
+  }
 }
 }  // namespace yabis::cells

@@ -21,7 +21,12 @@ enum class Side { N, P };
 struct Segment {
   std::vector<std::string> gates;
   std::vector<bool> contacted;
+  // Per gate: true = the NMOS and PMOS stripes stay apart (different signals, e.g. a
+  // transmission gate's clock and its complement). Empty = all joined.
+  std::vector<bool> split = {};
 };
+
+enum class Stripe { Both, N, P };
 
 class GateBuilder {
  public:
@@ -41,7 +46,9 @@ class GateBuilder {
   void contact(int seg, int col, int t);
   // A poly contact for gate (seg, g) on channel track t (3 or 4), shifted by dx so that
   // pads of closely spaced gates keep Gat.b.
-  void poly_contact(int seg, int g, int t, Coord dx = 0);
+  // For a split gate, `which` says which stripe the pad connects (poly runs from that
+  // stripe's end to the pad).
+  void poly_contact(int seg, int g, int t, Coord dx = 0, Stripe which = Stripe::Both);
   // Metal1 wire (M1.a wide) through the points, Manhattan.
   void wire(std::vector<Point> pts);
   // Strap a column's contact on track t to its rail (VSS for N tracks, VDD for P tracks).
@@ -49,7 +56,12 @@ class GateBuilder {
   // Pin: Metal1 rectangle that is also the pin shape, with its text.
   void pin(const std::string& name, const Rect& r);
   // Poly contact plus its Metal1 pin bar (M1.a x 0.6 um) named `name`; returns the bar.
-  Rect input_pin(const std::string& name, int seg, int g, int t, Coord dx = 0);
+  Rect input_pin(const std::string& name, int seg, int g, int t, Coord dx = 0,
+                 Stripe which = Stripe::Both);
+  // Via1 at p (M1 landing with V1.c/V1.c1) and Metal2 wires (M2.a wide) for nets that must
+  // cross Metal1 wiring inside a cell.
+  void via1(Point p);
+  void wire2(std::vector<Point> pts);
   // Vertical Metal1 bar at x from track t0 to t1 that is also pin `name`.
   Rect column_pin(const std::string& name, Coord x, int t0, int t1);
   Coord width() const { return width_; }

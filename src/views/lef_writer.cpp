@@ -85,19 +85,23 @@ void write_macro(std::ostream& os, const cells::CellEntry& e) {
     }
     os << "  END " << name << "\n";
   }
-  // Everything on Metal1 that is not a pin blocks the router.
-  std::vector<Rect> obs;
-  for (const auto& r : c.flat_rects(tech::Metal1)) {
-    bool is_pin = false;
-    for (const auto& [name, g] : pins)
-      for (const auto& pr : g.rects) is_pin |= pr.contains(r);
-    if (!is_pin) obs.push_back(r);
-  }
-  if (!obs.empty()) {
-    os << "  OBS\n    LAYER Metal1 ;\n";
+  // Everything on Metal1/Metal2 that is not a pin blocks the router.
+  bool obs_open = false;
+  for (const auto& [layer, lef_name] : {std::pair{tech::Metal1, "Metal1"}, std::pair{tech::Metal2, "Metal2"}}) {
+    std::vector<Rect> obs;
+    for (const auto& r : c.flat_rects(layer)) {
+      bool is_pin = false;
+      for (const auto& [name, g] : pins)
+        for (const auto& pr : g.rects) is_pin |= g.layer_name == lef_name && pr.contains(r);
+      if (!is_pin) obs.push_back(r);
+    }
+    if (obs.empty()) continue;
+    if (!obs_open) os << "  OBS\n";
+    obs_open = true;
+    os << "    LAYER " << lef_name << " ;\n";
     for (const auto& r : obs) os << "      " << rect_line(r) << "\n";
-    os << "  END\n";
   }
+  if (obs_open) os << "  END\n";
   os << "END " << c.name() << "\n\n";
 }
 

@@ -26,7 +26,7 @@ build:
 cells: build
 	$(B)/cmake/yabis --out $(B)
 
-flat: cells $(ROW_CELLS:%=$(B)/flat/ctx_%.gds) $(LOGIC_CELLS:%=$(B)/lvs_ref/ctx_%.cdl)
+flat: cells $(ROW_CELLS:%=$(B)/flat/ctx_%.gds) $(ROW_CELLS:%=$(B)/lvs_ref/ctx_%.cdl)
 $(B)/flat/ctx_%.gds: $(B)/gds/ctx_%.gds
 	$(PY) flow/flatten.py --gds $< --top ctx_$* --out $@
 # LVS reference of the tap context: wraps the hand-written schematic.

@@ -308,7 +308,9 @@ def plan_corner(spec, netlist, subckt, corner, work, hdr, step_scale=1.0):
 def physical_only(spec, corner, netlist, subckt, work):
     out = {'cell': spec['cell'], 'corner': corner, 'library': C.CORNERS[corner]['lib'],
            'vdd': C.CORNERS[corner]['vdd'], 'temperature': C.CORNERS[corner]['temp'],
-           'footprint': spec.get('footprint', ''), 'inputs': [], 'outputs': {},
+           'footprint': spec.get('footprint', ''), 'inputs': [],
+           # A tie cell is physical but keeps its constant output pin.
+           'outputs': dict(spec.get('outputs', {})),
            'supplies': spec['supplies'], 'arcs': [], 'pins': {}, 'leakage': [],
            'cell_leakage_power': 0.0, 'physical_only': True}
     for k in ('is_filler_cell', 'is_tap_cell', 'is_decap_cell'):

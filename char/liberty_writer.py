@@ -123,7 +123,8 @@ def write_cell(w, cell, delay_tmpl, power_tmpl):
         w('function : "%s";' % func)
         for r in related:
             w(r)
-        w('max_capacitance : %s;' % g(cell['index_2'][-1]))
+        if 'index_2' in cell:  # constant outputs (tie cells) have no tables
+            w('max_capacitance : %s;' % g(cell['index_2'][-1]))
         for arc in cell['arcs']:
             if arc['to'] != out:
                 continue

@@ -2,6 +2,7 @@
 
 Checks read what `make all` wrote under build/; cell lists come from cells.mk.
 """
+import json
 import re
 import subprocess
 from pathlib import Path
@@ -14,12 +15,25 @@ B = "build"
 def cells_mk():
     """Variables of cells.mk (simple 'NAME := words' lines)."""
     v = {}
-    for line in (ROOT / "cells.mk").read_text().splitlines():
+    for line in (ROOT / "cells.mk").read_text().replace("\\\n", " ").splitlines():
         m = re.match(r"^(\w+)\s*:=\s*(.*)$", line)
         if m:
             v[m.group(1)] = " ".join(v.get(w[2:-1], w) if w.startswith("$(") else w
                                      for w in m.group(2).split())
     return {k: s.split() for k, s in v.items()}
+
+
+def has_devices(cell):
+    text = (ROOT / "schematics" / (cell + ".cdl")).read_text()
+    return any(line.strip()[:1].upper() == "M" for line in text.splitlines())
+
+
+def has_arcs(cell):
+    return bool(json.loads((ROOT / "char" / "cells" / (cell + ".json")).read_text())["arcs"])
+
+
+def output_of(cell):
+    return next(iter(json.loads((ROOT / "char" / "cells" / (cell + ".json")).read_text())["outputs"]))
 
 
 def unit_tests():
@@ -44,21 +58,23 @@ def all_checks():
         c.append(("drc/" + ctx, "%s flow/drc.py --gds %s/gds/%s.gds --top %s --run-dir %s/drc/%s"
                   % (PY, B, ctx, ctx, B, ctx)))
         net = "%s/pex/%s/%s.pex.spice" % (B, cell, ctx)
-        if cell in logic:
-            # KLayout drops device-less circuits, so physical cells have no LVS of their own:
-            # their DC test below proves the four supplies stay four nets, and the tap is in
-            # every logic cell's LVS context, where its VPW pin names the p-well.
+        # KLayout drops device-less circuits, so fillers and the tap have no LVS of their
+        # own: their DC test below proves the four supplies stay four nets, and the tap is
+        # in every other cell's LVS context, where its VPW pin names the p-well.
+        if has_devices(cell):
             c.append(("lvs/" + cell, "%s flow/lvs.py --gds %s/flat/%s.gds --top %s --netlist "
                       "%s/lvs_ref/%s.cdl --run-dir %s/lvs/%s" % (PY, B, ctx, ctx, B, ctx, B, ctx)))
+        if cell in logic:
             for corner in ("tt", "ss"):
                 c.append(("sim/%s/%s" % (cell, corner),
                           "%s char/func_check.py --netlist %s --subckt %s --model models/%s.v "
                           "--module %s --corner %s --work %s/func/%s_%s"
                           % (PY, net, ctx, cell, cell, corner, B, cell, corner)))
-            c.append(("resim/" + cell,
-                      "%s char/resim_check.py --lib lib/yabis_typ_1p20V_25C.lib --cell %s "
-                      "--netlist %s --subckt %s --corner tt --work %s/resim/%s"
-                      % (PY, cell, net, ctx, B, cell)))
+            if has_arcs(cell):
+                c.append(("resim/" + cell,
+                          "%s char/resim_check.py --lib lib/yabis_typ_1p20V_25C.lib --cell %s "
+                          "--netlist %s --subckt %s --corner tt --work %s/resim/%s"
+                          % (PY, cell, net, ctx, B, cell)))
         else:
             c.append(("sim/%s/dc" % cell, "%s char/dc_check.py --netlist %s --subckt %s "
                       "--corner tt --work %s/dc/%s" % (PY, net, ctx, B, cell)))
@@ -78,7 +94,7 @@ def all_checks():
     first = logic[0]
     faults = [("drc-spacing", first), ("lvs-contact", first), ("lef-pin", first),
               ("lib-halved", first), ("xor-copy", first), ("dc-short", "yb_tap")]
-    faults += [("lvs-cut --net Y", cell) for cell in logic]
+    faults += [("lvs-cut --net " + output_of(cell), cell) for cell in logic if has_arcs(cell)]
     for pair in mk.get("SWAP_PAIRS", []):
         cell, inputs = pair.split("=")
         faults.append(("lvs-swap --swap " + inputs, cell))

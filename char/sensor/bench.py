@@ -4,7 +4,11 @@ The block and sensor netlists are parameters (files), connected by port name, so
 extracted layout can replace the hand-written schematics later. Decks run through
 char/common.py's ngspice runner and binary raw reader.
 """
+import hashlib
 import os
+import re
+import shutil
+import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -20,9 +24,11 @@ SUBCKT = {'n': 'yb_bbics_n', 'p': 'yb_bbics_p'}
 CORNERS = ['tt', 'ss', 'ff', 'sf', 'fs']
 TEMPS = [-40.0, 27.0, 125.0]
 VDD = 1.2
-T_RESET = 2e-9     # RESET held high from 0 to this time
-T_FAULT = 8e-9     # fault start (after the amplifier settled from reset)
+T_RESET = 1e-9     # RESET held high from 0 to this time
+T_FAULT = 4e-9     # fault start (after the latch settled from reset)
+WINDOW = 20e-9     # the flag must latch within this time after the fault start
 WORK = os.path.join(ROOT, 'build', 'sensor', 'work')
+TIMEOUT_S = 300   # one bench; a hung run is an error, never a silent pass
 
 
 def model_lines(corner, temp):
@@ -44,8 +50,8 @@ def _inst(name, netlist, subckt, conn, params=''):
     return '%s %s %s %s' % (name, ' '.join(conn[p.upper()] for p in ports), subckt, params)
 
 
-def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, tstop=30e-9,
-         tstep=10e-12, load=LOAD, sensor=None, saves=None, extra=(), reset_pulses=()):
+def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, tstop=T_FAULT + WINDOW,
+         tstep=50e-12, load=LOAD, sensor=None, saves=None, extra=(), reset_pulses=()):
     """Text of one bench.
 
     side 'n': sensor on the p-well (victim C0N1, fault out of the node into the well);
@@ -57,7 +63,9 @@ def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, t
     L = ['* yb_bbics bench side=%s corner=%s T=%g X=%g Y=%g ipk=%g' % (side, corner, temp, X, Y, fault_ipk)]
     L += model_lines(corner, temp)
     L += ['.include %s' % load, '.include %s' % sensor]
-    L += ['VDD VDD 0 %g' % VDD, 'VSS VSS 0 0', 'VBN VBN 0 0', 'VBP VBP 0 %g' % VDD]
+    # the sensor has its own supply source VDDS so its current is measured apart from the block's
+    L += ['VDD VDD 0 %g' % VDD, 'VDDS VDDS 0 %g' % VDD, 'VSS VSS 0 0', 'VBN VBN 0 0',
+          'VBP VBP 0 %g' % VDD]
     lc = {'VDD': 'VDD', 'VSS': 'VSS', 'VISO': 'VDD', 'VSUB': 'VSS', 'C0N1': 'C0N1', 'C0N2': 'C0N2',
           'VPW': 'VPW' if side == 'n' else 'VSS', 'VNW': 'VNW' if side == 'p' else 'VDD'}
     for k in range(10):
@@ -65,7 +73,7 @@ def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, t
         spec = (inputs or {}).get(k, '0')
         L.append('VIN%d IN%d 0 %s' % (k, k, spec))
     L.append(_inst('XL', load, 'yb_bbics_load', lc))
-    sc = {'SLEEP': 'SLEEP', 'RESET': 'RESET', 'FLAG': 'FLAG', 'FLAG_N': 'FLAG_N', 'VDD': 'VDD',
+    sc = {'SLEEP': 'SLEEP', 'RESET': 'RESET', 'FLAG': 'FLAG', 'FLAG_N': 'FLAG_N', 'VDD': 'VDDS',
           'VSS': 'VSS', 'VPW_MON': 'VPW', 'VBN': 'VBN', 'VNW_MON': 'VNW', 'VBP': 'VBP'}
     L.append(_inst('XS', sensor, SUBCKT[side], sc, 'X=%g Y=%g' % (X, Y) if X else ''))
     L.append('VSLEEP SLEEP 0 %g' % (VDD if sleep else 0))
@@ -81,12 +89,55 @@ def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, t
     L += list(extra)
     sv = saves or ['FLAG', 'FLAG_N', 'C0N1', 'C0N2', 'VPW' if side == 'n' else 'VNW']
     L += ['.control', 'set filetype=binary', 'save %s' % ' '.join('v(%s)' % s for s in sv)
-          + ' i(VDD)', 'tran %g %g' % (tstep, tstop), 'write out.raw', '.endc', '.end']
+          + ' i(VDD) i(VDDS) i(VBN) i(VBP)', 'tran %g %g' % (tstep, tstop), 'write out.raw',
+          '.endc', '.end']
     return '\n'.join(L) + '\n'
 
 
-def run(text, tag, workdir=None):
-    """Run one deck in its own folder; return the raw file as dict name -> array."""
+def toggle_inputs(period, n_edges, t_start, slew=30e-12):
+    """Every chain input toggles with the given period (all in phase: the well sees the
+    junction currents of all chains at once, the worst case), n_edges edges from t_start."""
+    half = period / 2
+    spec = 'PULSE(0 %g %g %g %g %g %g %d)' % (VDD, t_start, slew, slew, half - slew, period,
+                                              (n_edges + 1) // 2)
+    return {k: spec for k in range(10)}
+
+
+def run(text, tag=None, workdir=None, keep=False):
+    """Run one deck in its own folder; return the raw file as dict name -> array.
+
+    Without a tag the folder is named after the deck's hash (parallel runs never collide);
+    it is removed afterwards unless keep is set.
+    """
+    tag = tag or hashlib.sha1(text.encode()).hexdigest()[:16]
     d = os.path.join(workdir or WORK, tag)
-    common.run_ngspice(text, d, 'bench')
-    return common.read_raw(os.path.join(d, 'out.raw'))
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, 'bench.sp'), 'w') as f:
+        f.write(text)
+    try:
+        p = subprocess.run(['ngspice', '-b', 'bench.sp'], cwd=d, stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError('ngspice timed out after %d s in %s' % (TIMEOUT_S, d))
+    if p.returncode != 0 or re.search(r'^\s*(Error|.*fatal)', p.stdout, re.M | re.I):
+        with open(os.path.join(d, 'bench.log'), 'w') as f:
+            f.write(p.stdout)
+        raise RuntimeError('ngspice failed in %s (rc %d):\n%s' % (d, p.returncode, p.stdout[-2000:]))
+    raw = common.read_raw(os.path.join(d, 'out.raw'))
+    if not keep:
+        shutil.rmtree(d, ignore_errors=True)
+    return raw
+
+
+def cross_time(t, v, level, rising=True, after=0.0):
+    """First time v crosses level (linear interpolation) after 'after'; None if never."""
+    import numpy as np
+    m = t >= after
+    t, v = t[m], v[m]
+    s = (v >= level) if rising else (v <= level)
+    if not s.any():
+        return None
+    i = int(np.argmax(s))
+    if i == 0:
+        return float(t[0])
+    return float(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))

@@ -50,14 +50,14 @@ def charge(ipk):
 
 
 def pwl_points(ipk, t0):
-    """(t, I) samples of the pulse: 1 ps steps over the peak, then 2.5 ps, to 12 tf.
+    """(t, I) samples of the pulse: 2 ps steps over the peak, then 6 ps, to 12 tf.
 
     A PWL source puts a breakpoint at every sample, so the simulator steps through the
     pulse finely while a large print step keeps the rest of the bench fast. The sampled
     charge is checked against A*(tf - tr) by the unit test.
     """
     a = amplitude_for_peak(ipk)
-    ts = list(np.arange(0.0, 60e-12, 1e-12)) + list(np.arange(60e-12, 12 * TF, 2.5e-12))
+    ts = list(np.arange(0.0, 40e-12, 2e-12)) + list(np.arange(40e-12, 12 * TF, 6e-12))
     pts = [(t0 + t, a * float(_shape(t, TR, TF))) for t in ts]
     pts.append((t0 + 12 * TF + 5e-12, 0.0))
     return pts
@@ -71,7 +71,7 @@ def source_line(name, n_from, n_to, ipk, t0):
 
 def sampled_charge(ipk):
     pts = np.array(pwl_points(ipk, 0.0))
-    return float(np.trapz(pts[:, 1], pts[:, 0]))
+    return float(np.trapezoid(pts[:, 1], pts[:, 0]))
 
 
 if __name__ == '__main__':

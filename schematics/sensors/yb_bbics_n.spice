@@ -10,7 +10,7 @@
 XM1 VPW_MON VDD VBN VSS sg13_lv_nmos w=0.15u l=3u ng=1 m=1
 * amplifier: PMOS pair (inputs near 0 V), bulk input M2 against reference input M3
 XM2 A VPW_MON T VDD sg13_lv_pmos w=1.2u l=0.5u ng=1 m=1
-XM3 B VBN T VDD sg13_lv_pmos w={Y*0.3u} l=0.5u ng=1 m=1
+XM3 B VBN T VDD sg13_lv_pmos w={Y*0.15u} l=0.5u ng=1 m=1
 * tail: long PMOS, on while awake, off in sleep (the bias goes with the sleep transistor)
 XM4 T SLEEP VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 m=1
 * mirror load: B rises when M3's current beats M2's mirrored current
@@ -22,14 +22,14 @@ XM6 FN N1 VSS VSS sg13_lv_nmos w={X*0.15u} l=0.13u ng=1 m=1
 XM7 N1 FN VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 m=1
 XM8 N1 FN VSS VSS sg13_lv_nmos w={X*0.15u} l=0.13u ng=1 m=1
 * set device: the amplifier output pulls node1 down and flips the latch
-XM12 N1 B VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XM12 N1 B VSS VSS sg13_lv_nmos w={X*0.3u} l=0.13u ng=1 m=1
 * sleep transistor: ties the well hard to ground in sleep
 XM9 VPW_MON SLEEP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * reset
 XM13 FN RESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* outputs: one inverter on each latch node keeps the latch loads symmetric
+* outputs from node1, the side the set device drives hard (FN follows through weak M5)
 XM14 FLAG N1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XM15 FLAG N1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XM16 FLAG_N FN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XM17 FLAG_N FN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XM16 FLAG_N FLAG VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XM17 FLAG_N FLAG VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 .ends yb_bbics_n

@@ -39,6 +39,7 @@ Cell& abutment_array(geom::Library& lib, const std::vector<const Cell*>& cells, 
   constexpr int kSegmentsPerRow = 8;
   int segment = 0;
   Coord x = 0;
+  const int total = 2 * static_cast<int>(cells.size() * cells.size());
   for (bool mirror : {false, true})
     for (const Cell* a : cells)
       for (const Cell* b : cells) {
@@ -50,6 +51,10 @@ Cell& abutment_array(geom::Library& lib, const std::vector<const Cell*>& cells, 
         x = place(arr, *a, x, row_y, mirror, flip);
         x = place(arr, *b, x, row_y, mirror, flip);
         ++segment;
+        // Rows end in a tap as they begin (an end cap): a cell's PMOS may sit closer
+        // than NW.c to its own edge, as long as a neighbour's NWell continues there.
+        if (segment % kSegmentsPerRow == 0 || segment == total)
+          place(arr, tap, x, row_y, mirror, flip);
       }
   return arr;
 }

@@ -84,7 +84,16 @@ void GateBuilder::contact(int seg, int col, int t) {
 }
 
 void GateBuilder::poly_contact(int seg, int g, int t, Coord dx, Stripe which) {
-  const Coord gx = gate_x(seg, g), cy = track(t);
+  poly_contact_y(seg, g, track(t), dx, which);
+}
+
+void GateBuilder::poly_bar(int seg, int g0, int g1, Coord y) {
+  const Coord h = rule::Cnt_a / 2 + rule::Cnt_d, gh = rule::Gat_a / 2;
+  cell_.add_rect(tech::GatPoly, Rect(gate_x(seg, g0) - gh, y - h, gate_x(seg, g1) + gh, y + h));
+}
+
+void GateBuilder::poly_contact_y(int seg, int g, Coord cy, Coord dx, Stripe which) {
+  const Coord gx = gate_x(seg, g);
   const Rect pad = devices::draw_poly_contact(cell_, Point{gx + dx, cy});
   const Coord gh = rule::Gat_a / 2;
   // A split gate's stripe ends Gat.c beyond its Activ: run poly on to the pad's centre.

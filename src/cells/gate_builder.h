@@ -49,6 +49,10 @@ class GateBuilder {
   // For a split gate, `which` says which stripe the pad connects (poly runs from that
   // stripe's end to the pad).
   void poly_contact(int seg, int g, int t, Coord dx = 0, Stripe which = Stripe::Both);
+  // The same at any height y (Cnt.e from both Activ rows is the caller's to keep).
+  void poly_contact_y(int seg, int g, Coord y, Coord dx = 0, Stripe which = Stripe::Both);
+  // Poly bar (contact-pad tall) joining gates g0..g1 at height y: one input, many fingers.
+  void poly_bar(int seg, int g0, int g1, Coord y);
   // Metal1 wire (M1.a wide) through the points, Manhattan.
   void wire(std::vector<Point> pts);
   // Strap a column's contact on track t to its rail (VSS for N tracks, VDD for P tracks).

@@ -5,5 +5,6 @@
 namespace yabis::cells {
 
 geom::Cell& draw_nand2_1(geom::Library& lib);
+geom::Cell& draw_nand3_1(geom::Library& lib);
 
 }  // namespace yabis::cells

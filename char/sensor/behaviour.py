@@ -1,0 +1,64 @@
+"""Benches of the calibrated sensor: flag under switching noise, reset, supply currents.
+
+Each function runs one or two decks and returns plain numbers; the checks in tests/sensor
+and the tables in reports/sensor call them.
+"""
+import numpy as np
+
+import bench
+import calib
+
+NOISE_PERIOD = 500e-12   # input period of every chain: an edge every 250 ps, about the
+                         # 10-stage chain's own delay, so edges travel the chains back to back
+NOISE_EDGES = 100
+
+
+def _mean_after(t, v, t0):
+    m = t >= t0
+    return float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def noise(side, corner, temp, X, Y, edges=NOISE_EDGES, period=NOISE_PERIOD, **kw):
+    """All 10 chains toggle `edges` times, no fault: flag must stay clear.
+
+    Returns flag_max (V), well peak deviation from its quiet value (V), block average supply
+    current while switching (A), number of input edges simulated.
+    """
+    t_start = bench.T_RESET + 1e-9
+    t_end = t_start + edges * period / 2
+    r = bench.run(bench.deck(side, corner, temp, X, Y, tstop=t_end + 2e-9, tstep=10e-12,
+                             inputs=bench.toggle_inputs(period, edges, t_start),
+                             saves=['FLAG', calib.WELL[side]], **kw))
+    t = r['time']
+    w = r['v(%s)' % calib.WELL[side].lower()]
+    quiet = w[t <= t_start][-1]
+    m = t >= t_start
+    return {'flag_max': float(r['v(flag)'][t > bench.T_RESET + 0.2e-9].max()),
+            'well_dev': float(np.abs(w[m] - quiet).max()),
+            'i_block': -_mean_after(t[m & (t <= t_end)], r['i(vdd)'][m & (t <= t_end)], t_start),
+            'edges': edges}
+
+
+def reset_clears(side, corner, temp, X, Y, ipk, **kw):
+    """Fault sets the flag; a RESET pulse after the window clears it; it stays clear.
+
+    Returns flag level before the reset, and the maximum flag level from 1 ns after the
+    reset pulse to 6 ns after it.
+    """
+    t_on = bench.T_FAULT + bench.WINDOW
+    t_off = t_on + 1e-9
+    r = bench.run(bench.deck(side, corner, temp, X, Y, fault_ipk=ipk, tstop=t_off + 6e-9,
+                             reset_pulses=[(t_on, t_off)], saves=['FLAG'], **kw))
+    t, f = r['time'], r['v(flag)']
+    return {'before': float(f[t <= t_on][-1]),
+            'after_max': float(f[t >= t_off + 1e-9].max())}
+
+
+def supply(side, corner, temp, X, Y, sleep, **kw):
+    """Sensor supply current (A, from its own VDD) with the block quiet, after reset."""
+    r = bench.run(bench.deck(side, corner, temp, X, Y, sleep=sleep, tstop=12e-9, tstep=100e-12,
+                             saves=['FLAG'], **kw))
+    t = r['time']
+    return {'i_sensor': -_mean_after(t, r['i(vdds)'], 10e-9),
+            'i_block': -_mean_after(t, r['i(vdd)'], 10e-9),
+            'flag_end': float(r['v(flag)'][-1])}

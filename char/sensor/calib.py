@@ -1,0 +1,74 @@
+"""Fault amplitude and X/Y calibration (bastos2012 sec. 4) on the sensor benches.
+
+- pulse amplitude: peak current whose pulse drives the victim node to 50 % VDD (bisection)
+- flag test: FLAG passes 50 % VDD within bench.WINDOW of the fault, not before it, and is
+  still set at the end of the window
+- Ymin(X): smallest Y that latches the flag for the calibrated fault
+- Ymax(X): largest Y whose flag stays clear with no fault (block quiet)
+"""
+import bench
+import search
+
+VICTIM = {'n': 'C0N1', 'p': 'C0N2'}
+WELL = {'n': 'VPW', 'p': 'VNW'}
+Y_RANGE = (1.0, 64.0)    # Y = W(M3) / Wmin: from a minimum device up
+Y_TOL = 0.01          # relative: Y found within 1 %
+I_RANGE = (20e-6, 2e-3)
+I_TOL = 0.002         # relative: amplitude within 0.2 %
+NOMINAL = {'n': (1.0, 1.0), 'p': (1.0, 1.0)}   # sensor sizes while finding the amplitude
+                                             # (only its tie and input gate touch the well)
+
+
+def victim_reached(side, corner, temp, ipk, X=None, Y=None, **kw):
+    """True if the fault of peak ipk takes the victim node to 50 % VDD."""
+    X, Y = (X, Y) if X else NOMINAL[side]
+    r = bench.run(bench.deck(side, corner, temp, X, Y, fault_ipk=ipk,
+                             tstop=bench.T_FAULT + 2e-9, saves=[VICTIM[side]], **kw))
+    v = r['v(%s)' % VICTIM[side].lower()]
+    half = bench.VDD / 2
+    return bool(v.min() <= half) if side == 'n' else bool(v.max() >= half)
+
+
+def pulse_amplitude(side, corner, temp, jobs=1, **kw):
+    ipk, _ = search.bisect(lambda i: victim_reached(side, corner, temp, i, **kw), *I_RANGE,
+                           rel_tol=I_TOL, jobs=jobs)
+    return ipk
+
+
+def flag_run(side, corner, temp, X, Y, ipk, **kw):
+    """Simulate; return dict flagged, early (flag before the fault), t_resp (s), well peak (V)."""
+    r = bench.run(bench.deck(side, corner, temp, X, Y, fault_ipk=ipk,
+                             saves=['FLAG', WELL[side]], **kw))
+    t, f = r['time'], r['v(flag)']
+    half = bench.VDD / 2
+    t_up = bench.cross_time(t, f, half, after=bench.T_RESET + 0.2e-9)
+    w = r['v(%s)' % WELL[side].lower()]
+    w0 = w[t <= bench.T_FAULT][-1]
+    latched = bool(f[-1] > half)      # still set at the end of the window: latched, not a glitch
+    return {'flagged': t_up is not None and ipk > 0 and t_up >= bench.T_FAULT and latched,
+            'early': t_up is not None and t_up < bench.T_FAULT,
+            't_resp': (t_up - bench.T_FAULT) if (t_up is not None and t_up >= bench.T_FAULT) else None,
+            'well_step': float(abs(w[t >= bench.T_FAULT] - w0).max())}
+
+
+def y_min(side, corner, temp, X, ipk, y_hi, jobs=1, **kw):
+    """Smallest Y that latches the flag for the fault, searched below y_hi = Ymax(X).
+
+    Above Ymax the flag sets before the fault, so 'latches for the fault' is only monotone
+    in Y up to Ymax. None when even Ymax misses the fault (no working Y for this X).
+    """
+    if y_hi is None:
+        return None
+
+    def pred(Y):
+        return flag_run(side, corner, temp, X, Y, ipk, **kw)['flagged']
+    y, _ = search.bisect(pred, Y_RANGE[0], y_hi, rel_tol=Y_TOL, jobs=jobs)
+    return y
+
+
+def y_max(side, corner, temp, X, jobs=1, **kw):
+    """Largest Y whose flag stays clear with no fault."""
+    def pred(Y):
+        return flag_run(side, corner, temp, X, Y, 0.0, **kw)['early']
+    y, _ = search.bisect(pred, *Y_RANGE, rel_tol=Y_TOL, jobs=jobs, want='last_false')
+    return y

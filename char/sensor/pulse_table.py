@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Fault amplitude per side, corner and temperature (bisection on the peak current).
+
+Writes CSV: side,corner,temp_c,ipk_ua,charge_fc,victim. The amplitude is the smallest peak
+(within calib.I_TOL) whose 50 ps pulse takes the victim node to 50 % VDD.
+Usage: pulse_table.py --corners tt,ss --temps 27 --out F.csv [--jobs N] [--load L.spice]
+"""
+import argparse
+import csv
+import os
+
+import calib
+import fault
+import jobs
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument('--corners', default='tt')
+    ap.add_argument('--temps', default='27')
+    ap.add_argument('--sides', default='n,p')
+    ap.add_argument('--out', required=True)
+    ap.add_argument('--jobs', type=int, default=jobs.default_jobs())
+    ap.add_argument('--load', default=None, help='monitored block netlist (default: schematic)')
+    a = ap.parse_args(argv)
+    kw = {'load': a.load} if a.load else {}
+    tasks = [(s, c, float(t)) for s in a.sides.split(',') for c in a.corners.split(',')
+             for t in a.temps.split(',')]
+    res = jobs.run_all(lambda k: calib.pulse_amplitude(*k, **kw), tasks, a.jobs, 'pulse')
+    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
+    with open(a.out, 'w', newline='') as f:
+        w = csv.writer(f)
+        w.writerow(['side', 'corner', 'temp_c', 'ipk_ua', 'charge_fc', 'victim'])
+        for (s, c, t), ipk in zip(tasks, res):
+            if ipk is None:
+                raise SystemExit('no amplitude in range for %s %s %g' % (s, c, t))
+            w.writerow([s, c, '%g' % t, '%.2f' % (ipk * 1e6), '%.3f' % (fault.charge(ipk) * 1e15),
+                        calib.VICTIM[s]])
+    print('wrote', a.out)
+
+
+if __name__ == '__main__':
+    main()

@@ -1,0 +1,5 @@
+// yb_fill_2: filler, no logic.
+`timescale 1ns/1ps
+module yb_fill_2 ();
+  
+endmodule

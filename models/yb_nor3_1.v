@@ -1,0 +1,5 @@
+// yb_nor3_1: Y = !(A | B | C).
+`timescale 1ns/1ps
+module yb_nor3_1 (input A, input B, input C, output Y);
+  assign Y = ~(A | B | C);
+endmodule

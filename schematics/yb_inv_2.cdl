@@ -1,0 +1,7 @@
+* yb_inv_2: inverter, 2 parallel fingers of the minimum NMOS and PMOS.
+.SUBCKT yb_inv_2 A Y VDD VSS VNW VPW
+MN1 Y A VSS VPW sg13_lv_nmos W=0.74u L=0.13u
+MP1 Y A VDD VNW sg13_lv_pmos W=1.12u L=0.13u
+MN2 Y A VSS VPW sg13_lv_nmos W=0.74u L=0.13u
+MP2 Y A VDD VNW sg13_lv_pmos W=1.12u L=0.13u
+.ENDS yb_inv_2

@@ -1,0 +1,7 @@
+* yb_nor2_1: Y = !(A | B). PMOS stack VDD-A-B-Y.
+.SUBCKT yb_nor2_1 A B Y VDD VSS VNW VPW
+MN0 Y A VSS VPW sg13_lv_nmos W=0.74u L=0.13u
+MN1 Y B VSS VPW sg13_lv_nmos W=0.74u L=0.13u
+MP0 p0 A VDD VNW sg13_lv_pmos W=1.12u L=0.13u
+MP1 Y B p0 VNW sg13_lv_pmos W=1.12u L=0.13u
+.ENDS yb_nor2_1

@@ -20,10 +20,10 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `src/geom` | geometry core: Rect, Polygon, Transform (8 orientations), Label, Cell, Library, GDS writer and reader |
 | `src/tech` | SG13G2 layers by kit name (`layers.h`), rules by kit rule name (`rules.h`: `M1_b` is M1.b), row frame |
 | `src/devices` | MOS primitive owning the front-end rules, contacts, Via1 |
-| `src/cells` | row cells: frame, inverter, tap, filler; `catalog.cpp` lists them |
+| `src/cells` | row cells: frame, `GateBuilder` (track-grid logic cells), one file per family; `catalog.cpp` lists them |
 | `src/blocks` | DRC contexts: each cell between taps; the abutment array |
 | `src/views` | LEF writer (pins read from the layout's pin shapes) |
-| `schematics/` | hand-written CDL per cell; `schematics/ctx/` the LVS contexts (cell between two taps) |
+| `schematics/` | hand-written CDL per cell (the LVS context ctx_<cell> = tap, cell, tap is a wrapper written at run time by `flow/lvs_context_cdl.py` around them) |
 | `models/` | Verilog model per cell |
 | `char/` | ngspice characterisation, Liberty writer, functional/DC/re-simulation checks, kit comparison |
 | `flow/` | DRC, LVS, PEX, XOR, LEF checks, damages, planted faults, check runner |
@@ -54,19 +54,32 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 - `resim/<cell>`: one arc re-simulated on the extracted netlist at the mid-table point, within 10 % of the committed Liberty.
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
-- `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), output node cut (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test).
+- `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test).
+
+## The cells (26)
+Logic (characterised at three corners, simulated after extraction): yb_inv_1/2/4, yb_buf_1/2/4,
+yb_nand2_1, yb_nand3_1, yb_nor2_1, yb_nor3_1, yb_and2_1, yb_or2_1, yb_xor2_1, yb_xnor2_1,
+yb_aoi21_1, yb_oai21_1, yb_mux2_1, yb_tiehi, yb_tielo. Physical: yb_tap (3 sites, ties NWell
+and p-well to Metal2 pins VNW/VPW), yb_fill_1/2/4/8, yb_decap_4/8. Cells carry no ties; their
+PMOS may sit closer than NW.c to their own edge, so **rows must begin and end with yb_tap**
+(an end cap), as the abutment array does. Flip-flops are in progress (not in the catalog yet).
+`reports/kit_comparison.md` compares each with its kit counterpart.
 
 ## Stage times
-Clean clone, `JOBS=2 make test` on the 8-core development machine (CI gets 2 cores: expect up to twice these).
+`make all` + `make test` on the 8-core development machine while other jobs loaded it
+(load average about 20); CI gets 2 cores.
 
-| stage | seconds |
+| stage | time |
 |---|---|
-| build + cells + flatten + PEX + characterisation (3 corners) + Liberty | 30 |
-| DRC per context (4 runs) | 11–13 each |
-| LVS per cell | 4 |
-| planted faults (7) | 1–11 each |
-| characterisation tool tests | 37 |
-| whole `make test` | 88 |
+| build + cells + flatten + PEX (26 cells) | under 1 min |
+| characterisation, 19 logic cells x 3 corners (`make all`) | 14 min wall, 31 CPU-min |
+| DRC per context | 10-30 s each; abutment array 2 min |
+| LVS per cell | 4-15 s |
+| planted faults (7 kinds, 40 instances) | 1-30 s each |
+| whole check suite (136 checks) | about 25 min wall under that load |
+
+Characterisation uses a print step of 1/100 of the input ramp (4-20 ps); against 1/400 it
+moved delays by under 0.2 % and transitions by about 1 % on yb_nand2_1, at a third of the CPU.
 
 ## Where the packages came from
 Everything the statement of work names ships with the machine image: the IHP SG13G2 kit 0.3.0

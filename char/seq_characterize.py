@@ -19,12 +19,14 @@ Method (thresholds, ramps and table indices as in characterize.py and the kit's 
   settled ends of the window.
 - clear: Q = 1, then RESET_B falls (CLK low); delay RESET_B 50 % -> Q 50 %.
 - Constraints: bisection over the data-to-clock offset, 9 offsets per deck plus a reference
-  copy with a wide margin. A point passes when Q makes the expected transition, ends within
+  copy with a wide margin; rows run over the CLK transitions, each search starting
+  around the previous point's result. A point passes when Q makes the expected transition, ends within
   10 % of its rail, never recrosses 50 %, and clk->Q stays within 10 % of the reference
-  (removal: Q stays below 10 % VDD). The result is the smallest passing offset (1 ps).
+  (removal: Q stays below 10 % VDD). The result is the smallest passing offset (2 ps).
 - Pin capacitance: charge from the pin's source over its ramps / VDD (D with CLK low and
   high, CLK over the clk->Q decks, RESET_B over the clear decks).
-- Leakage: every (CLK, D, RESET_B, stored Q) state reached by a transient, I(VDD) at its end.
+- Leakage: every (CLK, D, RESET_B, stored Q) state reached by a transient, then 5 us of
+  relaxation (gear): mean I(VDD) over its last 10 %.
 """
 import argparse
 import itertools
@@ -39,12 +41,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
 import characterize as CH  # noqa: E402  (ramp_time, crossing, integrate)
 
-SETTLE_NS = {'tt': 2.5, 'ss': 5.0, 'ff': 2.0}
+SETTLE_NS = {'tt': 3.0, 'ss': 6.0, 'ff': 2.5}
+SETTLE_NS_PER_PF = 12.0  # extra settle per pF of the largest load (Q's RC tail to 2 %)
+CONSTRAINT_SETTLE_NS = {'tt': 1.0, 'ss': 2.0, 'ff': 0.8}  # Q carries 1 fF in those decks
 CONSTRAINT_INDEX = [0.0186, 0.51636, 1.263, 2.5074]  # kit CONSTRAINT_4x4
 PUSHOUT = 1.10       # clk->Q may grow by 10 % at a passing constraint point
 GLITCH = 0.10        # fraction of VDD
-RESOLUTION = 0.001   # ns
+RESOLUTION = 0.002   # ns
 N_OFFSETS = 9
+LEAK_RELAX_NS = 5000.0
 CONSTRAINT_LOAD = 0.001  # pF on Q in constraint decks (the kit's smallest index_2)
 
 
@@ -66,8 +71,8 @@ class Deck:
         conn = CH.connections(spec, k, {}, {})
         for pin in spec['inputs']:
             v0, events = waves[pin]
-            self.lines.append('V%s%d %s%d 0 %s' % (pin, k, pin.lower(), k,
-                                                   pwl(v0, events, vdd, self.ctx['hdr'])))
+            src = pwl(v0, events, vdd, self.ctx['hdr']) if events else 'dc %.6g' % (v0 * vdd)
+            self.lines.append('V%s%d %s%d 0 %s' % (pin, k, pin.lower(), k, src))
             conn[pin] = '%s%d' % (pin.lower(), k)
             self.saves += ['v(%s%d)' % (pin.lower(), k), 'i(v%s%d)' % (pin.lower(), k)]
         conn['Q'] = 'q%d' % k
@@ -76,10 +81,11 @@ class Deck:
         self.saves += ['v(q%d)' % k, 'i(vdd%d)' % k]
         return k
 
-    def run(self, tstop):
-        lines = self.lines + ['.control', 'set filetype=binary', 'save ' + ' '.join(self.saves),
-                              'tran 2p %.6gn 0 5p' % tstop, 'write %s.raw' % self.name,
-                              '.endc', '.end']
+    def run(self, tstop, tmax_ns=0.02, gear=False):
+        lines = self.lines + (['.options method=gear'] if gear else [])
+        lines += ['.control', 'set filetype=binary', 'save ' + ' '.join(self.saves),
+                  'tran 10p %.6gn 0 %.6gn' % (tstop, tmax_ns), 'write %s.raw' % self.name,
+                  '.endc', '.end']
         C.run_ngspice('\n'.join(lines) + '\n', self.ctx['work'], self.name)
         raw = C.read_raw(os.path.join(self.ctx['work'], self.name + '.raw'))
         raw['t_ns'] = raw['time'] * 1e9
@@ -121,7 +127,8 @@ def clk_q_job(ctx, i, slew):
     hdr, vdd, spec = ctx['hdr'], ctx['vdd'], ctx['spec']
     tc = ramp(slew, hdr)
     tfast = CONSTRAINT_INDEX[0]
-    for settle in (SETTLE_NS[ctx['corner']], 2 * SETTLE_NS[ctx['corner']], 4 * SETTLE_NS[ctx['corner']]):
+    base = SETTLE_NS[ctx['corner']] + SETTLE_NS_PER_PF * max(ctx['idx2'])
+    for settle in (base, 2 * base, 4 * base):
         half = tc + settle
         r1 = tc / 2 + 0.1
         f1, r2 = r1 + half, r1 + 2 * half
@@ -159,7 +166,8 @@ def clear_job(ctx, i, slew):
     rst = spec['sequential']['reset']
     tfast = CONSTRAINT_INDEX[0]
     tr = ramp(slew, hdr)
-    for settle in (SETTLE_NS[ctx['corner']], 2 * SETTLE_NS[ctx['corner']], 4 * SETTLE_NS[ctx['corner']]):
+    base = SETTLE_NS[ctx['corner']] + SETTLE_NS_PER_PF * max(ctx['idx2'])
+    for settle in (base, 2 * base, 4 * base):
         half = max(tr, ramp(tfast, hdr)) + settle
         r1 = 0.2
         f1, tf = r1 + half, r1 + 2 * half
@@ -264,14 +272,32 @@ def judge(ctx, raw, k, r2, f2, expect, tc, nominal):
     return ok, delay
 
 
-def search_job(ctx, kind, sense, i, j):
+def search_row_job(ctx, kind, sense, i):
+    """One table row (pin slew i) over the CLK slews; each point's first bracket is centred
+    on the previous point's result, widened with the change of CLK ramp."""
+    row, prev = [], None
+    for j in range(len(ctx['cidx'])):
+        seed = None
+        if prev is not None:
+            d = 0.05 + 0.2 * abs(ramp(ctx['cidx'][j], ctx['hdr']) - ramp(ctx['cidx'][j - 1], ctx['hdr']))
+            seed = (prev - d, prev + d)
+        prev = search_job(ctx, kind, sense, i, j, seed)[-1]
+        row.append(prev)
+    return kind, sense, i, row
+
+
+def search_job(ctx, kind, sense, i, j, seed=None):
     """Smallest passing offset for constraint `kind` at pin slew index i, CLK slew index j."""
     spec, hdr = ctx['spec'], ctx['hdr']
     sd, sc = ctx['cidx'][i], ctx['cidx'][j]
-    s = {'settle': SETTLE_NS[ctx['corner']],
-         'range': 0.5 + (ramp(sd, hdr) + ramp(sc, hdr)) / 2.0}
-    lo, hi = -s['range'], s['range']
-    for it in range(12):
+    # First bracket +-range (or the seed); a boundary outside it is searched out to +-2 range.
+    s = {'settle': CONSTRAINT_SETTLE_NS[ctx['corner']],
+         'range': 0.3 + (ramp(sd, hdr) + ramp(sc, hdr)) / 4.0}
+    lo, hi = seed if seed else (-s['range'], s['range'])
+    lo, hi = max(lo, -2 * s['range']), min(hi, 2 * s['range'])
+    nominal = None  # clk->Q of the first reference copy: decks differ by a ps in time steps
+    fail_max, pass_min = -np.inf, np.inf
+    for it in range(20):
         taus = list(np.linspace(lo, hi, N_OFFSETS))
         deck = Deck(ctx, 'c_%s_%s_%d_%d_%d' % (kind, sense, i, j, it))
         refs = []
@@ -280,21 +306,34 @@ def search_job(ctx, kind, sense, i, j):
             deck.add(w[0], CONSTRAINT_LOAD)
             refs.append(w[1:])
         raw = deck.run(refs[0][1] + 0.5)
-        r2, f2, expect, tc = refs[0]
-        ok0, nominal = judge(ctx, raw, 0, r2, f2, expect, tc, None)
+        ok0, ref_delay = judge(ctx, raw, 0, *refs[0], None)
         if not ok0:
             raise RuntimeError('%s %s (%d,%d): reference copy fails' % (kind, sense, i, j))
-        if kind == 'removal_rising':
-            nominal = None
+        if nominal is None and kind != 'removal_rising':
+            nominal = ref_delay
         passes = [judge(ctx, raw, k + 1, *refs[k + 1], nominal)[0] for k in range(len(taus))]
-        if all(passes) or not passes[-1]:   # outside the bracket: widen once to +-2 range
-            if hi - lo > 2 * s['range'] + 1e-9:
+        if os.environ.get('SEQ_DEBUG'):
+            sys.stderr.write('%s %s %d %d it%d nominal %s: %s\n' % (
+                kind, sense, i, j, it, nominal, ' '.join('%.4f%s' % (t, '+' if p else '-')
+                                                          for t, p in zip(taus, passes))))
+        for t, p in zip(taus, passes):
+            if p:
+                pass_min = min(pass_min, t)
+            else:
+                fail_max = max(fail_max, t)
+        if fail_max >= pass_min:
+            # A ps of time-step noise between decks blurs the boundary: keep the failing side.
+            return kind, sense, i, j, float(fail_max + RESOLUTION)
+        if pass_min == np.inf or fail_max == -np.inf:
+            if it > 0:
                 raise RuntimeError('%s %s (%d,%d): no pass/fail boundary within +-%.3g ns' % (
                     kind, sense, i, j, 2 * s['range']))
-            lo, hi = (-2 * s['range'], lo) if all(passes) else (hi, 2 * s['range'])
+            lo, hi = (hi, 2 * s['range']) if pass_min == np.inf else (-2 * s['range'], lo)
+            if hi - lo <= 0:
+                raise RuntimeError('%s %s (%d,%d): no pass/fail boundary within +-%.3g ns' % (
+                    kind, sense, i, j, 2 * s['range']))
             continue
-        last_fail = max(k for k, p in enumerate(passes) if not p)
-        lo, hi = taus[last_fail], taus[last_fail + 1]
+        lo, hi = fail_max, pass_min
         if hi - lo <= RESOLUTION:
             return kind, sense, i, j, float(hi)
     raise RuntimeError('%s %s (%d,%d): search did not converge' % (kind, sense, i, j))
@@ -346,8 +385,11 @@ def leakage_job(ctx):
         if rst:
             waves[rst] = (1, [] if st[rst] else [(tm, False, fast)])
         deck.add(waves, ctx['idx2'][0])
-    raw = deck.run(tend)
-    return states, [static_current(raw, k, tend, 0.5) * vdd * 1e12 for k in range(len(states))]
+    # Internal stack nodes left floating by the clock edges (pumped past VDD) relax over
+    # microseconds: run on to LEAK_RELAX_NS with gear steps (trap rings on such nodes).
+    raw = deck.run(LEAK_RELAX_NS, tmax_ns=2.0, gear=True)
+    return states, [static_current(raw, k, LEAK_RELAX_NS, 0.1 * LEAK_RELAX_NS) * vdd * 1e12
+                    for k in range(len(states))]
 
 
 # ---------------------------------------------------------------- driver
@@ -369,9 +411,7 @@ def plan_corner(spec, netlist, subckt, corner, work, hdr, cidx):
             senses = ('rise', 'fall') if kind in ('setup_rising', 'hold_rising') else ('rise',)
             for sense in senses:
                 for i in range(len(cidx)):
-                    for j in range(len(cidx)):
-                        jobs.append(('con', lambda k=kind, se=sense, i=i, j=j:
-                                     search_job(ctx, k, se, i, j)))
+                    jobs.append(('con', lambda k=kind, se=sense, i=i: search_row_job(ctx, k, se, i)))
     return ctx, jobs
 
 
@@ -408,9 +448,9 @@ def assemble(ctx, results, area):
         elif kind == 'leak':
             states, leak = r
         elif kind == 'con':
-            k, sense, i, j, v = r
+            k, sense, i, row = r
             n = len(ctx['cidx'])
-            cons.setdefault(k, {}).setdefault(sense + '_constraint', grid(n, n))[i][j] = v
+            cons.setdefault(k, {}).setdefault(sense + '_constraint', grid(n, n))[i] = row
     out = {'cell': spec['cell'], 'corner': corner, 'library': C.CORNERS[corner]['lib'],
            'vdd': ctx['vdd'], 'temperature': C.CORNERS[corner]['temp'],
            'footprint': spec.get('footprint', ''), 'inputs': spec['inputs'],

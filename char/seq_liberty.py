@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""Liberty groups of a flip-flop characterised by seq_characterize.py.
+
+Hook for liberty_writer.py (two calls; nothing else changes):
+  - write_cell(w, cell, delay_tmpl, power_tmpl): at the top of liberty_writer.write_cell,
+        if cell.get('sequential'):
+            return seq_liberty.write_cell(w, cell, delay_tmpl, power_tmpl)
+  - write_templates(w, cells): in liberty_writer.build_library right after the loop that
+    writes the lu_table/power templates (adds the constraint template, e.g. CONSTRAINT_4x4).
+
+The cell JSON's "templates" stay the kit's delay/power templates (build_library requires them
+equal across cells); the constraint table's template travels in "constraint_template".
+
+Run as a script it is liberty_writer.py with the hook installed (same arguments), which is
+how tests/char/test_seq_liberty.py and char/sta_read_check.sh exercise it before the hook
+is merged:
+  seq_liberty.py --corners tt,ss,ff --json-root build/char --out-dir build/lib
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+
+def _lw():
+    import liberty_writer  # imported late: liberty_writer imports this module in its hook
+    return liberty_writer
+
+
+def write_templates(w, cells):
+    """lu_table_template of every distinct constraint template among sequential cells."""
+    lw = _lw()
+    seen = {}
+    for c in cells:
+        t = c.get('constraint_template')
+        if not c.get('sequential') or not t:
+            continue
+        if t['name'] in seen and seen[t['name']] != t:
+            raise ValueError('%s: constraint template %s differs between cells' % (c['cell'], t['name']))
+        seen[t['name']] = t
+    for name in sorted(seen):
+        t = seen[name]
+        w.open('lu_table_template (%s)' % name)
+        w('variable_1 : %s;' % t['variable_1'])
+        w('variable_2 : %s;' % t['variable_2'])
+        w('index_1 ("%s");' % lw.glist(t['index_1']))
+        w('index_2 ("%s");' % lw.glist(t['index_2']))
+        w.close()
+
+
+def _related(cell):
+    pwr, gnd, bias = _lw().power_pins(cell)
+    out = []
+    if pwr:
+        out.append('related_power_pin : %s;' % pwr[0])
+    if gnd:
+        out.append('related_ground_pin : %s;' % gnd[0])
+    if bias:
+        out.append('related_bias_pin : "%s";' % ' '.join(bias))
+    return out
+
+
+def _constraint_timing(w, cell, con):
+    lw = _lw()
+    t = cell['constraint_template']
+    w.open('timing ()')
+    w('related_pin : "%s";' % con['related'])
+    w('timing_type : %s;' % con['type'])
+    for kind in ('rise_constraint', 'fall_constraint'):
+        if kind in con:
+            lw.write_table(w, kind, t['name'], t['index_1'], t['index_2'], con[kind])
+    w.close()
+
+
+def write_cell(w, cell, delay_tmpl, power_tmpl):
+    """cell group: ff (IQ,IQN), input pins with their constraints, Q with its arcs."""
+    lw = _lw()
+    g = lw.g
+    seq = cell['sequential']
+    ff = seq['ff']
+    w.open('cell (%s)' % cell['cell'])
+    w('area : %s;' % g(cell['area']))
+    if cell.get('footprint'):
+        w('cell_footprint : "%s";' % cell['footprint'])
+    w('cell_leakage_power : %s;' % g(cell['cell_leakage_power']))
+    for lk in cell.get('leakage', []):
+        w.open('leakage_power ()')
+        w('value : %s;' % g(lk['value']))
+        w('when : "%s";' % lk['when'])
+        w.close()
+    for p, kind in cell['supplies'].items():
+        w.open('pg_pin (%s)' % p)
+        w('pg_type : %s;' % lw.PG_TYPE[kind])
+        w('voltage_name : %s;' % p)
+        if kind in ('nwell', 'pwell'):
+            w('physical_connection : device_layer;')
+        w.close()
+    w.open('ff (%s,%s)' % (ff['iq'], ff['iqn']))
+    for k in ('next_state', 'clocked_on', 'clear', 'preset'):
+        if ff.get(k):
+            w('%s : "%s";' % (k, ff[k]))
+    w.close()
+    related = _related(cell)
+    for pin in cell['inputs']:
+        pd = cell['pins'][pin]
+        w.open('pin (%s)' % pin)
+        w('direction : input;')
+        if pin == seq['clock']:
+            w('clock : true;')
+        if pin == seq.get('data'):
+            w('nextstate_type : data;')
+        for r in related:
+            w(r)
+        rc, fc = pd['rise_capacitance'], pd['fall_capacitance']
+        w('capacitance : %s;' % g((rc + fc) / 2.0))
+        w('rise_capacitance : %s;' % g(rc))
+        w('rise_capacitance_range (%s);' % lw.glist(pd['rise_capacitance_range']))
+        w('fall_capacitance : %s;' % g(fc))
+        w('fall_capacitance_range (%s);' % lw.glist(pd['fall_capacitance_range']))
+        w('max_transition : %s;' % g(cell['index_1'][-1]))
+        for con in cell.get('constraints', []):
+            if con['pin'] == pin:
+                _constraint_timing(w, cell, con)
+        w.close()
+    for out, func in cell['outputs'].items():
+        w.open('pin (%s)' % out)
+        w('direction : output;')
+        w('function : "%s";' % func)
+        for r in related:
+            w(r)
+        w('max_capacitance : %s;' % g(cell['index_2'][-1]))
+        for arc in cell['arcs']:
+            if arc['to'] != out:
+                continue
+            w.open('timing ()')
+            w('related_pin : "%s";' % arc['from'])
+            w('timing_sense : %s;' % arc['sense'])
+            w('timing_type : %s;' % arc['type'])
+            for kind in ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition'):
+                if kind in arc['tables']:
+                    lw.write_table(w, kind, delay_tmpl, cell['index_1'], cell['index_2'],
+                                   arc['tables'][kind])
+            w.close()
+        pwr, _, _ = lw.power_pins(cell)
+        for arc in cell['arcs']:
+            t = arc['tables']
+            if arc['to'] != out or 'rise_power' not in t:
+                continue
+            w.open('internal_power ()')
+            w('related_pin : "%s";' % arc['from'])
+            if pwr:
+                w('related_pg_pin : %s;' % pwr[0])
+            for kind in ('rise_power', 'fall_power'):
+                lw.write_table(w, kind, power_tmpl, cell['index_1'], cell['index_2'], t[kind])
+            w.close()
+        w.close()
+    w.close()
+
+
+def install(lw):
+    """Wrap liberty_writer's write_cell and build_library with the hook (for the CLI)."""
+    base_cell, base_lib = lw.write_cell, lw.build_library
+
+    def write_cell_hooked(w, cell, delay_tmpl, power_tmpl):
+        if cell.get('sequential'):
+            return write_cell(w, cell, delay_tmpl, power_tmpl)
+        return base_cell(w, cell, delay_tmpl, power_tmpl)
+
+    def build_library_hooked(cells, corner):
+        text = base_lib(cells, corner)
+        if not any(c.get('sequential') for c in cells):
+            return text
+        # Insert the constraint templates before the first cell group.
+        w = lw.W()
+        w.ind = 1
+        write_templates(w, cells)
+        marker = '\n  cell ('
+        at = text.index(marker)
+        return text[:at] + '\n' + '\n'.join(w.lines) + text[at:]
+
+    lw.write_cell = write_cell_hooked
+    lw.build_library = build_library_hooked
+
+
+if __name__ == '__main__':
+    import liberty_writer
+    install(liberty_writer)
+    sys.exit(liberty_writer.main())

@@ -1,0 +1,24 @@
+# Settings shared by the YABIS run (config.mk) and the kit-library comparison (config_kit.mk),
+# so that both route the same Verilog with the same settings.
+# BLOCK_DESIGN: yb_block (sequential: needs yb_dffq_1/yb_dfrrq_1 in the Liberty) or yb_comb.
+YABIS_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
+BLOCK_DESIGN ?= yb_block
+BLOCK_CASES ?= $(YABIS_ROOT)/tests/cases/block
+
+export DESIGN_NAME = $(BLOCK_DESIGN)
+export PLATFORM    = ihp-sg13g2
+export VERILOG_FILES = $(BLOCK_CASES)/$(BLOCK_DESIGN).v \
+                       $(BLOCK_CASES)/yb_cell_sampler.v \
+                       $(BLOCK_CASES)/yb_ring_osc.v
+export SDC_FILE = $(BLOCK_CASES)/$(BLOCK_DESIGN).sdc
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.60
+export TNS_END_PERCENT = 100
+# No antenna diode in YABIS: no antenna repair in either run (check_antennas still reports).
+export SKIP_ANTENNA_REPAIR = 1
+# Diagnostic knob only (empty in CI): extra cells kept away from synthesis and the resizer,
+# e.g. BLOCK_DONT_USE="yb_nand2_1 yb_nor2_1" to route around a cell whose pins the router
+# cannot reach. run.py reports it in the report when set.
+BLOCK_DONT_USE ?=
+export DONT_USE_CELLS += $(BLOCK_DONT_USE)

@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+"""Route the YABIS test block with OpenROAD-flow-scripts and check it (issue 3).
+
+Steps (times in build/block/<design>/summary.json and reports/block.md):
+  1. setup_platform.sh: run-time platform copy without kit cells, yabis.cdl
+  2. ORFS on our library (flow/block/config.mk) into build/block/ours/
+  3. from 6_final.odb: write_cdl -include_fillers -masters yabis.cdl, cell statistics
+  4. DRC: kit run_drc.py --no_density on 6_final.gds (flow/drc.py): zero errors required
+  5. LVS: kit run_lvs.py deep (flow/lvs.py) against yabis.cdl + the written netlist
+  6. OpenSTA with our typ/slow/fast Liberty and the routed SPEF: zero warnings required
+  7. the same Verilog on the kit's own library (flow/block/config_kit.mk), in parallel with 4-6
+  8. reports/block.md
+Design: yb_block (sequential) when yb_dffq_1 and yb_dfrrq_1 are in our LEF, Liberty and GDS,
+else yb_comb (combinational + ring oscillator); BLOCK_DESIGN overrides. Exit status 0 only if
+the flow, DRC, LVS and STA all pass (the kit run is a comparison, not a verdict).
+Environment: NUM_CORES (default: all), BLOCK_DESIGN, BLOCK_SKIP_KIT=1, YABIS_LIB_DIR,
+YABIS_GDS, GDS_WAIT_S (wait for a missing build/gds/yabis.gds, default 600).
+"""
+import datetime
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+# the block's Verilog/SDC (BLOCK_CASES: another folder with the same file names, for tests)
+CASES = Path(os.environ.get("BLOCK_CASES", ROOT / "tests" / "cases" / "block"))
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+BUILD = ROOT / "build" / "block"
+PY = os.environ.get("PYTHON_EXE", sys.executable)
+KIT_PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
+CORNERS = (("typ", "yabis_typ_1p20V_25C.lib"), ("slow", "yabis_slow_1p08V_125C.lib"),
+           ("fast", "yabis_fast_1p32V_m40C.lib"))
+
+
+def log(msg):
+    print("[block %s] %s" % (time.strftime("%H:%M:%S"), msg), flush=True)
+
+
+def cells_in(path, pattern):
+    try:
+        return set(re.findall(pattern, Path(path).read_text(errors="replace"), re.M))
+    except OSError:
+        return set()
+
+
+def gds_cells(path):
+    try:
+        import klayout.db as kdb
+        lay = kdb.Layout()
+        lay.read(str(path))
+        return {c.name for c in lay.each_cell()}
+    except Exception:  # noqa: BLE001  (no klayout module: fall back to a byte search)
+        data = Path(path).read_bytes()
+        return {n.decode() for n in re.findall(rb"yb_[a-z0-9_]+", data)}
+
+
+class Run:
+    def __init__(self):
+        self.t0 = time.time()
+        self.nproc = os.cpu_count() or 1
+        self.cores = int(os.environ.get("NUM_CORES", self.nproc))
+        self.lib_dir = Path(os.environ.get("YABIS_LIB_DIR", ROOT / "lib"))
+        self.gds = Path(os.environ.get("YABIS_GDS", ROOT / "build" / "gds" / "yabis.gds"))
+        self.s = {"date": datetime.datetime.now().strftime("%Y-%m-%d %H:%M"), "stages": {},
+                  "problems": [], "nproc": self.nproc, "num_cores": self.cores}
+        self.ok = True
+
+    def save(self):
+        self.s["total_s"] = round(time.time() - self.t0, 1)
+        if hasattr(self, "rundir"):
+            (self.rundir / "summary.json").write_text(json.dumps(self.s, indent=2) + "\n")
+
+    def fail(self, msg):
+        self.ok = False
+        self.s["problems"].append(msg)
+        log("FAIL: " + msg)
+
+    def stage(self, name, t):
+        self.s["stages"][name] = round(time.time() - t, 1)
+        self.save()
+
+    # ------------------------------------------------------------------ inputs
+    def wait_inputs(self):
+        wait = float(os.environ.get("GDS_WAIT_S", "600"))
+        t = time.time()
+        while not self.gds.is_file():
+            if time.time() - t > wait:
+                raise SystemExit("block: %s missing after %.0f s" % (self.gds, wait))
+            log("waiting for %s (built by make all)" % self.gds)
+            time.sleep(20)
+        for f in [self.lib_dir / "yabis.lef"] + [self.lib_dir / l for _, l in CORNERS]:
+            if not f.is_file():
+                raise SystemExit("block: missing %s" % f)
+
+    def choose_design(self):
+        lib = cells_in(self.lib_dir / CORNERS[0][1], r"^\s*cell\s*\(\s*(\w+)\s*\)")
+        lef = cells_in(self.lib_dir / "yabis.lef", r"^MACRO\s+(\w+)")
+        gds = gds_cells(self.gds)
+        flops = {"yb_dffq_1", "yb_dfrrq_1"}
+        want = os.environ.get("BLOCK_DESIGN")
+        have = {c: (c in lib, c in lef, c in gds) for c in sorted(flops)}
+        if want:
+            design = want
+        elif all(all(v) for v in have.values()):
+            design = "yb_block"
+        else:
+            design = "yb_comb"
+            self.s["design_note"] = (
+                "Sequential block yb_block not run: flip-flops missing from our views "
+                "(Liberty/LEF/GDS: %s); the combinational + ring-oscillator block yb_comb "
+                "was routed instead." % ", ".join(
+                    "%s %s" % (c, "/".join("yes" if x else "no" for x in v))
+                    for c, v in have.items()))
+        # every explicitly instantiated cell must exist in all our views
+        src = "".join((CASES / f).read_text()
+                      for f in ("yb_cell_sampler.v", "yb_ring_osc.v", design + ".v"))
+        modules = set(re.findall(r"^\s*module\s+(\w+)", src, re.M))
+        used = set(re.findall(r"^\s*(yb_\w+)\s+u_", src, re.M)) - modules
+        missing = sorted(c for c in used if not (c in lib and c in lef and c in gds))
+        self.missing = missing
+        if missing:
+            self.fail("cells instantiated by the block but missing from our Liberty/LEF/GDS: "
+                      + ", ".join("%s (lib %s, lef %s, gds %s)" % (
+                          c, c in lib, c in lef, c in gds) for c in missing))
+        self.design = design
+        self.s["design"] = design
+        # where a Via1 can land on each Metal1 pin of our LEF (predicts DRT-0073)
+        pa = subprocess.run([PY, str(HERE / "pin_access.py"), str(self.lib_dir / "yabis.lef")],
+                            capture_output=True, text=True)
+        self.s["lef_pin_access"] = [l[4:] for l in pa.stdout.splitlines() if l.startswith("BAD")]
+        if os.environ.get("BLOCK_DONT_USE") or os.environ.get("BLOCK_CASES"):
+            self.s["design_note"] = (self.s.get("design_note", "") + " DIAGNOSTIC RUN, not the CI "
+                                     "configuration: BLOCK_CASES=%s BLOCK_DONT_USE=%s." % (
+                                         os.environ.get("BLOCK_CASES", "-"),
+                                         os.environ.get("BLOCK_DONT_USE", "-"))).strip()
+        self.s["views"] = "LEF/Liberty %s, GDS %s" % (
+            os.path.relpath(self.lib_dir, ROOT), os.path.relpath(self.gds, ROOT))
+        self.rundir = BUILD / design
+        if self.rundir.exists():
+            shutil.rmtree(self.rundir)
+        self.rundir.mkdir(parents=True)
+        log("design %s; run dir %s" % (design, self.rundir))
+
+    # ------------------------------------------------------------------ ORFS
+    def orfs_cmd(self, config, work, cores):
+        work = Path(work)
+        for sub in ("results", "logs", "reports", "objects"):
+            shutil.rmtree(work / sub / "ihp-sg13g2" / self.design, ignore_errors=True)
+        work.mkdir(parents=True, exist_ok=True)
+        env = dict(os.environ)
+        env["PDK"] = "ihp-sg13g2"
+        env["BLOCK_DESIGN"] = self.design
+        env["BLOCK_CASES"] = str(CASES)
+        env.setdefault("YABIS_LIB_DIR", str(self.lib_dir))
+        env.setdefault("YABIS_GDS", str(self.gds))
+        cmd = ["make", "-C", str(work), "-f", str(FLOW_HOME / "Makefile"),
+               "DESIGN_CONFIG=%s" % config, "WORK_HOME=%s" % work, "NUM_CORES=%d" % cores,
+               "FLOW_HOME=%s" % FLOW_HOME]
+        return cmd, env
+
+    def orfs_dirs(self, work):
+        base = Path(work)
+        return (base / "results/ihp-sg13g2" / self.design / "base",
+                base / "logs/ihp-sg13g2" / self.design / "base")
+
+    # ------------------------------------------------------------------ steps
+    def run(self):
+        self.wait_inputs()
+        t = time.time()
+        subprocess.run(["bash", str(HERE / "setup_platform.sh")], check=True)
+        self.choose_design()
+        self.stage("setup", t)
+
+        if self.missing:
+            self.s["ours_flow"] = "not run: cells missing from our views"
+            return self.finish()
+        ours, kit = BUILD / "ours", BUILD / "kit"
+        res, logs = self.orfs_dirs(ours)
+        self.s["ours_logdir"] = str(logs)
+        t = time.time()
+        cmd, env = self.orfs_cmd(HERE / "config.mk", ours, self.cores)
+        log("ORFS on YABIS (log %s)" % (self.rundir / "orfs_ours.log"))
+        with open(self.rundir / "orfs_ours.log", "w") as f:
+            rc = subprocess.call(cmd, env=env, stdout=f, stderr=subprocess.STDOUT)
+        self.stage("orfs_ours", t)
+        gds = res / "6_final.gds"
+        if rc != 0 or not gds.is_file():
+            errs = re.findall(r"^(?:\[ERROR |ERROR:)[^\n]*", (self.rundir / "orfs_ours.log").read_text(
+                errors="replace"), re.M)
+            self.s["ours_flow"] = "FAIL (%d ORFS errors; first: %s)" % (
+                len(errs), errs[0] if errs else "see orfs_ours.log")
+            self.fail("ORFS flow on our library: " + self.s["ours_flow"])
+            self.summarise_access_errors(errs)
+        else:
+            self.s["ours_flow"] = "routed (%s violations after detailed route)" % self.drt_violations(logs)
+
+        # the kit comparison runs beside our checks
+        kit_proc = None
+        if os.environ.get("BLOCK_SKIP_KIT") != "1":
+            kcmd, kenv = self.orfs_cmd(HERE / "config_kit.mk", kit, max(1, self.cores // 2))
+            kit_log = open(self.rundir / "orfs_kit.log", "w")
+            t_kit = time.time()
+            log("ORFS on the kit's library, in the background (log %s)" % kit_log.name)
+            kit_proc = subprocess.Popen(kcmd, env=kenv, stdout=kit_log, stderr=subprocess.STDOUT)
+
+        if self.s["ours_flow"].startswith("routed"):
+            self.checks(res)
+
+        if kit_proc:
+            rc = kit_proc.wait()
+            self.s["stages"]["orfs_kit"] = round(time.time() - t_kit, 1)
+            kres, klogs = self.orfs_dirs(kit)
+            self.s["kit_logdir"] = str(klogs)
+            if rc == 0 and (kres / "6_final.odb").is_file():
+                self.s["kit_flow"] = "routed"
+                self.post(kres, self.rundir / "kit_stats.json", None)
+                kit_lib = KIT_PLATFORM / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+                self.sta(kres, kit_lib, self.rundir / "sta_kit_typ.log")
+            else:
+                self.s["kit_flow"] = "FAIL (see %s)" % (self.rundir / "orfs_kit.log")
+                self.s["problems"].append("kit comparison run failed: see orfs_kit.log")
+        return self.finish()
+
+    def finish(self):
+        self.save()
+        out = ROOT / "reports" / "block.md"
+        subprocess.run([PY, str(HERE / "report.py"), str(self.rundir), str(out)], check=True)
+        self.save()
+        log("%s in %.0f s: %s" % (self.design, time.time() - self.t0, "PASS" if self.ok else "FAIL"))
+        return 0 if self.ok else 1
+
+    def drt_violations(self, logs):
+        m = json.loads((logs / "5_2_route.json").read_text()) if (logs / "5_2_route.json").is_file() else {}
+        return m.get("detailedroute__route__drc_errors", "?")
+
+    def summarise_access_errors(self, errs):
+        n = {}
+        for e in errs:
+            m = re.search(r"No access point for \S+/(\w+) \((\w+)\)", e)
+            if m:
+                n[(m.group(2), m.group(1))] = n.get((m.group(2), m.group(1)), 0) + 1
+        for (cell, pin), k in sorted(n.items()):
+            self.s["problems"].append("pin access (DRT-0073, no access point): %s pin %s, %d instance(s)"
+                                      % (cell, pin, k))
+
+    def post(self, res, stats, cdl_out):
+        env = dict(os.environ, BLOCK_ODB=str(res / "6_final.odb"), BLOCK_STATS=str(stats),
+                   BLOCK_MASTERS_CDL=str(BUILD / "yabis.cdl"), BLOCK_CDL_OUT=str(cdl_out or ""))
+        with open(stats.with_suffix(".log"), "w") as f:
+            rc = subprocess.call(["openroad", "-no_init", "-no_splash", "-exit",
+                                  str(HERE / "block_post.tcl")], env=env, stdout=f,
+                                 stderr=subprocess.STDOUT)
+        if rc != 0:
+            self.fail("block_post.tcl failed: see %s" % stats.with_suffix(".log"))
+
+    def sta(self, res, lib, out):
+        env = dict(os.environ, STA_TOP=self.design, STA_LIB=str(lib),
+                   STA_NETLIST=str(res / "6_final.v"), STA_SDC=str(res / "6_final.sdc"),
+                   STA_SPEF=str(res / "6_final.spef"))
+        with open(out, "w") as f:
+            rc = subprocess.call(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "sta.tcl")],
+                                 env=env, stdout=f, stderr=subprocess.STDOUT)
+        return rc
+
+    def checks(self, res):
+        t = time.time()
+        cdl = self.rundir / ("%s.cdl" % self.design)
+        self.post(res, self.rundir / "ours_stats.json", cdl)
+        lvs_net = self.rundir / ("%s_lvs.cdl" % self.design)
+        lvs_net.write_text((BUILD / "yabis.cdl").read_text() + "\n" + cdl.read_text())
+        self.stage("write_cdl_stats", t)
+
+        t = time.time()
+        drc_cmd = [PY, str(ROOT / "flow" / "drc.py"), "--gds", str(res / "6_final.gds"),
+                   "--top", self.design, "--run-dir", str(self.rundir / "drc")]
+        rc = subprocess.call(drc_cmd)
+        res_json = self.rundir / "drc" / "drc_result.json"
+        if rc != 0 and res_json.is_file() and json.loads(res_json.read_text()).get("errors_total") is None:
+            # KLayout crashed (no result database; seen once as SIGSEGV under heavy load):
+            # run it once more; a run that reports errors is never repeated
+            (self.rundir / "drc").rename(self.rundir / "drc_crashed")
+            self.s["problems"].append("DRC tool crashed once (no result database; "
+                                      "drc_crashed/run_drc.out); run again")
+            rc = subprocess.call(drc_cmd)
+        self.stage("drc", t)
+        if rc != 0:
+            self.fail("DRC of the routed block: see %s" % (self.rundir / "drc" / "drc_result.json"))
+
+        t = time.time()
+        rc = subprocess.call([PY, str(ROOT / "flow" / "lvs.py"), "--gds", str(res / "6_final.gds"),
+                              "--top", self.design, "--netlist", str(lvs_net),
+                              "--run-dir", str(self.rundir / "lvs")])
+        self.stage("lvs", t)
+        if rc != 0:
+            self.fail("LVS of the routed block: see %s" % (self.rundir / "lvs" / "lvs_result.json"))
+
+        t = time.time()
+        for corner, lib in CORNERS:
+            out = self.rundir / ("sta_%s.log" % corner)
+            rc = self.sta(res, self.lib_dir / lib, out)
+            bad = re.findall(r"^(?:Warning|Error)\b.*$", out.read_text(errors="replace"), re.M)
+            if rc != 0 or bad:
+                self.fail("OpenSTA %s: exit %d, %d warnings/errors (first: %s)" % (
+                    corner, rc, len(bad), bad[0] if bad else "-"))
+            else:
+                log("OpenSTA %s: 0 warnings" % corner)
+        self.stage("sta", t)
+
+
+if __name__ == "__main__":
+    sys.exit(Run().run())

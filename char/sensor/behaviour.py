@@ -39,16 +39,21 @@ def noise(side, corner, temp, X, Y, edges=NOISE_EDGES, period=NOISE_PERIOD, **kw
             'edges': edges}
 
 
-def reset_clears(side, corner, temp, X, Y, ipk, **kw):
-    """Fault sets the flag; a RESET pulse after the window clears it; it stays clear.
+RESET_AFTER = 80e-9     # reset this long after the fault: the well has returned to its tie
+                        # (time constant about 15 ns), so the amplifier no longer sees it
 
-    Returns flag level before the reset, and the maximum flag level from 1 ns after the
-    reset pulse to 6 ns after it.
+
+def reset_clears(side, corner, temp, X, Y, ipk, **kw):
+    """Fault sets the flag; it holds until a RESET pulse RESET_AFTER the fault, which
+    clears it; it stays clear.
+
+    Returns flag level just before the reset, and the maximum flag level from 1 ns after
+    the reset pulse to 6 ns after it.
     """
-    t_on = bench.T_FAULT + bench.WINDOW
+    t_on = bench.T_FAULT + RESET_AFTER
     t_off = t_on + 1e-9
     r = bench.run(bench.deck(side, corner, temp, X, Y, fault_ipk=ipk, tstop=t_off + 6e-9,
-                             reset_pulses=[(t_on, t_off)], saves=['FLAG'], **kw))
+                             tstep=100e-12, reset_pulses=[(t_on, t_off)], saves=['FLAG'], **kw))
     t, f = r['time'], r['v(flag)']
     return {'before': float(f[t <= t_on][-1]),
             'after_max': float(f[t >= t_off + 1e-9].max())}
@@ -62,3 +67,17 @@ def supply(side, corner, temp, X, Y, sleep, **kw):
     return {'i_sensor': -_mean_after(t, r['i(vdds)'], 10e-9),
             'i_block': -_mean_after(t, r['i(vdd)'], 10e-9),
             'flag_end': float(r['v(flag)'][-1])}
+
+
+def well_tie(side, corner, temp, X, Y, sleep, offset=0.2, **kw):
+    """Well voltage with the bias reference moved `offset` V towards forward bias.
+
+    Awake the tie must take the well to the reference; asleep the sleep transistor must
+    take it to its rail against the tie. Returns the well voltage, reference and rail (V).
+    """
+    ref = offset if side == 'n' else bench.VDD - offset
+    r = bench.run(bench.deck(side, corner, temp, X, Y, sleep=sleep, tstop=12e-9, tstep=100e-12,
+                             saves=[calib.WELL[side]], vbn=ref if side == 'n' else 0.0,
+                             vbp=ref if side == 'p' else bench.VDD, **kw))
+    return {'well': float(r['v(%s)' % calib.WELL[side].lower()][-1]), 'ref': ref,
+            'rail': 0.0 if side == 'n' else bench.VDD}

@@ -51,21 +51,26 @@ def _inst(name, netlist, subckt, conn, params=''):
 
 
 def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, tstop=T_FAULT + WINDOW,
-         tstep=50e-12, load=LOAD, sensor=None, saves=None, extra=(), reset_pulses=()):
+         tstep=50e-12, load=LOAD, sensor=None, saves=None, extra=(), reset_pulses=(),
+         vbn=0.0, vbp=VDD, hold_ic=None):
     """Text of one bench.
 
     side 'n': sensor on the p-well (victim C0N1, fault out of the node into the well);
     side 'p': sensor on the NWell (victim C0N2, fault out of the well into the node).
     The other well is held at its rail by a source. inputs: dict IN k -> source spec
     (default: all 0 V, so C0N1 high / C0N2 low). reset_pulses: extra (t_on, t_off) RESET pulses.
+    vbn / vbp: the bulk-bias references the pads drive (default: the rails).
+    hold_ic: {node: volts} -> instead of the usual run, a long transient (tstop, RESET low)
+    from the operating point found with those nodes held at those values (.ic): a latch
+    state that is not a DC state decays by leakage.
     """
     sensor = sensor or SENSOR[side]
     L = ['* yb_bbics bench side=%s corner=%s T=%g X=%g Y=%g ipk=%g' % (side, corner, temp, X, Y, fault_ipk)]
     L += model_lines(corner, temp)
     L += ['.include %s' % load, '.include %s' % sensor]
     # the sensor has its own supply source VDDS so its current is measured apart from the block's
-    L += ['VDD VDD 0 %g' % VDD, 'VDDS VDDS 0 %g' % VDD, 'VSS VSS 0 0', 'VBN VBN 0 0',
-          'VBP VBP 0 %g' % VDD]
+    L += ['VDD VDD 0 %g' % VDD, 'VDDS VDDS 0 %g' % VDD, 'VSS VSS 0 0', 'VBN VBN 0 %g' % vbn,
+          'VBP VBP 0 %g' % vbp]
     lc = {'VDD': 'VDD', 'VSS': 'VSS', 'VISO': 'VDD', 'VSUB': 'VSS', 'C0N1': 'C0N1', 'C0N2': 'C0N2',
           'VPW': 'VPW' if side == 'n' else 'VSS', 'VNW': 'VNW' if side == 'p' else 'VDD'}
     for k in range(10):
@@ -80,7 +85,9 @@ def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, t
     pw = ['0 %g' % VDD, '%g %g' % (T_RESET, VDD), '%g 0' % (T_RESET + 50e-12)]
     for on, off in reset_pulses:
         pw += ['%g 0' % on, '%g %g' % (on + 50e-12, VDD), '%g %g' % (off, VDD), '%g 0' % (off + 50e-12)]
-    L.append('VRESET RESET 0 PWL(%s)' % ' '.join(pw))
+    L.append('VRESET RESET 0 %s' % ('0' if hold_ic else 'PWL(%s)' % ' '.join(pw)))
+    if hold_ic:
+        L.append('.ic %s' % ' '.join('v(%s)=%g' % kv for kv in hold_ic.items()))
     if fault_ipk > 0:
         if side == 'n':
             L.append(fault.source_line('IFAULT', 'C0N1', 'VPW', fault_ipk, T_FAULT))
@@ -89,7 +96,8 @@ def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, t
     L += list(extra)
     sv = saves or ['FLAG', 'FLAG_N', 'C0N1', 'C0N2', 'VPW' if side == 'n' else 'VNW']
     L += ['.control', 'set filetype=binary', 'save %s' % ' '.join('v(%s)' % s for s in sv)
-          + ' i(VDD) i(VDDS) i(VBN) i(VBP)', 'tran %g %g' % (tstep, tstop), 'write out.raw',
+          + ' i(VDD) i(VDDS) i(VBN) i(VBP)', 'tran %g %g' % (tstep, tstop),
+          'write out.raw',
           '.endc', '.end']
     return '\n'.join(L) + '\n'
 

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Entry points of the sensor calibration (for the Makefile).
+
+  flow.py heavy [--jobs N] [--out-dir build/sensor/heavy] [--publish] [--resume]
+      every corner (tt ss ff sf fs) x -40/27/125 C: pulse amplitudes, X = 1..10 calibration,
+      design point, response/reset/noise/leakage at the design point, report and plot.
+  flow.py typ   [--jobs N] [--out-dir build/sensor/typ]
+      the X = 1..10 calibration at tt 27 C alone (the committed calibration_typ27.csv).
+  flow.py ci    [--jobs N]
+      the fast subset: the checks of tests/sensor (tt and ss corners) on the committed
+      design point and pulse table, with their planted faults.
+--publish copies the tables, design point and report into reports/sensor/.
+--resume skips a step whose outputs exist (the step times of the run are still logged).
+Step times go to <out-dir>/times.json.
+"""
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.abspath(os.path.join(HERE, '..', '..'))
+REPORTS = os.path.join(ROOT, 'reports', 'sensor')
+ALL_CORNERS = 'tt,ss,ff,sf,fs'
+ALL_TEMPS = '-40,27,125'
+
+
+def step(times, name, outputs, cmd, resume):
+    if resume and all(os.path.exists(o) for o in outputs):
+        print('== %s: kept (%s)' % (name, ', '.join(os.path.basename(o) for o in outputs)))
+        return
+    print('== %s' % name, flush=True)
+    t = time.time()
+    subprocess.run([sys.executable] + cmd, check=True, cwd=ROOT)
+    times[name] = round(time.time() - t, 1)
+    print('== %s done in %.0f s' % (name, times[name]), flush=True)
+
+
+def heavy(a, times):
+    d = a.out_dir
+    J = ['--jobs', str(a.jobs)]
+    pul, cal, dp = (os.path.join(d, f) for f in ('pulse_amplitudes.csv', 'calibration.csv',
+                                                   'design_point.json'))
+    step(times, 'pulses', [pul], [os.path.join(HERE, 'pulse_table.py'), '--corners', ALL_CORNERS,
+                                  '--temps=' + ALL_TEMPS, '--out', pul] + J, a.resume)
+    step(times, 'calibration', [cal], [os.path.join(HERE, 'calibrate.py'), '--pulses', pul,
+                                       '--corners', ALL_CORNERS, '--temps=' + ALL_TEMPS,
+                                       '--xs', '1-10', '--out', cal] + J, a.resume)
+    step(times, 'design_point', [dp], [os.path.join(HERE, 'design_point.py'), '--calib', cal,
+                                       '--out', dp], a.resume)
+    outs = [os.path.join(d, f) for f in ('response.csv', 'reset.csv', 'noise.csv', 'leakage.csv')]
+    step(times, 'design_point_benches', outs,
+         [os.path.join(HERE, 'point.py'), '--design', dp, '--pulses', pul, '--corners', ALL_CORNERS,
+          '--temps=' + ALL_TEMPS, '--out-dir', d] + J, a.resume)
+    step(times, 'report', [os.path.join(d, 'calibration.md')],
+         [os.path.join(HERE, 'report.py'), '--dir', d], False)
+    if a.publish:
+        os.makedirs(REPORTS, exist_ok=True)
+        for f in ('pulse_amplitudes.csv', 'calibration.csv', 'design_point.json', 'response.csv',
+                  'reset.csv', 'noise.csv', 'leakage.csv', 'calibration.md',
+                  'calibration_typ27.csv', 'overhead.csv'):
+            shutil.copy(os.path.join(d, f), REPORTS)
+        print('published to', REPORTS)
+
+
+def typ(a, times):
+    d = a.out_dir
+    pul, cal = os.path.join(d, 'pulse_amplitudes.csv'), os.path.join(d, 'calibration_typ27.csv')
+    J = ['--jobs', str(a.jobs)]
+    step(times, 'pulses', [pul], [os.path.join(HERE, 'pulse_table.py'), '--corners', 'tt',
+                                  '--temps=27', '--out', pul] + J, a.resume)
+    step(times, 'calibration', [cal], [os.path.join(HERE, 'calibrate.py'), '--pulses', pul,
+                                       '--corners', 'tt', '--temps=27', '--xs', '1-10',
+                                       '--out', cal] + J, a.resume)
+
+
+def ci(a, times):
+    step(times, 'tests', [], [os.path.join(ROOT, 'tests', 'sensor', 'run_all.py'),
+                              '--jobs', str(a.jobs)], False)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument('target', choices=['heavy', 'typ', 'ci'])
+    ap.add_argument('--jobs', type=int, default=os.cpu_count() or 1)
+    ap.add_argument('--out-dir', default=None)
+    ap.add_argument('--publish', action='store_true')
+    ap.add_argument('--resume', action='store_true')
+    a = ap.parse_args()
+    a.out_dir = os.path.abspath(a.out_dir or os.path.join(ROOT, 'build', 'sensor', a.target))
+    os.makedirs(a.out_dir, exist_ok=True)
+    times = {}
+    t0 = time.time()
+    try:
+        {'heavy': heavy, 'typ': typ, 'ci': ci}[a.target](a, times)
+    finally:
+        times['total_wall_s'] = round(time.time() - t0, 1)
+        times['jobs'] = a.jobs
+        with open(os.path.join(a.out_dir, 'times.json'), 'w') as f:
+            json.dump(times, f, indent=1)
+        print('times:', times)
+
+
+if __name__ == '__main__':
+    main()

@@ -1,0 +1,85 @@
+# yb_bbics_n / yb_bbics_p: how the sensors were reconstructed
+
+Reference: bastos2012 (`docs/references/bastos2012_sibbics.txt`), sections 3 and 4; its Fig. 2
+is not in the text. Measured numbers are in `reports/sensor/calibration.md`; the scale of
+the problem is in `/work/shared/SENSOR_FACTS.md`.
+
+## What is kept from the paper and what had to change
+
+Kept: a flag latch of four transistors 5-8 (5 and 7 long and weak, 6 and 8 sized by X); the
+monitored bulk reaching the latch through transistor 2; a sleep transistor 9 tying the bulk to
+its rail; the amplifier's bias going off in sleep; a reset; the design factors X and Y and the
+paper's calibration (for each X, the smallest Y that latches the flag for the minimum fault and
+the largest Y whose flag stays clear without a fault, both by bisection).
+
+Changed, because of scale: at 1.2 V on SG13G2 the minimum fault lifts the isolated p-well by
+only about 60-70 mV (NWell: about 150 mV, its capacitance is smaller), and a latch alone trips
+at hundreds of mV. So transistor 2 is the input of a differential amplifier that compares the
+well with the pad's bias reference (VBN / VBP) and reaches the latch through a set device.
+The amplifier's offset is set by Y, which makes the paper's "Y too large: the flag latches
+with no fault" a plain property of the amplifier (Y = 8 balances its inputs).
+
+## NMOS side (yb_bbics_n), device by device
+
+| device | role | why this way |
+|---|---|---|
+| M1 | bulk tie, NMOS 0.15/3 µm, gate at VDD, VPW_MON to VBN | Tens of kΩ: 20 nA of well leakage moves the well 1-2 mV, while the well's ~265 fF gives a time constant of 12-24 ns, so the fault's charge shows as a voltage step the amplifier can see. Sits in the monitored well (bulk = VPW_MON) so VBN may bias the well either way. |
+| M2 | amplifier input on the well (the paper's transistor 2), PMOS 8·Wmin/0.5 | A PMOS pair works with both inputs near 0 V (an NMOS pair would need gates above its tail). |
+| M3 | amplifier input on VBN, PMOS Y·Wmin/0.5 | Y sets the built-in offset: about n·kT/q·ln(8/Y) in weak inversion. Comparing against VBN (not VSS) keeps the threshold when the pad forward/reverse biases the well. |
+| M4 | tail, PMOS 0.15/4, gate = SLEEP | Long: about 1 µA. Off in sleep, so the sleep mode removes the bias current (SENSOR_FACTS: orders of magnitude). |
+| M10, M11 | NMOS mirror, 0.3/1 | Single-ended output B: rises when M3's current beats M2's. |
+| M5, M7 | latch pull-ups, PMOS 0.15/4 (long, weak: the paper's "high ohmic") | The set device only has to overcome these. |
+| M6, M8 | latch pull-downs, NMOS X·Wmin/0.13 (the paper's X) | Hold the latch; X also moves the latch's trip point. |
+| M12 | set device, NMOS 2·X·Wmin/0.13, gate B, pulls node1 | Scaled with X so that X keeps the paper's sense (a larger X amplifies more: Ymax falls with X, as in the paper's Table 1). |
+| M9 | sleep transistor, NMOS 1/0.13, well to VSS, gate SLEEP | Stronger than M1, so in sleep the well goes to ground whatever VBN is. |
+| M13, M13B, MR1/MR2 | reset: M13 drops FN, M13B lifts node1, MR1/MR2 invert RESET | Resetting one node only fought the weak latch devices and needed pulses of several ns. |
+| M14-M17 | FLAG = not node1, FLAG_N = not FLAG | Taken from node1, the node the set device drives hard. |
+
+FN is the paper's Flag_N (rises on a fault); FLAG = 1 means "fault seen".
+
+## PMOS side (yb_bbics_p)
+
+The complement (NMOS pair, PMOS mirror, latch with weak NMOS pull-downs and X-sized PMOS
+pull-ups, PMOS set device 4·X·Wmin, PMOS sleep transistor tying the NWell to VDD through an
+internal SLEEP inverter), with one addition: two matched NMOS source followers (MF2, MF3 with
+long current sinks MF2S, MF3S, off in sleep) shift both inputs from near VDD to about 0.7 V.
+Without them the NMOS pair (inputs at VDD, body effect) and the PMOS mirror need about the same
+0.45 V, which left 10-70 mV of drain-source room for the pair: it worked as an absolute, not a
+differential, detector, and its window moved across corners until none was common. A PMOS pair
+cannot take inputs at VDD. The followers cost four devices and about 1 µA.
+
+## X and Y in this reconstruction
+
+- Y = W(M3)/Wmin against W(M2) = 8·Wmin. Small Y: the amplifier needs a large well step
+  (Ymin); Y near 8: millivolts suffice, and above about 8 it trips without a fault (Ymax).
+- X = W(M6) = W(M8) in Wmin; the set device M12 is 2·X (NMOS side) or 4·X (PMOS side)
+  in Wmin. X sets how hard the amplifier output must drive to flip the latch.
+- The design point is chosen over every corner and temperature: the X whose common window
+  [max Ymin, min Ymax] is widest, and Y at its geometric centre (`design_point.py`).
+
+## Benches (char/sensor)
+
+- Monitored block: `schematics/sensors/yb_bbics_load.spice` (10 chains of 10 minimum
+  inverters, NMOS on one isolated p-well, PMOS on one NWell), a parameter of every bench.
+- Well junctions: the kit's isolbox model gives about 200 fF, but whenever the well is held
+  through a resistance (as here, the tie) ngspice's operating point lands on a false solution
+  near -8.5 V (in the breakdown region of its inner diode) whatever the options tried
+  (gmin/source stepping off, nodeset, ic, KLU). The p-well junction is therefore a linear
+  200 fF; the NWell uses the kit's ddnwpsub diode, which converges (about 43 fF for
+  16.5 x 20 µm). The extracted layout will replace both.
+- Fault: `fault.py`, bastos2012 eq. (1) with tr = 5 ps and tf solved for 50 ps width at half
+  peak, written as a finely sampled PWL source (each sample is a simulator breakpoint, so the
+  rest of the bench can take 50 ps steps). Victims: C0N1 (NMOS side; IN0 low so its NMOS is
+  off; current drawn from the node into the p-well) and C0N2 (PMOS side; PMOS off; current
+  drawn from the NWell into the node).
+- Flag criterion: FLAG above VDD/2 within 20 ns of the fault, not before it, and still set at
+  the end of the window (a glitch is not a latch).
+- Reset is exercised 80 ns after the fault: the well returns to its tie with a 12-24 ns time
+  constant; a reset while the well is still lifted sets the flag again, as it should.
+
+## Known limits
+
+- No mismatch analysis: the threshold margin is about ±20 % in Y on the NMOS side, a few
+  millivolts at the pair's input; the pair's random offset is of the same order. A Monte Carlo
+  run with the kit's mismatch models is the next step before tape-out.
+- The bench's bias pads are ideal sources; VBN/VBP range not swept.

@@ -1,0 +1,29 @@
+# char/sensor: fault, calibration and benches of the bulk current sensors
+
+Entry points (Python 3 + numpy; ngspice; the kit under $PDK_ROOT or $KIT):
+
+```
+python3 char/sensor/flow.py heavy [--jobs N] [--publish] [--resume]   # make sensor-calib
+python3 char/sensor/flow.py typ   [--jobs N]      # X = 1..10 at tt 27 C only
+python3 char/sensor/flow.py ci    [--jobs N]      # = python3 tests/sensor/run_all.py
+```
+
+Outputs go to build/sensor/<target>/; `heavy --publish` copies tables, design point and
+calibration.md into reports/sensor/ (the plot, calibration.svg, stays in build/).
+
+| file | one concept |
+|---|---|
+| fault.py | bastos2012 eq. (1) pulse, 50 ps wide at half peak, as a PWL source |
+| bench.py | one deck: a sensor + the monitored block (both netlists are parameters) |
+| search.py | bisection on a monotone yes/no property (k probes a round) |
+| calib.py | victim-to-50 % test, flag test, Ymin(X), Ymax(X) |
+| pulse_table.py | fault amplitude per side / corner / temperature |
+| calibrate.py | the X/Y table |
+| design_point.py | widest common window over all conditions -> (X, Y) |
+| behaviour.py, point.py | response, reset, switching noise, supply and well tie at the design point |
+| devices.py | device list of a netlist (CDL twin check, area estimate) |
+| paper_table.py | reads the paper's Table 1 from docs/references at report time |
+| report.py, svgplot.py | calibration.md, overhead.csv, calibration.svg |
+| jobs.py | parallel tasks (SENSOR_JOBS or --jobs) |
+
+Design notes: DESIGN.md. Checks: tests/sensor/run_all.py.

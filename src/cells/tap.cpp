@@ -61,11 +61,9 @@ geom::Cell& draw_tap(geom::Library& lib) {
   // P+ for the ptap (pSD.c1).
   cell.add_rect(tech::pSD, Rect(kTieX0 - rule::pSD_c1, kPtapY0 - rule::pSD_c1,
                                 kTieX1 + rule::pSD_c1, kPtapY1 + rule::pSD_c1));
-  // Pins stop half of M2.b short of the row edges: a tap in the next row, mirrored, may
-  // put its VPW strip on the same x as this one's VNW.
-  const Coord half = rule::M2_a / 2, end = (rule::M2_b + 1) / 2 / geom::kGrid * geom::kGrid + geom::kGrid;
-  add_metal2_pin(cell, Rect(kVnwX - half, end, kVnwX + half, row::kHeight - end), "VNW");
-  add_metal2_pin(cell, Rect(kVpwX - half, end, kVpwX + half, row::kHeight - end), "VPW");
+  const Coord half = rule::M2_a / 2;
+  add_metal2_pin(cell, Rect(kVnwX - half, 0, kVnwX + half, row::kHeight), "VNW");
+  add_metal2_pin(cell, Rect(kVpwX - half, 0, kVpwX + half, row::kHeight), "VPW");
   return cell;
 }
 

@@ -184,10 +184,12 @@ def analyse_timing(ctx, raw, k, times, out_rises_with_input, cl):
     return res
 
 
-def run_timing_job(ctx, arc, side, out_hi_when_from_hi, i, slew, loads):
+def run_timing_job(ctx, a, arc, side, out_hi_when_from_hi, i, slew, loads):
     settle = SETTLE_NS[ctx['corner']]
     for attempt in range(4):
-        c = dict(ctx, arc=arc, name_hint='t_%s_%s_%d' % (arc['from'], arc['to'], i))
+        # The arc index keeps two arcs of the same pins (xor: A->X when B, when !B) from
+        # sharing a deck and raw file while both run.
+        c = dict(ctx, arc=arc, name_hint='t%d_%s_%s_%d' % (a, arc['from'], arc['to'], i))
         deck, times = timing_deck(c, arc, side, slew, loads, settle)
         C.run_ngspice(deck, ctx['work'], c['name_hint'])
         raw = C.read_raw(os.path.join(ctx['work'], c['name_hint'] + '.raw'))
@@ -249,8 +251,8 @@ def plan_corner(spec, netlist, subckt, corner, work, hdr, step_scale=1.0):
                 arc['from'], arc['to'], arc['sense'], sense, side))
         arcs_setup.append((arc, side, hi, sense))
         for i, slew in enumerate(idx1):
-            jobs.append(('t', a, (lambda arc=arc, side=side, hi=hi, i=i, slew=slew:
-                                  run_timing_job(ctx, arc, side, hi, i, slew, idx2))))
+            jobs.append(('t', a, (lambda a=a, arc=arc, side=side, hi=hi, i=i, slew=slew:
+                                  run_timing_job(ctx, a, arc, side, hi, i, slew, idx2))))
     states = [dict(zip(spec['inputs'], v))
               for v in itertools.product((0, 1), repeat=len(spec['inputs']))]
     jobs.append(('l', None, lambda: leakage_job(ctx, states)))

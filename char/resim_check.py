@@ -78,7 +78,7 @@ def main(argv=None):
     ctx = dict(spec=spec, cell=a.cell, netlist=os.path.abspath(a.netlist), subckt=name,
                ports=ports, corner=a.corner, vdd=vdd, hdr=hdr, work=work)
     side, hi = CH.sensitize(spec, arc)
-    _, rows = CH.run_timing_job(ctx, arc, side, hi, a.i, slew, [load])
+    _, rows = CH.run_timing_job(ctx, a.arc, arc, side, hi, a.i, slew, [load])
     sim = {}
     for e in rows[0]:
         o = 'rise' if e['out_rise'] else 'fall'

@@ -1,5 +1,6 @@
 // yabis: writes every YABIS layout and view from source.
-//   yabis --out DIR   ->  DIR/gds/*.gds (cells, DRC contexts), DIR/lib/yabis.lef
+//   yabis --out DIR   ->  DIR/gds/*.gds (cells, DRC contexts, structures), DIR/lib/yabis.lef,
+//                         DIR/lib/yabis_structures.lef
 //   yabis --list      ->  the row cell names
 #include <algorithm>
 #include <filesystem>
@@ -8,9 +9,11 @@
 #include <string>
 
 #include "blocks/drc_contexts.h"
+#include "blocks/structures.h"
 #include "cells/catalog.h"
 #include "geom/gds_writer.h"
 #include "geom/library.h"
+#include "views/block_lef.h"
 #include "views/lef_writer.h"
 
 namespace fs = std::filesystem;
@@ -52,6 +55,15 @@ int main(int argc, char** argv) {
   }
   const geom::Cell& arr = blocks::abutment_array(lib, all, *tap);
   geom::write_gds(lib, arr, (out / "gds" / "abutment_array.gds").string());
+
+  // The test chip's structures (issue 5), each in its own GDS, and their LEF.
+  std::vector<const geom::Cell*> structures{
+      &blocks::inverter_chains(lib, blocks::Wells::Isolated),
+      &blocks::inverter_chains(lib, blocks::Wells::TiedToRails), &blocks::ring_oscillator(lib)};
+  for (const auto* s : structures)
+    geom::write_gds(lib, *s, (out / "gds" / (s->name() + ".gds")).string());
+  std::ofstream block_lef(out / "lib" / "yabis_structures.lef");
+  views::write_block_lef(block_lef, structures);
 
   std::ofstream lef(out / "lib" / "yabis.lef");
   views::write_lef(lef, row_cells);

@@ -57,4 +57,12 @@ inline constexpr Coord NW_f = 240;    // space to P+Activ (ptap)
 // Latch-up: every device within LU.a of a tie
 inline constexpr Coord LU_a = 20000;
 
+// Isolated p-well (nBuLay under an NWell ring)
+inline constexpr Coord NBL_a = 1000;   // nBuLay width
+inline constexpr Coord nmosi_b = 1240; // nBuLay enclosure of iso-PWell Activ
+inline constexpr Coord nmosi_c = 390;  // NWell space to iso-PWell Activ
+inline constexpr Coord nmosi_d = 620;  // NWell AND nBuLay ring width
+// Metal2 wide-line space (width above 0.39 um)
+inline constexpr Coord M2_e = 220;
+
 }  // namespace yabis::rule

@@ -1,0 +1,26 @@
+// What surrounds the rows of a block: supply straps and, either an isolated p-well
+// (nBuLay under an NWell ring, wells brought out as VNW/VPW, a substrate tie ring to VSS),
+// or wells tied to the rails (the plain reference copy).
+#pragma once
+#include <vector>
+#include "blocks/rows.h"
+#include "geom/cell.h"
+
+namespace yabis::blocks {
+
+enum class Wells { Isolated, TiedToRails };
+
+// The rows as placed from (0, 0): `rows` rows of `width`; every row's placements in order
+// (each begins and ends with a tap).
+struct BlockCore {
+  int rows = 0;
+  geom::Coord width = 0;
+  std::vector<std::vector<Placed>> placed;
+};
+
+// Draws the frame around the core into `block`: VDD strap (Metal2, left) and VSS strap
+// (Metal2, right) joining every rail, the wells as `wells` says, the pins VDD, VSS (and
+// VNW, VPW when isolated) and the prBoundary. Returns the prBoundary.
+geom::Rect finish_block(geom::Cell& block, const BlockCore& core, Wells wells);
+
+}  // namespace yabis::blocks

@@ -1,0 +1,37 @@
+// Metal2 wiring between Metal1 pins of placed cells: a Via1 inside each pin, a horizontal
+// wire at the first pin's via and, when the second pin cannot take a via at that height,
+// a vertical jog over it. Cells draw no Metal2 of their own, so Metal2 is free for blocks.
+#pragma once
+#include <string>
+#include <vector>
+#include "geom/cell.h"
+
+namespace yabis::blocks {
+using geom::Cell;
+using geom::Coord;
+using geom::Point;
+using geom::Rect;
+
+// A Metal1 pin and the other Metal1 around it that a Via1 landing must keep M1.b from
+// (a pin narrower than the landing widens where the via sits).
+struct PinAccess {
+  Rect pin;
+  std::vector<Rect> keepout;
+};
+
+// Via1 in the pin at the height nearest `y_wish` (shifted sideways by at most the landing's
+// overhang) where its Metal1 landing stays within the pin's height and M1.b from the
+// keepout; returns the via centre. Throws when no such place exists.
+Point via_on_pin(Cell& cell, const PinAccess& pin, Coord y_wish);
+
+// Wires Metal1 pin p to Metal1 pin q on Metal2 (horizontal at p's via, jog at q).
+void connect_pins(Cell& cell, const PinAccess& p, const PinAccess& q, Coord y_wish);
+
+// A vertical Metal2 pin over a via in Metal1 pin `pin` (long enough for M2.d), named `name`.
+Rect pin_stub(Cell& cell, const PinAccess& pin, Coord y_wish, const std::string& name);
+
+// Metal2 rectangle of width M2.a along the segment a-b (same x or same y), with M2.c1 end
+// caps over vias at both ends.
+Rect metal2_segment(Cell& cell, Point a, Point b);
+
+}  // namespace yabis::blocks

@@ -1,0 +1,22 @@
+// Rows of row cells for blocks: each row begins and ends with a tap (an end cap, as the
+// cells require), odd rows are flipped (MX) so that neighbouring rows share a rail.
+#pragma once
+#include <vector>
+#include "geom/cell.h"
+
+namespace yabis::blocks {
+
+struct Placed {
+  const geom::Cell* cell = nullptr;
+  geom::Transform xf;
+};
+
+// Places tap | body... | tap as row `r` (bottom edge at r * row height) from x = 0 and
+// returns the placements in order, taps included.
+std::vector<Placed> place_row(geom::Cell& parent, const geom::Cell& tap,
+                              const std::vector<const geom::Cell*>& body, int r);
+
+// Rail k lies at y = k * row height; with row 0 drawn as is, even rails are VSS.
+inline bool rail_is_vdd(int k) { return k % 2 == 1; }
+
+}  // namespace yabis::blocks

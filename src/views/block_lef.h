@@ -1,0 +1,13 @@
+// LEF macros (CLASS BLOCK) for the structures, so the chip top can place and wire them.
+// Pins are the block's own top-level Metal2 pin shapes with their texts; every other
+// Metal1/Metal2 shape inside is an obstruction.
+#pragma once
+#include <ostream>
+#include <vector>
+#include "geom/cell.h"
+
+namespace yabis::views {
+
+void write_block_lef(std::ostream& os, const std::vector<const geom::Cell*>& blocks);
+
+}  // namespace yabis::views

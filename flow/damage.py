@@ -215,3 +215,30 @@ def add_box(gds, top, layer, box_um, out):
     cell.shapes(_layer(ly, layer)).insert(db.DBox(*box_um))
     _write(cell, out)
     return "added %s box %s" % (layer, box_um)
+
+
+NBULAY = (32, 0)
+NWELL = (31, 0)
+
+
+def shrink_nbulay(gds, top, out, shrink_um=3.0):
+    """Shrink every nBuLay polygon by shrink_um on each side, then verify that it no longer
+    covers the holes of the NWell (the isolated p-well would merge with the substrate)."""
+    ly, cell = _load_flat(gds, top)
+    li = _layer(ly, NBULAY)
+    nbl = db.Region(cell.shapes(li)).merged()
+    if nbl.is_empty():
+        raise ValueError("no nBuLay in %s" % top)
+    small = nbl.sized(-int(round(shrink_um / ly.dbu)))
+    nw = db.Region(cell.begin_shapes_rec(_layer(ly, NWELL))).merged()
+    hole_region = db.Region()
+    for p in nw.each():
+        for h in range(p.holes()):
+            hole_region.insert(db.Polygon(list(p.each_point_hole(h))))
+    if (hole_region - small).is_empty():
+        raise ValueError("shrunk nBuLay still covers the NWell holes: shrink more")
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(small)
+    _write(cell, out)
+    return "nBuLay of %s shrunk by %.2f um: %.1f um2 of the isolated p-well left uncovered" % (
+        top, shrink_um, (hole_region - small).area() * ly.dbu ** 2)

@@ -17,6 +17,10 @@ def main():
     ap.add_argument("--gds", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--out", required=True)
+    ap.add_argument("--top-texts-only", action="store_true",
+                    help="drop the texts of subcells first: a block's pins are its own labels, "
+                         "not the A/Y/VNW texts of the cells inside (which would name nets the "
+                         "block ties elsewhere, e.g. VNW to VDD in the plain copy)")
     a = ap.parse_args()
     ly = db.Layout()
     ly.read(a.gds)
@@ -24,6 +28,13 @@ def main():
     if top is None:
         print("flatten: no cell %s in %s" % (a.top, a.gds))
         return 1
+    if a.top_texts_only:
+        for ci in top.called_cells():
+            for li in ly.layer_indexes():
+                shapes = ly.cell(ci).shapes(li)
+                texts = [s for s in shapes.each() if s.is_text()]
+                for t in texts:
+                    shapes.erase(t)
     top.flatten(-1, True)
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     opt = db.SaveLayoutOptions()

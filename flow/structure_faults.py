@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Planted faults on the structures: each damages a copy and requires its checks to FAIL
+(exit 0 = caught).
+
+  structure_faults.py nbulay-shrunk --structure S   nBuLay shrunk 3 um a side, so it no
+        longer covers the isolated p-well: DRC must name nmosi.b AND LVS must fail (the
+        p-well joins the substrate, tied to VSS)
+  structure_faults.py slot-oversize --structure S   a shape 1 um past the slot's width:
+        slot_check.py must fail
+"""
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import damage  # noqa: E402
+import flowenv  # noqa: E402
+import slot_check  # noqa: E402
+
+B = ROOT / "build"
+
+
+def run(args):
+    p = subprocess.run([flowenv.PYTHON] + [str(a) for a in args], capture_output=True,
+                       text=True, cwd=ROOT)
+    out = (p.stdout + p.stderr).strip()
+    print(out.splitlines()[-1] if out else "(no output)")
+    return p.returncode, out
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
+    ap.add_argument("fault", choices=["nbulay-shrunk", "slot-oversize"])
+    ap.add_argument("--structure", required=True)
+    a = ap.parse_args()
+    s = a.structure
+    work = flowenv.fresh_dir(B / "planted" / ("%s_%s" % (a.fault, s)))
+    bad = work / (s + ".gds")
+    if a.fault == "nbulay-shrunk":
+        print(damage.shrink_nbulay(B / "flat" / (s + ".gds"), s, bad))
+        rc_d, out_d = run([HERE / "drc.py", "--gds", bad, "--top", s, "--run-dir", work / "drc"])
+        rc_l, out_l = run([HERE / "lvs.py", "--gds", bad, "--top", s, "--netlist",
+                           ROOT / "schematics" / "structures" / (s + ".cdl"),
+                           "--run-dir", work / "lvs"])
+        drc_ok = rc_d != 0 and "nmosi.b" in out_d
+        lvs_ok = rc_l != 0
+        print("DRC %s, LVS %s" % ("CAUGHT" if drc_ok else "MISSED", "CAUGHT" if lvs_ok else "MISSED"))
+        return 0 if drc_ok and lvs_ok else 1
+    # slot-oversize: one Metal1 box reaching 1 um beyond the slot width from the left edge
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(B / "gds" / (s + ".gds")))
+    top = ly.top_cells()[0]
+    bb = top.dbbox()
+    box = db.DBox(bb.left, bb.bottom, bb.left + slot_check.PAD_PITCH_UM + 1.0, bb.bottom + 1.0)
+    top.shapes(ly.layer(8, 0)).insert(box)
+    top.write(str(bad))
+    print("a Metal1 box %.1f um wide added to %s" % (box.width(), s))
+    rc, out = run([HERE / "slot_check.py", "--gds", bad])
+    ok = rc != 0 and "DOES NOT FIT" in out
+    print("%s: structure wider than the slot" % ("CAUGHT" if ok else "MISSED"))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

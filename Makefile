@@ -5,15 +5,17 @@
 include cells.mk
 
 export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
 PY    ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 B     := build
 JOBS  ?= $(shell nproc)
 CORNERS := tt,ss,ff
 LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
 
-.PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean
+.PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean \
+        structures structure-sims structure-report structure-png
 
-all: report
+all: report structures
 
 setup:
 	bash flow/setup.sh
@@ -60,10 +62,39 @@ report: lib
 	$(PY) char/kit_compare.py --ours $(B)/lib/yabis_typ_1p20V_25C.lib --map $(KIT_MAP) \
 	  --out $(B)/reports/kit_comparison.md
 
+# The test chip's structures (issue 5): flattened with their own pin texts only (LVS, PEX),
+# extracted by Magic. yabis writes their GDS and $(B)/lib/yabis_structures.lef with the cells.
+STRUCTURES := yb_chains_iso yb_chains_plain yb_ring_iso
+SB := $(B)/structures
+structures: cells $(STRUCTURES:%=$(SB)/pex/%.done)
+.PRECIOUS: $(SB)/flat/%.gds
+$(SB)/flat/%.gds: $(B)/gds/%.gds
+	$(PY) flow/flatten.py --gds $< --top $* --out $@ --top-texts-only
+$(SB)/pex/%.done: $(SB)/flat/%.gds
+	$(PY) flow/pex.py --gds $< --top $* --out-dir $(SB)/pex/$* > /dev/null
+	touch $@
+
+# Every extracted simulation of the suite (sim/structures/*), results as JSON for the report.
+structure-sims: structures
+	$(PY) flow/run_checks.py --jobs $(JOBS) --only sim/structures/ --times $(SB)/sim_times.csv
+
+structure-report: structure-sims
+	mkdir -p $(B)/reports
+	$(PY) flow/slot_check.py $(STRUCTURES:%=--gds $(B)/gds/%.gds) --csv $(SB)/slot.csv
+	$(PY) flow/structure_report.py --slot $(SB)/slot.csv --sim-dir $(SB)/sim \
+	  --lvs-dir $(SB)/lvs --drc-dir $(SB)/drc --out $(B)/reports/structures.md
+
+# A picture of each structure (KLayout, batch mode): $(B)/png/<structure>.png, not committed.
+structure-png: cells
+	mkdir -p $(B)/png
+	for s in $(STRUCTURES); do klayout -zz -nc -rx -r flow/render_png.py \
+	  -rd gds=$(B)/gds/$$s.gds -rd out=$(B)/png/$$s.png \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; done
+
 # After a deliberate change: take the regenerated views and report into the repository.
-update-views: report
-	cp $(B)/lib/yabis.lef $(LIBS:%=$(B)/lib/%.lib) lib/
-	cp $(B)/reports/kit_comparison.md reports/
+update-views: report structure-report
+	cp $(B)/lib/yabis.lef $(B)/lib/yabis_structures.lef $(LIBS:%=$(B)/lib/%.lib) lib/
+	cp $(B)/reports/kit_comparison.md $(B)/reports/structures.md reports/
 
 checks:
 	$(PY) flow/run_checks.py --jobs $(JOBS)

@@ -90,6 +90,7 @@ def all_checks():
               "%s/reports/kit_comparison.md" % B))
     c.append(("xor/kit_cells", "%s flow/xor_kit.py --gds %s/gds/yabis.gds --report %s/xor/xor.csv"
               % (PY, B, B)))
+    c += structure_checks()
     # Planted faults: each must be caught by its check.
     first = logic[0]
     faults = [("drc-spacing", first), ("lvs-contact", first), ("lef-pin", first),
@@ -101,4 +102,53 @@ def all_checks():
     for f, cell in faults:
         c.append(("fault/%s/%s" % (f.split()[0], cell),
                   "%s flow/planted.py %s --cell %s" % (PY, f, cell)))
+    return c
+
+
+# The test chip's structures (issue 5): name -> (isolated bulk?, NMOS, PMOS in the schematic).
+STRUCTURES = {"yb_chains_iso": (True, 100, 100), "yb_chains_plain": (False, 100, 100),
+              "yb_ring_iso": (True, 14, 14)}
+# Ring bulk bias points: name:VPW:VNW offset from VDD (forward = towards conduction).
+RING_BIAS = ["nominal:0:0", "fbb:0.3:-0.3", "rbb:-0.3:0.3", "fbb_n:0.3:0", "rbb_n:-0.3:0"]
+
+
+def structure_checks():
+    """DRC, LVS (+ the isolated p-well as its own net), LEF, slot fit and extracted
+    simulations at tt/ss and -40/27/125 C for every structure, and their planted faults."""
+    c = []
+    sb = B + "/structures"
+    for s, (iso, nmos, pmos) in STRUCTURES.items():
+        flat = "%s/flat/%s.gds" % (sb, s)
+        c.append(("drc/" + s, "%s flow/drc.py --gds %s/gds/%s.gds --top %s --run-dir %s/drc/%s"
+                  % (PY, B, s, s, sb, s)))
+        lvs = ("%s flow/lvs.py --gds %s --top %s --netlist schematics/structures/%s.cdl "
+               "--run-dir %s/lvs/%s" % (PY, flat, s, s, sb, s))
+        if iso:
+            lvs += " && %s flow/iso_bulk_check.py --lvsdb %s/lvs/%s/%s.lvsdb" % (PY, sb, s, s)
+        c.append(("lvs/" + s, lvs))
+        c.append(("views/lef_matches_gds/" + s, "%s flow/lef_gds_check.py --lef "
+                  "%s/lib/yabis_structures.lef --gds %s --macros %s" % (PY, B, flat, s)))
+        net = "%s/pex/%s/%s.pex.spice" % (sb, s, s)
+        mode = "ring" if s.startswith("yb_ring") else "chains"
+        extra = "".join(" --bias " + b for b in RING_BIAS) if mode == "ring" else ""
+        for corner in ("tt", "ss"):
+            for temp in (-40, 27, 125):
+                tag = "%s/%s/%s" % (s, corner, temp)
+                c.append(("sim/structures/" + tag,
+                          "%s char/structure_sim.py %s --netlist %s --subckt %s --corner %s "
+                          "--temp %d --devices %d,%d --work %s/sim/work/%s_%s_%d --json "
+                          "%s/sim/%s_%s_%d.json%s" % (PY, mode, net, s, corner, temp, nmos, pmos,
+                                                      sb, s, corner, temp, sb, s, corner, temp,
+                                                      extra)))
+        if iso:
+            c.append(("fault/nbulay-shrunk/" + s,
+                      "%s flow/structure_faults.py nbulay-shrunk --structure %s" % (PY, s)))
+    c.append(("slot/structures", "%s flow/slot_check.py %s" % (
+        PY, " ".join("--gds %s/gds/%s.gds" % (B, s) for s in STRUCTURES))))
+    c.append(("views/structures_lef_committed",
+              "cmp lib/yabis_structures.lef %s/lib/yabis_structures.lef" % B))
+    c.append(("fault/slot-oversize/yb_chains_iso",
+              "%s flow/structure_faults.py slot-oversize --structure yb_chains_iso" % PY))
+    c.append(("fault/lef-pin/yb_ring_iso",
+              "%s flow/structure_faults.py lef-pin --structure yb_ring_iso" % PY))
     return c

@@ -7,6 +7,8 @@
         p-well joins the substrate, tied to VSS)
   structure_faults.py slot-oversize --structure S   a shape 1 um past the slot's width:
         slot_check.py must fail
+  structure_faults.py lef-pin --structure S         the block LEF's VDD pin moved 0.5 um:
+        lef_gds_check.py must fail
 """
 import argparse
 import subprocess
@@ -33,14 +35,14 @@ def run(args):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("fault", choices=["nbulay-shrunk", "slot-oversize"])
+    ap.add_argument("fault", choices=["nbulay-shrunk", "slot-oversize", "lef-pin"])
     ap.add_argument("--structure", required=True)
     a = ap.parse_args()
     s = a.structure
     work = flowenv.fresh_dir(B / "planted" / ("%s_%s" % (a.fault, s)))
     bad = work / (s + ".gds")
     if a.fault == "nbulay-shrunk":
-        print(damage.shrink_nbulay(B / "flat" / (s + ".gds"), s, bad))
+        print(damage.shrink_nbulay(B / "structures" / "flat" / (s + ".gds"), s, bad))
         rc_d, out_d = run([HERE / "drc.py", "--gds", bad, "--top", s, "--run-dir", work / "drc"])
         rc_l, out_l = run([HERE / "lvs.py", "--gds", bad, "--top", s, "--netlist",
                            ROOT / "schematics" / "structures" / (s + ".cdl"),
@@ -49,6 +51,14 @@ def main():
         lvs_ok = rc_l != 0
         print("DRC %s, LVS %s" % ("CAUGHT" if drc_ok else "MISSED", "CAUGHT" if lvs_ok else "MISSED"))
         return 0 if drc_ok and lvs_ok else 1
+    if a.fault == "lef-pin":
+        bad_lef = work / "yabis_structures.lef"
+        print(damage.move_lef_pin(B / "lib" / "yabis_structures.lef", s, "VDD", 0.5, bad_lef))
+        rc, out = run([HERE / "lef_gds_check.py", "--lef", bad_lef, "--gds",
+                       B / "structures" / "flat" / (s + ".gds"), "--macros", s])
+        ok = rc != 0
+        print("%s: block LEF pin moved off its shape" % ("CAUGHT" if ok else "MISSED"))
+        return 0 if ok else 1
     # slot-oversize: one Metal1 box reaching 1 um beyond the slot width from the left edge
     import klayout.db as db
     ly = db.Layout()

@@ -78,6 +78,12 @@ std::map<Coord, Rect> tap_columns(const BlockCore& core, const std::string& pin)
   return cols;
 }
 
+Rect place_at_origin(Cell& block, const Rect& boundary) {
+  block.add_rect(tech::prBoundary, boundary);
+  block.translate(-boundary.x0, -boundary.y0);
+  return boundary.moved(-boundary.x0, -boundary.y0);
+}
+
 }  // namespace
 
 Rect finish_block(Cell& block, const BlockCore& core, Wells wells) {
@@ -115,9 +121,7 @@ Rect finish_block(Cell& block, const BlockCore& core, Wells wells) {
         block.add_rect(tech::Metal2, Rect(x - h2, y - kM2End, x + h2, y + kM2End));
       }
     }
-    const Rect boundary = Rect(0, 0, W, top).grown(kCoreMargin);
-    block.add_rect(tech::prBoundary, boundary);
-    return boundary;
+    return place_at_origin(block, Rect(0, 0, W, top).grown(kCoreMargin));
   }
 
   // Isolated: VNW columns run down to a bar below the rows, VPW columns up to a bar above.
@@ -142,14 +146,23 @@ Rect finish_block(Cell& block, const BlockCore& core, Wells wells) {
       block.add_rect(tech::NWell, Rect(t.x1, t.y0, inner.x1, t.y1));
     }
   }
+  // Where the first or last row ends in NWell, the NWell fills the margin up to the ring:
+  // no empty p-well strip, and Magic's extractor (which takes NWell AND nBuLay narrower than
+  // 2.28 um for a vertical pnp) still sees the PMOS of a lone row as PMOS.
+  for (const Placed* p : {&core.placed.front().front(), &core.placed.back().front()})
+    for (const auto& r : p->cell->flat_rects(tech::NWell)) {
+      const Rect t = p->xf.apply(r);
+      if (t.y0 == 0) block.add_rect(tech::NWell, Rect(inner.x0, inner.y0, inner.x1, 0));
+      if (t.y1 == top) block.add_rect(tech::NWell, Rect(inner.x0, top, inner.x1, inner.y1));
+    }
   ring(block, tech::NWell, nwell_outer, kRingWidth);
   block.add_rect(tech::nBuLay, nwell_outer);
 
   // The substrate around the block is tied to VSS: the VSS strap reaches the tie ring.
   draw_substrate_ring(block, guard);
   devices::draw_via1(block, Point{vss_x, guard.y0 + kGuardWidth / 2});
-  block.add_rect(tech::prBoundary, guard);
-  return guard;
+  // The boundary holds the tie ring's implant too (pSD.c1 past its Activ).
+  return place_at_origin(block, guard.grown(rule::pSD_c1));
 }
 
 }  // namespace yabis::blocks

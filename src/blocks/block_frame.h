@@ -20,7 +20,8 @@ struct BlockCore {
 
 // Draws the frame around the core into `block`: VDD strap (Metal2, left) and VSS strap
 // (Metal2, right) joining every rail, the wells as `wells` says, the pins VDD, VSS (and
-// VNW, VPW when isolated) and the prBoundary. Returns the prBoundary.
+// VNW, VPW when isolated) and the prBoundary; then moves the whole block so that the
+// prBoundary's lower-left corner is at (0, 0), as LEF expects. Returns the prBoundary.
 geom::Rect finish_block(geom::Cell& block, const BlockCore& core, Wells wells);
 
 }  // namespace yabis::blocks

@@ -60,6 +60,13 @@ void Cell::add_label(Layer layer, Point at, std::string text) {
     labels_.push_back({layer, at, std::move(text)});
 }
 
+void Cell::translate(Coord dx, Coord dy) {
+    const Transform t = Transform::translate(dx, dy);
+    for (auto& s : shapes_) s.poly = t.apply(s.poly);
+    for (auto& l : labels_) l.at = t.apply(l.at);
+    for (auto& i : instances_) i.xf = i.xf.then(t);
+}
+
 void Cell::add_instance(const Cell& c, Transform xf) { add_array(c, xf, 1, 1, 0, 0); }
 
 void Cell::add_array(const Cell& c, Transform xf, int cols, int rows, Coord col_pitch,

@@ -49,6 +49,10 @@ public:
     void add_array(const Cell& c, Transform xf, int cols, int rows, Coord col_pitch,
                    Coord row_pitch);
 
+    // Moves everything this cell holds (shapes, labels, instance origins) by (dx, dy):
+    // a generator that draws around a core at (0, 0) can put its boundary's corner there.
+    void translate(Coord dx, Coord dy);
+
     const std::vector<Shape>& shapes() const;
     const std::vector<Label>& labels() const;
     const std::vector<Instance>& instances() const;

@@ -113,5 +113,19 @@ int main() {
     a.add_instance(b, {});
     b.add_instance(a, {});
     CHECK_THROWS(cyc.cells_under(a), std::logic_error);
+    // translate moves shapes, labels and instance origins alike; the bbox follows.
+    {
+        Cell& child = lib.new_cell("tr_child");
+        child.add_rect(kM1, Rect(0, 0, 10, 10));
+        Cell& moved = lib.new_cell("tr_parent");
+        moved.add_rect(kM2, Rect(-50, -40, 0, 0));
+        moved.add_label(kTxt, {-5, -5}, "P");
+        moved.add_instance(child, Transform{Orient::MX, {100, 0}});
+        moved.translate(50, 40);
+        CHECK_EQ(moved.bbox(), Rect(0, 0, 160, 40));  // child MX at (150, 40): (150,30)-(160,40)
+        CHECK_EQ(moved.labels()[0].at, (Point{45, 35}));
+        CHECK_EQ(moved.instances()[0].xf.offset, (Point{150, 40}));
+        CHECK(moved.instances()[0].xf.orient == Orient::MX);
+    }
     return yabis_test::report("geom_cell");
 }

@@ -21,9 +21,9 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `src/tech` | SG13G2 layers by kit name (`layers.h`), rules by kit rule name (`rules.h`: `M1_b` is M1.b), row frame |
 | `src/devices` | MOS primitive owning the front-end rules, contacts, Via1 |
 | `src/cells` | row cells: frame, `GateBuilder` (track-grid logic cells), one file per family; `catalog.cpp` lists them |
-| `src/blocks` | DRC contexts: each cell between taps; the abutment array |
-| `src/views` | LEF writer (pins read from the layout's pin shapes) |
-| `schematics/` | hand-written CDL per cell (the LVS context ctx_<cell> = tap, cell, tap is a wrapper written at run time by `flow/lvs_context_cdl.py` around them) |
+| `src/blocks` | DRC contexts (each cell between taps; the abutment array); the test structures: rows of cells, Metal2 wiring on the cells' pin names, the block frame (supply straps, isolated p-well or wells tied to the rails), inverter chains, ring oscillator |
+| `src/views` | LEF writers: row cells, and the structures as CLASS BLOCK (pins read from the layout's pin shapes) |
+| `schematics/` | hand-written CDL per cell; `schematics/structures/` for the structures (the LVS context ctx_<cell> = tap, cell, tap is a wrapper written at run time by `flow/lvs_context_cdl.py` around them) |
 | `models/` | Verilog model per cell |
 | `char/` | ngspice characterisation, Liberty writer, functional/DC/re-simulation checks, kit comparison |
 | `flow/` | DRC, LVS, PEX, XOR, LEF checks, damages, planted faults, check runner |
@@ -42,7 +42,11 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `char` | NLDM 7x7 tables on the extracted netlists at tt/ss/ff (`build/char`) |
 | `lib` | `build/lib/yabis_<corner>.lib` |
 | `report` | `build/reports/kit_comparison.md` |
-| `update-views` | copies the regenerated LEF, Liberty and report into `lib/` and `reports/` (after a deliberate change) |
+| `structures` | `build/structures/flat/<s>.gds` (flattened, the block's own pin texts only) and `build/structures/pex/<s>/` (Magic) for yb_chains_iso, yb_chains_plain, yb_ring_iso; part of `all` |
+| `structure-sims` | every extracted structure simulation of the suite (tt/ss x -40/27/125 C) |
+| `structure-report` | `build/reports/structures.md`: sizes, slot fit, DRC/LVS, chain delays, ring frequency per temperature and bulk bias |
+| `structure-png` | `build/png/<structure>.png` (KLayout batch rendering; not committed) |
+| `update-views` | copies the regenerated LEF (cells and structures), Liberty and reports into `lib/` and `reports/` (after a deliberate change) |
 | `checks` | runs the suite (`flow/checks.py` lists it, `flow/run_checks.py` runs it) |
 | `test` | `all` then `checks` |
 
@@ -54,6 +58,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 - `resim/<cell>`: one arc re-simulated on the extracted netlist at the mid-table point, within 10 % of the committed Liberty.
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
+- Structures (`flow/checks.py` structure_checks): `drc/<s>`, `lvs/<s>` (flattened; for the isolated ones also `flow/iso_bulk_check.py`: NMOS bulks only on VPW, PMOS bulks only on VNW, apart from VDD/VSS), `views/lef_matches_gds/<s>`, `views/structures_lef_committed`, `slot/structures` (bounding box within one pad-pitch slot), `sim/structures/<s>/<tt|ss>/<T>` (extracted: chains propagate; ring oscillates, starts only with EN, and forward/reverse bulk bias move its frequency the right way). Faults: `fault/nbulay-shrunk/<s>` (DRC nmosi.b and LVS must fail), `fault/slot-oversize`, `fault/lef-pin/yb_ring_iso`.
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test).
 
 ## The cells (26)

@@ -7,7 +7,7 @@
       50 %-to-50 % chain delays.
   structure_sim.py ring --netlist N --subckt S --corner tt|ss --temp T --devices NMOS,PMOS
       [--bias NAME:VPW:VNW_OFFSET ...]  EN rises at 1 ns; OUT must stay still before it and
-      oscillate after. Prints the frequency for each bulk bias (VPW in V; VNW = VDD + offset).
+      oscillate after (at least three periods between 2 and 8 ns). Prints the frequency for each bulk bias (VPW in V; VNW = VDD + offset).
 
 The netlist must hold the stated device counts (a misread well would drop devices).
 Supplies: VDD at the corner's voltage (tt 1.20 V, ss 1.08 V, as the Liberty corners), VSS 0;
@@ -102,7 +102,7 @@ def ring(ports, vdd):
                   "VNW VNW 0 %g" % (vdd + float(vnw_off)),
                   "VEN EN 0 PULSE(0 %g 1n 20p 20p 1 2)" % vdd, "COUT OUT 0 %gf" % LOAD_FF,
                   "XDUT %s %s" % (" ".join(ports), ARGS.subckt)]
-        t, v = simulate(lines, "ring_" + name, ["OUT", "EN"], "5n", "1p")
+        t, v = simulate(lines, "ring_" + name, ["OUT", "EN"], "8n", "1p")
         up = crossings(t, v["OUT"], vdd / 2, True)
         before = [x for x in up if x < 1e-9]
         steady = [x for x in up if x > 2e-9]

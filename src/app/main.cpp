@@ -3,6 +3,7 @@
 //                         DIR/lib/yabis_structures.lef
 //   yabis --list      ->  the row cell names
 #include <algorithm>
+#include <exception>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -56,17 +57,26 @@ int main(int argc, char** argv) {
   const geom::Cell& arr = blocks::abutment_array(lib, all, *tap);
   geom::write_gds(lib, arr, (out / "gds" / "abutment_array.gds").string());
 
-  // The test chip's structures (issue 5), each in its own GDS, and their LEF.
-  std::vector<const geom::Cell*> structures{
-      &blocks::inverter_chains(lib, blocks::Wells::Isolated),
-      &blocks::inverter_chains(lib, blocks::Wells::TiedToRails), &blocks::ring_oscillator(lib)};
-  for (const auto* s : structures)
-    geom::write_gds(lib, *s, (out / "gds" / (s->name() + ".gds")).string());
-  std::ofstream block_lef(out / "lib" / "yabis_structures.lef");
-  views::write_block_lef(block_lef, structures);
-
-  std::ofstream lef(out / "lib" / "yabis.lef");
-  views::write_lef(lef, row_cells);
+  {
+    std::ofstream lef(out / "lib" / "yabis.lef");
+    views::write_lef(lef, row_cells);
+  }
   std::cout << "yabis: " << row_cells.size() << " row cells written to " << out.string() << "\n";
+
+  // The test chip's structures (issue 5), each in its own GDS, and their LEF. Written after
+  // the cells, so a structure that cannot wire a changed cell fails alone and says why.
+  try {
+    std::vector<const geom::Cell*> structures{
+        &blocks::inverter_chains(lib, blocks::Wells::Isolated),
+        &blocks::inverter_chains(lib, blocks::Wells::TiedToRails), &blocks::ring_oscillator(lib)};
+    for (const auto* s : structures)
+      geom::write_gds(lib, *s, (out / "gds" / (s->name() + ".gds")).string());
+    std::ofstream block_lef(out / "lib" / "yabis_structures.lef");
+    views::write_block_lef(block_lef, structures);
+    std::cout << "yabis: " << structures.size() << " structures written\n";
+  } catch (const std::exception& e) {
+    std::cerr << "yabis: structures failed: " << e.what() << "\n";
+    return 3;
+  }
   return 0;
 }

@@ -149,6 +149,19 @@ def structure_checks():
               "cmp lib/yabis_structures.lef %s/lib/yabis_structures.lef" % B))
     c.append(("fault/slot-oversize/yb_chains_iso",
               "%s flow/structure_faults.py slot-oversize --structure yb_chains_iso" % PY))
+    sim_args = {"yb_chains_iso": ("OUT3", "chains --subckt yb_chains_iso --devices 100,100"),
+                "yb_ring_iso": ("OUT", "ring --subckt yb_ring_iso --devices 14,14")}
+    for s, (net, args) in sim_args.items():
+        c.append(("fault/sim-short/" + s, "%s flow/structure_faults.py sim-short --structure %s "
+                  "--net %s --sim '%s --corner tt --temp 27'" % (PY, s, net, args)))
+    # The ring's bias-direction test: a reverse bias labelled forward must be refused.
+    c.append(("fault/ring-bias-direction/yb_ring_iso",
+              "%s char/structure_sim.py ring --netlist %s/pex/yb_ring_iso/yb_ring_iso.pex.spice "
+              "--subckt yb_ring_iso --corner tt --temp 27 --devices 14,14 --bias nominal:0:0 "
+              "--bias fbb:-0.3:0.3 --work build/planted/ring_bias | grep -q 'the wrong way'"
+              % (PY, sb)))
+    c.append(("fault/wells-tied/yb_chains_plain",
+              "%s flow/structure_faults.py wells-tied --structure yb_chains_plain" % PY))
     c.append(("fault/lef-pin/yb_ring_iso",
               "%s flow/structure_faults.py lef-pin --structure yb_ring_iso" % PY))
     return c

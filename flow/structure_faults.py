@@ -9,6 +9,10 @@
         slot_check.py must fail
   structure_faults.py lef-pin --structure S         the block LEF's VDD pin moved 0.5 um:
         lef_gds_check.py must fail
+  structure_faults.py sim-short --structure S --net N --sim "MODE ARGS"  net N of the
+        extracted netlist shorted to VSS (10 ohm): structure_sim.py MODE must fail
+  structure_faults.py wells-tied --structure yb_chains_plain   LVS of the plain copy (wells on
+        the rails) through iso_bulk_check.py: it must fail
 """
 import argparse
 import subprocess
@@ -35,8 +39,10 @@ def run(args):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("fault", choices=["nbulay-shrunk", "slot-oversize", "lef-pin"])
+    ap.add_argument("fault", choices=["nbulay-shrunk", "slot-oversize", "lef-pin", "sim-short", "wells-tied"])
     ap.add_argument("--structure", required=True)
+    ap.add_argument("--net", default="OUT")
+    ap.add_argument("--sim", default="", help="the structure_sim.py arguments after the netlist")
     a = ap.parse_args()
     s = a.structure
     work = flowenv.fresh_dir(B / "planted" / ("%s_%s" % (a.fault, s)))
@@ -58,6 +64,32 @@ def main():
                        B / "structures" / "flat" / (s + ".gds"), "--macros", s])
         ok = rc != 0
         print("%s: block LEF pin moved off its shape" % ("CAUGHT" if ok else "MISSED"))
+        return 0 if ok else 1
+    if a.fault == "sim-short":
+        import re
+        good = B / "structures" / "pex" / s / (s + ".pex.spice")
+        bad_net = work / (s + ".pex.spice")
+        text, n = re.subn(r"(?mi)^\.ends", "Rfault %s VSS 10\n.ends" % a.net, good.read_text(), 1)
+        if n != 1 or not re.search(r"(?m)\s%s(\s|$)" % re.escape(a.net), good.read_text()):
+            print("no net %s / no .ends in %s" % (a.net, good))
+            return 1
+        bad_net.write_text(text)
+        print("net %s shorted to VSS (10 ohm) in %s" % (a.net, bad_net))
+        rc, out = run([ROOT / "char" / "structure_sim.py"] + a.sim.split()[:1] +
+                      ["--netlist", bad_net] + a.sim.split()[1:] + ["--work", work / "sim"])
+        ok = rc != 0 and "FAIL" in out
+        print("%s: output stuck at VSS" % ("CAUGHT" if ok else "MISSED"))
+        return 0 if ok else 1
+    if a.fault == "wells-tied":
+        rc0, _ = run([HERE / "lvs.py", "--gds", B / "structures" / "flat" / (s + ".gds"),
+                      "--top", s, "--netlist", ROOT / "schematics" / "structures" / (s + ".cdl"),
+                      "--run-dir", work / "lvs"])
+        if rc0 != 0:
+            print("LVS of %s failed: nothing to test the bulk check on" % s)
+            return 1
+        rc, out = run([HERE / "iso_bulk_check.py", "--lvsdb", work / "lvs" / (s + ".lvsdb")])
+        ok = rc != 0
+        print("%s: bulks on the rails" % ("CAUGHT" if ok else "MISSED"))
         return 0 if ok else 1
     # slot-oversize: one Metal1 box reaching 1 um beyond the slot width from the left edge
     import klayout.db as db

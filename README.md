@@ -58,7 +58,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 - `resim/<cell>`: one arc re-simulated on the extracted netlist at the mid-table point, within 10 % of the committed Liberty.
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
-- Structures (`flow/checks.py` structure_checks): `drc/<s>`, `lvs/<s>` (flattened; for the isolated ones also `flow/iso_bulk_check.py`: NMOS bulks only on VPW, PMOS bulks only on VNW, apart from VDD/VSS), `views/lef_matches_gds/<s>`, `views/structures_lef_committed`, `slot/structures` (bounding box within one pad-pitch slot), `sim/structures/<s>/<tt|ss>/<T>` (extracted: chains propagate; ring oscillates, starts only with EN, and forward/reverse bulk bias move its frequency the right way). Faults: `fault/nbulay-shrunk/<s>` (DRC nmosi.b and LVS must fail), `fault/slot-oversize`, `fault/lef-pin/yb_ring_iso`.
+- Structures (`flow/checks.py` structure_checks): `drc/<s>`, `lvs/<s>` (flattened; for the isolated ones also `flow/iso_bulk_check.py`: NMOS bulks only on VPW, PMOS bulks only on VNW, apart from VDD/VSS), `views/lef_matches_gds/<s>`, `views/structures_lef_committed`, `slot/structures` (bounding box within one pad-pitch slot), `sim/structures/<s>/<tt|ss>/<T>` (extracted: chains propagate; ring oscillates, starts only with EN, and forward/reverse bulk bias move its frequency the right way). Faults: `fault/nbulay-shrunk/<s>` (DRC nmosi.b and LVS must fail), `fault/slot-oversize`, `fault/lef-pin/yb_ring_iso`, `fault/sim-short/<s>` (an output shorted to VSS in the extracted netlist), `fault/ring-bias-direction` (reverse bias labelled forward), `fault/wells-tied/yb_chains_plain` (the bulk check on the plain copy).
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test).
 
 ## The cells (26)

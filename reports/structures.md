@@ -18,10 +18,10 @@ IN<k> pulsed, OUT<k> loaded with 5 fF; delay IN 50 % to OUT 50 % over ten stages
 
 | structure | corner | -40 °C | 27 °C | 125 °C |
 |---|---|---|---|---|
-| yb_chains_iso | tt, 1.20 V | 305-306 / 309-311 ps | 311-313 / 315-317 ps | 321-322 / 324-326 ps |
+| yb_chains_iso | tt, 1.20 V | 306-307 / 310-311 ps | 312-314 / 316-318 ps | 323-324 / 326-327 ps |
 | yb_chains_iso | ss, 1.08 V | 494-497 / 502-504 ps | 496-498 / 503-505 ps | 493-495 / 499-501 ps |
-| yb_chains_plain | tt, 1.20 V | 305-306 / 309-310 ps | 311-312 / 315-316 ps | 321-322 / 324-325 ps |
-| yb_chains_plain | ss, 1.08 V | 494-496 / 501-503 ps | 495-497 / 502-504 ps | 492-494 / 498-500 ps |
+| yb_chains_plain | tt, 1.20 V | 306-307 / 310-311 ps | 312-313 / 316-317 ps | 322-323 / 325-326 ps |
+| yb_chains_plain | ss, 1.08 V | 494-496 / 501-503 ps | 495-497 / 502-504 ps | 493-494 / 498-500 ps |
 
 ## Ring oscillator (yb_ring_iso: NAND2 enable + 10 yb_inv_1, 11 stages), extracted
 
@@ -29,12 +29,12 @@ Frequency at OUT (yb_buf_1, 5 fF). Bulk bias: VPW is the isolated p-well, VNW th
 
 | corner | T (°C) | nominal | FBB both | RBB both | FBB p-well | RBB p-well |
 |---|---|---|---|---|---|---|
-| tt, 1.20 V | -40 | 1269 MHz | 1445 MHz (+13.9 %) | 1127 MHz (-11.1 %) | 1356 MHz (+6.9 %) | 1193 MHz (-6.0 %) |
-| tt, 1.20 V | 27 | 1246 MHz | 1407 MHz (+12.9 %) | 1117 MHz (-10.4 %) | 1323 MHz (+6.1 %) | 1180 MHz (-5.3 %) |
-| tt, 1.20 V | 125 | 1210 MHz | 1350 MHz (+11.6 %) | 1096 MHz (-9.5 %) | 1275 MHz (+5.4 %) | 1153 MHz (-4.7 %) |
-| ss, 1.08 V | -40 | 775 MHz | 908 MHz (+17.2 %) | 669 MHz (-13.6 %) | 839 MHz (+8.3 %) | 718 MHz (-7.3 %) |
-| ss, 1.08 V | 27 | 775 MHz | 899 MHz (+16.0 %) | 677 MHz (-12.7 %) | 833 MHz (+7.5 %) | 725 MHz (-6.5 %) |
-| ss, 1.08 V | 125 | 782 MHz | 895 MHz (+14.4 %) | 691 MHz (-11.6 %) | 834 MHz (+6.6 %) | 736 MHz (-5.8 %) |
+| tt, 1.20 V | -40 | 1268 MHz | 1444 MHz (+13.9 %) | 1127 MHz (-11.1 %) | 1355 MHz (+6.9 %) | 1192 MHz (-6.0 %) |
+| tt, 1.20 V | 27 | 1245 MHz | 1405 MHz (+12.8 %) | 1117 MHz (-10.3 %) | 1322 MHz (+6.1 %) | 1179 MHz (-5.3 %) |
+| tt, 1.20 V | 125 | 1209 MHz | 1349 MHz (+11.5 %) | 1095 MHz (-9.5 %) | 1274 MHz (+5.4 %) | 1153 MHz (-4.7 %) |
+| ss, 1.08 V | -40 | 774 MHz | 907 MHz (+17.2 %) | 669 MHz (-13.6 %) | 839 MHz (+8.3 %) | 718 MHz (-7.3 %) |
+| ss, 1.08 V | 27 | 775 MHz | 899 MHz (+15.9 %) | 677 MHz (-12.7 %) | 833 MHz (+7.5 %) | 724 MHz (-6.5 %) |
+| ss, 1.08 V | 125 | 782 MHz | 894 MHz (+14.4 %) | 691 MHz (-11.6 %) | 834 MHz (+6.6 %) | 736 MHz (-5.8 %) |
 
 ## Not yet here
 

@@ -66,6 +66,7 @@ report: lib
 # extracted by Magic. yabis writes their GDS and $(B)/lib/yabis_structures.lef with the cells.
 STRUCTURES := yb_chains_iso yb_chains_plain yb_ring_iso
 SB := $(B)/structures
+comma := ,
 structures: cells $(STRUCTURES:%=$(SB)/pex/%.done)
 .PRECIOUS: $(SB)/flat/%.gds
 $(SB)/flat/%.gds: $(B)/gds/%.gds
@@ -74,9 +75,10 @@ $(SB)/pex/%.done: $(SB)/flat/%.gds
 	$(PY) flow/pex.py --gds $< --top $* --out-dir $(SB)/pex/$* > /dev/null
 	touch $@
 
-# Every extracted simulation of the suite (sim/structures/*), results as JSON for the report.
+# The structures' DRC, LVS and every extracted simulation of the suite (results as JSON).
 structure-sims: structures
-	$(PY) flow/run_checks.py --jobs $(JOBS) --only sim/structures/ --times $(SB)/sim_times.csv
+	$(PY) flow/run_checks.py --jobs $(JOBS) --times $(SB)/check_times.csv \
+	  --only $(subst $(eval) ,$(comma),$(STRUCTURES:%=drc/%) $(STRUCTURES:%=lvs/%)),sim/structures/
 
 structure-report: structure-sims
 	mkdir -p $(B)/reports

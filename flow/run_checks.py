@@ -29,12 +29,14 @@ def run_one(name, cmd, logdir):
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
-    ap.add_argument("--only", default="", help="substring filter on check names")
+    ap.add_argument("--only", default="",
+                    help="substring filter on check names (comma-separated: any of them)")
     ap.add_argument("--times", default="build/checks/stage_times.csv")
     a = ap.parse_args()
     logdir = ROOT / "build" / "checks"
     logdir.mkdir(parents=True, exist_ok=True)
-    todo = [(n, c) for n, c in checks.all_checks() if a.only in n]
+    wanted = a.only.split(",")
+    todo = [(n, c) for n, c in checks.all_checks() if any(w in n for w in wanted)]
     passed = failed = 0
     rows = []
     with cf.ThreadPoolExecutor(max_workers=a.jobs) as pool:

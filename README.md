@@ -43,7 +43,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `lib` | `build/lib/yabis_<corner>.lib` |
 | `report` | `build/reports/kit_comparison.md` |
 | `structures` | `build/structures/flat/<s>.gds` (flattened, the block's own pin texts only) and `build/structures/pex/<s>/` (Magic) for yb_chains_iso, yb_chains_plain, yb_ring_iso; part of `all` |
-| `structure-sims` | every extracted structure simulation of the suite (tt/ss x -40/27/125 C) |
+| `structure-sims` | the structures' DRC, LVS and every extracted simulation of the suite (tt/ss x -40/27/125 C), through `flow/run_checks.py --only` (comma-separated filters) |
 | `structure-report` | `build/reports/structures.md`: sizes, slot fit, DRC/LVS, chain delays, ring frequency per temperature and bulk bias |
 | `structure-png` | `build/png/<structure>.png` (KLayout batch rendering; not committed) |
 | `update-views` | copies the regenerated LEF (cells and structures), Liberty and reports into `lib/` and `reports/` (after a deliberate change) |

@@ -81,6 +81,7 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 | DRC per context | 10-30 s each; abutment array 2 min |
 | LVS per cell | 4-15 s |
 | planted faults (7 kinds, 40 instances) | 1-30 s each |
+| structures (issue 5): DRC / LVS / extracted sims (18) / faults (8) | 29-64 s / 8-21 s / 3-11 s each / 2-65 s each; about 6 CPU-min in all |
 | whole check suite (136 checks) | about 25 min wall under that load |
 
 Characterisation uses a print step of 1/100 of the input ramp (4-20 ps); against 1/400 it

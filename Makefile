@@ -46,6 +46,12 @@ $(LOGIC_CELLS:%=$(B)/char/%.done): $(B)/char/%.done: $(B)/pex/%.done char/cells/
 	  --corner $(CORNERS) --out '$(B)/char/{corner}/$*.json' --lef $(B)/lib/yabis.lef --jobs $(JOBS) \
 	  --work $(B)/char/work/$*
 	touch $@
+# Flip-flops: clk->Q and clear 7x7, setup/hold/recovery/removal by bisection on the kit's 4x4.
+$(SEQ_CELLS:%=$(B)/char/%.done): $(B)/char/%.done: $(B)/pex/%.done char/cells/%.json
+	$(PY) char/seq_characterize.py --spec char/cells/$*.json --netlist $(B)/pex/$*/ctx_$*.pex.spice \
+	  --subckt ctx_$* --corner $(CORNERS) --out '$(B)/char/{corner}/$*.json' --lef $(B)/lib/yabis.lef \
+	  --jobs $(JOBS) --work $(B)/char/work/$*
+	touch $@
 $(PHYSICAL_CELLS:%=$(B)/char/%.done): $(B)/char/%.done: char/cells/%.json
 	$(PY) char/characterize.py --spec $< --corner $(CORNERS) --out '$(B)/char/{corner}/$*.json' \
 	  --lef $(B)/lib/yabis.lef

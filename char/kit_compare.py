@@ -45,7 +45,9 @@ def arcs(cell):
     for pin in cell.sub('pin'):
         for t in pin.sub('timing'):
             key = (t.attrs['related_pin'].strip('"'), pin.name, t.attrs.get('when', '').strip('"'))
-            out[key] = {k: lp.table(t.one(k)) for k in ('cell_rise', 'cell_fall') if t.one(k)}
+            tabs = {k: lp.table(t.one(k)) for k in ('cell_rise', 'cell_fall') if t.one(k)}
+            if tabs:  # constraint groups (setup, hold...) carry no delay table
+                out[key] = tabs
     return out
 
 
@@ -66,7 +68,7 @@ def cell_figures(cell, point=None):
 
 def mid_point(fig):
     for tabs in fig['arcs'].values():
-        i1, i2, _ = tabs['cell_rise']
+        i1, i2, _ = next(iter(tabs.values()))
         return i1[len(i1) // 2], i2[len(i2) // 2]
     return None
 
@@ -127,6 +129,8 @@ def main(argv=None):
         for tname in ('cell_rise', 'cell_fall'):
             vo, vk = [], []
             for ko, kk in match_arcs(fo['arcs'], fk['arcs']):
+                if tname not in fo['arcs'][ko] or tname not in fk['arcs'][kk]:
+                    continue  # a clear arc has only cell_fall
                 vo.append(lookup(fo['arcs'][ko][tname], *p))
                 vk.append(lookup(fk['arcs'][kk][tname], *p))
             vals[tname] = (sum(vo) / len(vo), sum(vk) / len(vk)) if vo else (None, None)

@@ -16,6 +16,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
+import seq_liberty  # noqa: E402
 
 PG_TYPE = {'power': 'primary_power', 'ground': 'primary_ground', 'nwell': 'nwell',
            'pwell': 'pwell'}
@@ -75,6 +76,8 @@ def power_pins(cell):
 
 
 def write_cell(w, cell, delay_tmpl, power_tmpl):
+    if cell.get('sequential'):  # flip-flops: ff group, constraints (char/seq_liberty.py)
+        return seq_liberty.write_cell(w, cell, delay_tmpl, power_tmpl)
     w.open('cell (%s)' % cell['cell'])
     w('area : %s;' % g(cell['area']))
     if cell.get('footprint'):
@@ -221,6 +224,7 @@ def build_library(cells, corner):
         w('index_1 ("%s");' % glist(t['index_1']))
         w('index_2 ("%s");' % glist(t['index_2']))
         w.close()
+    seq_liberty.write_templates(w, cells)
     dt = ref['delay_template'] if timed else None
     pt = ref['power_template'] if timed else None
     for c in sorted(cells, key=lambda c: c['cell']):

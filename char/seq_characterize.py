@@ -8,8 +8,8 @@
 Writes the same per-corner JSON as characterize.py (cell, corner, index_1/2, arcs with
 tables, pins, leakage, thresholds, templates, area) plus sequential keys: "sequential" (the
 Liberty ff group), arcs typed rising_edge (CLK->Q) and clear (RESET_B->Q), "constraints"
-(setup/hold of D, recovery/removal of the clear pin, 4x4 tables on the kit's CONSTRAINT_4x4
-indices: index_1 = constrained pin transition, index_2 = CLK transition) and
+(setup/hold of D, recovery/removal of the clear pin, 2x2 tables on entries 1 and 3 of the
+kit's CONSTRAINT_4x4 indices: index_1 = constrained pin transition, index_2 = CLK transition) and
 "constraint_template".
 
 Method (thresholds, ramps and table indices as in characterize.py and the kit's Liberty):
@@ -18,8 +18,9 @@ Method (thresholds, ramps and table indices as in characterize.py and the kit's 
   the CLK rise and fall ramps - static charge) - load charge, static current taken from the
   settled ends of the window.
 - clear: Q = 1, then RESET_B falls (CLK low); delay RESET_B 50 % -> Q 50 %.
-- Constraints: bisection over the data-to-clock offset, 9 offsets per deck plus a reference
-  copy with a wide margin; rows run over the CLK transitions, each search starting
+- Constraints: bisection over the data-to-clock offset: a first deck with both ends of the
+  bracket and a reference copy with a wide margin, then one offset per deck; one job per
+  table walks its points in order, each search starting
   around the previous point's result. A point passes when Q makes the expected transition, ends within
   10 % of its rail, never recrosses 50 %, and clk->Q stays within 10 % of the reference
   (removal: Q stays below 10 % VDD). The result is the smallest passing offset (2 ps).
@@ -31,6 +32,7 @@ Method (thresholds, ramps and table indices as in characterize.py and the kit's 
 import argparse
 import itertools
 import os
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -44,11 +46,13 @@ import characterize as CH  # noqa: E402  (ramp_time, crossing, integrate)
 SETTLE_NS = {'tt': 3.0, 'ss': 6.0, 'ff': 2.5}
 SETTLE_NS_PER_PF = 12.0  # extra settle per pF of the largest load (Q's RC tail to 2 %)
 CONSTRAINT_SETTLE_NS = {'tt': 1.0, 'ss': 2.0, 'ff': 0.8}  # Q carries 1 fF in those decks
-CONSTRAINT_INDEX = [0.0186, 0.51636, 1.263, 2.5074]  # kit CONSTRAINT_4x4
+# Constraint tables: 2x2 on entries 1 and 3 of the kit's CONSTRAINT_4x4 (0.0186 .. 2.5074 ns)
+# keep sequential characterisation cheap enough for CI; the 7x7 clk->Q tables stay full.
+CONSTRAINT_INDEX = [0.0186, 1.263]
 PUSHOUT = 1.10       # clk->Q may grow by 10 % at a passing constraint point
 GLITCH = 0.10        # fraction of VDD
 RESOLUTION = 0.002   # ns
-N_OFFSETS = 9
+N_OFFSETS = 1        # offsets per deck after the bracket: plain bisection costs least CPU
 LEAK_RELAX_NS = 5000.0
 CONSTRAINT_LOAD = 0.001  # pF on Q in constraint decks (the kit's smallest index_2)
 
@@ -272,18 +276,24 @@ def judge(ctx, raw, k, r2, f2, expect, tc, nominal):
     return ok, delay
 
 
-def search_row_job(ctx, kind, sense, i):
-    """One table row (pin slew i) over the CLK slews; each point's first bracket is centred
-    on the previous point's result, widened with the change of CLK ramp."""
-    row, prev = [], None
-    for j in range(len(ctx['cidx'])):
-        seed = None
-        if prev is not None:
-            d = 0.05 + 0.2 * abs(ramp(ctx['cidx'][j], ctx['hdr']) - ramp(ctx['cidx'][j - 1], ctx['hdr']))
-            seed = (prev - d, prev + d)
-        prev = search_job(ctx, kind, sense, i, j, seed)[-1]
-        row.append(prev)
-    return kind, sense, i, row
+def search_table_job(ctx, kind, sense):
+    """The whole table of one constraint, point after point: each search's first bracket is
+    centred on the previous point's result (the row's first point: the previous row's
+    first), widened with the change of the ramps. One job per table keeps the CPU low."""
+    n, hdr = len(ctx['cidx']), ctx['hdr']
+    ramp_of = lambda k: ramp(ctx['cidx'][k], hdr)  # noqa: E731
+    table = [[None] * n for _ in range(n)]
+    for i in range(n):
+        for j in range(n):
+            if j:
+                prev, d = table[i][j - 1], abs(ramp_of(j) - ramp_of(j - 1))
+            elif i:
+                prev, d = table[i - 1][0], abs(ramp_of(i) - ramp_of(i - 1))
+            else:
+                prev = None
+            seed = None if prev is None else (prev - 0.05 - 0.2 * d, prev + 0.05 + 0.2 * d)
+            table[i][j] = search_job(ctx, kind, sense, i, j, seed)[-1]
+    return kind, sense, table
 
 
 def search_job(ctx, kind, sense, i, j, seed=None):
@@ -297,21 +307,28 @@ def search_job(ctx, kind, sense, i, j, seed=None):
     lo, hi = max(lo, -2 * s['range']), min(hi, 2 * s['range'])
     nominal = None  # clk->Q of the first reference copy: decks differ by a ps in time steps
     fail_max, pass_min = -np.inf, np.inf
-    for it in range(20):
-        taus = list(np.linspace(lo, hi, N_OFFSETS))
+    bracketed = False
+    for it in range(40):
+        # The first deck brackets (both ends included); later ones split the open bracket.
+        taus = list(np.linspace(lo, hi, max(2, N_OFFSETS)) if not bracketed
+                    else np.linspace(lo, hi, N_OFFSETS + 2)[1:-1])
+        # The reference copy (wide margin) rides in the first deck only.
+        with_ref = it == 0
         deck = Deck(ctx, 'c_%s_%s_%d_%d_%d' % (kind, sense, i, j, it))
         refs = []
-        for tau in [reference_tau(s)] + taus:
+        for tau in ([reference_tau(s)] if with_ref else []) + taus:
             w = constraint_waves(spec, kind, sense, tau, sd, sc, hdr, s)
             deck.add(w[0], CONSTRAINT_LOAD)
             refs.append(w[1:])
         raw = deck.run(refs[0][1] + 0.5)
-        ok0, ref_delay = judge(ctx, raw, 0, *refs[0], None)
-        if not ok0:
-            raise RuntimeError('%s %s (%d,%d): reference copy fails' % (kind, sense, i, j))
-        if nominal is None and kind != 'removal_rising':
-            nominal = ref_delay
-        passes = [judge(ctx, raw, k + 1, *refs[k + 1], nominal)[0] for k in range(len(taus))]
+        if with_ref:
+            ok0, ref_delay = judge(ctx, raw, 0, *refs.pop(0), None)
+            if not ok0:
+                raise RuntimeError('%s %s (%d,%d): reference copy fails' % (kind, sense, i, j))
+            if kind != 'removal_rising':
+                nominal = ref_delay
+        first = 1 if with_ref else 0
+        passes = [judge(ctx, raw, k + first, *refs[k], nominal)[0] for k in range(len(taus))]
         if os.environ.get('SEQ_DEBUG'):
             sys.stderr.write('%s %s %d %d it%d nominal %s: %s\n' % (
                 kind, sense, i, j, it, nominal, ' '.join('%.4f%s' % (t, '+' if p else '-')
@@ -334,6 +351,7 @@ def search_job(ctx, kind, sense, i, j, seed=None):
                     kind, sense, i, j, 2 * s['range']))
             continue
         lo, hi = fail_max, pass_min
+        bracketed = True
         if hi - lo <= RESOLUTION:
             return kind, sense, i, j, float(hi)
     raise RuntimeError('%s %s (%d,%d): search did not converge' % (kind, sense, i, j))
@@ -410,8 +428,7 @@ def plan_corner(spec, netlist, subckt, corner, work, hdr, cidx):
         for kind in con['types']:
             senses = ('rise', 'fall') if kind in ('setup_rising', 'hold_rising') else ('rise',)
             for sense in senses:
-                for i in range(len(cidx)):
-                    jobs.append(('con', lambda k=kind, se=sense, i=i: search_row_job(ctx, k, se, i)))
+                jobs.append(('con', lambda k=kind, se=sense: search_table_job(ctx, k, se)))
     return ctx, jobs
 
 
@@ -448,9 +465,8 @@ def assemble(ctx, results, area):
         elif kind == 'leak':
             states, leak = r
         elif kind == 'con':
-            k, sense, i, row = r
-            n = len(ctx['cidx'])
-            cons.setdefault(k, {}).setdefault(sense + '_constraint', grid(n, n))[i] = row
+            k, sense, table = r
+            cons.setdefault(k, {})[sense + '_constraint'] = table
     out = {'cell': spec['cell'], 'corner': corner, 'library': C.CORNERS[corner]['lib'],
            'vdd': ctx['vdd'], 'temperature': C.CORNERS[corner]['temp'],
            'footprint': spec.get('footprint', ''), 'inputs': spec['inputs'],
@@ -497,7 +513,7 @@ def main(argv=None):
     ap.add_argument('--jobs', type=int, default=os.cpu_count())
     ap.add_argument('--work', default=None)
     ap.add_argument('--constraint-index', default=None,
-                    help='comma list of transitions (ns) for the constraint tables (default: the kit 4x4)')
+                    help='comma list of transitions (ns) for the constraint tables (default: 0.0186,1.263, entries 1 and 3 of the kit 4x4)')
     args = ap.parse_args(argv)
     spec = C.load_json(args.spec)
     if 'sequential' not in spec:
@@ -525,8 +541,10 @@ def main(argv=None):
         path = args.out.replace('{corner}', c)
         C.write_json(path, out)
         print('wrote %s' % path)
-    print('characterised %s at %s in %.1f s (%d jobs)' % (
-        spec['cell'], ','.join(corners), time.time() - t0, sum(len(p[1]) for p in plans.values())))
+    ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print('characterised %s at %s in %.1f s wall, %.1f s CPU (%d jobs)' % (
+        spec['cell'], ','.join(corners), time.time() - t0,
+        sum(r.ru_utime + r.ru_stime for r in ru), sum(len(p[1]) for p in plans.values())))
     return 0
 
 

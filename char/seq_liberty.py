@@ -1,20 +1,13 @@
 #!/usr/bin/env python3
 """Liberty groups of a flip-flop characterised by seq_characterize.py.
 
-Hook for liberty_writer.py (two calls; nothing else changes):
-  - write_cell(w, cell, delay_tmpl, power_tmpl): at the top of liberty_writer.write_cell,
-        if cell.get('sequential'):
-            return seq_liberty.write_cell(w, cell, delay_tmpl, power_tmpl)
-  - write_templates(w, cells): in liberty_writer.build_library right after the loop that
-    writes the lu_table/power templates (adds the constraint template, e.g. CONSTRAINT_4x4).
+liberty_writer.py calls two functions of this module:
+  - write_cell(w, cell, delay_tmpl, power_tmpl) for a cell whose JSON has "sequential";
+  - write_templates(w, cells) after the lu_table/power templates (adds the constraint
+    template, e.g. CONSTRAINT_4x4).
 
 The cell JSON's "templates" stay the kit's delay/power templates (build_library requires them
 equal across cells); the constraint table's template travels in "constraint_template".
-
-Run as a script it is liberty_writer.py with the hook installed (same arguments), which is
-how tests/char/test_seq_liberty.py and char/sta_read_check.sh exercise it before the hook
-is merged:
-  seq_liberty.py --corners tt,ss,ff --json-root build/char --out-dir build/lib
 """
 import os
 import sys
@@ -155,34 +148,3 @@ def write_cell(w, cell, delay_tmpl, power_tmpl):
             w.close()
         w.close()
     w.close()
-
-
-def install(lw):
-    """Wrap liberty_writer's write_cell and build_library with the hook (for the CLI)."""
-    base_cell, base_lib = lw.write_cell, lw.build_library
-
-    def write_cell_hooked(w, cell, delay_tmpl, power_tmpl):
-        if cell.get('sequential'):
-            return write_cell(w, cell, delay_tmpl, power_tmpl)
-        return base_cell(w, cell, delay_tmpl, power_tmpl)
-
-    def build_library_hooked(cells, corner):
-        text = base_lib(cells, corner)
-        if not any(c.get('sequential') for c in cells):
-            return text
-        # Insert the constraint templates before the first cell group.
-        w = lw.W()
-        w.ind = 1
-        write_templates(w, cells)
-        marker = '\n  cell ('
-        at = text.index(marker)
-        return text[:at] + '\n' + '\n'.join(w.lines) + text[at:]
-
-    lw.write_cell = write_cell_hooked
-    lw.build_library = build_library_hooked
-
-
-if __name__ == '__main__':
-    import liberty_writer
-    install(liberty_writer)
-    sys.exit(liberty_writer.main())

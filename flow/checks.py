@@ -45,7 +45,8 @@ def unit_tests():
 def all_checks():
     mk = cells_mk()
     logic, physical = mk["LOGIC_CELLS"], mk["PHYSICAL_CELLS"]
-    row = logic + physical
+    seq = mk.get("SEQ_CELLS", [])
+    row = logic + seq + physical
     c = []
     for t in unit_tests():
         c.append(("unit/" + t, "ctest --test-dir %s/cmake -R '^%s$' --output-on-failure" % (B, t)))
@@ -75,6 +76,16 @@ def all_checks():
                           "%s char/resim_check.py --lib lib/yabis_typ_1p20V_25C.lib --cell %s "
                           "--netlist %s --subckt %s --corner tt --work %s/resim/%s"
                           % (PY, cell, net, ctx, B, cell)))
+        elif cell in seq:
+            for corner in ("tt", "ss"):
+                c.append(("sim/%s/%s" % (cell, corner),
+                          "%s char/seq_func_check.py --netlist %s --subckt %s --model models/%s.v "
+                          "--corner %s --work %s/func/%s_%s"
+                          % (PY, net, ctx, cell, corner, B, cell, corner)))
+            c.append(("resim/" + cell,
+                      "%s char/seq_resim_check.py --lib lib/yabis_typ_1p20V_25C.lib --spec "
+                      "char/cells/%s.json --netlist %s --subckt %s --corner tt --work %s/resim/%s"
+                      % (PY, cell, net, ctx, B, cell)))
         else:
             c.append(("sim/%s/dc" % cell, "%s char/dc_check.py --netlist %s --subckt %s "
                       "--corner tt --work %s/dc/%s" % (PY, net, ctx, B, cell)))
@@ -82,6 +93,9 @@ def all_checks():
               "--top abutment_array --run-dir %s/drc/abutment_array" % (PY, B, B)))
     c.append(("views/lef_matches_gds", "%s flow/lef_gds_check.py --lef %s/lib/yabis.lef --gds "
               "%s/gds/yabis.gds" % (PY, B, B)))
+    # Flip-flop pins take a router's Via1 (the other cells: see the pin-access work).
+    c.append(("views/via1_access", "%s flow/via1_access.py --gds %s/gds/yabis.gds --cells %s"
+              % (PY, B, " ".join(seq))))
     c.append(("views/lef_committed", "cmp lib/yabis.lef %s/lib/yabis.lef" % B))
     c.append(("views/liberty_committed", "%s char/compare_liberty.py lib %s/lib" % (PY, B)))
     c.append(("views/liberty_opensta", "bash char/sta_read_check.sh --work %s/sta "
@@ -94,7 +108,8 @@ def all_checks():
     first = logic[0]
     faults = [("drc-spacing", first), ("lvs-contact", first), ("lef-pin", first),
               ("lib-halved", first), ("xor-copy", first), ("dc-short", "yb_tap")]
-    faults += [("lvs-cut --net " + output_of(cell), cell) for cell in logic if has_arcs(cell)]
+    faults += [("lvs-cut --net " + output_of(cell), cell) for cell in logic + seq if has_arcs(cell)]
+    faults += [("lib-halved", cell) for cell in seq[:1]] + [("via1-block --pin Q", cell) for cell in seq[:1]]
     for pair in mk.get("SWAP_PAIRS", []):
         cell, inputs = pair.split("=")
         faults.append(("lvs-swap --swap " + inputs, cell))

@@ -215,3 +215,19 @@ def add_box(gds, top, layer, box_um, out):
     cell.shapes(_layer(ly, layer)).insert(db.DBox(*box_um))
     _write(cell, out)
     return "added %s box %s" % (layer, box_um)
+
+
+def cover_pin_metal2(gds, top, pin, out):
+    """Metal2 over the whole Metal1.pin shape of `pin` (a router's Via1 has no room)."""
+    ly, cell = _load_flat(gds, top)
+    pins = db.Region(cell.begin_shapes_rec(_layer(ly, (8, 2)))).merged()
+    at = None
+    for s in cell.shapes(_layer(ly, (8, 25))).each():
+        if s.is_text() and s.text.string == pin:
+            at = s.text.trans.disp.to_p()
+    if at is None:
+        raise ValueError("pin %s not in %s" % (pin, top))
+    shape = pins.interacting(db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1)))
+    cell.shapes(_layer(ly, (10, 0))).insert(shape.bbox())
+    _write(cell, out)
+    return "Metal2 %s over pin %s" % (shape.bbox(), pin)

@@ -10,8 +10,10 @@ check to FAIL on it (exit 0 = the fault was caught).
   planted.py lib-halved    --cell C           Liberty delay halved    -> resim_check fails
   planted.py xor-copy      --kit-cell K       kit cell copied         -> xor_kit fails
   planted.py dc-short      --cell C           VSS rail tied to VPW    -> dc_check fails
+  planted.py via1-block    --cell C --pin Q   Metal2 over a pin       -> via1_access fails
 """
 import argparse
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -86,9 +88,14 @@ def main():
                          "--cell", a.cell])
         if rc0 != 0:
             return 1
-        rc, out = run([ROOT / "char" / "resim_check.py", "--lib", bad_lib, "--cell", a.cell,
-                       "--netlist", B / "pex" / a.cell / (top + ".pex.spice"), "--subckt", top,
-                       "--corner", "tt", "--work", work / "resim"])
+        net = B / "pex" / a.cell / (top + ".pex.spice")
+        spec = ROOT / "char" / "cells" / (a.cell + ".json")
+        if "sequential" in json.loads(spec.read_text()):
+            cmd = [ROOT / "char" / "seq_resim_check.py", "--spec", spec]
+        else:
+            cmd = [ROOT / "char" / "resim_check.py", "--cell", a.cell]
+        rc, out = run(cmd + ["--lib", bad_lib, "--netlist", net, "--subckt", top,
+                             "--corner", "tt", "--work", work / "resim"])
         return caught("Liberty delay halved", rc, out)
     if a.fault == "xor-copy":
         bad = work / "kit_copy.gds"
@@ -96,6 +103,11 @@ def main():
                                  "yb_copied", bad))
         rc, out = run([HERE / "xor_kit.py", "--gds", bad, "--report", work / "xor.csv"])
         return caught("kit cell copied under our name", rc, out)
+    if a.fault == "via1-block":
+        bad = work / (a.cell + ".gds")
+        print(damage.cover_pin_metal2(B / "gds" / (a.cell + ".gds"), a.cell, a.pin, bad))
+        rc, out = run([HERE / "via1_access.py", "--gds", bad, "--cells", a.cell])
+        return caught("pin %s under Metal2" % a.pin, rc, out)
     if a.fault == "dc-short":
         # Metal1 from the VSS rail up over the ptap's bar of the tap at x = 0: VSS = VPW.
         print(damage.add_box(flat(a.cell), top, damage.METAL1, (0.64, 0.0, 0.80, 0.90), bad_gds))

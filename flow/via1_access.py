@@ -60,7 +60,7 @@ def check_cell(ly, name):
     seen = set()
     while not it.at_end():
         s = it.shape()
-        if s.is_text() and s.text.string not in SUPPLIES:
+        if s.is_text() and s.text.string not in SUPPLIES | seen:
             at = it.trans() * s.text.trans.disp.to_p()
             pin = pins.interacting(db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1)))
             ok = any(has_access(pin, m2, v1, ax) for ax in (True, False))

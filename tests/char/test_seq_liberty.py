@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """yb_dfrrq_1 (schematic netlist from its CDL) through seq_characterize.py at tt with a 1x1
-constraint grid, then seq_liberty.py: the JSON carries every sequential key, the Liberty
+constraint grid, then liberty_writer.py: the JSON carries every sequential key, the Liberty
 reads in OpenSTA without a warning, a clocked netlist reports setup/hold/recovery/removal
 checks and a clk->Q path; a Liberty missing its constraint template is caught."""
 import os
@@ -66,7 +66,7 @@ for o in ('rise', 'fall'):
     U.check(abs(lib_v / sim_v - 1) < 0.10, 'clk->Q %s at (%.2f ns, %.2f pF): table %.4f vs re-simulated %.4f ns' % (
         o, slew, load, lib_v, sim_v))
 
-U.py('seq_liberty.py', '--corners', 'tt', '--json-root', os.path.join(w, 'json'),
+U.py('liberty_writer.py', '--corners', 'tt', '--json-root', os.path.join(w, 'json'),
      '--out-dir', os.path.join(w, 'lib'))
 lib = os.path.join(w, 'lib', C.CORNERS['tt']['lib'] + '.lib')
 text = open(lib).read()

@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Re-simulate a flip-flop's clk->Q (and clear) arc at a mid-table point against its Liberty.
+
+  seq_resim_check.py --lib LIB --spec char/cells/<cell>.json --netlist N [--subckt S]
+                     --corner tt [--i 3 --j 3] [--tol 0.10] [--work DIR]
+
+The bench is seq_characterize.py's own (clk_q_job, clear_job) at the table's index_1[i]
+(CLK or RESET_B transition) and index_2[j] (load); the table values come from the Liberty
+file. cell_rise and cell_fall of clk->Q, and cell_fall of the clear arc, must be within
+--tol (relative). Exit 0 pass, 1 fail.
+"""
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import common as C  # noqa: E402
+import liberty_parse as lp  # noqa: E402
+import seq_characterize as S  # noqa: E402
+
+
+def timing_tables(lib, cell, ttype):
+    c = lib.one('cell', cell)
+    if c is None:
+        raise SystemExit('cell %s not in %s' % (cell, lib.name))
+    for pin in c.sub('pin'):
+        for t in pin.sub('timing'):
+            if t.attrs.get('timing_type', '').strip('"') == ttype:
+                return {k: lp.table(t.one(k)) for k in ('cell_rise', 'cell_fall') if t.one(k)}
+    return None
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument('--lib', required=True)
+    ap.add_argument('--spec', required=True)
+    ap.add_argument('--netlist', required=True)
+    ap.add_argument('--subckt')
+    ap.add_argument('--corner', required=True, choices=sorted(C.CORNERS))
+    ap.add_argument('--i', type=int, default=3)
+    ap.add_argument('--j', type=int, default=3)
+    ap.add_argument('--tol', type=float, default=0.10)
+    ap.add_argument('--work', default=None)
+    a = ap.parse_args(argv)
+    spec = C.load_json(a.spec)
+    lib = lp.parse_file(a.lib)
+    if abs(lp.fnum(lib.attrs['nom_voltage']) - C.CORNERS[a.corner]['vdd']) > 1e-9:
+        raise SystemExit('library nom_voltage does not match corner %s' % a.corner)
+    work = os.path.abspath(a.work or os.path.join('build', 'char', 'resim', a.corner, spec['cell']))
+    ctx, _ = S.plan_corner(spec, a.netlist, a.subckt, a.corner, work, C.kit_header(a.corner),
+                           S.CONSTRAINT_INDEX)
+    os.makedirs(ctx['work'], exist_ok=True)
+    ok = True
+    checks = [('rising_edge', S.clk_q_job)]
+    if spec['sequential'].get('reset'):
+        checks.append(('clear', S.clear_job))
+    for ttype, job in checks:
+        tabs = timing_tables(lib, spec['cell'], ttype)
+        if not tabs:
+            print('FAIL: no %s timing in the Liberty' % ttype)
+            return 1
+        idx1, idx2, _ = next(iter(tabs.values()))
+        slew, load = idx1[a.i], idx2[a.j]
+        ctx['idx2'] = [load]
+        _, rows, _ = job(ctx, 0, slew)
+        sim = ({'cell_rise': rows[0]['rise']['delay'], 'cell_fall': rows[0]['fall']['delay']}
+               if ttype == 'rising_edge' else {'cell_fall': rows[0]['delay']})
+        print('resim %s %s at %s: transition %g ns, load %g pF' % (spec['cell'], ttype, a.corner, slew, load))
+        for k, v in sim.items():
+            ref = tabs[k][2][a.i][a.j]
+            rel = (v - ref) / ref
+            bad = abs(rel) > a.tol
+            ok &= not bad
+            print('  %-10s table %.6g  sim %.6g  diff %+.2f%%%s' % (
+                k, ref, v, 100 * rel, ('  FAIL (> %g%%)' % (100 * a.tol)) if bad else ''))
+    print('PASS' if ok else 'FAIL')
+    return 0 if ok else 1
+
+
+if __name__ == '__main__':
+    sys.exit(main())

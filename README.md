@@ -50,19 +50,23 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 - `unit/*`: C++ unit tests (ctest), including a GDS round trip through KLayout's reader; the cell catalog equals `cells.mk`.
 - `drc/ctx_<cell>`, `drc/abutment_array`: the kit's `run_drc.py --no_density` (extra rules on), zero errors, counted from the lyrdb.
 - `lvs/<cell>`: the kit's `run_lvs.py --run_mode=deep` on the cell between two taps (flattened) against the hand-written schematic; decided from the lvsdb (every circuit Match, no port mismatch, same pin names). A lone tapless cell cannot pass: the p-well has no text layer, so only the tap's VPW pin names it.
-- `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
-- `resim/<cell>`: one arc re-simulated on the extracted netlist at the mid-table point, within 10 % of the committed Liberty.
+- `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Flip-flops: `char/seq_func_check.py`, 48 random clock cycles (random D, asynchronous reset pulses in both clock phases), Q sampled three times a cycle against the model. Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
+- `resim/<cell>`: one arc re-simulated on the extracted netlist at the mid-table point, within 10 % of the committed Liberty (flip-flops: clk->Q rise and fall, and the clear arc, by `char/seq_resim_check.py`).
+- `views/via1_access`: every signal pin of the flip-flops holds a Via1 Metal1 landing (0.29 x 0.21) inside its pin shape whose Metal2 landing keeps M2.b and whose via keeps V1.b from the cell's own Metal2/Via1 (`flow/via1_access.py`).
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
-- `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test).
+- `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation; also on yb_dffq_1's clk->Q), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
 
-## The cells (26)
+## The cells (28)
 Logic (characterised at three corners, simulated after extraction): yb_inv_1/2/4, yb_buf_1/2/4,
 yb_nand2_1, yb_nand3_1, yb_nor2_1, yb_nor3_1, yb_and2_1, yb_or2_1, yb_xor2_1, yb_xnor2_1,
-yb_aoi21_1, yb_oai21_1, yb_mux2_1, yb_tiehi, yb_tielo. Physical: yb_tap (3 sites, ties NWell
+yb_aoi21_1, yb_oai21_1, yb_mux2_1, yb_tiehi, yb_tielo. Sequential (`SEQ_CELLS`): yb_dffq_1 (positive-edge
+D flip-flop, Q) and yb_dfrrq_1 (with asynchronous active-low RESET_B), master-slave with transmission-gate
+input and clocked-inverter feedback (schematics/yb_dfrrq_1.cdl); clocks cross the latches on Metal2.
+Physical: yb_tap (3 sites, ties NWell
 and p-well to Metal2 pins VNW/VPW), yb_fill_1/2/4/8, yb_decap_4/8. Cells carry no ties; their
 PMOS may sit closer than NW.c to their own edge, so **rows must begin and end with yb_tap**
-(an end cap), as the abutment array does. Flip-flops are in progress (not in the catalog yet).
+(an end cap), as the abutment array does.
 `reports/kit_comparison.md` compares each with its kit counterpart.
 
 ## Stage times

@@ -42,3 +42,23 @@ Method (all from the kit's own Liberty header and sg13g2_inv_1 tables):
   points (range = min, max).
 - Leakage: DC operating point for every input state (when = input state), cell_leakage_power =
   mean.
+
+## Flip-flops (yb_dffq_1, yb_dfrrq_1)
+
+```
+python3 char/seq_characterize.py --spec char/cells/yb_dfrrq_1.json --netlist N --subckt ctx_yb_dfrrq_1 \
+        --corner tt,ss,ff --out 'build/char/{corner}/yb_dfrrq_1.json' [--constraint-index 0.0186,1.263]
+python3 char/seq_func_check.py --netlist N --subckt S --model models/yb_dfrrq_1.v --corner tt|ss
+python3 char/seq_resim_check.py --lib lib/yabis_typ_1p20V_25C.lib --spec char/cells/yb_dfrrq_1.json \
+        --netlist N --subckt S --corner tt
+```
+- clk->Q (and RESET_B->Q clear) on the full 7x7 grid, as the logic cells.
+- Setup/hold of D and recovery/removal of RESET_B: bisection of the data-to-clock offset to
+  2 ps at the 2x2 points (0.0186, 1.263 ns) x (0.0186, 1.263 ns), entries 1 and 3 of the kit's
+  CONSTRAINT_4x4 index; the Liberty carries them in a CONSTRAINT_2x2 template. A point passes
+  when Q makes the expected transition without a glitch and clk->Q stays within 10 % of a copy
+  with a wide margin. The 4x4 grid (`--constraint-index 0.0186,0.51636,1.263,2.5074`) is four
+  times the constraint CPU; the 2x2 keeps `make all` within the CI budget (times in the top
+  README).
+- liberty_writer.py writes cells whose JSON has "sequential" through seq_liberty.py (ff group,
+  clock pin, constraint timing groups, constraint template).

@@ -14,6 +14,7 @@
 #include "cells/flops.h"
 
 #include <algorithm>
+#include <stdexcept>
 #include <vector>
 
 #include "cells/row_cell.h"
@@ -127,6 +128,17 @@ class Flop {
     path(tech::Metal2, pts, rule::M2_a / 2, rule::V1_a / 2 + rule::M2_c1);
   }
   void pin(const std::string& name, const Rect& r) { add_metal1_pin(cell_, r, name); }
+  // More Metal1 pin shape for the pin drawn as `pin`: no text of its own, so it must hold
+  // that pin's text (at the pin rectangle's centre), which names both shapes in the LEF.
+  void pin_extension(const Rect& pin, const Rect& r) {
+    Point c = pin.center();  // where add_metal1_pin puts the text (floored to the grid)
+    c.x -= c.x % geom::kGrid;
+    c.y -= c.y % geom::kGrid;
+    if (!(r.x0 <= c.x && c.x <= r.x1 && r.y0 <= c.y && c.y <= r.y1))
+      throw std::logic_error(cell_.name() + ": pin extension misses the pin's text");
+    cell_.add_rect(tech::Metal1, r);
+    cell_.add_rect(tech::Metal1_pin, r);
+  }
 
  private:
   static MosSpec spec(const SegDef& d, MosType t, Coord w) {
@@ -207,12 +219,14 @@ geom::Cell& draw_flop(geom::Library& lib, const std::string& name, bool reset) {
   f.contact(A, 0, kT0);
   f.contacts(A, 0, {kT6, kT7, kT8});
   f.wire({{d0, kT0}, {xd, kT0}, {xd, kT6}, {d0, kT6}});
-  f.pin("D", Rect(xd - kHalf, kT0 - kHalf, xd + kHalf, kT6 + kHalf));
+  const Rect d_wire(xd - kHalf, kT0 - kHalf, xd + kHalf, kT6 + kHalf);
+  f.pin("D", d_wire);
   // D's Via1 landing lies along x at kMid, between TG's clock landings and stubs (kept
   // M1.b, M2.b, V1.b from them diagonally); a wider D wire would come within M1.b of cp.
   // 15 nm right of xd keeps M1.b from cp's pad on the left.
   const Coord xdl = xd + 15;
-  f.pin("D", Rect(xdl - kPinLong / 2, kMid - kPinW / 2, xdl + kPinLong / 2, kMid + kPinW / 2));
+  f.pin_extension(d_wire, Rect(xdl - kPinLong / 2, kMid - kPinW / 2, xdl + kPinLong / 2,
+                               kMid + kPinW / 2));
   f.contacts(A, 1, {kT0, kT7, kT8});  // m: chord from the N row to the P row
   f.rails(A, 3);
   // TG: cn on N, cp on P; both pads between D's join and m's chord.

@@ -77,6 +77,8 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 |---|---|
 | build + cells + flatten + PEX (26 cells) | under 1 min |
 | characterisation, 19 logic cells x 3 corners (`make all`) | 14 min wall, 31 CPU-min |
+| characterisation, 2 flip-flops x 3 corners (2 jobs, load about 10) | yb_dffq_1 281 s wall / 544 CPU-s; yb_dfrrq_1 607 s wall / 1107 CPU-s |
+| flip-flop checks (DRC, LVS, sim tt/ss, resim, faults; 2 jobs) | 1-22 s each; tests/char/test_seq_func 46 s, test_seq_liberty 55 s |
 | DRC per context | 10-30 s each; abutment array 2 min |
 | LVS per cell | 4-15 s |
 | planted faults (7 kinds, 40 instances) | 1-30 s each |

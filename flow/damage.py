@@ -242,3 +242,19 @@ def shrink_nbulay(gds, top, out, shrink_um=3.0):
     _write(cell, out)
     return "nBuLay of %s shrunk by %.2f um: %.1f um2 of the isolated p-well left uncovered" % (
         top, shrink_um, (hole_region - small).area() * ly.dbu ** 2)
+
+
+def cover_pin_metal2(gds, top, pin, out):
+    """Metal2 over the whole Metal1.pin shape of `pin` (a router's Via1 has no room)."""
+    ly, cell = _load_flat(gds, top)
+    pins = db.Region(cell.begin_shapes_rec(_layer(ly, (8, 2)))).merged()
+    at = None
+    for s in cell.shapes(_layer(ly, (8, 25))).each():
+        if s.is_text() and s.text.string == pin:
+            at = s.text.trans.disp.to_p()
+    if at is None:
+        raise ValueError("pin %s not in %s" % (pin, top))
+    shape = pins.interacting(db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1)))
+    cell.shapes(_layer(ly, (10, 0))).insert(shape.bbox())
+    _write(cell, out)
+    return "Metal2 %s over pin %s" % (shape.bbox(), pin)

@@ -46,21 +46,27 @@ def main():
                     help="passed to run_drc.py --mp (parts run in parallel)")
     a = ap.parse_args()
 
-    run = flowenv.fresh_dir(a.run_dir)
-    cmd = [flowenv.PYTHON, str(flowenv.KLAYOUT_TECH / "drc" / "run_drc.py"),
-           "--path=" + str(Path(a.gds).resolve()), "--topcell=" + a.top,
-           "--run_dir=" + str(run), "--no_density"]
+    cmd_base = [flowenv.PYTHON, str(flowenv.KLAYOUT_TECH / "drc" / "run_drc.py"),
+                "--path=" + str(Path(a.gds).resolve()), "--topcell=" + a.top, "--no_density"]
     if a.mp:
-        cmd.append("--mp=%d" % a.mp)
-    t0 = time.time()
-    with open(run / "run_drc.out", "w") as log:
-        rc = subprocess.call(cmd, stdout=log, stderr=subprocess.STDOUT,
-                             env=flowenv.tool_env(), cwd=run)
-    dt = time.time() - t0
+        cmd_base.append("--mp=%d" % a.mp)
+    # KLayout 0.30 sometimes dies (SIGSEGV) inside the kit's deck and leaves no report: that
+    # run has no verdict, so it is run once more. A run that writes its report is final.
+    for attempt in (1, 2):
+        run = flowenv.fresh_dir(a.run_dir)
+        cmd = cmd_base + ["--run_dir=" + str(run)]
+        t0 = time.time()
+        with open(run / "run_drc.out", "w") as log:
+            rc = subprocess.call(cmd, stdout=log, stderr=subprocess.STDOUT,
+                                 env=flowenv.tool_env(), cwd=run)
+        dt = time.time() - t0
+        dbs = sorted(run.glob("*_full.lyrdb"))
+        if len(dbs) == 1 or attempt == 2:
+            break
+        print("DRC %s: no report (tool exit %d), running again" % (a.top, rc))
 
-    dbs = sorted(run.glob("*_full.lyrdb"))
     result = {"top": a.top, "gds": str(Path(a.gds).resolve()),
-              "tool_exit": rc, "seconds": round(dt, 2)}
+              "tool_exit": rc, "seconds": round(dt, 2), "attempts": attempt}
     if len(dbs) != 1:
         result.update(errors_total=None, per_rule={},
                       error="expected one *_full.lyrdb, found %d" % len(dbs))

@@ -11,7 +11,8 @@ JOBS  ?= $(shell nproc)
 CORNERS := tt,ss,ff
 LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
 
-.PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean
+.PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean \
+	sensor-typ sensor-heavy sensor-publish
 
 all: report
 
@@ -64,6 +65,17 @@ report: lib
 update-views: report
 	cp $(B)/lib/yabis.lef $(LIBS:%=$(B)/lib/%.lib) lib/
 	cp $(B)/reports/kit_comparison.md reports/
+
+# Bulk sensors (char/sensor): X = 1..10 calibration by bisection, report and plot in build/.
+# sensor-typ: tt 27 C (about 30 CPU-min); sensor-heavy: tt/ss/ff x -40/27/125 C (hours).
+# sensor-publish: after a deliberate change, the tt 27 C tables and report into reports/.
+SENSOR_JOBS ?= $(JOBS)
+sensor-typ:
+	$(PY) char/sensor/flow.py typ --jobs $(SENSOR_JOBS)
+sensor-heavy:
+	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS)
+sensor-publish:
+	$(PY) char/sensor/flow.py typ --jobs $(SENSOR_JOBS) --resume --publish
 
 checks:
 	$(PY) flow/run_checks.py --jobs $(JOBS)

@@ -101,4 +101,43 @@ def all_checks():
     for f, cell in faults:
         c.append(("fault/%s/%s" % (f.split()[0], cell),
                   "%s flow/planted.py %s --cell %s" % (PY, f, cell)))
+    c += sensor_checks()
+    return c
+
+
+def sensor_checks():
+    """Schematic-level proof of the bulk sensors (tests/sensor) on the committed design point
+    and pulse table (reports/sensor), each with a planted fault that must be caught."""
+    T = "tests/sensor/"
+    J = " --jobs 1"
+    TT_SS = " --corners tt,ss --temps=27"
+    TT = " --corners tt --temps=27"
+    planted = "build/sensor/planted"
+    c = [("sensor/fault_shape", "%s %scheck_fault_shape.py" % (PY, T)),
+         ("sensor/cdl_twin", "%s %scheck_cdl_twin.py" % (PY, T)),
+         ("sensor/flag_sets", "%s %scheck_flag_sets.py --corners tt,ss --temps=-40,27,125%s"
+          % (PY, T, J)),
+         ("sensor/calib_edges", "%s %scheck_calib_edges.py%s" % (PY, T, J)),
+         ("sensor/flag_clear_switching", "%s %scheck_noise.py%s%s" % (PY, T, TT_SS, J)),
+         ("sensor/reset", "%s %scheck_reset.py%s%s" % (PY, T, TT_SS, J)),
+         ("sensor/sleep", "%s %scheck_sleep.py%s%s" % (PY, T, TT_SS, J)),
+         ("sensor/latch_hold", "%s %scheck_latch_hold.py%s%s" % (PY, T, TT, J))]
+    ef = "%s %sexpect_fail.py " % (PY, T)
+    c += [("fault/sensor/fault_shape_tf", ef + "check_fault_shape.py --tf-scale 0.9"),
+          ("fault/sensor/cdl_twin_damaged", ef + "check_cdl_twin.py --plant"),
+          ("fault/sensor/flag_sets_y_half", ef + "check_flag_sets.py --y-scale 0.5" + TT + J),
+          ("fault/sensor/calib_table_shifted", ef + "check_calib_edges.py --plant-scale 1.1" + J),
+          ("fault/sensor/switching_y_large", ef + "check_noise.py --y-scale 2.5" + TT + J)]
+    # netlist damages (tests/sensor/plant_faults.py), each on a copy, against the check that
+    # must see it
+    for side in ("n", "p"):
+        d = "%s/%s" % (planted, side)
+        mk = ("%s %splant_faults.py --side %s --in schematics/sensors/yb_bbics_%s.spice "
+              "--out-dir %s > /dev/null && " % (PY, T, side, side, d))
+        for dmg, chk, cond in (("sleep_open", "check_sleep.py", TT),
+                               ("latch_cut", "check_latch_hold.py", TT),
+                               ("bulk_drop", "check_flag_sets.py", TT)):
+            c.append(("fault/sensor/%s_%s" % (dmg, side),
+                      mk + ef + "%s --sides %s --sensor-%s %s/%s.spice%s%s"
+                      % (chk, side, side, d, dmg, cond, J)))
     return c

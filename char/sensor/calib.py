@@ -12,7 +12,7 @@ import search
 VICTIM = {'n': 'C0N1', 'p': 'C0N2'}
 WELL = {'n': 'VPW', 'p': 'VNW'}
 Y_RANGE = (1.0, 64.0)    # Y = W(M3) / Wmin: from a minimum device up
-Y_TOL = 0.01          # relative: Y found within 1 %
+Y_TOL = 0.02          # relative: Y found within 2 % (the paper's table gives 2-3 digits)
 I_RANGE = (20e-6, 2e-3)
 I_TOL = 0.002         # relative: amplitude within 0.2 %
 NOMINAL = {'n': (1.0, 1.0), 'p': (1.0, 1.0)}   # sensor sizes while finding the amplitude
@@ -36,7 +36,7 @@ def pulse_amplitude(side, corner, temp, jobs=1, **kw):
 
 
 def flag_run(side, corner, temp, X, Y, ipk, **kw):
-    """Simulate; return dict flagged, early (flag before the fault), t_resp (s), well peak (V)."""
+    """Simulate; return dict flagged, false_flag (flag with no fault, or before it), t_resp (s), well peak (V)."""
     r = bench.run(bench.deck(side, corner, temp, X, Y, fault_ipk=ipk,
                              saves=['FLAG', WELL[side]], **kw))
     t, f = r['time'], r['v(flag)']
@@ -45,8 +45,10 @@ def flag_run(side, corner, temp, X, Y, ipk, **kw):
     w = r['v(%s)' % WELL[side].lower()]
     w0 = w[t <= bench.T_FAULT][-1]
     latched = bool(f[-1] > half)      # still set at the end of the window: latched, not a glitch
+    # a flag raised without a fault is false whenever it comes; with a fault, only before it
+    false_flag = t_up is not None and (ipk <= 0 or t_up < bench.T_FAULT)
     return {'flagged': t_up is not None and ipk > 0 and t_up >= bench.T_FAULT and latched,
-            'early': t_up is not None and t_up < bench.T_FAULT,
+            'false_flag': false_flag,
             't_resp': (t_up - bench.T_FAULT) if (t_up is not None and t_up >= bench.T_FAULT) else None,
             'well_step': float(abs(w[t >= bench.T_FAULT] - w0).max())}
 
@@ -68,7 +70,7 @@ def y_min(side, corner, temp, X, ipk, y_hi, jobs=1, **kw):
 
 def y_max(side, corner, temp, X, jobs=1, **kw):
     """Largest Y whose flag stays clear with no fault."""
-    def pred(Y):
-        return flag_run(side, corner, temp, X, Y, 0.0, **kw)['early']
+    def pred(Y):    # any flag in the no-fault window is a false latch
+        return flag_run(side, corner, temp, X, Y, 0.0, **kw)['false_flag']
     y, _ = search.bisect(pred, *Y_RANGE, rel_tol=Y_TOL, jobs=jobs, want='last_false')
     return y

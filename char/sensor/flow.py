@@ -2,14 +2,15 @@
 """Entry points of the sensor calibration (for the Makefile).
 
   flow.py heavy [--jobs N] [--out-dir build/sensor/heavy] [--publish] [--resume]
-      every corner (tt ss ff sf fs) x -40/27/125 C: pulse amplitudes, X = 1..10 calibration,
+      tt/ss/ff x -40/27/125 C (--corners adds sf,fs): pulse amplitudes, X = 1..10 calibration,
       design point, response/reset/noise/leakage at the design point, report and plot.
   flow.py typ   [--jobs N] [--out-dir build/sensor/typ]
-      the X = 1..10 calibration at tt 27 C alone (the committed calibration_typ27.csv).
+      the X = 1..10 calibration at tt 27 C alone, its design point, report and plot.
   flow.py ci    [--jobs N]
       the fast subset: the checks of tests/sensor (tt and ss corners) on the committed
       design point and pulse table, with their planted faults.
---publish copies the tables, design point and report into reports/sensor/.
+--publish copies the tables and design point into reports/sensor/ and the report into
+reports/sensor_calibration.md (the plot stays in build/).
 --resume skips a step whose outputs exist (the step times of the run are still logged).
 Step times go to <out-dir>/times.json.
 """
@@ -24,7 +25,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, '..', '..'))
 REPORTS = os.path.join(ROOT, 'reports', 'sensor')
-ALL_CORNERS = 'tt,ss,ff,sf,fs'
+ALL_CORNERS = 'tt,ss,ff'
 ALL_TEMPS = '-40,27,125'
 
 
@@ -44,37 +45,49 @@ def heavy(a, times):
     J = ['--jobs', str(a.jobs)]
     pul, cal, dp = (os.path.join(d, f) for f in ('pulse_amplitudes.csv', 'calibration.csv',
                                                    'design_point.json'))
-    step(times, 'pulses', [pul], [os.path.join(HERE, 'pulse_table.py'), '--corners', ALL_CORNERS,
+    step(times, 'pulses', [pul], [os.path.join(HERE, 'pulse_table.py'), '--corners', a.corners,
                                   '--temps=' + ALL_TEMPS, '--out', pul] + J, a.resume)
     step(times, 'calibration', [cal], [os.path.join(HERE, 'calibrate.py'), '--pulses', pul,
-                                       '--corners', ALL_CORNERS, '--temps=' + ALL_TEMPS,
-                                       '--xs', '1-10', '--out', cal] + J, a.resume)
+                                       '--corners', a.corners, '--temps=' + ALL_TEMPS,
+                                       '--xs', a.xs, '--out', cal] + J, a.resume)
     step(times, 'design_point', [dp], [os.path.join(HERE, 'design_point.py'), '--calib', cal,
                                        '--out', dp], a.resume)
     outs = [os.path.join(d, f) for f in ('response.csv', 'reset.csv', 'noise.csv', 'leakage.csv')]
     step(times, 'design_point_benches', outs,
-         [os.path.join(HERE, 'point.py'), '--design', dp, '--pulses', pul, '--corners', ALL_CORNERS,
+         [os.path.join(HERE, 'point.py'), '--design', dp, '--pulses', pul, '--corners', a.corners,
           '--temps=' + ALL_TEMPS, '--out-dir', d] + J, a.resume)
     step(times, 'report', [os.path.join(d, 'calibration.md')],
          [os.path.join(HERE, 'report.py'), '--dir', d], False)
     if a.publish:
-        os.makedirs(REPORTS, exist_ok=True)
-        for f in ('pulse_amplitudes.csv', 'calibration.csv', 'design_point.json', 'response.csv',
-                  'reset.csv', 'noise.csv', 'leakage.csv', 'calibration.md',
-                  'calibration_typ27.csv', 'overhead.csv'):
+        publish(d)
+
+
+def publish(d):
+    os.makedirs(REPORTS, exist_ok=True)
+    for f in ('pulse_amplitudes.csv', 'calibration.csv', 'design_point.json', 'response.csv',
+              'reset.csv', 'noise.csv', 'leakage.csv', 'calibration_typ27.csv', 'overhead.csv'):
+        if os.path.exists(os.path.join(d, f)):
             shutil.copy(os.path.join(d, f), REPORTS)
-        print('published to', REPORTS)
+    shutil.copy(os.path.join(d, 'calibration.md'), os.path.join(ROOT, 'reports', 'sensor_calibration.md'))
+    print('published to', REPORTS)
 
 
 def typ(a, times):
     d = a.out_dir
-    pul, cal = os.path.join(d, 'pulse_amplitudes.csv'), os.path.join(d, 'calibration_typ27.csv')
+    pul, cal, dp = (os.path.join(d, f) for f in ('pulse_amplitudes.csv', 'calibration.csv',
+                                                   'design_point.json'))
     J = ['--jobs', str(a.jobs)]
     step(times, 'pulses', [pul], [os.path.join(HERE, 'pulse_table.py'), '--corners', 'tt',
                                   '--temps=27', '--out', pul] + J, a.resume)
     step(times, 'calibration', [cal], [os.path.join(HERE, 'calibrate.py'), '--pulses', pul,
-                                       '--corners', 'tt', '--temps=27', '--xs', '1-10',
+                                       '--corners', 'tt', '--temps=27', '--xs', a.xs,
                                        '--out', cal] + J, a.resume)
+    step(times, 'design_point', [dp], [os.path.join(HERE, 'design_point.py'), '--calib', cal,
+                                       '--out', dp], a.resume)
+    step(times, 'report', [os.path.join(d, 'calibration.md')],
+         [os.path.join(HERE, 'report.py'), '--dir', d], False)
+    if a.publish:
+        publish(d)
 
 
 def ci(a, times):
@@ -89,6 +102,8 @@ def main():
     ap.add_argument('--out-dir', default=None)
     ap.add_argument('--publish', action='store_true')
     ap.add_argument('--resume', action='store_true')
+    ap.add_argument('--corners', default=ALL_CORNERS, help='heavy: corners (tt,ss,ff,sf,fs)')
+    ap.add_argument('--xs', default='1-10', help='X values of the calibration')
     a = ap.parse_args()
     a.out_dir = os.path.abspath(a.out_dir or os.path.join(ROOT, 'build', 'sensor', a.target))
     os.makedirs(a.out_dir, exist_ok=True)

@@ -9,6 +9,7 @@ import json
 import os
 
 import bench
+import calib
 import devices
 import paper_table
 import svgplot
@@ -117,7 +118,8 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
          '(`docs/references/bastos2012_sibbics.txt`): for each X, Ymin = smallest Y that latches the',
          'flag for the calibrated fault within %.0f ns, Ymax = largest Y whose flag stays clear with'
          % (bench.WINDOW * 1e9),
-         'no fault; both by bisection on Y (1 % relative). Y = W(M3)/Wmin, X as in the netlists.', '']
+         'no fault; both by bisection on Y (%g %% relative). Y = W(M3)/Wmin, X as in the netlists.'
+         % (calib.Y_TOL * 100), '']
     L += ['## Design point', '', '| side | X | Y | common window [max Ymin, min Ymax] | margin (ratio) | why |',
           '|---|---|---|---|---|---|']
     for s in 'np':

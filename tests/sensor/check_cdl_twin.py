@@ -25,14 +25,40 @@ def compare(spice, cdl, sub, X, Y):
                  for n in set(a) & set(b)), '%s every device identical' % sub)
 
 
+def damaged_cdl(src, dst):
+    """Copy of a CDL twin with M3 wider (W=1...) and M2's gate and drain swapped."""
+    out = []
+    for ln in open(src):
+        w = ln.split()
+        if w and w[0] == 'M3':
+            ln = ln.replace('W=', 'W=1', 1)
+        if w and w[0] == 'M2':
+            w[1], w[2] = w[2], w[1]
+            ln = ' '.join(w) + '\n'
+        out.append(ln)
+    if out == open(src).readlines():
+        raise SystemExit('planted damage changed nothing in %s' % src)
+    open(dst, 'w').writelines(out)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument('--design', default=os.path.join(C.REPORTS, 'design_point.json'))
     ap.add_argument('--sides', default='n,p')
     ap.add_argument('--cdl-n', default=os.path.join(C.ROOT, 'schematics', 'sensors', 'yb_bbics_n.cdl'))
     ap.add_argument('--cdl-p', default=os.path.join(C.ROOT, 'schematics', 'sensors', 'yb_bbics_p.cdl'))
+    ap.add_argument('--plant', action='store_true',
+                    help='compare damaged copies instead (M3 wider, M2 gate and drain swapped)')
     a = ap.parse_args()
     dp = json.load(open(a.design))
+    if a.plant:
+        d = os.path.join(C.ROOT, 'build', 'sensor', 'planted')
+        os.makedirs(d, exist_ok=True)
+        for s in a.sides.split(','):
+            src = a.cdl_n if s == 'n' else a.cdl_p
+            dst = os.path.join(d, 'damaged_%s.cdl' % s)
+            damaged_cdl(src, dst)
+            a.cdl_n, a.cdl_p = (dst, a.cdl_p) if s == 'n' else (a.cdl_n, dst)
     for s in a.sides.split(','):
         compare(C.bench.SENSOR[s], a.cdl_n if s == 'n' else a.cdl_p, C.bench.SUBCKT[s],
                 float(dp[s]['X']), float(dp[s]['Y']))

@@ -24,7 +24,7 @@ def main():
         res = list(ex.map(one, conds))
     for k, (lo, hi) in zip(conds, res):
         C.expect(lo['flagged'], '%s %s %g C flag latches at Y / %.2f' % (k + (a.margin,)))
-        C.expect(not hi['early'], '%s %s %g C flag clear without fault at Y * %.2f' % (k + (a.margin,)))
+        C.expect(not hi['false_flag'], '%s %s %g C flag clear without fault at Y * %.2f' % (k + (a.margin,)))
     C.finish()
 
 

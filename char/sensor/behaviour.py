@@ -59,13 +59,18 @@ def reset_clears(side, corner, temp, X, Y, ipk, **kw):
             'after_max': float(f[t >= t_off + 1e-9].max())}
 
 
+SUPPLY_STOP = 300e-9    # quiet run length: the well settles through its tie in 12-24 ns, so
+SUPPLY_AVG = 50e-9      # the last 50 ns hold static currents only (no displacement current)
+
+
 def supply(side, corner, temp, X, Y, sleep, **kw):
     """Sensor supply current (A, from its own VDD) with the block quiet, after reset."""
-    r = bench.run(bench.deck(side, corner, temp, X, Y, sleep=sleep, tstop=12e-9, tstep=100e-12,
+    r = bench.run(bench.deck(side, corner, temp, X, Y, sleep=sleep, tstop=SUPPLY_STOP, tstep=1e-9,
                              saves=['FLAG'], **kw))
     t = r['time']
-    return {'i_sensor': -_mean_after(t, r['i(vdds)'], 10e-9),
-            'i_block': -_mean_after(t, r['i(vdd)'], 10e-9),
+    t0 = SUPPLY_STOP - SUPPLY_AVG
+    return {'i_sensor': -_mean_after(t, r['i(vdds)'], t0),
+            'i_block': -_mean_after(t, r['i(vdd)'], t0),
             'flag_end': float(r['v(flag)'][-1])}
 
 

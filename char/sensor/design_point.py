@@ -36,7 +36,9 @@ def windows(rows, side):
 
 def choose(rows, side):
     win = windows(rows, side)
-    ok = {x: w for x, w in win.items() if w and w['margin'] > 1.0}
+    # an X simulated under fewer conditions than the others would win by omission
+    full = max((w['n_conditions'] for w in win.values() if w), default=0)
+    ok = {x: w for x, w in win.items() if w and w['margin'] > 1.0 and w['n_conditions'] == full}
     if not ok:
         return {'side': side, 'X': None, 'Y': None, 'windows': win,
                 'reason': 'no X has a Y that works at every corner and temperature'}

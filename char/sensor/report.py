@@ -130,6 +130,10 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
                         100 * (1 - 1 / r['margin_low']), 100 * (r['margin_high'] - 1), r['reason']))
         elif r:
             L.append('| %s | - | - | - | - | %s |' % (s, r['reason']))
+    L += ['', 'Rule (`char/sensor/design_point.py`): per side, the X whose common window [max Ymin,',
+          'min Ymax] over every simulated condition has the largest ratio, so the sensor neither',
+          'misses the calibrated fault nor false-latches at any corner or temperature; Y at the',
+          'geometric centre of that window (equal ratio margin to both edges), on the 5 nm grid.']
     L += ['', '## Fault amplitude (victim node to 50 % VDD; 50 ps FWHM double exponential)', '',
           '| side | corner | -40 C peak uA (fC) | 27 C | 125 C |', '|---|---|---|---|---|']
     for s in 'np':
@@ -172,6 +176,16 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
     for name, fo, fp in mets:
         L.append('| %s | %s | %.2f | %s | %.2f |' % (name, fmt(fo(tn)), fp('n'), fmt(fo(tp)), fp('p')))
     if len(cal) > len(typ):
+        conds = sorted({(r['corner'], float(r['temp_c'])) for r in cal})
+        per_x = {}
+        for r in cal:
+            per_x.setdefault(float(r['X']), set()).add((r['corner'], float(r['temp_c'])))
+        full = sorted(x for x, cs in per_x.items() if len(cs) == len(conds))
+        L += ['', 'Conditions in the table: %s. X run at all of them: %s; the other X at tt 27 C'
+              % (', '.join('%s %g C' % c for c in conds), ', '.join('%g' % x for x in full)),
+              'only (they take no part in the choice). A Ymin equal to %g is the bottom of the'
+              % calib.Y_RANGE[0],
+              'searched range: even the smallest Y latches there.']
         L += ['', '## Common window over all %d conditions per X' % len({(r['corner'], r['temp_c']) for r in cal}),
               '', '| X | n max Ymin | n min Ymax | n margin | p max Ymin | p min Ymax | p margin |',
               '|---|---|---|---|---|---|---|']
@@ -179,7 +193,10 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
             cells = []
             for s in 'np':
                 w = (dpj.get(s) or {}).get('windows', {}).get(str(x))
-                cells += [fmt(w['lo']), fmt(w['hi']), fmt(w['margin'], '%.3f')] if w else ['-', '-', 'none']
+                if x not in full:
+                    cells += ['-', '-', 'not run at all conditions']
+                else:
+                    cells += [fmt(w['lo']), fmt(w['hi']), fmt(w['margin'], '%.3f')] if w else ['-', '-', 'none']
             L.append('| %g | %s |' % (x, ' | '.join(cells)))
     if resp:
         L += ['', '## At the design point', '', '| side | corner | T (C) | fault peak uA | flag set | response ns | well step mV | reset clears | flag clear under switching (well dev. mV) |',

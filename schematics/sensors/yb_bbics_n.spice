@@ -7,7 +7,7 @@
 * M1 and M9 sit in the monitored well (bulk = VPW_MON), so VBN may bias it either way.
 * Internal nodes: FN = the paper's Flag_N (rises on a fault), N1 = the paper's node1,
 * T = amplifier tail, A / B = amplifier outputs, RESETB = not RESET.
-.subckt yb_bbics_n SLEEP RESET FLAG FLAG_N VDD VSS VPW_MON VBN X=4 Y=4
+.subckt yb_bbics_n SLEEP RESET FLAG FLAG_N VDD VSS VPW_MON VBN X=4 Y=6.8
 * bulk tie: long, high-ohmic, keeps the well at VBN while awake
 XM1 VPW_MON VDD VBN VPW_MON sg13_lv_nmos w=0.15u l=3u ng=1 m=1
 * amplifier: PMOS pair (inputs near 0 V), bulk input M2 against reference input M3

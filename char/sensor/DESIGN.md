@@ -1,7 +1,7 @@
 # yb_bbics_n / yb_bbics_p: how the sensors were reconstructed
 
 Reference: bastos2012 (`docs/references/bastos2012_sibbics.txt`), sections 3 and 4; its Fig. 2
-is not in the text. Measured numbers are in `reports/sensor/calibration.md`; the scale of
+is not in the text. Measured numbers are in `reports/sensor_calibration.md` (tables in `reports/sensor/`); the scale of
 the problem is in `/work/shared/SENSOR_FACTS.md`.
 
 ## What is kept from the paper and what had to change

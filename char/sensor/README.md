@@ -3,13 +3,14 @@
 Entry points (Python 3 + numpy; ngspice; the kit under $PDK_ROOT or $KIT):
 
 ```
-python3 char/sensor/flow.py heavy [--jobs N] [--publish] [--resume]   # make sensor-calib
-python3 char/sensor/flow.py typ   [--jobs N]      # X = 1..10 at tt 27 C only
-python3 char/sensor/flow.py ci    [--jobs N]      # = python3 tests/sensor/run_all.py
+python3 char/sensor/flow.py heavy [--jobs N] [--publish] [--resume]   # make sensor-heavy
+python3 char/sensor/flow.py typ   [--jobs N] [--publish] [--resume]   # make sensor-typ / sensor-publish
+python3 char/sensor/flow.py ci    [--jobs N]      # = python3 tests/sensor/run_all.py (by hand)
 ```
 
-Outputs go to build/sensor/<target>/; `heavy --publish` copies tables, design point and
-calibration.md into reports/sensor/ (the plot, calibration.svg, stays in build/).
+Outputs go to build/sensor/<target>/; `--publish` copies the tables and design point into
+reports/sensor/ and the report into reports/sensor_calibration.md (the plot, calibration.svg,
+stays in build/). The CI checks are listed in flow/checks.py (`sensor/*`, `fault/sensor/*`).
 
 | file | one concept |
 |---|---|

@@ -68,14 +68,15 @@ update-views: report
 
 # Bulk sensors (char/sensor): X = 1..10 calibration by bisection, report and plot in build/.
 # sensor-typ: tt 27 C (about 30 CPU-min); sensor-heavy: tt/ss/ff x -40/27/125 C (hours).
-# sensor-publish: after a deliberate change, the tt 27 C tables and report into reports/.
+# sensor-publish: after a deliberate change, the heavy run's tables, design point and report
+# into reports/ (steps whose outputs exist in build/sensor/heavy are kept).
 SENSOR_JOBS ?= $(JOBS)
 sensor-typ:
 	$(PY) char/sensor/flow.py typ --jobs $(SENSOR_JOBS)
 sensor-heavy:
 	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS)
 sensor-publish:
-	$(PY) char/sensor/flow.py typ --jobs $(SENSOR_JOBS) --resume --publish
+	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS) --resume --publish
 
 checks:
 	$(PY) flow/run_checks.py --jobs $(JOBS)

@@ -136,7 +136,8 @@ def sensor_checks():
               "--out-dir %s > /dev/null && " % (PY, T, side, side, d))
         for dmg, chk, cond in (("sleep_open", "check_sleep.py", TT),
                                ("latch_cut", "check_latch_hold.py", TT),
-                               ("bulk_drop", "check_flag_sets.py", TT)):
+                               ("bulk_drop", "check_flag_sets.py", TT),
+                               ("reset_open", "check_reset.py", TT)):
             c.append(("fault/sensor/%s_%s" % (dmg, side),
                       mk + ef + "%s --sides %s --sensor-%s %s/%s.spice%s%s"
                       % (chk, side, side, d, dmg, cond, J)))

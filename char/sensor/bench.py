@@ -64,7 +64,8 @@ def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, t
     from the operating point found with those nodes held at those values (.ic): a latch
     state that is not a DC state decays by leakage.
     """
-    sensor = sensor or SENSOR[side]
+    sensor = os.path.abspath(sensor or SENSOR[side])   # decks run in their own folders
+    load = os.path.abspath(load)
     L = ['* yb_bbics bench side=%s corner=%s T=%g X=%g Y=%g ipk=%g' % (side, corner, temp, X, Y, fault_ipk)]
     L += model_lines(corner, temp)
     L += ['.include %s' % load, '.include %s' % sensor]

@@ -2,8 +2,8 @@
 
 I(t) = A * (exp(-t/tf) - exp(-t/tr)), collected charge Q = A * (tf - tr).
 The rise constant tr is fixed (TR below); the fall constant tf is solved so that the pulse
-is FWHM_S wide at half its peak (the statement's 50 ps). ngspice's EXP source with equal
-delays for rise and fall produces exactly this shape, so the deck line is exact.
+is FWHM_S wide at half its peak (the statement's 50 ps). The deck gets it as a finely sampled
+PWL source (pwl_points); tests/sensor/check_fault_shape.py bounds its width, peak and charge.
 """
 import numpy as np
 

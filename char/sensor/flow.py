@@ -6,9 +6,8 @@
       design point, response/reset/noise/leakage at the design point, report and plot.
   flow.py typ   [--jobs N] [--out-dir build/sensor/typ]
       the X = 1..10 calibration at tt 27 C alone, its design point, report and plot.
-  flow.py ci    [--jobs N]
-      the fast subset: the checks of tests/sensor (tt and ss corners) on the committed
-      design point and pulse table, with their planted faults.
+  flow.py ci
+      the CI checks of the sensors (tests/sensor/run_all.py), one after the other.
 --publish copies the tables and design point into reports/sensor/ and the report into
 reports/sensor_calibration.md (the plot stays in build/).
 --resume skips a step whose outputs exist (the step times of the run are still logged).
@@ -91,8 +90,7 @@ def typ(a, times):
 
 
 def ci(a, times):
-    step(times, 'tests', [], [os.path.join(ROOT, 'tests', 'sensor', 'run_all.py'),
-                              '--jobs', str(a.jobs)], False)
+    step(times, 'tests', [], [os.path.join(ROOT, 'tests', 'sensor', 'run_all.py')], False)
 
 
 def main():

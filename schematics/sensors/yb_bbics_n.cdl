@@ -2,7 +2,8 @@
 * point of reports/sensor/design_point.json (X = 4, Y = 6.8). Hand-written twin of
 * yb_bbics_n.spice (the simulated, parameterised schematic); tests/sensor/check_cdl_twin.py
 * proves the two are the same circuit. Transistor names as bastos2012 Fig. 2(a) numbers them
-* (1 tie, 2 bulk input, 5-8 flag latch, 9 sleep); the rest are the additions of DESIGN.md.
+* where the paper gives them (2 bulk input, 5-8 flag latch, 9 sleep); the rest (1 tie,
+* amplifier, set, reset, outputs) are the additions listed in char/sensor/DESIGN.md.
 .SUBCKT yb_bbics_n SLEEP RESET FLAG FLAG_N VDD VSS VPW_MON VBN
 M1 VPW_MON VDD VBN VPW_MON sg13_lv_nmos W=0.15u L=3u
 M2 A VPW_MON T VDD sg13_lv_pmos W=1.2u L=0.5u

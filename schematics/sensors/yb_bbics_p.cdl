@@ -1,7 +1,8 @@
 * yb_bbics_p: PMOS-side sleep-mode bulk current sensor, LVS reference (CDL) at the design
 * point of reports/sensor/design_point.json (X = 1, Y = 5.2667). Hand-written twin of
 * yb_bbics_p.spice; tests/sensor/check_cdl_twin.py proves the two are the same circuit.
-* Transistor names as bastos2012 Fig. 2(a) numbers them, complemented for the NWell.
+* Transistor names as bastos2012 Fig. 2(a) numbers them where it does (2, 5-8, 9), complemented
+* for the NWell; the rest are the additions listed in char/sensor/DESIGN.md.
 .SUBCKT yb_bbics_p SLEEP RESET FLAG FLAG_N VDD VSS VNW_MON VBP
 MS1 SLEEPB SLEEP VDD VDD sg13_lv_pmos W=0.3u L=0.13u
 MS2 SLEEPB SLEEP VSS VSS sg13_lv_nmos W=0.15u L=0.13u

@@ -6,6 +6,7 @@
               reaches the rest of N1 (the set device, the reset, the other inverter's
               gates and the flag output), so nothing holds the flag but node charge
   bulk_drop   the monitored-bulk pin reaches none of the sensor's devices (tie dropped)
+  reset_open  both reset devices (M13 on FN, M13B on node1) lose their drain contact
 
 Each damage must change the netlist (the script fails otherwise), so a renamed device or
 net cannot make a planted fault silently vanish.
@@ -16,7 +17,7 @@ import os
 import re
 
 BULK_PIN = {'n': 'VPW_MON', 'p': 'VNW_MON'}
-FAULTS = ('sleep_open', 'latch_cut', 'bulk_drop')
+FAULTS = ('sleep_open', 'latch_cut', 'bulk_drop', 'reset_open')
 
 
 def _device_line(lines, name):
@@ -40,6 +41,12 @@ def damage(text, side, fault):
             if w[1] != 'N1' or w[2] != 'FN':
                 raise SystemExit('%s is not the FN -> N1 inverter: %s' % (dev, lines[i]))
             w[1] = 'N1_CUT'
+            lines[i] = ' '.join(w)
+    elif fault == 'reset_open':
+        for dev in ('XM13', 'XM13B'):
+            i = _device_line(lines, dev)
+            w = lines[i].split()
+            w[1] = dev[1:] + '_D_OPEN'
             lines[i] = ' '.join(w)
     elif fault == 'bulk_drop':
         pin = BULK_PIN[side]

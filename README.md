@@ -43,6 +43,9 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `lib` | `build/lib/yabis_<corner>.lib` |
 | `report` | `build/reports/kit_comparison.md` |
 | `update-views` | copies the regenerated LEF, Liberty and report into `lib/` and `reports/` (after a deliberate change) |
+| `sensor-typ` | sensor calibration X = 1..10 at tt 27 C, design point, report and plot (`build/sensor/typ`, about 30 CPU-min) |
+| `sensor-heavy` | the same at tt/ss/ff x -40/27/125 C plus response, reset, switching, leakage at the design point (`build/sensor/heavy`, hours) |
+| `sensor-publish` | after a deliberate change: the heavy run's tables, design point and report into `reports/sensor*` |
 | `checks` | runs the suite (`flow/checks.py` lists it, `flow/run_checks.py` runs it) |
 | `test` | `all` then `checks` |
 
@@ -54,6 +57,13 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 - `resim/<cell>`: one arc re-simulated on the extracted netlist at the mid-table point, within 10 % of the committed Liberty.
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
+- `sensor/*`: schematic-level proof of the bulk sensors (`tests/sensor`, design point and pulse
+  table from `reports/sensor/`): pulse shape; CDL twin equals the simulated schematic; the pulse
+  is the 50 % VDD threshold and the flag latches for it (tt/ss, -40/27/125 C); the committed
+  tt 27 C Ymin/Ymax are edges; flag clear over 100 edges of all chains switching; reset clears;
+  sleep current below awake and well ties; latch states hold 10 ms. `fault/sensor/*`: each
+  with a planted fault that must be caught (sleep transistor's contact removed, latch inner
+  node cut, bulk tie dropped, reset devices open, Y mis-scaled, table shifted, pulse too wide).
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test).
 
 ## The cells (26)

@@ -5,7 +5,7 @@ Entry points (Python 3 + numpy; ngspice; the kit under $PDK_ROOT or $KIT):
 ```
 python3 char/sensor/flow.py heavy [--jobs N] [--publish] [--resume]   # make sensor-heavy
 python3 char/sensor/flow.py typ   [--jobs N] [--publish] [--resume]   # make sensor-typ / sensor-publish
-python3 char/sensor/flow.py ci    [--jobs N]      # = python3 tests/sensor/run_all.py (by hand)
+python3 tests/sensor/run_all.py [--only S]           # the CI sensor checks, by hand
 ```
 
 Outputs go to build/sensor/<target>/; `--publish` copies the tables and design point into

@@ -115,6 +115,7 @@ def sensor_checks():
     planted = "build/sensor/planted"
     c = [("sensor/fault_shape", "%s %scheck_fault_shape.py" % (PY, T)),
          ("sensor/cdl_twin", "%s %scheck_cdl_twin.py" % (PY, T)),
+         ("sensor/report_committed", "%s %scheck_report.py" % (PY, T)),
          ("sensor/flag_sets", "%s %scheck_flag_sets.py --corners tt,ss --temps=-40,27,125%s"
           % (PY, T, J)),
          ("sensor/calib_edges", "%s %scheck_calib_edges.py%s" % (PY, T, J)),
@@ -125,6 +126,7 @@ def sensor_checks():
     ef = "%s %sexpect_fail.py " % (PY, T)
     c += [("fault/sensor/fault_shape_tf", ef + "check_fault_shape.py --tf-scale 0.9"),
           ("fault/sensor/cdl_twin_damaged", ef + "check_cdl_twin.py --plant"),
+          ("fault/sensor/report_table_edited", ef + "check_report.py --plant-edit"),
           ("fault/sensor/flag_sets_y_half", ef + "check_flag_sets.py --y-scale 0.5" + TT + J),
           ("fault/sensor/calib_table_shifted", ef + "check_calib_edges.py --plant-scale 1.1" + J),
           ("fault/sensor/switching_y_large", ef + "check_noise.py --y-scale 2.5" + TT + J)]

@@ -82,8 +82,10 @@ def plot(d, cal, dpj):
         for r in cal:
             if r['side'] == s:
                 allx.setdefault(float(r['X']), []).append(r)
-        env_lo = [(x, max(f(r['ymin']) or 1e9 for r in allx[x])) for x in sorted(allx)]
-        env_hi = [(x, min(f(r['ymax']) or 0 for r in allx[x])) for x in sorted(allx)]
+        n_full = max(len(v) for v in allx.values())     # envelopes only where every condition ran
+        xf = [x for x in sorted(allx) if len(allx[x]) == n_full]
+        env_lo = [(x, max(f(r['ymin']) or 1e9 for r in allx[x])) for x in xf]
+        env_hi = [(x, min(f(r['ymax']) or 0 for r in allx[x])) for x in xf]
         series = [('Ymax tt 27 C', [(x, f(t[x]['ymax'])) for x in xs], svgplot.COLORS[0], False),
                   ('Ymin tt 27 C', [(x, f(t[x]['ymin'])) for x in xs], svgplot.COLORS[1], False)]
         if len(cal) > len(typ):
@@ -222,7 +224,8 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
         L += ['', 'Area is a device-footprint estimate, `char/sensor/devices.py` area_um2, applied alike',
               'to sensors and block; the extracted layout replaces it. Block switching: all 10 chains',
               'toggling every %.0f ps.' % (1e12 * 250e-12)]
-    L += ['', 'Plot: `%s` (made by this script).' % os.path.relpath(svg, os.path.join(d, '..', '..', '..')), '']
+    L += ['', 'Plot: `build/sensor/<typ|heavy>/%s`, made beside the tables by `make sensor-typ` or'
+          % os.path.basename(svg), '`make sensor-heavy` (not committed).', '']
     open(os.path.join(d, 'calibration.md'), 'w').write('\n'.join(L))
 
 

@@ -143,4 +143,5 @@ Area is a device-footprint estimate, `char/sensor/devices.py` area_um2, applied 
 to sensors and block; the extracted layout replaces it. Block switching: all 10 chains
 toggling every 250 ps.
 
-Plot: `build/sensor/heavy/calibration.svg` (made by this script).
+Plot: `build/sensor/<typ|heavy>/calibration.svg`, made beside the tables by `make sensor-typ` or
+`make sensor-heavy` (not committed).

@@ -187,7 +187,8 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
               % (', '.join('%s %g C' % c for c in conds), ', '.join('%g' % x for x in full)),
               'only (they take no part in the choice). A Ymin equal to %g is the bottom of the'
               % calib.Y_RANGE[0],
-              'searched range: even the smallest Y latches there.']
+              'searched range: even the smallest Y latches there; a Ymax equal to %g is its top: no'
+              % calib.Y_RANGE[1], 'false flag up to there.']
         L += ['', '## Common window over all %d conditions per X' % len({(r['corner'], r['temp_c']) for r in cal}),
               '', '| X | n max Ymin | n min Ymax | n margin | p max Ymin | p min Ymax | p margin |',
               '|---|---|---|---|---|---|---|']

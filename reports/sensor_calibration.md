@@ -10,8 +10,8 @@ no fault; both by bisection on Y (2 % relative). Y = W(M3)/Wmin, X as in the net
 
 | side | X | Y | common window [max Ymin, min Ymax] | margin (ratio) | why |
 |---|---|---|---|---|---|
-| n | 4 | 6.800 | [5.506, 8.400] | 1.526 (-19 % / +24 %) | widest common window over 5 conditions: Y in [5.506 (Ymin at ss -40 C), 8.400 (Ymax at ff 125 C)], ratio 1.526; Y at its geometric centre |
-| p | 1 | 5.267 | [3.487, 8.000] | 2.294 (-34 % / +52 %) | widest common window over 5 conditions: Y in [3.487 (Ymin at ss 125 C), 8.000 (Ymax at ff 125 C)], ratio 2.294; Y at its geometric centre |
+| n | 4 | 6.800 | [5.506, 8.400] | 1.526 (-19 % / +24 %) | widest common window over 9 conditions: Y in [5.506 (Ymin at ss -40 C), 8.400 (Ymax at ff 125 C)], ratio 1.526; Y at its geometric centre |
+| p | 1 | 5.267 | [3.487, 8.000] | 2.294 (-34 % / +52 %) | widest common window over 9 conditions: Y in [3.487 (Ymin at ss 125 C), 8.000 (Ymax at ff 125 C)], ratio 2.294; Y at its geometric centre |
 
 Rule (`char/sensor/design_point.py`): per side, the X whose common window [max Ymin,
 min Ymax] over every simulated condition has the largest ratio, so the sensor neither
@@ -57,11 +57,12 @@ only ratios are shown; see the cited table for the values themselves.
 | Ymax / Ymin at X=5 | 1.78 | 4.19 | 3.37 | 2.09 |
 | Ymax / Ymin at X=10 | 1.68 | 3.08 | 2.47 | 2.02 |
 
-Conditions in the table: ff -40 C, ff 125 C, ss -40 C, ss 125 C, tt 27 C. X run at all of them: 1, 2, 4; the other X at tt 27 C
+Conditions in the table: ff -40 C, ff 27 C, ff 125 C, ss -40 C, ss 27 C, ss 125 C, tt -40 C, tt 27 C, tt 125 C. X run at all of them: 1, 2, 4; the other X at tt 27 C
 only (they take no part in the choice). A Ymin equal to 1 is the bottom of the
-searched range: even the smallest Y latches there.
+searched range: even the smallest Y latches there; a Ymax equal to 64 is its top: no
+false flag up to there.
 
-## Common window over all 5 conditions per X
+## Common window over all 9 conditions per X
 
 | X | n max Ymin | n min Ymax | n margin | p max Ymin | p min Ymax | p margin |
 |---|---|---|---|---|---|---|

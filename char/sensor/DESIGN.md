@@ -88,10 +88,10 @@ cannot take inputs at VDD. The followers cost four devices and about 1 µA.
 
 - tt 27 C, X = 1..10, both sides (`make sensor-typ`, 15 min wall on 2 jobs): committed as
   `reports/sensor/calibration_typ27.csv`.
-- Corners: ss and ff at -40 and 125 C, for X = 1, 2, 4 only (14 min wall on 2 jobs); the
-  full `make sensor-heavy` (tt/ss/ff x -40/27/125 C, X = 1..10) takes about 4 CPU-hours and
-  was not run before the deadline. `reports/sensor/calibration.csv` holds what was run; the
-  design point is chosen only among the X run at every condition in it (design_point.py).
+- All nine conditions tt/ss/ff x -40/27/125 C for X = 1, 2, 4 (about 30 min wall on 2 jobs,
+  run by hand with calibrate.py); the full `make sensor-heavy` (X = 1..10 at all nine, about
+  4 CPU-hours) was not run before the deadline. `reports/sensor/calibration.csv` holds what was
+  run; the design point is chosen only among the X run at every condition (design_point.py).
 - NMOS side: X = 1 has no working Y at ss -40 C (nothing up to Ymax latches); of X = 2 and 4,
   X = 4 has the wider common window [5.51 (ss -40 C), 8.40 (ff 125 C)], so X = 4, Y = 6.8.
 - PMOS side: X = 1 has the widest window [3.49 (ss 125 C), 8.00 (ff 125 C)], so X = 1,
@@ -100,6 +100,7 @@ cannot take inputs at VDD. The followers cost four devices and about 1 µA.
   (flattening above X = 4); on the PMOS side Ymin rises with X. In this reconstruction Y sets
   the amplifier offset and X mainly the latch's strength, so the paper's trend need not carry
   over; the table is beside the paper's for shape only.
-- Untested conditions for the choice: tt -40/125 C, ss/ff 27 C, and X = 3, 5..10 at any corner.
+- Not part of the choice: X = 3 and 5..10 away from tt 27 C (there the typ windows narrow
+  slowly above X = 4 on the NMOS side and steadily with X on the PMOS side).
   The design point's flag, reset, switching and sleep behaviour is checked at tt/ss (CI) and
   its response at all nine tt/ss/ff conditions (`reports/sensor/response.csv`).

@@ -86,7 +86,7 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 | DRC per context | 10-30 s each; abutment array 2 min |
 | LVS per cell | 4-15 s |
 | planted faults (7 kinds, 40 instances) | 1-30 s each |
-| sensor checks, schematic level (23: 11 proofs, 12 planted faults) | 9.4 CPU-min, 4.7 min wall on 2 jobs |
+| sensor checks, schematic level (23: 9 proofs, 14 planted faults) | 9.4 CPU-min, 4.7 min wall on 2 jobs |
 | whole check suite (136 checks) | about 25 min wall under that load |
 
 Characterisation uses a print step of 1/100 of the input ramp (4-20 ps); against 1/400 it

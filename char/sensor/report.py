@@ -9,6 +9,7 @@ import json
 import os
 
 import bench
+import calib
 import devices
 import paper_table
 import svgplot
@@ -81,8 +82,10 @@ def plot(d, cal, dpj):
         for r in cal:
             if r['side'] == s:
                 allx.setdefault(float(r['X']), []).append(r)
-        env_lo = [(x, max(f(r['ymin']) or 1e9 for r in allx[x])) for x in sorted(allx)]
-        env_hi = [(x, min(f(r['ymax']) or 0 for r in allx[x])) for x in sorted(allx)]
+        n_full = max(len(v) for v in allx.values())     # envelopes only where every condition ran
+        xf = [x for x in sorted(allx) if len(allx[x]) == n_full]
+        env_lo = [(x, max(f(r['ymin']) or 1e9 for r in allx[x])) for x in xf]
+        env_hi = [(x, min(f(r['ymax']) or 0 for r in allx[x])) for x in xf]
         series = [('Ymax tt 27 C', [(x, f(t[x]['ymax'])) for x in xs], svgplot.COLORS[0], False),
                   ('Ymin tt 27 C', [(x, f(t[x]['ymin'])) for x in xs], svgplot.COLORS[1], False)]
         if len(cal) > len(typ):
@@ -117,7 +120,8 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
          '(`docs/references/bastos2012_sibbics.txt`): for each X, Ymin = smallest Y that latches the',
          'flag for the calibrated fault within %.0f ns, Ymax = largest Y whose flag stays clear with'
          % (bench.WINDOW * 1e9),
-         'no fault; both by bisection on Y (1 % relative). Y = W(M3)/Wmin, X as in the netlists.', '']
+         'no fault; both by bisection on Y (%g %% relative). Y = W(M3)/Wmin, X as in the netlists.'
+         % (calib.Y_TOL * 100), '']
     L += ['## Design point', '', '| side | X | Y | common window [max Ymin, min Ymax] | margin (ratio) | why |',
           '|---|---|---|---|---|---|']
     for s in 'np':
@@ -128,6 +132,10 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
                         100 * (1 - 1 / r['margin_low']), 100 * (r['margin_high'] - 1), r['reason']))
         elif r:
             L.append('| %s | - | - | - | - | %s |' % (s, r['reason']))
+    L += ['', 'Rule (`char/sensor/design_point.py`): per side, the X whose common window [max Ymin,',
+          'min Ymax] over every simulated condition has the largest ratio, so the sensor neither',
+          'misses the calibrated fault nor false-latches at any corner or temperature; Y at the',
+          'geometric centre of that window (equal ratio margin to both edges), on the 5 nm grid.']
     L += ['', '## Fault amplitude (victim node to 50 % VDD; 50 ps FWHM double exponential)', '',
           '| side | corner | -40 C peak uA (fC) | 27 C | 125 C |', '|---|---|---|---|---|']
     for s in 'np':
@@ -170,6 +178,17 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
     for name, fo, fp in mets:
         L.append('| %s | %s | %.2f | %s | %.2f |' % (name, fmt(fo(tn)), fp('n'), fmt(fo(tp)), fp('p')))
     if len(cal) > len(typ):
+        conds = sorted({(r['corner'], float(r['temp_c'])) for r in cal})
+        per_x = {}
+        for r in cal:
+            per_x.setdefault(float(r['X']), set()).add((r['corner'], float(r['temp_c'])))
+        full = sorted(x for x, cs in per_x.items() if len(cs) == len(conds))
+        L += ['', 'Conditions in the table: %s. X run at all of them: %s; the other X at tt 27 C'
+              % (', '.join('%s %g C' % c for c in conds), ', '.join('%g' % x for x in full)),
+              'only (they take no part in the choice). A Ymin equal to %g is the bottom of the'
+              % calib.Y_RANGE[0],
+              'searched range: even the smallest Y latches there; a Ymax equal to %g is its top: no'
+              % calib.Y_RANGE[1], 'false flag up to there.']
         L += ['', '## Common window over all %d conditions per X' % len({(r['corner'], r['temp_c']) for r in cal}),
               '', '| X | n max Ymin | n min Ymax | n margin | p max Ymin | p min Ymax | p margin |',
               '|---|---|---|---|---|---|---|']
@@ -177,7 +196,10 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
             cells = []
             for s in 'np':
                 w = (dpj.get(s) or {}).get('windows', {}).get(str(x))
-                cells += [fmt(w['lo']), fmt(w['hi']), fmt(w['margin'], '%.3f')] if w else ['-', '-', 'none']
+                if x not in full:
+                    cells += ['-', '-', 'not run at all conditions']
+                else:
+                    cells += [fmt(w['lo']), fmt(w['hi']), fmt(w['margin'], '%.3f')] if w else ['-', '-', 'none']
             L.append('| %g | %s |' % (x, ' | '.join(cells)))
     if resp:
         L += ['', '## At the design point', '', '| side | corner | T (C) | fault peak uA | flag set | response ns | well step mV | reset clears | flag clear under switching (well dev. mV) |',
@@ -203,7 +225,8 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
         L += ['', 'Area is a device-footprint estimate, `char/sensor/devices.py` area_um2, applied alike',
               'to sensors and block; the extracted layout replaces it. Block switching: all 10 chains',
               'toggling every %.0f ps.' % (1e12 * 250e-12)]
-    L += ['', 'Plot: `%s` (made by this script).' % os.path.relpath(svg, os.path.join(d, '..', '..', '..')), '']
+    L += ['', 'Plot: `build/sensor/<typ|heavy>/%s`, made beside the tables by `make sensor-typ` or'
+          % os.path.basename(svg), '`make sensor-heavy` (not committed).', '']
     open(os.path.join(d, 'calibration.md'), 'w').write('\n'.join(L))
 
 

@@ -47,6 +47,9 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `structure-report` | `build/reports/structures.md`: sizes, slot fit, DRC/LVS, chain delays, ring frequency per temperature and bulk bias |
 | `structure-png` | `build/png/<structure>.png` (KLayout batch rendering; not committed) |
 | `update-views` | copies the regenerated LEF (cells and structures), Liberty and reports into `lib/` and `reports/` (after a deliberate change) |
+| `sensor-typ` | sensor calibration X = 1..10 at tt 27 C, design point, report and plot (`build/sensor/typ`, about 30 CPU-min) |
+| `sensor-heavy` | the same at tt/ss/ff x -40/27/125 C plus response, reset, switching, leakage at the design point (`build/sensor/heavy`, hours) |
+| `sensor-publish` | after a deliberate change: the heavy run's tables, design point and report into `reports/sensor*` |
 | `checks` | runs the suite (`flow/checks.py` lists it, `flow/run_checks.py` runs it) |
 | `test` | `all` then `checks` |
 
@@ -61,6 +64,13 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
 - Structures (`flow/checks.py` structure_checks): `drc/<s>`, `lvs/<s>` (flattened; for the isolated ones also `flow/iso_bulk_check.py`: NMOS bulks only on VPW, PMOS bulks only on VNW, apart from VDD/VSS), `views/lef_matches_gds/<s>`, `views/structures_lef_committed`, `slot/structures` (bounding box within one pad-pitch slot), `sim/structures/<s>/<tt|ss>/<T>` (extracted: chains propagate; ring oscillates, starts only with EN, and forward/reverse bulk bias move its frequency the right way). Faults: `fault/nbulay-shrunk/<s>` (DRC nmosi.b and LVS must fail), `fault/slot-oversize`, `fault/lef-pin/yb_ring_iso`, `fault/sim-short/<s>` (an output shorted to VSS in the extracted netlist), `fault/ring-bias-direction` (reverse bias labelled forward), `fault/wells-tied/yb_chains_plain` (the bulk check on the plain copy).
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation; also on yb_dffq_1's clk->Q), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
+- `sensor/*`: schematic-level proof of the bulk sensors (`tests/sensor`, design point and pulse
+  table from `reports/sensor/`): pulse shape; CDL twin equals the simulated schematic; the pulse
+  is the 50 % VDD threshold and the flag latches for it (tt/ss, -40/27/125 C); the committed
+  tt 27 C Ymin/Ymax are edges; flag clear over 100 edges of all chains switching; reset clears;
+  sleep current below awake and well ties; latch states hold 10 ms. `fault/sensor/*`: each
+  with a planted fault that must be caught (sleep transistor's contact removed, latch inner
+  node cut, bulk tie dropped, reset devices open, Y mis-scaled, table shifted, pulse too wide).
 
 ## The cells (28)
 Logic (characterised at three corners, simulated after extraction): yb_inv_1/2/4, yb_buf_1/2/4,
@@ -88,6 +98,7 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 | LVS per cell | 4-15 s |
 | planted faults (7 kinds, 40 instances) | 1-30 s each |
 | structures (issue 5): DRC / LVS / extracted sims (18) / faults (8) | 29-64 s / 8-21 s / 3-11 s each / 2-65 s each; about 6 CPU-min in all |
+| sensor checks, schematic level (23: 9 proofs, 14 planted faults) | 9.4 CPU-min, 4.7 min wall on 2 jobs |
 | whole check suite (136 checks) | about 25 min wall under that load |
 
 Characterisation uses a print step of 1/100 of the input ramp (4-20 ps); against 1/400 it

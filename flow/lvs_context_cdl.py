@@ -35,7 +35,8 @@ def main():
         return 1
     ctx = "ctx_" + a.cell
     lines = ["* LVS context of %s, written by flow/lvs_context_cdl.py" % a.cell,
-             ".INCLUDE %s" % tap_cdl, ".INCLUDE %s" % cell_cdl,
+             # quoted: KLayout's reader would take a "-" in the path for an operator
+             ".INCLUDE \"%s\"" % tap_cdl, ".INCLUDE \"%s\"" % cell_cdl,
              ".SUBCKT %s %s" % (ctx, " ".join(pins)),
              "XT0 %s yb_tap" % " ".join(tap_pins),
              "XC %s %s" % (" ".join(pins), a.cell),

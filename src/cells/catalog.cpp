@@ -9,6 +9,7 @@
 #include "cells/inverter.h"
 #include "cells/nand.h"
 #include "cells/nor.h"
+#include "cells/pin_nets.h"
 #include "cells/tie.h"
 #include "cells/tap.h"
 
@@ -36,6 +37,8 @@ std::vector<CellEntry> build_row_cells(geom::Library& lib) {
   for (int sites : {1, 2, 4, 8})
     out.push_back({&draw_filler(lib, sites), CellClass::Spacer, {}, false});
   for (int sites : {4, 8}) out.push_back({&draw_decap(lib, sites), CellClass::Spacer, {}});
+  // Pins cover their whole net on their metal (the LEF pins then do, without OBS over them).
+  for (const auto& e : out) extend_pins_to_nets(*lib.find(e.cell->name()));
   return out;
 }
 

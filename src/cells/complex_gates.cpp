@@ -105,6 +105,13 @@ Cell& draw_xor_like(geom::Library& lib, const std::string& name, const std::stri
   const Rect b0 = flat_pad(b, 0, 0, pad_b, 55), b2 = flat_pad(b, 0, 2, pad_b);
   const Rect a1 = flat_pad(b, 0, 1, pad_a, 25), a3 = flat_pad(b, 0, 3, pad_a);
   b.pin("B", b0.united(b2));
+  // B's bar runs between n1's wire and A's bar, each M1.b away: no Via1 landing fits on it.
+  // Over its first pad, left of A's bar, it grows to a Via1 landing (0.29 x 0.21) towards A's
+  // track, where only A's bar (M1.b to the side) is near.
+  const Coord grow = rule::V1_a + 2 * rule::V1_c - rule::M1_a;
+  const Coord land = rule::V1_a + 2 * rule::V1_c1;
+  b.cell().add_rect(tech::Metal1, Rect(b0.x0, xnor ? b0.y0 - grow : b0.y0, b0.x0 + land,
+                                       xnor ? b0.y1 : b0.y1 + grow));
   b.pin("A", a1.united(a3));
   well_overhang(b, 0, 5);
   return b.cell();
@@ -133,7 +140,7 @@ Cell& draw_aoi_oai21(geom::Library& lib, const std::string& name, bool oai) {
   // pads keep Gat.b.
   b.input_pin("A1", 0, 0, 3, -85);
   b.input_pin("A2", 0, 1, 3, -85);
-  b.input_pin("B1", 0, 2, 3, -85);
+  b.input_pin("B1", 0, 2, 3, -85, Stripe::Both, Widen::Left);
   well_overhang(b, 0, 3);
   return b.cell();
 }

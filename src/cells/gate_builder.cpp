@@ -30,6 +30,7 @@ MosSpec spec_of(const Segment& s, MosType t, Coord w) {
 constexpr Coord kTrackPitch = rule::M1_a + rule::M1_b;
 constexpr Coord kTrack0 = 560;  // first contact row over the NMOS
 constexpr Coord kInputPinHalfHeight = 300;  // 0.16 x 0.60 um: M1.d
+constexpr Coord kVia1Landing = rule::V1_a + 2 * rule::V1_c;  // narrow side of Via1's Metal1
 
 }  // namespace
 
@@ -129,11 +130,13 @@ void GateBuilder::to_rail(int seg, int col, int t) {
 void GateBuilder::pin(const std::string& name, const Rect& r) { add_metal1_pin(cell_, r, name); }
 
 Rect GateBuilder::input_pin(const std::string& name, int seg, int g, int t, Coord dx,
-                            Stripe which) {
+                            Stripe which, Widen widen) {
   poly_contact(seg, g, t, dx, which);
   const Coord x = gate_x(seg, g) + dx, y = track(t);
   // M1.a wide and tall enough for M1.d; a Via1 from the router lands on it.
-  const Rect r(x - rule::M1_a / 2, y - kInputPinHalfHeight, x + rule::M1_a / 2, y + kInputPinHalfHeight);
+  const Coord grow = kVia1Landing - rule::M1_a;
+  const Rect r(x - rule::M1_a / 2 - (widen == Widen::Left ? grow : 0), y - kInputPinHalfHeight,
+               x + rule::M1_a / 2 + (widen == Widen::Right ? grow : 0), y + kInputPinHalfHeight);
   pin(name, r);
   return r;
 }

@@ -28,6 +28,10 @@ struct Segment {
 
 enum class Stripe { Both, N, P };
 
+// An input bar next to a blocker (the output column) widens away from it to the Via1 landing
+// width (V1.a + 2 V1.c): a router's Via1 centred on the bar then keeps M1.b to the blocker.
+enum class Widen { None, Left, Right };
+
 class GateBuilder {
  public:
   // extra_sites widens the cell beyond its Activ (room for pins and wiring).
@@ -61,7 +65,7 @@ class GateBuilder {
   void pin(const std::string& name, const Rect& r);
   // Poly contact plus its Metal1 pin bar (M1.a x 0.6 um) named `name`; returns the bar.
   Rect input_pin(const std::string& name, int seg, int g, int t, Coord dx = 0,
-                 Stripe which = Stripe::Both);
+                 Stripe which = Stripe::Both, Widen widen = Widen::None);
   // Via1 at p (M1 landing with V1.c/V1.c1) and Metal2 wires (M2.a wide) for nets that must
   // cross Metal1 wiring inside a cell.
   void via1(Point p);

@@ -21,7 +21,7 @@ geom::Cell& draw_nand2_1(geom::Library& lib) {
   b.column_pin("Y", c2, 0, 8);
   // Poly contacts pushed left, clear of the Y column (M1.b) and of gate A (Gat.b).
   b.input_pin("A", 0, 0, 3, -120);
-  b.input_pin("B", 0, 1, 3, -100);
+  b.input_pin("B", 0, 1, 3, -100, Stripe::Both, Widen::Left);
   return b.cell();
 }
 
@@ -42,7 +42,7 @@ geom::Cell& draw_nand3_1(geom::Library& lib) {
   b.column_pin("Y", c3, 0, 6);
   b.input_pin("A", 0, 0, 3, -120);
   b.input_pin("B", 0, 1, 3, -60);
-  b.input_pin("C", 0, 2, 3, -90);
+  b.input_pin("C", 0, 2, 3, -90, Stripe::Both, Widen::Left);
   return b.cell();
 }
 

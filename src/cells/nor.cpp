@@ -18,7 +18,7 @@ geom::Cell& draw_nor2_1(geom::Library& lib) {
   b.wire({at(c0, 0), at(c0, 1), at(c2, 1)});
   b.column_pin("Y", c2, 0, 8);
   b.input_pin("A", 0, 0, 3, -120);
-  b.input_pin("B", 0, 1, 3, -100);
+  b.input_pin("B", 0, 1, 3, -100, Stripe::Both, Widen::Left);
   return b.cell();
 }
 
@@ -37,7 +37,7 @@ geom::Cell& draw_nor3_1(geom::Library& lib) {
   // Pads spread for Gat.b between neighbours and M1.b to the Y column.
   b.input_pin("A", 0, 0, 3, -120);
   b.input_pin("B", 0, 1, 3, -60);
-  b.input_pin("C", 0, 2, 3, -90);
+  b.input_pin("C", 0, 2, 3, -90, Stripe::Both, Widen::Left);
   return b.cell();
 }
 

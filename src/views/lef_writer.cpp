@@ -1,9 +1,11 @@
 #include "views/lef_writer.h"
 
+#include <algorithm>
 #include <cstdio>
 #include <map>
 #include <string>
 
+#include "cells/pin_nets.h"
 #include "cells/row_cell.h"
 #include "tech/layers.h"
 #include "tech/row.h"
@@ -29,21 +31,17 @@ struct PinGeometry {
   std::vector<Rect> rects;
 };
 
-bool contains_point(const Rect& r, geom::Point p) {
-  return p.x >= r.x0 && p.x <= r.x1 && p.y >= r.y0 && p.y <= r.y1;
-}
-
-// Pin shapes of one metal: every pin-layer rectangle that holds the pin's text.
+// Pin shapes of one metal: the pin-layer rectangles connected to the one holding the pin's
+// text (the generator puts the pin's whole net on the pin layer: extend_pins_to_nets).
 void collect_pins(const geom::Cell& cell, Layer pin, Layer text, const std::string& lef_layer,
                   std::map<std::string, PinGeometry>& pins) {
   const auto rects = cell.flat_rects(pin);
   for (const auto& label : cell.flat_labels(text))
-    for (const auto& r : rects)
-      if (contains_point(r, label.at)) {
-        auto& g = pins[label.text];
-        g.layer_name = lef_layer;
-        g.rects.push_back(r);
-      }
+    for (const auto& r : cells::connected_rects(rects, label.at)) {
+      auto& g = pins[label.text];
+      g.layer_name = lef_layer;
+      if (std::find(g.rects.begin(), g.rects.end(), r) == g.rects.end()) g.rects.push_back(r);
+    }
 }
 
 std::string use_of(const std::string& pin) {

@@ -1,0 +1,56 @@
+#include "cells/pin_nets.h"
+
+#include <algorithm>
+
+#include "tech/layers.h"
+
+namespace yabis::cells {
+namespace {
+using geom::Rect;
+
+bool holds(const Rect& r, geom::Point p) {
+  return p.x >= r.x0 && p.x <= r.x1 && p.y >= r.y0 && p.y <= r.y1;
+}
+
+bool connects(const Rect& a, const Rect& b) {
+  const auto ox = std::min(a.x1, b.x1) - std::max(a.x0, b.x0);
+  const auto oy = std::min(a.y1, b.y1) - std::max(a.y0, b.y0);
+  return ox >= 0 && oy >= 0 && (ox > 0 || oy > 0);
+}
+
+void extend(geom::Cell& cell, geom::Layer draw, geom::Layer pin, geom::Layer text) {
+  const auto drawn = cell.flat_rects(draw);
+  auto pins = cell.flat_rects(pin);
+  for (const auto& label : cell.flat_labels(text))
+    for (const auto& r : connected_rects(drawn, label.at))
+      if (std::none_of(pins.begin(), pins.end(), [&](const Rect& p) { return p.contains(r); })) {
+        cell.add_rect(pin, r);
+        pins.push_back(r);
+      }
+}
+
+}  // namespace
+
+std::vector<Rect> connected_rects(const std::vector<Rect>& rects, geom::Point seed) {
+  std::vector<bool> in(rects.size(), false);
+  std::vector<size_t> todo;
+  for (size_t i = 0; i < rects.size(); ++i)
+    if (holds(rects[i], seed)) { in[i] = true; todo.push_back(i); }
+  while (!todo.empty()) {
+    const size_t i = todo.back();
+    todo.pop_back();
+    for (size_t j = 0; j < rects.size(); ++j)
+      if (!in[j] && connects(rects[i], rects[j])) { in[j] = true; todo.push_back(j); }
+  }
+  std::vector<Rect> out;
+  for (size_t i = 0; i < rects.size(); ++i)
+    if (in[i]) out.push_back(rects[i]);
+  return out;
+}
+
+void extend_pins_to_nets(geom::Cell& cell) {
+  extend(cell, tech::Metal1, tech::Metal1_pin, tech::Metal1_text);
+  extend(cell, tech::Metal2, tech::Metal2_pin, tech::Metal2_text);
+}
+
+}  // namespace yabis::cells

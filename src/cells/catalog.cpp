@@ -8,6 +8,7 @@
 #include "cells/flops.h"
 #include "cells/inverter.h"
 #include "cells/nand.h"
+#include "cells/nand_nor_2.h"
 #include "cells/nor.h"
 #include "cells/pin_nets.h"
 #include "cells/tie.h"
@@ -25,7 +26,9 @@ std::vector<CellEntry> build_row_cells(geom::Library& lib) {
   out.push_back({&draw_buffer(lib, "yb_buf_4", 4), CellClass::Core, {"X"}});
   out.push_back({&draw_nand2_1(lib), CellClass::Core, {"Y"}});
   out.push_back({&draw_nand3_1(lib), CellClass::Core, {"Y"}});
+  out.push_back({&draw_nand2_2(lib), CellClass::Core, {"Y"}});
   out.push_back({&draw_nor2_1(lib), CellClass::Core, {"Y"}});
+  out.push_back({&draw_nor2_2(lib), CellClass::Core, {"Y"}});
   out.push_back({&draw_nor3_1(lib), CellClass::Core, {"Y"}});
   out.push_back({&draw_and2_1(lib), CellClass::Core, {"X"}});
   out.push_back({&draw_or2_1(lib), CellClass::Core, {"X"}});

@@ -15,17 +15,8 @@ namespace {
 constexpr Coord kCap = rule::Cnt_a / 2 + rule::M1_c1;
 constexpr Coord kHalf = rule::M1_a / 2;
 
-// Poly contact on gate (seg, g) whose Metal1 is capped along x (M1.c1): 0.16 tall, so a
-// wire on the next channel track keeps M1.b (a builder pad, capped along y, would not).
 Rect flat_pad(GateBuilder& b, int seg, int g, int t, Coord dx = 0) {
-  Cell& c = b.cell();
-  const Coord gx = b.gate_x(seg, g), x = gx + dx, y = GateBuilder::track(t);
-  const Rect pad = devices::draw_poly_contact(c, Point{x, y});
-  c.add_rect(tech::GatPoly, Rect(std::min(pad.x0, gx - rule::Gat_a / 2), pad.y0,
-                                 std::max(pad.x1, gx + rule::Gat_a / 2), pad.y1));
-  const Rect m1(x - kCap, y - kHalf, x + kCap, y + kHalf);
-  c.add_rect(tech::Metal1, m1);
-  return m1;
+  return b.flat_poly_contact(seg, g, t, dx);
 }
 
 // Contacts of column (seg, col) on tracks t0..t1, joined by a vertical strip.

@@ -110,6 +110,17 @@ void GateBuilder::poly_contact_y(int seg, int g, Coord cy, Coord dx, Stripe whic
   cell_.add_rect(tech::Metal1, Rect(gx + dx - h, cy - h - rule::M1_c1, gx + dx + h, cy + h + rule::M1_c1));
 }
 
+Rect GateBuilder::flat_poly_contact(int seg, int g, int t, Coord dx) {
+  const Coord gx = gate_x(seg, g), x = gx + dx, y = track(t);
+  const Rect pad = devices::draw_poly_contact(cell_, Point{x, y});
+  cell_.add_rect(tech::GatPoly, Rect(std::min(pad.x0, gx - rule::Gat_a / 2), pad.y0,
+                                     std::max(pad.x1, gx + rule::Gat_a / 2), pad.y1));
+  const Coord cap = rule::Cnt_a / 2 + rule::M1_c1, half = rule::M1_a / 2;
+  const Rect m1(x - cap, y - half, x + cap, y + half);
+  cell_.add_rect(tech::Metal1, m1);
+  return m1;
+}
+
 void GateBuilder::wire(std::vector<Point> pts) {
   const Coord h = rule::M1_a / 2;
   if (pts.size() == 1) pts.push_back(pts[0]);

@@ -55,6 +55,9 @@ class GateBuilder {
   void poly_contact(int seg, int g, int t, Coord dx = 0, Stripe which = Stripe::Both);
   // The same at any height y (Cnt.e from both Activ rows is the caller's to keep).
   void poly_contact_y(int seg, int g, Coord y, Coord dx = 0, Stripe which = Stripe::Both);
+  // Poly contact whose Metal1 is capped along x (M1.c1): 0.16 tall, so a wire on the next
+  // channel track keeps M1.b. Returns the Metal1.
+  Rect flat_poly_contact(int seg, int g, int t, Coord dx = 0);
   // Poly bar (contact-pad tall) joining gates g0..g1 at height y: one input, many fingers.
   void poly_bar(int seg, int g0, int g1, Coord y);
   // Metal1 wire (M1.a wide) through the points, Manhattan.

@@ -11,7 +11,7 @@ JOBS  ?= $(shell nproc)
 CORNERS := tt,ss,ff
 LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
 
-.PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean
+.PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean block
 
 all: report
 
@@ -64,6 +64,11 @@ report: lib
 update-views: report
 	cp $(B)/lib/yabis.lef $(LIBS:%=$(B)/lib/%.lib) lib/
 	cp $(B)/reports/kit_comparison.md reports/
+
+# Routed test block (flow/block/run.sh): ORFS on our library, DRC, LVS, STA -> reports/block.md.
+# BLOCK_KIT=1 adds the same Verilog routed with the kit's library, for the comparison.
+block: cells
+	BLOCK_SKIP_KIT=$(if $(BLOCK_KIT),0,1) NUM_CORES=$(JOBS) bash flow/block/run.sh
 
 checks:
 	$(PY) flow/run_checks.py --jobs $(JOBS)

@@ -90,6 +90,11 @@ def all_checks():
               "%s/reports/kit_comparison.md" % B))
     c.append(("xor/kit_cells", "%s flow/xor_kit.py --gds %s/gds/yabis.gds --report %s/xor/xor.csv"
               % (PY, B, B)))
+    # The routed test block (flow/block/run.sh, our library only, kit comparison left to
+    # `make block BLOCK_KIT=1`): ORFS, DRC, LVS, OpenSTA at three corners; the run fails
+    # unless its LVS also catches a planted fault (two nets of the netlist swapped).
+    c.append(("block/routed", "BLOCK_SKIP_KIT=1 NUM_CORES=2 BLOCK_REPORT=%s/block/block_check.md "
+              "bash flow/block/run.sh" % B))
     # Planted faults: each must be caught by its check.
     first = logic[0]
     faults = [("drc-spacing", first), ("lvs-contact", first), ("lef-pin", first),

@@ -17,6 +17,9 @@ export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100
 # No antenna diode in YABIS: no antenna repair in either run (check_antennas still reports).
 export SKIP_ANTENNA_REPAIR = 1
+# Ports drive/are driven by the test bench directly: no input/output buffers (the block is a
+# CI check, and port buffers would only add identical buf_1 instances to both runs).
+export DONT_BUFFER_PORTS = 1
 # Diagnostic knob only (empty in CI): extra cells kept away from synthesis and the resizer,
 # e.g. BLOCK_DONT_USE="yb_nand2_1 yb_nor2_1" to route around a cell whose pins the router
 # cannot reach. run.py reports it in the report when set.

@@ -7,8 +7,10 @@ module yb_buf_1   (input A, output X);                sg13g2_buf_1    u (.A(A), 
 module yb_buf_2   (input A, output X);                sg13g2_buf_2    u (.A(A), .X(X)); endmodule
 module yb_buf_4   (input A, output X);                sg13g2_buf_4    u (.A(A), .X(X)); endmodule
 module yb_nand2_1 (input A, B, output Y);             sg13g2_nand2_1  u (.A(A), .B(B), .Y(Y)); endmodule
+module yb_nand2_2 (input A, B, output Y);             sg13g2_nand2_2  u (.A(A), .B(B), .Y(Y)); endmodule
 module yb_nand3_1 (input A, B, C, output Y);          sg13g2_nand3_1  u (.A(A), .B(B), .C(C), .Y(Y)); endmodule
 module yb_nor2_1  (input A, B, output Y);             sg13g2_nor2_1   u (.A(A), .B(B), .Y(Y)); endmodule
+module yb_nor2_2  (input A, B, output Y);             sg13g2_nor2_2   u (.A(A), .B(B), .Y(Y)); endmodule
 module yb_nor3_1  (input A, B, C, output Y);          sg13g2_nor3_1   u (.A(A), .B(B), .C(C), .Y(Y)); endmodule
 module yb_and2_1  (input A, B, output X);             sg13g2_and2_1   u (.A(A), .B(B), .X(X)); endmodule
 module yb_or2_1   (input A, B, output X);             sg13g2_or2_1    u (.A(A), .B(B), .X(X)); endmodule

@@ -106,6 +106,8 @@ def main():
             else "FAIL: " + "; ".join(lvs.get("problems", [])[:6])))
     else:
         L.append("| LVS | not run |")
+    L.append("| planted fault: LVS with two nets of the netlist swapped | %s |"
+             % s.get("fault_lvs_swap", "not run"))
     for c in ("typ", "slow", "fast"):
         n = sta[c]
         L.append("| OpenSTA, %s Liberty, routed parasitics | %s |" % (

@@ -9,11 +9,12 @@ Steps (times in build/block/<design>/summary.json and reports/block.md):
   5. LVS: kit run_lvs.py deep (flow/lvs.py) against yabis.cdl + the written netlist
   6. OpenSTA with our typ/slow/fast Liberty and the routed SPEF: zero warnings required
   7. the same Verilog on the kit's own library (flow/block/config_kit.mk), in parallel with 4-6
-  8. reports/block.md
+  8. planted fault: LVS against the written netlist with two nets swapped must fail
+  9. reports/block.md (BLOCK_REPORT: another path, e.g. for the CI check)
 Design: yb_block (sequential) when yb_dffq_1 and yb_dfrrq_1 are in our LEF, Liberty and GDS,
 else yb_comb (combinational + ring oscillator); BLOCK_DESIGN overrides. Exit status 0 only if
 the flow, DRC, LVS and STA all pass (the kit run is a comparison, not a verdict).
-Environment: NUM_CORES (default: all), BLOCK_DESIGN, BLOCK_SKIP_KIT=1, YABIS_LIB_DIR,
+Environment: NUM_CORES (default: all), BLOCK_DESIGN, BLOCK_SKIP_KIT=1, BLOCK_REPORT, YABIS_LIB_DIR,
 YABIS_GDS, GDS_WAIT_S (wait for a missing build/gds/yabis.gds, default 600).
 """
 import datetime
@@ -229,7 +230,7 @@ class Run:
 
     def finish(self):
         self.save()
-        out = ROOT / "reports" / "block.md"
+        out = Path(os.environ.get("BLOCK_REPORT", ROOT / "reports" / "block.md"))
         subprocess.run([PY, str(HERE / "report.py"), str(self.rundir), str(out)], check=True)
         self.save()
         log("%s in %.0f s: %s" % (self.design, time.time() - self.t0, "PASS" if self.ok else "FAIL"))
@@ -299,6 +300,17 @@ class Run:
         self.stage("lvs", t)
         if rc != 0:
             self.fail("LVS of the routed block: see %s" % (self.rundir / "lvs" / "lvs_result.json"))
+        else:
+            # the LVS verdict above only counts if the same LVS catches a planted netlist fault
+            t = time.time()
+            p = subprocess.run([PY, str(HERE / "fault_lvs_swap.py"), "--gds", str(res / "6_final.gds"),
+                                "--top", self.design, "--netlist", str(lvs_net),
+                                "--work", str(self.rundir / "fault_lvs_swap")],
+                               capture_output=True, text=True)
+            self.s["fault_lvs_swap"] = (p.stdout.strip().splitlines() or ["no output"])[-1]
+            self.stage("fault_lvs_swap", t)
+            if p.returncode != 0:
+                self.fail("planted fault not caught: " + self.s["fault_lvs_swap"])
 
         t = time.time()
         for corner, lib in CORNERS:

@@ -4,6 +4,7 @@
 
 #include "../geom/check.h"
 #include "cells/catalog.h"
+#include "cells/pin_nets.h"
 #include "cells/row_cell.h"
 #include "tech/layers.h"
 #include "tech/row.h"
@@ -47,5 +48,33 @@ int main() {
   CHECK(s.find("PIN Y\n    DIRECTION OUTPUT") != std::string::npos);
   CHECK(s.find("PIN A\n    DIRECTION INPUT") != std::string::npos);
   CHECK(s.find("SIZE 1.440 BY 3.780") != std::string::npos);
+  // A pin's net: overlap and shared edges connect, a shared corner does not.
+  {
+    using geom::Rect;
+    const std::vector<Rect> rs = {Rect(0, 0, 100, 100), Rect(100, 20, 200, 80),
+                                  Rect(200, 80, 300, 200), Rect(150, 50, 160, 300)};
+    const auto net = cells::connected_rects(rs, geom::Point{10, 10});
+    CHECK_EQ(net.size(), size_t{3});  // the corner-only rect at (200, 80) stays out
+    CHECK(cells::connected_rects(rs, geom::Point{500, 500}).empty());
+  }
+  // Own-net metal is pin, not obstruction: yb_tiehi's HI pin holds its column and the
+  // contact patches on it (as OBS they hid the pin from the router).
+  {
+    const auto* tie = lib.find("yb_tiehi");
+    CHECK(tie != nullptr);
+    std::vector<cells::CellEntry> one;
+    for (const auto& e : cells)
+      if (e.cell == tie) one.push_back(e);
+    std::ostringstream t;
+    views::write_lef(t, one);
+    const std::string tl = t.str();
+    const auto hi = tl.find("PIN HI"), end_hi = tl.find("END HI");
+    CHECK(hi != std::string::npos && end_hi != std::string::npos);
+    // the HI column plus its contact patches: more than one RECT
+    size_t rects = 0;
+    for (size_t p = tl.find("RECT", hi); p != std::string::npos && p < end_hi; p = tl.find("RECT", p + 1))
+      ++rects;
+    CHECK(rects > 1);
+  }
   return yabis_test::report("test_row_cells");
 }

@@ -13,7 +13,7 @@ module yb_block (
     output wire [15:0] lfsr,
     output wire        sr_out,
     output reg  [8:0]  acc,
-    output wire [16:0] cells,
+    output wire [18:0] cells,
     output wire        one,
     output wire        zero,
     output wire        osc

@@ -3,7 +3,7 @@
 // Inputs a/b/c/d come from ports or registers; every output reaches a port.
 module yb_cell_sampler (
     input  wire        a, b, c, d,
-    output wire [16:0] y
+    output wire [18:0] y
 );
   yb_inv_1   u_inv_1   (.A(a), .Y(y[0]));
   yb_inv_2   u_inv_2   (.A(b), .Y(y[1]));
@@ -22,4 +22,6 @@ module yb_cell_sampler (
   yb_aoi21_1 u_aoi21_1 (.A1(a), .A2(b), .B1(c), .Y(y[14]));
   yb_oai21_1 u_oai21_1 (.A1(b), .A2(c), .B1(d), .Y(y[15]));
   yb_mux2_1  u_mux2_1  (.A0(a), .A1(b), .S(d), .X(y[16]));
+  yb_nand2_2 u_nand2_2 (.A(c), .B(a), .Y(y[17]));
+  yb_nor2_2  u_nor2_2  (.A(d), .B(a), .Y(y[18]));
 endmodule

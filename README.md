@@ -22,13 +22,13 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `src/devices` | MOS primitive owning the front-end rules, contacts, Via1 |
 | `src/cells` | row cells: frame, `GateBuilder` (track-grid logic cells), one file per family; `catalog.cpp` lists them |
 | `src/blocks` | DRC contexts: each cell between taps; the abutment array |
-| `src/views` | LEF writer (pins read from the layout's pin shapes) |
+| `src/views` | LEF writer (pins read from the layout's pin shapes; a pin is all the Metal1 of its net, `src/cells/pin_nets.h`) |
 | `schematics/` | hand-written CDL per cell (the LVS context ctx_<cell> = tap, cell, tap is a wrapper written at run time by `flow/lvs_context_cdl.py` around them) |
 | `models/` | Verilog model per cell |
 | `char/` | ngspice characterisation, Liberty writer, functional/DC/re-simulation checks, kit comparison |
 | `flow/` | DRC, LVS, PEX, XOR, LEF checks, damages, planted faults, check runner |
 | `lib/` | committed LEF and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V −40 C) |
-| `reports/` | `kit_comparison.md` |
+| `reports/` | `kit_comparison.md`, `block.md` (the routed test block against the kit's library) |
 | `tests/` | C++ unit tests (`tests/geom`, `tests/unit`), characterisation tests (`tests/char`) |
 | `docs/references` | the reference papers, copied unchanged |
 
@@ -45,6 +45,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `update-views` | copies the regenerated LEF, Liberty and report into `lib/` and `reports/` (after a deliberate change) |
 | `checks` | runs the suite (`flow/checks.py` lists it, `flow/run_checks.py` runs it) |
 | `test` | `all` then `checks` |
+| `block` | the routed test block `tests/cases/block` (ORFS on our library only; `BLOCK_KIT=1` adds the kit-library run for the comparison): DRC, LVS, OpenSTA -> `reports/block.md` |
 
 ## The checks (flow/checks.py)
 - `unit/*`: C++ unit tests (ctest), including a GDS round trip through KLayout's reader; the cell catalog equals `cells.mk`.
@@ -54,11 +55,12 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 - `resim/<cell>`: one arc re-simulated on the extracted netlist at the mid-table point, within 10 % of the committed Liberty.
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
+- `block/routed`: ORFS routes `tests/cases/block/yb_comb.v` (or `yb_block.v` once the flip-flops are in every view) on our library only; the merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `flow/block/pin_access.py` lists Metal1 pins without a Via1 landing at their centre (none today).
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test).
 
-## The cells (26)
+## The cells (28)
 Logic (characterised at three corners, simulated after extraction): yb_inv_1/2/4, yb_buf_1/2/4,
-yb_nand2_1, yb_nand3_1, yb_nor2_1, yb_nor3_1, yb_and2_1, yb_or2_1, yb_xor2_1, yb_xnor2_1,
+yb_nand2_1/2, yb_nand3_1, yb_nor2_1/2, yb_nor3_1, yb_and2_1, yb_or2_1, yb_xor2_1, yb_xnor2_1,
 yb_aoi21_1, yb_oai21_1, yb_mux2_1, yb_tiehi, yb_tielo. Physical: yb_tap (3 sites, ties NWell
 and p-well to Metal2 pins VNW/VPW), yb_fill_1/2/4/8, yb_decap_4/8. Cells carry no ties; their
 PMOS may sit closer than NW.c to their own edge, so **rows must begin and end with yb_tap**
@@ -71,7 +73,7 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 
 | stage | time |
 |---|---|
-| build + cells + flatten + PEX (26 cells) | under 1 min |
+| build + cells + flatten + PEX (28 cells) | under 1 min |
 | characterisation, 19 logic cells x 3 corners (`make all`) | 14 min wall, 31 CPU-min |
 | DRC per context | 10-30 s each; abutment array 2 min |
 | LVS per cell | 4-15 s |

@@ -12,14 +12,12 @@ export VERILOG_FILES = $(BLOCK_CASES)/$(BLOCK_DESIGN).v \
                        $(BLOCK_CASES)/yb_ring_osc.v
 export SDC_FILE = $(BLOCK_CASES)/$(BLOCK_DESIGN).sdc
 
-export CORE_UTILIZATION = 35
+# 20 %: the 4-bit block then still spans the platform grid's TopMetal1 stripes (PDN-0185 at 35 %).
+export CORE_UTILIZATION = 20
 export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100
 # No antenna diode in YABIS: no antenna repair in either run (check_antennas still reports).
 export SKIP_ANTENNA_REPAIR = 1
-# Ports drive/are driven by the test bench directly: no input/output buffers (the block is a
-# CI check, and port buffers would only add identical buf_1 instances to both runs).
-export DONT_BUFFER_PORTS = 1
 # Diagnostic knob only (empty in CI): extra cells kept away from synthesis and the resizer,
 # e.g. BLOCK_DONT_USE="yb_nand2_1 yb_nor2_1" to route around a cell whose pins the router
 # cannot reach. run.py reports it in the report when set.

@@ -41,7 +41,10 @@ std::vector<CellEntry> build_row_cells(geom::Library& lib) {
     out.push_back({&draw_filler(lib, sites), CellClass::Spacer, {}, false});
   for (int sites : {4, 8}) out.push_back({&draw_decap(lib, sites), CellClass::Spacer, {}});
   // Pins cover their whole net on their metal (the LEF pins then do, without OBS over them).
-  for (const auto& e : out) extend_pins_to_nets(*lib.find(e.cell->name()));
+  for (const auto& e : out) {
+    fill_column_notches(*lib.find(e.cell->name()));
+    extend_pins_to_nets(*lib.find(e.cell->name()));
+  }
   return out;
 }
 

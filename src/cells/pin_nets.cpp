@@ -3,6 +3,7 @@
 #include <algorithm>
 
 #include "tech/layers.h"
+#include "tech/rules.h"
 
 namespace yabis::cells {
 namespace {
@@ -46,6 +47,21 @@ std::vector<Rect> connected_rects(const std::vector<Rect>& rects, geom::Point se
   for (size_t i = 0; i < rects.size(); ++i)
     if (in[i]) out.push_back(rects[i]);
   return out;
+}
+
+void fill_column_notches(geom::Cell& cell) {
+  const auto rs = cell.flat_rects(tech::Metal1);
+  std::vector<Rect> fills;
+  for (const auto& a : rs)
+    for (const auto& b : rs) {
+      if (a.x0 != b.x0 || a.x1 != b.x1 || b.y0 <= a.y1 || b.y0 - a.y1 > rule::M1_b) continue;
+      const Rect gap(a.x0, a.y1, a.x1, b.y0);
+      const bool bridged = std::any_of(rs.begin(), rs.end(), [&](const Rect& c) {
+        return c.y0 <= gap.y0 && c.y1 >= gap.y1 && c.x1 > gap.x0 && c.x0 < gap.x1;
+      });
+      if (bridged && std::find(fills.begin(), fills.end(), gap) == fills.end()) fills.push_back(gap);
+    }
+  for (const auto& f : fills) cell.add_rect(tech::Metal1, f);
 }
 
 void extend_pins_to_nets(geom::Cell& cell) {

@@ -12,6 +12,12 @@ namespace yabis::cells {
 // edge of positive length (corner-only contact does not connect, as in the DRC/LVS decks).
 std::vector<geom::Rect> connected_rects(const std::vector<geom::Rect>& rects, geom::Point seed);
 
+// Fills the gap between two Metal1 rectangles of the same x extent stacked at most M1.b
+// apart when a third Metal1 rectangle bridges them (one net: contact patches on a column
+// wire). A router's Via1 landing between two such patches would leave a notch narrower than
+// M1.b, so it found no access point there (DRT-0073 on yb_tiehi's HI column).
+void fill_column_notches(geom::Cell& cell);
+
 // Copies every Metal1/Metal2 rectangle connected to a pin text onto the pin layer, so the
 // pin shape (and the LEF pin written from it) is the pin's whole net on that metal.
 void extend_pins_to_nets(geom::Cell& cell);

@@ -82,6 +82,10 @@ def all_checks():
               "--top abutment_array --run-dir %s/drc/abutment_array" % (PY, B, B)))
     c.append(("views/lef_matches_gds", "%s flow/lef_gds_check.py --lef %s/lib/yabis.lef --gds "
               "%s/gds/yabis.gds" % (PY, B, B)))
+    # every Metal1 signal pin takes a router's Via1 at its centre (DRT-0073 otherwise)
+    c.append(("views/pin_access", "%s flow/block/pin_access.py %s/lib/yabis.lef" % (PY, B)))
+    c.append(("fault/pin-access/yb_nand2_1", "%s flow/block/fault_pin_access.py %s/lib/yabis.lef "
+              "%s/planted/pin_access" % (PY, B, B)))
     c.append(("views/lef_committed", "cmp lib/yabis.lef %s/lib/yabis.lef" % B))
     c.append(("views/liberty_committed", "%s char/compare_liberty.py lib %s/lib" % (PY, B)))
     c.append(("views/liberty_opensta", "bash char/sta_read_check.sh --work %s/sta "

@@ -55,7 +55,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 - `resim/<cell>`: one arc re-simulated on the extracted netlist at the mid-table point, within 10 % of the committed Liberty.
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
-- `block/routed`: ORFS routes `tests/cases/block/yb_comb.v` (or `yb_block.v` once the flip-flops are in every view) on our library only; the merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `flow/block/pin_access.py` lists Metal1 pins without a Via1 landing at their centre (none today).
+- `block/routed`: ORFS routes `tests/cases/block/yb_comb.v` (or `yb_block.v` once the flip-flops are in every view) on our library only; the merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `views/pin_access`: `flow/block/pin_access.py` finds a Via1 landing at the centre of every Metal1 signal pin (planted: `fault/pin-access`, yb_nand2_1 B moved towards Y).
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test).
 
 ## The cells (28)
@@ -78,6 +78,8 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 | DRC per context | 10-30 s each; abutment array 2 min |
 | LVS per cell | 4-15 s |
 | planted faults (7 kinds, 40 instances) | 1-30 s each |
+| routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA; 119 logic cells) | about 4.5 min (ORFS 2.5 min, DRC 1 min) under load 12 |
+| kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |
 | whole check suite (136 checks) | about 25 min wall under that load |
 
 Characterisation uses a print step of 1/100 of the input ramp (4-20 ps); against 1/400 it

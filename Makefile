@@ -14,7 +14,7 @@ LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
 
 .PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean \
         structures structure-sims structure-report structure-png \
-        sensor-typ sensor-heavy sensor-publish
+        sensor-typ sensor-heavy sensor-publish block
 
 all: report structures
 
@@ -116,6 +116,11 @@ sensor-heavy:
 	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS)
 sensor-publish:
 	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS) --resume --publish
+
+# Routed test block (flow/block/run.sh): ORFS on our library, DRC, LVS, STA -> reports/block.md.
+# BLOCK_KIT=1 adds the same Verilog routed with the kit's library, for the comparison.
+block: cells
+	BLOCK_SKIP_KIT=$(if $(BLOCK_KIT),0,1) NUM_CORES=$(JOBS) bash flow/block/run.sh
 
 checks:
 	$(PY) flow/run_checks.py --jobs $(JOBS)

@@ -12,7 +12,8 @@ export VERILOG_FILES = $(BLOCK_CASES)/$(BLOCK_DESIGN).v \
                        $(BLOCK_CASES)/yb_ring_osc.v
 export SDC_FILE = $(BLOCK_CASES)/$(BLOCK_DESIGN).sdc
 
-export CORE_UTILIZATION = 35
+# 20 %: the 4-bit block then still spans the platform grid's TopMetal1 stripes (PDN-0185 at 35 %).
+export CORE_UTILIZATION = 20
 export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100
 # No antenna diode in YABIS: no antenna repair in either run (check_antennas still reports).

@@ -8,7 +8,9 @@
 #include "cells/flops.h"
 #include "cells/inverter.h"
 #include "cells/nand.h"
+#include "cells/nand_nor_2.h"
 #include "cells/nor.h"
+#include "cells/pin_nets.h"
 #include "cells/tie.h"
 #include "cells/tap.h"
 
@@ -24,7 +26,9 @@ std::vector<CellEntry> build_row_cells(geom::Library& lib) {
   out.push_back({&draw_buffer(lib, "yb_buf_4", 4), CellClass::Core, {"X"}});
   out.push_back({&draw_nand2_1(lib), CellClass::Core, {"Y"}});
   out.push_back({&draw_nand3_1(lib), CellClass::Core, {"Y"}});
+  out.push_back({&draw_nand2_2(lib), CellClass::Core, {"Y"}});
   out.push_back({&draw_nor2_1(lib), CellClass::Core, {"Y"}});
+  out.push_back({&draw_nor2_2(lib), CellClass::Core, {"Y"}});
   out.push_back({&draw_nor3_1(lib), CellClass::Core, {"Y"}});
   out.push_back({&draw_and2_1(lib), CellClass::Core, {"X"}});
   out.push_back({&draw_or2_1(lib), CellClass::Core, {"X"}});
@@ -36,6 +40,11 @@ std::vector<CellEntry> build_row_cells(geom::Library& lib) {
   for (int sites : {1, 2, 4, 8})
     out.push_back({&draw_filler(lib, sites), CellClass::Spacer, {}, false});
   for (int sites : {4, 8}) out.push_back({&draw_decap(lib, sites), CellClass::Spacer, {}});
+  // Pins cover their whole net on their metal (the LEF pins then do, without OBS over them).
+  for (const auto& e : out) {
+    fill_column_notches(*lib.find(e.cell->name()));
+    extend_pins_to_nets(*lib.find(e.cell->name()));
+  }
   return out;
 }
 

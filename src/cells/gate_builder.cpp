@@ -30,6 +30,7 @@ MosSpec spec_of(const Segment& s, MosType t, Coord w) {
 constexpr Coord kTrackPitch = rule::M1_a + rule::M1_b;
 constexpr Coord kTrack0 = 560;  // first contact row over the NMOS
 constexpr Coord kInputPinHalfHeight = 300;  // 0.16 x 0.60 um: M1.d
+constexpr Coord kVia1Landing = rule::V1_a + 2 * rule::V1_c;  // narrow side of Via1's Metal1
 
 }  // namespace
 
@@ -109,6 +110,17 @@ void GateBuilder::poly_contact_y(int seg, int g, Coord cy, Coord dx, Stripe whic
   cell_.add_rect(tech::Metal1, Rect(gx + dx - h, cy - h - rule::M1_c1, gx + dx + h, cy + h + rule::M1_c1));
 }
 
+Rect GateBuilder::flat_poly_contact(int seg, int g, int t, Coord dx) {
+  const Coord gx = gate_x(seg, g), x = gx + dx, y = track(t);
+  const Rect pad = devices::draw_poly_contact(cell_, Point{x, y});
+  cell_.add_rect(tech::GatPoly, Rect(std::min(pad.x0, gx - rule::Gat_a / 2), pad.y0,
+                                     std::max(pad.x1, gx + rule::Gat_a / 2), pad.y1));
+  const Coord cap = rule::Cnt_a / 2 + rule::M1_c1, half = rule::M1_a / 2;
+  const Rect m1(x - cap, y - half, x + cap, y + half);
+  cell_.add_rect(tech::Metal1, m1);
+  return m1;
+}
+
 void GateBuilder::wire(std::vector<Point> pts) {
   const Coord h = rule::M1_a / 2;
   if (pts.size() == 1) pts.push_back(pts[0]);
@@ -129,11 +141,13 @@ void GateBuilder::to_rail(int seg, int col, int t) {
 void GateBuilder::pin(const std::string& name, const Rect& r) { add_metal1_pin(cell_, r, name); }
 
 Rect GateBuilder::input_pin(const std::string& name, int seg, int g, int t, Coord dx,
-                            Stripe which) {
+                            Stripe which, Widen widen) {
   poly_contact(seg, g, t, dx, which);
   const Coord x = gate_x(seg, g) + dx, y = track(t);
   // M1.a wide and tall enough for M1.d; a Via1 from the router lands on it.
-  const Rect r(x - rule::M1_a / 2, y - kInputPinHalfHeight, x + rule::M1_a / 2, y + kInputPinHalfHeight);
+  const Coord grow = kVia1Landing - rule::M1_a;
+  const Rect r(x - rule::M1_a / 2 - (widen == Widen::Left ? grow : 0), y - kInputPinHalfHeight,
+               x + rule::M1_a / 2 + (widen == Widen::Right ? grow : 0), y + kInputPinHalfHeight);
   pin(name, r);
   return r;
 }

@@ -28,6 +28,10 @@ struct Segment {
 
 enum class Stripe { Both, N, P };
 
+// An input bar next to a blocker (the output column) widens away from it to the Via1 landing
+// width (V1.a + 2 V1.c): a router's Via1 centred on the bar then keeps M1.b to the blocker.
+enum class Widen { None, Left, Right };
+
 class GateBuilder {
  public:
   // extra_sites widens the cell beyond its Activ (room for pins and wiring).
@@ -51,6 +55,9 @@ class GateBuilder {
   void poly_contact(int seg, int g, int t, Coord dx = 0, Stripe which = Stripe::Both);
   // The same at any height y (Cnt.e from both Activ rows is the caller's to keep).
   void poly_contact_y(int seg, int g, Coord y, Coord dx = 0, Stripe which = Stripe::Both);
+  // Poly contact whose Metal1 is capped along x (M1.c1): 0.16 tall, so a wire on the next
+  // channel track keeps M1.b. Returns the Metal1.
+  Rect flat_poly_contact(int seg, int g, int t, Coord dx = 0);
   // Poly bar (contact-pad tall) joining gates g0..g1 at height y: one input, many fingers.
   void poly_bar(int seg, int g0, int g1, Coord y);
   // Metal1 wire (M1.a wide) through the points, Manhattan.
@@ -61,7 +68,7 @@ class GateBuilder {
   void pin(const std::string& name, const Rect& r);
   // Poly contact plus its Metal1 pin bar (M1.a x 0.6 um) named `name`; returns the bar.
   Rect input_pin(const std::string& name, int seg, int g, int t, Coord dx = 0,
-                 Stripe which = Stripe::Both);
+                 Stripe which = Stripe::Both, Widen widen = Widen::None);
   // Via1 at p (M1 landing with V1.c/V1.c1) and Metal2 wires (M2.a wide) for nets that must
   // cross Metal1 wiring inside a cell.
   void via1(Point p);

@@ -22,13 +22,13 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `src/devices` | MOS primitive owning the front-end rules, contacts, Via1 |
 | `src/cells` | row cells: frame, `GateBuilder` (track-grid logic cells), one file per family; `catalog.cpp` lists them |
 | `src/blocks` | DRC contexts (each cell between taps; the abutment array); the test structures: rows of cells, Metal2 wiring on the cells' pin names, the block frame (supply straps, isolated p-well or wells tied to the rails), inverter chains, ring oscillator |
-| `src/views` | LEF writers: row cells, and the structures as CLASS BLOCK (pins read from the layout's pin shapes) |
+| `src/views` | LEF writers: row cells (a pin is all the Metal1 of its net, `src/cells/pin_nets.h`), and the structures as CLASS BLOCK (pins read from the layout's pin shapes) |
 | `schematics/` | hand-written CDL per cell; `schematics/structures/` for the structures (the LVS context ctx_<cell> = tap, cell, tap is a wrapper written at run time by `flow/lvs_context_cdl.py` around them) |
 | `models/` | Verilog model per cell |
 | `char/` | ngspice characterisation, Liberty writer, functional/DC/re-simulation checks, kit comparison |
 | `flow/` | DRC, LVS, PEX, XOR, LEF checks, damages, planted faults, check runner |
 | `lib/` | committed LEF and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V −40 C) |
-| `reports/` | `kit_comparison.md` |
+| `reports/` | `kit_comparison.md`, `block.md` (the routed test block against the kit's library) |
 | `tests/` | C++ unit tests (`tests/geom`, `tests/unit`), characterisation tests (`tests/char`) |
 | `docs/references` | the reference papers, copied unchanged |
 
@@ -52,6 +52,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `sensor-publish` | after a deliberate change: the heavy run's tables, design point and report into `reports/sensor*` |
 | `checks` | runs the suite (`flow/checks.py` lists it, `flow/run_checks.py` runs it) |
 | `test` | `all` then `checks` |
+| `block` | the routed test block `tests/cases/block` (ORFS on our library only; `BLOCK_KIT=1` adds the kit-library run for the comparison): DRC, LVS, OpenSTA -> `reports/block.md` |
 
 ## The checks (flow/checks.py)
 - `unit/*`: C++ unit tests (ctest), including a GDS round trip through KLayout's reader; the cell catalog equals `cells.mk`.
@@ -63,6 +64,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
 - Structures (`flow/checks.py` structure_checks): `drc/<s>`, `lvs/<s>` (flattened; for the isolated ones also `flow/iso_bulk_check.py`: NMOS bulks only on VPW, PMOS bulks only on VNW, apart from VDD/VSS), `views/lef_matches_gds/<s>`, `views/structures_lef_committed`, `slot/structures` (bounding box within one pad-pitch slot), `sim/structures/<s>/<tt|ss>/<T>` (extracted: chains propagate; ring oscillates, starts only with EN, and forward/reverse bulk bias move its frequency the right way). Faults: `fault/nbulay-shrunk/<s>` (DRC nmosi.b and LVS must fail), `fault/slot-oversize`, `fault/lef-pin/yb_ring_iso`, `fault/sim-short/<s>` (an output shorted to VSS in the extracted netlist), `fault/ring-bias-direction` (reverse bias labelled forward), `fault/wells-tied/yb_chains_plain` (the bulk check on the plain copy).
+- `block/routed`: ORFS routes `tests/cases/block/yb_comb.v` (or `yb_block.v` once the flip-flops are in every view) on our library only; the merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `views/pin_access`: `flow/block/pin_access.py` finds a Via1 landing at the centre of every Metal1 signal pin (planted: `fault/pin-access`, yb_nand2_1 B moved towards Y).
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation; also on yb_dffq_1's clk->Q), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
 - `sensor/*`: schematic-level proof of the bulk sensors (`tests/sensor`, design point and pulse
   table from `reports/sensor/`): pulse shape; CDL twin equals the simulated schematic; the pulse
@@ -72,9 +74,9 @@ make test          # rebuild from source, then run every check; ends with 'N pas
   with a planted fault that must be caught (sleep transistor's contact removed, latch inner
   node cut, bulk tie dropped, reset devices open, Y mis-scaled, table shifted, pulse too wide).
 
-## The cells (28)
+## The cells (30)
 Logic (characterised at three corners, simulated after extraction): yb_inv_1/2/4, yb_buf_1/2/4,
-yb_nand2_1, yb_nand3_1, yb_nor2_1, yb_nor3_1, yb_and2_1, yb_or2_1, yb_xor2_1, yb_xnor2_1,
+yb_nand2_1/2, yb_nand3_1, yb_nor2_1/2, yb_nor3_1, yb_and2_1, yb_or2_1, yb_xor2_1, yb_xnor2_1,
 yb_aoi21_1, yb_oai21_1, yb_mux2_1, yb_tiehi, yb_tielo. Sequential (`SEQ_CELLS`): yb_dffq_1 (positive-edge
 D flip-flop, Q) and yb_dfrrq_1 (with asynchronous active-low RESET_B), master-slave with transmission-gate
 input and clocked-inverter feedback (schematics/yb_dfrrq_1.cdl); clocks cross the latches on Metal2.
@@ -90,7 +92,7 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 
 | stage | time |
 |---|---|
-| build + cells + flatten + PEX (26 cells) | under 1 min |
+| build + cells + flatten + PEX (28 cells) | under 1 min |
 | characterisation, 19 logic cells x 3 corners (`make all`) | 14 min wall, 31 CPU-min |
 | characterisation, 2 flip-flops x 3 corners (2 jobs, load about 10) | yb_dffq_1 281 s wall / 544 CPU-s; yb_dfrrq_1 607 s wall / 1107 CPU-s |
 | flip-flop checks (DRC, LVS, sim tt/ss, resim, faults; 2 jobs) | 1-22 s each; tests/char/test_seq_func 46 s, test_seq_liberty 55 s |
@@ -99,6 +101,8 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 | planted faults (7 kinds, 40 instances) | 1-30 s each |
 | structures (issue 5): DRC / LVS / extracted sims (18) / faults (8) | 29-64 s / 8-21 s / 3-11 s each / 2-65 s each; about 6 CPU-min in all |
 | sensor checks, schematic level (23: 9 proofs, 14 planted faults) | 9.4 CPU-min, 4.7 min wall on 2 jobs |
+| routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA; 119 logic cells) | about 4.5 min (ORFS 2.5 min, DRC 1 min) under load 12 |
+| kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |
 | whole check suite (136 checks) | about 25 min wall under that load |
 
 Characterisation uses a print step of 1/100 of the input ramp (4-20 ps); against 1/400 it

@@ -87,8 +87,12 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 `reports/kit_comparison.md` compares each with its kit counterpart.
 
 ## Stage times
-`make all` + `make test` on the 8-core development machine while other jobs loaded it
-(load average about 20); CI gets 2 cores.
+Measured on the 8-core development machine (2026-12-16) while other jobs loaded it; CI gets 2
+cores. Latest whole run after merging the flip-flops, structures, sensors and routed block:
+`make all update-views JOBS=8` 13.5 min wall / 88 CPU-min; `make checks JOBS=8` (262 checks)
+8 min wall / 44 CPU-min. An earlier `make test` pinned to 2 cores (`taskset -c 0,1`, 164
+checks, machine loaded) took 40 min wall / 65 CPU-min; CI's own run reached the same point of
+characterisation about four times sooner than that pinned run.
 
 | stage | time |
 |---|---|
@@ -103,7 +107,7 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 | sensor checks, schematic level (23: 9 proofs, 14 planted faults) | 9.4 CPU-min, 4.7 min wall on 2 jobs |
 | routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA; 119 logic cells) | about 4.5 min (ORFS 2.5 min, DRC 1 min) under load 12 |
 | kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |
-| whole check suite (136 checks) | about 25 min wall under that load |
+| whole check suite (262 checks, JOBS=8) | 8 min wall, 44 CPU-min |
 
 Characterisation uses a print step of 1/100 of the input ramp (4-20 ps); against 1/400 it
 moved delays by under 0.2 % and transitions by about 1 % on yb_nand2_1, at a third of the CPU.

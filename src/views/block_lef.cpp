@@ -5,21 +5,12 @@
 #include <string>
 
 #include "tech/layers.h"
+#include "views/lef_text.h"
 
 namespace yabis::views {
 namespace {
 using geom::Coord;
 using geom::Rect;
-
-std::string um(Coord v) {
-  char buf[32];
-  std::snprintf(buf, sizeof buf, "%.3f", static_cast<double>(v) / 1000.0);
-  return buf;
-}
-
-std::string rect_line(const Rect& r) {
-  return "RECT " + um(r.x0) + " " + um(r.y0) + " " + um(r.x1) + " " + um(r.y1) + " ;";
-}
 
 bool holds(const Rect& r, geom::Point p) {
   return p.x >= r.x0 && p.x <= r.x1 && p.y >= r.y0 && p.y <= r.y1;

@@ -8,6 +8,7 @@
 #include "cells/pin_nets.h"
 #include "cells/row_cell.h"
 #include "tech/layers.h"
+#include "views/lef_text.h"
 #include "tech/row.h"
 
 namespace yabis::views {
@@ -15,16 +16,6 @@ namespace {
 using geom::Coord;
 using geom::Layer;
 using geom::Rect;
-
-std::string um(Coord v) {
-  char buf[32];
-  std::snprintf(buf, sizeof buf, "%.3f", static_cast<double>(v) / 1000.0);
-  return buf;
-}
-
-std::string rect_line(const Rect& r) {
-  return "RECT " + um(r.x0) + " " + um(r.y0) + " " + um(r.x1) + " " + um(r.y1) + " ;";
-}
 
 struct PinGeometry {
   std::string layer_name;

@@ -75,9 +75,22 @@ def power_pins(cell):
     return pwr, gnd, bias
 
 
-def write_cell(w, cell, delay_tmpl, power_tmpl):
-    if cell.get('sequential'):  # flip-flops: ff group, constraints (char/seq_liberty.py)
-        return seq_liberty.write_cell(w, cell, delay_tmpl, power_tmpl)
+def related_pins(cell):
+    """related_power/ground/bias_pin lines of every signal pin (one cell has one of each)."""
+    pwr, gnd, bias = power_pins(cell)
+    related = []
+    if pwr:
+        related.append('related_power_pin : %s;' % pwr[0])
+    if gnd:
+        related.append('related_ground_pin : %s;' % gnd[0])
+    if bias:
+        related.append('related_bias_pin : "%s";' % ' '.join(bias))
+    return related
+
+
+def open_cell(w, cell):
+    """cell group head shared by combinational and sequential cells: area, footprint, flags,
+    leakage per state, pg_pins."""
     w.open('cell (%s)' % cell['cell'])
     w('area : %s;' % g(cell['area']))
     if cell.get('footprint'):
@@ -91,7 +104,6 @@ def write_cell(w, cell, delay_tmpl, power_tmpl):
         w('value : %s;' % g(lk['value']))
         w('when : "%s";' % lk['when'])
         w.close()
-    pwr, gnd, bias = power_pins(cell)
     for p, kind in cell['supplies'].items():
         w.open('pg_pin (%s)' % p)
         w('pg_type : %s;' % PG_TYPE[kind])
@@ -99,13 +111,14 @@ def write_cell(w, cell, delay_tmpl, power_tmpl):
         if kind in ('nwell', 'pwell'):
             w('physical_connection : device_layer;')
         w.close()
-    related = []
-    if pwr:
-        related.append('related_power_pin : %s;' % pwr[0])
-    if gnd:
-        related.append('related_ground_pin : %s;' % gnd[0])
-    if bias:
-        related.append('related_bias_pin : "%s";' % ' '.join(bias))
+
+
+def write_cell(w, cell, delay_tmpl, power_tmpl):
+    if cell.get('sequential'):  # flip-flops: ff group, constraints (char/seq_liberty.py)
+        return seq_liberty.write_cell(w, cell, delay_tmpl, power_tmpl)
+    open_cell(w, cell)
+    related = related_pins(cell)
+    pwr = power_pins(cell)[0]  # related_pg_pin of the power groups
     for pin in cell['inputs']:
         pd = cell['pins'][pin]
         w.open('pin (%s)' % pin)

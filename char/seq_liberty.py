@@ -41,18 +41,6 @@ def write_templates(w, cells):
         w.close()
 
 
-def _related(cell):
-    pwr, gnd, bias = _lw().power_pins(cell)
-    out = []
-    if pwr:
-        out.append('related_power_pin : %s;' % pwr[0])
-    if gnd:
-        out.append('related_ground_pin : %s;' % gnd[0])
-    if bias:
-        out.append('related_bias_pin : "%s";' % ' '.join(bias))
-    return out
-
-
 def _constraint_timing(w, cell, con):
     lw = _lw()
     t = cell['constraint_template']
@@ -71,29 +59,13 @@ def write_cell(w, cell, delay_tmpl, power_tmpl):
     g = lw.g
     seq = cell['sequential']
     ff = seq['ff']
-    w.open('cell (%s)' % cell['cell'])
-    w('area : %s;' % g(cell['area']))
-    if cell.get('footprint'):
-        w('cell_footprint : "%s";' % cell['footprint'])
-    w('cell_leakage_power : %s;' % g(cell['cell_leakage_power']))
-    for lk in cell.get('leakage', []):
-        w.open('leakage_power ()')
-        w('value : %s;' % g(lk['value']))
-        w('when : "%s";' % lk['when'])
-        w.close()
-    for p, kind in cell['supplies'].items():
-        w.open('pg_pin (%s)' % p)
-        w('pg_type : %s;' % lw.PG_TYPE[kind])
-        w('voltage_name : %s;' % p)
-        if kind in ('nwell', 'pwell'):
-            w('physical_connection : device_layer;')
-        w.close()
+    lw.open_cell(w, cell)
     w.open('ff (%s,%s)' % (ff['iq'], ff['iqn']))
     for k in ('next_state', 'clocked_on', 'clear', 'preset'):
         if ff.get(k):
             w('%s : "%s";' % (k, ff[k]))
     w.close()
-    related = _related(cell)
+    related = lw.related_pins(cell)
     for pin in cell['inputs']:
         pd = cell['pins'][pin]
         w.open('pin (%s)' % pin)

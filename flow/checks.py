@@ -96,10 +96,11 @@ def all_checks():
     # Flip-flop pins take a router's Via1 (the other cells: see the pin-access work).
     c.append(("views/via1_access", "%s flow/via1_access.py --gds %s/gds/yabis.gds --cells %s"
               % (PY, B, " ".join(seq))))
-    # every Metal1 signal pin takes a router's Via1 at its centre (DRT-0073 otherwise)
-    c.append(("views/pin_access", "%s flow/block/pin_access.py %s/lib/yabis.lef" % (PY, B)))
-    c.append(("fault/pin-access/yb_nand2_1", "%s flow/block/fault_pin_access.py %s/lib/yabis.lef "
-              "%s/planted/pin_access" % (PY, B, B)))
+    # OpenROAD's detailed router finds an access point on every signal pin (DRT-0073 otherwise)
+    c.append(("views/router_pin_access", "%s flow/router_pin_access.py --lef %s/lib/yabis.lef "
+              "--work %s/router_pin_access" % (PY, B, B)))
+    c.append(("fault/router-pin-access/yb_nand2_1", "%s flow/fault_router_pin_access.py "
+              "%s/lib/yabis.lef %s/planted/router_pin_access" % (PY, B, B)))
     c.append(("views/lef_committed", "cmp lib/yabis.lef %s/lib/yabis.lef" % B))
     c.append(("views/liberty_committed", "%s char/compare_liberty.py lib %s/lib" % (PY, B)))
     c.append(("views/liberty_opensta", "bash char/sta_read_check.sh --work %s/sta "
@@ -112,9 +113,7 @@ def all_checks():
     # The routed test block (flow/block/run.sh, our library only, kit comparison left to
     # `make block BLOCK_KIT=1`): ORFS, DRC, LVS, OpenSTA at three corners; the run fails
     # unless its LVS also catches a planted fault (two nets of the netlist swapped).
-    # yb_comb: the sequential yb_block does not route yet (DRT-0073 on the flip-flops' D,
-    # 31 instances; issue 3 stays open on it). `make block` still tries yb_block.
-    c.append(("block/routed", "BLOCK_DESIGN=yb_comb BLOCK_SKIP_KIT=1 NUM_CORES=2 "
+    c.append(("block/routed", "BLOCK_SKIP_KIT=1 NUM_CORES=2 "
               "BLOCK_REPORT=%s/block/block_check.md "
               "bash flow/block/run.sh" % B))
     # Planted faults: each must be caught by its check.

@@ -1,6 +1,5 @@
 # Settings shared by the YABIS run (config.mk) and the kit-library comparison (config_kit.mk),
 # so that both route the same Verilog with the same settings.
-# BLOCK_DESIGN: yb_block (sequential: needs yb_dffq_1/yb_dfrrq_1 in the Liberty) or yb_comb.
 YABIS_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 BLOCK_DESIGN ?= yb_block
 BLOCK_CASES ?= $(YABIS_ROOT)/tests/cases/block

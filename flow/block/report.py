@@ -171,15 +171,6 @@ def main():
         L.append("| %s | %s |" % (k, fmt(v, 1)))
     L.append("| **total (wall)** | %s |" % fmt(s.get("total_s"), 1))
     L.append("\nMachine: %s cores (NUM_CORES=%s).\n" % (s.get("nproc", "?"), s.get("num_cores", "?")))
-    if s.get("lef_pin_access"):
-        L.append("## Pin access of our LEF (flow/block/pin_access.py)\n")
-        L.append("Metal1 signal pins on which no Via1 (Metal1 landing 0.21 x 0.29 um) keeps "
-                 "M1.b = 0.18 um to the cell's other pins and OBS at the pin's centre line, or "
-                 "anywhere; the router then finds no access point for some or all placements "
-                 "(DRT-0073). x in um from the cell origin.\n")
-        for l in s["lef_pin_access"]:
-            L.append("- " + l)
-        L.append("")
     if s.get("problems"):
         L.append("## Problems\n")
         for p in s["problems"]:

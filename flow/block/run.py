@@ -11,8 +11,7 @@ Steps (times in build/block/<design>/summary.json and reports/block.md):
   7. the same Verilog on the kit's own library (flow/block/config_kit.mk), in parallel with 4-6
   8. planted fault: LVS against the written netlist with two nets swapped must fail
   9. reports/block.md (BLOCK_REPORT: another path, e.g. for the CI check)
-Design: yb_block (sequential) when yb_dffq_1 and yb_dfrrq_1 are in our LEF, Liberty and GDS,
-else yb_comb (combinational + ring oscillator); BLOCK_DESIGN overrides. Exit status 0 only if
+Design: yb_block (tests/cases/block; BLOCK_DESIGN names another design there). Exit status 0 only if
 the flow, DRC, LVS and STA all pass (the kit run is a comparison, not a verdict).
 Environment: NUM_CORES (default: all), BLOCK_DESIGN, BLOCK_SKIP_KIT=1, BLOCK_REPORT, YABIS_LIB_DIR,
 YABIS_GDS, GDS_WAIT_S (wait for a missing build/gds/yabis.gds, default 600).
@@ -103,21 +102,7 @@ class Run:
         lib = cells_in(self.lib_dir / CORNERS[0][1], r"^\s*cell\s*\(\s*(\w+)\s*\)")
         lef = cells_in(self.lib_dir / "yabis.lef", r"^MACRO\s+(\w+)")
         gds = gds_cells(self.gds)
-        flops = {"yb_dffq_1", "yb_dfrrq_1"}
-        want = os.environ.get("BLOCK_DESIGN")
-        have = {c: (c in lib, c in lef, c in gds) for c in sorted(flops)}
-        if want:
-            design = want
-        elif all(all(v) for v in have.values()):
-            design = "yb_block"
-        else:
-            design = "yb_comb"
-            self.s["design_note"] = (
-                "Sequential block yb_block not run: flip-flops missing from our views "
-                "(Liberty/LEF/GDS: %s); the combinational + ring-oscillator block yb_comb "
-                "was routed instead." % ", ".join(
-                    "%s %s" % (c, "/".join("yes" if x else "no" for x in v))
-                    for c, v in have.items()))
+        design = os.environ.get("BLOCK_DESIGN", "yb_block")
         # every explicitly instantiated cell must exist in all our views
         src = "".join((CASES / f).read_text()
                       for f in ("yb_cell_sampler.v", "yb_ring_osc.v", design + ".v"))
@@ -131,10 +116,6 @@ class Run:
                           c, c in lib, c in lef, c in gds) for c in missing))
         self.design = design
         self.s["design"] = design
-        # where a Via1 can land on each Metal1 pin of our LEF (predicts DRT-0073)
-        pa = subprocess.run([PY, str(HERE / "pin_access.py"), str(self.lib_dir / "yabis.lef")],
-                            capture_output=True, text=True)
-        self.s["lef_pin_access"] = [l[4:] for l in pa.stdout.splitlines() if l.startswith("BAD")]
         if os.environ.get("BLOCK_DONT_USE") or os.environ.get("BLOCK_CASES"):
             self.s["design_note"] = (self.s.get("design_note", "") + " DIAGNOSTIC RUN, not the CI "
                                      "configuration: BLOCK_CASES=%s BLOCK_DONT_USE=%s." % (

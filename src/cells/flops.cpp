@@ -220,13 +220,14 @@ geom::Cell& draw_flop(geom::Library& lib, const std::string& name, bool reset) {
   f.contacts(A, 0, {kT6, kT7, kT8});
   f.wire({{d0, kT0}, {xd, kT0}, {xd, kT6}, {d0, kT6}});
   const Rect d_wire(xd - kHalf, kT0 - kHalf, xd + kHalf, kT6 + kHalf);
-  f.pin("D", d_wire);
-  // D's Via1 landing lies along x at kMid, between TG's clock landings and stubs (kept
-  // M1.b, M2.b, V1.b from them diagonally); a wider D wire would come within M1.b of cp.
-  // 15 nm right of xd keeps M1.b from cp's pad on the left.
-  const Coord xdl = xd + 15;
-  f.pin_extension(d_wire, Rect(xdl - kPinLong / 2, kMid - kPinW / 2, xdl + kPinLong / 2,
-                               kMid + kPinW / 2));
+  // D's Via1 landing: on the wire's left, level with TG's cp landing (kLandP0..kLandP1). A
+  // router's Via1 there leaves Metal2 westwards between the cn column (top kLandN1) and the
+  // cp line (kLineP); lower down, at kMid, its Metal2 was boxed in (M2.b on every side:
+  // DRT-0073 "no access point"). The left edge keeps M1.b from the column at xd - 470.
+  // The landing carries the pin's text (the wire's centre lies outside it).
+  const Rect d_land(xd + kHalf - kPinW, kLandP0 - 30, xd + kHalf, kLandP1 + 20);
+  f.pin("D", d_land);
+  f.pin_extension(d_land, d_wire);
   f.contacts(A, 1, {kT0, kT7, kT8});  // m: chord from the N row to the P row
   f.rails(A, 3);
   // TG: cn on N, cp on P; both pads between D's join and m's chord.

@@ -1,6 +1,8 @@
 #include "geom/gds_writer.h"
 
+#include <algorithm>
 #include <fstream>
+#include <iterator>
 #include <set>
 #include <stdexcept>
 
@@ -70,6 +72,16 @@ void write_instance(RecordWriter& w, const Cell& c, const Instance& inst) {
     w.none(gds::ENDEL);
 }
 
+bool same_bytes(const std::string& path, const std::vector<std::uint8_t>& bytes) {
+    std::ifstream f(path, std::ios::binary);
+    if (!f) return false;
+    const std::vector<char> old((std::istreambuf_iterator<char>(f)),
+                                std::istreambuf_iterator<char>());
+    return old.size() == bytes.size() &&
+           std::equal(old.begin(), old.end(), bytes.begin(),
+                      [](char a, std::uint8_t b) { return static_cast<std::uint8_t>(a) == b; });
+}
+
 void write_cells(const Library& lib, const std::vector<const Cell*>& cells,
                  const std::string& path, const GdsOptions& opt) {
     std::set<std::string> names;
@@ -97,6 +109,9 @@ void write_cells(const Library& lib, const std::vector<const Cell*>& cells,
     }
     w.none(gds::ENDLIB);
 
+    // An unchanged file is left alone: its time stamp tells make that nothing downstream
+    // (DRC, LVS, extraction, characterisation) has to run again.
+    if (same_bytes(path, w.bytes())) return;
     std::ofstream f(path, std::ios::binary | std::ios::trunc);
     if (!f) throw std::runtime_error("write_gds: cannot open " + path);
     f.write(reinterpret_cast<const char*>(w.bytes().data()),

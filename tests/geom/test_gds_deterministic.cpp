@@ -1,4 +1,7 @@
-// Two writes of the same design, and of two separately built copies, are byte-identical.
+// Two writes of the same design, and of two separately built copies, are byte-identical;
+// a write of unchanged bytes leaves the file untouched.
+#include <chrono>
+#include <filesystem>
 #include <fstream>
 #include <iterator>
 #include <string>
@@ -40,5 +43,16 @@ int main(int argc, char** argv) {
     opt.year = 2027;
     write_gds(*a, p3, opt);
     CHECK(slurp(p3) != x);
+
+    // Writing the same bytes again leaves the file (and its time stamp) alone; other bytes
+    // replace it.
+    const auto old_time = std::filesystem::file_time_type::clock::now() - std::chrono::hours(1);
+    write_gds(*a, p1);
+    std::filesystem::last_write_time(p1, old_time);
+    write_gds(*a, p1);
+    CHECK(std::filesystem::last_write_time(p1) == old_time);
+    write_gds(*a, p1, opt);
+    CHECK(std::filesystem::last_write_time(p1) != old_time);
+    CHECK(slurp(p1) == slurp(p3));
     return yabis_test::report("geom_gds_deterministic");
 }

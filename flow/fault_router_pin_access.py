@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Planted fault for router_pin_access.py: in a copy of the LEF, yb_nand2_1's pin A is boxed
+in by a Metal2 OBS frame 0.1 um outside its Metal1 (below M2.b = 0.21 from any Via1's Metal2
+on it: the way yb_dfrrq_1's D was boxed in by the flop's own Metal2 before). The router must
+find no access point for A (exit 0 = caught).
+Usage: fault_router_pin_access.py LEF WORK_DIR
+"""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+CELL, PIN, GAP, BAR = "yb_nand2_1", "A", 0.10, 0.20
+
+
+def pin_bbox(body):
+    pin = re.search(r"^  PIN %s\n(.*?)^  END %s\n" % (PIN, PIN), body, re.S | re.M).group(1)
+    r = [[float(v) for v in m] for m in re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", pin)]
+    return (min(b[0] for b in r), min(b[1] for b in r), max(b[2] for b in r), max(b[3] for b in r))
+
+
+def box_in(text):
+    m = re.search(r"^MACRO %s\n(.*?)^END %s\n" % (CELL, CELL), text, re.S | re.M)
+    if not m:
+        raise SystemExit("fault_router_pin_access: no %s in the LEF" % CELL)
+    x0, y0, x1, y1 = pin_bbox(m.group(1))
+    x0, y0, x1, y1 = x0 - GAP, y0 - GAP, x1 + GAP, y1 + GAP
+    frame = [(x0 - BAR, y0 - BAR, x1 + BAR, y0), (x0 - BAR, y1, x1 + BAR, y1 + BAR),
+             (x0 - BAR, y0, x0, y1), (x1, y0, x1 + BAR, y1)]
+    obs = "    LAYER Metal2 ;\n" + "".join("      RECT %.3f %.3f %.3f %.3f ;\n" % f for f in frame)
+    body = m.group(1)
+    if "  OBS\n" in body:
+        body = body.replace("  OBS\n", "  OBS\n" + obs, 1)
+    else:
+        body = body + "  OBS\n" + obs + "  END\n"
+    return text[:m.start(1)] + body + text[m.end(1):]
+
+
+def main():
+    lef, work = Path(sys.argv[1]), Path(sys.argv[2])
+    work.mkdir(parents=True, exist_ok=True)
+    bad = work / "boxed_pin.lef"
+    bad.write_text(box_in(lef.read_text()))
+    p = subprocess.run([sys.executable, str(HERE / "router_pin_access.py"), "--lef", str(bad),
+                        "--work", str(work), CELL], capture_output=True, text=True)
+    hit = p.returncode != 0 and re.search(r"BAD %s: no access point for .*\b%s\b" % (CELL, PIN),
+                                          p.stdout) is not None
+    print(p.stdout.strip())
+    print("%s: %s pin %s boxed in by Metal2 %.2f um away" % ("CAUGHT" if hit else "MISSED",
+                                                          CELL, PIN, GAP))
+    return 0 if hit else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -64,7 +64,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
 - Structures (`flow/checks.py` structure_checks): `drc/<s>`, `lvs/<s>` (flattened; for the isolated ones also `flow/iso_bulk_check.py`: NMOS bulks only on VPW, PMOS bulks only on VNW, apart from VDD/VSS), `views/lef_matches_gds/<s>`, `views/structures_lef_committed`, `slot/structures` (bounding box within one pad-pitch slot), `sim/structures/<s>/<tt|ss>/<T>` (extracted: chains propagate; ring oscillates, starts only with EN, and forward/reverse bulk bias move its frequency the right way). Faults: `fault/nbulay-shrunk/<s>` (DRC nmosi.b and LVS must fail), `fault/slot-oversize`, `fault/lef-pin/yb_ring_iso`, `fault/sim-short/<s>` (an output shorted to VSS in the extracted netlist), `fault/ring-bias-direction` (reverse bias labelled forward), `fault/wells-tied/yb_chains_plain` (the bulk check on the plain copy).
-- `block/routed`: ORFS routes `tests/cases/block/yb_comb.v` (or `yb_block.v` once the flip-flops are in every view) on our library only; the merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `views/pin_access`: `flow/block/pin_access.py` finds a Via1 landing at the centre of every Metal1 signal pin (planted: `fault/pin-access`, yb_nand2_1 B moved towards Y).
+- `block/routed`: ORFS routes `tests/cases/block/yb_block.v` (counter, LFSR, shift register, registered adder, every logic cell and the ring oscillator) on our library only; the merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `views/router_pin_access`: OpenROAD's own `pin_access` (the detailed router's, whose DRT-0073 stops a block) finds an access point on every signal pin of every cell, placed alone in an R0 and a flipped row (planted: `fault/router-pin-access`, yb_nand2_1 A boxed in by Metal2 0.1 um away).
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation; also on yb_dffq_1's clk->Q), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
 - `sensor/*`: schematic-level proof of the bulk sensors (`tests/sensor`, design point and pulse
   table from `reports/sensor/`): pulse shape; CDL twin equals the simulated schematic; the pulse

@@ -1,6 +1,7 @@
 // yabis: writes every YABIS layout and view from source.
 //   yabis --out DIR   ->  DIR/gds/*.gds (cells, DRC contexts, structures), DIR/lib/yabis.lef,
-//                         DIR/lib/yabis_structures.lef
+//                         DIR/lib/yabis_structures.lef, DIR/lib/yabis_sensors.lef,
+//                         DIR/gds/<sensor>.marks.json (where the planted faults cut)
 //   yabis --list      ->  the row cell names
 #include <algorithm>
 #include <exception>
@@ -12,10 +13,12 @@
 #include "blocks/drc_contexts.h"
 #include "blocks/structures.h"
 #include "cells/catalog.h"
+#include "cells/sensor_layout.h"
 #include "geom/gds_writer.h"
 #include "geom/library.h"
 #include "views/block_lef.h"
 #include "views/lef_writer.h"
+#include "views/sensor_lef.h"
 
 namespace fs = std::filesystem;
 using namespace yabis;
@@ -77,6 +80,35 @@ int main(int argc, char** argv) {
   } catch (const std::exception& e) {
     std::cerr << "yabis: structures failed: " << e.what() << "\n";
     return 3;
+  }
+
+  // The bulk current sensors (issue 4), each in its own GDS, their LEF, and the landmarks
+  // the planted-fault scripts cut on copies.
+  try {
+    std::vector<const geom::Cell*> sensors;
+    for (const auto& spec : {cells::sensor_n_spec(), cells::sensor_p_spec()}) {
+      cells::Landmarks marks;
+      const geom::Cell& c = cells::draw_sensor(lib, spec, &marks);
+      geom::write_gds(lib, c, (out / "gds" / (c.name() + ".gds")).string());
+      std::ofstream js(out / "gds" / (c.name() + ".marks.json"));
+      js << "{\n";
+      size_t i = 0;
+      for (const auto& [name, rects] : marks) {
+        js << "  \"" << name << "\": [";
+        for (size_t k = 0; k < rects.size(); ++k)
+          js << (k ? ", " : "") << "[" << rects[k].x0 << ", " << rects[k].y0 << ", "
+             << rects[k].x1 << ", " << rects[k].y1 << "]";
+        js << "]" << (++i < marks.size() ? "," : "") << "\n";
+      }
+      js << "}\n";
+      sensors.push_back(&c);
+    }
+    std::ofstream lef(out / "lib" / "yabis_sensors.lef");
+    views::write_sensor_lef(lef, sensors);
+    std::cout << "yabis: " << sensors.size() << " sensors written\n";
+  } catch (const std::exception& e) {
+    std::cerr << "yabis: sensors failed: " << e.what() << "\n";
+    return 4;
   }
   return 0;
 }

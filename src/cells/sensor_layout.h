@@ -1,0 +1,44 @@
+// Layout of a bulk current sensor (yb_bbics_n / yb_bbics_p) from its device list: one line
+// of single-finger devices, PMOS in an NWell row on top, NMOS below, and a routing channel
+// between them (Metal2 tracks, one net per track segment, Metal1 columns from each terminal).
+// Every terminal owns its x column, so Metal1 columns never meet and Metal2 tracks never
+// cross: the wiring is correct by construction and only the track count depends on the nets.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "devices/mos.h"
+#include "geom/library.h"
+
+namespace yabis::cells {
+
+struct SensorDevice {
+  std::string name;             // schematic name (M9, MR1...), for the landmarks
+  devices::MosType type = devices::MosType::N;
+  geom::Coord w = 0, l = 130;
+  std::string d, g, s, b;       // nets; b is the rail's net or the monitored bulk
+};
+
+struct SensorSpec {
+  std::string name;             // cell name
+  std::string mon;              // monitored bulk net (VPW_MON / VNW_MON)
+  // Devices whose bulk is `mon` come first (they sit in the monitored well's own region:
+  // an isolated p-well on the NMOS side, a separate NWell on the PMOS side); the rest in
+  // the order given (neighbours in the list share short tracks).
+  std::vector<SensorDevice> devices;
+  std::vector<std::string> left_pins, right_pins;   // Metal2 pins at the cell edges
+};
+
+// Rectangles the planted-fault scripts remove on a copy (cell coordinates, nm), by name:
+// "<device>.<terminal>.cont" (its diffusion contacts), "<net>.via.<device>.<terminal>",
+// "tie.cont" (the monitored well's own tie).
+using Landmarks = std::map<std::string, std::vector<geom::Rect>>;
+
+geom::Cell& draw_sensor(geom::Library& lib, const SensorSpec& spec, Landmarks* marks = nullptr);
+
+// The two sensors at the design point of reports/sensor/design_point.json.
+SensorSpec sensor_n_spec();
+SensorSpec sensor_p_spec();
+
+}  // namespace yabis::cells

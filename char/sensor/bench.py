@@ -42,6 +42,16 @@ def model_lines(corner, temp):
             '.temp %g' % temp, '.options nomod']
 
 
+def takes_xy(netlist, subckt):
+    """True if the .subckt line declares the X and Y parameters (the schematic does)."""
+    text = re.sub(r'\n\+', ' ', open(netlist).read())
+    for ln in text.splitlines():
+        w = ln.split()
+        if len(w) > 1 and w[0].lower() == '.subckt' and w[1].lower() == subckt.lower():
+            return any(t.upper().startswith(('X=', 'Y=')) for t in w[2:])
+    raise ValueError('no .subckt %s in %s' % (subckt, netlist))
+
+
 def _inst(name, netlist, subckt, conn, params=''):
     _, ports = common.read_subckt_ports(netlist, subckt)
     missing = [p for p in ports if p.upper() not in conn]
@@ -81,7 +91,9 @@ def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, t
     L.append(_inst('XL', load, 'yb_bbics_load', lc))
     sc = {'SLEEP': 'SLEEP', 'RESET': 'RESET', 'FLAG': 'FLAG', 'FLAG_N': 'FLAG_N', 'VDD': 'VDDS',
           'VSS': 'VSS', 'VPW_MON': 'VPW', 'VBN': 'VBN', 'VNW_MON': 'VNW', 'VBP': 'VBP'}
-    L.append(_inst('XS', sensor, SUBCKT[side], sc, 'X=%g Y=%g' % (X, Y) if X else ''))
+    # an extracted sensor is fixed at its design point: it takes no X/Y parameters
+    L.append(_inst('XS', sensor, SUBCKT[side], sc,
+                   'X=%g Y=%g' % (X, Y) if X and takes_xy(sensor, SUBCKT[side]) else ''))
     L.append('VSLEEP SLEEP 0 %g' % (VDD if sleep else 0))
     pw = ['0 %g' % VDD, '%g %g' % (T_RESET, VDD), '%g 0' % (T_RESET + 50e-12)]
     for on, off in reset_pulses:

@@ -1,6 +1,7 @@
 #include "cells/sensor_layout.h"
 
 #include <algorithm>
+#include <cstdlib>
 #include <set>
 #include <stdexcept>
 
@@ -33,7 +34,9 @@ constexpr Coord kDevGap = kPad + rule::Act_b + 10;
 constexpr Coord kPolyOff = 300;
 static_assert(kPolyOff - rule::Cnt_a / 2 >= rule::Cnt_e, "Cnt.e");
 static_assert(kPolyOff - rule::Cnt_a / 2 - rule::Cnt_d >= rule::Gat_d, "Gat.d");
-constexpr Coord kTrackPitch = rule::M2_a + rule::M2_b;
+// Twice M2.b between tracks: the coupling between long neighbouring tracks (a weakly held
+// latch node beside a sleep or reset line) halves; the channel grows by a few um.
+constexpr Coord kTrackPitch = rule::M2_a + 2 * rule::M2_b;
 constexpr Coord kLand = rule::V1_a / 2 + rule::M2_c1;   // track end beyond a via centre
 constexpr Coord kM2MinLen = 800;                        // M2.d: 0.2 x 0.8 > 0.144 um2
 static_assert(rule::M2_a * kM2MinLen >= rule::M2_d_um2 * 1e6, "M2.d");
@@ -99,26 +102,61 @@ Cell& draw_sensor(geom::Library& lib, const SensorSpec& spec, Landmarks* marks) 
       if ((*n == "VDD" || *n == "VSS") && (n == &d.g || !to_rail(d, *n, spec.mon)))
         straps.insert(*n);
 
-  // --- x placement: the monitored well's tie, its devices, the straps, the rest.
+  // --- x placement: the monitored well's tie and its devices, then the straps and the
+  // rest. Each row has its own cursor, so a long device of one row lies beside short ones
+  // of the other; only the columns that enter the channel must keep kCol from the other
+  // row's (a wire to a rail stays in its own row).
   std::vector<Placed> placed;
   const Coord tap_x = kFirstTap;
-  Coord x = tap_x + kPad / 2 + kRegionGap - 400 + kPad / 2;   // first source column
+  Coord cur[2];   // [0] NMOS row, [1] PMOS row: next free source column
+  cur[0] = cur[1] = tap_x + kPad / 2 + kRegionGap - 400 + kPad / 2;
+  std::vector<Coord> chan[2];
+  auto fits = [&](int row, Coord cx) {
+    for (Coord o : chan[1 - row])
+      if (std::abs(o - cx) < kCol) return false;
+    return true;
+  };
   auto place = [&](const SensorDevice* d) {
+    const int row = d->type == MosType::P ? 1 : 0;
     const Coord half = std::max(kCol, kGateClear + d->l / 2);
-    Placed p{d, x, x + half, x + 2 * half};
+    Coord x = cur[row];
+    if (!d->after.empty()) {
+      auto it = std::find_if(placed.begin(), placed.end(),
+                             [&](const Placed& p) { return p.dev->name == d->after; });
+      if (it == placed.end()) throw std::invalid_argument(d->name + ": 'after' not placed yet");
+      x = std::max(x, it->xs);
+    }
+    for (;; x += geom::kGrid) {
+      const Placed p{d, x, x + half, x + 2 * half};
+      if ((to_rail(*d, d->s, spec.mon) || fits(row, p.xs)) && fits(row, p.gc) &&
+          (to_rail(*d, d->d, spec.mon) || fits(row, p.xd)))
+        break;
+    }
+    const Placed p{d, x, x + half, x + 2 * half};
+    if (!to_rail(*d, d->s, spec.mon)) chan[row].push_back(p.xs);
+    chan[row].push_back(p.gc);
+    if (!to_rail(*d, d->d, spec.mon)) chan[row].push_back(p.xd);
     placed.push_back(p);
-    x = p.xd + kDevGap;
+    cur[row] = p.xd + kDevGap;
   };
   for (const auto* d : region) place(d);
   const Coord region_x1 = placed.empty() ? tap_x + kPad / 2 : placed.back().xd + kPad / 2;
   // N side: ring outer edge; P side: the monitored NWell's edge, then NW.b1.
   const Coord region_edge = region_x1 + kHoleGap + (nside ? kRing : 0);
   const Coord main_nw_x0 = nside ? 0 : region_edge + kWellSplit;
-  x = (nside ? region_edge + kRegionGap : main_nw_x0 + kRegionGap) + kPad / 2;
+  cur[0] = cur[1] = (nside ? region_edge + kRegionGap : main_nw_x0 + kRegionGap) + kPad / 2;
+  chan[0].clear();
+  chan[1].clear();
   std::map<std::string, Coord> strap_x;
-  for (const auto& n : straps) { strap_x[n] = x; x += kDevGap; }
+  for (const auto& n : straps) {
+    const int row = n == "VDD" ? 1 : 0;
+    while (!fits(row, cur[row])) cur[row] += geom::kGrid;
+    strap_x[n] = cur[row];
+    chan[row].push_back(cur[row]);
+    cur[row] += kDevGap;
+  }
   for (const auto* d : rest) place(d);
-  const Coord W = x - kDevGap + kPad / 2 + kMargin;
+  const Coord W = std::max(cur[0], cur[1]) - kDevGap + kPad / 2 + kMargin;
 
   // --- y frame.
   Coord yNt = 0, hp = kPad;

@@ -1,8 +1,10 @@
 // Layout of a bulk current sensor (yb_bbics_n / yb_bbics_p) from its device list: one line
 // of single-finger devices, PMOS in an NWell row on top, NMOS below, and a routing channel
 // between them (Metal2 tracks, one net per track segment, Metal1 columns from each terminal).
-// Every terminal owns its x column, so Metal1 columns never meet and Metal2 tracks never
-// cross: the wiring is correct by construction and only the track count depends on the nets.
+// Every terminal that enters the channel owns its x column (the two rows interleave, each
+// with its own cursor), so Metal1 columns never meet and Metal2 tracks never cross: the
+// wiring is correct by construction and only the track count depends on the nets.
+// The source terminal is drawn on the left, the drain on the right.
 #pragma once
 #include <map>
 #include <string>
@@ -18,6 +20,9 @@ struct SensorDevice {
   devices::MosType type = devices::MosType::N;
   geom::Coord w = 0, l = 130;
   std::string d, g, s, b;       // nets; b is the rail's net or the monitored bulk
+  // Optional: placed no further left than this (earlier) device's source column, so that a
+  // device of one row can sit beside a long device of the other.
+  std::string after;
 };
 
 struct SensorSpec {

@@ -16,36 +16,37 @@ SensorSpec sensor_p_spec() {
       // SLEEP inverter
       {"MS1", P, 300, 130, "SLEEPB", "SLEEP", "VDD", "VDD"},
       {"MS2", N, 150, 130, "SLEEPB", "SLEEP", "VSS", "VSS"},
-      // level-shifting source followers and their sinks
-      {"MF2", N, 300, 1000, "VDD", "VNW_MON", "S2", "VSS"},
+      // level shifter on the well, pair and tail (source drawn left, drain right): S2, the
+      // follower that carries the fault, stays short; the mirror sits above the tail M4
       {"MF2S", N, 150, 16000, "S2", "SLEEPB", "VSS", "VSS"},
-      {"MF3", N, 300, 1000, "VDD", "VBP", "S3", "VSS"},
-      {"MF3S", N, 150, 16000, "S3", "SLEEPB", "VSS", "VSS"},
-      // amplifier
-      {"M2", N, 1200, 500, "A", "S2", "T", "VSS"},
-      {"M4", N, 150, 12000, "T", "SLEEPB", "VSS", "VSS"},
-      {"M3", N, 790, 500, "B", "S3", "T", "VSS"},
-      {"M10", P, 600, 1000, "A", "A", "VDD", "VDD"},
+      {"MF2", N, 300, 1000, "VDD", "VNW_MON", "S2", "VSS"},
+      {"M2", N, 1200, 500, "T", "S2", "A", "VSS"},
+      {"M4", N, 150, 12000, "VSS", "SLEEPB", "T", "VSS"},
+      {"M10", P, 600, 1000, "A", "A", "VDD", "VDD", "M2"},
       {"M11", P, 600, 1000, "B", "A", "VDD", "VDD"},
-      // set device and flag latch
-      {"M12", P, 600, 130, "N1", "B", "VDD", "VDD"},
+      {"M3", N, 790, 500, "B", "S3", "T", "VSS"},
+      // set device and flag latch right beside the pair: B, N1 and FN stay short
       {"M7", N, 150, 4000, "N1", "FN", "VSS", "VSS"},
-      {"M8", P, 150, 130, "N1", "FN", "VDD", "VDD"},
       {"M5", N, 150, 4000, "FN", "N1", "VSS", "VSS"},
+      {"M12", P, 600, 130, "N1", "B", "VDD", "VDD", "M3"},
+      {"M8", P, 150, 130, "N1", "FN", "VDD", "VDD"},
       {"M6", P, 150, 130, "FN", "N1", "VDD", "VDD"},
       // reset
       {"M13", P, 600, 130, "FN", "RESETB", "VDD", "VDD"},
       {"M13B", N, 300, 130, "N1", "RESET", "VSS", "VSS"},
       {"MR1", P, 300, 130, "RESETB", "RESET", "VDD", "VDD"},
-      {"MR2", N, 150, 130, "RESETB", "RESET", "VSS", "VSS"},
+      {"MR2", N, 150, 130, "RESETB", "RESET", "VSS", "VSS", "MR1"},
       // outputs
       {"M16", P, 300, 130, "FLAG_N", "N1", "VDD", "VDD"},
-      {"M17", N, 150, 130, "FLAG_N", "N1", "VSS", "VSS"},
+      {"M17", N, 150, 130, "FLAG_N", "N1", "VSS", "VSS", "M16"},
       {"M14", P, 300, 130, "FLAG", "FLAG_N", "VDD", "VDD"},
-      {"M15", N, 150, 130, "FLAG", "FLAG_N", "VSS", "VSS"},
+      {"M15", N, 150, 130, "FLAG", "FLAG_N", "VSS", "VSS", "M14"},
+      // the reference's follower at the end: S3 is static (VBP), so its length costs no speed
+      {"MF3", N, 300, 1000, "VDD", "VBP", "S3", "VSS"},
+      {"MF3S", N, 150, 16000, "VSS", "SLEEPB", "S3", "VSS"},
   };
-  s.left_pins = {"VNW_MON", "VBP", "SLEEP", "RESET"};
-  s.right_pins = {"FLAG", "FLAG_N"};
+  s.left_pins = {"VNW_MON", "VBP", "SLEEP"};
+  s.right_pins = {"RESET", "FLAG", "FLAG_N"};  // RESET beside the reset devices
   return s;
 }
 

@@ -14,9 +14,9 @@ LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
 
 .PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean \
         structures structure-sims structure-report structure-png \
-        sensor-typ sensor-heavy sensor-publish block
+        sensor-typ sensor-heavy sensor-publish sensor-layout sensor-layout-heavy update-views-sensors block
 
-all: report structures
+all: report structures sensor-layout
 
 setup:
 	bash flow/setup.sh
@@ -116,6 +116,39 @@ sensor-heavy:
 	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS)
 sensor-publish:
 	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS) --resume --publish
+
+# Bulk sensors' layout (issue 4): yabis writes build/gds/yb_bbics_{n,p}.gds (flat, own pins),
+# their landmarks for the planted faults and build/lib/yabis_sensors.lef with the cells;
+# Magic extracts them into build/sensors/pex/<s>/<s>.pex.spice for the extracted benches.
+SENSORS := yb_bbics_n yb_bbics_p
+sensor-layout: cells $(SENSORS:%=$(B)/sensors/pex/%.done)
+$(B)/sensors/pex/%.done: $(B)/gds/%.gds
+	$(PY) flow/pex.py --gds $< --top $* --out-dir $(B)/sensors/pex/$* > /dev/null
+	touch $@
+# sensor-layout-heavy: the extracted sensors on the monitored block at tt/ss/ff x -40/27/125 C
+# (response, reset, leakage; switching at tt/ss 27 C) -> build/reports/sensor_layout.md
+# (about 15 CPU-min); update-views-sensors copies it and the LEF into the repository.
+SPX := $(B)/sensors/pex
+sensor-layout-heavy: sensor-layout
+	cd char/sensor && $(PY) point.py --design ../../reports/sensor/design_point.json \
+	  --pulses ../../reports/sensor/pulse_amplitudes.csv --corners tt,ss,ff --temps=-40,27,125 \
+	  --what response,reset,leakage --out-dir ../../$(B)/sensor/layout --jobs $(SENSOR_JOBS) \
+	  --sensor-n ../../$(SPX)/yb_bbics_n/yb_bbics_n.pex.spice \
+	  --sensor-p ../../$(SPX)/yb_bbics_p/yb_bbics_p.pex.spice
+	cd char/sensor && $(PY) point.py --design ../../reports/sensor/design_point.json \
+	  --pulses ../../reports/sensor/pulse_amplitudes.csv --corners tt,ss --temps=27 \
+	  --what noise --out-dir ../../$(B)/sensor/layout --jobs $(SENSOR_JOBS) \
+	  --sensor-n ../../$(SPX)/yb_bbics_n/yb_bbics_n.pex.spice \
+	  --sensor-p ../../$(SPX)/yb_bbics_p/yb_bbics_p.pex.spice
+	$(PY) flow/run_checks.py --jobs $(SENSOR_JOBS) --only $(subst $(eval) ,$(comma),$(SENSORS:%=drc/%) $(SENSORS:%=lvs/%))
+	mkdir -p $(B)/reports
+	$(PY) char/sensor/layout_report.py --data $(B)/sensor/layout --lef $(B)/lib/yabis_sensors.lef \
+	  --structures reports/structures.md --drc-dir $(B)/sensors/drc --lvs-dir $(B)/sensors/lvs \
+	  --pex-dir $(SPX) --out $(B)/reports/sensor_layout.md
+update-views-sensors:
+	cp $(B)/lib/yabis_sensors.lef lib/
+	cp $(B)/reports/sensor_layout.md reports/
+	mkdir -p reports/sensor/layout && cp $(B)/sensor/layout/*.csv reports/sensor/layout/
 
 # Routed test block (flow/block/run.sh): ORFS on our library, DRC, LVS, STA -> reports/block.md.
 # BLOCK_KIT=1 adds the same Verilog routed with the kit's library, for the comparison.

@@ -130,6 +130,7 @@ def all_checks():
         c.append(("fault/%s/%s" % (f.split()[0], cell),
                   "%s flow/planted.py %s --cell %s" % (PY, f, cell)))
     c += sensor_checks()
+    c += sensor_layout_checks()
     return c
 
 
@@ -233,4 +234,54 @@ def structure_checks():
               "%s flow/structure_faults.py wells-tied --structure yb_chains_plain" % PY))
     c.append(("fault/lef-pin/yb_ring_iso",
               "%s flow/structure_faults.py lef-pin --structure yb_ring_iso" % PY))
+    return c
+
+
+SENSORS = {"yb_bbics_n": "n", "yb_bbics_p": "p"}
+
+
+def sensor_layout_checks():
+    """The sensors' layout (issue 4): DRC, LVS against the hand-written schematics, LEF, and
+    the extracted netlists (build/sensors/pex) in the schematic benches on the monitored block
+    (tests/sensor); planted faults on layout copies and on extracted-netlist copies."""
+    c = []
+    sd = B + "/sensors"
+    px = {s: "%s/pex/%s/%s.pex.spice" % (sd, s, s) for s in SENSORS}
+    for s in SENSORS:
+        gds = "%s/gds/%s.gds" % (B, s)
+        c.append(("drc/" + s, "%s flow/drc.py --gds %s --top %s --run-dir %s/drc/%s"
+                  % (PY, gds, s, sd, s)))
+        c.append(("lvs/" + s, "%s flow/lvs.py --gds %s --top %s --netlist schematics/sensors/%s.cdl "
+                  "--run-dir %s/lvs/%s" % (PY, gds, s, s, sd, s)))
+        c.append(("views/lef_matches_gds/" + s, "%s flow/lef_gds_check.py --lef %s/lib/yabis_sensors.lef "
+                  "--gds %s --macros %s" % (PY, B, gds, s)))
+    c.append(("views/sensors_lef_committed", "cmp lib/yabis_sensors.lef %s/lib/yabis_sensors.lef" % B))
+    T = "tests/sensor/"
+    both = " --sensor-n %s --sensor-p %s --jobs 1" % (px["yb_bbics_n"], px["yb_bbics_p"])
+    for s, side in SENSORS.items():
+        c.append(("sim/sensor_pex/flag_sets/" + side, "%s %scheck_flag_sets.py --sides %s --corners tt,ss "
+                  "--temps=-40,27,125%s" % (PY, T, side, both)))
+    for chk, name in (("check_noise.py", "flag_clear_switching"), ("check_reset.py", "reset"),
+                      ("check_sleep.py", "sleep")):
+        c.append(("sim/sensor_pex/" + name, "%s %s%s --corners tt,ss --temps=27%s" % (PY, T, chk, both)))
+    # layout faults on copies (flow/sensor_layout_faults.py), each caught by LVS, DRC, the LEF
+    # check or (sleep contact) also by the extracted sleep bench
+    lf = "%s flow/sensor_layout_faults.py " % PY
+    for s in SENSORS:
+        c.append(("fault/sensor_layout/sleep-contact/" + s, lf + "sleep-contact --sim --sensor " + s))
+        c.append(("fault/sensor_layout/latch-cut/" + s, lf + "latch-cut --sensor " + s))
+        c.append(("fault/sensor_layout/bulk-tie/" + s, lf + "bulk-tie --sensor " + s))
+    c.append(("fault/sensor_layout/nbulay-shrunk/yb_bbics_n", lf + "nbulay-shrunk --sensor yb_bbics_n"))
+    c.append(("fault/sensor_layout/lef-pin/yb_bbics_p", lf + "lef-pin --sensor yb_bbics_p"))
+    # extracted-netlist faults (tests/sensor/plant_extracted.py), each against the bench that
+    # must see it, at tt 27 C
+    ef = "%s %sexpect_fail.py " % (PY, T)
+    for s, side in SENSORS.items():
+        for dmg, chk in (("bulk_drop", "check_flag_sets.py"), ("reset_drop", "check_reset.py"),
+                         ("y_large", "check_noise.py")):
+            bad = "%s/planted/sensor_pex/%s_%s.spice" % (B, dmg, side)
+            c.append(("fault/sensor_pex/%s/%s" % (dmg, side),
+                      "%s %splant_extracted.py --side %s --in %s --fault %s --out %s > /dev/null && "
+                      "%s%s --sides %s --sensor-%s %s --corners tt --temps=27 --jobs 1"
+                      % (PY, T, side, px[s], dmg, bad, ef, chk, side, side, bad)))
     return c

@@ -39,8 +39,16 @@ def main(argv=None):
     ap.add_argument('--out-dir', required=True)
     ap.add_argument('--jobs', type=int, default=jobs.default_jobs())
     ap.add_argument('--load', default=None)
+    ap.add_argument('--sensor-n', default=None, help='sensor netlist (e.g. the extracted layout)')
+    ap.add_argument('--sensor-p', default=None)
     a = ap.parse_args(argv)
-    kw = {'load': a.load} if a.load else {}
+
+    def kws(side):
+        kw = {'load': a.load} if a.load else {}
+        sensor = a.sensor_n if side == 'n' else a.sensor_p
+        if sensor:
+            kw['sensor'] = sensor
+        return kw
     dp = load_design(a.design)
     ipks = calibrate.read_pulses(a.pulses)
     conds = [(s, c, float(t)) for s in a.sides.split(',') for c in a.corners.split(',')
@@ -57,7 +65,7 @@ def main(argv=None):
         print('wrote', p)
 
     if 'response' in what:
-        res = jobs.run_all(lambda k: calib.flag_run(*k, *dp[k[0]], ipks[k], **kw), conds, a.jobs,
+        res = jobs.run_all(lambda k: calib.flag_run(*k, *dp[k[0]], ipks[k], **kws(k[0])), conds, a.jobs,
                            'response')
         write('response.csv', ['side', 'corner', 'temp_c', 'X', 'Y', 'ipk_ua', 'flagged',
                                 't_resp_ns', 'well_step_mv'],
@@ -65,7 +73,7 @@ def main(argv=None):
                 int(r['flagged']), '' if r['t_resp'] is None else '%.3f' % (r['t_resp'] * 1e9),
                 '%.1f' % (r['well_step'] * 1e3)] for (s, c, t), r in zip(conds, res)])
     if 'reset' in what:
-        res = jobs.run_all(lambda k: behaviour.reset_clears(*k, *dp[k[0]], ipks[k], **kw), conds,
+        res = jobs.run_all(lambda k: behaviour.reset_clears(*k, *dp[k[0]], ipks[k], **kws(k[0])), conds,
                            a.jobs, 'reset')
         half = bench.VDD / 2
         write('reset.csv', ['side', 'corner', 'temp_c', 'flag_before_v', 'flag_after_max_v',
@@ -74,7 +82,7 @@ def main(argv=None):
                 int(r['before'] > half and r['after_max'] < half)]
                for (s, c, t), r in zip(conds, res)])
     if 'noise' in what:
-        res = jobs.run_all(lambda k: behaviour.noise(*k, *dp[k[0]], edges=a.edges, **kw), conds,
+        res = jobs.run_all(lambda k: behaviour.noise(*k, *dp[k[0]], edges=a.edges, **kws(k[0])), conds,
                            a.jobs, 'noise')
         write('noise.csv', ['side', 'corner', 'temp_c', 'edges', 'flag_max_v', 'well_dev_mv',
                              'i_block_ua', 'clear'],
@@ -83,7 +91,7 @@ def main(argv=None):
                for (s, c, t), r in zip(conds, res)])
     if 'leakage' in what:
         tasks = [k + (sl,) for k in conds for sl in (False, True)]
-        res = jobs.run_all(lambda k: behaviour.supply(*k[:3], *dp[k[0]], k[3], **kw), tasks,
+        res = jobs.run_all(lambda k: behaviour.supply(*k[:3], *dp[k[0]], k[3], **kws(k[0])), tasks,
                            a.jobs, 'supply')
         rows = []
         for i, (s, c, t) in enumerate(conds):

@@ -19,6 +19,18 @@ well with the pad's bias reference (VBN / VBP) and reaches the latch through a s
 The amplifier's offset is set by Y, which makes the paper's "Y too large: the flag latches
 with no fault" a plain property of the amplifier (Y = 8 balances its inputs).
 
+## How this maps to bastos2012 Fig. 2(a)
+
+The paper's text (sec. 3.1; the figure itself is not in our copy) describes Fig. 2(a) as a
+latch of transistors 5-8 that "is responsible for amplifying" the bulk current reaching it
+through transistor 2, with X on 6 and 8, a reset, and the sleep transistor 9: the latch *is*
+the amplifier, and no separate amplifier stage is named. Our "latch with amplifier" keeps
+that chain (bulk -> transistor 2 -> latch 5-8 -> Flag_N, with 9 and the reset) but puts a
+differential pre-amplifier at transistor 2 (M2 against M3, tail M4, mirror M10/M11, set
+device M12), because at 1.2 V the fault moves the well only 60-150 mV, below what the latch
+alone resolves; Y moves from the input transistor's size to the pair's offset, X stays on
+6 and 8 (and the set device).
+
 ## NMOS side (yb_bbics_n), device by device
 
 | device | role | why this way |
@@ -76,6 +88,18 @@ cannot take inputs at VDD. The followers cost four devices and about 1 µA.
   the end of the window (a glitch is not a latch).
 - Reset is exercised 80 ns after the fault: the well returns to its tie with a 12-24 ns time
   constant; a reset while the well is still lifted sets the flag again, as it should.
+
+## Layout (issue 4)
+
+`src/cells/sensor_layout.cpp` draws each sensor from its device list (`sensor_n.cpp`,
+`sensor_p.cpp`, device for device the CDL): one line of single-finger devices, PMOS in an
+NWell row on top, NMOS below, a Metal2 routing channel between (one track segment per net,
+Metal1 columns from each terminal; rail terminals go straight to their rail). The two rows
+have their own cursors, so short devices of one row sit beside the long ones (L = 4-16 um)
+of the other. The monitored-bulk devices M1 and M9 sit at the left end in their own well:
+an isolated p-well (nBuLay under an NWell ring, the ring merged with the VDD NWell) on the
+NMOS side, an NWell island NW.b1 from the VDD NWell on the PMOS side, each with its own tie
+to VPW_MON / VNW_MON. Extracted figures, leakage and overhead: `reports/sensor_layout.md`.
 
 ## Known limits
 

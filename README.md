@@ -50,6 +50,9 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `sensor-typ` | sensor calibration X = 1..10 at tt 27 C, design point, report and plot (`build/sensor/typ`, about 30 CPU-min) |
 | `sensor-heavy` | the same at tt/ss/ff x -40/27/125 C plus response, reset, switching, leakage at the design point (`build/sensor/heavy`, hours) |
 | `sensor-publish` | after a deliberate change: the heavy run's tables, design point and report into `reports/sensor*` |
+| `sensor-layout` | Magic extraction of the drawn sensors `build/gds/yb_bbics_{n,p}.gds` into `build/sensors/pex/` (part of `all`) |
+| `sensor-layout-heavy` | the extracted sensors on the monitored block at tt/ss/ff x -40/27/125 C (response, reset, leakage; switching at tt/ss 27 C), DRC/LVS, `build/reports/sensor_layout.md` (about 6 CPU-min) |
+| `update-views-sensors` | after a deliberate change: `lib/yabis_sensors.lef`, `reports/sensor_layout.md`, `reports/sensor/layout/*.csv` |
 | `checks` | runs the suite (`flow/checks.py` lists it, `flow/run_checks.py` runs it) |
 | `test` | `all` then `checks` |
 | `block` | the routed test block `tests/cases/block` (ORFS on our library only; `BLOCK_KIT=1` adds the kit-library run for the comparison): DRC, LVS, OpenSTA -> `reports/block.md` |
@@ -73,6 +76,18 @@ make test          # rebuild from source, then run every check; ends with 'N pas
   sleep current below awake and well ties; latch states hold 10 ms. `fault/sensor/*`: each
   with a planted fault that must be caught (sleep transistor's contact removed, latch inner
   node cut, bulk tie dropped, reset devices open, Y mis-scaled, table shifted, pulse too wide).
+
+- Sensor layout (`flow/checks.py` sensor_layout_checks): `drc/yb_bbics_n|p`, `lvs/yb_bbics_n|p`
+  (against `schematics/sensors/*.cdl`), `views/lef_matches_gds/yb_bbics_n|p`,
+  `views/sensors_lef_committed`; the extracted sensors (`build/sensors/pex`) in the sensor
+  benches on the monitored block: `sim/sensor_pex/flag_sets/n|p` (tt/ss x -40/27/125 C),
+  `sim/sensor_pex/flag_clear_switching`, `sim/sensor_pex/reset`, `sim/sensor_pex/sleep` (tt/ss
+  27 C). Planted: `fault/sensor_layout/*` on GDS copies at the places yabis records
+  (`build/gds/<s>.marks.json`; `flow/sensor_layout_faults.py`): M9's source contacts removed
+  (LVS, and the re-extracted copy fails the sleep bench), the latch's N1 cut at M7/M8 (LVS), the
+  monitored well's own tie dropped (LVS), nBuLay shrunk (DRC nmosi.b and LVS), a LEF pin moved;
+  `fault/sensor_pex/*` on extracted-netlist copies (`tests/sensor/plant_extracted.py`): bulk
+  port dropped (flag bench), RESET dropped (reset bench), M3 2.5x wider (switching bench).
 
 ## The cells (30)
 Logic (characterised at three corners, simulated after extraction): yb_inv_1/2/4, yb_buf_1/2/4,
@@ -105,6 +120,9 @@ characterisation about four times sooner than that pinned run.
 | planted faults (7 kinds, 40 instances) | 1-30 s each |
 | structures (issue 5): DRC / LVS / extracted sims (18) / faults (8) | 29-64 s / 8-21 s / 3-11 s each / 2-65 s each; about 6 CPU-min in all |
 | sensor checks, schematic level (23: 9 proofs, 14 planted faults) | 9.4 CPU-min, 4.7 min wall on 2 jobs |
+| sensor layout (issue 4): yabis + Magic PEX of both sensors | under 2 s |
+| sensor layout checks (27: DRC 17 s, LVS 5 s, LEF, 5 extracted benches 26-85 s, 16 planted faults 0.5-25 s; 3 jobs) | 7.9 CPU-min, 2.9 min wall |
+| `make sensor-layout-heavy` (3 jobs) | 2.1 min wall, 5.4 CPU-min |
 | routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA; 119 logic cells) | about 4.5 min (ORFS 2.5 min, DRC 1 min) under load 12 |
 | kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |
 | whole check suite (262 checks, JOBS=8) | 8 min wall, 44 CPU-min |

@@ -66,10 +66,21 @@ struct Column {
   std::string tag;   // landmark name of its via
 };
 
+// 1: the PMOS row (top), 0: the NMOS row.
+int row_of(const SensorDevice& d) { return d.type == MosType::P || d.upper ? 1 : 0; }
+
 bool to_rail(const SensorDevice& d, const std::string& net, const std::string& mon) {
   if (d.type == MosType::P) return net == "VDD";
-  return net == "VSS" && d.b != mon;   // the isolated well's devices reach VSS by the channel
+  // the isolated well's devices and those of the upper row reach VSS by the channel
+  return net == "VSS" && d.b != mon && !d.upper;
 }
+
+// An NMOS in the PMOS row: the NWell and the P+ implant open this far around its Activ
+// (NW.d, pSD.j / pSD.d), and its neighbours keep the rest of kWellGap (NW.c, pSD.i).
+constexpr Coord kUpperOpen = 500;
+constexpr Coord kWellGap = 1300;   // added to the Activ space on a change of well in a row
+static_assert(kUpperOpen >= rule::NW_d && kUpperOpen - rule::Gat_d >= rule::pSD_j, "NW.d, pSD.j");
+static_assert(kWellGap + rule::Act_b - kUpperOpen >= rule::NW_c + 200, "NW.c");
 
 Coord activ_height(Coord w) { return std::max(w, kPad); }
 
@@ -116,8 +127,12 @@ Cell& draw_sensor(geom::Library& lib, const SensorSpec& spec, Landmarks* marks) 
       if (std::abs(o - cx) < kCol) return false;
     return true;
   };
+  bool last_upper[2] = {false, false};
   auto place = [&](const SensorDevice* d) {
-    const int row = d->type == MosType::P ? 1 : 0;
+    if (d->upper && d->type != MosType::N) throw std::invalid_argument(d->name + ": upper is for NMOS");
+    const int row = row_of(*d);
+    if (row == 1 && d->upper != last_upper[1] && cur[1] > 0) cur[1] += kWellGap;
+    last_upper[row] = d->upper;
     const Coord half = std::max(kCol, kGateClear + d->l / 2);
     Coord x = cur[row];
     if (!d->after.empty()) {
@@ -145,8 +160,10 @@ Cell& draw_sensor(geom::Library& lib, const SensorSpec& spec, Landmarks* marks) 
   const Coord region_edge = region_x1 + kHoleGap + (nside ? kRing : 0);
   const Coord main_nw_x0 = nside ? 0 : region_edge + kWellSplit;
   cur[0] = cur[1] = (nside ? region_edge + kRegionGap : main_nw_x0 + kRegionGap) + kPad / 2;
-  chan[0].clear();
-  chan[1].clear();
+  // The PMOS side's monitored NWell holds upper-row devices only: the NMOS row starts at the
+  // cell's edge, under it (its channel columns keep clear of the region's, still in chan[1]).
+  if (!nside) cur[0] = kMargin + kPad / 2;
+  else chan[0].clear();
   std::map<std::string, Coord> strap_x;
   for (const auto& n : straps) {
     const int row = n == "VDD" ? 1 : 0;
@@ -162,7 +179,7 @@ Cell& draw_sensor(geom::Library& lib, const SensorSpec& spec, Landmarks* marks) 
   Coord yNt = 0, hp = kPad;
   for (const auto& p : placed) {
     const Coord h = activ_height(p.dev->w);
-    if (p.dev->type == MosType::N) {
+    if (row_of(*p.dev) == 0) {
       const Coord bottom = p.dev->b == spec.mon ? kRingY0 + kRing + kHoleGap : kNmosBottom;
       yNt = std::max(yNt, bottom + h);
     } else {
@@ -176,7 +193,7 @@ Cell& draw_sensor(geom::Library& lib, const SensorSpec& spec, Landmarks* marks) 
   std::vector<Column> cols;
   auto term = [&](const Placed& p, const std::string& net, Coord cx, const char* t) {
     if (to_rail(*p.dev, net, spec.mon) && std::string(t) != "g") return;
-    cols.push_back({cx, p.dev->type == MosType::P, net, 0, p.dev->name + "." + t});
+    cols.push_back({cx, row_of(*p.dev) == 1, net, 0, p.dev->name + "." + t});
   };
   for (const auto& p : placed) {
     term(p, p.dev->s, p.xs, "s");
@@ -228,9 +245,10 @@ Cell& draw_sensor(geom::Library& lib, const SensorSpec& spec, Landmarks* marks) 
   // --- devices.
   std::map<std::string, Coord> y_dev;   // column tag -> where its wire starts
   Coord p_x0 = W, p_x1 = 0;
+  std::vector<std::pair<Coord, Coord>> openings;   // x ranges of the PMOS row left to NMOS
   for (const auto& p : placed) {
     const auto& d = *p.dev;
-    const bool nmos = d.type == MosType::N;
+    const bool nmos = row_of(d) == 0;   // drawn in the NMOS row (hangs below yNt)
     const Coord h = activ_height(d.w);
     // NMOS Activ hangs below yNt, PMOS Activ stands on yPb: the gate contacts face the channel.
     const Coord ay0 = nmos ? yNt - d.w : yPb, ay1 = nmos ? yNt : yPb + d.w;
@@ -238,7 +256,12 @@ Cell& draw_sensor(geom::Library& lib, const SensorSpec& spec, Landmarks* marks) 
     cell.add_rect(tech::Activ, Rect(p.xs, ay0, p.xd, ay1));
     for (Coord cx : {p.xs, p.xd})
       cell.add_rect(tech::Activ, Rect(cx - kPad / 2, py0, cx + kPad / 2, py1));
-    if (!nmos) { p_x0 = std::min(p_x0, p.xs - kPad / 2); p_x1 = std::max(p_x1, p.xd + kPad / 2); }
+    if (d.type == MosType::P) {
+      p_x0 = std::min(p_x0, p.xs - kPad / 2);
+      p_x1 = std::max(p_x1, p.xd + kPad / 2);
+    } else if (d.upper) {
+      openings.push_back({p.xs - kPad / 2 - kUpperOpen, p.xd + kPad / 2 + kUpperOpen});
+    }
     for (auto [cx, t, net] : {std::tuple{p.xs, "s", d.s}, std::tuple{p.xd, "d", d.d}}) {
       const Rect strip = devices::draw_contact_column(cell, cx - rule::Cnt_a / 2, py0, py1);
       lm[d.name + "." + t + ".cont"].push_back(strip);
@@ -299,16 +322,34 @@ Cell& draw_sensor(geom::Library& lib, const SensorSpec& spec, Landmarks* marks) 
   }
 
   // --- wells, implants, ties, rails.
-  cell.add_rect(tech::NWell, Rect(main_nw_x0, nw_y0, W, top));
+  // [x0, x1) minus the openings, pieces of at least `min_len`
+  auto pieces = [&](Coord x0, Coord x1, Coord grow, Coord min_len) {
+    std::vector<std::pair<Coord, Coord>> out;
+    Coord x = x0;
+    auto ops = openings;
+    std::sort(ops.begin(), ops.end());
+    for (const auto& [a, b] : ops) {
+      if (a - grow > x && a - grow - x >= min_len) out.push_back({x, a - grow});
+      x = std::max(x, b + grow);
+    }
+    if (x1 - x >= min_len) out.push_back({x, x1});
+    return out;
+  };
+  for (const auto& [a, b] : pieces(main_nw_x0, W, 0, rule::NW_a))
+    cell.add_rect(tech::NWell, Rect(a, nw_y0, b, top));
   if (p_x1 > p_x0)
-    cell.add_rect(tech::pSD, Rect(p_x0 - rule::pSD_i, yPb - rule::pSD_i, p_x1 + rule::pSD_i, psd_y1));
+    for (const auto& [a, b] : pieces(p_x0 - rule::pSD_i, p_x1 + rule::pSD_i, 0, rule::pSD_a))
+      cell.add_rect(tech::pSD, Rect(a, yPb - rule::pSD_i, b, psd_y1));
   const Rect ptap(kMargin, kTapY0, W - kMargin, kTapY1);
   cell.add_rect(tech::Activ, ptap);
   cell.add_rect(tech::pSD, ptap.grown(rule::pSD_c1));
   contact_row(cell, ptap.x0, ptap.x1, ptap.y0);
-  const Rect ntap(main_nw_x0 + kMargin, ntap_y0, W - kMargin, ntap_y0 + kPad);
-  cell.add_rect(tech::Activ, ntap);
-  contact_row(cell, ntap.x0, ntap.x1, ntap.y0);
+  // the ntap strip stops NW.e (and more) short of each opening
+  for (const auto& [a, b] : pieces(main_nw_x0 + kMargin, W - kMargin, kMargin, 2 * kPad)) {
+    const Rect ntap(a, ntap_y0, b, ntap_y0 + kPad);
+    cell.add_rect(tech::Activ, ntap);
+    contact_row(cell, ntap.x0, ntap.x1, ntap.y0);
+  }
   add_metal1_pin(cell, Rect(0, 0, W, kRail), "VSS");
   add_metal1_pin(cell, Rect(0, top - kRail, W, top), "VDD");
   static_assert(kTapY0 + rule::Cnt_c - rule::M1_c1 >= 0, "ptap contacts under the rail");

@@ -23,6 +23,9 @@ struct SensorDevice {
   // Optional: placed no further left than this (earlier) device's source column, so that a
   // device of one row can sit beside a long device of the other.
   std::string after;
+  // An NMOS drawn in the PMOS row, in a gap of its NWell (bulk: the substrate, VSS): a long
+  // NMOS beside the PMOS row's short devices instead of lengthening the NMOS row.
+  bool upper = false;
 };
 
 struct SensorSpec {

@@ -16,12 +16,18 @@ SensorSpec sensor_p_spec() {
       // SLEEP inverter
       {"MS1", P, 300, 130, "SLEEPB", "SLEEP", "VDD", "VDD"},
       {"MS2", N, 150, 130, "SLEEPB", "SLEEP", "VSS", "VSS"},
-      // level shifter on the well, pair and tail (source drawn left, drain right): S2, the
-      // follower that carries the fault, stays short; the mirror sits above the tail M4
+      // Level shifters, pair and tail (source drawn left, drain right). The NMOS row starts
+      // under the monitored NWell with the long sinks MF3S and MF2S (L = 16 um); the tail M4
+      // (L = 12 um, an NMOS in an opening of the upper row's NWell) lies above MF2S, its drain
+      // T beside the pair. The amplifier's outputs A and B are its slowest nodes (a few uA
+      // into their capacitance): the mirror M10/M11 sits right above the pair. S2 (the
+      // follower that carries the fault) stays short; S3 (static) may run longer.
+      {"MF3", N, 300, 1000, "VDD", "VBP", "S3", "VSS"},
+      {"MF3S", N, 150, 16000, "VSS", "SLEEPB", "S3", "VSS"},
       {"MF2S", N, 150, 16000, "S2", "SLEEPB", "VSS", "VSS"},
+      {"M4", N, 150, 12000, "T", "SLEEPB", "VSS", "VSS", "MF2S", true},
       {"MF2", N, 300, 1000, "VDD", "VNW_MON", "S2", "VSS"},
-      {"M2", N, 1200, 500, "T", "S2", "A", "VSS"},
-      {"M4", N, 150, 12000, "VSS", "SLEEPB", "T", "VSS"},
+      {"M2", N, 1200, 500, "A", "S2", "T", "VSS"},
       {"M10", P, 600, 1000, "A", "A", "VDD", "VDD", "M2"},
       {"M11", P, 600, 1000, "B", "A", "VDD", "VDD"},
       {"M3", N, 790, 500, "B", "S3", "T", "VSS"},
@@ -41,9 +47,6 @@ SensorSpec sensor_p_spec() {
       {"M17", N, 150, 130, "FLAG_N", "N1", "VSS", "VSS", "M16"},
       {"M14", P, 300, 130, "FLAG", "FLAG_N", "VDD", "VDD"},
       {"M15", N, 150, 130, "FLAG", "FLAG_N", "VSS", "VSS", "M14"},
-      // the reference's follower at the end: S3 is static (VBP), so its length costs no speed
-      {"MF3", N, 300, 1000, "VDD", "VBP", "S3", "VSS"},
-      {"MF3S", N, 150, 16000, "VSS", "SLEEPB", "S3", "VSS"},
   };
   s.left_pins = {"VNW_MON", "VBP", "SLEEP"};
   s.right_pins = {"RESET", "FLAG", "FLAG_N"};  // RESET beside the reset devices

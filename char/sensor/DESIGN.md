@@ -96,7 +96,11 @@ cannot take inputs at VDD. The followers cost four devices and about 1 µA.
 NWell row on top, NMOS below, a Metal2 routing channel between (one track segment per net,
 Metal1 columns from each terminal; rail terminals go straight to their rail). The two rows
 have their own cursors, so short devices of one row sit beside the long ones (L = 4-16 um)
-of the other. The monitored-bulk devices M1 and M9 sit at the left end in their own well:
+of the other; an NMOS may also be drawn in the upper row, in an opening of its NWell (the
+PMOS side's tail M4 lies there, above the sink MF2S), and on the PMOS side the NMOS row
+starts under the monitored NWell. The order keeps the slow nodes short: the amplifier
+outputs A/B (a few uA into their capacitance; on the extracted PMOS side, B's 4.6 fF alone
+was worth 10 of 15 ns of response at ss 27 C in an earlier placement) and the latch nodes. The monitored-bulk devices M1 and M9 sit at the left end in their own well:
 an isolated p-well (nBuLay under an NWell ring, the ring merged with the VDD NWell) on the
 NMOS side, an NWell island NW.b1 from the VDD NWell on the PMOS side, each with its own tie
 to VPW_MON / VNW_MON. Extracted figures, leakage and overhead: `reports/sensor_layout.md`.

@@ -93,7 +93,20 @@ def main():
         L.append('| %s | %.2f x %.2f | %.1f | %d | %s | %s | %s |' % (
             s, w, h, w * h, dev, drc.get('errors_total', 'not run'), lvs.get('status', 'not run'),
             '%.1f' % pex['total_cap_fF'] if pex else '-'))
-    L += ['', 'Pins: VDD / VSS are the Metal1 rails along the bottom / top edge; SLEEP, VBN/VBP and',
+    L += ['', '## Summary (measured)', '']
+    for side in 'np':
+        rs = [r for k, r in resp.items() if k[0] == side]
+        t = [float(r['t_resp_ns']) for r in rs if r['t_resp_ns']]
+        lk_s = [float(r['ratio']) for r in leak if r['side'] == side]
+        if rs:
+            L.append('- %s: X = %s, Y = %s; flag set for the calibrated pulse (%.0f-%.0f uA) in %d of %d '
+                     'conditions (corners x -40/27/125 C), response %.2f-%.2f ns; awake / sleep supply '
+                     'current ratio %s.' % (
+                         SENSORS[side], rs[0]['X'], rs[0]['Y'],
+                         min(float(r['ipk_ua']) for r in rs), max(float(r['ipk_ua']) for r in rs),
+                         sum(r['flagged'] == '1' for r in rs), len(rs), min(t), max(t),
+                         '%.0f-%.0f' % (min(lk_s), max(lk_s)) if lk_s else 'not run'))
+    L += ['', 'Pins: VSS / VDD are the Metal1 rails along the bottom / top edge; SLEEP, VBN/VBP and',
           'the monitored bulk (VPW_MON / VNW_MON) are Metal2 stubs at the left edge, RESET, FLAG,',
           'FLAG_N at the right edge (`lib/yabis_sensors.lef`, CLASS BLOCK). The NMOS side\'s M1',
           'and M9 sit in their own isolated p-well (nBuLay under an NWell ring) tied to VPW_MON;',
@@ -120,11 +133,14 @@ def main():
                                                     r['flag_max_v'], r['well_dev_mv'], r['i_block_ua'])
               for r in noi]
     if leak:
+        sl = {key(r): r for r in rows(os.path.join(ROOT, 'reports', 'sensor', 'leakage.csv'))}
+        dev = [abs(float(r[c]) / float(sl[key(r)][c]) - 1) for r in leak if key(r) in sl
+               for c in ('i_awake_na', 'i_sleep_na')]
         L += ['', '## Sensor supply current, block quiet: awake and sleep', '',
               'Static currents: extraction adds capacitance only (no resistance) and the drawn',
-              'devices have the schematic\'s W/L, so these equal the schematic-level leakage table',
-              '(`reports/sensor/leakage.csv`) to the digits shown; the response above is where the',
-              'layout shows.', '',
+              'devices have the schematic\'s W/L; against the schematic-level table',
+              '(`reports/sensor/leakage.csv`) these differ by at most %.2f %%.'
+              % (100 * max(dev)) + ' The extracted devices carry drawn junction areas and perimeters; the schematic\'s do not.' if dev else 'No schematic-level table to compare with.', '',
               '| side | corner | T (C) | awake (nA) | sleep (nA) | awake / sleep | sleep < awake |',
               '|---|---|---|---|---|---|---|']
         for r in leak:

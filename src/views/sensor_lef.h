@@ -1,4 +1,4 @@
-// LEF macros (CLASS BLOCK) for the bulk sensors: VDD/VSS are the Metal1 rails along the
+// LEF macros (CLASS BLOCK) for the bulk sensors: VSS/VDD are the Metal1 rails along the
 // bottom and top edges, every signal pin a Metal2 stub at the left or right edge, so a
 // block beside the sensor wires to it without entering it.
 #pragma once

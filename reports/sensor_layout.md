@@ -11,9 +11,14 @@ extracted netlist in place of the schematic, beside the hand-written monitored b
 | sensor | size (um) | area (um2) | devices | DRC errors (--no_density) | LVS (deep) | extracted C total (fF) |
 |---|---|---|---|---|---|---|
 | yb_bbics_n | 36.84 x 9.87 | 363.6 | 20 | 0 | Match | 28.8 |
-| yb_bbics_p | 81.41 x 11.15 | 907.7 | 26 | 0 | Match | 74.4 |
+| yb_bbics_p | 67.17 x 9.29 | 624.0 | 26 | 0 | Match | 58.3 |
 
-Pins: VDD / VSS are the Metal1 rails along the bottom / top edge; SLEEP, VBN/VBP and
+## Summary (measured)
+
+- yb_bbics_n: X = 4, Y = 6.8; flag set for the calibrated pulse (224-339 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 3.28-10.89 ns; awake / sleep supply current ratio 56-16406.
+- yb_bbics_p: X = 1, Y = 5.2667; flag set for the calibrated pulse (281-420 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 3.06-11.37 ns; awake / sleep supply current ratio 59-35141.
+
+Pins: VSS / VDD are the Metal1 rails along the bottom / top edge; SLEEP, VBN/VBP and
 the monitored bulk (VPW_MON / VNW_MON) are Metal2 stubs at the left edge, RESET, FLAG,
 FLAG_N at the right edge (`lib/yabis_sensors.lef`, CLASS BLOCK). The NMOS side's M1
 and M9 sit in their own isolated p-well (nBuLay under an NWell ring) tied to VPW_MON;
@@ -32,15 +37,15 @@ the PMOS side's M1 and M9 in their own NWell tied to VNW_MON, NW.b1 from the VDD
 | n | ff | -40 | 339.25 | set | 3.280 | 2.014 | 78.3 |
 | n | ff | 27 | 326.16 | set | 4.084 | 2.515 | 75.2 |
 | n | ff | 125 | 317.48 | set | 4.919 | 3.068 | 72.4 |
-| p | tt | -40 | 365.38 | set | 5.667 | 2.406 | 157.6 |
-| p | tt | 27 | 354.06 | set | 6.642 | 2.870 | 147.4 |
-| p | tt | 125 | 325.43 | set | 8.456 | 3.763 | 134.5 |
-| p | ss | -40 | 313.22 | set | 9.691 | 3.683 | 131.0 |
-| p | ss | 27 | 302.49 | set | 11.065 | 4.256 | 122.1 |
-| p | ss | 125 | 280.55 | set | 14.053 | 5.489 | 112.2 |
-| p | ff | -40 | 420.04 | set | 3.873 | 1.718 | 187.1 |
-| p | ff | 27 | 402.93 | set | 4.595 | 2.090 | 173.4 |
-| p | ff | 125 | 364.56 | set | 5.876 | 2.779 | 156.1 |
+| p | tt | -40 | 365.38 | set | 4.437 | 2.406 | 154.6 |
+| p | tt | 27 | 354.06 | set | 5.292 | 2.870 | 144.8 |
+| p | tt | 125 | 325.43 | set | 6.963 | 3.763 | 132.1 |
+| p | ss | -40 | 313.22 | set | 7.341 | 3.683 | 128.6 |
+| p | ss | 27 | 302.49 | set | 8.588 | 4.256 | 120.0 |
+| p | ss | 125 | 280.55 | set | 11.368 | 5.489 | 110.2 |
+| p | ff | -40 | 420.04 | set | 3.063 | 1.718 | 183.5 |
+| p | ff | 27 | 402.93 | set | 3.703 | 2.090 | 170.2 |
+| p | ff | 125 | 364.56 | set | 4.898 | 2.779 | 153.3 |
 
 ## Reset (80 ns after the fault, 1 ns pulse)
 
@@ -71,15 +76,14 @@ the PMOS side's M1 and M9 in their own NWell tied to VNW_MON, NW.b1 from the VDD
 |---|---|---|---|---|---|---|
 | n | tt | 27 | 100 | 0.000 | 10.52 | 1357.1 |
 | n | ss | 27 | 100 | 0.000 | 10.40 | 1327.9 |
-| p | tt | 27 | 100 | 0.001 | 28.55 | 1357.1 |
-| p | ss | 27 | 100 | 0.002 | 29.01 | 1328.0 |
+| p | tt | 27 | 100 | 0.000 | 28.00 | 1357.1 |
+| p | ss | 27 | 100 | 0.000 | 28.47 | 1328.0 |
 
 ## Sensor supply current, block quiet: awake and sleep
 
 Static currents: extraction adds capacitance only (no resistance) and the drawn
-devices have the schematic's W/L, so these equal the schematic-level leakage table
-(`reports/sensor/leakage.csv`) to the digits shown; the response above is where the
-layout shows.
+devices have the schematic's W/L; against the schematic-level table
+(`reports/sensor/leakage.csv`) these differ by at most 0.09 %. The extracted devices carry drawn junction areas and perimeters; the schematic's do not.
 
 | side | corner | T (C) | awake (nA) | sleep (nA) | awake / sleep | sleep < awake |
 |---|---|---|---|---|---|---|
@@ -92,15 +96,15 @@ layout shows.
 | n | ff | -40 | 2039.697 | 0.9745 | 2093.0 | yes |
 | n | ff | 27 | 1629.663 | 2.2516 | 723.8 | yes |
 | n | ff | 125 | 1439.088 | 25.6481 | 56.1 | yes |
-| p | tt | -40 | 5053.520 | 0.3999 | 12636.5 | yes |
-| p | tt | 27 | 4097.468 | 0.8043 | 5094.7 | yes |
-| p | tt | 125 | 3100.583 | 17.1351 | 180.9 | yes |
-| p | ss | -40 | 4054.230 | 0.1156 | 35066.4 | yes |
-| p | ss | 27 | 3355.548 | 0.1759 | 19081.4 | yes |
-| p | ss | 125 | 2579.533 | 8.2007 | 314.5 | yes |
-| p | ff | -40 | 6114.658 | 1.3112 | 4663.4 | yes |
-| p | ff | 27 | 4900.469 | 4.4507 | 1101.1 | yes |
-| p | ff | 125 | 3774.988 | 64.1830 | 58.8 | yes |
+| p | tt | -40 | 5053.520 | 0.3993 | 12654.9 | yes |
+| p | tt | 27 | 4097.468 | 0.8020 | 5109.3 | yes |
+| p | tt | 125 | 3100.583 | 17.1309 | 181.0 | yes |
+| p | ss | -40 | 4054.230 | 0.1154 | 35140.9 | yes |
+| p | ss | 27 | 3355.548 | 0.1756 | 19108.3 | yes |
+| p | ss | 125 | 2579.533 | 8.1918 | 314.9 | yes |
+| p | ff | -40 | 6114.658 | 1.3097 | 4668.6 | yes |
+| p | ff | 27 | 4900.469 | 4.4381 | 1104.2 | yes |
+| p | ff | 125 | 3774.988 | 64.2960 | 58.7 | yes |
 
 ## Overhead (bastos2012 Fig. 3: one NMOS- and one PMOS-side sensor on the 10 chains of 10 inverters)
 
@@ -110,8 +114,8 @@ chains, an input edge every 250 ps), block quiet power from the leakage bench.
 
 | quantity | NMOS side | PMOS side | both | block | both / block |
 |---|---|---|---|---|---|
-| area (um2) | 364 | 908 | 1271 | 1078 | 117.9 % |
+| area (um2) | 364 | 624 | 988 | 1078 | 91.6 % |
 | awake power (uW) vs block quiet (uW) | 1.682 | 4.917 | 6.598 | 0.00642 | 1.03e+05 % |
 | awake power (uW) vs block switching (uW) | 1.682 | 4.917 | 6.598 | 1628.5 | 0.41 % |
-| sleep power (nW) vs block quiet (nW) | 0.656 | 0.965 | 1.621 | 6.424 | 25 % |
+| sleep power (nW) vs block quiet (nW) | 0.656 | 0.962 | 1.618 | 6.424 | 25 % |
 

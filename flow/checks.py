@@ -272,7 +272,9 @@ def sensor_layout_checks():
         c.append(("fault/sensor_layout/latch-cut/" + s, lf + "latch-cut --sensor " + s))
         c.append(("fault/sensor_layout/bulk-tie/" + s, lf + "bulk-tie --sensor " + s))
     c.append(("fault/sensor_layout/nbulay-shrunk/yb_bbics_n", lf + "nbulay-shrunk --sensor yb_bbics_n"))
-    c.append(("fault/sensor_layout/lef-pin/yb_bbics_p", lf + "lef-pin --sensor yb_bbics_p"))
+    c.append(("fault/sensor_layout/drc-spacing/yb_bbics_p", lf + "drc-spacing --sensor yb_bbics_p"))
+    for s in SENSORS:
+        c.append(("fault/sensor_layout/lef-pin/" + s, lf + "lef-pin --sensor " + s))
     # extracted-netlist faults (tests/sensor/plant_extracted.py), each against the bench that
     # must see it, at tt 27 C
     ef = "%s %sexpect_fail.py " % (PY, T)

@@ -13,6 +13,7 @@ places yabis recorded (build/gds/<sensor>.marks.json) and requires its checks to
                  must fail
   nbulay-shrunk  (yb_bbics_n) nBuLay shrunk 1 um a side: DRC must name nmosi.b and LVS fail
   lef-pin        the sensor LEF's SLEEP pin moved 0.5 um: lef_gds_check.py must fail
+  drc-spacing    a Metal1 shape moved to 0.10 um from its neighbour: DRC must name M1.b
 """
 import argparse
 import json
@@ -62,7 +63,7 @@ def remove_inside(gds, top, layer, rects_nm, out):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("fault", choices=sorted(CUTS) + ["nbulay-shrunk", "lef-pin"])
+    ap.add_argument("fault", choices=sorted(CUTS) + ["nbulay-shrunk", "lef-pin", "drc-spacing"])
     ap.add_argument("--sensor", required=True, choices=["yb_bbics_n", "yb_bbics_p"])
     ap.add_argument("--sim", action="store_true", help="also the extracted simulation (sleep-contact)")
     a = ap.parse_args()
@@ -78,6 +79,12 @@ def main():
         rc, _ = run([HERE / "lef_gds_check.py", "--lef", bad_lef, "--gds", good, "--macros", s])
         print("%s: sensor LEF pin moved off its shape" % ("CAUGHT" if rc else "MISSED"))
         return 0 if rc else 1
+    if a.fault == "drc-spacing":
+        print(damage.damage_spacing(good, s, damage.METAL1, bad))
+        rc_d, out_d = run([HERE / "drc.py", "--gds", bad, "--top", s, "--run-dir", work / "drc"])
+        ok = rc_d != 0 and "M1.b" in out_d
+        print("DRC %s" % ("CAUGHT" if ok else "MISSED"))
+        return 0 if ok else 1
     if a.fault == "nbulay-shrunk":
         # 1 um: the hole loses its floor at the edges, the devices keep some nBuLay under them
         # (a larger shrink removes it all, and then no Activ is iso-PWell for nmosi.b to see)

@@ -85,7 +85,8 @@ make test          # rebuild from source, then run every check; ends with 'N pas
   27 C). Planted: `fault/sensor_layout/*` on GDS copies at the places yabis records
   (`build/gds/<s>.marks.json`; `flow/sensor_layout_faults.py`): M9's source contacts removed
   (LVS, and the re-extracted copy fails the sleep bench), the latch's N1 cut at M7/M8 (LVS), the
-  monitored well's own tie dropped (LVS), nBuLay shrunk (DRC nmosi.b and LVS), a LEF pin moved;
+  monitored well's own tie dropped (LVS), nBuLay shrunk (DRC nmosi.b and LVS), a Metal1 gap
+  below M1.b (DRC), a LEF pin moved;
   `fault/sensor_pex/*` on extracted-netlist copies (`tests/sensor/plant_extracted.py`): bulk
   port dropped (flag bench), RESET dropped (reset bench), M3 2.5x wider (switching bench).
 
@@ -121,7 +122,7 @@ characterisation about four times sooner than that pinned run.
 | structures (issue 5): DRC / LVS / extracted sims (18) / faults (8) | 29-64 s / 8-21 s / 3-11 s each / 2-65 s each; about 6 CPU-min in all |
 | sensor checks, schematic level (23: 9 proofs, 14 planted faults) | 9.4 CPU-min, 4.7 min wall on 2 jobs |
 | sensor layout (issue 4): yabis + Magic PEX of both sensors | under 2 s |
-| sensor layout checks (27: DRC 17-32 s, LVS 5-8 s, LEF, 5 extracted benches 26-106 s, 16 planted faults 0.5-31 s; 3 jobs, load about 8) | 7.9-9.7 CPU-min, 2.9-3.6 min wall |
+| sensor layout checks (29: DRC 17-32 s, LVS 5-8 s, LEF, 5 extracted benches 26-106 s, 16 planted faults 0.5-31 s; 3 jobs, load about 8) | 7.9-9.7 CPU-min, 2.9-3.6 min wall |
 | `make sensor-layout-heavy` (3 jobs) | 3.1 min wall, 7.5 CPU-min |
 | routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA; 119 logic cells) | about 4.5 min (ORFS 2.5 min, DRC 1 min) under load 12 |
 | kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |

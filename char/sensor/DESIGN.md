@@ -21,15 +21,13 @@ with no fault" a plain property of the amplifier (Y = 8 balances its inputs).
 
 ## How this maps to bastos2012 Fig. 2(a)
 
-The paper's text (sec. 3.1; the figure itself is not in our copy) describes Fig. 2(a) as a
-latch of transistors 5-8 that "is responsible for amplifying" the bulk current reaching it
-through transistor 2, with X on 6 and 8, a reset, and the sleep transistor 9: the latch *is*
-the amplifier, and no separate amplifier stage is named. Our "latch with amplifier" keeps
-that chain (bulk -> transistor 2 -> latch 5-8 -> Flag_N, with 9 and the reset) but puts a
-differential pre-amplifier at transistor 2 (M2 against M3, tail M4, mirror M10/M11, set
-device M12), because at 1.2 V the fault moves the well only 60-150 mV, below what the latch
-alone resolves; Y moves from the input transistor's size to the pair's offset, X stays on
-6 and 8 (and the set device).
+The paper's text (sec. 3.1; the figure itself is not in our copy) makes the latch 5-8 itself
+the amplifier of the bulk current that reaches it through transistor 2, with X on 6 and 8,
+a reset and the sleep transistor 9; it names no separate amplifier stage. Our reconstruction
+keeps that chain (bulk -> transistor 2 -> latch 5-8 -> Flag_N, with 9 and the reset) and
+adds a differential pre-amplifier at transistor 2 (M2 against M3, tail M4, mirror M10/M11,
+set device M12) because the 60-150 mV well step at 1.2 V is below what the latch alone
+resolves: Y moves from the input's size to the pair's offset, X stays on 6 and 8.
 
 ## NMOS side (yb_bbics_n), device by device
 

@@ -25,6 +25,7 @@ stays in build/). The CI checks are listed in flow/checks.py (`sensor/*`, `fault
 | devices.py | device list of a netlist (CDL twin check, area estimate) |
 | paper_table.py | reads the paper's Table 1 from docs/references at report time |
 | report.py, svgplot.py | calibration.md, overhead.csv, calibration.svg |
+| layout_report.py | sensor_layout.md: the drawn sensors' size, DRC/LVS/PEX and the extracted sensors' response, reset, switching, leakage and overhead (point.py --sensor-n/--sensor-p on the extracted netlists) |
 | jobs.py | parallel tasks (SENSOR_JOBS or --jobs) |
 
 Design notes: DESIGN.md. Checks: tests/sensor/run_all.py.

@@ -171,7 +171,12 @@ def main():
                 aw['n'], aw['p'], aw['n'] + aw['p'], bs, 100 * (aw['n'] + aw['p']) / bs))
         L.append('| sleep power (nW) vs block quiet (nW) | %.3f | %.3f | %.3f | %.3f | %.0f %% |' % (
             sl['n'], sl['p'], sl['n'] + sl['p'], bq, 100 * (sl['n'] + sl['p']) / bq))
-    L.append('')
+    L += ['', '## Limits of these figures', '',
+          '- Magic extracts no well junctions: the sensor\'s own isolated p-well (NMOS side) and NWell',
+          '  island (PMOS side) add their junction capacitance to VPW_MON / VNW_MON in silicon, not here',
+          '  (a few fF against the monitored well\'s 200 fF / 43 fF in the block model).',
+          '- Capacitance only, no wire resistance (the nodes carry uA; the wires are tens of um).',
+          '- No mismatch (see `char/sensor/DESIGN.md`, Known limits).', '']
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     with open(a.out, 'w') as f:
         f.write('\n'.join(L) + '\n')

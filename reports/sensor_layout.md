@@ -119,3 +119,11 @@ chains, an input edge every 250 ps), block quiet power from the leakage bench.
 | awake power (uW) vs block switching (uW) | 1.682 | 4.917 | 6.598 | 1628.5 | 0.41 % |
 | sleep power (nW) vs block quiet (nW) | 0.656 | 0.962 | 1.618 | 6.424 | 25 % |
 
+## Limits of these figures
+
+- Magic extracts no well junctions: the sensor's own isolated p-well (NMOS side) and NWell
+  island (PMOS side) add their junction capacitance to VPW_MON / VNW_MON in silicon, not here
+  (a few fF against the monitored well's 200 fF / 43 fF in the block model).
+- Capacitance only, no wire resistance (the nodes carry uA; the wires are tens of um).
+- No mismatch (see `char/sensor/DESIGN.md`, Known limits).
+

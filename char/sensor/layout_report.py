@@ -173,8 +173,8 @@ def main():
             sl['n'], sl['p'], sl['n'] + sl['p'], bq, 100 * (sl['n'] + sl['p']) / bq))
     L += ['', '## Limits of these figures', '',
           '- Magic extracts no well junctions: the sensor\'s own isolated p-well (NMOS side) and NWell',
-          '  island (PMOS side) add their junction capacitance to VPW_MON / VNW_MON in silicon, not here',
-          '  (a few fF against the monitored well\'s 200 fF / 43 fF in the block model).',
+          '  island (PMOS side) add their junction capacitance to VPW_MON / VNW_MON in silicon, not',
+          '  here (beside the monitored well\'s 200 fF / 43 fF in the block model: not measured).',
           '- Capacitance only, no wire resistance (the nodes carry uA; the wires are tens of um).',
           '- No mismatch (see `char/sensor/DESIGN.md`, Known limits).', '']
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)

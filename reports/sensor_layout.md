@@ -122,8 +122,8 @@ chains, an input edge every 250 ps), block quiet power from the leakage bench.
 ## Limits of these figures
 
 - Magic extracts no well junctions: the sensor's own isolated p-well (NMOS side) and NWell
-  island (PMOS side) add their junction capacitance to VPW_MON / VNW_MON in silicon, not here
-  (a few fF against the monitored well's 200 fF / 43 fF in the block model).
+  island (PMOS side) add their junction capacitance to VPW_MON / VNW_MON in silicon, not
+  here (beside the monitored well's 200 fF / 43 fF in the block model: not measured).
 - Capacitance only, no wire resistance (the nodes carry uA; the wires are tens of um).
 - No mismatch (see `char/sensor/DESIGN.md`, Known limits).
 

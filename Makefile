@@ -140,7 +140,8 @@ sensor-layout-heavy: sensor-layout
 	  --what noise --out-dir ../../$(B)/sensor/layout --jobs $(SENSOR_JOBS) \
 	  --sensor-n ../../$(SPX)/yb_bbics_n/yb_bbics_n.pex.spice \
 	  --sensor-p ../../$(SPX)/yb_bbics_p/yb_bbics_p.pex.spice
-	$(PY) flow/run_checks.py --jobs $(SENSOR_JOBS) --only $(subst $(eval) ,$(comma),$(SENSORS:%=drc/%) $(SENSORS:%=lvs/%))
+	$(PY) flow/run_checks.py --jobs $(SENSOR_JOBS) --times $(B)/sensors/check_times.csv \
+	  --only $(subst $(eval) ,$(comma),$(SENSORS:%=drc/%) $(SENSORS:%=lvs/%))
 	mkdir -p $(B)/reports
 	$(PY) char/sensor/layout_report.py --data $(B)/sensor/layout --lef $(B)/lib/yabis_sensors.lef \
 	  --structures reports/structures.md --drc-dir $(B)/sensors/drc --lvs-dir $(B)/sensors/lvs \

@@ -57,6 +57,9 @@ constexpr Coord kNwBelowP = 700;      // NWell bottom below the PMOS Activ (pads
 constexpr Coord kWellSplit = 1800;    // NW.b1: the monitored NWell to the VDD NWell
 constexpr Coord kMargin = 600;        // Activ to the cell's left/right edge
 constexpr Coord kFirstTap = 1500;     // the monitored well's tie column centre
+constexpr Coord kTieGap = 600;        // tie Activ to the first device's Activ: the tie's P+
+                                      // implant keeps pSD.j from the NFET gates beside it
+static_assert(kTieGap - rule::pSD_c1 >= rule::pSD_j, "pSD.j");
 
 struct Column {
   Coord x;
@@ -79,7 +82,7 @@ bool to_rail(const SensorDevice& d, const std::string& net, const std::string& m
 // (NW.d, pSD.j / pSD.d), and its neighbours keep the rest of kWellGap (NW.c, pSD.i).
 constexpr Coord kUpperOpen = 500;
 constexpr Coord kWellGap = 1300;   // added to the Activ space on a change of well in a row
-static_assert(kUpperOpen >= rule::NW_d && kUpperOpen - rule::Gat_d >= rule::pSD_j, "NW.d, pSD.j");
+static_assert(kUpperOpen >= rule::NW_d && kUpperOpen >= rule::pSD_j, "NW.d, pSD.j");
 static_assert(kWellGap + rule::Act_b - kUpperOpen >= rule::NW_c + 200, "NW.c");
 
 Coord activ_height(Coord w) { return std::max(w, kPad); }
@@ -120,7 +123,7 @@ Cell& draw_sensor(geom::Library& lib, const SensorSpec& spec, Landmarks* marks) 
   std::vector<Placed> placed;
   const Coord tap_x = kFirstTap;
   Coord cur[2];   // [0] NMOS row, [1] PMOS row: next free source column
-  cur[0] = cur[1] = tap_x + kPad / 2 + kRegionGap - 400 + kPad / 2;
+  cur[0] = cur[1] = tap_x + kPad / 2 + kTieGap + kPad / 2;
   std::vector<Coord> chan[2];
   auto fits = [&](int row, Coord cx) {
     for (Coord o : chan[1 - row])

@@ -163,10 +163,10 @@ Cell& draw_sensor(geom::Library& lib, const SensorSpec& spec, Landmarks* marks) 
   const Coord region_edge = region_x1 + kHoleGap + (nside ? kRing : 0);
   const Coord main_nw_x0 = nside ? 0 : region_edge + kWellSplit;
   cur[0] = cur[1] = (nside ? region_edge + kRegionGap : main_nw_x0 + kRegionGap) + kPad / 2;
-  // The PMOS side's monitored NWell holds upper-row devices only: the NMOS row starts at the
-  // cell's edge, under it (its channel columns keep clear of the region's, still in chan[1]).
-  if (!nside) cur[0] = kMargin + kPad / 2;
-  else chan[0].clear();
+  // The monitored well's devices are all in one row; the other row starts at the cell's
+  // edge, beside them (its channel columns keep clear of the region's, still in chan[]).
+  // On the NMOS side that row lies in the VDD NWell above the ring.
+  cur[nside ? 1 : 0] = kMargin + kPad / 2;
   std::map<std::string, Coord> strap_x;
   for (const auto& n : straps) {
     const int row = n == "VDD" ? 1 : 0;

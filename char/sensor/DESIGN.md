@@ -95,8 +95,9 @@ NWell row on top, NMOS below, a Metal2 routing channel between (one track segmen
 Metal1 columns from each terminal; rail terminals go straight to their rail). The two rows
 have their own cursors, so short devices of one row sit beside the long ones (L = 4-16 um)
 of the other; an NMOS may also be drawn in the upper row, in an opening of its NWell (the
-PMOS side's tail M4 lies there, above the sink MF2S), and on the PMOS side the NMOS row
-starts under the monitored NWell. The order keeps the slow nodes short: the amplifier
+PMOS side's tail M4 lies there, above the sink MF2S), and the row the monitored well's
+devices leave free starts at the cell's edge beside them (NMOS side: PMOS in the VDD NWell
+above the isolated p-well's ring; PMOS side: NMOS under the monitored NWell's row). The order keeps the slow nodes short: the amplifier
 outputs A/B (a few uA into their capacitance; on the extracted PMOS side, B's 4.6 fF alone
 was worth 10 of 15 ns of response at ss 27 C in an earlier placement) and the latch nodes. The monitored-bulk devices M1 and M9 sit at the left end in their own well:
 an isolated p-well (nBuLay under an NWell ring, the ring merged with the VDD NWell) on the

@@ -10,12 +10,12 @@ extracted netlist in place of the schematic, beside the hand-written monitored b
 
 | sensor | size (um) | area (um2) | devices | DRC errors (--no_density) | LVS (deep) | extracted C total (fF) |
 |---|---|---|---|---|---|---|
-| yb_bbics_n | 36.84 x 9.87 | 363.6 | 20 | 0 | Match | 28.8 |
+| yb_bbics_n | 32.29 x 9.25 | 298.7 | 20 | 0 | Match | 25.8 |
 | yb_bbics_p | 67.17 x 9.29 | 624.0 | 26 | 0 | Match | 58.3 |
 
 ## Summary (measured)
 
-- yb_bbics_n: X = 4, Y = 6.8; flag set for the calibrated pulse (224-339 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 3.28-10.89 ns; awake / sleep supply current ratio 56-16406.
+- yb_bbics_n: X = 4, Y = 6.8; flag set for the calibrated pulse (224-339 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 3.21-10.62 ns; awake / sleep supply current ratio 56-16406.
 - yb_bbics_p: X = 1, Y = 5.2667; flag set for the calibrated pulse (281-420 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 3.06-11.37 ns; awake / sleep supply current ratio 59-35141.
 
 Pins: VSS / VDD are the Metal1 rails along the bottom / top edge; SLEEP, VBN/VBP and
@@ -28,15 +28,15 @@ the PMOS side's M1 and M9 in their own NWell tied to VNW_MON, NW.b1 from the VDD
 
 | side | corner | T (C) | pulse (uA) | flag | response extracted (ns) | schematic (ns) | well step (mV) |
 |---|---|---|---|---|---|---|---|
-| n | tt | -40 | 279.91 | set | 4.408 | 2.595 | 63.8 |
-| n | tt | 27 | 268.21 | set | 5.666 | 3.360 | 61.0 |
-| n | tt | 125 | 261.36 | set | 7.189 | 4.344 | 58.7 |
-| n | ss | -40 | 239.96 | set | 6.183 | 3.414 | 54.0 |
-| n | ss | 27 | 229.40 | set | 8.094 | 4.553 | 51.5 |
-| n | ss | 125 | 223.55 | set | 10.887 | 6.259 | 49.5 |
-| n | ff | -40 | 339.25 | set | 3.280 | 2.014 | 78.3 |
-| n | ff | 27 | 326.16 | set | 4.084 | 2.515 | 75.2 |
-| n | ff | 125 | 317.48 | set | 4.919 | 3.068 | 72.4 |
+| n | tt | -40 | 279.91 | set | 4.305 | 2.595 | 63.9 |
+| n | tt | 27 | 268.21 | set | 5.538 | 3.360 | 61.1 |
+| n | tt | 125 | 261.36 | set | 7.030 | 4.344 | 58.8 |
+| n | ss | -40 | 239.96 | set | 6.018 | 3.414 | 54.2 |
+| n | ss | 27 | 229.40 | set | 7.890 | 4.553 | 51.6 |
+| n | ss | 125 | 223.55 | set | 10.624 | 6.259 | 49.6 |
+| n | ff | -40 | 339.25 | set | 3.208 | 2.014 | 78.5 |
+| n | ff | 27 | 326.16 | set | 3.997 | 2.515 | 75.4 |
+| n | ff | 125 | 317.48 | set | 4.817 | 3.068 | 72.5 |
 | p | tt | -40 | 365.38 | set | 4.437 | 2.406 | 154.6 |
 | p | tt | 27 | 354.06 | set | 5.292 | 2.870 | 144.8 |
 | p | tt | 125 | 325.43 | set | 6.963 | 3.763 | 132.1 |
@@ -74,8 +74,8 @@ the PMOS side's M1 and M9 in their own NWell tied to VNW_MON, NW.b1 from the VDD
 
 | side | corner | T (C) | input edges | FLAG max (V) | well moved (mV) | block supply (uA) |
 |---|---|---|---|---|---|---|
-| n | tt | 27 | 100 | 0.000 | 10.52 | 1357.1 |
-| n | ss | 27 | 100 | 0.000 | 10.40 | 1327.9 |
+| n | tt | 27 | 100 | 0.000 | 10.54 | 1357.1 |
+| n | ss | 27 | 100 | 0.000 | 10.42 | 1327.9 |
 | p | tt | 27 | 100 | 0.000 | 28.00 | 1357.1 |
 | p | ss | 27 | 100 | 0.000 | 28.47 | 1328.0 |
 
@@ -87,15 +87,15 @@ devices have the schematic's W/L; against the schematic-level table
 
 | side | corner | T (C) | awake (nA) | sleep (nA) | awake / sleep | sleep < awake |
 |---|---|---|---|---|---|---|
-| n | tt | -40 | 1790.132 | 0.2823 | 6341.1 | yes |
+| n | tt | -40 | 1790.132 | 0.2823 | 6341.0 | yes |
 | n | tt | 27 | 1401.271 | 0.5463 | 2565.2 | yes |
-| n | tt | 125 | 1138.069 | 5.8210 | 195.5 | yes |
-| n | ss | -40 | 1528.113 | 0.0931 | 16406.4 | yes |
-| n | ss | 27 | 1181.410 | 0.1297 | 9105.9 | yes |
-| n | ss | 125 | 928.589 | 1.2995 | 714.6 | yes |
+| n | tt | 125 | 1138.069 | 5.8212 | 195.5 | yes |
+| n | ss | -40 | 1528.113 | 0.0931 | 16406.1 | yes |
+| n | ss | 27 | 1181.410 | 0.1297 | 9105.8 | yes |
+| n | ss | 125 | 928.589 | 1.2996 | 714.5 | yes |
 | n | ff | -40 | 2039.697 | 0.9745 | 2093.0 | yes |
-| n | ff | 27 | 1629.663 | 2.2516 | 723.8 | yes |
-| n | ff | 125 | 1439.088 | 25.6481 | 56.1 | yes |
+| n | ff | 27 | 1629.663 | 2.2517 | 723.8 | yes |
+| n | ff | 125 | 1439.088 | 25.6482 | 56.1 | yes |
 | p | tt | -40 | 5053.520 | 0.3993 | 12654.9 | yes |
 | p | tt | 27 | 4097.468 | 0.8020 | 5109.3 | yes |
 | p | tt | 125 | 3100.583 | 17.1309 | 181.0 | yes |
@@ -114,7 +114,7 @@ chains, an input edge every 250 ps), block quiet power from the leakage bench.
 
 | quantity | NMOS side | PMOS side | both | block | both / block |
 |---|---|---|---|---|---|
-| area (um2) | 364 | 624 | 988 | 1078 | 91.6 % |
+| area (um2) | 299 | 624 | 923 | 1078 | 85.6 % |
 | awake power (uW) vs block quiet (uW) | 1.682 | 4.917 | 6.598 | 0.00642 | 1.03e+05 % |
 | awake power (uW) vs block switching (uW) | 1.682 | 4.917 | 6.598 | 1628.5 | 0.41 % |
 | sleep power (nW) vs block quiet (nW) | 0.656 | 0.962 | 1.618 | 6.424 | 25 % |

@@ -8,6 +8,7 @@
 #pragma once
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "devices/mos.h"
@@ -16,16 +17,21 @@
 namespace yabis::cells {
 
 struct SensorDevice {
+  SensorDevice(std::string name_, devices::MosType type_, geom::Coord w_, geom::Coord l_,
+               std::string d_, std::string g_, std::string s_, std::string b_,
+               std::string after_ = "", bool upper_ = false)
+      : name(std::move(name_)), type(type_), w(w_), l(l_), d(std::move(d_)), g(std::move(g_)),
+        s(std::move(s_)), b(std::move(b_)), after(std::move(after_)), upper(upper_) {}
   std::string name;             // schematic name (M9, MR1...), for the landmarks
-  devices::MosType type = devices::MosType::N;
-  geom::Coord w = 0, l = 130;
+  devices::MosType type;
+  geom::Coord w, l;
   std::string d, g, s, b;       // nets; b is the rail's net or the monitored bulk
   // Optional: placed no further left than this (earlier) device's source column, so that a
   // device of one row can sit beside a long device of the other.
   std::string after;
   // An NMOS drawn in the PMOS row, in a gap of its NWell (bulk: the substrate, VSS): a long
   // NMOS beside the PMOS row's short devices instead of lengthening the NMOS row.
-  bool upper = false;
+  bool upper;
 };
 
 struct SensorSpec {

@@ -122,7 +122,7 @@ characterisation about four times sooner than that pinned run.
 | structures (issue 5): DRC / LVS / extracted sims (18) / faults (8) | 29-64 s / 8-21 s / 3-11 s each / 2-65 s each; about 6 CPU-min in all |
 | sensor checks, schematic level (23: 9 proofs, 14 planted faults) | 9.4 CPU-min, 4.7 min wall on 2 jobs |
 | sensor layout (issue 4): yabis + Magic PEX of both sensors | under 2 s |
-| sensor layout checks (29: DRC 17-32 s, LVS 5-8 s, LEF, 5 extracted benches 26-108 s, 18 planted faults 0.5-31 s; 3 jobs, load about 8) | 10.1 CPU-min, 3.6 min wall |
+| sensor layout checks (29: DRC 17-32 s, LVS 5-8 s, LEF, 5 extracted benches 26-108 s, unit test, 16 planted faults 0.5-31 s; 3 jobs, load about 8) | 10.1 CPU-min, 3.6 min wall |
 | `make sensor-layout-heavy` (3 jobs) | 3.1 min wall, 7.9 CPU-min |
 | routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA; 119 logic cells) | about 4.5 min (ORFS 2.5 min, DRC 1 min) under load 12 |
 | kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |

@@ -11,6 +11,7 @@
 #include <string>
 
 #include "blocks/drc_contexts.h"
+#include "blocks/monitored.h"
 #include "blocks/structures.h"
 #include "cells/catalog.h"
 #include "cells/sensor_layout.h"
@@ -66,22 +67,6 @@ int main(int argc, char** argv) {
   }
   std::cout << "yabis: " << row_cells.size() << " row cells written to " << out.string() << "\n";
 
-  // The test chip's structures (issue 5), each in its own GDS, and their LEF. Written after
-  // the cells, so a structure that cannot wire a changed cell fails alone and says why.
-  try {
-    std::vector<const geom::Cell*> structures{
-        &blocks::inverter_chains(lib, blocks::Wells::Isolated),
-        &blocks::inverter_chains(lib, blocks::Wells::TiedToRails), &blocks::ring_oscillator(lib)};
-    for (const auto* s : structures)
-      geom::write_gds(lib, *s, (out / "gds" / (s->name() + ".gds")).string());
-    std::ofstream block_lef(out / "lib" / "yabis_structures.lef");
-    views::write_block_lef(block_lef, structures);
-    std::cout << "yabis: " << structures.size() << " structures written\n";
-  } catch (const std::exception& e) {
-    std::cerr << "yabis: structures failed: " << e.what() << "\n";
-    return 3;
-  }
-
   // The bulk current sensors (issue 4), each in its own GDS, their LEF, and the landmarks
   // the planted-fault scripts cut on copies.
   try {
@@ -110,5 +95,23 @@ int main(int argc, char** argv) {
     std::cerr << "yabis: sensors failed: " << e.what() << "\n";
     return 4;
   }
+  // The test chip's structures (issue 5), each in its own GDS, and their LEF. Written after
+  // the cells, so a structure that cannot wire a changed cell fails alone and says why.
+  try {
+    std::vector<const geom::Cell*> structures{
+        &blocks::inverter_chains(lib, blocks::Wells::Isolated),
+        &blocks::inverter_chains(lib, blocks::Wells::TiedToRails), &blocks::ring_oscillator(lib)};
+    // The monitored block wires the sensors (drawn above) to yb_chains_iso.
+    structures.push_back(&blocks::monitored_block(lib));
+    for (const auto* s : structures)
+      geom::write_gds(lib, *s, (out / "gds" / (s->name() + ".gds")).string());
+    std::ofstream block_lef(out / "lib" / "yabis_structures.lef");
+    views::write_block_lef(block_lef, structures);
+    std::cout << "yabis: " << structures.size() << " structures written\n";
+  } catch (const std::exception& e) {
+    std::cerr << "yabis: structures failed: " << e.what() << "\n";
+    return 3;
+  }
+
   return 0;
 }

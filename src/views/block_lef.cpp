@@ -43,7 +43,8 @@ void write_macro(std::ostream& os, const geom::Cell& c) {
   for (const auto& [name, rects] : pins) {
     const bool power = name == "VDD" || name == "VNW";
     const bool ground = name == "VSS" || name == "VPW";
-    const char* dir = power || ground ? "INOUT" : name.rfind("OUT", 0) == 0 ? "OUTPUT" : "INPUT";
+    const bool out = name.rfind("OUT", 0) == 0 || name.rfind("FLAG", 0) == 0;
+    const char* dir = power || ground ? "INOUT" : out ? "OUTPUT" : "INPUT";
     os << "  PIN " << name << "\n    DIRECTION " << dir << " ;\n    USE "
        << (power ? "POWER" : ground ? "GROUND" : "SIGNAL") << " ;\n    PORT\n      LAYER Metal2 ;\n";
     for (const auto& r : rects) os << "        " << rect_line(r) << "\n";

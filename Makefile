@@ -73,6 +73,8 @@ report: lib
 # extracted by Magic. yabis writes their GDS and $(B)/lib/yabis_structures.lef with the cells.
 STRUCTURES := yb_chains_iso yb_chains_plain yb_ring_iso
 SB := $(B)/structures
+# The monitored block (chains + both sensors; yabis draws it after the sensors).
+STRUCTURES += yb_monitored
 comma := ,
 structures: cells $(STRUCTURES:%=$(SB)/pex/%.done)
 .PRECIOUS: $(SB)/flat/%.gds
@@ -148,6 +150,15 @@ sensor-layout-heavy: sensor-layout
 	  --pex-dir $(SPX) --out $(B)/reports/sensor_layout.md
 update-views-sensors:
 	cp $(B)/lib/yabis_sensors.lef lib/
+
+# monitored-heavy: the whole extracted monitored block at ff x -40/27/125 C as well (CI runs
+# tt and ss), results beside CI's in $(SB)/sim.
+.PHONY: monitored-heavy
+monitored-heavy: structures
+	rc=0; for t in -40 27 125; do $(PY) char/monitored_sim.py \
+	  --netlist $(SB)/pex/yb_monitored/yb_monitored.pex.spice --gds $(B)/gds/yb_monitored.gds \
+	  --corner ff --temp $$t --work $(SB)/sim/work/yb_monitored_ff_$$t \
+	  --json $(SB)/sim/yb_monitored_ff_$$t.json || rc=1; done; exit $$rc
 	cp $(B)/reports/sensor_layout.md reports/
 	mkdir -p reports/sensor/layout && cp $(B)/sensor/layout/*.csv reports/sensor/layout/
 

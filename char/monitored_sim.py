@@ -184,7 +184,7 @@ def main():
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--subckt", default="yb_monitored")
     ap.add_argument("--gds", required=True, help="hierarchical GDS of yb_monitored (well sizes)")
-    ap.add_argument("--corner", choices=["tt", "ss"], required=True)
+    ap.add_argument("--corner", choices=["tt", "ss", "ff"], required=True)
     ap.add_argument("--temp", type=float, required=True)
     ap.add_argument("--only", default="awake,sleep")
     ap.add_argument("--pulses", default=os.path.join(ROOT, "reports/sensor/pulse_amplitudes.csv"))
@@ -194,7 +194,9 @@ def main():
     a.wells = well_junctions.measure(a.gds)
     ports, body, nets = inline_netlist(a.netlist, a.subckt)
     print("victims and wells: %s" % ", ".join("%s = %s" % kv for kv in nets.items()))
-    res, fails = {"corner": a.corner, "temp_c": a.temp, "vdd": VDD}, []
+    res, fails = {"corner": a.corner, "temp_c": a.temp, "vdd": VDD, "wells": a.wells}, []
+    ch = a.wells["chains"]
+    res["cj_pwell_ff"] = 1e15 * well_junctions.cap_dpwdnw(ch["pwell_area_um2"], ch["pwell_perim_um"], VDD)
 
     def expect(ok, what):
         print("%s: %s" % ("PASS" if ok else "FAIL", what), flush=True)

@@ -110,6 +110,7 @@ def all_checks():
     c.append(("xor/kit_cells", "%s flow/xor_kit.py --gds %s/gds/yabis.gds --report %s/xor/xor.csv"
               % (PY, B, B)))
     c += structure_checks()
+    c += monitored_checks()
     # The routed test block (flow/block/run.sh, our library only, kit comparison left to
     # `make block BLOCK_KIT=1`): ORFS, DRC, LVS, OpenSTA at three corners; the run fails
     # unless its LVS also catches a planted fault (two nets of the netlist swapped).
@@ -233,6 +234,35 @@ def structure_checks():
               "%s flow/structure_faults.py wells-tied --structure yb_chains_plain" % PY))
     c.append(("fault/lef-pin/yb_ring_iso",
               "%s flow/structure_faults.py lef-pin --structure yb_ring_iso" % PY))
+    return c
+
+
+def monitored_checks():
+    """The monitored block yb_monitored (chains + both sensors): DRC, LVS with its wells as
+    nets of their own (through the LVS cross-reference: they have no pins), LEF, slot fit,
+    and the extracted bench of the whole block at tt/ss x -40/27/125 C; planted faults."""
+    s, sb = "yb_monitored", B + "/structures"
+    flat = "%s/flat/%s.gds" % (sb, s)
+    c = [("drc/" + s, "%s flow/drc.py --gds %s/gds/%s.gds --top %s --run-dir %s/drc/%s"
+          % (PY, B, s, s, sb, s)),
+         ("lvs/" + s, "%s flow/lvs.py --gds %s --top %s --netlist schematics/structures/%s.cdl "
+          "--run-dir %s/lvs/%s && %s flow/iso_bulk_check.py --lvsdb %s/lvs/%s/%s.lvsdb "
+          "--xref 102,102" % (PY, flat, s, s, sb, s, PY, sb, s, s)),
+         ("views/lef_matches_gds/" + s, "%s flow/lef_gds_check.py --lef %s/lib/yabis_structures.lef "
+          "--gds %s --macros %s" % (PY, B, flat, s)),
+         ("slot/" + s, "%s flow/slot_check.py --gds %s/gds/%s.gds" % (PY, B, s))]
+    net = "%s/pex/%s/%s.pex.spice" % (sb, s, s)
+    for corner in ("tt", "ss"):
+        for temp in (-40, 27, 125):
+            tag = "%s_%s_%d" % (s, corner, temp)
+            c.append(("sim/structures/%s/%s/%d" % (s, corner, temp),
+                      "%s char/monitored_sim.py --netlist %s --gds %s/gds/%s.gds --corner %s "
+                      "--temp %d --work %s/sim/work/%s --json %s/sim/%s.json"
+                      % (PY, net, B, s, corner, temp, sb, tag, sb, tag)))
+    c.append(("fault/monitor-cut/" + s, "%s flow/structure_faults.py monitor-cut --structure %s"
+              % (PY, s)))
+    c.append(("fault/nbulay-shrunk/" + s, "%s flow/structure_faults.py nbulay-shrunk --structure %s"
+              % (PY, s)))
     return c
 
 

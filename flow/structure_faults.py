@@ -11,6 +11,10 @@
         lef_gds_check.py must fail
   structure_faults.py sim-short --structure S --net N --sim "MODE ARGS"  net N of the
         extracted netlist shorted to VSS (10 ohm): structure_sim.py MODE must fail
+  structure_faults.py monitor-cut --structure yb_monitored   the Metal2 wire from the
+        chains' p-well (VPW) to the NMOS sensor's VPW_MON cut where it crosses the channel
+        between them: LVS must fail, and the re-extracted block's bench (char/monitored_sim.py,
+        tt 27 C) must miss the NMOS-side flag
   structure_faults.py wells-tied --structure yb_chains_plain   LVS of the plain copy (wells on
         the rails) through iso_bulk_check.py: it must fail
 """
@@ -37,9 +41,47 @@ def run(args):
     return p.returncode, out
 
 
+def cut_vpw_wire(s, bad):
+    """Removes, from a copy of the flat GDS, the horizontal Metal2 that crosses the channel
+    between the chains and the NMOS sensor (the VPW wire: nothing else runs along it)."""
+    import klayout.db as db
+    hier = db.Layout()
+    hier.read(str(B / "gds" / (s + ".gds")))
+    top = hier.top_cells()[0]
+    box = {i.cell.name: i.bbox() for i in top.each_inst()}
+    y0, y1 = box["yb_chains_iso"].top, box["yb_bbics_n"].bottom
+    ly = db.Layout()
+    ly.read(str(B / "structures" / "flat" / (s + ".gds")))
+    cell = ly.top_cells()[0]
+    shapes = cell.shapes(ly.layer(10, 0))
+    cut = [sh for sh in shapes.each() if sh.bbox().bottom > y0 and sh.bbox().top < y1
+           and sh.bbox().width() > sh.bbox().height()]
+    if len(cut) != 1:
+        raise ValueError("expected one horizontal Metal2 in the channel, found %d" % len(cut))
+    where = str(cut[0].dbbox())
+    shapes.erase(cut[0])
+    cell.write(str(bad))
+    return "VPW wire cut: Metal2 %s removed (um)" % where
+
+
+def monitor_cut(s, work, bad):
+    print(cut_vpw_wire(s, bad))
+    rc_l, out_l = run([HERE / "lvs.py", "--gds", bad, "--top", s, "--netlist",
+                       ROOT / "schematics" / "structures" / (s + ".cdl"), "--run-dir", work / "lvs"])
+    rc_p, out_p = run([HERE / "pex.py", "--gds", bad, "--top", s, "--out-dir", work / "pex"])
+    rc_s, out_s = run([ROOT / "char" / "monitored_sim.py", "--netlist",
+                       work / "pex" / (s + ".pex.spice"), "--gds", B / "gds" / (s + ".gds"),
+                       "--corner", "tt", "--temp", "27", "--only", "awake", "--work", work / "sim"])
+    lvs_ok = rc_l != 0
+    sim_ok = rc_p == 0 and rc_s != 0 and "FAIL: NMOS-side pulse" in out_s
+    print("LVS %s, bench %s" % ("CAUGHT" if lvs_ok else "MISSED", "CAUGHT" if sim_ok else "MISSED"))
+    return 0 if lvs_ok and sim_ok else 1
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("fault", choices=["nbulay-shrunk", "slot-oversize", "lef-pin", "sim-short", "wells-tied"])
+    ap.add_argument("fault", choices=["nbulay-shrunk", "slot-oversize", "lef-pin", "sim-short", "wells-tied",
+                                          "monitor-cut"])
     ap.add_argument("--structure", required=True)
     ap.add_argument("--net", default="OUT")
     ap.add_argument("--sim", default="", help="the structure_sim.py arguments after the netlist")
@@ -80,6 +122,8 @@ def main():
         ok = rc != 0 and "FAIL" in out
         print("%s: output stuck at VSS" % ("CAUGHT" if ok else "MISSED"))
         return 0 if ok else 1
+    if a.fault == "monitor-cut":
+        return monitor_cut(s, work, bad)
     if a.fault == "wells-tied":
         rc0, _ = run([HERE / "lvs.py", "--gds", B / "structures" / "flat" / (s + ".gds"),
                       "--top", s, "--netlist", ROOT / "schematics" / "structures" / (s + ".cdl"),

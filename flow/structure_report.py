@@ -17,6 +17,63 @@ def load(path):
     return json.loads(p.read_text()) if p.is_file() else None
 
 
+def monitored_section(sim):
+    """The whole monitored block, extracted together (char/monitored_sim.py JSON)."""
+    L = ["", "## Monitored block (yb_monitored: the chains + yb_bbics_n + yb_bbics_p), extracted", "",
+         "yb_chains_iso (mirrored) between yb_bbics_p below and yb_bbics_n above; VPW (the "
+         "isolated p-well) and VNW (NWell, ring and nBuLay) are internal nets, biased from the "
+         "pads VBN / VBP through the sensors' ties; SLEEP and RESET are shared, FLAG_N_SIDE and "
+         "FLAG_P_SIDE are pins. One Magic extraction of the whole block; the well junctions Magic "
+         "does not extract are added from the drawn wells (char/well_junctions.py). VDD 1.2 V at "
+         "every corner, as the sensors were calibrated; calibrated pulses of "
+         "reports/sensor/pulse_amplitudes.csv into C0N1 (NMOS side) and from the NWell into C0N2 "
+         "(PMOS side). Response: fault start to FLAG at VDD/2 (must be within 20 ns). Well step: "
+         "the largest move of the well within the window. Switching: 100 input edges in 10 ns, "
+         "all chains in phase.", "",
+         "| corner | T (°C) | NMOS pulse (µA) | FLAG_N_SIDE | VPW step (mV) | PMOS pulse (µA) | "
+         "FLAG_P_SIDE | VNW step (mV) | after RESET (V) | switching: flags max (V), VPW / VNW "
+         "moved (mV) | SLEEP: flags max (V) | all |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+
+    def resp(v):
+        return "never" if v is None else ("%.2f ns" % v if v < 20 else "late (%.1f ns)" % v)
+    for c, label in CORNERS + (("ff", "ff, 1.20 V"),):
+        for t in TEMPS:
+            j = sim("yb_monitored", c, t)
+            if not j:
+                if c != "ff":
+                    L.append("| %s | %d | missing |" % (c, t) + " |" * 10)
+                continue
+            L.append("| %s | %d | %.1f | %s | %.1f | %.1f | %s | %.1f | %.3f | %.3f, %.1f / %.1f | "
+                     "%.3f | %s |" % (
+                         c, t, j["ipk_n_ua"], resp(j.get("response_n_ns")), j["vpw_step_mv"],
+                         j["ipk_p_ua"], resp(j.get("response_p_ns")), j["vnw_step_mv"],
+                         j["flags_after_reset_v"], j["switching_flag_max_v"],
+                         j["switching_vpw_mv"], j["switching_vnw_mv"], j["sleep_flag_max_v"],
+                         "pass" if j["pass"] else "**FAIL**"))
+    got = [j for j in (sim("yb_monitored", c, t) for c, _ in CORNERS for t in TEMPS) if j]
+    L.append("")
+    for side, key in (("FLAG_N_SIDE", "response_n_ns"), ("FLAG_P_SIDE", "response_p_ns")):
+        ok = sum(1 for j in got if j.get(key) is not None and j[key] < 20)
+        L.append("- %s set by its calibrated pulse in %d of %d conditions (tt, ss x -40/27/125 C)."
+                 % (side, ok, len(got)))
+    missed = [j for j in got if j.get("response_p_ns") is None or j["response_p_ns"] >= 20]
+    if missed:
+        w = missed[0]["wells"]["chains"]
+        L += ["", "**Finding.** The PMOS-side sensor was calibrated on a schematic load whose "
+              "monitored NWell is 16.5 x 20 µm (about 43 fF), with the isolating ring and nBuLay on "
+              "VDD (schematics/sensors/yb_bbics_load.spice). In the layout the rows' NWell stands on "
+              "the nBuLay: VNW is one net with the ring and the nBuLay (%.1f x %.1f µm to the "
+              "substrate) and meets the p-well through their junction (%.0f fF at 1.2 V, %.0f µm² "
+              "of p-well). The calibrated pulse moves VNW by %.0f-%.0f mV here, and the flag "
+              "misses it at %s." % (
+                  w["nbulay_w_um"], w["nbulay_l_um"], missed[0]["cj_pwell_ff"],
+                  w["pwell_area_um2"], min(j["vnw_step_mv"] for j in got),
+                  max(j["vnw_step_mv"] for j in got),
+                  ", ".join("%s %g °C" % (j["corner"], j["temp_c"]) for j in missed))]
+    return L
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--slot", required=True)
@@ -61,7 +118,7 @@ def main():
           "| structure | corner | " + " | ".join("%d °C" % t for t in TEMPS) + " |",
           "|---|---|" + "---|" * len(TEMPS)]
     for s in names:
-        if s.startswith("yb_ring"):
+        if s.startswith(("yb_ring", "yb_monitored")):
             continue
         for c, label in CORNERS:
             cells = []
@@ -98,9 +155,15 @@ def main():
                     row.append("%.0f MHz" % f if b == "nominal" or not f0 else
                                "%.0f MHz (%+.1f %%)" % (f, 100.0 * (f - f0) / f0))
                 L.append("| %s | %d | %s |" % (label, t, " | ".join(row)))
-    L += ["", "## Not yet here", "",
-          "- The NMOS/PMOS-side sensors wired to VPW/VNW, and the SLEEP, RESET, FLAG and "
-          "bulk-bias reference pins of the monitored block (sensors are built in another branch).",
+    if "yb_monitored" in names:
+        L += monitored_section(sim)
+    L += ["", "## Not yet here", ""]
+    if "yb_monitored" in names and any(
+            j and not j["pass"] for j in (sim("yb_monitored", c, t) for c, _ in CORNERS for t in TEMPS)):
+        L.append("- A PMOS-side sensor calibrated on the block's extracted NWell (the finding above): "
+                 "its design point (reports/sensor/design_point.json) comes from a load that is not "
+                 "the layout.")
+    L += [
           "- The shift-register chain of flip-flops (flip-flops are built in another branch).",
           "- Magic's capacitances may be overstated (TOOLCHAIN.md): absolute delays and "
           "frequencies are pessimistic; the bias and temperature shifts are the point.", ""]

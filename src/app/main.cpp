@@ -67,6 +67,22 @@ int main(int argc, char** argv) {
   }
   std::cout << "yabis: " << row_cells.size() << " row cells written to " << out.string() << "\n";
 
+  // The test chip's structures (issue 5), each in its own GDS, and their LEF. Written after
+  // the cells, so a structure that cannot wire a changed cell fails alone and says why.
+  try {
+    std::vector<const geom::Cell*> structures{
+        &blocks::inverter_chains(lib, blocks::Wells::Isolated),
+        &blocks::inverter_chains(lib, blocks::Wells::TiedToRails), &blocks::ring_oscillator(lib)};
+    for (const auto* s : structures)
+      geom::write_gds(lib, *s, (out / "gds" / (s->name() + ".gds")).string());
+    std::ofstream block_lef(out / "lib" / "yabis_structures.lef");
+    views::write_block_lef(block_lef, structures);
+    std::cout << "yabis: " << structures.size() << " structures written\n";
+  } catch (const std::exception& e) {
+    std::cerr << "yabis: structures failed: " << e.what() << "\n";
+    return 3;
+  }
+
   // The bulk current sensors (issue 4), each in its own GDS, their LEF, and the landmarks
   // the planted-fault scripts cut on copies.
   try {
@@ -95,23 +111,17 @@ int main(int argc, char** argv) {
     std::cerr << "yabis: sensors failed: " << e.what() << "\n";
     return 4;
   }
-  // The test chip's structures (issue 5), each in its own GDS, and their LEF. Written after
-  // the cells, so a structure that cannot wire a changed cell fails alone and says why.
-  try {
-    std::vector<const geom::Cell*> structures{
-        &blocks::inverter_chains(lib, blocks::Wells::Isolated),
-        &blocks::inverter_chains(lib, blocks::Wells::TiedToRails), &blocks::ring_oscillator(lib)};
-    // The monitored block wires the sensors (drawn above) to yb_chains_iso.
-    structures.push_back(&blocks::monitored_block(lib));
-    for (const auto* s : structures)
-      geom::write_gds(lib, *s, (out / "gds" / (s->name() + ".gds")).string());
-    std::ofstream block_lef(out / "lib" / "yabis_structures.lef");
-    views::write_block_lef(block_lef, structures);
-    std::cout << "yabis: " << structures.size() << " structures written\n";
-  } catch (const std::exception& e) {
-    std::cerr << "yabis: structures failed: " << e.what() << "\n";
-    return 3;
-  }
 
+  // The monitored block (issue 5) wires the sensors to yb_chains_iso, so it comes after both;
+  // its macro joins the structures' LEF.
+  try {
+    const geom::Cell& m = blocks::monitored_block(lib);
+    geom::write_gds(lib, m, (out / "gds" / (m.name() + ".gds")).string());
+    views::append_block_lef((out / "lib" / "yabis_structures.lef").string(), m);
+    std::cout << "yabis: " << m.name() << " written\n";
+  } catch (const std::exception& e) {
+    std::cerr << "yabis: monitored block failed: " << e.what() << "\n";
+    return 5;
+  }
   return 0;
 }

@@ -1,6 +1,9 @@
 #include "views/block_lef.h"
 
 #include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
 #include <map>
 #include <string>
 
@@ -67,6 +70,20 @@ void write_block_lef(std::ostream& os, const std::vector<const geom::Cell*>& blo
      << "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
   for (const auto* c : blocks) write_macro(os, *c);
   os << "END LIBRARY\n";
+}
+
+void append_block_lef(const std::string& path, const geom::Cell& block) {
+  std::stringstream text;
+  text << std::ifstream(path).rdbuf();
+  std::string s = text.str();
+  const std::string end = "END LIBRARY\n";
+  if (s.size() < end.size() || s.compare(s.size() - end.size(), end.size(), end) != 0)
+    throw std::runtime_error(path + ": no END LIBRARY at its end");
+  s.resize(s.size() - end.size());
+  std::ofstream os(path);
+  os << s;
+  write_macro(os, block);
+  os << end;
 }
 
 }  // namespace yabis::views

@@ -1,6 +1,9 @@
 // The monitored block (issue 5): its pins (no pin on the wells), its three cells, its boundary
 // at the origin inside one pad-pitch slot, and its refusal to draw without the sensors.
+#include <cstdio>
+#include <fstream>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -10,6 +13,7 @@
 #include "cells/catalog.h"
 #include "cells/sensor_layout.h"
 #include "tech/layers.h"
+#include "views/block_lef.h"
 
 using namespace yabis;
 using geom::Rect;
@@ -48,5 +52,26 @@ int main() {
   CHECK(b.x0 == 0 && b.y0 == 0);
   CHECK(b.contains(m.bbox()));
   CHECK(b.width() <= 80000 && b.height() <= 180000);  // one pad-pitch slot (slot_check.py)
+
+  // Its LEF macro is appended to the structures' LEF, before END LIBRARY.
+  const std::string path = "test_monitored_blocks.lef";
+  {
+    std::ofstream os(path);
+    views::write_block_lef(os, {lib.find("yb_chains_iso")});
+  }
+  views::append_block_lef(path, m);
+  std::stringstream text;
+  text << std::ifstream(path).rdbuf();
+  const std::string lef = text.str();
+  CHECK(lef.find("MACRO yb_chains_iso") < lef.find("MACRO yb_monitored"));
+  CHECK(lef.find("MACRO yb_monitored") != std::string::npos);
+  CHECK(lef.size() > 12 && lef.compare(lef.size() - 12, 12, "END LIBRARY\n") == 0);
+  CHECK(lef.find("END LIBRARY") == lef.size() - 12);
+  {
+    std::ofstream os(path);
+    os << "VERSION 5.7 ;\n";
+  }
+  CHECK_THROWS(views::append_block_lef(path, m), std::runtime_error);
+  std::remove(path.c_str());
   return yabis_test::report("test_monitored");
 }

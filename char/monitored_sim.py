@@ -8,11 +8,12 @@ sensors, extracted together by Magic) at one corner and temperature.
 Two decks (VDD 1.2 V at every corner, as the sensors were calibrated; VBN = 0, VBP = VDD):
   awake  RESET 0-1 ns. The calibrated NMOS-side pulse (reports/sensor/pulse_amplitudes.csv,
          char/sensor/fault.py) at 3 ns, out of C0N1 (chain 0, stage 1, NMOS off) into the
-         p-well: FLAG_N_SIDE must rise within 20 ns and stay set, FLAG_P_SIDE stay low. The
-         PMOS-side pulse at 25 ns, out of the NWell into C0N2: FLAG_P_SIDE must rise within
-         20 ns. RESET at 105 ns (80 ns after the last pulse, as char/sensor does it): both
-         flags must fall below 10 % VDD. Then every chain input toggles, 100 input edges in
-         10 ns (all in phase, the well's worst case): both flags must stay below VDD/2.
+         p-well: FLAG_N_SIDE must rise within 20 ns and stay set, FLAG_P_SIDE stay low.
+         RESET 80 ns after the pulse (as char/sensor does it): both flags below 10 % VDD.
+         The PMOS-side pulse 5 ns later, out of the NWell into C0N2: FLAG_P_SIDE must rise
+         within 20 ns and stay set, FLAG_N_SIDE stay low. RESET 80 ns after it: both flags
+         below 10 % VDD. Then every chain input toggles, 100 input edges in 10 ns (all in
+         phase, the well's worst case): both flags must stay below VDD/2.
   sleep  SLEEP high, RESET 0-1 ns, both pulses at 3 ns: both flags must stay below VDD/2.
 The victims and the wells are found in the extracted netlist by connectivity (C0N1 = drain
 of the devices gated by IN0, C0N2 = drain of those gated by C0N1, VPW / VNW = their bulks),
@@ -39,7 +40,9 @@ import well_junctions  # noqa: E402
 
 VDD = 1.2
 T_RESET = 1e-9
-T_FAULT_N, T_FAULT_P = 3e-9, 25e-9
+T_FAULT_N = 3e-9
+T_RESET1 = T_FAULT_N + 80e-9      # the well is back at its tie (12-24 ns time constant)
+T_FAULT_P = T_RESET1 + 5e-9
 WINDOW = 20e-9
 T_RESET2 = T_FAULT_P + 80e-9
 T_SWITCH, SWITCH_PERIOD, SWITCH_EDGES = T_RESET2 + 4e-9, 2e-9, 10   # per input: 100 in all
@@ -146,7 +149,8 @@ def deck(a, body, ports, mode):
         sw = "PULSE(0 %g %g 30p 30p %g %g %d)" % (VDD, T_SWITCH, half - 30e-12, SWITCH_PERIOD,
                                                  SWITCH_EDGES // 2)
         L += ["V%s %s 0 %s" % (p, p, sw) for p in ins]
-        L += ["VSLEEP SLEEP 0 0", "VRESET RESET 0 %s" % pwl((0, T_RESET), (T_RESET2, T_RESET2 + 1e-9))]
+        L += ["VSLEEP SLEEP 0 0", "VRESET RESET 0 %s" % pwl((0, T_RESET), (T_RESET1, T_RESET1 + 1e-9),
+                                                           (T_RESET2, T_RESET2 + 1e-9))]
         L.append(fault.source_line("IFAULTN", "C0N1", "VPW", ipk_n, T_FAULT_N))
         L.append(fault.source_line("IFAULTP", "VNW", "C0N2", ipk_p, T_FAULT_P))
         tstop = T_END_AWAKE
@@ -214,12 +218,19 @@ def main():
             tn = first_cross(t, fn, half, T_RESET + 0.1e-9)
             res["response_n_ns"] = None if tn is None else (tn - T_FAULT_N) * 1e9
             expect(tn is not None and T_FAULT_N < tn < T_FAULT_N + WINDOW and
-                   fn[(t > T_FAULT_N + WINDOW) & (t < T_FAULT_P)].min() > half,
+                   fn[(t > T_FAULT_N + WINDOW) & (t < T_RESET1)].min() > half,
                    "NMOS-side pulse %.1f uA sets FLAG_N_SIDE (%s ns)" % (
                        ipk_n * 1e6, "never" if tn is None else "%.2f" % res["response_n_ns"]))
-            early = fp[(t > T_RESET + 0.1e-9) & (t < T_FAULT_P)].max()
+            early = fp[(t > T_RESET + 0.1e-9) & (t < T_RESET1)].max()
             res["flag_p_before_p_fault_v"] = float(early)
             expect(early < half, "FLAG_P_SIDE stays low through the NMOS-side pulse (max %.3f V)" % early)
+            mid = (t > T_RESET1 + 3e-9) & (t < T_FAULT_P)
+            cl1 = max(fn[mid].max(), fp[mid].max())
+            res["flags_after_reset1_v"] = float(cl1)
+            expect(cl1 < 0.1 * VDD, "RESET clears FLAG_N_SIDE (both flags max %.3f V after it)" % cl1)
+            late = fn[(t > T_FAULT_P) & (t < T_RESET2)].max()
+            res["flag_n_during_p_fault_v"] = float(late)
+            expect(late < half, "FLAG_N_SIDE stays low through the PMOS-side pulse (max %.3f V)" % late)
             tp = first_cross(t, fp, half, T_FAULT_P)
             res["response_p_ns"] = None if tp is None else (tp - T_FAULT_P) * 1e9
             expect(tp is not None and tp < T_FAULT_P + WINDOW and
@@ -229,7 +240,7 @@ def main():
             after = (t > T_RESET2 + 3e-9) & (t < T_SWITCH)
             cl = max(fn[after].max(), fp[after].max())
             res["flags_after_reset_v"] = float(cl)
-            expect(cl < 0.1 * VDD, "RESET clears both flags (max %.3f V after it)" % cl)
+            expect(cl < 0.1 * VDD, "RESET clears FLAG_P_SIDE (both flags max %.3f V after it)" % cl)
             sw = t >= T_SWITCH
             mx = max(fn[sw].max(), fp[sw].max())
             n_edges = 10 * SWITCH_EDGES
@@ -243,7 +254,7 @@ def main():
             expect(mx < half, "no flag while all chains switch (%d input edges; flags max %.3f V, "
                    "VPW moved %.1f mV, VNW %.1f mV)" % (n_edges, mx, res["switching_vpw_mv"],
                                                         res["switching_vnw_mv"]))
-            fs = (t > T_FAULT_N) & (t < T_FAULT_P)
+            fs = (t > T_FAULT_N) & (t < T_RESET1)
             res["vpw_step_mv"] = float(1e3 * (d["v(vpw)"][fs].max() - d["v(vpw)"][t < T_FAULT_N][-1]))
             fs = (t > T_FAULT_P) & (t < T_FAULT_P + WINDOW)
             res["vnw_step_mv"] = float(1e3 * (d["v(vnw)"][t < T_FAULT_P][-1] - d["v(vnw)"][fs].min()))

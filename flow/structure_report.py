@@ -26,14 +26,14 @@ def monitored_section(sim):
          "FLAG_P_SIDE are pins. One Magic extraction of the whole block; the well junctions Magic "
          "does not extract are added from the drawn wells (char/well_junctions.py). VDD 1.2 V at "
          "every corner, as the sensors were calibrated; calibrated pulses of "
-         "reports/sensor/pulse_amplitudes.csv into C0N1 (NMOS side) and from the NWell into C0N2 "
-         "(PMOS side). Response: fault start to FLAG at VDD/2 (must be within 20 ns). Well step: "
+         "reports/sensor/pulse_amplitudes.csv into C0N1 (NMOS side), RESET 80 ns later, then from "
+         "the NWell into C0N2 (PMOS side), RESET 80 ns later. Response: fault start to FLAG at VDD/2 (must be within 20 ns). Well step: "
          "the largest move of the well within the window. Switching: 100 input edges in 10 ns, "
          "all chains in phase.", "",
          "| corner | T (°C) | NMOS pulse (µA) | FLAG_N_SIDE | VPW step (mV) | PMOS pulse (µA) | "
-         "FLAG_P_SIDE | VNW step (mV) | after RESET (V) | switching: flags max (V), VPW / VNW "
+         "FLAG_P_SIDE | VNW step (mV) | other flag during a pulse (V) | after RESET (V) | switching: flags max (V), VPW / VNW "
          "moved (mV) | SLEEP: flags max (V) | all |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
 
     def resp(v):
         return "never" if v is None else ("%.2f ns" % v if v < 20 else "late (%.1f ns)" % v)
@@ -42,13 +42,15 @@ def monitored_section(sim):
             j = sim("yb_monitored", c, t)
             if not j:
                 if c != "ff":
-                    L.append("| %s | %d | missing |" % (c, t) + " |" * 10)
+                    L.append("| %s | %d | missing |" % (c, t) + " |" * 11)
                 continue
-            L.append("| %s | %d | %.1f | %s | %.1f | %.1f | %s | %.1f | %.3f | %.3f, %.1f / %.1f | "
+            L.append("| %s | %d | %.1f | %s | %.1f | %.1f | %s | %.1f | %.3f | %.3f | %.3f, %.1f / %.1f | "
                      "%.3f | %s |" % (
                          c, t, j["ipk_n_ua"], resp(j.get("response_n_ns")), j["vpw_step_mv"],
                          j["ipk_p_ua"], resp(j.get("response_p_ns")), j["vnw_step_mv"],
-                         j["flags_after_reset_v"], j["switching_flag_max_v"],
+                         max(j["flag_p_before_p_fault_v"], j["flag_n_during_p_fault_v"]),
+                         max(j["flags_after_reset1_v"], j["flags_after_reset_v"]),
+                         j["switching_flag_max_v"],
                          j["switching_vpw_mv"], j["switching_vnw_mv"], j["sleep_flag_max_v"],
                          "pass" if j["pass"] else "**FAIL**"))
     got = [j for j in (sim("yb_monitored", c, t) for c, _ in CORNERS for t in TEMPS) if j]

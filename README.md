@@ -75,7 +75,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
   LVS cross-reference: 102 NMOS bulks on VPW, 102 PMOS on VNW, four separate nets),
   `views/lef_matches_gds/yb_monitored`, `slot/yb_monitored`, and
   `sim/structures/yb_monitored/<tt|ss>/<T>` (`char/monitored_sim.py`: the whole block extracted
-  together, the calibrated pulses set the corresponding flag and not the other, RESET clears,
+  together: each calibrated pulse sets its own flag and not the other, RESET clears after each,
   no flag over 100 input edges of all chains, SLEEP holds both flags low). Planted:
   `fault/monitor-cut/yb_monitored` (the VPW wire to the sensor cut: LVS and the re-extracted
   bench must fail), `fault/nbulay-shrunk/yb_monitored` (DRC nmosi.b and LVS).
@@ -132,7 +132,7 @@ characterisation about four times sooner than that pinned run.
 | LVS per cell | 4-15 s |
 | planted faults (7 kinds, 40 instances) | 1-30 s each |
 | structures (issue 5): DRC / LVS / extracted sims (18) / faults (8) | 29-64 s / 8-21 s / 3-11 s each / 2-65 s each; about 6 CPU-min in all |
-| monitored block yb_monitored (3 jobs): yabis + flatten + Magic PEX / DRC / LVS + well check / 6 whole-block extracted benches / faults monitor-cut, nbulay-shrunk | under 5 s / 25 s / 7 s / 28-31 s each (3.0 CPU-min) / 37 s, 40 s; about 5 CPU-min in all |
+| monitored block yb_monitored (3 jobs): yabis + flatten + Magic PEX / DRC / LVS + well check / 6 whole-block extracted benches / faults monitor-cut, nbulay-shrunk | under 5 s / 25-29 s / 7 s / 34-37 s each (3.6 CPU-min) / 31-37 s, 33-40 s; about 5.5 CPU-min in all |
 | sensor checks, schematic level (23: 9 proofs, 14 planted faults) | 9.4 CPU-min, 4.7 min wall on 2 jobs |
 | sensor layout (issue 4): yabis + Magic PEX of both sensors | under 2 s |
 | sensor layout checks (29: DRC 17-32 s, LVS 5-8 s, LEF, 5 extracted benches 26-108 s, unit test, 16 planted faults 0.5-31 s; 3 jobs, load about 8) | 10.1 CPU-min, 3.6 min wall |

@@ -39,21 +39,21 @@ Frequency at OUT (yb_buf_1, 5 fF). Bulk bias: VPW is the isolated p-well, VNW th
 
 ## Monitored block (yb_monitored: the chains + yb_bbics_n + yb_bbics_p), extracted
 
-yb_chains_iso (mirrored) between yb_bbics_p below and yb_bbics_n above; VPW (the isolated p-well) and VNW (NWell, ring and nBuLay) are internal nets, biased from the pads VBN / VBP through the sensors' ties; SLEEP and RESET are shared, FLAG_N_SIDE and FLAG_P_SIDE are pins. One Magic extraction of the whole block; the well junctions Magic does not extract are added from the drawn wells (char/well_junctions.py). VDD 1.2 V at every corner, as the sensors were calibrated; calibrated pulses of reports/sensor/pulse_amplitudes.csv into C0N1 (NMOS side) and from the NWell into C0N2 (PMOS side). Response: fault start to FLAG at VDD/2 (must be within 20 ns). Well step: the largest move of the well within the window. Switching: 100 input edges in 10 ns, all chains in phase.
+yb_chains_iso (mirrored) between yb_bbics_p below and yb_bbics_n above; VPW (the isolated p-well) and VNW (NWell, ring and nBuLay) are internal nets, biased from the pads VBN / VBP through the sensors' ties; SLEEP and RESET are shared, FLAG_N_SIDE and FLAG_P_SIDE are pins. One Magic extraction of the whole block; the well junctions Magic does not extract are added from the drawn wells (char/well_junctions.py). VDD 1.2 V at every corner, as the sensors were calibrated; calibrated pulses of reports/sensor/pulse_amplitudes.csv into C0N1 (NMOS side), RESET 80 ns later, then from the NWell into C0N2 (PMOS side), RESET 80 ns later. Response: fault start to FLAG at VDD/2 (must be within 20 ns). Well step: the largest move of the well within the window. Switching: 100 input edges in 10 ns, all chains in phase.
 
-| corner | T (°C) | NMOS pulse (µA) | FLAG_N_SIDE | VPW step (mV) | PMOS pulse (µA) | FLAG_P_SIDE | VNW step (mV) | after RESET (V) | switching: flags max (V), VPW / VNW moved (mV) | SLEEP: flags max (V) | all |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 279.9 | 3.53 ns | 65.7 | 365.4 | 7.00 ns | 71.1 | 0.000 | 0.000, 39.8 / 38.6 | 0.004 | pass |
-| tt | 27 | 268.2 | 4.28 ns | 62.0 | 354.1 | 10.30 ns | 67.0 | 0.000 | 0.000, 37.8 / 36.6 | 0.004 | pass |
-| tt | 125 | 261.4 | 5.03 ns | 60.5 | 325.4 | never | 63.4 | 0.002 | 0.003, 37.4 / 37.0 | 0.005 | **FAIL** |
-| ss | -40 | 240.0 | 4.93 ns | 55.2 | 313.2 | never | 59.8 | 0.000 | 0.000, 38.8 / 38.4 | 0.004 | **FAIL** |
-| ss | 27 | 229.4 | 6.08 ns | 51.9 | 302.5 | never | 56.1 | 0.000 | 0.000, 37.2 / 36.6 | 0.005 | **FAIL** |
-| ss | 125 | 223.6 | 8.78 ns | 50.6 | 280.6 | never | 53.4 | 0.000 | 0.000, 36.6 / 36.7 | 0.006 | **FAIL** |
+| corner | T (°C) | NMOS pulse (µA) | FLAG_N_SIDE | VPW step (mV) | PMOS pulse (µA) | FLAG_P_SIDE | VNW step (mV) | other flag during a pulse (V) | after RESET (V) | switching: flags max (V), VPW / VNW moved (mV) | SLEEP: flags max (V) | all |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 279.9 | 3.53 ns | 65.7 | 365.4 | 7.17 ns | 71.1 | 0.001 | 0.000 | 0.000, 39.2 / 38.6 | 0.004 | pass |
+| tt | 27 | 268.2 | 4.28 ns | 62.0 | 354.1 | 9.37 ns | 66.9 | 0.002 | 0.000 | 0.000, 37.4 / 36.6 | 0.004 | pass |
+| tt | 125 | 261.4 | 5.03 ns | 60.5 | 325.4 | 13.42 ns | 63.1 | 0.003 | 0.000 | 0.000, 36.9 / 37.0 | 0.005 | pass |
+| ss | -40 | 240.0 | 4.93 ns | 55.2 | 313.2 | never | 59.7 | 0.002 | 0.000 | 0.000, 39.7 / 38.9 | 0.004 | **FAIL** |
+| ss | 27 | 229.4 | 6.08 ns | 51.9 | 302.5 | never | 55.9 | 0.003 | 0.000 | 0.000, 38.0 / 37.0 | 0.005 | **FAIL** |
+| ss | 125 | 223.6 | 8.78 ns | 50.6 | 280.6 | never | 53.1 | 0.005 | 0.000 | 0.000, 37.2 / 36.9 | 0.006 | **FAIL** |
 
 - FLAG_N_SIDE set by its calibrated pulse in 6 of 6 conditions (tt, ss x -40/27/125 C).
-- FLAG_P_SIDE set by its calibrated pulse in 2 of 6 conditions (tt, ss x -40/27/125 C).
+- FLAG_P_SIDE set by its calibrated pulse in 3 of 6 conditions (tt, ss x -40/27/125 C).
 
-**Finding.** The PMOS-side sensor was calibrated on a schematic load whose monitored NWell is 16.5 x 20 µm (about 43 fF), with the isolating ring and nBuLay on VDD (schematics/sensors/yb_bbics_load.spice). In the layout the rows' NWell stands on the nBuLay: VNW is one net with the ring and the nBuLay (22.3 x 42.8 µm to the substrate) and meets the p-well through their junction (365 fF at 1.2 V, 403 µm² of p-well). The calibrated pulse moves VNW by 53-71 mV here, and the flag misses it at tt 125 °C, ss -40 °C, ss 27 °C, ss 125 °C.
+**Finding.** The PMOS-side sensor was calibrated on a schematic load whose monitored NWell is 16.5 x 20 µm (about 43 fF), with the isolating ring and nBuLay on VDD (schematics/sensors/yb_bbics_load.spice). In the layout the rows' NWell stands on the nBuLay: VNW is one net with the ring and the nBuLay (22.3 x 42.8 µm to the substrate) and meets the p-well through their junction (365 fF at 1.2 V, 403 µm² of p-well). The calibrated pulse moves VNW by 53-71 mV here, and the flag misses it at ss -40 °C, ss 27 °C, ss 125 °C.
 
 ## Not yet here
 

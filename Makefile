@@ -150,6 +150,8 @@ sensor-layout-heavy: sensor-layout
 	  --pex-dir $(SPX) --out $(B)/reports/sensor_layout.md
 update-views-sensors:
 	cp $(B)/lib/yabis_sensors.lef lib/
+	cp $(B)/reports/sensor_layout.md reports/
+	mkdir -p reports/sensor/layout && cp $(B)/sensor/layout/*.csv reports/sensor/layout/
 
 # monitored-heavy: the whole extracted monitored block at ff x -40/27/125 C as well (CI runs
 # tt and ss), results beside CI's in $(SB)/sim.
@@ -159,8 +161,6 @@ monitored-heavy: structures
 	  --netlist $(SB)/pex/yb_monitored/yb_monitored.pex.spice --gds $(B)/gds/yb_monitored.gds \
 	  --corner ff --temp $$t --work $(SB)/sim/work/yb_monitored_ff_$$t \
 	  --json $(SB)/sim/yb_monitored_ff_$$t.json || rc=1; done; exit $$rc
-	cp $(B)/reports/sensor_layout.md reports/
-	mkdir -p reports/sensor/layout && cp $(B)/sensor/layout/*.csv reports/sensor/layout/
 
 # Routed test block (flow/block/run.sh): ORFS on our library, DRC, LVS, STA -> reports/block.md.
 # BLOCK_KIT=1 adds the same Verilog routed with the kit's library, for the comparison.

@@ -10,6 +10,7 @@
 #include <string>
 
 #include "blocks/drc_contexts.h"
+#include "blocks/shift_register.h"
 #include "blocks/structures.h"
 #include "cells/catalog.h"
 #include "geom/gds_writer.h"
@@ -68,7 +69,8 @@ int main(int argc, char** argv) {
   try {
     std::vector<const geom::Cell*> structures{
         &blocks::inverter_chains(lib, blocks::Wells::Isolated),
-        &blocks::inverter_chains(lib, blocks::Wells::TiedToRails), &blocks::ring_oscillator(lib)};
+        &blocks::inverter_chains(lib, blocks::Wells::TiedToRails), &blocks::ring_oscillator(lib),
+        &blocks::shift_register(lib)};
     for (const auto* s : structures)
       geom::write_gds(lib, *s, (out / "gds" / (s->name() + ".gds")).string());
     std::ofstream block_lef(out / "lib" / "yabis_structures.lef");

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <map>
+#include <stdexcept>
 
 #include "blocks/m2_wiring.h"
 #include "blocks/pins.h"
@@ -64,13 +65,13 @@ void draw_substrate_ring(Cell& c, const Rect& outer) {
   }
 }
 
-// Metal2 columns of the taps' VNW / VPW pins, by x centre: taps in a column of rows abut,
-// so their pins form one column per x.
+// Metal2 columns of the taps' VNW / VPW pins (end taps and any inside a row), by x centre:
+// taps in a column of rows abut, so their pins form one column per x.
 std::map<Coord, Rect> tap_columns(const BlockCore& core, const std::string& pin) {
   std::map<Coord, Rect> cols;
   for (const auto& row : core.placed)
-    for (const Placed* p : {&row.front(), &row.back()})
-      for (const auto& s : pins_of(*p->cell, p->xf))
+    for (const Placed& p : row)
+      for (const auto& s : pins_of(*p.cell, p.xf))
         if (s.name == pin && s.metal == tech::Metal2) {
           auto [it, fresh] = cols.try_emplace(s.rect.center().x, s.rect);
           if (!fresh) it->second = it->second.united(s.rect);
@@ -121,9 +122,12 @@ Rect finish_block(Cell& block, const BlockCore& core, Wells wells) {
         block.add_rect(tech::Metal2, Rect(x - h2, y - kM2End, x + h2, y + kM2End));
       }
     }
-    return place_at_origin(block, Rect(0, 0, W, top).grown(kCoreMargin));
+    const Coord ym = std::max(kCoreMargin, core.pin_margin);
+    return place_at_origin(block, Rect(-kCoreMargin, -ym, W + kCoreMargin, top + ym));
   }
 
+  if (core.pin_margin > kCoreMargin)
+    throw std::logic_error("finish_block: a pin margin is drawn only around plain wells");
   // Isolated: VNW columns run down to a bar below the rows, VPW columns up to a bar above.
   auto bar = [&](const std::map<Coord, Rect>& cols, Coord y, const char* name) {
     for (const auto& [x, col] : cols)

@@ -16,6 +16,9 @@ struct BlockCore {
   int rows = 0;
   geom::Coord width = 0;
   std::vector<std::vector<Placed>> placed;
+  // Room below and above the rows for the block's own pins (plain wells only); the frame's
+  // margin when smaller.
+  geom::Coord pin_margin = 0;
 };
 
 // Draws the frame around the core into `block`: VDD strap (Metal2, left) and VSS strap

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <stdexcept>
 
+#include "blocks/pins.h"
 #include "cells/row_cell.h"
 #include "devices/contacts.h"
 #include "tech/layers.h"
@@ -89,6 +90,18 @@ Rect pin_stub(Cell& cell, const PinAccess& pin, Coord y_wish, const std::string&
   const Rect r(c.x - h, c.y - kStubHalf, c.x + h, c.y + kStubHalf);
   cells::add_metal2_pin(cell, r, name);
   return r;
+}
+
+PinAccess pin_access(const std::vector<Placed>& row, size_t i, const char* name) {
+  PinAccess a;
+  a.pin = pin_rect(*row[i].cell, row[i].xf, name, tech::Metal1);
+  for (size_t j = i > 0 ? i - 1 : 0; j <= i + 1 && j < row.size(); ++j)
+    for (const auto& r : row[j].cell->flat_rects(tech::Metal1)) {
+      const Rect t = row[j].xf.apply(r);
+      // Shapes joined to the pin count too: a landing near them would leave a notch.
+      if (!a.pin.contains(t)) a.keepout.push_back(t);
+    }
+  return a;
 }
 
 }  // namespace yabis::blocks

@@ -4,6 +4,7 @@
 #pragma once
 #include <string>
 #include <vector>
+#include "blocks/rows.h"
 #include "geom/cell.h"
 
 namespace yabis::blocks {
@@ -18,6 +19,9 @@ struct PinAccess {
   Rect pin;
   std::vector<Rect> keepout;
 };
+
+// Pin `name` of row[i], with the Metal1 of row[i] and its neighbours as keepout.
+PinAccess pin_access(const std::vector<Placed>& row, size_t i, const char* name);
 
 // Via1 in the pin at the height nearest `y_wish` (shifted sideways by at most the landing's
 // overhang) where its Metal1 landing stays within the pin's height and M1.b from the

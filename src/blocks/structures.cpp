@@ -22,19 +22,6 @@ const Cell& need(geom::Library& lib, const char* name) {
   return *c;
 }
 
-// Pin `name` of row[i], with the Metal1 of row[i] and its neighbours as keepout.
-PinAccess access(const std::vector<Placed>& row, size_t i, const char* name) {
-  PinAccess a;
-  a.pin = pin_rect(*row[i].cell, row[i].xf, name, tech::Metal1);
-  for (size_t j = i > 0 ? i - 1 : 0; j <= i + 1 && j < row.size(); ++j)
-    for (const auto& r : row[j].cell->flat_rects(tech::Metal1)) {
-      const Rect t = row[j].xf.apply(r);
-      // Shapes joined to the pin count too: a landing near them would leave a notch.
-      if (!a.pin.contains(t)) a.keepout.push_back(t);
-    }
-  return a;
-}
-
 Coord mid_y(const PinAccess& p) { return (p.pin.y0 + p.pin.y1) / 2; }
 
 }  // namespace
@@ -51,12 +38,12 @@ Cell& inverter_chains(geom::Library& lib, Wells wells) {
     const auto& row = core.placed.back();
     // row[0] and row.back() are taps; the inverters are row[1..kChainLength].
     for (int i = 1; i < kChainLength; ++i) {
-      const PinAccess a = access(row, i + 1, "A");
-      connect_pins(block, access(row, i, "Y"), a, mid_y(a));
+      const PinAccess a = pin_access(row, i + 1, "A");
+      connect_pins(block, pin_access(row, i, "Y"), a, mid_y(a));
     }
-    const PinAccess in = access(row, 1, "A");
+    const PinAccess in = pin_access(row, 1, "A");
     pin_stub(block, in, mid_y(in), "IN" + std::to_string(r));
-    pin_stub(block, access(row, kChainLength, "Y"), mid_y(access(row, kChainLength, "A")),
+    pin_stub(block, pin_access(row, kChainLength, "Y"), mid_y(pin_access(row, kChainLength, "A")),
              "OUT" + std::to_string(r));
   }
   for (const auto& p : core.placed[0]) core.width += cells::cell_width(*p.cell);
@@ -79,22 +66,22 @@ Cell& ring_oscillator(geom::Library& lib) {
   const auto& row = core.placed[0];
   // row: tap, NAND (1), inverters (2 .. kRingInverters + 1), buffer, tap.
   const size_t g = 1, last = 1 + kRingInverters, out = 2 + kRingInverters;
-  const PinAccess b = access(row, g, "B");
+  const PinAccess b = pin_access(row, g, "B");
   // The NAND's B and Y pins are too close for two Metal2 wires side by side, so its output
   // leaves above B and the feedback arrives from below B (M2.b apart from B's via).
   const Coord above_b = b.pin.y1 + rule::M2_b + rule::M2_a;
   const Coord below_b = b.pin.y0 - rule::M2_b - rule::M2_a;
-  connect_pins(block, access(row, g, "Y"), access(row, g + 1, "A"), above_b);
+  connect_pins(block, pin_access(row, g, "Y"), pin_access(row, g + 1, "A"), above_b);
   for (size_t i = g + 1; i < last; ++i) {
-    const PinAccess a = access(row, i + 1, "A");
-    connect_pins(block, access(row, i, "Y"), a, mid_y(a));
+    const PinAccess a = pin_access(row, i + 1, "A");
+    connect_pins(block, pin_access(row, i, "Y"), a, mid_y(a));
   }
-  const PinAccess buf_a = access(row, out, "A");
-  connect_pins(block, access(row, last, "Y"), buf_a, mid_y(buf_a));
-  connect_pins(block, access(row, last, "Y"), b, below_b);
-  const PinAccess en = access(row, g, "A");
+  const PinAccess buf_a = pin_access(row, out, "A");
+  connect_pins(block, pin_access(row, last, "Y"), buf_a, mid_y(buf_a));
+  connect_pins(block, pin_access(row, last, "Y"), b, below_b);
+  const PinAccess en = pin_access(row, g, "A");
   pin_stub(block, en, mid_y(en), "EN");
-  pin_stub(block, access(row, out, "X"), mid_y(buf_a), "OUT");
+  pin_stub(block, pin_access(row, out, "X"), mid_y(buf_a), "OUT");
   for (const auto& p : row) core.width += cells::cell_width(*p.cell);
   finish_block(block, core, Wells::Isolated);
   return block;

@@ -15,6 +15,8 @@ inline constexpr Layer Metal1_text{8, 25};  // LVS reads pin names here
 inline constexpr Layer Metal2{10, 0};
 inline constexpr Layer Metal2_pin{10, 2};
 inline constexpr Layer Metal2_text{10, 25};
+inline constexpr Layer Via2{29, 0};
+inline constexpr Layer Metal3{30, 0};
 inline constexpr Layer pSD{14, 0};
 inline constexpr Layer Via1{19, 0};
 inline constexpr Layer NWell{31, 0};

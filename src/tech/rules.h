@@ -38,6 +38,16 @@ inline constexpr Coord M2_b = 210;
 inline constexpr Coord M2_c = 5;      // Metal2 side enclosure of Via1
 inline constexpr Coord M2_c1 = 50;    // Metal2 end-cap enclosure of Via1
 inline constexpr double M2_d_um2 = 0.144;
+// Via2 (kit Vn.*) and Metal3 (kit Mn.*, as Metal2)
+inline constexpr Coord V2_a = 190;    // exact size
+inline constexpr Coord V2_b = 220;
+inline constexpr Coord V2_c = 5;      // Metal2 side enclosure of Via2
+inline constexpr Coord V2_c1 = 50;    // Metal2 end-cap enclosure of Via2
+inline constexpr Coord M3_a = 200;
+inline constexpr Coord M3_b = 210;
+inline constexpr Coord M3_c = 5;      // Metal3 side enclosure of Via2
+inline constexpr Coord M3_c1 = 50;    // Metal3 end-cap enclosure of Via2
+inline constexpr double M3_d_um2 = 0.144;
 // pSD
 inline constexpr Coord pSD_a = 310;
 inline constexpr Coord pSD_b = 310;

@@ -28,6 +28,9 @@ std::map<std::string, std::vector<Rect>> block_pins(const geom::Cell& c) {
   return pins;
 }
 
+// Outputs: the chains' and ring's OUT<k>, the shift register's scan-out Q.
+bool is_output(const std::string& name) { return name.rfind("OUT", 0) == 0 || name == "Q"; }
+
 Rect boundary_of(const geom::Cell& c) {
   for (const auto& s : c.shapes())
     if (s.layer == tech::prBoundary) return s.poly.bbox();
@@ -43,7 +46,7 @@ void write_macro(std::ostream& os, const geom::Cell& c) {
   for (const auto& [name, rects] : pins) {
     const bool power = name == "VDD" || name == "VNW";
     const bool ground = name == "VSS" || name == "VPW";
-    const char* dir = power || ground ? "INOUT" : name.rfind("OUT", 0) == 0 ? "OUTPUT" : "INPUT";
+    const char* dir = power || ground ? "INOUT" : is_output(name) ? "OUTPUT" : "INPUT";
     os << "  PIN " << name << "\n    DIRECTION " << dir << " ;\n    USE "
        << (power ? "POWER" : ground ? "GROUND" : "SIGNAL") << " ;\n    PORT\n      LAYER Metal2 ;\n";
     for (const auto& r : rects) os << "        " << rect_line(r) << "\n";
@@ -55,6 +58,12 @@ void write_macro(std::ostream& os, const geom::Cell& c) {
     for (const auto& [name, rects] : pins)
       for (const auto& p : rects) is_pin |= p.contains(r);
     if (!is_pin) os << "      " << rect_line(r) << "\n";
+  }
+  // Metal3 (the shift register's long wires) only where a block draws it.
+  const auto m3 = c.flat_rects(tech::Metal3);
+  if (!m3.empty()) {
+    os << "    LAYER Metal3 ;\n";
+    for (const auto& r : m3) os << "      " << rect_line(r) << "\n";
   }
   os << "  END\nEND " << c.name() << "\n\n";
 }

@@ -71,7 +71,7 @@ report: lib
 
 # The test chip's structures (issue 5): flattened with their own pin texts only (LVS, PEX),
 # extracted by Magic. yabis writes their GDS and $(B)/lib/yabis_structures.lef with the cells.
-STRUCTURES := yb_chains_iso yb_chains_plain yb_ring_iso
+STRUCTURES := yb_chains_iso yb_chains_plain yb_ring_iso yb_shiftreg
 SB := $(B)/structures
 comma := ,
 structures: cells $(STRUCTURES:%=$(SB)/pex/%.done)

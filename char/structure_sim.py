@@ -9,6 +9,10 @@
       [--bias NAME:VPW:VNW_OFFSET ...]  EN rises at 1 ns; OUT must stay still before it and
       oscillate after (at least three periods between 2 and 8 ns). Prints the frequency for each bulk bias (VPW in V; VNW = VDD + offset).
 
+  structure_sim.py shiftreg --netlist N --subckt S --corner tt|ss --temp T --devices NMOS,PMOS
+      [--period NS] [--stages N]  PRBS pattern through the chain, asynchronous reset of every
+      stage (char/shiftreg_bench.py).
+
 The netlist must hold the stated device counts (a misread well would drop devices).
 Supplies: VDD at the corner's voltage (tt 1.20 V, ss 1.08 V, as the Liberty corners), VSS 0;
 VNW = VDD and VPW = 0 unless biased. --json writes the numbers.
@@ -26,6 +30,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
+import shiftreg_bench  # noqa: E402
 
 LOAD_FF = 5.0  # each output drives this (a pad buffer input is larger; the ring has a buffer)
 
@@ -136,7 +141,7 @@ def ring(ports, vdd):
 def main():
     global ARGS
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("mode", choices=["chains", "ring"])
+    ap.add_argument("mode", choices=["chains", "ring", "shiftreg"])
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--subckt", required=True)
     ap.add_argument("--corner", choices=["tt", "ss"], required=True)
@@ -144,6 +149,8 @@ def main():
     ap.add_argument("--devices", required=True, help="expected NMOS,PMOS counts")
     ap.add_argument("--bias", action="append", default=[],
                     help="NAME:VPW:VNW_OFFSET (ring); names fbb*/rbb* are checked for direction")
+    ap.add_argument("--period", type=float, default=1.0, help="shiftreg: CLK period (ns)")
+    ap.add_argument("--stages", type=int, default=16, help="shiftreg: chain length")
     ap.add_argument("--step", help="ngspice tran step (caps the internal step)")
     ap.add_argument("--work", required=True)
     ap.add_argument("--json")
@@ -158,7 +165,11 @@ def main():
         return 1
     _, ports = C.read_subckt_ports(ARGS.netlist, ARGS.subckt)
     vdd = C.CORNERS[ARGS.corner]["vdd"]
-    rc, res = (chains if ARGS.mode == "chains" else ring)(ports, vdd)
+    if ARGS.mode == "shiftreg":
+        rc, res = shiftreg_bench.run(ARGS, header(ARGS.corner, ARGS.temp), simulate, ports, vdd,
+                                     ARGS.stages)
+    else:
+        rc, res = (chains if ARGS.mode == "chains" else ring)(ports, vdd)
     if ARGS.json:
         C.write_json(ARGS.json, {"structure": ARGS.subckt, "corner": ARGS.corner,
                                  "temp_c": ARGS.temp, "vdd": vdd, "pass": rc == 0, "result": res})

@@ -176,7 +176,7 @@ def sensor_checks():
 
 # The test chip's structures (issue 5): name -> (isolated bulk?, NMOS, PMOS in the schematic).
 STRUCTURES = {"yb_chains_iso": (True, 100, 100), "yb_chains_plain": (False, 100, 100),
-              "yb_ring_iso": (True, 14, 14)}
+              "yb_ring_iso": (True, 14, 14), "yb_shiftreg": (False, 234, 234)}
 # Ring bulk bias points: name:VPW:VNW offset from VDD (forward = towards conduction).
 RING_BIAS = ["nominal:0:0", "fbb:0.3:-0.3", "rbb:-0.3:0.3", "fbb_n:0.3:0", "rbb_n:-0.3:0"]
 
@@ -198,7 +198,8 @@ def structure_checks():
         c.append(("views/lef_matches_gds/" + s, "%s flow/lef_gds_check.py --lef "
                   "%s/lib/yabis_structures.lef --gds %s --macros %s" % (PY, B, flat, s)))
         net = "%s/pex/%s/%s.pex.spice" % (sb, s, s)
-        mode = "ring" if s.startswith("yb_ring") else "chains"
+        mode = ("ring" if s.startswith("yb_ring") else
+                "shiftreg" if s.startswith("yb_shiftreg") else "chains")
         extra = "".join(" --bias " + b for b in RING_BIAS) if mode == "ring" else ""
         for corner in ("tt", "ss"):
             for temp in (-40, 27, 125):
@@ -231,6 +232,14 @@ def structure_checks():
               % (PY, sb)))
     c.append(("fault/wells-tied/yb_chains_plain",
               "%s flow/structure_faults.py wells-tied --structure yb_chains_plain" % PY))
-    c.append(("fault/lef-pin/yb_ring_iso",
-              "%s flow/structure_faults.py lef-pin --structure yb_ring_iso" % PY))
+    for s in ("yb_ring_iso", "yb_shiftreg"):
+        c.append(("fault/lef-pin/" + s,
+                  "%s flow/structure_faults.py lef-pin --structure %s" % (PY, s)))
+    # The shift register: one stage cut from the previous must fail LVS and the extracted
+    # simulation; Metal3 (new with it) closer than M3.b must fail DRC.
+    c.append(("fault/stage-cut/yb_shiftreg",
+              "%s flow/structure_faults.py stage-cut --structure yb_shiftreg "
+              "--sim 'shiftreg --corner tt --temp 27 --devices 234,234'" % PY))
+    c.append(("fault/metal3-gap/yb_shiftreg",
+              "%s flow/structure_faults.py metal3-gap --structure yb_shiftreg" % PY))
     return c

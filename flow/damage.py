@@ -258,3 +258,39 @@ def cover_pin_metal2(gds, top, pin, out):
     cell.shapes(_layer(ly, (10, 0))).insert(shape.bbox())
     _write(cell, out)
     return "Metal2 %s over pin %s" % (shape.bbox(), pin)
+
+
+VIA1 = (19, 0)
+
+
+def cut_flop_input(gds, top, out, flop="yb_dfrrq_1", pin="D", index=5):
+    """Cut one stage of a chain from the previous: delete the block's own Via1 on pin `pin`
+    of the index-th `flop` instance (ordered by row, then x) in the hierarchical `top`.
+    The hierarchy is kept (the cell pins name the spot); flatten the copy afterwards."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise ValueError("cell %s not in %s" % (top, gds))
+    insts = sorted((i for i in cell.each_inst() if i.cell.name == flop),
+                   key=lambda i: (i.trans.disp.y, i.trans.disp.x))
+    if len(insts) <= index:
+        raise ValueError("%s holds %d %s, no instance %d" % (top, len(insts), flop, index))
+    inst = insts[index]
+    child = inst.cell
+    pts = _label_points(ly, child, pin)
+    pins = db.Region(child.shapes(_layer(ly, (8, 2))))
+    shape = db.Region([p for p in pins.each() if any(p.inside(pt) for pt in pts)])
+    if shape.is_empty():
+        raise ValueError("%s has no pin shape %s" % (flop, pin))
+    shape.transform(inst.trans)
+    vi = _layer(ly, VIA1)
+    doomed = [s for s in cell.shapes(vi).each() if not (db.Region(s.polygon) & shape).is_empty()]
+    if not doomed:
+        raise RuntimeError("no Via1 of %s on %s pin %s" % (top, flop, pin))
+    for s in doomed:
+        cell.shapes(vi).erase(s)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return "removed %d Via1 on %s of %s #%d at %s: the stage is cut from the previous one" % (
+        len(doomed), pin, flop, index, inst.trans.disp)

@@ -11,6 +11,11 @@
         lef_gds_check.py must fail
   structure_faults.py sim-short --structure S --net N --sim "MODE ARGS"  net N of the
         extracted netlist shorted to VSS (10 ohm): structure_sim.py MODE must fail
+  structure_faults.py stage-cut --structure yb_shiftreg --sim "MODE ARGS"   the block's Via1
+        on one flip-flop's D removed (that stage cut from the previous one): LVS must fail,
+        and structure_sim.py MODE on the extracted damaged layout must FAIL
+  structure_faults.py metal3-gap --structure S   a Metal3 box 0.10 um from a Metal3 wire:
+        DRC must name M3.b
   structure_faults.py wells-tied --structure yb_chains_plain   LVS of the plain copy (wells on
         the rails) through iso_bulk_check.py: it must fail
 """
@@ -39,7 +44,8 @@ def run(args):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("fault", choices=["nbulay-shrunk", "slot-oversize", "lef-pin", "sim-short", "wells-tied"])
+    ap.add_argument("fault", choices=["nbulay-shrunk", "slot-oversize", "lef-pin", "sim-short",
+                                          "wells-tied", "stage-cut", "metal3-gap"])
     ap.add_argument("--structure", required=True)
     ap.add_argument("--net", default="OUT")
     ap.add_argument("--sim", default="", help="the structure_sim.py arguments after the netlist")
@@ -79,6 +85,46 @@ def main():
                       ["--netlist", bad_net] + a.sim.split()[1:] + ["--work", work / "sim"])
         ok = rc != 0 and "FAIL" in out
         print("%s: output stuck at VSS" % ("CAUGHT" if ok else "MISSED"))
+        return 0 if ok else 1
+    if a.fault == "stage-cut":
+        cut = work / (s + "_cut.gds")
+        print(damage.cut_flop_input(B / "gds" / (s + ".gds"), s, cut))
+        rc, _ = run([HERE / "flatten.py", "--gds", cut, "--top", s, "--out", bad,
+                     "--top-texts-only"])
+        if rc:
+            return 1
+        rc_l, _ = run([HERE / "lvs.py", "--gds", bad, "--top", s, "--netlist",
+                       ROOT / "schematics" / "structures" / (s + ".cdl"), "--run-dir", work / "lvs"])
+        rc_p, _ = run([HERE / "pex.py", "--gds", bad, "--top", s, "--out-dir", work / "pex"])
+        if rc_p:
+            print("PEX of the damaged layout failed: nothing to simulate")
+            return 1
+        rc_s, out_s = run([ROOT / "char" / "structure_sim.py"] + a.sim.split()[:1] +
+                          ["--netlist", work / "pex" / (s + ".pex.spice"), "--subckt", s] +
+                          a.sim.split()[1:] + ["--work", work / "sim"])
+        lvs_ok, sim_ok = rc_l != 0, rc_s != 0 and "FAIL" in out_s
+        print("LVS %s, sim %s" % ("CAUGHT" if lvs_ok else "MISSED", "CAUGHT" if sim_ok else "MISSED"))
+        return 0 if lvs_ok and sim_ok else 1
+    if a.fault == "metal3-gap":
+        import klayout.db as db
+        ly = db.Layout()
+        ly.read(str(B / "structures" / "flat" / (s + ".gds")))
+        m3 = db.Region(ly.top_cells()[0].begin_shapes_rec(ly.layer(30, 0))).merged()
+        if m3.is_empty():
+            print("no Metal3 in %s" % s)
+            return 1
+        # a box 0.10 um (below M3.b 0.21) outside the longest horizontal Metal3 edge (the
+        # interior lies right of an edge: below one running +x, above one running -x)
+        e = max((e for e in m3.edges().each() if e.dy() == 0), key=lambda e: e.length())
+        x0, x1, y, gap, w = min(e.p1.x, e.p2.x), max(e.p1.x, e.p2.x), e.p1.y, 100, 300
+        box = (db.Box(x0, y + gap, x1, y + gap + w) if e.dx() > 0 else
+               db.Box(x0, y - gap - w, x1, y - gap))
+        dbox = box.to_dtype(ly.dbu)
+        print(damage.add_box(B / "structures" / "flat" / (s + ".gds"), s, (30, 0),
+                             (dbox.left, dbox.bottom, dbox.right, dbox.top), bad))
+        rc, out = run([HERE / "drc.py", "--gds", bad, "--top", s, "--run-dir", work / "drc"])
+        ok = rc != 0 and "M3.b" in out
+        print("%s: Metal3 closer than M3.b" % ("CAUGHT" if ok else "MISSED"))
         return 0 if ok else 1
     if a.fault == "wells-tied":
         rc0, _ = run([HERE / "lvs.py", "--gds", B / "structures" / "flat" / (s + ".gds"),

@@ -13,7 +13,7 @@ CORNERS := tt,ss,ff
 LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
 
 .PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean \
-        structures structure-sims structure-report structure-png \
+        structures structure-sims structure-report structure-png shiftreg-fmax \
         sensor-typ sensor-heavy sensor-publish block
 
 all: report structures
@@ -91,7 +91,14 @@ structure-report: structure-sims
 	mkdir -p $(B)/reports
 	$(PY) flow/slot_check.py $(STRUCTURES:%=--gds $(B)/gds/%.gds) --csv $(SB)/slot.csv
 	$(PY) flow/structure_report.py --slot $(SB)/slot.csv --sim-dir $(SB)/sim \
-	  --lvs-dir $(SB)/lvs --drc-dir $(SB)/drc --out $(B)/reports/structures.md
+	  --lvs-dir $(SB)/lvs --drc-dir $(SB)/drc --fmax $(SB)/shiftreg_fmax.json \
+	  --out $(B)/reports/structures.md
+
+# Shortest passing CLK period of the extracted shift register at tt 27 C and ss 125 C
+# (heavy, not in CI; structure-report includes it when present).
+shiftreg-fmax: structures
+	$(PY) char/shiftreg_fmax.py --netlist $(SB)/pex/yb_shiftreg/yb_shiftreg.pex.spice \
+	  --work $(SB)/fmax --json $(SB)/shiftreg_fmax.json --jobs $(JOBS)
 
 # A picture of each structure (KLayout, batch mode): $(B)/png/<structure>.png, not committed.
 structure-png: cells

@@ -23,6 +23,7 @@ def main():
     ap.add_argument("--sim-dir", required=True)
     ap.add_argument("--lvs-dir", required=True)
     ap.add_argument("--drc-dir", required=True)
+    ap.add_argument("--fmax", help="char/shiftreg_fmax.py JSON (reported when present)")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     slots = list(csv.DictReader(open(a.slot)))
@@ -61,7 +62,7 @@ def main():
           "| structure | corner | " + " | ".join("%d °C" % t for t in TEMPS) + " |",
           "|---|---|" + "---|" * len(TEMPS)]
     for s in names:
-        if s.startswith("yb_ring"):
+        if not s.startswith("yb_chains"):
             continue
         for c, label in CORNERS:
             cells = []
@@ -98,10 +99,57 @@ def main():
                     row.append("%.0f MHz" % f if b == "nominal" or not f0 else
                                "%.0f MHz (%+.1f %%)" % (f, 100.0 * (f - f0) / f0))
                 L.append("| %s | %d | %s |" % (label, t, " | ".join(row)))
+    for s in names:
+        if not s.startswith("yb_shiftreg"):
+            continue
+        j0 = next((sim(s, c, t) for c, _ in CORNERS for t in TEMPS if sim(s, c, t)), None)
+        r0 = j0["result"] if j0 else {}
+        L += ["", "## Shift register (yb_shiftreg: %s x yb_dfrrq_1, scan chain), extracted" % (
+                  r0.get("stages", "missing")), "",
+              "Clock tree: CLK drives two yb_buf_4, each clocking the eight flip-flops of a row "
+              "pair (Metal3 line on the pair's shared rail). Pattern: RESET_B, then the 16-bit "
+              "PRBS7 %s and 16 ones shifted in, scan-out Q checked before every clock (0 for the "
+              "first 15, the pattern from clock 16 on); a RESET_B pulse with every stage at 1, "
+              "then 16 clocks of D = 1 (Q must stay 0 for 15 clocks). CLK period %s ns (%s "
+              "clocks), Q loaded with 5 fF. CLK->Q is from the CLK pin (through the buffer); "
+              "leaf skew is between the two buffers' outputs, leaf->Q from the later leaf to Q "
+              "(the time a launched bit takes against the other leaf's capture edge: the hold "
+              "margin before the flip-flop's own hold time)." % (
+                  r0.get("pattern", "missing"), r0.get("period_ns", "missing"),
+                  r0.get("clocks", "missing")), "",
+              "Planted faults the suite must catch: one flip-flop's D via removed (that stage "
+              "cut from the previous one) fails LVS and this simulation on the extracted "
+              "damaged layout (`fault/stage-cut/yb_shiftreg`); a Metal3 box 0.10 µm from a "
+              "wire fails DRC M3.b (`fault/metal3-gap/yb_shiftreg`).", "",
+              "| corner | T (°C) | result | CLK->Q (ps) | leaf skew (ps) | leaf->Q (ps) |",
+              "|---|---|---|---|---|---|"]
+        for c, label in CORNERS:
+            for t in TEMPS:
+                j = sim(s, c, t)
+                if not j:
+                    L.append("| %s | %d | missing | | | |" % (label, t))
+                    continue
+                r = j["result"]
+                f = lambda k: "%.0f" % r[k] if k in r else "missing"
+                L.append("| %s | %d | %s | %s-%s | %s | %s |" % (
+                    label, t, "pass" if j["pass"] else "**FAIL**", f("clk_to_q_ps_min"),
+                    f("clk_to_q_ps_max"), "%.1f" % r["leaf_skew_ps_max"] if "leaf_skew_ps_max"
+                    in r else "missing", f("leaf_to_q_ps_min")))
+        fm = load(a.fmax) if a.fmax else None
+        if fm:
+            L += ["", "Shortest CLK period that passes the same test (`make shiftreg-fmax`, "
+                  "periods tried %s ns, longest first):" % ", ".join("%g" % p for p in
+                                                                    fm["periods_tried_ns"]), ""]
+            for r in fm["result"]:
+                L.append("- %s, %d °C: %s%s" % (
+                    r["corner"], r["temp_c"],
+                    "%g ns (%.0f MHz)" % (r["shortest_pass_ns"], 1e3 / r["shortest_pass_ns"])
+                    if r["shortest_pass_ns"] else "none passed",
+                    "; fails at %g ns" % r["first_fail_ns"] if r["first_fail_ns"] else
+                    "; no period tried failed"))
     L += ["", "## Not yet here", "",
           "- The NMOS/PMOS-side sensors wired to VPW/VNW, and the SLEEP, RESET, FLAG and "
           "bulk-bias reference pins of the monitored block (sensors are built in another branch).",
-          "- The shift-register chain of flip-flops (flip-flops are built in another branch).",
           "- Magic's capacitances may be overstated (TOOLCHAIN.md): absolute delays and "
           "frequencies are pessimistic; the bias and temperature shifts are the point.", ""]
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)

@@ -21,7 +21,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `src/tech` | SG13G2 layers by kit name (`layers.h`), rules by kit rule name (`rules.h`: `M1_b` is M1.b), row frame |
 | `src/devices` | MOS primitive owning the front-end rules, contacts, Via1 |
 | `src/cells` | row cells: frame, `GateBuilder` (track-grid logic cells), one file per family; `catalog.cpp` lists them |
-| `src/blocks` | DRC contexts (each cell between taps; the abutment array); the test structures: rows of cells, Metal2 wiring on the cells' pin names, the block frame (supply straps, isolated p-well or wells tied to the rails), inverter chains, ring oscillator |
+| `src/blocks` | DRC contexts (each cell between taps; the abutment array); the test structures: rows of cells, Metal2 wiring on the cells' pin names, the block frame (supply straps, isolated p-well or wells tied to the rails), inverter chains, ring oscillator, shift register (`shift_register.cpp`: Metal3 over the flip-flops' Metal2, vias searched inside pins by `via_stack.cpp`) |
 | `src/views` | LEF writers: row cells (a pin is all the Metal1 of its net, `src/cells/pin_nets.h`), and the structures as CLASS BLOCK (pins read from the layout's pin shapes) |
 | `schematics/` | hand-written CDL per cell; `schematics/structures/` for the structures (the LVS context ctx_<cell> = tap, cell, tap is a wrapper written at run time by `flow/lvs_context_cdl.py` around them) |
 | `models/` | Verilog model per cell |
@@ -42,9 +42,9 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `char` | NLDM 7x7 tables on the extracted netlists at tt/ss/ff (`build/char`) |
 | `lib` | `build/lib/yabis_<corner>.lib` |
 | `report` | `build/reports/kit_comparison.md` |
-| `structures` | `build/structures/flat/<s>.gds` (flattened, the block's own pin texts only) and `build/structures/pex/<s>/` (Magic) for yb_chains_iso, yb_chains_plain, yb_ring_iso; part of `all` |
+| `structures` | `build/structures/flat/<s>.gds` (flattened, the block's own pin texts only) and `build/structures/pex/<s>/` (Magic) for yb_chains_iso, yb_chains_plain, yb_ring_iso, yb_shiftreg; part of `all` |
 | `structure-sims` | the structures' DRC, LVS and every extracted simulation of the suite (tt/ss x -40/27/125 C), through `flow/run_checks.py --only` (comma-separated filters) |
-| `structure-report` | `build/reports/structures.md`: sizes, slot fit, DRC/LVS, chain delays, ring frequency per temperature and bulk bias |
+| `structure-report` | `build/reports/structures.md`: sizes, slot fit, DRC/LVS, chain delays, ring frequency per temperature and bulk bias, shift-register timing |
 | `structure-png` | `build/png/<structure>.png` (KLayout batch rendering; not committed) |
 | `update-views` | copies the regenerated LEF (cells and structures), Liberty and reports into `lib/` and `reports/` (after a deliberate change) |
 | `sensor-typ` | sensor calibration X = 1..10 at tt 27 C, design point, report and plot (`build/sensor/typ`, about 30 CPU-min) |
@@ -63,7 +63,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 - `views/via1_access`: every signal pin of the flip-flops holds a Via1 Metal1 landing (0.29 x 0.21) inside its pin shape whose Metal2 landing keeps M2.b and whose via keeps V1.b from the cell's own Metal2/Via1 (`flow/via1_access.py`).
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
-- Structures (`flow/checks.py` structure_checks): `drc/<s>`, `lvs/<s>` (flattened; for the isolated ones also `flow/iso_bulk_check.py`: NMOS bulks only on VPW, PMOS bulks only on VNW, apart from VDD/VSS), `views/lef_matches_gds/<s>`, `views/structures_lef_committed`, `slot/structures` (bounding box within one pad-pitch slot), `sim/structures/<s>/<tt|ss>/<T>` (extracted: chains propagate; ring oscillates, starts only with EN, and forward/reverse bulk bias move its frequency the right way). Faults: `fault/nbulay-shrunk/<s>` (DRC nmosi.b and LVS must fail), `fault/slot-oversize`, `fault/lef-pin/yb_ring_iso`, `fault/sim-short/<s>` (an output shorted to VSS in the extracted netlist), `fault/ring-bias-direction` (reverse bias labelled forward), `fault/wells-tied/yb_chains_plain` (the bulk check on the plain copy).
+- Structures (`flow/checks.py` structure_checks): `drc/<s>`, `lvs/<s>` (flattened; for the isolated ones also `flow/iso_bulk_check.py`: NMOS bulks only on VPW, PMOS bulks only on VNW, apart from VDD/VSS), `views/lef_matches_gds/<s>`, `views/structures_lef_committed`, `slot/structures` (bounding box within one pad-pitch slot), `sim/structures/<s>/<tt|ss>/<T>` (extracted: chains propagate; ring oscillates, starts only with EN, and forward/reverse bulk bias move its frequency the right way; shift register: a PRBS pattern appears at scan-out after exactly 16 clocks at 1 ns, and a reset with every stage at 1 clears all 16, `char/shiftreg_bench.py`). Faults: `fault/nbulay-shrunk/<s>` (DRC nmosi.b and LVS must fail), `fault/slot-oversize`, `fault/lef-pin/yb_ring_iso` and `/yb_shiftreg`, `fault/stage-cut/yb_shiftreg` (one flip-flop's D via removed: LVS and the extracted simulation must fail), `fault/metal3-gap/yb_shiftreg` (DRC M3.b), `fault/sim-short/<s>` (an output shorted to VSS in the extracted netlist), `fault/ring-bias-direction` (reverse bias labelled forward), `fault/wells-tied/yb_chains_plain` (the bulk check on the plain copy).
 - `block/routed`: ORFS routes `tests/cases/block/yb_comb.v` (or `yb_block.v` once the flip-flops are in every view) on our library only; the merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `views/pin_access`: `flow/block/pin_access.py` finds a Via1 landing at the centre of every Metal1 signal pin (planted: `fault/pin-access`, yb_nand2_1 B moved towards Y).
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation; also on yb_dffq_1's clk->Q), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
 - `sensor/*`: schematic-level proof of the bulk sensors (`tests/sensor`, design point and pulse

@@ -4,7 +4,7 @@
 longest down, per corner/temperature, and the search stops at the first failure. Heavy
 (about 1.5-3 CPU-min a run); `make shiftreg-fmax`, not part of CI.
 
-  shiftreg_fmax.py --netlist N --conditions tt:27,ss:125 --periods 1,0.8,0.7,0.6,0.5
+  shiftreg_fmax.py --netlist N --conditions tt:27,ss:125 --periods 1,0.8,0.7,0.6,0.5,0.45,0.4,0.35
                    --work DIR --json OUT [--jobs J]
 """
 import argparse
@@ -42,7 +42,7 @@ def main():
     ap.add_argument("--subckt", default="yb_shiftreg")
     ap.add_argument("--devices", default="234,234")
     ap.add_argument("--conditions", default="tt:27,ss:125")
-    ap.add_argument("--periods", default="1,0.8,0.7,0.6,0.5",
+    ap.add_argument("--periods", default="1,0.8,0.7,0.6,0.5,0.45,0.4,0.35",
                     type=lambda s: [float(x) for x in s.split(",")])
     ap.add_argument("--work", required=True)
     ap.add_argument("--json", required=True)

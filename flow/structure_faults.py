@@ -3,8 +3,8 @@
 (exit 0 = caught).
 
   structure_faults.py nbulay-shrunk --structure S   nBuLay shrunk 3 um a side, so it no
-        longer covers the isolated p-well: DRC must name nmosi.b AND LVS must fail (the
-        p-well joins the substrate, tied to VSS)
+        longer covers the isolated p-well: DRC must name nmosi.b AND LVS must fail with
+        the layout's VPW and VSS one net (the p-well joins the substrate, tied to VSS)
   structure_faults.py slot-oversize --structure S   a shape 1 um past the slot's width:
         slot_check.py must fail
   structure_faults.py lef-pin --structure S         the block LEF's VDD pin moved 0.5 um:
@@ -60,7 +60,14 @@ def main():
                            ROOT / "schematics" / "structures" / (s + ".cdl"),
                            "--run-dir", work / "lvs"])
         drc_ok = rc_d != 0 and "nmosi.b" in out_d
-        lvs_ok = rc_l != 0
+        # ... and for the right reason: the layout's VPW is one net with VSS (the substrate).
+        import json
+        import re
+        res = work / "lvs" / "lvs_result.json"
+        text = json.dumps(json.loads(res.read_text())) if res.is_file() else ""
+        merged = bool(re.search(r"net (VPW,VSS|VSS,VPW)/", text))
+        print("LVS %s VPW merged with VSS" % ("shows" if merged else "does NOT show"))
+        lvs_ok = rc_l != 0 and merged
         print("DRC %s, LVS %s" % ("CAUGHT" if drc_ok else "MISSED", "CAUGHT" if lvs_ok else "MISSED"))
         return 0 if drc_ok and lvs_ok else 1
     if a.fault == "lef-pin":

@@ -114,7 +114,9 @@ def main():
               "clocks), Q loaded with 5 fF. CLK->Q is from the CLK pin (through the buffer); "
               "leaf skew is between the two buffers' outputs, leaf->Q from the later leaf to Q "
               "(the time a launched bit takes against the other leaf's capture edge: the hold "
-              "margin before the flip-flop's own hold time)." % (
+              "margin before the flip-flop's own hold time). The extraction is capacitance only, as "
+              "for every structure here: wire resistance, and so the skew along one clock line, "
+              "is not in these numbers." % (
                   r0.get("pattern", "missing"), r0.get("period_ns", "missing"),
                   r0.get("clocks", "missing")), "",
               "Planted faults the suite must catch: one flip-flop's D via removed (that stage "

@@ -1,6 +1,7 @@
 // Metal2 wiring between Metal1 pins of placed cells: a Via1 inside each pin, a horizontal
 // wire at the first pin's via and, when the second pin cannot take a via at that height,
-// a vertical jog over it. Cells draw no Metal2 of their own, so Metal2 is free for blocks.
+// a vertical jog over it. Apart from the flip-flops and the taps' well pins, cells draw no
+// Metal2, so Metal2 is free for blocks of them (over flip-flops see via_stack.h).
 #pragma once
 #include <string>
 #include <vector>

@@ -16,6 +16,9 @@
 // Row hops: at the right (even -> odd row) over the right tap, past the clock line's end;
 // at the left (odd -> even row) straight up from Q, left of the even rail's reset line.
 // Pins: D, CLK, RESET_B below the rows, Q above, each a Metal2 stub under a Via2.
+// Hold: the eight stages of a row pair share one clock net; the one hop between the two
+// leaves (stage 7 -> 8) sees only the skew of two equal buffers with equal loads, which the
+// extracted simulation measures (char/shiftreg_bench.py).
 #include "blocks/shift_register.h"
 
 #include <algorithm>

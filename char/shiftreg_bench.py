@@ -116,7 +116,7 @@ def run(args, header, simulate, ports, vdd, n_stages):
               "VRB RESET_B 0 %s" % pwl(s["rst"], vdd), "CQ Q 0 %gf" % LOAD_FF,
               "XDUT %s %s" % (" ".join(ports), args.subckt)]
     sig = ["CLK", "D", "RESET_B", "Q", "xdut.ckleaf0", "xdut.ckleaf1"]
-    t, v = simulate(lines, "shiftreg", sig, "%gn" % (s["tstop"] * 1e9), args.step or "10p")
+    t, v = simulate(lines, "shiftreg", sig, "%gn" % (s["tstop"] * 1e9), args.step or "20p")
     q = v["Q"]
     bad = []
     for (phase, k, want), ts in zip(s["expect"], s["samples"]):

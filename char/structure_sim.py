@@ -18,7 +18,9 @@ Supplies: VDD at the corner's voltage (tt 1.20 V, ss 1.08 V, as the Liberty corn
 VNW = VDD and VPW = 0 unless biased. --json writes the numbers.
 Default tran steps (cap on the internal step): 10 ps for the chains, 4 ps for the ring. Against
 2 ps / 1 ps (tt, 27 C) they moved chain delays by at most 1.2 ps (0.4 %) and the ring frequency
-by 0.1 %, at a third of the CPU time, so every corner and temperature stays in CI.
+by 0.1 %, at a third of the CPU time, so every corner and temperature stays in CI. Shift
+register: 20 ps; against 10 ps (ss, -40 C) CLK->Q moved by 1 ps (0.2 %), skew and leaf->Q not
+at all, at 64 % of the CPU time (116 s against 182 s).
 """
 import argparse
 import json
@@ -172,7 +174,8 @@ def main():
         rc, res = (chains if ARGS.mode == "chains" else ring)(ports, vdd)
     if ARGS.json:
         C.write_json(ARGS.json, {"structure": ARGS.subckt, "corner": ARGS.corner,
-                                 "temp_c": ARGS.temp, "vdd": vdd, "pass": rc == 0, "result": res})
+                                 "temp_c": ARGS.temp, "vdd": vdd, "pass": rc == 0, "result": res,
+                                 "devices_nmos_pmos": list(got)})
     return rc
 
 

@@ -106,8 +106,9 @@ def main():
         r0 = j0["result"] if j0 else {}
         L += ["", "## Shift register (yb_shiftreg: %s x yb_dfrrq_1, scan chain), extracted" % (
                   r0.get("stages", "missing")), "",
-              "The extracted netlist holds 234 NMOS and 234 PMOS (checked by the simulation); "
-              "LVS above counts each yb_buf_4's four parallel output fingers as one device.", "",
+              "The extracted netlist holds %s NMOS and %s PMOS (checked by the simulation); "
+              "LVS above counts each yb_buf_4's four parallel output fingers as one device." % tuple(
+                  (j0 or {}).get("devices_nmos_pmos", ["missing", "missing"])), "",
               "Clock tree: CLK drives two yb_buf_4, each clocking the eight flip-flops of a row "
               "pair (Metal3 line on the pair's shared rail). Pattern: RESET_B, then the 16-bit "
               "PRBS7 %s and 16 ones shifted in, scan-out Q checked before every clock (0 for the "

@@ -45,6 +45,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `structures` | `build/structures/flat/<s>.gds` (flattened, the block's own pin texts only) and `build/structures/pex/<s>/` (Magic) for yb_chains_iso, yb_chains_plain, yb_ring_iso, yb_shiftreg; part of `all` |
 | `structure-sims` | the structures' DRC, LVS and every extracted simulation of the suite (tt/ss x -40/27/125 C), through `flow/run_checks.py --only` (comma-separated filters) |
 | `structure-report` | `build/reports/structures.md`: sizes, slot fit, DRC/LVS, chain delays, ring frequency per temperature and bulk bias, shift-register timing |
+| `shiftreg-fmax` | shortest CLK period at which the extracted yb_shiftreg passes its whole test, tt 27 C and ss 125 C (`build/structures/shiftreg_fmax.json`, heavy, not in CI; `structure-report` includes it) |
 | `structure-png` | `build/png/<structure>.png` (KLayout batch rendering; not committed) |
 | `update-views` | copies the regenerated LEF (cells and structures), Liberty and reports into `lib/` and `reports/` (after a deliberate change) |
 | `sensor-typ` | sensor calibration X = 1..10 at tt 27 C, design point, report and plot (`build/sensor/typ`, about 30 CPU-min) |

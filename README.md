@@ -105,6 +105,8 @@ characterisation about four times sooner than that pinned run.
 | LVS per cell | 4-15 s |
 | planted faults (7 kinds, 40 instances) | 1-30 s each |
 | structures (issue 5): DRC / LVS / extracted sims (18) / faults (8) | 29-64 s / 8-21 s / 3-11 s each / 2-65 s each; about 6 CPU-min in all |
+| shift register yb_shiftreg (issue 5; 2 jobs, machine loaded): DRC / LVS / extracted sims (6) / faults stage-cut, metal3-gap, lef-pin | 20-29 s / 6-7 s / 59-110 s each, about 7 CPU-min for the six / 71 s, 22-30 s, 0.6 s |
+| `make shiftreg-fmax` (11 extracted runs, 2 jobs) | 290 s wall, 453 CPU-s |
 | sensor checks, schematic level (23: 9 proofs, 14 planted faults) | 9.4 CPU-min, 4.7 min wall on 2 jobs |
 | routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA; 119 logic cells) | about 4.5 min (ORFS 2.5 min, DRC 1 min) under load 12 |
 | kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |

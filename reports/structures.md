@@ -47,12 +47,12 @@ Planted faults the suite must catch: one flip-flop's D via removed (that stage c
 
 | corner | T (°C) | result | CLK->Q (ps) | leaf skew (ps) | leaf->Q (ps) |
 |---|---|---|---|---|---|
-| tt, 1.20 V | -40 | pass | 376-397 | 0.1 | 275 |
-| tt, 1.20 V | 27 | pass | 382-403 | 0.1 | 279 |
-| tt, 1.20 V | 125 | pass | 394-417 | 0.1 | 285 |
-| ss, 1.08 V | -40 | pass | 609-644 | 0.3 | 451 |
-| ss, 1.08 V | 27 | pass | 606-642 | 0.4 | 447 |
-| ss, 1.08 V | 125 | pass | 601-639 | 0.4 | 441 |
+| tt, 1.20 V | -40 | pass | 376-398 | 0.1 | 276 |
+| tt, 1.20 V | 27 | pass | 382-404 | 0.1 | 279 |
+| tt, 1.20 V | 125 | pass | 394-419 | 0.1 | 286 |
+| ss, 1.08 V | -40 | pass | 608-645 | 0.3 | 451 |
+| ss, 1.08 V | 27 | pass | 605-642 | 0.4 | 448 |
+| ss, 1.08 V | 125 | pass | 601-640 | 0.4 | 441 |
 
 Shortest CLK period that passes the same test (`make shiftreg-fmax`, periods tried 1, 0.8, 0.7, 0.6, 0.5, 0.45, 0.4, 0.35 ns, longest first):
 

@@ -13,7 +13,7 @@ CORNERS := tt,ss,ff
 LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
 
 .PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean \
-        structures structure-sims structure-report structure-png shiftreg-fmax \
+        structures structure-sims structure-report structure-png shiftreg-fmax shiftreg-rc \
         sensor-typ sensor-heavy sensor-publish block
 
 all: report structures
@@ -91,8 +91,19 @@ structure-report: structure-sims
 	mkdir -p $(B)/reports
 	$(PY) flow/slot_check.py $(STRUCTURES:%=--gds $(B)/gds/%.gds) --csv $(SB)/slot.csv
 	$(PY) flow/structure_report.py --slot $(SB)/slot.csv --sim-dir $(SB)/sim \
-	  --lvs-dir $(SB)/lvs --drc-dir $(SB)/drc --fmax $(SB)/shiftreg_fmax.json \
+	  --lvs-dir $(SB)/lvs --drc-dir $(SB)/drc --fmax $(SB)/shiftreg_fmax.json --rc-dir $(SB)/sim_rc \
 	  --out $(B)/reports/structures.md
+
+# The same shift-register test on an R+C extraction (wire resistance: skew along the clock
+# lines), tt 27 C and ss 125 C; heavy (about 4 CPU-min a run), not in CI.
+SR_RC := $(SB)/pex_rc/yb_shiftreg
+shiftreg-rc: structures
+	$(PY) flow/pex.py --gds $(SB)/flat/yb_shiftreg.gds --top yb_shiftreg --out-dir $(SR_RC) \
+	  --resistance > /dev/null
+	printf 'tt 27\nss 125\n' | xargs -P $(JOBS) -L 1 sh -c '$(PY) char/structure_sim.py shiftreg \
+	  --netlist $(SR_RC)/yb_shiftreg.pex.spice --subckt yb_shiftreg --corner $$0 --temp $$1 \
+	  --devices 234,234 --no-skew --work $(SB)/sim_rc/work_$$0_$$1 \
+	  --json $(SB)/sim_rc/yb_shiftreg_$$0_$$1.json'
 
 # Shortest passing CLK period of the extracted shift register at tt 27 C and ss 125 C
 # (heavy, not in CI; structure-report includes it when present).

@@ -99,8 +99,9 @@ def run(args, header, simulate, ports, vdd, n_stages):
     T = args.period * 1e-9
     s = schedule(n_stages, T)
     text = open(args.netlist).read()
-    leaves = leaf_nets(text, 16)
-    if len(leaves) != 2:
+    # An R+C extraction splits the leaves into many nodes: --no-skew leaves them unprobed.
+    leaves = [] if args.no_skew else leaf_nets(text, 16)
+    if len(leaves) != 2 and not args.no_skew:
         print("shiftreg: FAIL, expected two clock-tree leaves (nets gating 16 devices), found %s"
               % (leaves or "none"))
         return 1, {}
@@ -115,7 +116,7 @@ def run(args, header, simulate, ports, vdd, n_stages):
               "VCLK CLK 0 %s" % pwl(s["clk"], vdd), "VD D 0 %s" % pwl(s["d"], vdd),
               "VRB RESET_B 0 %s" % pwl(s["rst"], vdd), "CQ Q 0 %gf" % LOAD_FF,
               "XDUT %s %s" % (" ".join(ports), args.subckt)]
-    sig = ["CLK", "D", "RESET_B", "Q", "xdut.ckleaf0", "xdut.ckleaf1"]
+    sig = ["CLK", "D", "RESET_B", "Q"] + ["xdut.ckleaf%d" % k for k in range(len(leaves))]
     t, v = simulate(lines, "shiftreg", sig, "%gn" % (s["tstop"] * 1e9), args.step or "20p")
     q = v["Q"]
     bad = []
@@ -132,16 +133,16 @@ def run(args, header, simulate, ports, vdd, n_stages):
         bad.append("reset pulse with all stages at 1: Q %.2f V" % rq)
     half = vdd / 2
     ck = crossings(t, v["CLK"], half, True)
-    l0 = crossings(t, v["xdut.ckleaf0"], half, True)
-    l1 = crossings(t, v["xdut.ckleaf1"], half, True)
+    l0 = crossings(t, v["xdut.ckleaf0"], half, True) if leaves else ck
+    l1 = crossings(t, v["xdut.ckleaf1"], half, True) if leaves else ck
     qe = np.sort(np.concatenate([crossings(t, q, half, True), crossings(t, q, half, False)]))
     res = {"stages": n_stages, "period_ns": args.period, "clocks": len(s["edges"]),
            "pattern": "".join(map(str, s["bits"][:N_PRBS]))}
     if len(ck) == len(l0) == len(l1) == len(s["edges"]):
-        skew = np.abs(l0 - l1)
         later = np.maximum(l0, l1)
-        res["leaf_skew_ps_max"] = float(skew.max() * 1e12)
-        res["clk_to_leaf_ps"] = float(np.mean(np.minimum(l0, l1) - ck) * 1e12)
+        if leaves:
+            res["leaf_skew_ps_max"] = float(np.abs(l0 - l1).max() * 1e12)
+            res["clk_to_leaf_ps"] = float(np.mean(np.minimum(l0, l1) - ck) * 1e12)
         # Q moves after a rising edge: delay from CLK and from the later leaf (the
         # capture side of the one stage that crosses from one leaf to the other)
         cq, lq = [], []
@@ -153,7 +154,8 @@ def run(args, header, simulate, ports, vdd, n_stages):
         if cq:
             res["clk_to_q_ps_min"] = float(min(cq) * 1e12)
             res["clk_to_q_ps_max"] = float(max(cq) * 1e12)
-            res["leaf_to_q_ps_min"] = float(min(lq) * 1e12)
+            if leaves:
+                res["leaf_to_q_ps_min"] = float(min(lq) * 1e12)
     else:
         bad.append("clock leaves did not switch with every CLK edge (%d CLK, %d / %d leaf)"
                    % (len(ck), len(l0), len(l1)))
@@ -162,9 +164,12 @@ def run(args, header, simulate, ports, vdd, n_stages):
     if bad:
         print("shiftreg: FAIL (%d of %d checks)" % (len(bad), len(s["expect"]) + 2))
         return 1, res
-    print("shiftreg %s %g C, T = %g ns: %d-bit pattern %s out after %d clocks, reset clears all "
-          "%d stages; CLK->Q %.0f..%.0f ps, leaf skew %.1f ps, later leaf->Q %.0f ps"
-          % (args.corner, args.temp, args.period, N_PRBS, res["pattern"], n_stages, n_stages,
-             res.get("clk_to_q_ps_min", float("nan")), res.get("clk_to_q_ps_max", float("nan")),
-             res.get("leaf_skew_ps_max", float("nan")), res.get("leaf_to_q_ps_min", float("nan"))))
+    msg = ("shiftreg %s %g C, T = %g ns: %d-bit pattern %s out after %d clocks, reset clears "
+           "all %d stages; CLK->Q %.0f..%.0f ps" % (
+               args.corner, args.temp, args.period, N_PRBS, res["pattern"], n_stages, n_stages,
+               res.get("clk_to_q_ps_min", float("nan")), res.get("clk_to_q_ps_max", float("nan"))))
+    if leaves:
+        msg += ", leaf skew %.1f ps, later leaf->Q %.0f ps" % (
+            res.get("leaf_skew_ps_max", float("nan")), res.get("leaf_to_q_ps_min", float("nan")))
+    print(msg)
     return 0, res

@@ -10,7 +10,7 @@
       oscillate after (at least three periods between 2 and 8 ns). Prints the frequency for each bulk bias (VPW in V; VNW = VDD + offset).
 
   structure_sim.py shiftreg --netlist N --subckt S --corner tt|ss --temp T --devices NMOS,PMOS
-      [--period NS] [--stages N]  PRBS pattern through the chain, asynchronous reset of every
+      [--period NS] [--stages N] [--no-skew]  PRBS pattern through the chain, asynchronous reset of every
       stage (char/shiftreg_bench.py).
 
 The netlist must hold the stated device counts (a misread well would drop devices).
@@ -153,6 +153,8 @@ def main():
                     help="NAME:VPW:VNW_OFFSET (ring); names fbb*/rbb* are checked for direction")
     ap.add_argument("--period", type=float, default=1.0, help="shiftreg: CLK period (ns)")
     ap.add_argument("--stages", type=int, default=16, help="shiftreg: chain length")
+    ap.add_argument("--no-skew", action="store_true",
+                    help="shiftreg: do not probe the clock leaves (R+C netlists split them)")
     ap.add_argument("--step", help="ngspice tran step (caps the internal step)")
     ap.add_argument("--work", required=True)
     ap.add_argument("--json")

@@ -24,6 +24,7 @@ def main():
     ap.add_argument("--lvs-dir", required=True)
     ap.add_argument("--drc-dir", required=True)
     ap.add_argument("--fmax", help="char/shiftreg_fmax.py JSON (reported when present)")
+    ap.add_argument("--rc-dir", help="shift-register runs on the R+C extraction (reported when present)")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     slots = list(csv.DictReader(open(a.slot)))
@@ -140,6 +141,18 @@ def main():
                     label, t, "pass" if j["pass"] else "**FAIL**", f("clk_to_q_ps_min"),
                     f("clk_to_q_ps_max"), "%.1f" % r["leaf_skew_ps_max"] if "leaf_skew_ps_max"
                     in r else "missing", f("leaf_to_q_ps_min")))
+        rc_runs = [(c, t, load(Path(a.rc_dir) / ("%s_%s_%d.json" % (s, c, t))))
+                   for c, _ in CORNERS for t in TEMPS] if a.rc_dir else []
+        rc_runs = [x for x in rc_runs if x[2]]
+        if rc_runs:
+            L += ["", "The same test on an R+C extraction (`make shiftreg-rc`, Magic extresist; "
+                  "wire resistance included, the leaves then split into many nodes, so no skew):", ""]
+            for c, t, j in rc_runs:
+                r = j["result"]
+                L.append("- %s, %d °C: %s, CLK->Q %s-%s ps" % (
+                    c, t, "pass" if j["pass"] else "**FAIL**",
+                    "%.0f" % r["clk_to_q_ps_min"] if "clk_to_q_ps_min" in r else "missing",
+                    "%.0f" % r["clk_to_q_ps_max"] if "clk_to_q_ps_max" in r else "missing"))
         fm = load(a.fmax) if a.fmax else None
         if fm:
             L += ["", "Shortest CLK period that passes the same test (`make shiftreg-fmax`, "

@@ -46,6 +46,7 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 | `structure-sims` | the structures' DRC, LVS and every extracted simulation of the suite (tt/ss x -40/27/125 C), through `flow/run_checks.py --only` (comma-separated filters) |
 | `structure-report` | `build/reports/structures.md`: sizes, slot fit, DRC/LVS, chain delays, ring frequency per temperature and bulk bias, shift-register timing |
 | `shiftreg-fmax` | shortest CLK period at which the extracted yb_shiftreg passes its whole test, tt 27 C and ss 125 C (`build/structures/shiftreg_fmax.json`, heavy, not in CI; `structure-report` includes it) |
+| `shiftreg-rc` | the same yb_shiftreg test on a Magic R+C extraction (wire resistance) at tt 27 C and ss 125 C (`build/structures/sim_rc/`, heavy, not in CI; `structure-report` includes it) |
 | `structure-png` | `build/png/<structure>.png` (KLayout batch rendering; not committed) |
 | `update-views` | copies the regenerated LEF (cells and structures), Liberty and reports into `lib/` and `reports/` (after a deliberate change) |
 | `sensor-typ` | sensor calibration X = 1..10 at tt 27 C, design point, report and plot (`build/sensor/typ`, about 30 CPU-min) |
@@ -107,6 +108,7 @@ characterisation about four times sooner than that pinned run.
 | structures (issue 5): DRC / LVS / extracted sims (18) / faults (8) | 29-64 s / 8-21 s / 3-11 s each / 2-65 s each; about 6 CPU-min in all |
 | shift register yb_shiftreg (issue 5; 2 jobs, machine loaded): DRC / LVS / extracted sims (6) / faults stage-cut, metal3-gap, lef-pin | 20-29 s / 6-7 s / 59-110 s each, about 7 CPU-min for the six / 71 s, 22-30 s, 0.6 s |
 | `make shiftreg-fmax` (11 extracted runs, 2 jobs) | 290 s wall, 453 CPU-s |
+| `make shiftreg-rc` (R+C extraction 1.5 s, two runs on 2 jobs) | about 4.5 min wall; tt 27 C run 213 CPU-s |
 | sensor checks, schematic level (23: 9 proofs, 14 planted faults) | 9.4 CPU-min, 4.7 min wall on 2 jobs |
 | routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA; 119 logic cells) | about 4.5 min (ORFS 2.5 min, DRC 1 min) under load 12 |
 | kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |

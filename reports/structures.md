@@ -54,6 +54,11 @@ Planted faults the suite must catch: one flip-flop's D via removed (that stage c
 | ss, 1.08 V | 27 | pass | 605-642 | 0.4 | 448 |
 | ss, 1.08 V | 125 | pass | 601-640 | 0.4 | 441 |
 
+The same test on an R+C extraction (`make shiftreg-rc`, Magic extresist; wire resistance included, the leaves then split into many nodes, so no skew):
+
+- tt, 27 °C: pass, CLK->Q 378-398 ps
+- ss, 125 °C: pass, CLK->Q 587-620 ps
+
 Shortest CLK period that passes the same test (`make shiftreg-fmax`, periods tried 1, 0.8, 0.7, 0.6, 0.5, 0.45, 0.4, 0.35 ns, longest first):
 
 - tt, 27 °C: 0.5 ns (2000 MHz); fails at 0.45 ns

@@ -3,8 +3,8 @@
 (exit 0 = caught).
 
   structure_faults.py nbulay-shrunk --structure S   nBuLay shrunk 3 um a side, so it no
-        longer covers the isolated p-well: DRC must name nmosi.b AND LVS must fail (the
-        p-well joins the substrate, tied to VSS)
+        longer covers the isolated p-well: DRC must name nmosi.b AND LVS must fail with
+        the layout's VPW and VSS one net (the p-well joins the substrate, tied to VSS)
   structure_faults.py slot-oversize --structure S   a shape 1 um past the slot's width:
         slot_check.py must fail
   structure_faults.py lef-pin --structure S         the block LEF's VDD pin moved 0.5 um:
@@ -15,6 +15,11 @@
         chains' p-well (VPW) to the NMOS sensor's VPW_MON cut where it crosses the channel
         between them: LVS must fail, and the re-extracted block's bench (char/monitored_sim.py,
         tt 27 C) must miss the NMOS-side flag
+  structure_faults.py stage-cut --structure yb_shiftreg --sim "MODE ARGS"   the block's Via1
+        on one flip-flop's D removed (that stage cut from the previous one): LVS must fail,
+        and structure_sim.py MODE on the extracted damaged layout must FAIL
+  structure_faults.py metal3-gap --structure S   a Metal3 box 0.10 um from a Metal3 wire:
+        DRC must name M3.b
   structure_faults.py wells-tied --structure yb_chains_plain   LVS of the plain copy (wells on
         the rails) through iso_bulk_check.py: it must fail
 """
@@ -80,8 +85,8 @@ def monitor_cut(s, work, bad):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("fault", choices=["nbulay-shrunk", "slot-oversize", "lef-pin", "sim-short", "wells-tied",
-                                          "monitor-cut"])
+    ap.add_argument("fault", choices=["nbulay-shrunk", "slot-oversize", "lef-pin", "sim-short",
+                                          "wells-tied", "stage-cut", "metal3-gap", "monitor-cut"])
     ap.add_argument("--structure", required=True)
     ap.add_argument("--net", default="OUT")
     ap.add_argument("--sim", default="", help="the structure_sim.py arguments after the netlist")
@@ -96,7 +101,14 @@ def main():
                            ROOT / "schematics" / "structures" / (s + ".cdl"),
                            "--run-dir", work / "lvs"])
         drc_ok = rc_d != 0 and "nmosi.b" in out_d
-        lvs_ok = rc_l != 0
+        # ... and for the right reason: the layout's VPW is one net with VSS (the substrate).
+        import json
+        import re
+        res = work / "lvs" / "lvs_result.json"
+        text = json.dumps(json.loads(res.read_text())) if res.is_file() else ""
+        merged = bool(re.search(r"net (VPW,VSS|VSS,VPW)/", text))
+        print("LVS %s VPW merged with VSS" % ("shows" if merged else "does NOT show"))
+        lvs_ok = rc_l != 0 and merged
         print("DRC %s, LVS %s" % ("CAUGHT" if drc_ok else "MISSED", "CAUGHT" if lvs_ok else "MISSED"))
         return 0 if drc_ok and lvs_ok else 1
     if a.fault == "lef-pin":
@@ -124,6 +136,46 @@ def main():
         return 0 if ok else 1
     if a.fault == "monitor-cut":
         return monitor_cut(s, work, bad)
+    if a.fault == "stage-cut":
+        cut = work / (s + "_cut.gds")
+        print(damage.cut_flop_input(B / "gds" / (s + ".gds"), s, cut))
+        rc, _ = run([HERE / "flatten.py", "--gds", cut, "--top", s, "--out", bad,
+                     "--top-texts-only"])
+        if rc:
+            return 1
+        rc_l, _ = run([HERE / "lvs.py", "--gds", bad, "--top", s, "--netlist",
+                       ROOT / "schematics" / "structures" / (s + ".cdl"), "--run-dir", work / "lvs"])
+        rc_p, _ = run([HERE / "pex.py", "--gds", bad, "--top", s, "--out-dir", work / "pex"])
+        if rc_p:
+            print("PEX of the damaged layout failed: nothing to simulate")
+            return 1
+        rc_s, out_s = run([ROOT / "char" / "structure_sim.py"] + a.sim.split()[:1] +
+                          ["--netlist", work / "pex" / (s + ".pex.spice"), "--subckt", s] +
+                          a.sim.split()[1:] + ["--work", work / "sim"])
+        lvs_ok, sim_ok = rc_l != 0, rc_s != 0 and "FAIL" in out_s
+        print("LVS %s, sim %s" % ("CAUGHT" if lvs_ok else "MISSED", "CAUGHT" if sim_ok else "MISSED"))
+        return 0 if lvs_ok and sim_ok else 1
+    if a.fault == "metal3-gap":
+        import klayout.db as db
+        ly = db.Layout()
+        ly.read(str(B / "structures" / "flat" / (s + ".gds")))
+        m3 = db.Region(ly.top_cells()[0].begin_shapes_rec(ly.layer(30, 0))).merged()
+        if m3.is_empty():
+            print("no Metal3 in %s" % s)
+            return 1
+        # a box 0.10 um (below M3.b 0.21) outside the longest horizontal Metal3 edge (the
+        # interior lies right of an edge: below one running +x, above one running -x)
+        e = max((e for e in m3.edges().each() if e.dy() == 0), key=lambda e: e.length())
+        x0, x1, y, gap, w = min(e.p1.x, e.p2.x), max(e.p1.x, e.p2.x), e.p1.y, 100, 300
+        box = (db.Box(x0, y + gap, x1, y + gap + w) if e.dx() > 0 else
+               db.Box(x0, y - gap - w, x1, y - gap))
+        dbox = box.to_dtype(ly.dbu)
+        print(damage.add_box(B / "structures" / "flat" / (s + ".gds"), s, (30, 0),
+                             (dbox.left, dbox.bottom, dbox.right, dbox.top), bad))
+        rc, out = run([HERE / "drc.py", "--gds", bad, "--top", s, "--run-dir", work / "drc"])
+        ok = rc != 0 and "M3.b" in out
+        print("%s: Metal3 closer than M3.b" % ("CAUGHT" if ok else "MISSED"))
+        return 0 if ok else 1
     if a.fault == "wells-tied":
         rc0, _ = run([HERE / "lvs.py", "--gds", B / "structures" / "flat" / (s + ".gds"),
                       "--top", s, "--netlist", ROOT / "schematics" / "structures" / (s + ".cdl"),

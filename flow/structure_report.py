@@ -82,6 +82,8 @@ def main():
     ap.add_argument("--sim-dir", required=True)
     ap.add_argument("--lvs-dir", required=True)
     ap.add_argument("--drc-dir", required=True)
+    ap.add_argument("--fmax", help="char/shiftreg_fmax.py JSON (reported when present)")
+    ap.add_argument("--rc-dir", help="shift-register runs on the R+C extraction (reported when present)")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     slots = list(csv.DictReader(open(a.slot)))
@@ -120,7 +122,7 @@ def main():
           "| structure | corner | " + " | ".join("%d °C" % t for t in TEMPS) + " |",
           "|---|---|" + "---|" * len(TEMPS)]
     for s in names:
-        if s.startswith(("yb_ring", "yb_monitored")):
+        if not s.startswith("yb_chains"):
             continue
         for c, label in CORNERS:
             cells = []
@@ -157,6 +159,71 @@ def main():
                     row.append("%.0f MHz" % f if b == "nominal" or not f0 else
                                "%.0f MHz (%+.1f %%)" % (f, 100.0 * (f - f0) / f0))
                 L.append("| %s | %d | %s |" % (label, t, " | ".join(row)))
+    for s in names:
+        if not s.startswith("yb_shiftreg"):
+            continue
+        j0 = next((sim(s, c, t) for c, _ in CORNERS for t in TEMPS if sim(s, c, t)), None)
+        r0 = j0["result"] if j0 else {}
+        L += ["", "## Shift register (yb_shiftreg: %s x yb_dfrrq_1, scan chain), extracted" % (
+                  r0.get("stages", "missing")), "",
+              "The extracted netlist holds %s NMOS and %s PMOS (checked by the simulation); "
+              "LVS above counts each yb_buf_4's four parallel output fingers as one device." % tuple(
+                  (j0 or {}).get("devices_nmos_pmos", ["missing", "missing"])), "",
+              "Clock tree: CLK drives two yb_buf_4, each clocking the eight flip-flops of a row "
+              "pair (Metal3 line on the pair's shared rail). Pattern: RESET_B, then the 16-bit "
+              "PRBS7 %s and 16 ones shifted in, scan-out Q checked before every clock (0 for the "
+              "first 15, the pattern from clock 16 on); a RESET_B pulse with every stage at 1, "
+              "then 16 clocks of D = 1 (Q must stay 0 for 15 clocks). CLK period %s ns (%s "
+              "clocks), Q loaded with 5 fF. CLK->Q is from the CLK pin (through the buffer); "
+              "leaf skew is between the two buffers' outputs, leaf->Q from the later leaf to Q "
+              "(the time a launched bit takes against the other leaf's capture edge: the hold "
+              "margin before the flip-flop's own hold time). The extraction is capacitance only, as "
+              "for every structure here: wire resistance, and so the skew along one clock line, "
+              "is not in these numbers." % (
+                  r0.get("pattern", "missing"), r0.get("period_ns", "missing"),
+                  r0.get("clocks", "missing")), "",
+              "Planted faults the suite must catch: one flip-flop's D via removed (that stage "
+              "cut from the previous one) fails LVS and this simulation on the extracted "
+              "damaged layout (`fault/stage-cut/yb_shiftreg`); a Metal3 box 0.10 µm from a "
+              "wire fails DRC M3.b (`fault/metal3-gap/yb_shiftreg`).", "",
+              "| corner | T (°C) | result | CLK->Q (ps) | leaf skew (ps) | leaf->Q (ps) |",
+              "|---|---|---|---|---|---|"]
+        for c, label in CORNERS:
+            for t in TEMPS:
+                j = sim(s, c, t)
+                if not j:
+                    L.append("| %s | %d | missing | | | |" % (label, t))
+                    continue
+                r = j["result"]
+                f = lambda k: "%.0f" % r[k] if k in r else "missing"
+                L.append("| %s | %d | %s | %s-%s | %s | %s |" % (
+                    label, t, "pass" if j["pass"] else "**FAIL**", f("clk_to_q_ps_min"),
+                    f("clk_to_q_ps_max"), "%.1f" % r["leaf_skew_ps_max"] if "leaf_skew_ps_max"
+                    in r else "missing", f("leaf_to_q_ps_min")))
+        rc_runs = [(c, t, load(Path(a.rc_dir) / ("%s_%s_%d.json" % (s, c, t))))
+                   for c, _ in CORNERS for t in TEMPS] if a.rc_dir else []
+        rc_runs = [x for x in rc_runs if x[2]]
+        if rc_runs:
+            L += ["", "The same test on an R+C extraction (`make shiftreg-rc`, Magic extresist; "
+                  "wire resistance included, the leaves then split into many nodes, so no skew):", ""]
+            for c, t, j in rc_runs:
+                r = j["result"]
+                L.append("- %s, %d °C: %s, CLK->Q %s-%s ps" % (
+                    c, t, "pass" if j["pass"] else "**FAIL**",
+                    "%.0f" % r["clk_to_q_ps_min"] if "clk_to_q_ps_min" in r else "missing",
+                    "%.0f" % r["clk_to_q_ps_max"] if "clk_to_q_ps_max" in r else "missing"))
+        fm = load(a.fmax) if a.fmax else None
+        if fm:
+            L += ["", "Shortest CLK period that passes the same test (`make shiftreg-fmax`, "
+                  "periods tried %s ns, longest first):" % ", ".join("%g" % p for p in
+                                                                    fm["periods_tried_ns"]), ""]
+            for r in fm["result"]:
+                L.append("- %s, %d °C: %s%s" % (
+                    r["corner"], r["temp_c"],
+                    "%g ns (%.0f MHz)" % (r["shortest_pass_ns"], 1e3 / r["shortest_pass_ns"])
+                    if r["shortest_pass_ns"] else "none passed",
+                    "; fails at %g ns" % r["first_fail_ns"] if r["first_fail_ns"] else
+                    "; no period tried failed"))
     if "yb_monitored" in names:
         L += monitored_section(sim)
     L += ["", "## Not yet here", ""]
@@ -166,7 +233,6 @@ def main():
                  "its design point (reports/sensor/design_point.json) comes from a load that is not "
                  "the layout.")
     L += [
-          "- The shift-register chain of flip-flops (flip-flops are built in another branch).",
           "- Magic's capacitances may be overstated (TOOLCHAIN.md): absolute delays and "
           "frequencies are pessimistic; the bias and temperature shifts are the point.", ""]
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)

@@ -1,9 +1,11 @@
 // Metal2 wiring between Metal1 pins of placed cells: a Via1 inside each pin, a horizontal
 // wire at the first pin's via and, when the second pin cannot take a via at that height,
-// a vertical jog over it. Cells draw no Metal2 of their own, so Metal2 is free for blocks.
+// a vertical jog over it. Apart from the flip-flops and the taps' well pins, cells draw no
+// Metal2, so Metal2 is free for blocks of them (over flip-flops see via_stack.h).
 #pragma once
 #include <string>
 #include <vector>
+#include "blocks/rows.h"
 #include "geom/cell.h"
 
 namespace yabis::blocks {
@@ -18,6 +20,9 @@ struct PinAccess {
   Rect pin;
   std::vector<Rect> keepout;
 };
+
+// Pin `name` of row[i], with the Metal1 of row[i] and its neighbours as keepout.
+PinAccess pin_access(const std::vector<Placed>& row, size_t i, const char* name);
 
 // Via1 in the pin at the height nearest `y_wish` (shifted sideways by at most the landing's
 // overhang) where its Metal1 landing stays within the pin's height and M1.b from the

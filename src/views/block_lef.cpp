@@ -2,9 +2,9 @@
 
 #include <cstdio>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <stdexcept>
-#include <map>
 #include <string>
 
 #include "tech/layers.h"
@@ -31,6 +31,12 @@ std::map<std::string, std::vector<Rect>> block_pins(const geom::Cell& c) {
   return pins;
 }
 
+// Outputs: the chains' and ring's OUT<k>, the shift register's scan-out Q, the monitored
+// block's FLAG_N_SIDE / FLAG_P_SIDE.
+bool is_output(const std::string& name) {
+  return name.rfind("OUT", 0) == 0 || name == "Q" || name.rfind("FLAG", 0) == 0;
+}
+
 Rect boundary_of(const geom::Cell& c) {
   for (const auto& s : c.shapes())
     if (s.layer == tech::prBoundary) return s.poly.bbox();
@@ -46,8 +52,7 @@ void write_macro(std::ostream& os, const geom::Cell& c) {
   for (const auto& [name, rects] : pins) {
     const bool power = name == "VDD" || name == "VNW";
     const bool ground = name == "VSS" || name == "VPW";
-    const bool out = name.rfind("OUT", 0) == 0 || name.rfind("FLAG", 0) == 0;
-    const char* dir = power || ground ? "INOUT" : out ? "OUTPUT" : "INPUT";
+    const char* dir = power || ground ? "INOUT" : is_output(name) ? "OUTPUT" : "INPUT";
     os << "  PIN " << name << "\n    DIRECTION " << dir << " ;\n    USE "
        << (power ? "POWER" : ground ? "GROUND" : "SIGNAL") << " ;\n    PORT\n      LAYER Metal2 ;\n";
     for (const auto& r : rects) os << "        " << rect_line(r) << "\n";
@@ -59,6 +64,12 @@ void write_macro(std::ostream& os, const geom::Cell& c) {
     for (const auto& [name, rects] : pins)
       for (const auto& p : rects) is_pin |= p.contains(r);
     if (!is_pin) os << "      " << rect_line(r) << "\n";
+  }
+  // Metal3 (the shift register's long wires) only where a block draws it.
+  const auto m3 = c.flat_rects(tech::Metal3);
+  if (!m3.empty()) {
+    os << "    LAYER Metal3 ;\n";
+    for (const auto& r : m3) os << "      " << rect_line(r) << "\n";
   }
   os << "  END\nEND " << c.name() << "\n\n";
 }

@@ -46,6 +46,20 @@ def run(args):
     return p.returncode, out
 
 
+def nmos_bulks_on_vss(lvsdb):
+    """True when every NMOS of the extracted layout has its bulk on the net named VSS."""
+    import klayout.db as db
+    if not Path(lvsdb).is_file():
+        return False
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    top = next(lvs.netlist().each_circuit_top_down())
+    bulks = [d.net_for_terminal("B") for d in top.each_device()
+             if d.device_class().name == "sg13_lv_nmos"]
+    return bool(bulks) and all(b is not None and "VSS" in b.expanded_name().split(",")
+                               for b in bulks)
+
+
 def cut_vpw_wire(s, bad):
     """Removes, from a copy of the flat GDS, the horizontal Metal2 that crosses the channel
     between the chains and the NMOS sensor (the VPW wire: nothing else runs along it)."""
@@ -107,6 +121,8 @@ def main():
         res = work / "lvs" / "lvs_result.json"
         text = json.dumps(json.loads(res.read_text())) if res.is_file() else ""
         merged = bool(re.search(r"net (VPW,VSS|VSS,VPW)/", text))
+        if s == "yb_monitored":  # its wells have no text: every NMOS bulk is now on VSS
+            merged = nmos_bulks_on_vss(work / "lvs" / (s + ".lvsdb"))
         print("LVS %s VPW merged with VSS" % ("shows" if merged else "does NOT show"))
         lvs_ok = rc_l != 0 and merged
         print("DRC %s, LVS %s" % ("CAUGHT" if drc_ok else "MISSED", "CAUGHT" if lvs_ok else "MISSED"))

@@ -47,16 +47,16 @@ Planted faults the suite must catch: one flip-flop's D via removed (that stage c
 
 | corner | T (°C) | result | CLK->Q (ps) | leaf skew (ps) | leaf->Q (ps) |
 |---|---|---|---|---|---|
-| tt, 1.20 V | -40 | pass | 376-398 | 0.1 | 276 |
-| tt, 1.20 V | 27 | pass | 382-404 | 0.1 | 279 |
+| tt, 1.20 V | -40 | pass | 377-399 | 0.1 | 276 |
+| tt, 1.20 V | 27 | pass | 382-405 | 0.1 | 279 |
 | tt, 1.20 V | 125 | pass | 394-419 | 0.1 | 286 |
 | ss, 1.08 V | -40 | pass | 608-645 | 0.3 | 451 |
-| ss, 1.08 V | 27 | pass | 605-642 | 0.4 | 448 |
-| ss, 1.08 V | 125 | pass | 601-640 | 0.4 | 441 |
+| ss, 1.08 V | 27 | pass | 605-642 | 0.3 | 447 |
+| ss, 1.08 V | 125 | pass | 601-640 | 0.3 | 441 |
 
 The same test on an R+C extraction (`make shiftreg-rc`, Magic extresist; wire resistance included, the leaves then split into many nodes, so no skew):
 
-- tt, 27 °C: pass, CLK->Q 378-398 ps
+- tt, 27 °C: pass, CLK->Q 378-399 ps
 - ss, 125 °C: pass, CLK->Q 587-620 ps
 
 Shortest CLK period that passes the same test (`make shiftreg-fmax`, periods tried 1, 0.8, 0.7, 0.6, 0.5, 0.45, 0.4, 0.35 ns, longest first):

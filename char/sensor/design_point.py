@@ -5,7 +5,11 @@ For each X the working window over every corner and temperature in the table is
 [max Ymin, min Ymax]; its margin is the ratio min Ymax / max Ymin. The chosen X has the
 widest margin; Y is the window's geometric centre (equal ratio margin to both edges),
 snapped so that W(M3) = Y * 0.15 um lies on the 5 nm grid.
-Usage: design_point.py --calib C.csv --out design_point.json
+--keep OLD.json --keep-sides n: a side whose committed (X, Y) still lies strictly inside its
+new common window (X run at every condition) keeps that point (no schematic or layout
+change for a recalibration that does not need one); its window and margins are the new
+ones. A kept point outside its new window is an error, never a silent keep.
+Usage: design_point.py --calib C.csv --out design_point.json [--keep OLD.json --keep-sides n]
 """
 import argparse
 import csv
@@ -55,13 +59,35 @@ def choose(rows, side):
                           w['margin']))}
 
 
+def keep(rows, side, X, Y):
+    """The committed point (X, Y) with its new window; SystemExit if Y is not inside it."""
+    win = windows(rows, side)
+    full = max((w['n_conditions'] for w in win.values() if w), default=0)
+    w = win.get(X)
+    if not w or w['n_conditions'] != full or not w['lo'] < Y < w['hi']:
+        raise SystemExit('%s-side: kept point X=%g Y=%g is not inside its new window %s'
+                         % (side, X, Y, w))
+    return {'side': side, 'X': X, 'Y': Y, 'window': [w['lo'], w['hi']],
+            'margin': w['margin'], 'margin_low': Y / w['lo'], 'margin_high': w['hi'] / Y,
+            'windows': {str(k): v for k, v in win.items()},
+            'reason': ('kept from the previous calibration: Y inside the common window over %d '
+                       'conditions at X=%g, [%.3f (Ymin at %s), %.3f (Ymax at %s)], ratio %.3f'
+                       % (w['n_conditions'], X, w['lo'], w['lo_at'], w['hi'], w['hi_at'],
+                          w['margin']))}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument('--calib', required=True)
     ap.add_argument('--out', required=True)
+    ap.add_argument('--keep', default=None, help='previous design_point.json')
+    ap.add_argument('--keep-sides', default='', help='comma list of sides to keep from --keep')
     a = ap.parse_args(argv)
     rows = list(csv.DictReader(open(a.calib)))
-    res = {s: choose(rows, s) for s in sorted({r['side'] for r in rows})}
+    old = json.load(open(a.keep)) if a.keep else {}
+    kept = [s for s in a.keep_sides.split(',') if s]
+    res = {s: (keep(rows, s, float(old[s]['X']), float(old[s]['Y'])) if s in kept
+               else choose(rows, s)) for s in sorted({r['side'] for r in rows})}
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     with open(a.out, 'w') as f:
         json.dump(res, f, indent=1, sort_keys=True)

@@ -10,8 +10,8 @@ no fault; both by bisection on Y (2 % relative). Y = W(M3)/Wmin, X as in the net
 
 | side | X | Y | common window [max Ymin, min Ymax] | margin (ratio) | why |
 |---|---|---|---|---|---|
-| n | 4 | 6.800 | [5.506, 8.400] | 1.526 (-19 % / +24 %) | widest common window over 9 conditions: Y in [5.506 (Ymin at ss -40 C), 8.400 (Ymax at ff 125 C)], ratio 1.526; Y at its geometric centre |
-| p | 1 | 5.267 | [3.487, 8.000] | 2.294 (-34 % / +52 %) | widest common window over 9 conditions: Y in [3.487 (Ymin at ss 125 C), 8.000 (Ymax at ff 125 C)], ratio 2.294; Y at its geometric centre |
+| n | 4 | 6.800 | [6.461, 8.400] | 1.300 (-5 % / +24 %) | kept from the previous calibration: Y inside the common window over 9 conditions at X=4, [6.461 (Ymin at ss -40 C), 8.400 (Ymax at ff 125 C)], ratio 1.300 |
+| p | 1 | 7.100 | [6.296, 8.000] | 1.271 (-11 % / +13 %) | widest common window over 9 conditions: Y in [6.296 (Ymin at ss 125 C), 8.000 (Ymax at ff 125 C)], ratio 1.271; Y at its geometric centre |
 
 Rule (`char/sensor/design_point.py`): per side, the X whose common window [max Ymin,
 min Ymax] over every simulated condition has the largest ratio, so the sensor neither
@@ -22,27 +22,27 @@ geometric centre of that window (equal ratio margin to both edges), on the 5 nm 
 
 | side | corner | -40 C peak uA (fC) | 27 C | 125 C |
 |---|---|---|---|---|
-| n | tt | 279.91 (18.009) | 268.21 (17.256) | 261.36 (16.816) |
-| n | ss | 239.96 (15.438) | 229.40 (14.759) | 223.55 (14.383) |
-| n | ff | 339.25 (21.827) | 326.16 (20.985) | 317.48 (20.426) |
+| n | tt | 279.60 (17.989) | 268.21 (17.256) | 261.36 (16.816) |
+| n | ss | 239.96 (15.438) | 229.15 (14.743) | 223.55 (14.383) |
+| n | ff | 338.87 (21.802) | 325.79 (20.961) | 317.48 (20.426) |
 | p | tt | 365.38 (23.508) | 354.06 (22.780) | 325.43 (20.938) |
-| p | ss | 313.22 (20.152) | 302.49 (19.462) | 280.55 (18.050) |
+| p | ss | 313.22 (20.152) | 302.49 (19.462) | 280.23 (18.029) |
 | p | ff | 420.04 (27.025) | 402.93 (25.924) | 364.56 (23.455) |
 
 ## Calibration at tt, 27 C
 
 | X | n Ymin | n Ymax | n Ymax/Ymin | p Ymin | p Ymax | p Ymax/Ymin |
 |---|---|---|---|---|---|---|
-| 1 | 7.90 | 26.19 | 3.32 | 1.63 | 8.68 | 5.32 |
-| 2 | 5.24 | 10.54 | 2.01 | 1.77 | 8.13 | 4.58 |
-| 3 | 4.87 | 9.26 | 1.90 | 1.94 | 7.87 | 4.07 |
-| 4 | 4.78 | 8.82 | 1.84 | 2.12 | 7.74 | 3.65 |
-| 5 | 4.89 | 8.68 | 1.77 | 2.30 | 7.74 | 3.37 |
-| 6 | 4.91 | 8.54 | 1.74 | 2.47 | 7.62 | 3.08 |
-| 7 | 4.91 | 8.54 | 1.74 | 2.63 | 7.62 | 2.90 |
-| 8 | 4.99 | 8.54 | 1.71 | 2.80 | 7.62 | 2.72 |
-| 9 | 4.99 | 8.54 | 1.71 | 2.94 | 7.62 | 2.59 |
-| 10 | 5.08 | 8.54 | 1.68 | 3.08 | 7.62 | 2.47 |
+| 1 | 10.72 | 26.19 | 2.44 | 5.14 | 8.68 | 1.69 |
+| 2 | 6.54 | 10.54 | 1.61 | 4.97 | 8.13 | 1.63 |
+| 3 | 6.00 | 9.26 | 1.54 | 4.93 | 7.87 | 1.60 |
+| 4 | 5.76 | 8.82 | 1.53 | 4.95 | 7.74 | 1.56 |
+| 5 | 5.69 | 8.68 | 1.52 | 4.95 | 7.74 | 1.56 |
+| 6 | 5.71 | 8.54 | 1.50 | 5.04 | 7.62 | 1.51 |
+| 7 | 5.71 | 8.54 | 1.50 | 5.12 | 7.62 | 1.49 |
+| 8 | 5.81 | 8.54 | 1.47 | 5.21 | 7.62 | 1.46 |
+| 9 | 5.81 | 8.54 | 1.47 | 5.29 | 7.62 | 1.44 |
+| 10 | 5.91 | 8.54 | 1.45 | 5.38 | 7.62 | 1.42 |
 
 ### Shape beside bastos2012 Table 1 (32 nm, 0.9 V; SIBBICS rows)
 
@@ -52,12 +52,12 @@ only ratios are shown; see the cited table for the values themselves.
 | shape metric | ours n | paper n | ours p | paper p |
 |---|---|---|---|---|
 | Ymax(X=10) / Ymax(X=1) | 0.33 | 0.17 | 0.88 | 0.16 |
-| Ymin(X=10) / Ymin(X=1) | 0.64 | 0.13 | 1.89 | 0.13 |
-| Ymax / Ymin at X=1 | 3.32 | 2.38 | 5.32 | 1.68 |
-| Ymax / Ymin at X=5 | 1.78 | 4.19 | 3.37 | 2.09 |
-| Ymax / Ymin at X=10 | 1.68 | 3.08 | 2.47 | 2.02 |
+| Ymin(X=10) / Ymin(X=1) | 0.55 | 0.13 | 1.05 | 0.13 |
+| Ymax / Ymin at X=1 | 2.44 | 2.38 | 1.69 | 1.68 |
+| Ymax / Ymin at X=5 | 1.52 | 4.19 | 1.56 | 2.09 |
+| Ymax / Ymin at X=10 | 1.45 | 3.08 | 1.42 | 2.02 |
 
-Conditions in the table: ff -40 C, ff 27 C, ff 125 C, ss -40 C, ss 27 C, ss 125 C, tt -40 C, tt 27 C, tt 125 C. X run at all of them: 1, 2, 4; the other X at tt 27 C
+Conditions in the table: ff -40 C, ff 27 C, ff 125 C, ss -40 C, ss 27 C, ss 125 C, tt -40 C, tt 27 C, tt 125 C. X run at all of them: 1, 2, 3, 4, 5, 6, 7, 8, 9, 10; the other X at tt 27 C
 only (they take no part in the choice). A Ymin equal to 1 is the bottom of the
 searched range: even the smallest Y latches there; a Ymax equal to 64 is its top: no
 false flag up to there.
@@ -66,79 +66,79 @@ false flag up to there.
 
 | X | n max Ymin | n min Ymax | n margin | p max Ymin | p min Ymax | p margin |
 |---|---|---|---|---|---|---|
-| 1 | - | - | none | 3.49 | 8.00 | 2.294 |
-| 2 | 6.90 | 9.26 | 1.343 | 3.59 | 7.26 | 2.024 |
-| 3 | - | - | not run at all conditions | - | - | not run at all conditions |
-| 4 | 5.51 | 8.40 | 1.526 | 3.83 | 6.91 | 1.804 |
-| 5 | - | - | not run at all conditions | - | - | not run at all conditions |
-| 6 | - | - | not run at all conditions | - | - | not run at all conditions |
-| 7 | - | - | not run at all conditions | - | - | not run at all conditions |
-| 8 | - | - | not run at all conditions | - | - | not run at all conditions |
-| 9 | - | - | not run at all conditions | - | - | not run at all conditions |
-| 10 | - | - | not run at all conditions | - | - | not run at all conditions |
+| 1 | 10.72 | 26.19 | 2.442 | 6.30 | 8.00 | 1.271 |
+| 2 | 6.54 | 10.54 | 1.614 | 5.97 | 7.26 | 1.215 |
+| 3 | 6.00 | 9.26 | 1.545 | 5.99 | 7.03 | 1.174 |
+| 4 | 6.46 | 8.40 | 1.300 | 6.00 | 6.91 | 1.153 |
+| 5 | 5.69 | 8.68 | 1.525 | 6.09 | 6.80 | 1.116 |
+| 6 | 5.71 | 8.54 | 1.495 | 6.19 | 6.69 | 1.081 |
+| 7 | 5.71 | 8.54 | 1.495 | 6.30 | 6.69 | 1.062 |
+| 8 | 5.81 | 8.54 | 1.470 | 6.30 | 6.69 | 1.062 |
+| 9 | 5.81 | 8.54 | 1.470 | 6.40 | 6.69 | 1.046 |
+| 10 | 5.91 | 8.54 | 1.446 | 6.50 | 6.58 | 1.012 |
 
 ## At the design point
 
 | side | corner | T (C) | fault peak uA | flag set | response ns | well step mV | reset clears | flag clear under switching (well dev. mV) |
 |---|---|---|---|---|---|---|---|---|
-| n | tt | -40 | 279.91 | yes | 2.595 | 65.1 | - | - |
-| n | tt | 27 | 268.21 | yes | 3.360 | 62.2 | yes | yes (10.74) |
-| n | tt | 125 | 261.36 | yes | 4.344 | 59.9 | - | - |
-| n | ss | -40 | 239.96 | yes | 3.414 | 55.1 | - | - |
-| n | ss | 27 | 229.40 | yes | 4.553 | 52.5 | yes | yes (10.61) |
-| n | ss | 125 | 223.55 | yes | 6.259 | 50.5 | - | - |
-| n | ff | -40 | 339.25 | yes | 2.014 | 79.9 | - | - |
-| n | ff | 27 | 326.16 | yes | 2.515 | 76.7 | - | - |
-| n | ff | 125 | 317.48 | yes | 3.068 | 73.8 | - | - |
-| p | tt | -40 | 365.38 | yes | 2.406 | 166.7 | - | - |
-| p | tt | 27 | 354.06 | yes | 2.870 | 155.7 | yes | yes (30.25) |
-| p | tt | 125 | 325.43 | yes | 3.763 | 141.9 | - | - |
-| p | ss | -40 | 313.22 | yes | 3.683 | 138.4 | - | - |
-| p | ss | 27 | 302.49 | yes | 4.256 | 128.8 | yes | yes (30.66) |
-| p | ss | 125 | 280.55 | yes | 5.489 | 118.2 | - | - |
-| p | ff | -40 | 420.04 | yes | 1.718 | 198.2 | - | - |
-| p | ff | 27 | 402.93 | yes | 2.090 | 183.3 | - | - |
-| p | ff | 125 | 364.56 | yes | 2.779 | 165.0 | - | - |
+| n | tt | -40 | 279.60 | yes | 4.134 | 39.3 | yes | yes (6.21) |
+| n | tt | 27 | 268.21 | yes | 5.390 | 37.7 | yes | yes (6.45) |
+| n | tt | 125 | 261.36 | yes | 6.955 | 36.4 | yes | yes (6.76) |
+| n | ss | -40 | 239.96 | yes | 5.988 | 33.5 | yes | yes (6.40) |
+| n | ss | 27 | 229.15 | yes | 8.009 | 31.9 | yes | yes (6.42) |
+| n | ss | 125 | 223.55 | yes | 11.030 | 30.9 | yes | yes (7.15) |
+| n | ff | -40 | 338.87 | yes | 3.004 | 48.0 | yes | yes (5.25) |
+| n | ff | 27 | 325.79 | yes | 3.782 | 46.1 | yes | yes (5.21) |
+| n | ff | 125 | 317.48 | yes | 4.588 | 44.7 | yes | yes (5.36) |
+| p | tt | -40 | 365.38 | yes | 2.986 | 42.4 | yes | yes (7.08) |
+| p | tt | 27 | 354.06 | yes | 3.691 | 40.4 | yes | yes (7.60) |
+| p | tt | 125 | 325.43 | yes | 4.717 | 37.8 | yes | yes (8.12) |
+| p | ss | -40 | 313.22 | yes | 4.811 | 36.0 | yes | yes (7.80) |
+| p | ss | 27 | 302.49 | yes | 5.954 | 34.2 | yes | yes (7.89) |
+| p | ss | 125 | 280.23 | yes | 7.679 | 32.3 | yes | yes (8.63) |
+| p | ff | -40 | 420.04 | yes | 2.079 | 49.2 | yes | yes (6.29) |
+| p | ff | 27 | 402.93 | yes | 2.573 | 46.4 | yes | yes (6.30) |
+| p | ff | 125 | 364.56 | yes | 3.241 | 42.8 | NO | yes (6.47) |
 
 ## Sensor supply current, block quiet (nA)
 
 | side | corner | T (C) | awake | sleep | awake/sleep | block leakage |
 |---|---|---|---|---|---|---|
-| n | tt | -40 | 1790.132 | 0.2823 | 6340.3 | 1.3636 |
-| n | tt | 27 | 1401.271 | 0.5463 | 2565.1 | 5.3537 |
-| n | tt | 125 | 1138.069 | 5.8218 | 195.5 | 202.9944 |
-| n | ss | -40 | 1528.113 | 0.0931 | 16409.4 | 0.3723 |
-| n | ss | 27 | 1181.410 | 0.1297 | 9107.6 | 0.7518 |
-| n | ss | 125 | 928.588 | 1.2997 | 714.5 | 31.5989 |
-| n | ff | -40 | 2039.697 | 0.9744 | 2093.2 | 5.6693 |
-| n | ff | 27 | 1629.663 | 2.2518 | 723.7 | 37.3761 |
-| n | ff | 125 | 1439.087 | 25.6478 | 56.1 | 1011.7669 |
-| p | tt | -40 | 5053.521 | 0.3993 | 12654.7 | 1.3570 |
-| p | tt | 27 | 4097.469 | 0.8020 | 5109.0 | 5.3398 |
-| p | tt | 125 | 3100.583 | 17.1323 | 181.0 | 196.1184 |
-| p | ss | -40 | 4054.230 | 0.1155 | 35107.4 | 0.3664 |
-| p | ss | 27 | 3355.549 | 0.1757 | 19101.7 | 0.7410 |
-| p | ss | 125 | 2579.533 | 8.1914 | 314.9 | 24.9265 |
-| p | ff | -40 | 6114.658 | 1.3093 | 4670.0 | 5.6616 |
-| p | ff | 27 | 4900.470 | 4.4381 | 1104.2 | 37.3565 |
-| p | ff | 125 | 3774.993 | 64.3146 | 58.7 | 1005.7970 |
+| n | tt | -40 | 1790.132 | 0.2823 | 6340.3 | 1.3684 |
+| n | tt | 27 | 1401.271 | 0.5463 | 2565.1 | 5.3585 |
+| n | tt | 125 | 1138.069 | 5.8218 | 195.5 | 203.6524 |
+| n | ss | -40 | 1528.113 | 0.0931 | 16409.4 | 0.3771 |
+| n | ss | 27 | 1181.410 | 0.1297 | 9107.6 | 0.7566 |
+| n | ss | 125 | 928.588 | 1.2997 | 714.5 | 32.2569 |
+| n | ff | -40 | 2039.697 | 0.9744 | 2093.2 | 5.6741 |
+| n | ff | 27 | 1629.663 | 2.2518 | 723.7 | 37.3809 |
+| n | ff | 125 | 1439.087 | 25.6478 | 56.1 | 1012.4249 |
+| p | tt | -40 | 5213.781 | 0.4954 | 10523.8 | 1.3570 |
+| p | tt | 27 | 4521.443 | 0.8624 | 5242.8 | 5.3398 |
+| p | tt | 125 | 4017.681 | 18.7310 | 214.5 | 196.1541 |
+| p | ss | -40 | 4074.491 | 0.1197 | 34047.1 | 0.3664 |
+| p | ss | 27 | 3434.931 | 0.1831 | 18763.0 | 0.7410 |
+| p | ss | 125 | 2901.536 | 8.9145 | 325.5 | 24.9331 |
+| p | ff | -40 | 6807.028 | 1.5792 | 4310.4 | 5.6616 |
+| p | ff | 27 | 6050.301 | 5.1374 | 1177.7 | 37.3566 |
+| p | ff | 125 | 5739.819 | 70.7935 | 81.1 | 1005.9656 |
 
 ## Overhead (tt, 27 C; both sensors against the 10 x 10 inverter block)
 
 | metric | value |
 |---|---|
-| sensor_awake_power_uw | 6.598 |
-| sensor_sleep_power_nw | 1.618 |
-| block_leakage_power_nw | 6.424 |
-| awake_over_block_leakage_pct | 1.027e+05 |
-| sleep_over_block_leakage_pct | 25.18 |
+| sensor_awake_power_uw | 7.107 |
+| sensor_sleep_power_nw | 1.69 |
+| block_leakage_power_nw | 6.43 |
+| awake_over_block_leakage_pct | 1.105e+05 |
+| sleep_over_block_leakage_pct | 26.29 |
 | block_switching_power_uw | 1629 |
-| awake_over_block_switching_pct | 0.4052 |
-| sensor_device_area_um2 | 71.85 |
+| awake_over_block_switching_pct | 0.4364 |
+| sensor_device_area_um2 | 72.2 |
 | block_device_area_um2 | 234.8 |
-| area_over_block_pct | 30.6 |
+| area_over_block_pct | 30.75 |
 | block_area_kit_inv_um2 | 544 |
-| sensor_area_at_kit_packing_um2 | 166.5 |
+| sensor_area_at_kit_packing_um2 | 167.3 |
 
 Area is a device-footprint estimate, `char/sensor/devices.py` area_um2, applied alike
 to sensors and block; the extracted layout replaces it. Block switching: all 10 chains

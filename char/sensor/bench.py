@@ -82,8 +82,11 @@ def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, t
     # the sensor has its own supply source VDDS so its current is measured apart from the block's
     L += ['VDD VDD 0 %g' % VDD, 'VDDS VDDS 0 %g' % VDD, 'VSS VSS 0 0', 'VBN VBN 0 %g' % vbn,
           'VBP VBP 0 %g' % vbp]
-    lc = {'VDD': 'VDD', 'VSS': 'VSS', 'VISO': 'VDD', 'VSUB': 'VSS', 'C0N1': 'C0N1', 'C0N2': 'C0N2',
-          'VPW': 'VPW' if side == 'n' else 'VSS', 'VNW': 'VNW' if side == 'p' else 'VDD'}
+    # both wells float on their sensors' ties, as in the block (yb_monitored): the other well
+    # is held by the other side's schematic sensor (below), not by a rail, so the p-well/nBuLay
+    # junction between them (yb_bbics_load.spice) loads the monitored well as in the layout
+    lc = {'VDD': 'VDD', 'VSS': 'VSS', 'VSUB': 'VSS', 'C0N1': 'C0N1', 'C0N2': 'C0N2',
+          'VPW': 'VPW', 'VNW': 'VNW'}
     for k in range(10):
         lc['IN%d' % k] = 'IN%d' % k
         spec = (inputs or {}).get(k, '0')
@@ -94,6 +97,13 @@ def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, t
     # an extracted sensor is fixed at its design point: it takes no X/Y parameters
     L.append(_inst('XS', sensor, SUBCKT[side], sc,
                    'X=%g Y=%g' % (X, Y) if X and takes_xy(sensor, SUBCKT[side]) else ''))
+    # the other side's sensor on the other well, its own supply VDDO (not in the block's or the
+    # sensor's current); only its tie M1, sleep device M9 and input gate touch that well, so its
+    # X and Y (here 1, 1) do not matter to the bench
+    other = 'n' if side == 'p' else 'p'
+    L += ['.include %s' % os.path.abspath(SENSOR[other]), 'VDDO VDDO 0 %g' % VDD]
+    oc = dict(sc, FLAG='FLAGO', FLAG_N='FLAG_NO', VDD='VDDO')
+    L.append(_inst('XO', SENSOR[other], SUBCKT[other], oc, 'X=1 Y=1'))
     L.append('VSLEEP SLEEP 0 %g' % (VDD if sleep else 0))
     pw = ['0 %g' % VDD, '%g %g' % (T_RESET, VDD), '%g 0' % (T_RESET + 50e-12)]
     for on, off in reset_pulses:

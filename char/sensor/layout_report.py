@@ -172,9 +172,9 @@ def main():
         L.append('| sleep power (nW) vs block quiet (nW) | %.3f | %.3f | %.3f | %.3f | %.0f %% |' % (
             sl['n'], sl['p'], sl['n'] + sl['p'], bq, 100 * (sl['n'] + sl['p']) / bq))
     L += ['', '## Limits of these figures', '',
-          '- Magic extracts no well junctions: the sensor\'s own isolated p-well (NMOS side) and NWell',
-          '  island (PMOS side) add their junction capacitance to VPW_MON / VNW_MON in silicon, not',
-          '  here (beside the monitored well\'s 200 fF / 43 fF in the block model: not measured).',
+          '- Magic extracts no well junctions: the sensor\'s own isolated p-well (NMOS side, 15 fF to',
+          '  VDD) and NWell island (PMOS side, ddnwpsub 4.84 x 2.79 um) are carried by the block model',
+          '  `yb_bbics_load.spice` with the chains\' wells (char/well_junctions.py numbers).',
           '- Capacitance only, no wire resistance (the nodes carry uA; the wires are tens of um).',
           '- No mismatch (see `char/sensor/DESIGN.md`, Known limits).', '']
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)

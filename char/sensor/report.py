@@ -201,6 +201,14 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
                 else:
                     cells += [fmt(w['lo']), fmt(w['hi']), fmt(w['margin'], '%.3f')] if w else ['-', '-', 'none']
             L.append('| %g | %s |' % (x, ' | '.join(cells)))
+        # every row of the table, so the report shows (and check_report compares) all of it
+        L += ['', '## Every calibration row (`calibration.csv`)', '',
+              '| side | corner | T (C) | X | fault peak uA | Ymin | Ymax | Ymax / Ymin |',
+              '|---|---|---|---|---|---|---|---|']
+        for r in cal:
+            L.append('| %s | %s | %s | %s | %s | %s | %s | %s |' % (
+                r['side'], r['corner'], r['temp_c'], r['X'], r['ipk_ua'], r['ymin'] or '-',
+                r['ymax'] or '-', r['ratio'] or '-'))
     if resp:
         L += ['', '## At the design point', '', '| side | corner | T (C) | fault peak uA | flag set | response ns | well step mV | reset clears | flag clear under switching (well dev. mV) |',
               '|---|---|---|---|---|---|---|---|---|']

@@ -71,12 +71,26 @@ cannot take inputs at VDD. The followers cost four devices and about 1 µA.
 
 - Monitored block: `schematics/sensors/yb_bbics_load.spice` (10 chains of 10 minimum
   inverters, NMOS on one isolated p-well, PMOS on one NWell), a parameter of every bench.
-- Well junctions: the kit's isolbox model gives about 200 fF, but whenever the well is held
-  through a resistance (as here, the tie) ngspice's operating point lands on a false solution
-  near -8.5 V (in the breakdown region of its inner diode) whatever the options tried
-  (gmin/source stepping off, nodeset, ic, KLU). The p-well junction is therefore a linear
-  200 fF; the NWell uses the kit's ddnwpsub diode, which converges (about 43 fF for
-  16.5 x 20 µm). The extracted layout will replace both.
+- Well junctions (changed 2026-12-16, see below): as the layout has them, with the numbers
+  and method of `char/well_junctions.py` (the extracted whole-block bench): the chains'
+  isolated p-well to its NWell ring + nBuLay, which is the PMOS rows' NWell VNW (365.5 fF, the
+  kit's dpwdnw coefficients at 1.2 V reverse bias as a linear capacitor), the NMOS sensor's
+  own p-well to VDD (15 fF), and VNW to the substrate through the kit's ddnwpsub over the
+  22.28 x 42.8 µm nBuLay and the PMOS sensor's 4.84 x 2.79 µm NWell island. The p-well
+  junctions are linear because the kit's isolbox diode, whenever the well is held through a
+  resistance (as here, the tie), sends ngspice's operating point to a false solution near
+  -8.5 V (in the breakdown region of its inner diode) whatever the options tried
+  (gmin/source stepping off, nodeset, ic, KLU).
+- The other well: as in the block, it floats on the other side's sensor (its schematic at
+  X = Y = 1: only its tie, sleep device and input gate touch the well; own supply VDDO), so
+  the 365 fF junction between the wells loads the monitored well in series, as in the layout.
+  Tied to its rail instead (VPW on VSS for the PMOS side), the calibrated pulse moved VNW only
+  32-42 mV against 53-71 mV in the extracted block, and the window moved up against Ymax
+  (measured 2026-12-16: P X = 1 window [6.30, 8.00], the centre Y = 7.1 then re-set after the
+  80 ns reset at ff 125 C in the extracted block, VNW still 7 mV low; N X = 4 Y = 6.8 inside
+  [6.46, 8.40] but the extracted N missed the pulse in the reset bench at ss 27 C). Floating,
+  the bench's VNW step at ss 125 C is 67 mV against the block's 53 mV, so the block (CI
+  `sim/structures/yb_monitored/*`) remains the final check of Ymin.
 - Fault: `fault.py`, bastos2012 eq. (1) with tr = 5 ps and tf solved for 50 ps width at half
   peak, written as a finely sampled PWL source (each sample is a simulator breakpoint, so the
   rest of the bench can take 50 ps steps). Victims: C0N1 (NMOS side; IN0 low so its NMOS is

@@ -1,5 +1,5 @@
 * yb_bbics_p: PMOS-side sleep-mode bulk current sensor, LVS reference (CDL) at the design
-* point of reports/sensor/design_point.json (X = 1, Y = 7.1). Hand-written twin of
+* point of reports/sensor/design_point.json (X = 1, Y = 6.4667). Hand-written twin of
 * yb_bbics_p.spice; tests/sensor/check_cdl_twin.py proves the two are the same circuit.
 * Transistor names as bastos2012 Fig. 2(a) numbers them where it does (2, 5-8, 9), complemented
 * for the NWell; the rest are the additions listed in char/sensor/DESIGN.md.
@@ -12,7 +12,7 @@ MF2S S2 SLEEPB VSS VSS sg13_lv_nmos W=0.15u L=16u
 MF3 VDD VBP S3 VSS sg13_lv_nmos W=0.3u L=1u
 MF3S S3 SLEEPB VSS VSS sg13_lv_nmos W=0.15u L=16u
 M2 A S2 T VSS sg13_lv_nmos W=1.2u L=0.5u
-M3 B S3 T VSS sg13_lv_nmos W=1.065u L=0.5u
+M3 B S3 T VSS sg13_lv_nmos W=0.97u L=0.5u
 M4 T SLEEPB VSS VSS sg13_lv_nmos W=0.15u L=12u
 M10 A A VDD VDD sg13_lv_pmos W=0.6u L=1u
 M11 B A VDD VDD sg13_lv_pmos W=0.6u L=1u

@@ -8,7 +8,7 @@
 * Internal nodes: FN = the paper's Flag_N (falls on a fault here), N1 = node1, T = tail,
 * S2 / S3 = level-shifted bulk / reference,
 * A / B = amplifier outputs, SLEEPB = not SLEEP, RESETB = not RESET.
-.subckt yb_bbics_p SLEEP RESET FLAG FLAG_N VDD VSS VNW_MON VBP X=1 Y=7.1
+.subckt yb_bbics_p SLEEP RESET FLAG FLAG_N VDD VSS VNW_MON VBP X=1 Y=6.4667
 * sleep inverter: the PMOS-side devices need the active-low sleep
 XMS1 SLEEPB SLEEP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMS2 SLEEPB SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1

@@ -1,4 +1,4 @@
-// yb_bbics_p at the design point X = 1, Y = 7.1: device for device the hand-written LVS
+// yb_bbics_p at the design point X = 1, Y = 6.4667: device for device the hand-written LVS
 // reference schematics/sensors/yb_bbics_p.cdl (names as there; W, L in nm).
 #include "cells/sensor_layout.h"
 
@@ -30,7 +30,7 @@ SensorSpec sensor_p_spec() {
       {"M2", N, 1200, 500, "A", "S2", "T", "VSS"},
       {"M10", P, 600, 1000, "A", "A", "VDD", "VDD", "M2"},
       {"M11", P, 600, 1000, "B", "A", "VDD", "VDD"},
-      {"M3", N, 1065, 500, "B", "S3", "T", "VSS"},
+      {"M3", N, 970, 500, "B", "S3", "T", "VSS"},
       // set device and flag latch right beside the pair: B, N1 and FN stay short
       {"M7", N, 150, 4000, "N1", "FN", "VSS", "VSS"},
       {"M5", N, 150, 4000, "FN", "N1", "VSS", "VSS"},

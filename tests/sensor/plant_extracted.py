@@ -14,7 +14,7 @@ import argparse
 import re
 
 BULK_PIN = {'n': 'VPW_MON', 'p': 'VNW_MON'}
-M3_W = {'n': '1.02u', 'p': '1.065u'}     # schematics/sensors/yb_bbics_<side>.cdl, design point
+M3_W = {'n': '1.02u', 'p': '0.97u'}     # schematics/sensors/yb_bbics_<side>.cdl, design point
 
 
 def damage(text, side, fault):

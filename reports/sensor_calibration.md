@@ -10,8 +10,8 @@ no fault; both by bisection on Y (2 % relative). Y = W(M3)/Wmin, X as in the net
 
 | side | X | Y | common window [max Ymin, min Ymax] | margin (ratio) | why |
 |---|---|---|---|---|---|
-| n | 4 | 6.800 | [6.461, 8.400] | 1.300 (-5 % / +24 %) | kept from the previous calibration: Y inside the common window over 9 conditions at X=4, [6.461 (Ymin at ss -40 C), 8.400 (Ymax at ff 125 C)], ratio 1.300 |
-| p | 1 | 7.100 | [6.296, 8.000] | 1.271 (-11 % / +13 %) | widest common window over 9 conditions: Y in [6.296 (Ymin at ss 125 C), 8.000 (Ymax at ff 125 C)], ratio 1.271; Y at its geometric centre |
+| n | 4 | 6.800 | [5.506, 8.400] | 1.526 (-19 % / +24 %) | kept from the previous calibration: Y inside the common window over 9 conditions at X=4, [5.506 (Ymin at ss -40 C), 8.400 (Ymax at ff 125 C)], ratio 1.526 |
+| p | 1 | 6.467 | [5.229, 8.000] | 1.530 (-19 % / +24 %) | widest common window over 9 conditions: Y in [5.229 (Ymin at ss 125 C), 8.000 (Ymax at ff 125 C)], ratio 1.530; Y at its geometric centre |
 
 Rule (`char/sensor/design_point.py`): per side, the X whose common window [max Ymin,
 min Ymax] over every simulated condition has the largest ratio, so the sensor neither
@@ -33,16 +33,10 @@ geometric centre of that window (equal ratio margin to both edges), on the 5 nm 
 
 | X | n Ymin | n Ymax | n Ymax/Ymin | p Ymin | p Ymax | p Ymax/Ymin |
 |---|---|---|---|---|---|---|
-| 1 | 10.72 | 26.19 | 2.44 | 5.14 | 8.68 | 1.69 |
-| 2 | 6.54 | 10.54 | 1.61 | 4.97 | 8.13 | 1.63 |
-| 3 | 6.00 | 9.26 | 1.54 | 4.93 | 7.87 | 1.60 |
-| 4 | 5.76 | 8.82 | 1.53 | 4.95 | 7.74 | 1.56 |
-| 5 | 5.69 | 8.68 | 1.52 | 4.95 | 7.74 | 1.56 |
-| 6 | 5.71 | 8.54 | 1.50 | 5.04 | 7.62 | 1.51 |
-| 7 | 5.71 | 8.54 | 1.50 | 5.12 | 7.62 | 1.49 |
-| 8 | 5.81 | 8.54 | 1.47 | 5.21 | 7.62 | 1.46 |
-| 9 | 5.81 | 8.54 | 1.47 | 5.29 | 7.62 | 1.44 |
-| 10 | 5.91 | 8.54 | 1.45 | 5.38 | 7.62 | 1.42 |
+| 1 | - | - | - | 3.73 | 8.68 | 2.33 |
+| 2 | - | - | - | 3.77 | 8.13 | 2.16 |
+| 3 | - | - | - | 3.94 | 7.87 | 2.00 |
+| 4 | 4.70 | 8.82 | 1.88 | - | - | - |
 
 ### Shape beside bastos2012 Table 1 (32 nm, 0.9 V; SIBBICS rows)
 
@@ -51,13 +45,13 @@ only ratios are shown; see the cited table for the values themselves.
 
 | shape metric | ours n | paper n | ours p | paper p |
 |---|---|---|---|---|
-| Ymax(X=10) / Ymax(X=1) | 0.33 | 0.17 | 0.88 | 0.16 |
-| Ymin(X=10) / Ymin(X=1) | 0.55 | 0.13 | 1.05 | 0.13 |
-| Ymax / Ymin at X=1 | 2.44 | 2.38 | 1.69 | 1.68 |
-| Ymax / Ymin at X=5 | 1.52 | 4.19 | 1.56 | 2.09 |
-| Ymax / Ymin at X=10 | 1.45 | 3.08 | 1.42 | 2.02 |
+| Ymax(X=10) / Ymax(X=1) | - | 0.17 | - | 0.16 |
+| Ymin(X=10) / Ymin(X=1) | - | 0.13 | - | 0.13 |
+| Ymax / Ymin at X=1 | - | 2.38 | 2.33 | 1.68 |
+| Ymax / Ymin at X=5 | - | 4.19 | - | 2.09 |
+| Ymax / Ymin at X=10 | - | 3.08 | - | 2.02 |
 
-Conditions in the table: ff -40 C, ff 27 C, ff 125 C, ss -40 C, ss 27 C, ss 125 C, tt -40 C, tt 27 C, tt 125 C. X run at all of them: 1, 2, 3, 4, 5, 6, 7, 8, 9, 10; the other X at tt 27 C
+Conditions in the table: ff -40 C, ff 27 C, ff 125 C, ss -40 C, ss 27 C, ss 125 C, tt -40 C, tt 27 C, tt 125 C. X run at all of them: 1, 2, 3, 4; the other X at tt 27 C
 only (they take no part in the choice). A Ymin equal to 1 is the bottom of the
 searched range: even the smallest Y latches there; a Ymax equal to 64 is its top: no
 false flag up to there.
@@ -66,79 +60,114 @@ false flag up to there.
 
 | X | n max Ymin | n min Ymax | n margin | p max Ymin | p min Ymax | p margin |
 |---|---|---|---|---|---|---|
-| 1 | 10.72 | 26.19 | 2.442 | 6.30 | 8.00 | 1.271 |
-| 2 | 6.54 | 10.54 | 1.614 | 5.97 | 7.26 | 1.215 |
-| 3 | 6.00 | 9.26 | 1.545 | 5.99 | 7.03 | 1.174 |
-| 4 | 6.46 | 8.40 | 1.300 | 6.00 | 6.91 | 1.153 |
-| 5 | 5.69 | 8.68 | 1.525 | 6.09 | 6.80 | 1.116 |
-| 6 | 5.71 | 8.54 | 1.495 | 6.19 | 6.69 | 1.081 |
-| 7 | 5.71 | 8.54 | 1.495 | 6.30 | 6.69 | 1.062 |
-| 8 | 5.81 | 8.54 | 1.470 | 6.30 | 6.69 | 1.062 |
-| 9 | 5.81 | 8.54 | 1.470 | 6.40 | 6.69 | 1.046 |
-| 10 | 5.91 | 8.54 | 1.446 | 6.50 | 6.58 | 1.012 |
+| 1 | - | - | none | 5.23 | 8.00 | 1.530 |
+| 2 | - | - | none | 5.16 | 7.26 | 1.407 |
+| 3 | - | - | none | 5.18 | 7.03 | 1.357 |
+| 4 | 5.51 | 8.40 | 1.526 | - | - | none |
+
+## Every calibration row (`calibration.csv`)
+
+| side | corner | T (C) | X | fault peak uA | Ymin | Ymax | Ymax / Ymin |
+|---|---|---|---|---|---|---|---|
+| n | tt | -40 | 4 | 279.60 | 4.619 | 9.260 | 2.005 |
+| n | tt | 27 | 4 | 268.21 | 4.700 | 8.819 | 1.876 |
+| n | tt | 125 | 4 | 261.36 | 4.671 | 8.537 | 1.828 |
+| n | ss | -40 | 4 | 239.96 | 5.506 | 9.722 | 1.766 |
+| n | ss | 27 | 4 | 229.15 | 5.496 | 9.260 | 1.685 |
+| n | ss | 125 | 4 | 223.55 | 5.295 | 8.819 | 1.666 |
+| n | ff | -40 | 4 | 338.87 | 3.587 | 9.110 | 2.540 |
+| n | ff | 27 | 4 | 325.79 | 3.668 | 8.677 | 2.365 |
+| n | ff | 125 | 4 | 317.48 | 3.781 | 8.400 | 2.221 |
+| p | tt | -40 | 1 | 365.38 | 3.233 | 8.819 | 2.728 |
+| p | tt | -40 | 2 | 365.38 | 3.335 | 8.264 | 2.478 |
+| p | tt | -40 | 3 | 365.38 | 3.528 | 8.131 | 2.305 |
+| p | tt | 27 | 1 | 354.06 | 3.731 | 8.677 | 2.326 |
+| p | tt | 27 | 2 | 354.06 | 3.767 | 8.131 | 2.159 |
+| p | tt | 27 | 3 | 354.06 | 3.936 | 7.871 | 2.000 |
+| p | tt | 125 | 1 | 325.43 | 4.271 | 8.264 | 1.935 |
+| p | tt | 125 | 2 | 325.43 | 4.236 | 7.619 | 1.799 |
+| p | tt | 125 | 3 | 325.43 | 4.338 | 7.376 | 1.700 |
+| p | ss | -40 | 1 | 313.22 | 4.517 | 8.964 | 1.984 |
+| p | ss | -40 | 2 | 313.22 | 4.671 | 8.537 | 1.828 |
+| p | ss | -40 | 3 | 313.22 | 4.853 | 8.400 | 1.731 |
+| p | ss | 27 | 1 | 302.49 | 4.921 | 8.964 | 1.822 |
+| p | ss | 27 | 2 | 302.49 | 4.934 | 8.400 | 1.702 |
+| p | ss | 27 | 3 | 302.49 | 5.122 | 8.264 | 1.614 |
+| p | ss | 125 | 1 | 280.23 | 5.229 | 8.677 | 1.659 |
+| p | ss | 125 | 2 | 280.23 | 5.159 | 8.000 | 1.551 |
+| p | ss | 125 | 3 | 280.23 | 5.176 | 7.871 | 1.521 |
+| p | ff | -40 | 1 | 420.04 | 1.775 | 8.677 | 4.888 |
+| p | ff | -40 | 2 | 420.04 | 1.925 | 8.131 | 4.224 |
+| p | ff | -40 | 3 | 420.04 | 2.133 | 7.871 | 3.690 |
+| p | ff | 27 | 1 | 402.93 | 2.454 | 8.400 | 3.422 |
+| p | ff | 27 | 2 | 402.93 | 2.528 | 7.744 | 3.063 |
+| p | ff | 27 | 3 | 402.93 | 2.695 | 7.497 | 2.781 |
+| p | ff | 125 | 1 | 364.56 | 3.274 | 8.000 | 2.444 |
+| p | ff | 125 | 2 | 364.56 | 3.244 | 7.257 | 2.237 |
+| p | ff | 125 | 3 | 364.56 | 3.331 | 7.025 | 2.109 |
 
 ## At the design point
 
 | side | corner | T (C) | fault peak uA | flag set | response ns | well step mV | reset clears | flag clear under switching (well dev. mV) |
 |---|---|---|---|---|---|---|---|---|
-| n | tt | -40 | 279.60 | yes | 4.134 | 39.3 | yes | yes (6.21) |
-| n | tt | 27 | 268.21 | yes | 5.390 | 37.7 | yes | yes (6.45) |
-| n | tt | 125 | 261.36 | yes | 6.955 | 36.4 | yes | yes (6.76) |
-| n | ss | -40 | 239.96 | yes | 5.988 | 33.5 | yes | yes (6.40) |
-| n | ss | 27 | 229.15 | yes | 8.009 | 31.9 | yes | yes (6.42) |
-| n | ss | 125 | 223.55 | yes | 11.030 | 30.9 | yes | yes (7.15) |
-| n | ff | -40 | 338.87 | yes | 3.004 | 48.0 | yes | yes (5.25) |
-| n | ff | 27 | 325.79 | yes | 3.782 | 46.1 | yes | yes (5.21) |
-| n | ff | 125 | 317.48 | yes | 4.588 | 44.7 | yes | yes (5.36) |
-| p | tt | -40 | 365.38 | yes | 2.986 | 42.4 | yes | yes (7.08) |
-| p | tt | 27 | 354.06 | yes | 3.691 | 40.4 | yes | yes (7.60) |
-| p | tt | 125 | 325.43 | yes | 4.717 | 37.8 | yes | yes (8.12) |
-| p | ss | -40 | 313.22 | yes | 4.811 | 36.0 | yes | yes (7.80) |
-| p | ss | 27 | 302.49 | yes | 5.954 | 34.2 | yes | yes (7.89) |
-| p | ss | 125 | 280.23 | yes | 7.679 | 32.3 | yes | yes (8.63) |
-| p | ff | -40 | 420.04 | yes | 2.079 | 49.2 | yes | yes (6.29) |
-| p | ff | 27 | 402.93 | yes | 2.573 | 46.4 | yes | yes (6.30) |
-| p | ff | 125 | 364.56 | yes | 3.241 | 42.8 | NO | yes (6.47) |
+| n | tt | -40 | 279.60 | yes | 2.208 | 83.9 | yes | yes (24.25) |
+| n | tt | 27 | 268.21 | yes | 2.881 | 78.7 | yes | yes (24.50) |
+| n | tt | 125 | 261.36 | yes | 3.658 | 77.1 | yes | yes (25.19) |
+| n | ss | -40 | 239.96 | yes | 2.880 | 70.2 | yes | yes (25.97) |
+| n | ss | 27 | 229.15 | yes | 3.885 | 65.5 | yes | yes (25.46) |
+| n | ss | 125 | 223.55 | yes | 5.244 | 64.0 | yes | yes (27.40) |
+| n | ff | -40 | 338.87 | yes | 1.737 | 104.7 | yes | yes (20.85) |
+| n | ff | 27 | 325.79 | yes | 2.177 | 98.5 | yes | yes (20.20) |
+| n | ff | 125 | 317.48 | yes | 2.611 | 96.7 | yes | yes (20.06) |
+| p | tt | -40 | 365.38 | yes | 2.406 | 90.2 | yes | yes (22.84) |
+| p | tt | 27 | 354.06 | yes | 2.982 | 84.1 | yes | yes (23.21) |
+| p | tt | 125 | 325.43 | yes | 3.896 | 79.8 | yes | yes (23.94) |
+| p | ss | -40 | 313.22 | yes | 3.803 | 75.2 | yes | yes (25.01) |
+| p | ss | 27 | 302.49 | yes | 4.608 | 69.9 | yes | yes (24.43) |
+| p | ss | 125 | 280.23 | yes | 5.922 | 66.6 | yes | yes (26.15) |
+| p | ff | -40 | 420.04 | yes | 1.696 | 106.7 | yes | yes (20.38) |
+| p | ff | 27 | 402.93 | yes | 2.138 | 98.6 | yes | yes (19.72) |
+| p | ff | 125 | 364.56 | yes | 2.811 | 92.4 | yes | yes (20.05) |
 
 ## Sensor supply current, block quiet (nA)
 
 | side | corner | T (C) | awake | sleep | awake/sleep | block leakage |
 |---|---|---|---|---|---|---|
-| n | tt | -40 | 1790.132 | 0.2823 | 6340.3 | 1.3684 |
-| n | tt | 27 | 1401.271 | 0.5463 | 2565.1 | 5.3585 |
-| n | tt | 125 | 1138.069 | 5.8218 | 195.5 | 203.6524 |
-| n | ss | -40 | 1528.113 | 0.0931 | 16409.4 | 0.3771 |
-| n | ss | 27 | 1181.410 | 0.1297 | 9107.6 | 0.7566 |
-| n | ss | 125 | 928.588 | 1.2997 | 714.5 | 32.2569 |
-| n | ff | -40 | 2039.697 | 0.9744 | 2093.2 | 5.6741 |
-| n | ff | 27 | 1629.663 | 2.2518 | 723.7 | 37.3809 |
-| n | ff | 125 | 1439.087 | 25.6478 | 56.1 | 1012.4249 |
-| p | tt | -40 | 5213.781 | 0.4954 | 10523.8 | 1.3570 |
-| p | tt | 27 | 4521.443 | 0.8624 | 5242.8 | 5.3398 |
-| p | tt | 125 | 4017.681 | 18.7310 | 214.5 | 196.1541 |
-| p | ss | -40 | 4074.491 | 0.1197 | 34047.1 | 0.3664 |
-| p | ss | 27 | 3434.931 | 0.1831 | 18763.0 | 0.7410 |
-| p | ss | 125 | 2901.536 | 8.9145 | 325.5 | 24.9331 |
-| p | ff | -40 | 6807.028 | 1.5792 | 4310.4 | 5.6616 |
-| p | ff | 27 | 6050.301 | 5.1374 | 1177.7 | 37.3566 |
-| p | ff | 125 | 5739.819 | 70.7935 | 81.1 | 1005.9656 |
+| n | tt | -40 | 1790.132 | 0.2823 | 6340.2 | 1.3570 |
+| n | tt | 27 | 1401.271 | 0.5463 | 2565.1 | 5.3399 |
+| n | tt | 125 | 1138.069 | 5.8218 | 195.5 | 196.1621 |
+| n | ss | -40 | 1528.113 | 0.0931 | 16409.1 | 0.3664 |
+| n | ss | 27 | 1181.410 | 0.1297 | 9107.6 | 0.7410 |
+| n | ss | 125 | 928.588 | 1.2997 | 714.5 | 24.9335 |
+| n | ff | -40 | 2039.697 | 0.9744 | 2093.2 | 5.6616 |
+| n | ff | 27 | 1629.663 | 2.2518 | 723.7 | 37.3576 |
+| n | ff | 125 | 1439.087 | 25.6478 | 56.1 | 1006.0721 |
+| p | tt | -40 | 5065.986 | 0.4687 | 10809.3 | 1.3570 |
+| p | tt | 27 | 4149.922 | 0.8342 | 4974.6 | 5.3399 |
+| p | tt | 125 | 3346.658 | 18.3429 | 182.4 | 196.1621 |
+| p | ss | -40 | 4061.726 | 0.1196 | 33962.2 | 0.3664 |
+| p | ss | 27 | 3364.358 | 0.1817 | 18518.2 | 0.7410 |
+| p | ss | 125 | 2633.160 | 8.8825 | 296.4 | 24.9334 |
+| p | ff | -40 | 6199.194 | 1.4020 | 4421.8 | 5.6616 |
+| p | ff | 27 | 5164.280 | 4.7729 | 1082.0 | 37.3576 |
+| p | ff | 125 | 4436.145 | 68.4419 | 64.8 | 1006.0722 |
 
 ## Overhead (tt, 27 C; both sensors against the 10 x 10 inverter block)
 
 | metric | value |
 |---|---|
-| sensor_awake_power_uw | 7.107 |
-| sensor_sleep_power_nw | 1.69 |
-| block_leakage_power_nw | 6.43 |
-| awake_over_block_leakage_pct | 1.105e+05 |
-| sleep_over_block_leakage_pct | 26.29 |
+| sensor_awake_power_uw | 6.661 |
+| sensor_sleep_power_nw | 1.657 |
+| block_leakage_power_nw | 6.408 |
+| awake_over_block_leakage_pct | 1.04e+05 |
+| sleep_over_block_leakage_pct | 25.85 |
 | block_switching_power_uw | 1629 |
-| awake_over_block_switching_pct | 0.4364 |
-| sensor_device_area_um2 | 72.2 |
+| awake_over_block_switching_pct | 0.409 |
+| sensor_device_area_um2 | 72.08 |
 | block_device_area_um2 | 234.8 |
-| area_over_block_pct | 30.75 |
+| area_over_block_pct | 30.7 |
 | block_area_kit_inv_um2 | 544 |
-| sensor_area_at_kit_packing_um2 | 167.3 |
+| sensor_area_at_kit_packing_um2 | 167 |
 
 Area is a device-footprint estimate, `char/sensor/devices.py` area_um2, applied alike
 to sensors and block; the extracted layout replaces it. Block switching: all 10 chains

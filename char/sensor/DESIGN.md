@@ -127,21 +127,28 @@ to VPW_MON / VNW_MON. Extracted figures, leakage and overhead: `reports/sensor_l
 
 ## Calibration as run (2026-12-16) and the design point
 
-- tt 27 C, X = 1..10, both sides (`make sensor-typ`, 15 min wall on 2 jobs): committed as
-  `reports/sensor/calibration_typ27.csv`.
-- All nine conditions tt/ss/ff x -40/27/125 C for X = 1, 2, 4 (about 30 min wall on 2 jobs,
-  run by hand with calibrate.py); the full `make sensor-heavy` (X = 1..10 at all nine, about
-  4 CPU-hours) was not run before the deadline. `reports/sensor/calibration.csv` holds what was
-  run; the design point is chosen only among the X run at every condition (design_point.py).
-- NMOS side: X = 1 has no working Y at ss -40 C (nothing up to Ymax latches); of X = 2 and 4,
-  X = 4 has the wider common window [5.51 (ss -40 C), 8.40 (ff 125 C)], so X = 4, Y = 6.8.
-- PMOS side: X = 1 has the widest window [3.49 (ss 125 C), 8.00 (ff 125 C)], so X = 1,
-  Y = 5.2667 (W(M3) = 0.79 um).
-- Shape against bastos2012 Table 1: on the NMOS side Ymax and Ymin fall with X as in the paper
-  (flattening above X = 4); on the PMOS side Ymin rises with X. In this reconstruction Y sets
-  the amplifier offset and X mainly the latch's strength, so the paper's trend need not carry
-  over; the table is beside the paper's for shape only.
-- Not part of the choice: X = 3 and 5..10 away from tt 27 C (there the typ windows narrow
-  slowly above X = 4 on the NMOS side and steadily with X on the PMOS side).
-  The design point's flag, reset, switching and sleep behaviour is checked at tt/ss (CI) and
-  its response at all nine tt/ss/ff conditions (`reports/sensor/response.csv`).
+First calibration (superseded): on a load with a 16.5 x 20 µm NWell (~43 fF) and the p-well as
+200 fF to a separate VISO; tt 27 C X = 1..10 and nine conditions for X = 1, 2, 4 gave N X = 4,
+Y = 6.8 and P X = 1, Y = 5.2667. In the extracted whole block (`char/monitored_sim.py`) VNW is
+one net with the ring and the 22.3 x 42.8 µm nBuLay and meets the p-well through ~365 fF, the
+calibrated pulse moved VNW only 53-71 mV, and the P flag missed it at ss (-40/27/125 C).
+
+Recalibration on the layout-true load (`yb_bbics_load.spice` as above, other well floating on
+the other sensor):
+- Pulse amplitudes re-run at all nine conditions (`pulse_table.py`, other well still on its
+  rail then): within 0.11 % of the first table (the victims did not change).
+- Intermediate run with the other well on its rail (not published): P X = 1..10 at all nine
+  conditions gave X = 1, window [6.296 (ss 125 C), 8.000 (ff 125 C)], Y = 7.1; in the extracted
+  block that Y re-set after the 80 ns reset at ff 125 C (VNW still 7 mV low), and the
+  extracted N at Y = 6.8 missed the pulse in the reset bench at ss 27 C. That bench was too
+  pessimistic for Ymin (VNW step 32-42 mV against the block's 53-71 mV), hence the floating
+  other well.
+- Published (`reports/sensor/calibration.csv`): P X = 1, 2, 3 at all nine conditions
+  (window ratios 1.530, 1.407, 1.357 for X = 1, 2, 3; X = 1: [5.229 (ss 125 C), 8.000
+  (ff 125 C)]) -> X = 1, Y = 6.4667 (W(M3) = 0.97 µm). On the intermediate bench the window
+  never widened with X from X = 1 to 10 (ratio 1.271 down to 1.012), which is why X > 3 was
+  not re-run. N X = 4 at all nine: [5.506 (ss -40 C), 8.400 (ff 125 C)], the first
+  calibration's window to the digit; the point X = 4, Y = 6.8 is kept (`design_point.py
+  --keep`), the schematic, CDL and layout of yb_bbics_n are unchanged. N X = 1..3, 5..10 were
+  not re-run on the new bench.
+- Check in the extracted block: FLAG_P_SIDE at ss 125 C in 12.97 ns (window 20 ns).

@@ -62,13 +62,11 @@ def monitored_section(sim):
     missed = [j for j in got if j.get("response_p_ns") is None or j["response_p_ns"] >= 20]
     if missed:
         w = missed[0]["wells"]["chains"]
-        L += ["", "**Finding.** The PMOS-side sensor was calibrated on a schematic load whose "
-              "monitored NWell is 16.5 x 20 µm (about 43 fF), with the isolating ring and nBuLay on "
-              "VDD (schematics/sensors/yb_bbics_load.spice). In the layout the rows' NWell stands on "
-              "the nBuLay: VNW is one net with the ring and the nBuLay (%.1f x %.1f µm to the "
-              "substrate) and meets the p-well through their junction (%.0f fF at 1.2 V, %.0f µm² "
-              "of p-well). The calibrated pulse moves VNW by %.0f-%.0f mV here, and the flag "
-              "misses it at %s." % (
+        L += ["", "**Finding.** The PMOS-side sensor misses its calibrated pulse here. In the layout "
+              "VNW is one net with the ring and the nBuLay (%.1f x %.1f µm to the substrate) and "
+              "meets the p-well through their junction (%.0f fF at 1.2 V, %.0f µm² of p-well), as "
+              "the calibration load schematics/sensors/yb_bbics_load.spice should model it. The "
+              "calibrated pulse moves VNW by %.0f-%.0f mV here, and the flag misses it at %s." % (
                   w["nbulay_w_um"], w["nbulay_l_um"], missed[0]["cj_pwell_ff"],
                   w["pwell_area_um2"], min(j["vnw_step_mv"] for j in got),
                   max(j["vnw_step_mv"] for j in got),

@@ -71,22 +71,19 @@ yb_chains_iso (mirrored) between yb_bbics_p below and yb_bbics_n above; VPW (the
 
 | corner | T (°C) | NMOS pulse (µA) | FLAG_N_SIDE | VPW step (mV) | PMOS pulse (µA) | FLAG_P_SIDE | VNW step (mV) | other flag during a pulse (V) | after RESET (V) | switching: flags max (V), VPW / VNW moved (mV) | SLEEP: flags max (V) | all |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 279.9 | 3.53 ns | 65.7 | 365.4 | 7.17 ns | 71.1 | 0.001 | 0.000 | 0.000, 39.2 / 38.6 | 0.004 | pass |
-| tt | 27 | 268.2 | 4.28 ns | 62.0 | 354.1 | 9.37 ns | 66.9 | 0.002 | 0.000 | 0.000, 37.4 / 36.6 | 0.004 | pass |
-| tt | 125 | 261.4 | 5.03 ns | 60.5 | 325.4 | 13.42 ns | 63.1 | 0.003 | 0.000 | 0.000, 36.9 / 37.0 | 0.005 | pass |
-| ss | -40 | 240.0 | 4.93 ns | 55.2 | 313.2 | never | 59.7 | 0.002 | 0.000 | 0.000, 39.7 / 38.9 | 0.004 | **FAIL** |
-| ss | 27 | 229.4 | 6.08 ns | 51.9 | 302.5 | never | 55.9 | 0.003 | 0.000 | 0.000, 38.0 / 37.0 | 0.005 | **FAIL** |
-| ss | 125 | 223.6 | 8.78 ns | 50.6 | 280.6 | never | 53.1 | 0.005 | 0.000 | 0.000, 37.2 / 36.9 | 0.006 | **FAIL** |
-| ff | -40 | 339.2 | 2.68 ns | 81.3 | 420.0 | 4.17 ns | 83.5 | 0.000 | 0.000 | 0.000, 40.0 / 39.5 | 0.000 | pass |
-| ff | 27 | 326.2 | 3.13 ns | 77.0 | 402.9 | 5.37 ns | 77.8 | 0.001 | 0.000 | 0.000, 38.0 / 37.1 | 0.003 | pass |
-| ff | 125 | 317.5 | 3.53 ns | 75.3 | 364.6 | 7.27 ns | 72.4 | 0.004 | 0.004 | 0.000, 35.2 / 35.1 | 0.005 | pass |
+| tt | -40 | 279.6 | 3.53 ns | 65.6 | 365.4 | 4.72 ns | 71.1 | 0.001 | 0.000 | 0.000, 39.2 / 38.6 | 0.004 | pass |
+| tt | 27 | 268.2 | 4.28 ns | 62.0 | 354.1 | 5.72 ns | 66.9 | 0.002 | 0.000 | 0.000, 37.4 / 36.6 | 0.004 | pass |
+| tt | 125 | 261.4 | 5.03 ns | 60.5 | 325.4 | 7.32 ns | 63.1 | 0.003 | 0.000 | 0.000, 36.9 / 37.0 | 0.005 | pass |
+| ss | -40 | 240.0 | 4.93 ns | 55.2 | 313.2 | 8.37 ns | 59.7 | 0.002 | 0.000 | 0.000, 39.7 / 38.9 | 0.004 | pass |
+| ss | 27 | 229.1 | 6.13 ns | 51.9 | 302.5 | 10.07 ns | 55.9 | 0.003 | 0.000 | 0.000, 38.0 / 37.0 | 0.005 | pass |
+| ss | 125 | 223.6 | 8.78 ns | 50.6 | 280.2 | 12.97 ns | 53.0 | 0.005 | 0.000 | 0.000, 37.2 / 36.9 | 0.006 | pass |
+| ff | -40 | 338.9 | 2.68 ns | 81.2 | 420.0 | 3.12 ns | 83.5 | 0.000 | 0.000 | 0.000, 40.0 / 39.5 | 0.000 | pass |
+| ff | 27 | 325.8 | 3.18 ns | 76.9 | 402.9 | 3.82 ns | 77.8 | 0.001 | 0.000 | 0.000, 38.0 / 37.1 | 0.003 | pass |
+| ff | 125 | 317.5 | 3.53 ns | 75.3 | 364.6 | 4.77 ns | 72.4 | 0.004 | 0.004 | 0.000, 35.2 / 35.1 | 0.005 | pass |
 
 - FLAG_N_SIDE set by its calibrated pulse in 6 of 6 conditions (tt, ss x -40/27/125 C).
-- FLAG_P_SIDE set by its calibrated pulse in 3 of 6 conditions (tt, ss x -40/27/125 C).
-
-**Finding.** The PMOS-side sensor was calibrated on a schematic load whose monitored NWell is 16.5 x 20 µm (about 43 fF), with the isolating ring and nBuLay on VDD (schematics/sensors/yb_bbics_load.spice). In the layout the rows' NWell stands on the nBuLay: VNW is one net with the ring and the nBuLay (22.3 x 42.8 µm to the substrate) and meets the p-well through their junction (365 fF at 1.2 V, 403 µm² of p-well). The calibrated pulse moves VNW by 53-71 mV here, and the flag misses it at ss -40 °C, ss 27 °C, ss 125 °C.
+- FLAG_P_SIDE set by its calibrated pulse in 6 of 6 conditions (tt, ss x -40/27/125 C).
 
 ## Not yet here
 
-- A PMOS-side sensor calibrated on the block's extracted NWell (the finding above): its design point (reports/sensor/design_point.json) comes from a load that is not the layout.
 - Magic's capacitances may be overstated (TOOLCHAIN.md): absolute delays and frequencies are pessimistic; the bias and temperature shifts are the point.

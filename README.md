@@ -141,6 +141,8 @@ characterisation about four times sooner than that pinned run.
 | sensor checks, schematic level (23: 9 proofs, 14 planted faults) | 9.4 CPU-min, 4.7 min wall on 2 jobs |
 | sensor layout (issue 4): yabis + Magic PEX of both sensors | under 2 s |
 | sensor layout checks (29: DRC 17-32 s, LVS 5-8 s, LEF, 5 extracted benches 26-108 s, unit test, 16 planted faults 0.5-31 s; 3 jobs, load about 8) | 10.1 CPU-min, 3.6 min wall |
+| sensor recalibration on the layout-true load (2026-12-16, 5 jobs, by hand with calibrate.py): pulse table 18 conditions / P X = 1..3 x 9 conditions / N X = 4 x 9 / design-point benches both sides x 9 | 3.5 min wall, 15 CPU-min / 10.5 min wall on 4 jobs / 14 min wall on 1 job / about 4 min wall |
+| sensor + bbics + monitored checks (`run_checks.py --only sensor,bbics,monitored`, 65 checks, 5 jobs) | 6.3 min wall, 26.5 CPU-min |
 | `make sensor-layout-heavy` (3 jobs) | 3.1 min wall, 7.9 CPU-min |
 | routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA; 119 logic cells) | about 4.5 min (ORFS 2.5 min, DRC 1 min) under load 12 |
 | kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |

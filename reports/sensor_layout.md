@@ -11,12 +11,12 @@ extracted netlist in place of the schematic, beside the hand-written monitored b
 | sensor | size (um) | area (um2) | devices | DRC errors (--no_density) | LVS (deep) | extracted C total (fF) |
 |---|---|---|---|---|---|---|
 | yb_bbics_n | 32.29 x 9.25 | 298.7 | 20 | 0 | Match | 25.8 |
-| yb_bbics_p | 67.17 x 9.29 | 624.0 | 26 | 0 | Match | 58.3 |
+| yb_bbics_p | 67.17 x 9.29 | 624.0 | 26 | 0 | Match | 58.4 |
 
 ## Summary (measured)
 
-- yb_bbics_n: X = 4, Y = 6.8; flag set for the calibrated pulse (224-339 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 3.21-10.62 ns; awake / sleep supply current ratio 56-16406.
-- yb_bbics_p: X = 1, Y = 5.2667; flag set for the calibrated pulse (281-420 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 3.06-11.37 ns; awake / sleep supply current ratio 59-35141.
+- yb_bbics_n: X = 4, Y = 6.8; flag set for the calibrated pulse (224-339 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 2.79-9.14 ns; awake / sleep supply current ratio 56-16406.
+- yb_bbics_p: X = 1, Y = 6.4667; flag set for the calibrated pulse (280-420 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 3.03-12.66 ns; awake / sleep supply current ratio 65-33982.
 
 Pins: VSS / VDD are the Metal1 rails along the bottom / top edge; SLEEP, VBN/VBP and
 the monitored bulk (VPW_MON / VNW_MON) are Metal2 stubs at the left edge, RESET, FLAG,
@@ -28,24 +28,24 @@ the PMOS side's M1 and M9 in their own NWell tied to VNW_MON, NW.b1 from the VDD
 
 | side | corner | T (C) | pulse (uA) | flag | response extracted (ns) | schematic (ns) | well step (mV) |
 |---|---|---|---|---|---|---|---|
-| n | tt | -40 | 279.91 | set | 4.305 | 2.595 | 63.9 |
-| n | tt | 27 | 268.21 | set | 5.538 | 3.360 | 61.1 |
-| n | tt | 125 | 261.36 | set | 7.030 | 4.344 | 58.8 |
-| n | ss | -40 | 239.96 | set | 6.018 | 3.414 | 54.2 |
-| n | ss | 27 | 229.40 | set | 7.890 | 4.553 | 51.6 |
-| n | ss | 125 | 223.55 | set | 10.624 | 6.259 | 49.6 |
-| n | ff | -40 | 339.25 | set | 3.208 | 2.014 | 78.5 |
-| n | ff | 27 | 326.16 | set | 3.997 | 2.515 | 75.4 |
-| n | ff | 125 | 317.48 | set | 4.817 | 3.068 | 72.5 |
-| p | tt | -40 | 365.38 | set | 4.437 | 2.406 | 154.6 |
-| p | tt | 27 | 354.06 | set | 5.292 | 2.870 | 144.8 |
-| p | tt | 125 | 325.43 | set | 6.963 | 3.763 | 132.1 |
-| p | ss | -40 | 313.22 | set | 7.341 | 3.683 | 128.6 |
-| p | ss | 27 | 302.49 | set | 8.588 | 4.256 | 120.0 |
-| p | ss | 125 | 280.55 | set | 11.368 | 5.489 | 110.2 |
-| p | ff | -40 | 420.04 | set | 3.063 | 1.718 | 183.5 |
-| p | ff | 27 | 402.93 | set | 3.703 | 2.090 | 170.2 |
-| p | ff | 125 | 364.56 | set | 4.898 | 2.779 | 153.3 |
+| n | tt | -40 | 279.60 | set | 3.713 | 2.208 | 82.1 |
+| n | tt | 27 | 268.21 | set | 4.818 | 2.881 | 77.0 |
+| n | tt | 125 | 261.36 | set | 6.020 | 3.658 | 75.4 |
+| n | ss | -40 | 239.96 | set | 5.185 | 2.880 | 68.6 |
+| n | ss | 27 | 229.15 | set | 6.904 | 3.885 | 64.1 |
+| n | ss | 125 | 223.55 | set | 9.139 | 5.244 | 62.6 |
+| n | ff | -40 | 338.87 | set | 2.787 | 1.737 | 102.3 |
+| n | ff | 27 | 325.79 | set | 3.493 | 2.177 | 96.3 |
+| n | ff | 125 | 317.48 | set | 4.148 | 2.611 | 94.5 |
+| p | tt | -40 | 365.38 | set | 4.517 | 2.406 | 86.5 |
+| p | tt | 27 | 354.06 | set | 5.594 | 2.982 | 80.8 |
+| p | tt | 125 | 325.43 | set | 7.306 | 3.896 | 76.5 |
+| p | ss | -40 | 313.22 | set | 8.056 | 3.803 | 72.2 |
+| p | ss | 27 | 302.49 | set | 9.820 | 4.608 | 67.2 |
+| p | ss | 125 | 280.23 | set | 12.660 | 5.922 | 63.9 |
+| p | ff | -40 | 420.04 | set | 3.029 | 1.696 | 102.2 |
+| p | ff | 27 | 402.93 | set | 3.800 | 2.138 | 94.6 |
+| p | ff | 125 | 364.56 | set | 5.017 | 2.811 | 88.5 |
 
 ## Reset (80 ns after the fault, 1 ns pulse)
 
@@ -59,7 +59,7 @@ the PMOS side's M1 and M9 in their own NWell tied to VNW_MON, NW.b1 from the VDD
 | n | ss | 125 | 1.200 | 0.000 | yes |
 | n | ff | -40 | 1.200 | 0.000 | yes |
 | n | ff | 27 | 1.200 | 0.000 | yes |
-| n | ff | 125 | 1.200 | 0.002 | yes |
+| n | ff | 125 | 1.200 | 0.003 | yes |
 | p | tt | -40 | 1.200 | 0.000 | yes |
 | p | tt | 27 | 1.200 | 0.000 | yes |
 | p | tt | 125 | 1.200 | 0.000 | yes |
@@ -74,37 +74,37 @@ the PMOS side's M1 and M9 in their own NWell tied to VNW_MON, NW.b1 from the VDD
 
 | side | corner | T (C) | input edges | FLAG max (V) | well moved (mV) | block supply (uA) |
 |---|---|---|---|---|---|---|
-| n | tt | 27 | 100 | 0.000 | 10.54 | 1357.1 |
-| n | ss | 27 | 100 | 0.000 | 10.42 | 1327.9 |
-| p | tt | 27 | 100 | 0.000 | 28.00 | 1357.1 |
-| p | ss | 27 | 100 | 0.000 | 28.47 | 1328.0 |
+| n | tt | 27 | 100 | 0.000 | 23.93 | 1357.1 |
+| n | ss | 27 | 100 | 0.000 | 24.89 | 1328.1 |
+| p | tt | 27 | 100 | 0.000 | 22.26 | 1357.1 |
+| p | ss | 27 | 100 | 0.000 | 23.46 | 1328.1 |
 
 ## Sensor supply current, block quiet: awake and sleep
 
 Static currents: extraction adds capacitance only (no resistance) and the drawn
 devices have the schematic's W/L; against the schematic-level table
-(`reports/sensor/leakage.csv`) these differ by at most 0.09 %. The extracted devices carry drawn junction areas and perimeters; the schematic's do not.
+(`reports/sensor/leakage.csv`) these differ by at most 0.08 %. The extracted devices carry drawn junction areas and perimeters; the schematic's do not.
 
 | side | corner | T (C) | awake (nA) | sleep (nA) | awake / sleep | sleep < awake |
 |---|---|---|---|---|---|---|
 | n | tt | -40 | 1790.132 | 0.2823 | 6341.0 | yes |
 | n | tt | 27 | 1401.271 | 0.5463 | 2565.2 | yes |
 | n | tt | 125 | 1138.069 | 5.8212 | 195.5 | yes |
-| n | ss | -40 | 1528.113 | 0.0931 | 16406.1 | yes |
-| n | ss | 27 | 1181.410 | 0.1297 | 9105.8 | yes |
+| n | ss | -40 | 1528.113 | 0.0931 | 16406.3 | yes |
+| n | ss | 27 | 1181.410 | 0.1297 | 9105.9 | yes |
 | n | ss | 125 | 928.589 | 1.2996 | 714.5 | yes |
 | n | ff | -40 | 2039.697 | 0.9745 | 2093.0 | yes |
 | n | ff | 27 | 1629.663 | 2.2517 | 723.8 | yes |
 | n | ff | 125 | 1439.088 | 25.6482 | 56.1 | yes |
-| p | tt | -40 | 5053.520 | 0.3993 | 12654.9 | yes |
-| p | tt | 27 | 4097.468 | 0.8020 | 5109.3 | yes |
-| p | tt | 125 | 3100.583 | 17.1309 | 181.0 | yes |
-| p | ss | -40 | 4054.230 | 0.1154 | 35140.9 | yes |
-| p | ss | 27 | 3355.548 | 0.1756 | 19108.3 | yes |
-| p | ss | 125 | 2579.533 | 8.1918 | 314.9 | yes |
-| p | ff | -40 | 6114.658 | 1.3097 | 4668.6 | yes |
-| p | ff | 27 | 4900.469 | 4.4381 | 1104.2 | yes |
-| p | ff | 125 | 3774.988 | 64.2960 | 58.7 | yes |
+| p | tt | -40 | 5065.985 | 0.4688 | 10806.6 | yes |
+| p | tt | 27 | 4149.915 | 0.8342 | 4974.8 | yes |
+| p | tt | 125 | 3346.638 | 18.3410 | 182.5 | yes |
+| p | ss | -40 | 4061.725 | 0.1195 | 33981.7 | yes |
+| p | ss | 27 | 3364.357 | 0.1816 | 18524.6 | yes |
+| p | ss | 125 | 2633.155 | 8.8830 | 296.4 | yes |
+| p | ff | -40 | 6199.183 | 1.4024 | 4420.5 | yes |
+| p | ff | 27 | 5164.255 | 4.7729 | 1082.0 | yes |
+| p | ff | 125 | 4436.103 | 68.4074 | 64.8 | yes |
 
 ## Overhead (bastos2012 Fig. 3: one NMOS- and one PMOS-side sensor on the 10 chains of 10 inverters)
 
@@ -115,15 +115,15 @@ chains, an input edge every 250 ps), block quiet power from the leakage bench.
 | quantity | NMOS side | PMOS side | both | block | both / block |
 |---|---|---|---|---|---|
 | area (um2) | 299 | 624 | 923 | 1078 | 85.6 % |
-| awake power (uW) vs block quiet (uW) | 1.682 | 4.917 | 6.598 | 0.00642 | 1.03e+05 % |
-| awake power (uW) vs block switching (uW) | 1.682 | 4.917 | 6.598 | 1628.5 | 0.41 % |
-| sleep power (nW) vs block quiet (nW) | 0.656 | 0.962 | 1.618 | 6.424 | 25 % |
+| awake power (uW) vs block quiet (uW) | 1.682 | 4.980 | 6.661 | 0.00641 | 1.04e+05 % |
+| awake power (uW) vs block switching (uW) | 1.682 | 4.980 | 6.661 | 1628.5 | 0.41 % |
+| sleep power (nW) vs block quiet (nW) | 0.656 | 1.001 | 1.657 | 6.408 | 26 % |
 
 ## Limits of these figures
 
-- Magic extracts no well junctions: the sensor's own isolated p-well (NMOS side) and NWell
-  island (PMOS side) add their junction capacitance to VPW_MON / VNW_MON in silicon, not
-  here (beside the monitored well's 200 fF / 43 fF in the block model: not measured).
+- Magic extracts no well junctions: the sensor's own isolated p-well (NMOS side, 15 fF to
+  VDD) and NWell island (PMOS side, ddnwpsub 4.84 x 2.79 um) are carried by the block model
+  `yb_bbics_load.spice` with the chains' wells (char/well_junctions.py numbers).
 - Capacitance only, no wire resistance (the nodes carry uA; the wires are tens of um).
 - No mismatch (see `char/sensor/DESIGN.md`, Known limits).
 

@@ -149,6 +149,7 @@ the other sensor):
   never widened with X from X = 1 to 10 (ratio 1.271 down to 1.012), which is why X > 3 was
   not re-run. N X = 4 at all nine: [5.506 (ss -40 C), 8.400 (ff 125 C)], the first
   calibration's window to the digit; the point X = 4, Y = 6.8 is kept (`design_point.py
-  --keep`), the schematic, CDL and layout of yb_bbics_n are unchanged. N X = 1..3, 5..10 were
+  --keep`; the rule itself gives the same Y, sqrt(5.506 x 8.400) = 6.80, so `make
+  sensor-publish` reproduces it), the schematic, CDL and layout of yb_bbics_n are unchanged. N X = 1..3, 5..10 were
   not re-run on the new bench.
 - Check in the extracted block: FLAG_P_SIDE at ss 125 C in 12.97 ns (window 20 ns).

@@ -117,12 +117,13 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 `reports/kit_comparison.md` compares each with its kit counterpart.
 
 ## Stage times
-Measured on the 8-core development machine (2026-12-16) while other jobs loaded it; CI gets 2
-cores. Latest whole run after merging the flip-flops, structures, sensors and routed block:
-`make all update-views JOBS=8` 13.5 min wall / 88 CPU-min; `make checks JOBS=8` (262 checks)
-8 min wall / 44 CPU-min. An earlier `make test` pinned to 2 cores (`taskset -c 0,1`, 164
-checks, machine loaded) took 40 min wall / 65 CPU-min; CI's own run reached the same point of
-characterisation about four times sooner than that pinned run.
+Measured on the 8-core development machine (2026-12-16) while other jobs loaded it (load 7); CI
+gets 2 cores. Whole `make test` on a clean clone pinned to 2 cores (`taskset -c 6,7 bash .ci/run`,
+before yb_monitored was merged): 302 passed, 74 min wall / 139 CPU-min, of which `make all` 40 min
+(logic-cell characterisation 25 min, flip-flops 14 min) and the checks 34.5 min. CI's own
+machine ran the previous tree (pinned here: 40 min) in 23 min. After merging yb_monitored:
+`make checks JOBS=5` 316 passed, 15 min wall / 72 CPU-min. Heaviest single checks (pinned run):
+block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_seq_liberty 102 s.
 
 | stage | time |
 |---|---|
@@ -144,9 +145,10 @@ characterisation about four times sooner than that pinned run.
 | sensor recalibration on the layout-true load (2026-12-16, 5 jobs, by hand with calibrate.py): pulse table 18 conditions / P X = 1..3 x 9 conditions / N X = 4 x 9 / design-point benches both sides x 9 | 3.5 min wall, 15 CPU-min / 10.5 min wall on 4 jobs / 14 min wall on 1 job / about 4 min wall |
 | sensor + bbics + monitored checks (`run_checks.py --only sensor,bbics,monitored`, 65 checks, 5 jobs) | 6.3 min wall, 26.5 CPU-min |
 | `make sensor-layout-heavy` (3 jobs) | 3.1 min wall, 7.9 CPU-min |
-| routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA; 119 logic cells) | about 4.5 min (ORFS 2.5 min, DRC 1 min) under load 12 |
+| routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA; yb_block, 246 logic cells) | 8.7 min on 2 pinned cores; 8.2 min with 3 threads (ORFS 3.5 min, DRC 2.6 min incl. one KLayout crash rerun) |
+| `views/router_pin_access` (OpenROAD pin_access on 23 cells x 2 orientations) | 31-43 s |
 | kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |
-| whole check suite (262 checks, JOBS=8) | 8 min wall, 44 CPU-min |
+| whole check suite (316 checks, JOBS=5, load 7) | 15 min wall, 72 CPU-min |
 
 Characterisation uses a print step of 1/100 of the input ramp (4-20 ps); against 1/400 it
 moved delays by under 0.2 % and transitions by about 1 % on yb_nand2_1, at a third of the CPU.

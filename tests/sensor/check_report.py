@@ -16,7 +16,9 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument('--plant-edit', action='store_true')
     a = ap.parse_args()
-    d = os.path.join(C.ROOT, 'build', 'sensor', 'report_check')
+    # own folder per mode: the check and its planted fault run in parallel
+    d = os.path.join(C.ROOT, 'build', 'sensor',
+                     'report_check_planted' if a.plant_edit else 'report_check')
     shutil.rmtree(d, ignore_errors=True)
     shutil.copytree(C.REPORTS, d)
     if a.plant_edit:

@@ -33,10 +33,16 @@ geometric centre of that window (equal ratio margin to both edges), on the 5 nm 
 
 | X | n Ymin | n Ymax | n Ymax/Ymin | p Ymin | p Ymax | p Ymax/Ymin |
 |---|---|---|---|---|---|---|
-| 1 | - | - | - | 3.73 | 8.68 | 2.33 |
-| 2 | - | - | - | 3.77 | 8.13 | 2.16 |
-| 3 | - | - | - | 3.94 | 7.87 | 2.00 |
-| 4 | 4.70 | 8.82 | 1.88 | - | - | - |
+| 1 | 7.50 | 26.19 | 3.49 | 3.73 | 8.68 | 2.33 |
+| 2 | 5.05 | 10.54 | 2.09 | 3.77 | 8.13 | 2.16 |
+| 3 | 4.70 | 9.26 | 1.97 | 3.94 | 7.87 | 2.00 |
+| 4 | 4.70 | 8.82 | 1.88 | 4.08 | 7.74 | 1.90 |
+| 5 | 4.73 | 8.68 | 1.84 | 4.29 | 7.74 | 1.81 |
+| 6 | 4.83 | 8.54 | 1.77 | 4.44 | 7.62 | 1.72 |
+| 7 | 4.99 | 8.54 | 1.71 | 4.51 | 7.62 | 1.69 |
+| 8 | 5.08 | 8.54 | 1.68 | 4.59 | 7.62 | 1.66 |
+| 9 | 5.17 | 8.54 | 1.65 | 4.66 | 7.62 | 1.64 |
+| 10 | 5.25 | 8.54 | 1.63 | 4.73 | 7.62 | 1.61 |
 
 ### Shape beside bastos2012 Table 1 (32 nm, 0.9 V; SIBBICS rows)
 
@@ -45,11 +51,11 @@ only ratios are shown; see the cited table for the values themselves.
 
 | shape metric | ours n | paper n | ours p | paper p |
 |---|---|---|---|---|
-| Ymax(X=10) / Ymax(X=1) | - | 0.17 | - | 0.16 |
-| Ymin(X=10) / Ymin(X=1) | - | 0.13 | - | 0.13 |
-| Ymax / Ymin at X=1 | - | 2.38 | 2.33 | 1.68 |
-| Ymax / Ymin at X=5 | - | 4.19 | - | 2.09 |
-| Ymax / Ymin at X=10 | - | 3.08 | - | 2.02 |
+| Ymax(X=10) / Ymax(X=1) | 0.33 | 0.17 | 0.88 | 0.16 |
+| Ymin(X=10) / Ymin(X=1) | 0.70 | 0.13 | 1.27 | 0.13 |
+| Ymax / Ymin at X=1 | 3.49 | 2.38 | 2.33 | 1.68 |
+| Ymax / Ymin at X=5 | 1.84 | 4.19 | 1.81 | 2.09 |
+| Ymax / Ymin at X=10 | 1.63 | 3.08 | 1.61 | 2.02 |
 
 Conditions in the table: ff -40 C, ff 27 C, ff 125 C, ss -40 C, ss 27 C, ss 125 C, tt -40 C, tt 27 C, tt 125 C. X run at all of them: 1, 2, 3, 4; the other X at tt 27 C
 only (they take no part in the choice). A Ymin equal to 1 is the bottom of the
@@ -64,13 +70,28 @@ false flag up to there.
 | 2 | - | - | none | 5.16 | 7.26 | 1.407 |
 | 3 | - | - | none | 5.18 | 7.03 | 1.357 |
 | 4 | 5.51 | 8.40 | 1.526 | - | - | none |
+| 5 | - | - | not run at all conditions | - | - | not run at all conditions |
+| 6 | - | - | not run at all conditions | - | - | not run at all conditions |
+| 7 | - | - | not run at all conditions | - | - | not run at all conditions |
+| 8 | - | - | not run at all conditions | - | - | not run at all conditions |
+| 9 | - | - | not run at all conditions | - | - | not run at all conditions |
+| 10 | - | - | not run at all conditions | - | - | not run at all conditions |
 
 ## Every calibration row (`calibration.csv`)
 
 | side | corner | T (C) | X | fault peak uA | Ymin | Ymax | Ymax / Ymin |
 |---|---|---|---|---|---|---|---|
 | n | tt | -40 | 4 | 279.60 | 4.619 | 9.260 | 2.005 |
+| n | tt | 27 | 1 | 268.21 | 7.503 | 26.190 | 3.490 |
+| n | tt | 27 | 2 | 268.21 | 5.050 | 10.545 | 2.088 |
+| n | tt | 27 | 3 | 268.21 | 4.700 | 9.260 | 1.970 |
 | n | tt | 27 | 4 | 268.21 | 4.700 | 8.819 | 1.876 |
+| n | tt | 27 | 5 | 268.21 | 4.726 | 8.677 | 1.836 |
+| n | tt | 27 | 6 | 268.21 | 4.830 | 8.537 | 1.768 |
+| n | tt | 27 | 7 | 268.21 | 4.994 | 8.537 | 1.709 |
+| n | tt | 27 | 8 | 268.21 | 5.079 | 8.537 | 1.681 |
+| n | tt | 27 | 9 | 268.21 | 5.165 | 8.537 | 1.653 |
+| n | tt | 27 | 10 | 268.21 | 5.252 | 8.537 | 1.626 |
 | n | tt | 125 | 4 | 261.36 | 4.671 | 8.537 | 1.828 |
 | n | ss | -40 | 4 | 239.96 | 5.506 | 9.722 | 1.766 |
 | n | ss | 27 | 4 | 229.15 | 5.496 | 9.260 | 1.685 |
@@ -84,6 +105,13 @@ false flag up to there.
 | p | tt | 27 | 1 | 354.06 | 3.731 | 8.677 | 2.326 |
 | p | tt | 27 | 2 | 354.06 | 3.767 | 8.131 | 2.159 |
 | p | tt | 27 | 3 | 354.06 | 3.936 | 7.871 | 2.000 |
+| p | tt | 27 | 4 | 354.06 | 4.085 | 7.744 | 1.896 |
+| p | tt | 27 | 5 | 354.06 | 4.286 | 7.744 | 1.807 |
+| p | tt | 27 | 6 | 354.06 | 4.443 | 7.619 | 1.715 |
+| p | tt | 27 | 7 | 354.06 | 4.514 | 7.619 | 1.688 |
+| p | tt | 27 | 8 | 354.06 | 4.586 | 7.619 | 1.661 |
+| p | tt | 27 | 9 | 354.06 | 4.659 | 7.619 | 1.635 |
+| p | tt | 27 | 10 | 354.06 | 4.734 | 7.619 | 1.610 |
 | p | tt | 125 | 1 | 325.43 | 4.271 | 8.264 | 1.935 |
 | p | tt | 125 | 2 | 325.43 | 4.236 | 7.619 | 1.799 |
 | p | tt | 125 | 3 | 325.43 | 4.338 | 7.376 | 1.700 |

@@ -122,7 +122,8 @@ gets 2 cores. Whole `make test` on a clean clone pinned to 2 cores (`taskset -c 
 before yb_monitored was merged): 302 passed, 74 min wall / 139 CPU-min, of which `make all` 40 min
 (logic-cell characterisation 25 min, flip-flops 14 min) and the checks 34.5 min. CI's own
 machine ran the previous tree (pinned here: 40 min) in 23 min. After merging yb_monitored:
-`make checks JOBS=5` 316 passed, 15 min wall / 72 CPU-min. Heaviest single checks (pinned run):
+`make checks JOBS=5` 316 passed, 15 min wall / 72 CPU-min. Final tree, clean clone, `make test JOBS=7`
+(load 7): 316 passed, 25.6 min wall / 155 CPU-min. Heaviest single checks (pinned run):
 block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_seq_liberty 102 s.
 
 | stage | time |

@@ -63,17 +63,20 @@ Point via_on_pin(Cell& cell, const PinAccess& pa, Coord y_wish) {
   throw std::runtime_error("no Via1 place in a Metal1 pin clear of its neighbours");
 }
 
-Rect metal2_segment(Cell& cell, Point a, Point b) {
-  const Coord h = rule::M2_a / 2;
+Rect metal_segment(Cell& cell, geom::Layer layer, Coord half_width, Coord end, Point a, Point b) {
   Rect r;
   if (a.y == b.y)
-    r = Rect(std::min(a.x, b.x) - kM2End, a.y - h, std::max(a.x, b.x) + kM2End, a.y + h);
+    r = Rect(std::min(a.x, b.x) - end, a.y - half_width, std::max(a.x, b.x) + end, a.y + half_width);
   else if (a.x == b.x)
-    r = Rect(a.x - h, std::min(a.y, b.y) - kM2End, a.x + h, std::max(a.y, b.y) + kM2End);
+    r = Rect(a.x - half_width, std::min(a.y, b.y) - end, a.x + half_width, std::max(a.y, b.y) + end);
   else
-    throw std::invalid_argument("metal2_segment: not axis-aligned");
-  cell.add_rect(tech::Metal2, r);
+    throw std::invalid_argument("metal_segment: not axis-aligned");
+  cell.add_rect(layer, r);
   return r;
+}
+
+Rect metal2_segment(Cell& cell, Point a, Point b) {
+  return metal_segment(cell, tech::Metal2, rule::M2_a / 2, kM2End, a, b);
 }
 
 void connect_pins(Cell& cell, const PinAccess& p, const PinAccess& q, Coord y_wish) {

@@ -38,5 +38,7 @@ Rect pin_stub(Cell& cell, const PinAccess& pin, Coord y_wish, const std::string&
 // Metal2 rectangle of width M2.a along the segment a-b (same x or same y), with M2.c1 end
 // caps over vias at both ends.
 Rect metal2_segment(Cell& cell, Point a, Point b);
+// The same on any layer: width 2 * half_width, extended by `end` past each end point.
+Rect metal_segment(Cell& cell, geom::Layer layer, Coord half_width, Coord end, Point a, Point b);
 
 }  // namespace yabis::blocks

@@ -5,6 +5,7 @@
 #include <utility>
 #include <stdexcept>
 
+#include "blocks/m2_wiring.h"
 #include "tech/layers.h"
 #include "tech/rules.h"
 
@@ -131,16 +132,7 @@ void draw_via2(Cell& cell, Point c) {
 }
 
 Rect metal3_segment(Cell& cell, Point a, Point b) {
-  const Coord h = rule::M3_a / 2, end = rule::V2_a / 2 + rule::M3_c1;
-  Rect r;
-  if (a.y == b.y)
-    r = Rect(std::min(a.x, b.x) - end, a.y - h, std::max(a.x, b.x) + end, a.y + h);
-  else if (a.x == b.x)
-    r = Rect(a.x - h, std::min(a.y, b.y) - end, a.x + h, std::max(a.y, b.y) + end);
-  else
-    throw std::invalid_argument("metal3_segment: not axis-aligned");
-  cell.add_rect(tech::Metal3, r);
-  return r;
+  return metal_segment(cell, tech::Metal3, rule::M3_a / 2, rule::V2_a / 2 + rule::M3_c1, a, b);
 }
 
 }  // namespace yabis::blocks

@@ -132,10 +132,12 @@ update-views: report structure-report
 SENSOR_JOBS ?= $(JOBS)
 sensor-typ:
 	$(PY) char/sensor/flow.py typ --jobs $(SENSOR_JOBS)
+# SENSOR_KEEP: sides whose drawn point is kept while the calibration allows it (empty: the rule).
+SENSOR_KEEP ?= n,p
 sensor-heavy:
-	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS)
+	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS) --keep-sides "$(SENSOR_KEEP)"
 sensor-publish:
-	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS) --resume --publish
+	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS) --keep-sides "$(SENSOR_KEEP)" --resume --publish
 
 # Bulk sensors' layout (issue 4): yabis writes build/gds/yb_bbics_{n,p}.gds (flat, own pins),
 # their landmarks for the planted faults and build/lib/yabis_sensors.lef with the cells;

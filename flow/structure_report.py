@@ -53,12 +53,16 @@ def monitored_section(sim):
                          j["switching_flag_max_v"],
                          j["switching_vpw_mv"], j["switching_vnw_mv"], j["sleep_flag_max_v"],
                          "pass" if j["pass"] else "**FAIL**"))
-    got = [j for j in (sim("yb_monitored", c, t) for c, _ in CORNERS for t in TEMPS) if j]
+    # every row of the table counts: ff comes from make monitored-heavy when it was run
+    got = [(c, j) for c, _ in CORNERS + (("ff", ""),) for t in TEMPS
+           for j in [sim("yb_monitored", c, t)] if j]
+    corners_run = ", ".join(dict.fromkeys(c for c, _ in got))
+    got = [j for _, j in got]
     L.append("")
     for side, key in (("FLAG_N_SIDE", "response_n_ns"), ("FLAG_P_SIDE", "response_p_ns")):
         ok = sum(1 for j in got if j.get(key) is not None and j[key] < 20)
-        L.append("- %s set by its calibrated pulse in %d of %d conditions (tt, ss x -40/27/125 C)."
-                 % (side, ok, len(got)))
+        L.append("- %s set by its calibrated pulse in %d of %d conditions (%s x -40/27/125 C)."
+                 % (side, ok, len(got), corners_run))
     missed = [j for j in got if j.get("response_p_ns") is None or j["response_p_ns"] >= 20]
     if missed:
         w = missed[0]["wells"]["chains"]

@@ -6,9 +6,12 @@ For each X the working window over every corner and temperature in the table is
 widest margin; Y is the window's geometric centre (equal ratio margin to both edges),
 snapped so that W(M3) = Y * 0.15 um lies on the 5 nm grid.
 --keep OLD.json --keep-sides n: a side whose committed (X, Y) still lies strictly inside its
-new common window (X run at every condition) keeps that point (no schematic or layout
-change for a recalibration that does not need one); its window and margins are the new
-ones. A kept point outside its new window is an error, never a silent keep.
+new common window (X run at every condition), and whose X's window ratio is within the
+search's resolution of the widest (each edge is found to Y_TOL, so ratios closer than
+(1 + Y_TOL)^2 cannot be told apart), keeps that point (no schematic or layout change for a
+recalibration that does not need one); its window and margins are the new ones. A kept point
+outside its new window, or at an X measurably narrower than the best, is an error, never a
+silent keep.
 Usage: design_point.py --calib C.csv --out design_point.json [--keep OLD.json --keep-sides n]
 """
 import argparse
@@ -19,6 +22,7 @@ import os
 
 WMIN = 0.15
 GRID = 0.005
+Y_TOL = 0.02     # calib.py's relative tolerance on each window edge
 
 
 def windows(rows, side):
@@ -67,13 +71,19 @@ def keep(rows, side, X, Y):
     if not w or w['n_conditions'] != full or not w['lo'] < Y < w['hi']:
         raise SystemExit('%s-side: kept point X=%g Y=%g is not inside its new window %s'
                          % (side, X, Y, w))
+    best = choose(rows, side)
+    if best['margin'] / w['margin'] > (1 + Y_TOL) ** 2:
+        raise SystemExit('%s-side: kept X=%g has window ratio %.3f, measurably narrower than '
+                         'X=%g with %.3f' % (side, X, w['margin'], best['X'], best['margin']))
     return {'side': side, 'X': X, 'Y': Y, 'window': [w['lo'], w['hi']],
             'margin': w['margin'], 'margin_low': Y / w['lo'], 'margin_high': w['hi'] / Y,
             'windows': {str(k): v for k, v in win.items()},
+            'rule_point': {'X': best['X'], 'Y': best['Y'], 'margin': best['margin']},
             'reason': ('kept from the previous calibration: Y inside the common window over %d '
-                       'conditions at X=%g, [%.3f (Ymin at %s), %.3f (Ymax at %s)], ratio %.3f'
+                       'conditions at X=%g, [%.3f (Ymin at %s), %.3f (Ymax at %s)], ratio %.3f; '
+                       'the widest, X=%g (ratio %.3f, Y=%g), is within the search resolution'
                        % (w['n_conditions'], X, w['lo'], w['lo_at'], w['hi'], w['hi_at'],
-                          w['margin']))}
+                          w['margin'], best['X'], best['margin'], best['Y']))}
 
 
 def main(argv=None):

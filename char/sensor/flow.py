@@ -10,6 +10,8 @@
       the CI checks of the sensors (tests/sensor/run_all.py), one after the other.
 --publish copies the tables and design point into reports/sensor/ and the report into
 reports/sensor_calibration.md (the plot stays in build/).
+--keep-sides n,p keeps the committed (drawn) design point of those sides while the new
+calibration allows it (design_point.py --keep refuses it otherwise).
 --resume skips a step whose outputs exist (the step times of the run are still logged).
 Step times go to <out-dir>/times.json.
 """
@@ -49,8 +51,10 @@ def heavy(a, times):
     step(times, 'calibration', [cal], [os.path.join(HERE, 'calibrate.py'), '--pulses', pul,
                                        '--corners', a.corners, '--temps=' + ALL_TEMPS,
                                        '--xs', a.xs, '--out', cal] + J, a.resume)
+    keep = (['--keep', os.path.join(REPORTS, 'design_point.json'), '--keep-sides', a.keep_sides]
+            if a.keep_sides else [])
     step(times, 'design_point', [dp], [os.path.join(HERE, 'design_point.py'), '--calib', cal,
-                                       '--out', dp], a.resume)
+                                       '--out', dp] + keep, a.resume)
     outs = [os.path.join(d, f) for f in ('response.csv', 'reset.csv', 'noise.csv', 'leakage.csv')]
     step(times, 'design_point_benches', outs,
          [os.path.join(HERE, 'point.py'), '--design', dp, '--pulses', pul, '--corners', a.corners,
@@ -102,6 +106,9 @@ def main():
     ap.add_argument('--resume', action='store_true')
     ap.add_argument('--corners', default=ALL_CORNERS, help='heavy: corners (tt,ss,ff,sf,fs)')
     ap.add_argument('--xs', default='1-10', help='X values of the calibration')
+    ap.add_argument('--keep-sides', default='',
+                    help='heavy: sides (n,p) whose committed point is kept while the new '
+                         'calibration allows it (design_point.py --keep)')
     a = ap.parse_args()
     a.out_dir = os.path.abspath(a.out_dir or os.path.join(ROOT, 'build', 'sensor', a.target))
     os.makedirs(a.out_dir, exist_ok=True)

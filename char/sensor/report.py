@@ -135,7 +135,10 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
     L += ['', 'Rule (`char/sensor/design_point.py`): per side, the X whose common window [max Ymin,',
           'min Ymax] over every simulated condition has the largest ratio, so the sensor neither',
           'misses the calibrated fault nor false-latches at any corner or temperature; Y at the',
-          'geometric centre of that window (equal ratio margin to both edges), on the 5 nm grid.']
+          'geometric centre of that window (equal ratio margin to both edges), on the 5 nm grid.',
+          'A drawn point is kept instead (`make sensor-heavy SENSOR_KEEP=n,p`) only while its Y',
+          'lies inside its X\'s new window and that window\'s ratio is within the search resolution',
+          '((1 + 2 %)^2) of the widest; otherwise the rule\'s point must be drawn.']
     L += ['', '## Fault amplitude (victim node to 50 % VDD; 50 ps FWHM double exponential)', '',
           '| side | corner | -40 C peak uA (fC) | 27 C | 125 C |', '|---|---|---|---|---|']
     for s in 'np':

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """char/sensor/design_point.py: the rule picks the X with the widest common window and Y at
 its geometric centre; --keep keeps a committed point only while it lies inside its new window
-(a point outside it must be refused, never kept silently)."""
+and its X's window ratio is within the search resolution of the widest (a point outside
+its window, or at a measurably narrower X, must be refused, never kept silently)."""
 import os
 import sys
 
@@ -11,8 +12,10 @@ import design_point as dp  # noqa: E402
 
 def rows():
     out = []
-    # X = 1: window [4, 8] (ratio 2); X = 2: window [5, 7] (ratio 1.4), two conditions each
-    for X, (lo1, hi1, lo2, hi2) in ((1, (3, 9, 4, 8)), (2, (5, 7.5, 4.5, 7))):
+    # X = 1: window [4, 8] (ratio 2); X = 2: window [5, 7] (ratio 1.4);
+    # X = 3: window [4.1, 8.1] (ratio 1.976, within the 2 % edges' resolution of X = 1)
+    for X, (lo1, hi1, lo2, hi2) in ((1, (3, 9, 4, 8)), (2, (5, 7.5, 4.5, 7)),
+                                    (3, (4.1, 9, 4, 8.1))):
         for c, lo, hi in (('tt', lo1, hi1), ('ss', lo2, hi2)):
             out.append({'side': 'p', 'corner': c, 'temp_c': '27', 'X': str(X),
                         'ymin': str(lo), 'ymax': str(hi)})
@@ -29,13 +32,16 @@ def main():
     r = dp.choose(rows(), 'p')
     expect(r['X'] == 1 and abs(r['Y'] - 32 ** 0.5) < 0.02, 'rule: X = 1, Y = sqrt(4 * 8) (got X=%s Y=%s)'
            % (r['X'], r['Y']))
-    k = dp.keep(rows(), 'p', 2.0, 6.0)
-    expect(k['X'] == 2 and k['Y'] == 6.0 and k['window'] == [5.0, 7.0], 'keep: X = 2, Y = 6 inside [5, 7]')
-    try:
-        dp.keep(rows(), 'p', 2.0, 7.2)
-        expect(False, 'keep refuses Y = 7.2 outside [5, 7]')
-    except SystemExit:
-        expect(True, 'keep refuses Y = 7.2 outside [5, 7]')
+    k = dp.keep(rows(), 'p', 3.0, 6.0)
+    expect(k['X'] == 3 and k['Y'] == 6.0 and k['window'] == [4.1, 8.1],
+           'keep: X = 3, Y = 6 inside [4.1, 8.1], ratio within resolution of X = 1')
+    for X, Y, why in ((3.0, 8.2, 'Y = 8.2 outside [4.1, 8.1]'),
+                      (2.0, 6.0, 'X = 2 (ratio 1.4) measurably narrower than X = 1 (ratio 2)')):
+        try:
+            dp.keep(rows(), 'p', X, Y)
+            expect(False, 'keep refuses ' + why)
+        except SystemExit:
+            expect(True, 'keep refuses ' + why)
     print('%d failed' % fails)
     return 1 if fails else 0
 

@@ -81,8 +81,8 @@ yb_chains_iso (mirrored) between yb_bbics_p below and yb_bbics_n above; VPW (the
 | ff | 27 | 325.8 | 3.18 ns | 76.9 | 402.9 | 3.82 ns | 77.8 | 0.001 | 0.000 | 0.000, 38.0 / 37.1 | 0.003 | pass |
 | ff | 125 | 317.5 | 3.53 ns | 75.3 | 364.6 | 4.77 ns | 72.4 | 0.004 | 0.004 | 0.000, 35.2 / 35.1 | 0.005 | pass |
 
-- FLAG_N_SIDE set by its calibrated pulse in 6 of 6 conditions (tt, ss x -40/27/125 C).
-- FLAG_P_SIDE set by its calibrated pulse in 6 of 6 conditions (tt, ss x -40/27/125 C).
+- FLAG_N_SIDE set by its calibrated pulse in 9 of 9 conditions (tt, ss, ff x -40/27/125 C).
+- FLAG_P_SIDE set by its calibrated pulse in 9 of 9 conditions (tt, ss, ff x -40/27/125 C).
 
 ## Not yet here
 

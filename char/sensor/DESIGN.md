@@ -153,3 +153,22 @@ the other sensor):
   sensor-publish` reproduces it), the schematic, CDL and layout of yb_bbics_n are unchanged. N X = 1..3, 5..10 were
   not re-run on the new bench.
 - Check in the extracted block: FLAG_P_SIDE at ss 125 C in 12.97 ns (window 20 ns).
+
+## The heavy calibration as run (2026-12-16, `make sensor-heavy`, 8 jobs, 31.8 min wall)
+
+On the final bench (other well floating), every step re-run: pulse table (159 s), X = 1..10
+on both sides at tt/ss/ff x -40/27/125 C (180 bisections, 1647 s), design-point benches.
+- Pulse amplitudes 0.1-0.6 % below the previous table (that one was run with the other well
+  on its rail): tt 27 C N 267.6 uA, P 352.5 uA.
+- N: windows over nine conditions for X = 2..10 have ratios 1.343, 1.484, 1.526, 1.540, 1.483,
+  1.477, 1.452, 1.452, 1.405; X = 1 has none (at ss -40 C no Y up to 64 latches). The rule
+  gives X = 5 (Y = 6.7667); X = 4 is 0.9 % narrower. Each edge is found to 2 %, so ratios
+  closer than (1.02)^2 = 4 % cannot be told apart: the drawn X = 4, Y = 6.8 is kept, inside
+  [5.506 (ss -40 C), 8.400 (ff 125 C)] with -19 % / +24 %.
+- P: X = 1 is still the widest (1.504; X = 2..10 fall from 1.407 to 1.108). Window
+  [5.318 (ss 125 C), 8.000 (ff 125 C)], its centre 6.5333 is one 5 nm step of W(M3) from the
+  drawn 6.4667, which is kept (-18 % / +24 %).
+- `design_point.py --keep` now refuses a kept X whose ratio is more than (1 + Y_TOL)^2 below
+  the widest (test: `tests/char/test_sensor_design_point.py`), so a recalibration that
+  finds a measurably better X forces a redraw. `make sensor-heavy` keeps both drawn points
+  by default (`SENSOR_KEEP=n,p`; empty gives the bare rule).

@@ -7,11 +7,19 @@ Usage: pulse_table.py --corners tt,ss --temps 27 --out F.csv [--jobs N] [--load 
 """
 import argparse
 import csv
+import math
 import os
 
 import calib
 import fault
 import jobs
+
+
+def table_ua(ipk):
+    """The amplitude as written (uA, 2 decimals), rounded up: the benches read the table back,
+    and a value rounded below the bisection's first reaching amplitude may fall under the
+    threshold (seen: n tt -40 C, 278.974 uA written as 278.97 missed 50 % VDD)."""
+    return '%.2f' % (math.ceil(round(ipk * 1e8, 6)) / 100)
 
 
 def main(argv=None):
@@ -34,7 +42,7 @@ def main(argv=None):
         for (s, c, t), ipk in zip(tasks, res):
             if ipk is None:
                 raise SystemExit('no amplitude in range for %s %s %g' % (s, c, t))
-            w.writerow([s, c, '%g' % t, '%.2f' % (ipk * 1e6), '%.3f' % (fault.charge(ipk) * 1e15),
+            w.writerow([s, c, '%g' % t, table_ua(ipk), '%.3f' % (fault.charge(ipk) * 1e15),
                         calib.VICTIM[s]])
     print('wrote', a.out)
 

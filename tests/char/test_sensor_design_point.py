@@ -6,7 +6,9 @@ its window, or at a measurably narrower X, must be refused, never kept silently)
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'char', 'sensor'))
+import _util as U
+
+sys.path.insert(0, os.path.join(U.CHAR, 'sensor'))
 import design_point as dp  # noqa: E402
 
 
@@ -23,28 +25,21 @@ def rows():
 
 
 def main():
-    fails = 0
-
-    def expect(ok, what):
-        nonlocal fails
-        print('%s: %s' % ('PASS' if ok else 'FAIL', what))
-        fails += not ok
     r = dp.choose(rows(), 'p')
-    expect(r['X'] == 1 and abs(r['Y'] - 32 ** 0.5) < 0.02, 'rule: X = 1, Y = sqrt(4 * 8) (got X=%s Y=%s)'
-           % (r['X'], r['Y']))
+    U.check(r['X'] == 1 and abs(r['Y'] - 32 ** 0.5) < 0.02, 'rule: X = 1, Y = sqrt(4 * 8) (got X=%s Y=%s)'
+            % (r['X'], r['Y']))
     k = dp.keep(rows(), 'p', 3.0, 6.0)
-    expect(k['X'] == 3 and k['Y'] == 6.0 and k['window'] == [4.1, 8.1],
-           'keep: X = 3, Y = 6 inside [4.1, 8.1], ratio within resolution of X = 1')
+    U.check(k['X'] == 3 and k['Y'] == 6.0 and k['window'] == [4.1, 8.1],
+            'keep: X = 3, Y = 6 inside [4.1, 8.1], ratio within resolution of X = 1')
     for X, Y, why in ((3.0, 8.2, 'Y = 8.2 outside [4.1, 8.1]'),
                       (2.0, 6.0, 'X = 2 (ratio 1.4) measurably narrower than X = 1 (ratio 2)')):
         try:
             dp.keep(rows(), 'p', X, Y)
-            expect(False, 'keep refuses ' + why)
+            U.check(False, 'keep refuses ' + why)
         except SystemExit:
-            expect(True, 'keep refuses ' + why)
-    print('%d failed' % fails)
-    return 1 if fails else 0
+            U.check(True, 'keep refuses ' + why)
+    U.finish()
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    main()

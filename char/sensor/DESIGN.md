@@ -154,12 +154,14 @@ the other sensor):
   not re-run on the new bench.
 - Check in the extracted block: FLAG_P_SIDE at ss 125 C in 12.97 ns (window 20 ns).
 
-## The heavy calibration as run (2026-12-16, `make sensor-heavy`, 8 jobs, 31.8 min wall)
+## The heavy calibration as run (2026-12-16, `make sensor-heavy`, 8 jobs, 29.1 min wall)
 
 On the final bench (other well floating), every step re-run: pulse table (159 s), X = 1..10
 on both sides at tt/ss/ff x -40/27/125 C (180 bisections, 1647 s), design-point benches.
 - Pulse amplitudes 0.1-0.6 % below the previous table (that one was run with the other well
-  on its rail): tt 27 C N 267.6 uA, P 352.5 uA.
+  on its rail): tt 27 C N 267.6 uA, P 352.5 uA. The table is written rounded up to 0.01 uA:
+  a first run rounded to nearest, and 278.97 uA (n tt -40 C) fell under the threshold in
+  `sensor/flag_sets`; re-run with the rounding fixed, all 180 Ymin/Ymax came out the same.
 - N: windows over nine conditions for X = 2..10 have ratios 1.343, 1.484, 1.526, 1.540, 1.483,
   1.477, 1.452, 1.452, 1.405; X = 1 has none (at ss -40 C no Y up to 64 latches). The rule
   gives X = 5 (Y = 6.7667); X = 4 is 0.9 % narrower. Each edge is found to 2 %, so ratios

@@ -185,5 +185,5 @@ The amplitude is a property of the victim in the block as drawn, so the next run
 derive the pulse table with the extracted sensors at the drawn point (when build/sensors/pex
 exists) and then calibrate on it; a check may not be relaxed to let the schematic-bench
 amplitude through. Measured with the extracted sensors (same 0.2 % bisection, 18 conditions):
-16 amplitudes equal the schematic bench's, n tt -40 C 279.29 vs 278.98 uA and p tt 27 C
-352.87 vs 352.48 uA (+0.11 %, one bisection step).
+15 amplitudes equal the schematic bench's; n tt -40 C 279.29 vs 278.98 uA, p tt 27 C
+352.87 vs 352.48 uA and p ff 27 C 401.58 vs 401.13 uA (+0.11 %, one bisection step).

@@ -134,7 +134,7 @@ sensor-typ:
 	$(PY) char/sensor/flow.py typ --jobs $(SENSOR_JOBS)
 # SENSOR_KEEP: sides whose drawn point is kept while the calibration allows it (empty: the rule).
 SENSOR_KEEP ?= n,p
-sensor-heavy:
+sensor-heavy: sensor-layout
 	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS) --keep-sides "$(SENSOR_KEEP)"
 sensor-publish:
 	$(PY) char/sensor/flow.py heavy --jobs $(SENSOR_JOBS) --keep-sides "$(SENSOR_KEEP)" --resume --publish

@@ -41,13 +41,25 @@ def step(times, name, outputs, cmd, resume):
     print('== %s done in %.0f s' % (name, times[name]), flush=True)
 
 
+def drawn_sensors():
+    """pulse_table.py options for the extracted drawn sensors (make sensor-layout)."""
+    px = [os.path.join(ROOT, 'build', 'sensors', 'pex', c, c + '.pex.spice')
+          for c in ('yb_bbics_n', 'yb_bbics_p')]
+    if not all(os.path.exists(p) for p in px):
+        raise SystemExit('heavy: run make sensor-layout first (the pulse table is found on the '
+                         'extracted drawn sensors)')
+    return ['--sensor-n', px[0], '--sensor-p', px[1],
+            '--design', os.path.join(REPORTS, 'design_point.json')]
+
+
 def heavy(a, times):
     d = a.out_dir
     J = ['--jobs', str(a.jobs)]
     pul, cal, dp = (os.path.join(d, f) for f in ('pulse_amplitudes.csv', 'calibration.csv',
                                                    'design_point.json'))
     step(times, 'pulses', [pul], [os.path.join(HERE, 'pulse_table.py'), '--corners', a.corners,
-                                  '--temps=' + ALL_TEMPS, '--out', pul] + J, a.resume)
+                                  '--temps=' + ALL_TEMPS, '--out', pul] + J + drawn_sensors(),
+         a.resume)
     step(times, 'calibration', [cal], [os.path.join(HERE, 'calibrate.py'), '--pulses', pul,
                                        '--corners', a.corners, '--temps=' + ALL_TEMPS,
                                        '--xs', a.xs, '--out', cal] + J, a.resume)

@@ -3,10 +3,16 @@
 
 Writes CSV: side,corner,temp_c,ipk_ua,charge_fc,victim. The amplitude is the smallest peak
 (within calib.I_TOL) whose 50 ps pulse takes the victim node to 50 % VDD.
+With --sensor-n/--sensor-p (the extracted drawn sensors) and --design (their point) the
+victim sees the sensors as drawn: the amplitude then holds on the block as built (the drawn
+sensor loads the well slightly more than its schematic: one bisection step at 3 of 18
+conditions, char/sensor/DESIGN.md).
 Usage: pulse_table.py --corners tt,ss --temps 27 --out F.csv [--jobs N] [--load L.spice]
+                      [--sensor-n N.spice --sensor-p P.spice --design design_point.json]
 """
 import argparse
 import csv
+import json
 import math
 import os
 
@@ -30,11 +36,20 @@ def main(argv=None):
     ap.add_argument('--out', required=True)
     ap.add_argument('--jobs', type=int, default=jobs.default_jobs())
     ap.add_argument('--load', default=None, help='monitored block netlist (default: schematic)')
+    ap.add_argument('--sensor-n', default=None, help='extracted yb_bbics_n (needs --design)')
+    ap.add_argument('--sensor-p', default=None, help='extracted yb_bbics_p (needs --design)')
+    ap.add_argument('--design', default=None, help='design_point.json of the drawn sensors')
     a = ap.parse_args(argv)
-    kw = {'load': a.load} if a.load else {}
+    kw = {s: ({'load': a.load} if a.load else {}) for s in 'np'}
+    for s, net in (('n', a.sensor_n), ('p', a.sensor_p)):
+        if net:
+            if not a.design:
+                raise SystemExit('--sensor-%s needs --design (the drawn point)' % s)
+            d = json.load(open(a.design))[s]
+            kw[s].update(sensor=net, X=float(d['X']), Y=float(d['Y']))
     tasks = [(s, c, float(t)) for s in a.sides.split(',') for c in a.corners.split(',')
              for t in a.temps.split(',')]
-    res = jobs.run_all(lambda k: calib.pulse_amplitude(*k, **kw), tasks, a.jobs, 'pulse')
+    res = jobs.run_all(lambda k: calib.pulse_amplitude(*k, **kw[k[0]]), tasks, a.jobs, 'pulse')
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     with open(a.out, 'w', newline='') as f:
         w = csv.writer(f)

@@ -10,16 +10,12 @@ using geom::Rect;
 
 namespace {
 
-bool holds(const Rect& r, geom::Point p) {
-  return p.x >= r.x0 && p.x <= r.x1 && p.y >= r.y0 && p.y <= r.y1;
-}
-
 void collect(const geom::Cell& cell, const geom::Transform& xf, Layer metal, Layer pin,
              Layer text, std::vector<PinShape>& out) {
   const auto rects = cell.flat_rects(pin);
   for (const auto& label : cell.flat_labels(text))
     for (const auto& r : rects)
-      if (holds(r, label.at)) out.push_back({label.text, metal, xf.apply(r)});
+      if (r.contains(label.at)) out.push_back({label.text, metal, xf.apply(r)});
 }
 
 }  // namespace

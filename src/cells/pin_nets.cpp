@@ -9,10 +9,6 @@ namespace yabis::cells {
 namespace {
 using geom::Rect;
 
-bool holds(const Rect& r, geom::Point p) {
-  return p.x >= r.x0 && p.x <= r.x1 && p.y >= r.y0 && p.y <= r.y1;
-}
-
 bool connects(const Rect& a, const Rect& b) {
   const auto ox = std::min(a.x1, b.x1) - std::max(a.x0, b.x0);
   const auto oy = std::min(a.y1, b.y1) - std::max(a.y0, b.y0);
@@ -36,7 +32,7 @@ std::vector<Rect> connected_rects(const std::vector<Rect>& rects, geom::Point se
   std::vector<bool> in(rects.size(), false);
   std::vector<size_t> todo;
   for (size_t i = 0; i < rects.size(); ++i)
-    if (holds(rects[i], seed)) { in[i] = true; todo.push_back(i); }
+    if (rects[i].contains(seed)) { in[i] = true; todo.push_back(i); }
   while (!todo.empty()) {
     const size_t i = todo.back();
     todo.pop_back();

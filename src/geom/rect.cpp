@@ -37,6 +37,10 @@ Rect Rect::grown(Coord dx, Coord dy) const {
     return r;
 }
 
+bool Rect::contains(Point p) const {
+    return p.x >= x0 && p.x <= x1 && p.y >= y0 && p.y <= y1;
+}
+
 bool Rect::contains(const Rect& r) const {
     return r.x0 >= x0 && r.x1 <= x1 && r.y0 >= y0 && r.y1 <= y1;
 }

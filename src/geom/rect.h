@@ -26,6 +26,7 @@ struct Rect {
     Rect grown(Coord dx, Coord dy) const;
 
     bool contains(const Rect& r) const;             // r inside *this, edges may coincide
+    bool contains(Point p) const;                   // p inside or on an edge (a text on a pin)
     bool overlaps(const Rect& r) const;             // intersection has positive area
     bool touches_or_overlaps(const Rect& r) const;  // shares at least one point
     Rect united(const Rect& r) const;               // bounding box of both

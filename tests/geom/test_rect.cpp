@@ -40,6 +40,10 @@ int main() {
     CHECK(a.contains(a));
     CHECK(a.contains(Rect(2, 2, 8, 8)));
     CHECK(!a.contains(Rect(2, 2, 11, 8)));
+    CHECK(a.contains(Point{10, 0}));                    // a corner is on the box
+    CHECK(a.contains(Point{5, 5}));
+    CHECK(!a.contains(Point{11, 5}));
+    CHECK(!a.contains(Point{5, -1}));
     CHECK(a.overlaps(Rect(5, 5, 15, 15)));
     CHECK(!a.overlaps(Rect(10, 0, 20, 10)));           // shared edge: no area
     CHECK(a.touches_or_overlaps(Rect(10, 0, 20, 10)));

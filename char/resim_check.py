@@ -46,6 +46,22 @@ def cell_from_liberty(lib, cellname):
     return spec, tables
 
 
+def compare(sim, tables, i, j, tol):
+    """Print each simulated value beside table entry (i, j); True when every cell_* value is
+    within tol (relative). Transitions are printed for information only."""
+    ok = True
+    for k, v in sim.items():
+        ref = tables[k][2][i][j]
+        rel = (v - ref) / ref
+        checked = k.startswith('cell_')
+        bad = checked and abs(rel) > tol
+        ok &= not bad
+        print('  %-16s table %.6g  sim %.6g  diff %+.2f%%%s' % (
+            k, ref, v, 100 * rel, ('  FAIL (> %g%%)' % (100 * tol)) if bad else
+            ('' if checked else '  (info)')))
+    return ok
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument('--lib', required=True)
@@ -84,18 +100,10 @@ def main(argv=None):
         o = 'rise' if e['out_rise'] else 'fall'
         sim['cell_' + o] = e['delay']
         sim[o + '_transition'] = e['transition']
-    ok = True
     print('resim %s %s->%s (%s) at %s, input transition %g ns, load %g pF, side inputs %s' % (
         a.cell, arc['from'], arc['to'], arc['sense'], a.corner, slew, load, side or '{}'))
-    for k in ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition'):
-        ref = tab[k][2][a.i][a.j]
-        rel = (sim[k] - ref) / ref
-        checked = k.startswith('cell_')
-        bad = checked and abs(rel) > a.tol
-        ok &= not bad
-        print('  %-16s table %.6g  sim %.6g  diff %+.2f%%%s' % (
-            k, ref, sim[k], 100 * rel, ('  FAIL (> %g%%)' % (100 * a.tol)) if bad else
-            ('' if checked else '  (info)')))
+    keys = ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')
+    ok = compare({k: sim[k] for k in keys}, tab, a.i, a.j, a.tol)
     print('PASS' if ok else 'FAIL')
     return 0 if ok else 1
 

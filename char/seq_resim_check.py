@@ -16,6 +16,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
 import liberty_parse as lp  # noqa: E402
+import resim_check  # noqa: E402
 import seq_characterize as S  # noqa: E402
 
 
@@ -66,13 +67,7 @@ def main(argv=None):
         sim = ({'cell_rise': rows[0]['rise']['delay'], 'cell_fall': rows[0]['fall']['delay']}
                if ttype == 'rising_edge' else {'cell_fall': rows[0]['delay']})
         print('resim %s %s at %s: transition %g ns, load %g pF' % (spec['cell'], ttype, a.corner, slew, load))
-        for k, v in sim.items():
-            ref = tabs[k][2][a.i][a.j]
-            rel = (v - ref) / ref
-            bad = abs(rel) > a.tol
-            ok &= not bad
-            print('  %-10s table %.6g  sim %.6g  diff %+.2f%%%s' % (
-                k, ref, v, 100 * rel, ('  FAIL (> %g%%)' % (100 * a.tol)) if bad else ''))
+        ok &= resim_check.compare(sim, tabs, a.i, a.j, a.tol)
     print('PASS' if ok else 'FAIL')
     return 0 if ok else 1
 

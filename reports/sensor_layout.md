@@ -15,8 +15,8 @@ extracted netlist in place of the schematic, beside the hand-written monitored b
 
 ## Summary (measured)
 
-- yb_bbics_n: X = 4, Y = 6.8; flag set for the calibrated pulse (224-339 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 2.79-9.14 ns; awake / sleep supply current ratio 56-16406.
-- yb_bbics_p: X = 1, Y = 6.4667; flag set for the calibrated pulse (280-420 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 3.03-12.66 ns; awake / sleep supply current ratio 65-33982.
+- yb_bbics_n: X = 4, Y = 6.8; flag set for the calibrated pulse (223-338 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 2.79-9.15 ns; awake / sleep supply current ratio 56-16406.
+- yb_bbics_p: X = 1, Y = 6.4667; flag set for the calibrated pulse (280-418 uA) in 9 of 9 conditions (corners x -40/27/125 C), response 3.04-12.70 ns; awake / sleep supply current ratio 65-33982.
 
 Pins: VSS / VDD are the Metal1 rails along the bottom / top edge; SLEEP, VBN/VBP and
 the monitored bulk (VPW_MON / VNW_MON) are Metal2 stubs at the left edge, RESET, FLAG,
@@ -28,24 +28,24 @@ the PMOS side's M1 and M9 in their own NWell tied to VNW_MON, NW.b1 from the VDD
 
 | side | corner | T (C) | pulse (uA) | flag | response extracted (ns) | schematic (ns) | well step (mV) |
 |---|---|---|---|---|---|---|---|
-| n | tt | -40 | 279.60 | set | 3.713 | 2.208 | 82.1 |
-| n | tt | 27 | 268.21 | set | 4.818 | 2.881 | 77.0 |
-| n | tt | 125 | 261.36 | set | 6.020 | 3.658 | 75.4 |
-| n | ss | -40 | 239.96 | set | 5.185 | 2.880 | 68.6 |
+| n | tt | -40 | 279.29 | set | 3.717 | 2.209 | 82.0 |
+| n | tt | 27 | 267.61 | set | 4.828 | 2.887 | 76.8 |
+| n | tt | 125 | 261.07 | set | 6.026 | 3.661 | 75.3 |
+| n | ss | -40 | 239.69 | set | 5.191 | 2.883 | 68.6 |
 | n | ss | 27 | 229.15 | set | 6.904 | 3.885 | 64.1 |
-| n | ss | 125 | 223.55 | set | 9.139 | 5.244 | 62.6 |
-| n | ff | -40 | 338.87 | set | 2.787 | 1.737 | 102.3 |
-| n | ff | 27 | 325.79 | set | 3.493 | 2.177 | 96.3 |
-| n | ff | 125 | 317.48 | set | 4.148 | 2.611 | 94.5 |
-| p | tt | -40 | 365.38 | set | 4.517 | 2.406 | 86.5 |
-| p | tt | 27 | 354.06 | set | 5.594 | 2.982 | 80.8 |
-| p | tt | 125 | 325.43 | set | 7.306 | 3.896 | 76.5 |
-| p | ss | -40 | 313.22 | set | 8.056 | 3.803 | 72.2 |
-| p | ss | 27 | 302.49 | set | 9.820 | 4.608 | 67.2 |
-| p | ss | 125 | 280.23 | set | 12.660 | 5.922 | 63.9 |
-| p | ff | -40 | 420.04 | set | 3.029 | 1.696 | 102.2 |
-| p | ff | 27 | 402.93 | set | 3.800 | 2.138 | 94.6 |
-| p | ff | 125 | 364.56 | set | 5.017 | 2.811 | 88.5 |
+| n | ss | 125 | 223.30 | set | 9.151 | 5.249 | 62.5 |
+| n | ff | -40 | 337.73 | set | 2.793 | 1.741 | 102.0 |
+| n | ff | 27 | 325.07 | set | 3.498 | 2.181 | 96.0 |
+| n | ff | 125 | 316.77 | set | 4.154 | 2.614 | 94.3 |
+| p | tt | -40 | 363.34 | set | 4.532 | 2.414 | 86.0 |
+| p | tt | 27 | 352.87 | set | 5.607 | 2.986 | 80.5 |
+| p | tt | 125 | 324.34 | set | 7.324 | 3.904 | 76.3 |
+| p | ss | -40 | 311.82 | set | 8.094 | 3.818 | 71.9 |
+| p | ss | 27 | 301.48 | set | 9.860 | 4.621 | 67.0 |
+| p | ss | 125 | 279.61 | set | 12.698 | 5.931 | 63.8 |
+| p | ff | -40 | 417.70 | set | 3.036 | 1.699 | 101.7 |
+| p | ff | 27 | 401.58 | set | 3.807 | 2.140 | 94.3 |
+| p | ff | 125 | 363.34 | set | 5.026 | 2.817 | 88.2 |
 
 ## Reset (80 ns after the fault, 1 ns pulse)
 

@@ -154,36 +154,32 @@ the other sensor):
   not re-run on the new bench.
 - Check in the extracted block: FLAG_P_SIDE at ss 125 C in 12.97 ns (window 20 ns).
 
-## The heavy calibration as run (2026-12-16, `make sensor-heavy`, 8 jobs, 29.1 min wall): not published
+## The heavy calibration as published (2026-12-16, `make sensor-heavy`, 6 jobs, 34 min wall)
 
-On the final bench (other well floating), every step re-run: pulse table (133 s), X = 1..10
-on both sides at tt/ss/ff x -40/27/125 C (180 bisections, 1526 s), design-point benches.
-Measured (in build/ only; `reports/sensor/` still holds the earlier, partial calibration):
-- Pulse amplitudes 0.1-0.6 % below the committed table (that one was run with the other well
-  on its rail): tt 27 C N 267.61 uA, P 352.48 uA.
+`reports/sensor/` now holds the complete calibration: X = 1..10 on both sides at tt/ss/ff x
+-40/27/125 C (180 bisections) on the final bench (other well floating).
+- Pulse table (151 s): found with the extracted drawn sensors at their point
+  (`build/sensors/pex`, `pulse_table.py --sensor-n/--sensor-p --design`), because the
+  amplitude is a property of the victim in the block as built. An earlier run on the
+  schematic sensors (not published) gave amplitudes one 0.2 % bisection step lower at 3 of 18
+  conditions (n tt -40 C 278.98 uA, p tt 27 C 352.48 uA, p ff 27 C 401.13 uA), and
+  `sim/sensor_pex/flag_sets/p` then failed: the extracted yb_bbics_p loads VNW a little more
+  than its schematic (the victim needs 352.500 uA at tt 27 C with it, 352.436 uA with the
+  schematic). The published table: tt 27 C N 267.61 uA, P 352.87 uA; 0.1-0.6 % below the
+  earlier partial table (that one had the other well on its rail). Amplitudes are written
+  rounded up to 0.01 uA (a value rounded to nearest fell under the threshold once).
+- Calibration (1807 s, the machine shared with `make all`) on that table.
 - N: windows over nine conditions for X = 2..10 have ratios 1.343, 1.484, 1.526, 1.540, 1.483,
   1.477, 1.452, 1.452, 1.405; X = 1 has none (at ss -40 C no Y up to 64 latches). The rule
-  gives X = 5 (Y = 6.7667); X = 4 is 0.9 % narrower. Each edge is found to 2 %, so ratios
-  closer than (1.02)^2 = 4 % cannot be told apart: the drawn X = 4, Y = 6.8 can be kept,
-  inside [5.506 (ss -40 C), 8.400 (ff 125 C)] with -19 % / +24 %.
+  gives X = 5 (Y = 6.7667, window [5.454 (ss 27 C), 8.400 (tt 125 C)]); X = 4 is 0.9 %
+  narrower. Each edge is found to 2 %, so ratios closer than (1.02)^2 = 4 % cannot be told
+  apart: the drawn X = 4, Y = 6.8 is kept, inside [5.506 (ss -40 C), 8.400 (ff 125 C)] with
+  -19 % / +24 %.
 - P: X = 1 is still the widest (1.504; X = 2..10 fall from 1.407 to 1.108). Window
   [5.318 (ss 125 C), 8.000 (ff 125 C)]; its centre 6.5333 is one 5 nm step of W(M3) from the
-  drawn 6.4667, which can be kept (-18 % / +24 %).
-- `design_point.py --keep` now refuses a kept X whose ratio is more than (1 + Y_TOL)^2 below
-  the widest (test: `tests/char/test_sensor_design_point.py`); `make sensor-heavy` keeps both
+  drawn 6.4667, which is kept (-18 % / +24 %).
+- `design_point.py --keep` refuses a kept X whose ratio is more than (1 + Y_TOL)^2 below the
+  widest (test: `tests/char/test_sensor_design_point.py`); `make sensor-heavy` keeps both
   drawn points by default (`SENSOR_KEEP=n,p`; empty gives the bare rule).
-
-Why it is not published: with this bench's amplitudes the tables sit at the threshold to
-within the bisection's 0.2 %, and the checks read them back on other benches.
-- A first run wrote the amplitudes rounded to nearest; 278.97 uA (n tt -40 C) and 352.47 uA
-  (p tt 27 C) fell under the threshold in `sensor/flag_sets`. `pulse_table.py` now rounds
-  up (unit test); the re-run gave all 180 Ymin/Ymax unchanged.
-- Then `sim/sensor_pex/flag_sets/p` failed: with the extracted yb_bbics_p the victim needs
-  352.500 uA at tt 27 C (fine bisection), with the schematic sensor 352.436 uA, and the table
-  holds 352.48 uA. The drawn sensor loads the well a little more than its schematic.
-The amplitude is a property of the victim in the block as drawn, so the next run should
-derive the pulse table with the extracted sensors at the drawn point (when build/sensors/pex
-exists) and then calibrate on it; a check may not be relaxed to let the schematic-bench
-amplitude through. Measured with the extracted sensors (same 0.2 % bisection, 18 conditions):
-15 amplitudes equal the schematic bench's; n tt -40 C 279.29 vs 278.98 uA, p tt 27 C
-352.87 vs 352.48 uA and p ff 27 C 401.58 vs 401.13 uA (+0.11 %, one bisection step).
+- Design-point benches (82 s): the flag sets at all 18 conditions, response 1.74-5.25 ns (N),
+  1.70-5.93 ns (P) on the schematic bench.

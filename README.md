@@ -145,12 +145,15 @@ block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_
 | sensor layout checks (29: DRC 17-32 s, LVS 5-8 s, LEF, 5 extracted benches 26-108 s, unit test, 16 planted faults 0.5-31 s; 3 jobs, load about 8) | 10.1 CPU-min, 3.6 min wall |
 | sensor recalibration on the layout-true load (2026-12-16, 5 jobs, by hand with calibrate.py): pulse table 18 conditions / P X = 1..3 x 9 conditions / N X = 4 x 9 / design-point benches both sides x 9 | 3.5 min wall, 15 CPU-min / 10.5 min wall on 4 jobs / 14 min wall on 1 job / about 4 min wall |
 | `make sensor-heavy` (2026-12-16, 8 jobs, two runs): pulse table 18 conditions / X = 1..10 x 2 sides x 9 conditions (180 bisections) / design-point benches | 133-159 s / 25.4-27.5 min / 1.5-1.7 min; 29.1-31.8 min wall in all |
+| `make sensor-heavy` as published (2026-12-16, 6 jobs beside `make all JOBS=2`; pulse table on the extracted sensors) | 151 s / 30.1 min / 82 s; 34.0 min wall in all |
 | sensor + bbics + monitored checks (`run_checks.py --only sensor,bbics,monitored`, 65 checks, 5 jobs) | 6.3 min wall, 26.5 CPU-min |
 | `make sensor-layout-heavy` (3 jobs) | 3.1 min wall, 7.9 CPU-min |
 | routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA; yb_block, 246 logic cells) | 8.7 min on 2 pinned cores; 8.2 min with 3 threads (ORFS 3.5 min, DRC 2.6 min incl. one KLayout crash rerun) |
 | `views/router_pin_access` (OpenROAD pin_access on 23 cells x 2 orientations) | 31-43 s |
 | kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |
 | whole check suite (316 checks, JOBS=5, load 7) | 15 min wall, 72 CPU-min |
+| whole check suite (317 checks, JOBS=6, beside `sensor-layout-heavy` on 2 jobs) | 10.4 min wall, 56 CPU-min |
+| `make all JOBS=2` from a clean build/, beside `sensor-heavy` on 6 jobs | 29.2 min wall, 57 CPU-min |
 
 Characterisation uses a print step of 1/100 of the input ramp (4-20 ps); against 1/400 it
 moved delays by under 0.2 % and transitions by about 1 % on yb_nand2_1, at a third of the CPU.

@@ -14,7 +14,6 @@ check to FAIL on it (exit 0 = the fault was caught).
 """
 import argparse
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,15 +23,10 @@ sys.path.insert(0, str(HERE))
 import damage  # noqa: E402
 import flowenv  # noqa: E402
 
-PY = flowenv.PYTHON
 B = ROOT / "build"
 
 
-def run(args):
-    p = subprocess.run([PY] + [str(a) for a in args], capture_output=True, text=True, cwd=ROOT)
-    out = (p.stdout + p.stderr).strip()
-    print(out.splitlines()[-1] if out else "(no output)")
-    return p.returncode, out
+run = flowenv.run_python
 
 
 def caught(what, rc, out, must_contain=None):

@@ -17,7 +17,6 @@ places yabis recorded (build/gds/<sensor>.marks.json) and requires its checks to
 """
 import argparse
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -35,12 +34,7 @@ CUTS = {"sleep-contact": (CONT, ["M9.s.cont"]),
         "bulk-tie": (CONT, ["tie.cont"])}
 
 
-def run(args):
-    p = subprocess.run([flowenv.PYTHON] + [str(a) for a in args], capture_output=True,
-                       text=True, cwd=ROOT)
-    out = (p.stdout + p.stderr).strip()
-    print(out.splitlines()[-1] if out else "(no output)")
-    return p.returncode, out
+run = flowenv.run_python
 
 
 def remove_inside(gds, top, layer, rects_nm, out):

@@ -24,7 +24,6 @@
         the rails) through iso_bulk_check.py: it must fail
 """
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -38,12 +37,7 @@ import slot_check  # noqa: E402
 B = ROOT / "build"
 
 
-def run(args):
-    p = subprocess.run([flowenv.PYTHON] + [str(a) for a in args], capture_output=True,
-                       text=True, cwd=ROOT)
-    out = (p.stdout + p.stderr).strip()
-    print(out.splitlines()[-1] if out else "(no output)")
-    return p.returncode, out
+run = flowenv.run_python
 
 
 def nmos_bulks_on_vss(lvsdb):

@@ -44,10 +44,18 @@ def main():
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--mp", type=int, default=None,
                     help="passed to run_drc.py --mp (parts run in parallel)")
+    ap.add_argument("--threads", type=int, default=1,
+                    help="KLayout threads (run_drc.py --density_thr, which sets them for every "
+                         "deck); default 1, see below")
     a = ap.parse_args()
 
     cmd_base = [flowenv.PYTHON, str(flowenv.KLAYOUT_TECH / "drc" / "run_drc.py"),
-                "--path=" + str(Path(a.gds).resolve()), "--topcell=" + a.top, "--no_density"]
+                "--path=" + str(Path(a.gds).resolve()), "--topcell=" + a.top, "--no_density",
+                "--density_thr=%d" % a.threads]
+    # One thread: KLayout 0.30.8's deep-mode thread pool dies with SIGSEGV (a std::set insert
+    # in CompoundRegionProcessingOperationNode::processed, crash log) on the routed block,
+    # four runs in a row on a loaded 8-core machine; with one thread the block takes the
+    # same 40 s and the abutment array 90 s instead of 78 s.
     if a.mp:
         cmd_base.append("--mp=%d" % a.mp)
     # KLayout 0.30 sometimes dies (SIGSEGV) inside the kit's deck and leaves no report: that

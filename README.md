@@ -154,6 +154,7 @@ block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_
 | whole check suite (316 checks, JOBS=5, load 7) | 15 min wall, 72 CPU-min |
 | whole check suite (317 checks, JOBS=6, beside `sensor-layout-heavy` on 2 jobs) | 10.4 min wall, 56 CPU-min |
 | `make all JOBS=2` from a clean build/, beside `sensor-heavy` on 6 jobs | 29.2 min wall, 57 CPU-min |
+| whole `make test` on a clean clone (`CI=true bash .ci/run`, 8 cores, idle machine, DRC on one KLayout thread) | 317 passed, 14.9 min wall, 99 CPU-min |
 
 Characterisation uses a print step of 1/100 of the input ramp (4-20 ps); against 1/400 it
 moved delays by under 0.2 % and transitions by about 1 % on yb_nand2_1, at a third of the CPU.

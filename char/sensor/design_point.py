@@ -20,9 +20,10 @@ import json
 import math
 import os
 
+from calib import Y_TOL   # the bisection's relative tolerance on each window edge
+
 WMIN = 0.15
 GRID = 0.005
-Y_TOL = 0.02     # calib.py's relative tolerance on each window edge
 
 
 def windows(rows, side):

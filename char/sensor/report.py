@@ -138,7 +138,7 @@ def markdown(d, pul, cal, dpj, resp, rst, noi, leak, ovh, svg):
           'geometric centre of that window (equal ratio margin to both edges), on the 5 nm grid.',
           'A drawn point is kept instead (`make sensor-heavy SENSOR_KEEP=n,p`) only while its Y',
           'lies inside its X\'s new window and that window\'s ratio is within the search resolution',
-          '((1 + 2 %)^2) of the widest; otherwise the rule\'s point must be drawn.']
+          '((1 + %g %%)^2) of the widest; otherwise the rule\'s point must be drawn.' % (calib.Y_TOL * 100)]
     L += ['', '## Fault amplitude (victim node to 50 % VDD; 50 ps FWHM double exponential)', '',
           '| side | corner | -40 C peak uA (fC) | 27 C | 125 C |', '|---|---|---|---|---|']
     for s in 'np':

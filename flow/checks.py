@@ -5,7 +5,17 @@ Checks read what `make all` wrote under build/; cell lists come from cells.mk.
 import json
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+# Gate-limit cases (issue 10): each gate at its limit (must pass) and just past it (must fail).
+import checks_drc_limits  # noqa: E402
+import checks_cell_limits  # noqa: E402
+import checks_sensor_limits  # noqa: E402
+import checks_timing_spec  # noqa: E402
+import checks_entry_points  # noqa: E402
+import checks_reports  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PY = "$PYTHON_EXE"
@@ -131,6 +141,9 @@ def all_checks():
                   "%s flow/planted.py %s --cell %s" % (PY, f, cell)))
     c += sensor_checks()
     c += sensor_layout_checks()
+    for gates in (checks_drc_limits, checks_cell_limits, checks_sensor_limits,
+                  checks_timing_spec, checks_entry_points, checks_reports):
+        c += gates.checks()
     return c
 
 

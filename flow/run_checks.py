@@ -2,7 +2,8 @@
 """Run every check of the suite in parallel and end with 'N passed, N failed'.
 
 Each check is a named command (from flow/checks.py); its output goes to
-build/checks/<name>.log and its verdict is its exit code.
+build/checks/<name>.log and its verdict is its exit code. Checks named report/* compare the
+committed reports with what the other checks measured, so they run after all the others.
 """
 import argparse
 import concurrent.futures as cf
@@ -16,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import checks  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+LATE = "report/"  # these read the other checks' results
 
 
 def run_one(name, cmd, logdir):
@@ -39,19 +41,21 @@ def main():
     todo = [(n, c) for n, c in checks.all_checks() if any(w in n for w in wanted)]
     passed = failed = 0
     rows = []
-    with cf.ThreadPoolExecutor(max_workers=a.jobs) as pool:
-        futs = [pool.submit(run_one, n, c, logdir) for n, c in todo]
-        for fut in cf.as_completed(futs):
-            name, rc, dt, log = fut.result()
-            verdict = "PASS" if rc == 0 else "FAIL"
-            passed += rc == 0
-            failed += rc != 0
-            rows.append((name, verdict, dt))
-            print("%s %-48s %6.1f s" % (verdict, name, dt), flush=True)
-            if rc != 0:
-                print("  --- last lines of %s" % log)
-                for line in log.read_text(errors="replace").splitlines()[-15:]:
-                    print("  | " + line)
+    late = [(n, c) for n, c in todo if n.startswith(LATE)]
+    for phase in ([t for t in todo if t not in late], late):
+        with cf.ThreadPoolExecutor(max_workers=a.jobs) as pool:
+            futs = [pool.submit(run_one, n, c, logdir) for n, c in phase]
+            for fut in cf.as_completed(futs):
+                name, rc, dt, log = fut.result()
+                verdict = "PASS" if rc == 0 else "FAIL"
+                passed += rc == 0
+                failed += rc != 0
+                rows.append((name, verdict, dt))
+                print("%s %-48s %6.1f s" % (verdict, name, dt), flush=True)
+                if rc != 0:
+                    print("  --- last lines of %s" % log)
+                    for line in log.read_text(errors="replace").splitlines()[-15:]:
+                        print("  | " + line)
     with open(ROOT / a.times, "w") as f:
         f.write("check,verdict,seconds\n")
         for name, verdict, dt in sorted(rows):

@@ -60,6 +60,10 @@ def all_checks():
     c = []
     for t in unit_tests():
         c.append(("unit/" + t, "ctest --test-dir %s/cmake -R '^%s$' --output-on-failure" % (B, t)))
+    # The KLayout read-back test fails (never skips) when its interpreter is missing.
+    c.append(("fault/unit/geom_gds_klayout-no-python",
+              "! PYTHON_EXE=/nonexistent/python3 %s/cmake/tests/geom/geom_gds_klayout "
+              "tests/geom/klayout_readback.py %s/planted/geom_klayout" % (B, B)))
     c.append(("unit/catalog_matches_cells_mk",
               "test \"$(%s/cmake/yabis --list)\" = \"%s\"" % (B, " ".join(sorted(row)))))
     for t in sorted((ROOT / "tests" / "char").glob("test_*.py")):

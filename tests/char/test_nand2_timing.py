@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""A 2-input cell (hand-written NAND2, scrambled ports) at 3 corners: run time budget (under a
-minute on 8 cores), both arcs characterised with the right side input, STA, resim of arc B,
-functional check."""
+"""A 2-input cell (hand-written NAND2, scrambled ports) at 3 corners: both arcs characterised
+with the right side input, STA, resim of arc B, functional check. The run time is printed, not
+gated: no wall-clock limit decides a result (CI's own limit catches a hang)."""
 import os
 import shutil
 import _util as U
@@ -11,13 +11,10 @@ w = U.work('nand2')
 shutil.rmtree(os.path.join(w, 'json'), ignore_errors=True)
 net = os.path.join(U.CASES, 'nand2_test.spice')
 spec = os.path.join(U.CASES, 'yb_nand2_1.json')
-out, dt = U.py('characterize.py', '--spec', spec, '--netlist', net, '--corner', 'tt,ss,ff',
+_, dt = U.py('characterize.py', '--spec', spec, '--netlist', net, '--corner', 'tt,ss,ff',
                '--out', os.path.join(w, 'json', '{corner}', 'yb_nand2_1.json'),
                '--work', os.path.join(w, 'work'))
-ncpu = os.cpu_count()
-print('NAND2, 3 corners, %d CPUs: %.1f s' % (ncpu, dt))
-if ncpu >= 8:
-    U.check(dt < 60.0, '2-input cell at 3 corners in %.1f s (< 60 s)' % dt)
+print('NAND2, 3 corners, %d CPUs: %.1f s' % (os.cpu_count(), dt))
 for corner in ('tt', 'ss', 'ff'):
     d = C.load_json(os.path.join(w, 'json', corner, 'yb_nand2_1.json'))
     a, b = d['arcs']

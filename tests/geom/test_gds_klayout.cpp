@@ -1,6 +1,6 @@
 // Writes the sample library plus an expected.json of what a correct reader must see, then
 // runs klayout_readback.py (KLayout's own GDS reader) to compare. Interpreter: $PYTHON_EXE,
-// default /opt/eda/bin/python3. Exits 77 (ctest SKIP) when the interpreter is missing.
+// default /opt/eda/bin/python3. Fails when the interpreter is missing.
 #include <sys/wait.h>
 
 #include <cstdio>
@@ -109,8 +109,9 @@ int main(int argc, char** argv) {
     const char* env = std::getenv("PYTHON_EXE");
     const std::string python = env && *env ? env : "/opt/eda/bin/python3";
     if (access(python.c_str(), X_OK) != 0) {
-        std::fprintf(stderr, "geom_gds_klayout: SKIP, no interpreter at %s\n", python.c_str());
-        return 77;
+        // A missing reader is a failure: nothing in the suite may be skipped.
+        std::fprintf(stderr, "geom_gds_klayout: FAIL, no interpreter at %s\n", python.c_str());
+        return 1;
     }
 
     const auto lib = yabis_test::make_sample_library();

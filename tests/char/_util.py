@@ -6,7 +6,7 @@ import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
 CHAR = os.path.join(ROOT, 'char')
-CASES = os.path.join(ROOT, 'tests', 'char', 'cases')
+CASES = os.path.join(ROOT, 'tests', 'cases', 'char')
 sys.path.insert(0, CHAR)
 
 FAILS = []

@@ -14,7 +14,8 @@ LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
 
 .PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean \
         structures structure-sims structure-report structure-png shiftreg-fmax shiftreg-rc \
-        sensor-typ sensor-heavy sensor-publish sensor-layout sensor-layout-heavy update-views-sensors block
+        sensor-typ sensor-heavy sensor-publish sensor-layout sensor-layout-heavy update-views-sensors block \
+        release
 
 all: report structures sensor-layout
 
@@ -189,6 +190,16 @@ block: cells
 
 checks:
 	$(PY) flow/run_checks.py --jobs $(JOBS)
+
+# A release: the committed views, models, schematics and reports as one archive, refused while
+# GAPS.md holds a row (figures not yet met).
+GAPS ?= GAPS.md
+RELEASE := $(B)/release/yabis-$(shell git describe --always --dirty 2>/dev/null || echo unversioned).tar.gz
+release:
+	$(PY) flow/gaps.py --release --gaps $(GAPS)
+	mkdir -p $(dir $(RELEASE))
+	git archive --format=tar.gz -o $(RELEASE) HEAD lib models schematics reports README.md GAPS.md
+	@echo "release: $(RELEASE)"
 
 test: all
 	$(MAKE) --no-print-directory checks

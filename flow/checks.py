@@ -123,6 +123,7 @@ def all_checks():
               "%s/reports/kit_comparison.md" % B))
     c.append(("xor/kit_cells", "%s flow/xor_kit.py --gds %s/gds/yabis.gds --report %s/xor/xor.csv"
               % (PY, B, B)))
+    c += release_checks()
     c += structure_checks()
     c += monitored_checks()
     # The routed test block (flow/block/run.sh, our library only, kit comparison left to
@@ -149,6 +150,15 @@ def all_checks():
                   checks_timing_spec, checks_entry_points, checks_reports):
         c += gates.checks()
     return c
+
+
+def release_checks():
+    """GAPS.md is a table that tools.gaps reads; `make release` is cut only from an empty one."""
+    g = "tests/cases/gaps/"
+    return [("unit/gaps_table", "%s flow/gaps.py" % PY),
+            ("gate/release/gaps-empty", "make -s release GAPS=%sempty.md" % g),
+            ("gate/release/gaps-one-row", "! make -s release GAPS=%sone_row.md" % g),
+            ("gate/release/gaps-no-table", "! make -s release GAPS=%sno_table.md" % g)]
 
 
 def sensor_checks():

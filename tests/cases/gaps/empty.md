@@ -1,0 +1,4 @@
+# Figures and features not yet met
+
+| what | target | measured now | where measured |
+|---|---|---|---|

@@ -1,22 +1,40 @@
 #!/usr/bin/env bash
-# Installs what a fresh machine of the 'chip' kind lacks for YABIS, and verifies the rest.
-# The kit (PDK_ROOT/ihp-sg13g2), KLayout, Magic, ngspice, OpenSTA/OpenROAD and Icarus ship
-# with the image; the build tools below come from Debian if missing.
+# make setup: installs what a fresh machine of the 'chip' kind lacks for YABIS, then verifies
+# the kit and the image's tools. Debian gives the build tools, PyPI the Python modules the
+# project imports (into the kit's Python, $PYTHON_EXE). The kit, KLayout, Magic, ngspice with
+# the kit's OSDI models, OpenROAD/OpenSTA, ORFS and Icarus ship with the image: they are
+# verified, never fetched. Exit 1 names everything still missing.
 set -eu
+PY=${PYTHON_EXE:-/opt/eda/bin/python3}
+
 need_apt=()
-for tool in cmake g++ make; do
+for tool in cmake g++ make git; do
   command -v "$tool" >/dev/null 2>&1 || need_apt+=("$tool")
 done
 if [ ${#need_apt[@]} -gt 0 ]; then
+  echo "installing from Debian: ${need_apt[*]}"
   apt-get update -qq
   apt-get install -y -qq "${need_apt[@]}"
 fi
-PY=${PYTHON_EXE:-/opt/eda/bin/python3}
+
+# module -> PyPI package; the kit's run_drc.py / run_lvs.py need pandas, yaml and docopt.
+need_pip=()
+for pair in klayout:klayout numpy:numpy pandas:pandas yaml:PyYAML docopt:docopt; do
+  "$PY" -c "import ${pair%%:*}" >/dev/null 2>&1 || need_pip+=("${pair#*:}")
+done
+if [ ${#need_pip[@]} -gt 0 ]; then
+  echo "installing from PyPI into $PY: ${need_pip[*]}"
+  "$PY" -m pip install -q "${need_pip[@]}"
+fi
+
 fail=0
 check() { if eval "$2" >/dev/null 2>&1; then echo "ok   $1"; else echo "MISSING $1"; fail=1; fi; }
-check "kit ihp-sg13g2"        "test -d ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout"
-check "python klayout module" "$PY -c 'import klayout.db, klayout.rdb'"
-check "python numpy"          "$PY -c 'import numpy'"
-check "python pandas/yaml/docopt (kit run_drc/run_lvs)" "$PY -c 'import pandas, yaml, docopt'"
-for t in magic ngspice sta openroad iverilog; do check "$t" "command -v $t"; done
+KIT=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
+check "kit ihp-sg13g2 ($KIT)" "test -f $KIT/libs.tech/klayout/tech/drc/run_drc.py -a -f $KIT/libs.tech/klayout/tech/lvs/run_lvs.py"
+check "kit PSP model (OSDI)"  "test -f $KIT/libs.tech/ngspice/osdi/psp103.osdi"
+check "kit magic tech"        "test -f $KIT/libs.tech/magic/ihp-sg13g2.magicrc"
+check "ORFS (${FLOW_HOME:-/opt/orfs/flow})" "test -f ${FLOW_HOME:-/opt/orfs/flow}/Makefile"
+check "python modules (klayout, numpy, pandas, yaml, docopt)" \
+      "$PY -c 'import klayout.db, klayout.rdb, numpy, pandas, yaml, docopt'"
+for t in cmake g++ make git magic ngspice sta openroad iverilog yosys klayout; do check "$t" "command -v $t"; done
 exit $fail

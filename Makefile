@@ -15,7 +15,7 @@ LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
 .PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean \
         structures structure-sims structure-report structure-png shiftreg-fmax shiftreg-rc \
         sensor-typ sensor-heavy sensor-publish sensor-layout sensor-layout-heavy update-views-sensors block \
-        release
+        release gaps
 
 all: report structures sensor-layout
 
@@ -195,6 +195,8 @@ checks:
 # GAPS.md holds a row (figures not yet met).
 GAPS ?= GAPS.md
 RELEASE := $(B)/release/yabis-$(shell git describe --always --dirty 2>/dev/null || echo unversioned).tar.gz
+gaps:
+	@$(PY) flow/gaps.py --gaps $(GAPS)
 release:
 	$(PY) flow/gaps.py --release --gaps $(GAPS)
 	mkdir -p $(dir $(RELEASE))

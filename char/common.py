@@ -10,11 +10,16 @@ import json
 import os
 import re
 import subprocess
+import sys
 import tempfile
 
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+# the kit's place and its check (flow/kit.py, defaults in flow/tools.env) and the entry guard
+sys.path.append(os.path.join(os.path.dirname(HERE), 'flow'))
+import entry  # noqa: E402,F401
+import kit as K  # noqa: E402
 
 CORNERS = {
     # corner: model section, VDD (V), temperature (C), library name, kit lib file stem
@@ -28,11 +33,8 @@ CORNERS = {
 
 
 def kit_root():
-    kit = os.environ.get('KIT')
-    if not kit:
-        pdk = os.environ.get('PDK_ROOT', '/opt/pdk')
-        kit = os.path.join(pdk, 'ihp-sg13g2')
-    return os.path.abspath(kit)
+    """The checked kit folder (kit.KitError, one line under entry.run, when it is not there)."""
+    return os.path.abspath(str(K.require_kit()))
 
 
 def kit_lib_path(corner):

@@ -1,30 +1,27 @@
 """Shared setup for the flow scripts: kit paths and environment.
 
-The machine sets PDK=sky130A; every flow script must run against IHP SG13G2,
-so the environment is forced here, before any kit tool is started.
+The paths and their defaults come from flow/kit.py (flow/tools.env): the machine sets
+PDK=sky130A, which kit.py overrides with the kit before any kit tool is started; a PDK naming
+another kit is refused by kit.require_kit(), which tool_env() calls.
 """
 import json
 import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
-os.environ["PDK"] = "ihp-sg13g2"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
-PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
+from kit import tool_env, require_kit  # noqa: E402,F401
+
+PDK_ROOT = kit.PDK_ROOT
+KIT = kit.KIT
+PYTHON = kit.PYTHON
 KLAYOUT_TECH = KIT / "libs.tech" / "klayout" / "tech"
 STDCELL = KIT / "libs.ref" / "sg13g2_stdcell"
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def tool_env():
-    """Environment for child processes (kit tools read PDK / PDK_ROOT)."""
-    env = dict(os.environ)
-    env["PDK"] = "ihp-sg13g2"
-    env["PDK_ROOT"] = str(PDK_ROOT)
-    return env
 
 
 def fresh_dir(path):
@@ -37,7 +34,11 @@ def fresh_dir(path):
 
 
 def write_json(path, data):
-    Path(path).write_text(json.dumps(data, indent=2, sort_keys=True) + "\n")
+    """Written under a temporary name and renamed: a reader never sees half a file."""
+    path = Path(path)
+    with tempfile.NamedTemporaryFile("w", dir=path.parent, suffix=".tmp", delete=False) as f:
+        f.write(json.dumps(data, indent=2, sort_keys=True) + "\n")
+    os.replace(f.name, path)
 
 
 def run_python(args):

@@ -18,6 +18,12 @@ SUPPLIES = ("VDD", "VSS", "VNW", "VPW")
 LIMIT_A = 1e-9
 
 
+def supply_volts(corner):
+    """Each supply at its own voltage, so any path between two of them carries current."""
+    vdd = C.CORNERS[corner]["vdd"]
+    return {"VDD": vdd, "VNW": vdd - 0.1, "VPW": 0.1, "VSS": 0.0}
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--netlist", required=True)
@@ -31,8 +37,7 @@ def main():
     if missing:
         print("DC %s: FAIL (ports missing after extraction: %s)" % (name, ", ".join(missing)))
         return 1
-    vdd = C.CORNERS[a.corner]["vdd"]
-    volts = {"VDD": vdd, "VNW": vdd - 0.1, "VPW": 0.1, "VSS": 0.0}
+    volts = supply_volts(a.corner)
     conn = {p: ("n_" + p.lower()) for p in ports}
     deck = ["* DC test of %s" % name] + C.model_lines(a.corner)
     deck.append(".include %s" % os.path.abspath(a.netlist))
@@ -52,7 +57,7 @@ def main():
             return 1
         worst = max(worst, abs(float(m.group(1))))
     ok = worst <= LIMIT_A
-    print("DC %s: %s (largest supply current %.3g A, limit %.0e A)"
+    print("DC %s: %s (largest supply current %.4g A, limit %.0e A)"
           % (name, "PASS" if ok else "FAIL", worst, LIMIT_A))
     return 0 if ok else 1
 

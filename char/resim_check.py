@@ -6,8 +6,9 @@
 
 Everything about the cell (pins, function, arcs, pg pins, thresholds, index values) is read
 from the Liberty file; the bench is the one characterize.py uses (ports connected by name).
-Entry (i, j) is 0-based: the default 3,3 is entry 4,4 of a 7x7 table.  cell_rise and
-cell_fall must both be within --tol (relative) of the table.  Exit 0 pass, 1 fail.
+Entry (i, j) is 0-based: the default 3,3 is entry 4,4 of a 7x7 table.  cell_rise,
+cell_fall, rise_transition and fall_transition must each be within --tol (relative,
+(sim - table) / table) of the table.  Exit 0 pass, 1 fail.
 """
 import argparse
 import os
@@ -46,19 +47,21 @@ def cell_from_liberty(lib, cellname):
     return spec, tables
 
 
+def relative(sim, ref):
+    return (sim - ref) / ref
+
+
 def compare(sim, tables, i, j, tol):
-    """Print each simulated value beside table entry (i, j); True when every cell_* value is
-    within tol (relative). Transitions are printed for information only."""
+    """Print each simulated value beside table entry (i, j); True when every value (delays
+    and transitions alike) is within tol (relative)."""
     ok = True
     for k, v in sim.items():
         ref = tables[k][2][i][j]
-        rel = (v - ref) / ref
-        checked = k.startswith('cell_')
-        bad = checked and abs(rel) > tol
+        rel = relative(v, ref)
+        bad = abs(rel) > tol
         ok &= not bad
         print('  %-16s table %.6g  sim %.6g  diff %+.2f%%%s' % (
-            k, ref, v, 100 * rel, ('  FAIL (> %g%%)' % (100 * tol)) if bad else
-            ('' if checked else '  (info)')))
+            k, ref, v, 100 * rel, ('  FAIL (> %g%%)' % (100 * tol)) if bad else ''))
     return ok
 
 

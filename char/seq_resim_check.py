@@ -6,8 +6,8 @@
 
 The bench is seq_characterize.py's own (clk_q_job, clear_job) at the table's index_1[i]
 (CLK or RESET_B transition) and index_2[j] (load); the table values come from the Liberty
-file. cell_rise and cell_fall of clk->Q, and cell_fall of the clear arc, must be within
---tol (relative). Exit 0 pass, 1 fail.
+file. cell_rise, cell_fall, rise_transition and fall_transition of clk->Q, and cell_fall
+and fall_transition of the clear arc, must be within --tol (relative). Exit 0 pass, 1 fail.
 """
 import argparse
 import os
@@ -20,6 +20,19 @@ import resim_check  # noqa: E402
 import seq_characterize as S  # noqa: E402
 
 
+KEYS = ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')
+
+
+def simulated(ttype, row):
+    """Delay and transition of a clk_q_job row (rise and fall) or a clear_job row (fall)."""
+    edges = row.items() if ttype == 'rising_edge' else [('fall', row)]
+    sim = {}
+    for o, r in edges:
+        sim['cell_' + o] = r['delay']
+        sim[o + '_transition'] = r['transition']
+    return sim
+
+
 def timing_tables(lib, cell, ttype):
     c = lib.one('cell', cell)
     if c is None:
@@ -27,7 +40,7 @@ def timing_tables(lib, cell, ttype):
     for pin in c.sub('pin'):
         for t in pin.sub('timing'):
             if t.attrs.get('timing_type', '').strip('"') == ttype:
-                return {k: lp.table(t.one(k)) for k in ('cell_rise', 'cell_fall') if t.one(k)}
+                return {k: lp.table(t.one(k)) for k in KEYS if t.one(k)}
     return None
 
 
@@ -64,8 +77,11 @@ def main(argv=None):
         slew, load = idx1[a.i], idx2[a.j]
         ctx['idx2'] = [load]
         _, rows, _ = job(ctx, 0, slew)
-        sim = ({'cell_rise': rows[0]['rise']['delay'], 'cell_fall': rows[0]['fall']['delay']}
-               if ttype == 'rising_edge' else {'cell_fall': rows[0]['delay']})
+        sim = simulated(ttype, rows[0])
+        missing = [k for k in sim if k not in tabs]
+        if missing:
+            print('FAIL: no %s table of %s in the Liberty' % (', '.join(missing), ttype))
+            return 1
         print('resim %s %s at %s: transition %g ns, load %g pF' % (spec['cell'], ttype, a.corner, slew, load))
         ok &= resim_check.compare(sim, tabs, a.i, a.j, a.tol)
     print('PASS' if ok else 'FAIL')

@@ -1,6 +1,81 @@
-"""Cell-level gates at their limit and just past it: re-simulation, slot fit, LEF pin, DC test."""
+"""Cell-level gates at their limit and just past it: re-simulation, slot fit, LEF pin, DC test,
+committed Liberty digits. Each case is a check: at the limit it must pass, past it the gate
+must fail for the planted reason (flow/gate_cases.py)."""
+
+PY = "$PYTHON_EXE"
+W = "build/gate_cases"
+
+# Re-simulation (10 %): char/checker quantity -> name; cells: one combinational, one flip-flop
+# (seq_resim_check's clk->Q arc, section 0, the first table group of each quantity).
+RESIM_QUANTITIES = {"cell_rise": "delay-rise", "cell_fall": "delay-fall",
+                    "rise_transition": "transition-rise", "fall_transition": "transition-fall"}
+RESIM_CELLS = ("yb_inv_1", "yb_dffq_1")
+RESIM_OFFSETS = ((0.09, "pass"), (-0.09, "pass"), (0.11, "fail"), (-0.11, "fail"))
+SLOT_STRUCTURE = "yb_chains_iso"
+LEF_PIN = ("yb_inv_1", "A")
+LEF_MOVES = ((5, 0), (-5, 0), (0, 5), (0, -5))  # nm
+DC_CELL = "yb_fill_1"
+DC_PAIRS = ("VDD,VSS", "VNW,VPW")
+DC_LEAKS = ((0.9, "pass"), (1.1, "fail"))  # nA against the 1 nA limit
+
+
+def pct(offset):
+    return "%+d%%" % round(100 * offset)
+
+
+def resim_checks():
+    c = []
+    for cell in RESIM_CELLS:
+        for q, qname in RESIM_QUANTITIES.items():
+            for off, expect in RESIM_OFFSETS:
+                name = "gate/resim/%s/%s/%s" % (cell, qname, pct(off))
+                c.append((name, "%s flow/gate_resim.py --cell %s --quantity %s --offset %+.2f "
+                          "--expect %s --work %s/resim/%s_%s_%s"
+                          % (PY, cell, q, off, expect, W, cell, q, pct(off)[:-1])))
+    return c
+
+
+def slot_checks():
+    s = SLOT_STRUCTURE
+    return [("gate/slot/%s/%s+%dnm" % (s, side, nm),
+             "%s flow/gate_slot.py --structure %s --side %s --over-nm %d --expect %s --work %s/slot"
+             % (PY, s, side, nm, expect, W))
+            for side in ("width", "depth") for nm, expect in ((0, "pass"), (5, "fail"))]
+
+
+def lef_checks():
+    cell, pin = LEF_PIN
+    cmd = ("%s flow/gate_lef_pin.py --cell %s --pin %s --dx-nm %%d --dy-nm %%d --expect %%s "
+           "--work %s/lef" % (PY, cell, pin, W))
+    c = [("gate/lef-pin/%s/%s/on-shape" % (cell, pin), cmd % (0, 0, "pass"))]
+    for dx, dy in LEF_MOVES:
+        axis, nm = ("x", dx) if dx else ("y", dy)
+        c.append(("gate/lef-pin/%s/%s/%s%+dnm" % (cell, pin, axis, nm), cmd % (dx, dy, "fail")))
+    return c
+
+
+def dc_checks():
+    c = []
+    for pair in DC_PAIRS:
+        for leak, expect in DC_LEAKS:
+            tag = "%s/%.1fnA" % (pair.replace(",", "-"), leak)
+            c.append(("gate/dc/%s/%s" % (DC_CELL, tag),
+                      "%s flow/gate_dc.py --cell %s --between %s --leak-na %.1f --expect %s "
+                      "--work %s/dc/%s" % (PY, DC_CELL, pair, leak, expect, W,
+                                           tag.replace("/", "_"))))
+    return c
+
+
+def liberty_digits_checks():
+    return [("gate/liberty-4digits/yb_inv_1/%s-%s" % (side, "last-equal" if e == "pass" else
+                                                      "first-different"),
+             "%s flow/gate_liberty_digits.py --cell yb_inv_1 --side %s --expect %s "
+             "--work %s/liberty/%s_%s" % (PY, side, e, W, side, e))
+            for side in ("up", "down") for e in ("pass", "fail")]
 
 
 def checks():
     """(name, shell command) pairs for flow/checks.py."""
-    return []
+    return ([("gate/unit/cell_limits", "%s tests/gates/test_cell_limits.py" % PY)] +
+            resim_checks() + slot_checks() + lef_checks() + dc_checks() +
+            liberty_digits_checks())

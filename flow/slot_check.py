@@ -6,8 +6,9 @@ the bound used here until the plan sets one (--pitch-um).
 
   slot_check.py --gds A.gds [--gds B.gds ...] [--csv OUT]
 
-The top cell of each GDS is measured: its bounding box over every layer. Exit 1 when one
-structure does not fit (or a file holds no single top cell).
+The top cell of each GDS is measured: its bounding box over every layer, compared with the
+slot in database units (a box exactly one slot wide or deep fits; one unit more does not).
+Exit 1 when one structure does not fit (or a file holds no single top cell).
 """
 import argparse
 import sys
@@ -18,14 +19,26 @@ PAD_HEIGHT_UM = 180.0  # sg13g2_io pad height
 
 
 def measure(gds):
+    """-> (top cell name, width, depth in database units, database unit in um)."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(gds))
     tops = list(ly.top_cells())
     if len(tops) != 1:
         raise ValueError("%s: %d top cells" % (gds, len(tops)))
-    b = tops[0].dbbox()
-    return tops[0].name, b.width(), b.height()
+    b = tops[0].bbox()
+    return tops[0].name, b.width(), b.height(), ly.dbu
+
+
+def over(w, h, dbu, pitch_um, depth_um):
+    """The sides (width, depth) that exceed the slot; integers, so the limit itself fits
+    (a float width such as 79.9 - (-0.1) may not equal 80.0)."""
+    sides = []
+    if w > int(round(pitch_um / dbu)):
+        sides.append("width")
+    if h > int(round(depth_um / dbu)):
+        sides.append("depth")
+    return sides
 
 
 def main():
@@ -38,15 +51,18 @@ def main():
     rows, bad = [], 0
     for g in a.gds:
         try:
-            name, w, h = measure(g)
+            name, w_db, h_db, dbu = measure(g)
         except ValueError as e:
             print("slot: FAIL (%s)" % e)
             return 1
-        fits = w <= a.pitch_um and h <= a.depth_um
+        sides = over(w_db, h_db, dbu, a.pitch_um, a.depth_um)
+        fits = not sides
+        w, h = w_db * dbu, h_db * dbu
         bad += not fits
         rows.append((name, w, h, fits))
-        print("%-18s %7.2f x %7.2f um  slot %.0f x %.0f um: %s"
-              % (name, w, h, a.pitch_um, a.depth_um, "fits" if fits else "DOES NOT FIT"))
+        print("%-18s %8.3f x %8.3f um  slot %.0f x %.0f um: %s"
+              % (name, w, h, a.pitch_um, a.depth_um,
+                 "fits" if fits else "DOES NOT FIT (%s over)" % " and ".join(sides)))
     if a.csv:
         Path(a.csv).parent.mkdir(parents=True, exist_ok=True)
         with open(a.csv, "w") as f:

@@ -12,6 +12,7 @@ import klayout.db as db
 
 CONT = (6, 0)
 METAL1 = (8, 0)
+VIA1 = (19, 0)
 TEXT_LAYERS = [(8, 25), (8, 2), (10, 25), (10, 2)]
 
 
@@ -44,52 +45,157 @@ def _inside_point(edge):
     return db.Point(mx + (d.y // length), my - (d.x // length))
 
 
-def damage_spacing(gds, top, layer, out, rule_space_um=0.18, new_gap_um=0.10):
-    """Move one polygon of `layer` (tuple) towards its nearest neighbour so
-    their gap becomes new_gap_um (< rule_space_um, e.g. M1.b = 0.18).
-    The damage is verified on the merged layer before writing."""
+GROSS_GAP_UM = 0.10   # the planted fault: far below M1.b (0.18); the gate cases ask exact gaps
+SEARCH_UM = 2.0       # neighbours farther than this are never moved towards
+
+
+def pin_text_layers(layer):
+    """The kit gives each metal a pin layer (datatype 2) and a text layer (datatype 25): what
+    names a polygon, and must travel with it (a pin left behind trips Pin.a/e on its own)."""
+    return [(layer[0], 2), (layer[0], 25)]
+
+
+def _dbu(ly, um):
+    return int(round(um / ly.dbu))
+
+
+def _is_over(shape, polygon):
+    """A text whose origin lies on `polygon`, or a shape overlapping it."""
+    if shape.is_text():
+        return polygon.inside(shape.text.trans.disp.to_p())
+    return not (db.Region(shape.polygon) & db.Region(polygon)).is_empty()
+
+
+def _move_companions(ly, cell, layer, polygon, move):
+    """Move every pin shape and text over `polygon` by `move`; returns how many moved."""
+    n = 0
+    for ld in pin_text_layers(layer):
+        li = ly.find_layer(ld[0], ld[1])
+        if li is None:
+            continue
+        for s in list(cell.shapes(li).each()):
+            if _is_over(s, polygon):
+                s.transform(db.Trans(move))
+                n += 1
+    return n
+
+
+def min_distance(pairs):
+    """Smallest distance (dbu) of an edge-pair collection, None when it is empty."""
+    d = [ep.distance() for ep in pairs.each()]
+    return min(d) if d else None
+
+
+def _move_towards(mover, other, gap):
+    """Vector that moves edge `mover` (and its polygon) along its normal until it faces
+    edge `other` at `gap`; None for edges that are not parallel and Manhattan."""
+    if mover.dx() == 0 and other.dx() == 0:
+        delta = other.p1.x - mover.p1.x
+        return db.Vector(delta - (gap if delta > 0 else -gap), 0)
+    if mover.dy() == 0 and other.dy() == 0:
+        delta = other.p1.y - mover.p1.y
+        return db.Vector(0, delta - (gap if delta > 0 else -gap))
+    return None
+
+
+def damage_spacing(gds, top, layer, out, new_gap_um=GROSS_GAP_UM, mover_label=None):
+    """Move one polygon of `layer` (tuple) towards its nearest facing neighbour until their gap
+    is exactly new_gap_um; the pin shapes and texts over it move with it, nothing else does.
+    mover_label: move only the polygon carrying that text (e.g. an input's island).
+    Verified before writing: the moved polygon merged with nothing, and its nearest distance
+    (Euclidean, as the kit's M1.b) to the rest of the layer is exactly new_gap_um."""
     ly, cell = _load_flat(gds, top)
     li = _layer(ly, layer)
-    dbu = ly.dbu
     region = db.Region(cell.begin_shapes_rec(li)).merged()
-    new_gap = int(round(new_gap_um / dbu))
-    rule = int(round(rule_space_um / dbu))
-    # every gap up to 2 um facing in projection, nearest first
-    pairs = sorted(region.space_check(int(2.0 / dbu), False, db.Metrics.Projection).each(),
-                   key=lambda ep: ep.distance())
+    new_gap = _dbu(ly, new_gap_um)
     polys = list(region.each())
+    allowed = polys
+    if mover_label is not None:
+        pts = [p.to_p() for p in _label_points(ly, cell, mover_label, pin_text_layers(layer))]
+        allowed = [p for p in polys if any(p.inside(pt) for pt in pts)]
+        if not allowed:
+            raise ValueError("no %s polygon carries the text %s in %s" % (layer, mover_label, top))
+    # every gap up to SEARCH_UM facing in projection, nearest first (ties: by position)
+    pairs = sorted(region.space_check(_dbu(ly, SEARCH_UM), False, db.Metrics.Projection).each(),
+                   key=lambda ep: (ep.distance(), str(ep)))
     for ep in pairs:
-        e1, e2 = ep.first, ep.second
         if ep.distance() <= new_gap:
             continue
-        if e1.dx() == 0 and e2.dx() == 0:       # vertical edges: move in x
-            delta = e1.p1.x - e2.p1.x
-            move = db.Vector(delta - (new_gap if delta > 0 else -new_gap), 0)
-        elif e1.dy() == 0 and e2.dy() == 0:     # horizontal edges: move in y
-            delta = e1.p1.y - e2.p1.y
-            move = db.Vector(0, delta - (new_gap if delta > 0 else -new_gap))
-        else:
+        for e_mov, e_fix in ((ep.second, ep.first), (ep.first, ep.second)):
+            move = _move_towards(e_mov, e_fix, new_gap)
+            mover = [p for p in allowed if p.inside(_inside_point(e_mov))]
+            if move is None or len(mover) != 1:
+                continue
+            rest = db.Region([p for p in polys if p is not mover[0]])
+            moved = db.Region(mover[0].moved(move))
+            if (rest + moved).merged().count() != len(polys):
+                continue
+            if (min_distance(moved.separation_check(rest, new_gap + 1)) != new_gap):
+                continue    # another neighbour came closer than the gap asked for
+            cell.shapes(li).clear()
+            cell.shapes(li).insert(rest + moved)
+            n = _move_companions(ly, cell, layer, mover[0], move)
+            _write(cell, out)
+            return ("moved %s polygon %s by %s dbu with %d pin shapes/texts: gap %d -> %d dbu"
+                    % (layer, mover[0].bbox(), move, n, ep.distance(), new_gap))
+    raise RuntimeError("no polygon of %s in %s could be moved to a gap of exactly %g um"
+                       % (layer, top, new_gap_um))
+
+
+def narrow_line(gds, top, layer, out, width_um, window_um, side="top", keep_clear=(CONT, VIA1)):
+    """Narrow the straight stretch of `layer` inside window_um (x0, y0, x1, y1) to exactly
+    width_um by moving its `side` edge (top/bottom/left/right) inwards.
+    The window must hold one rectangle of the layer running right across it (a straight line),
+    and the strip taken away must hold nothing of keep_clear (the cuts under and over the
+    metal: their enclosure rules would fire instead of the width rule). Pin shapes are
+    clipped to the narrowed metal; a text left outside it is an error.
+    Verified before writing: the narrowest width of the layer is then exactly width_um."""
+    ly, cell = _load_flat(gds, top)
+    li = _layer(ly, layer)
+    region = db.Region(cell.begin_shapes_rec(li)).merged()
+    win = db.DBox(*window_um).to_itype(ly.dbu)
+    part = region & db.Region(win)
+    b = part.bbox()
+    along_x = side in ("top", "bottom")
+    runs_across = (b.left, b.right) == (win.left, win.right) if along_x else \
+        (b.bottom, b.top) == (win.bottom, win.top)
+    if part.count() != 1 or not next(part.each()).is_box() or not runs_across:
+        raise ValueError("the window %s of %s does not hold one straight line of %s"
+                         % (window_um, top, layer))
+    w = _dbu(ly, width_um)
+    keep = {"top": db.Box(b.left, b.bottom, b.right, b.bottom + w),
+            "bottom": db.Box(b.left, b.top - w, b.right, b.top),
+            "right": db.Box(b.left, b.bottom, b.left + w, b.top),
+            "left": db.Box(b.right - w, b.bottom, b.right, b.top)}[side]
+    strip = db.Region(b) - db.Region(keep)
+    if strip.is_empty():
+        raise ValueError("the line in %s is already %g um or narrower" % (window_um, width_um))
+    for ld in keep_clear:
+        cuts = db.Region(cell.begin_shapes_rec(_layer(ly, ld)))
+        if not cuts.interacting(strip).is_empty():
+            raise ValueError("%s under the strip to remove in %s" % (ld, window_um))
+    narrowed = region - strip
+    if min_distance(narrowed.width_check(w + 1)) != w:
+        raise RuntimeError("narrowed %s: its narrowest width is not %g um" % (layer, width_um))
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(narrowed)
+    clipped = 0
+    for ld in pin_text_layers(layer):
+        lj = ly.find_layer(ld[0], ld[1])
+        if lj is None:
             continue
-        pin = _inside_point(e2)
-        mover = [p for p in polys if p.inside(pin)]
-        if len(mover) != 1:
-            continue
-        rest = db.Region([p for p in polys if p is not mover[0]])
-        moved = mover[0].moved(move)
-        damaged = (rest + db.Region(moved)).merged()
-        # keep only a damage that really produces a space below the rule
-        # and does not merge the moved polygon into another
-        if damaged.count() != region.count():
-            continue
-        if damaged.space_check(rule).is_empty():
-            continue
-        cell.shapes(li).clear()
-        cell.shapes(li).insert(damaged)
-        _write(cell, out)
-        return "moved %s polygon %s by %s dbu: gap %d -> %d dbu" % (
-            layer, mover[0].bbox(), move, ep.distance(), new_gap)
-    raise RuntimeError("no polygon of %s in %s could be moved to a gap below %g um"
-                       % (layer, top, rule_space_um))
+        for s in list(cell.shapes(lj).each()):
+            if not _is_over(s, next(strip.each())):
+                continue
+            if s.is_text():
+                raise ValueError("text %s would be left off the narrowed line" % s.text_string)
+            kept = db.Region(s.polygon) & narrowed
+            cell.shapes(lj).erase(s)
+            cell.shapes(lj).insert(kept)
+            clipped += 1
+    _write(cell, out)
+    return "narrowed %s in %s to %d dbu (%s edge moved by %d dbu), %d pin shapes clipped" % (
+        layer, b, w, side, (b.height() if along_x else b.width()) - w, clipped)
 
 
 def _label_points(ly, cell, name, layers=((8, 25),)):
@@ -244,6 +350,74 @@ def shrink_nbulay(gds, top, out, shrink_um=3.0):
         top, shrink_um, (hole_region - small).area() * ly.dbu ** 2)
 
 
+ACTIV = (1, 0)
+PWELL_BLOCK = (46, 21)
+
+
+def _nwell_holes(ly, cell):
+    nw = db.Region(cell.begin_shapes_rec(_layer(ly, NWELL))).merged()
+    holes = db.Region()
+    for p in nw.each():
+        for h in range(p.holes()):
+            holes.insert(db.Polygon(list(p.each_point_hole(h))))
+    return holes
+
+
+def iso_pwell_activ(ly, cell, nbl):
+    """The kit deck's Iso-PWell-Activ: Activ AND nBuLay, outside NWell and PWell:block."""
+    act = db.Region(cell.begin_shapes_rec(_layer(ly, ACTIV)))
+    x1 = db.Region(cell.begin_shapes_rec(_layer(ly, NWELL)))
+    x1 += db.Region(cell.begin_shapes_rec(_layer(ly, PWELL_BLOCK)))
+    return (act & nbl) - x1
+
+
+def nbulay_enclosures(ly, cell, nbl=None):
+    """nBuLay-to-Iso-PWell-Activ enclosure edge pairs (Euclidean, as nmosi.b), nearest first
+    (ties: by position, so the choice of edge is reproducible)."""
+    if nbl is None:
+        nbl = db.Region(cell.begin_shapes_rec(_layer(ly, NBULAY))).merged()
+    iso = iso_pwell_activ(ly, cell, nbl)
+    pairs = nbl.enclosing_check(iso, _dbu(ly, SEARCH_UM) * 10)
+    return sorted(pairs.each(), key=lambda ep: (ep.distance(), str(ep)))
+
+
+def shrink_nbulay_to_enclosure(gds, top, out, enclosure_um):
+    """Move the one nBuLay edge that sets the smallest enclosure of an Iso-PWell Activ inwards
+    until that enclosure is exactly enclosure_um (measured, not assumed). Only that edge
+    moves: the other sides keep the NWell-nBuLay ring (nmosi.d) and the cover of the well.
+    Refused when the edge would uncover part of an NWell hole: the isolated p-well would then
+    join the substrate, a different fault from a short enclosure."""
+    ly, cell = _load_flat(gds, top)
+    li = _layer(ly, NBULAY)
+    nbl = db.Region(cell.shapes(li)).merged()
+    pairs = nbulay_enclosures(ly, cell, nbl)
+    if not pairs:
+        raise ValueError("no Iso-PWell Activ inside nBuLay in %s" % top)
+    ep = pairs[0]
+    cut = ep.distance() - _dbu(ly, enclosure_um)
+    if cut <= 0:
+        raise ValueError("enclosure is already %d dbu, not above %g um" % (ep.distance(),
+                                                                           enclosure_um))
+    # the whole nBuLay edge (the check may report part of it); its inside lies on its right
+    e = next(f for poly in nbl.each() for f in poly.each_edge()
+             if f.contains(ep.first.p1) and f.contains(ep.first.p2))
+    d = e.d()
+    n = db.Vector(d.y // max(abs(d.x), abs(d.y)), -d.x // max(abs(d.x), abs(d.y))) * cut
+    strip = db.Region(db.Polygon([e.p1, e.p2, e.p2 + n, e.p1 + n]))
+    small = nbl - strip
+    if not (_nwell_holes(ly, cell) - small).is_empty():
+        raise ValueError("nBuLay edge %s moved by %d dbu would uncover an NWell hole of %s"
+                         % (e, cut, top))
+    got = nbulay_enclosures(ly, cell, small)
+    if not got or got[0].distance() != _dbu(ly, enclosure_um):
+        raise RuntimeError("shrunk nBuLay: enclosure is not %g um" % enclosure_um)
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(small)
+    _write(cell, out)
+    return "nBuLay edge %s of %s moved in by %d dbu: enclosure %d -> %d dbu" % (
+        e, top, cut, ep.distance(), got[0].distance())
+
+
 def cover_pin_metal2(gds, top, pin, out):
     """Metal2 over the whole Metal1.pin shape of `pin` (a router's Via1 has no room)."""
     ly, cell = _load_flat(gds, top)
@@ -258,9 +432,6 @@ def cover_pin_metal2(gds, top, pin, out):
     cell.shapes(_layer(ly, (10, 0))).insert(shape.bbox())
     _write(cell, out)
     return "Metal2 %s over pin %s" % (shape.bbox(), pin)
-
-
-VIA1 = (19, 0)
 
 
 def cut_flop_input(gds, top, out, flop="yb_dfrrq_1", pin="D", index=5):

@@ -4,9 +4,16 @@
 #   make test    all of the above, then every check (ends with 'N passed, N failed')
 include cells.mk
 
-export PDK := ihp-sg13g2
-PDK_ROOT ?= /opt/pdk
-PY    ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+# Tool and kit defaults: flow/tools.env, the environment winning. PDK as flow/kit.py treats it:
+# unset or the machine's stray default -> the kit; any other kit is kept, and every script
+# refuses it in one line.
+$(foreach d,$(shell grep '^[A-Z_]*=' flow/tools.env),$(eval TOOLS_$(d)))
+PYTHON_EXE := $(or $(PYTHON_EXE),$(TOOLS_PYTHON_EXE))
+FLOW_HOME  := $(or $(FLOW_HOME),$(TOOLS_FLOW_HOME))
+PDK_ROOT   := $(or $(PDK_ROOT),$(TOOLS_PDK_ROOT))
+PDK        := $(or $(filter-out $(TOOLS_PDK_MACHINE_DEFAULT),$(PDK)),$(TOOLS_PDK))
+export PYTHON_EXE FLOW_HOME PDK_ROOT PDK
+PY    ?= $(PYTHON_EXE)
 B     := build
 JOBS  ?= $(shell nproc)
 CORNERS := tt,ss,ff
@@ -119,7 +126,7 @@ structure-png: cells
 	mkdir -p $(B)/png
 	for s in $(STRUCTURES); do klayout -zz -nc -rx -r flow/render_png.py \
 	  -rd gds=$(B)/gds/$$s.gds -rd out=$(B)/png/$$s.png \
-	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; done
+	  -rd lyp=$(PDK_ROOT)/$(TOOLS_PDK)/libs.tech/klayout/tech/sg13g2.lyp || exit 1; done
 
 # After a deliberate change: take the regenerated views and report into the repository.
 update-views: report structure-report

@@ -14,7 +14,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-PLATFORM = Path("/opt/orfs/flow/platforms/ihp-sg13g2")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import entry  # noqa: E402
+import kit  # noqa: E402  (the ORFS platform under FLOW_HOME, flow/tools.env)
+
+PLATFORM = kit.PLATFORM
 SUPPLY_USES = {"POWER", "GROUND"}
 SITE_W, ROW_H = 0.48, 3.78
 GAP_SITES = 4  # empty sites between instances: each pin is judged on its own cell
@@ -87,7 +91,12 @@ def main():
     ap.add_argument("--work", default="build/router_pin_access")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args()
+    entry.check(platform=True, files=[("LEF", a.lef), ("tech LEF", a.tech), ("tracks", a.tracks)],
+                outputs=[a.work])
     macros = signal_macros(Path(a.lef).read_text())
+    unknown = [c for c in a.cells if c not in macros]
+    if unknown:
+        raise entry.Error("no macro with a signal pin named %s in %s" % (", ".join(unknown), a.lef))
     if a.cells:
         macros = {c: macros[c] for c in a.cells}
     work = Path(a.work)
@@ -96,7 +105,7 @@ def main():
     (work / "pa.tcl").write_text(tcl(Path(a.lef).resolve(), a.tech, a.tracks,
                                      (work / "pa_top.v").resolve(), macros))
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(work / "pa.tcl")],
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True)
     log = p.stdout + p.stderr
     (work / "pa.log").write_text(log)
     blocked = {}
@@ -116,4 +125,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

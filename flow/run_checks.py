@@ -14,6 +14,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402,F401  (exports PYTHON_EXE, FLOW_HOME, PDK_ROOT, PDK for the checks' shells)
+import entry  # noqa: E402
 import checks  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,10 +37,15 @@ def main():
                     help="substring filter on check names (comma-separated: any of them)")
     ap.add_argument("--times", default="build/checks/stage_times.csv")
     a = ap.parse_args()
+    if a.jobs < 1:
+        raise entry.Error("--jobs %d: at least 1" % a.jobs)
     logdir = ROOT / "build" / "checks"
-    logdir.mkdir(parents=True, exist_ok=True)
+    entry.check(kit=True, outputs=[ROOT / a.times], scratch=[logdir])
     wanted = a.only.split(",")
     todo = [(n, c) for n, c in checks.all_checks() if any(w in n for w in wanted)]
+    if not todo:
+        raise entry.Error("no check matches --only %s" % a.only)
+    logdir.mkdir(parents=True, exist_ok=True)
     passed = failed = 0
     rows = []
     late = [(n, c) for n, c in todo if n.startswith(LATE)]
@@ -56,13 +63,16 @@ def main():
                     print("  --- last lines of %s" % log)
                     for line in log.read_text(errors="replace").splitlines()[-15:]:
                         print("  | " + line)
-    with open(ROOT / a.times, "w") as f:
+    times = ROOT / a.times
+    times.parent.mkdir(parents=True, exist_ok=True)
+    with open(times.with_name(times.name + ".tmp"), "w") as f:
         f.write("check,verdict,seconds\n")
         for name, verdict, dt in sorted(rows):
             f.write("%s,%s,%.1f\n" % (name, verdict, dt))
+    os.replace(f.name, times)
     print("%d passed, %d failed" % (passed, failed))
     return 0 if failed == 0 and passed > 0 else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

@@ -5,7 +5,8 @@
 # the kit's OSDI models, OpenROAD/OpenSTA, ORFS and Icarus ship with the image: they are
 # verified, never fetched. Exit 1 names everything still missing.
 set -eu
-PY=${PYTHON_EXE:-/opt/eda/bin/python3}
+. "$(dirname "$0")/tools.sh"  # PYTHON_EXE, FLOW_HOME, PDK_ROOT, PDK defaults (flow/tools.env)
+PY=$PYTHON_EXE
 
 need_apt=()
 for tool in cmake g++ make git; do
@@ -29,11 +30,11 @@ fi
 
 fail=0
 check() { if eval "$2" >/dev/null 2>&1; then echo "ok   $1"; else echo "MISSING $1"; fail=1; fi; }
-KIT=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
-check "kit ihp-sg13g2 ($KIT)" "test -f $KIT/libs.tech/klayout/tech/drc/run_drc.py -a -f $KIT/libs.tech/klayout/tech/lvs/run_lvs.py"
+KIT=$PDK_ROOT/$PDK
+check "kit $PDK ($KIT)" "test -f $KIT/libs.tech/klayout/tech/drc/run_drc.py -a -f $KIT/libs.tech/klayout/tech/lvs/run_lvs.py"
 check "kit PSP model (OSDI)"  "test -f $KIT/libs.tech/ngspice/osdi/psp103.osdi"
-check "kit magic tech"        "test -f $KIT/libs.tech/magic/ihp-sg13g2.magicrc"
-check "ORFS (${FLOW_HOME:-/opt/orfs/flow})" "test -f ${FLOW_HOME:-/opt/orfs/flow}/Makefile"
+check "kit magic tech"        "test -f $KIT/libs.tech/magic/$PDK.magicrc"
+check "ORFS ($FLOW_HOME)" "test -f $FLOW_HOME/Makefile"
 check "python modules (klayout, numpy, pandas, yaml, docopt)" \
       "$PY -c 'import klayout.db, klayout.rdb, numpy, pandas, yaml, docopt'"
 for t in cmake g++ make git magic ngspice sta openroad iverilog yosys klayout; do check "$t" "command -v $t"; done

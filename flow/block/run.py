@@ -30,10 +30,13 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 # the block's Verilog/SDC (BLOCK_CASES: another folder with the same file names, for tests)
 CASES = Path(os.environ.get("BLOCK_CASES", ROOT / "tests" / "cases" / "block"))
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+sys.path.insert(0, str(ROOT / "flow"))
+import entry  # noqa: E402  (one-line errors)
+import kit  # noqa: E402  (FLOW_HOME, PYTHON_EXE: flow/tools.env defaults)
+FLOW_HOME = kit.FLOW_HOME
 BUILD = ROOT / "build" / "block"
-PY = os.environ.get("PYTHON_EXE", sys.executable)
-KIT_PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
+PY = kit.PYTHON
+KIT_PLATFORM = kit.PLATFORM
 CORNERS = (("typ", "yabis_typ_1p20V_25C.lib"), ("slow", "yabis_slow_1p08V_125C.lib"),
            ("fast", "yabis_fast_1p32V_m40C.lib"))
 
@@ -306,5 +309,12 @@ class Run:
         self.stage("sta", t)
 
 
+def main():
+    design = os.environ.get("BLOCK_DESIGN", "yb_block")
+    entry.check(platform=True, files=[("block design", CASES / (design + ".v"))], scratch=[BUILD],
+                outputs=[os.environ.get("BLOCK_REPORT", ROOT / "reports" / "block.md")])
+    return Run().run()
+
+
 if __name__ == "__main__":
-    sys.exit(Run().run())
+    entry.run(main)

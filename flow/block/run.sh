@@ -3,6 +3,5 @@
 # Usage: flow/block/run.sh            (from anywhere; output in build/block/, reports/block.md)
 set -euo pipefail
 HERE=$(cd "$(dirname "$0")" && pwd)
-export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
-export PDK=ihp-sg13g2
-exec "${PYTHON_EXE:-/opt/eda/bin/python3}" "$HERE/run.py" "$@"
+. "$HERE/../tools.sh"  # PYTHON_EXE, FLOW_HOME, PDK_ROOT, PDK (flow/tools.env); run.py checks the kit
+exec "$PYTHON_EXE" "$HERE/run.py" "$@"

@@ -6,8 +6,8 @@
 set -euo pipefail
 HERE=$(cd "$(dirname "$0")" && pwd)
 ROOT=$(cd "$HERE/../.." && pwd)
-FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
-SRC=$FLOW_HOME/platforms/ihp-sg13g2
+. "$HERE/../tools.sh"  # FLOW_HOME, PDK (flow/tools.env)
+SRC=$FLOW_HOME/platforms/$PDK
 OUT=${BLOCK_BUILD:-$ROOT/build/block}
 PLAT=$OUT/platform
 

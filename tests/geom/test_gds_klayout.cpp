@@ -1,6 +1,7 @@
 // Writes the sample library plus an expected.json of what a correct reader must see, then
 // runs klayout_readback.py (KLayout's own GDS reader) to compare. Interpreter: $PYTHON_EXE,
-// default /opt/eda/bin/python3. Fails when the interpreter is missing.
+// default YABIS_DEFAULT_PYTHON (CMake reads it from flow/tools.env). Fails when the
+// interpreter is missing.
 #include <sys/wait.h>
 
 #include <cstdio>
@@ -107,7 +108,7 @@ int main(int argc, char** argv) {
     }
     const std::string script = argv[1], dir = argv[2];
     const char* env = std::getenv("PYTHON_EXE");
-    const std::string python = env && *env ? env : "/opt/eda/bin/python3";
+    const std::string python = env && *env ? env : YABIS_DEFAULT_PYTHON;
     if (access(python.c_str(), X_OK) != 0) {
         // A missing reader is a failure: nothing in the suite may be skipped.
         std::fprintf(stderr, "geom_gds_klayout: FAIL, no interpreter at %s\n", python.c_str());

@@ -2,7 +2,8 @@
 """Planted faults on our own cells: each damages a copy and requires the named
 check to FAIL on it (exit 0 = the fault was caught).
 
-  planted.py drc-spacing   --cell C     M1 gap cut below M1.b   -> drc.py names M1.b
+  planted.py drc-spacing   --cell C     M1 gap cut to 0.10 um   -> drc.py names M1.b
+        (its pins and texts move with it; gate/drc/M1.b/* take the gap to the limit exactly)
   planted.py lvs-contact   --cell C --net A   only Cont of A removed -> lvs.py fails
   planted.py lvs-cut       --cell C --net Y   inner node cut          -> lvs.py fails
   planted.py lvs-swap      --cell C --swap A,B inputs swapped         -> lvs.py fails

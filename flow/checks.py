@@ -323,12 +323,14 @@ def sensor_layout_checks():
     c.append(("views/sensors_lef_committed", "cmp lib/yabis_sensors.lef %s/lib/yabis_sensors.lef" % B))
     T = "tests/sensor/"
     both = " --sensor-n %s --sensor-p %s --jobs 1" % (px["yb_bbics_n"], px["yb_bbics_p"])
+    # each run keeps its bench results for report/sensor_layout (flow/sensor_pex_record.py)
+    rec = "%s flow/sensor_pex_record.py --results %s/results/%%s.json " % (PY, sd)
     for s, side in SENSORS.items():
-        c.append(("sim/sensor_pex/flag_sets/" + side, "%s %scheck_flag_sets.py --sides %s --corners tt,ss "
-                  "--temps=-40,27,125%s" % (PY, T, side, both)))
+        c.append(("sim/sensor_pex/flag_sets/" + side, rec % ("flag_sets_" + side) + "%scheck_flag_sets.py "
+                  "--sides %s --corners tt,ss --temps=-40,27,125%s" % (T, side, both)))
     for chk, name in (("check_noise.py", "flag_clear_switching"), ("check_reset.py", "reset"),
                       ("check_sleep.py", "sleep")):
-        c.append(("sim/sensor_pex/" + name, "%s %s%s --corners tt,ss --temps=27%s" % (PY, T, chk, both)))
+        c.append(("sim/sensor_pex/" + name, rec % name + "%s%s --corners tt,ss --temps=27%s" % (T, chk, both)))
     # layout faults on copies (flow/sensor_layout_faults.py), each caught by LVS, DRC, the LEF
     # check or (sleep contact) also by the extracted sleep bench
     lf = "%s flow/sensor_layout_faults.py " % PY

@@ -5,11 +5,17 @@ char/structure_sim.py). Missing results are reported as missing, never filled in
 """
 import argparse
 import csv
+import datetime
 import json
+import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from report_parse import provenance_note  # noqa: E402
+
 TEMPS = (-40, 27, 125)
-CORNERS = (("tt", "tt, 1.20 V"), ("ss", "ss, 1.08 V"))
+CORNERS = (("tt", "tt, 1.20 V"), ("ss", "ss, 1.08 V"))  # the suite's (CI) corners
+HEAVY_CORNER = "ff"  # the monitored block at ff: `make monitored-heavy` only
 
 
 def load(path):
@@ -17,7 +23,14 @@ def load(path):
     return json.loads(p.read_text()) if p.is_file() else None
 
 
-def monitored_section(sim):
+def made_by(target, path):
+    """Provenance of a row only a heavy target makes: the target and the day its result
+    file was written (the run that made the numbers, not the day the report was)."""
+    day = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
+    return provenance_note(target, day.strftime("%Y-%m-%d"))
+
+
+def monitored_section(sim, sim_path, heavy):
     """The whole monitored block, extracted together (char/monitored_sim.py JSON)."""
     L = ["", "## Monitored block (yb_monitored: the chains + yb_bbics_n + yb_bbics_p), extracted", "",
          "yb_chains_iso (mirrored) between yb_bbics_p below and yb_bbics_n above; VPW (the "
@@ -32,37 +45,45 @@ def monitored_section(sim):
          "all chains in phase.", "",
          "| corner | T (°C) | NMOS pulse (µA) | FLAG_N_SIDE | VPW step (mV) | PMOS pulse (µA) | "
          "FLAG_P_SIDE | VNW step (mV) | other flag during a pulse (V) | after RESET (V) | switching: flags max (V), VPW / VNW "
-         "moved (mV) | SLEEP: flags max (V) | all |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "moved (mV) | SLEEP: flags max (V) | all | in CI |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
 
     def resp(v):
         return "never" if v is None else ("%.2f ns" % v if v < 20 else "late (%.1f ns)" % v)
-    for c, label in CORNERS + (("ff", "ff, 1.20 V"),):
+    corners = [c for c, _ in CORNERS] + ([HEAVY_CORNER] if heavy else [])
+    for c in corners:
         for t in TEMPS:
             j = sim("yb_monitored", c, t)
             if not j:
-                if c != "ff":
-                    L.append("| %s | %d | missing |" % (c, t) + " |" * 11)
+                if c != HEAVY_CORNER:
+                    L.append("| %s | %d | missing |" % (c, t) + " |" * 12)
                 continue
+            ci = ("rerun" if c != HEAVY_CORNER else
+                  made_by("monitored-heavy", sim_path("yb_monitored", c, t)))
             L.append("| %s | %d | %.1f | %s | %.1f | %.1f | %s | %.1f | %.3f | %.3f | %.3f, %.1f / %.1f | "
-                     "%.3f | %s |" % (
+                     "%.3f | %s | %s |" % (
                          c, t, j["ipk_n_ua"], resp(j.get("response_n_ns")), j["vpw_step_mv"],
                          j["ipk_p_ua"], resp(j.get("response_p_ns")), j["vnw_step_mv"],
                          max(j["flag_p_before_p_fault_v"], j["flag_n_during_p_fault_v"]),
                          max(j["flags_after_reset1_v"], j["flags_after_reset_v"]),
                          j["switching_flag_max_v"],
                          j["switching_vpw_mv"], j["switching_vnw_mv"], j["sleep_flag_max_v"],
-                         "pass" if j["pass"] else "**FAIL**"))
-    # every row of the table counts: ff comes from make monitored-heavy when it was run
-    got = [(c, j) for c, _ in CORNERS + (("ff", ""),) for t in TEMPS
-           for j in [sim("yb_monitored", c, t)] if j]
-    corners_run = ", ".join(dict.fromkeys(c for c, _ in got))
-    got = [j for _, j in got]
+                         "pass" if j["pass"] else "**FAIL**", ci))
+    # the suite's corners in one line, the heavy corner (when it was run) in its own with
+    # its provenance, so that CI regenerates the first exactly
+    got = [(c, t, j) for c in corners for t in TEMPS for j in [sim("yb_monitored", c, t)] if j]
     L.append("")
     for side, key in (("FLAG_N_SIDE", "response_n_ns"), ("FLAG_P_SIDE", "response_p_ns")):
-        ok = sum(1 for j in got if j.get(key) is not None and j[key] < 20)
-        L.append("- %s set by its calibrated pulse in %d of %d conditions (%s x -40/27/125 C)."
-                 % (side, ok, len(got), corners_run))
+        for scope in ([c for c, _ in CORNERS], [HEAVY_CORNER]):
+            these = [(c, t, j) for c, t, j in got if c in scope]
+            if not these:
+                continue
+            ok = sum(1 for _, _, j in these if j.get(key) is not None and j[key] < 20)
+            note = "" if HEAVY_CORNER not in scope else " (%s)" % made_by(
+                "monitored-heavy", sim_path("yb_monitored", *these[-1][:2]))
+            L.append("- %s set by its calibrated pulse in %d of %d conditions at %s x -40/27/125 C%s."
+                     % (side, ok, len(these), ", ".join(scope), note))
+    got = [j for _, _, j in got]
     missed = [j for j in got if j.get("response_p_ns") is None or j["response_p_ns"] >= 20]
     if missed:
         w = missed[0]["wells"]["chains"]
@@ -86,15 +107,23 @@ def main():
     ap.add_argument("--drc-dir", required=True)
     ap.add_argument("--fmax", help="char/shiftreg_fmax.py JSON (reported when present)")
     ap.add_argument("--rc-dir", help="shift-register runs on the R+C extraction (reported when present)")
+    ap.add_argument("--suite-only", action="store_true",
+                    help="only the suite's results (CI): no ff monitored rows, no fmax, no R+C")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
+    if a.suite_only:
+        a.fmax = a.rc_dir = None
     slots = list(csv.DictReader(open(a.slot)))
     names = [r["structure"] for r in slots]
-    sim = lambda s, c, t: load(Path(a.sim_dir) / ("%s_%s_%d.json" % (s, c, t)))
+    sim_path = lambda s, c, t: Path(a.sim_dir) / ("%s_%s_%d.json" % (s, c, t))
+    sim = lambda s, c, t: load(sim_path(s, c, t))
     L = ["# Test structures (issue 5)", "",
          "Generated by `make structure-report` from the suite's own results (DRC, LVS, Magic "
          "extraction, ngspice); copied here by `make update-views`. Pictures: `make "
-         "structure-png` (build/png/, not committed).", "",
+         "structure-png` (build/png/, not committed). The check `report/structures` "
+         "regenerates it from CI's results and compares it number by number "
+         "(flow/report_compare.py); rows only a heavy target makes (not run in CI) say which "
+         "and when: \"made by `make ...` on <date>\".", "",
          "| structure | size (µm) | slot %s x %s µm | devices | DRC errors | LVS |" % (
              slots[0]["slot_width_um"], slots[0]["slot_height_um"]),
          "|---|---|---|---|---|---|"]
@@ -202,32 +231,33 @@ def main():
                     label, t, "pass" if j["pass"] else "**FAIL**", f("clk_to_q_ps_min"),
                     f("clk_to_q_ps_max"), "%.1f" % r["leaf_skew_ps_max"] if "leaf_skew_ps_max"
                     in r else "missing", f("leaf_to_q_ps_min")))
-        rc_runs = [(c, t, load(Path(a.rc_dir) / ("%s_%s_%d.json" % (s, c, t))))
-                   for c, _ in CORNERS for t in TEMPS] if a.rc_dir else []
+        rc_path = lambda c, t: Path(a.rc_dir) / ("%s_%s_%d.json" % (s, c, t))
+        rc_runs = [(c, t, load(rc_path(c, t))) for c, _ in CORNERS for t in TEMPS] if a.rc_dir else []
         rc_runs = [x for x in rc_runs if x[2]]
         if rc_runs:
             L += ["", "The same test on an R+C extraction (`make shiftreg-rc`, Magic extresist; "
                   "wire resistance included, the leaves then split into many nodes, so no skew):", ""]
             for c, t, j in rc_runs:
                 r = j["result"]
-                L.append("- %s, %d °C: %s, CLK->Q %s-%s ps" % (
+                L.append("- %s, %d °C: %s, CLK->Q %s-%s ps (%s)" % (
                     c, t, "pass" if j["pass"] else "**FAIL**",
                     "%.0f" % r["clk_to_q_ps_min"] if "clk_to_q_ps_min" in r else "missing",
-                    "%.0f" % r["clk_to_q_ps_max"] if "clk_to_q_ps_max" in r else "missing"))
+                    "%.0f" % r["clk_to_q_ps_max"] if "clk_to_q_ps_max" in r else "missing",
+                    made_by("shiftreg-rc", rc_path(c, t))))
         fm = load(a.fmax) if a.fmax else None
         if fm:
-            L += ["", "Shortest CLK period that passes the same test (`make shiftreg-fmax`, "
-                  "periods tried %s ns, longest first):" % ", ".join("%g" % p for p in
-                                                                    fm["periods_tried_ns"]), ""]
+            prov = made_by("shiftreg-fmax", a.fmax)
+            L += ["", "Shortest CLK period that passes the same test (periods tried %s ns, longest "
+                  "first; %s):" % (", ".join("%g" % p for p in fm["periods_tried_ns"]), prov), ""]
             for r in fm["result"]:
-                L.append("- %s, %d °C: %s%s" % (
+                L.append("- %s, %d °C: %s%s (%s)" % (
                     r["corner"], r["temp_c"],
                     "%g ns (%.0f MHz)" % (r["shortest_pass_ns"], 1e3 / r["shortest_pass_ns"])
                     if r["shortest_pass_ns"] else "none passed",
                     "; fails at %g ns" % r["first_fail_ns"] if r["first_fail_ns"] else
-                    "; no period tried failed"))
+                    "; no period tried failed", prov))
     if "yb_monitored" in names:
-        L += monitored_section(sim)
+        L += monitored_section(sim, sim_path, heavy=not a.suite_only)
     L += ["", "## Not yet here", ""]
     if "yb_monitored" in names and any(
             j and not j["pass"] for j in (sim("yb_monitored", c, t) for c, _ in CORNERS for t in TEMPS)):

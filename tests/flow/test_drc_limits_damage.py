@@ -165,7 +165,8 @@ def synthetic_width():
 
 def synthetic_nbulay():
     ring = db.Region(db.Box(0, 0, 6000, 5000)) - db.Region(db.Box(1000, 1000, 5000, 4000))
-    boxes = {damage.NBULAY: [db.Box(0, 0, 6000, 5000)], damage.ACTIV: [db.Box(1400, 1400, 2000, 2000)]}
+    boxes = {damage.NBULAY: [db.Box(0, 0, 6000, 5000)],
+             damage.ACTIV: [db.Box(1400, 1400, 2000, 2000)]}
     src = write(boxes, [], "syn_iso")
     ly, c = load(src)
     c.shapes(ly.layer(*damage.NWELL)).insert(ring)

@@ -29,6 +29,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
+import entry  # noqa: E402  (flow/, on the path through common)
 
 # settle time after an input edge (ns) before the next one, per corner, plus the ramp itself
 SETTLE_NS = {'tt': 4.0, 'ff': 3.0, 'ss': 8.0}
@@ -341,9 +342,14 @@ def main(argv=None):
     ap.add_argument('--work', default=None, help='scratch folder (default build/char/work)')
     ap.add_argument('--step-scale', type=float, default=1.0, help=argparse.SUPPRESS)
     args = ap.parse_args(argv)
+    corners = args.corner.split(',')
+    entry.check(kit=True, files=[('spec', args.spec), ('netlist', args.netlist), ('LEF', args.lef)],
+                outputs=[args.out.replace('{corner}', c) for c in corners],
+                scratch=[args.work or os.path.join('build', 'char', 'work')])
+    if args.netlist:
+        C.read_subckt_ports(args.netlist, args.subckt)  # an unknown --subckt stops here
 
     spec = C.load_json(args.spec)
-    corners = args.corner.split(',')
     for c in corners:
         if c not in C.CORNERS:
             ap.error('unknown corner %s' % c)
@@ -401,4 +407,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    entry.run(main)

@@ -31,6 +31,7 @@ def main():
     ap.add_argument("--corner", default="tt", choices=sorted(C.CORNERS))
     ap.add_argument("--work", default="build/char/dc")
     a = ap.parse_args()
+    C.entry.check(kit=True, files=[("netlist", a.netlist)], scratch=[a.work])
     name, ports = C.read_subckt_ports(a.netlist, a.subckt)
     have = {p.upper() for p in ports}
     missing = [s for s in SUPPLIES if s not in have]
@@ -63,4 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    C.entry.run(main)

@@ -22,6 +22,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
+import entry  # noqa: E402  (flow/, on the path through common)
 
 SUPPLY_BY_NAME = {'vdd': 'power', 'vss': 'ground', 'vnw': 'nwell', 'vpw': 'pwell',
                   'vpwr': 'power', 'vgnd': 'ground', 'gnd': 'ground'}
@@ -209,6 +210,8 @@ def main(argv=None):
     ap.add_argument('--spec', help='cell spec JSON (for its supplies map)')
     ap.add_argument('--work')
     a = ap.parse_args(argv)
+    entry.check(kit=True, files=[('netlist', a.netlist), ('model', a.model), ('spec', a.spec)],
+                scratch=[a.work])
     subckt, ports = C.read_subckt_ports(a.netlist, a.subckt)
     module, ins, outs, text = read_model(a.model, a.module or subckt)
     if module.lower() != subckt.lower() and not a.module:
@@ -242,4 +245,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    entry.run(main)

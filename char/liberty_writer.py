@@ -16,6 +16,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
+import entry  # noqa: E402  (flow/, on the path through common)
 import seq_liberty  # noqa: E402
 
 PG_TYPE = {'power': 'primary_power', 'ground': 'primary_ground', 'nwell': 'nwell',
@@ -261,9 +262,11 @@ def load_cells(json_dir, lef=None):
 
 
 def write_file(path, text):
+    """Written under a temporary name and renamed: a reader never sees half a library."""
     os.makedirs(os.path.dirname(os.path.abspath(path)) or '.', exist_ok=True)
-    with open(path, 'w') as f:
+    with open(path + '.tmp', 'w') as f:
         f.write(text)
+    os.replace(path + '.tmp', path)
 
 
 def main(argv=None):
@@ -287,10 +290,16 @@ def main(argv=None):
         if not (args.json_root and args.out_dir):
             ap.error('--corners needs --json-root and --out-dir')
         for c in args.corners.split(','):
+            if c not in C.CORNERS:
+                ap.error('unknown corner %s' % c)
             jobs.append((c, os.path.join(args.json_root, c),
                          os.path.join(args.out_dir, C.CORNERS[c]['lib'] + '.lib')))
     else:
         ap.error('give --corner or --corners')
+    if args.corner and args.corner not in C.CORNERS:
+        ap.error('unknown corner %s' % args.corner)
+    entry.check(dirs=[('JSON folder', j) for _, j, _ in jobs] + [('reference folder', args.compare)],
+                files=[('LEF', args.lef)], outputs=[o for _, _, o in jobs])
     rc = 0
     for corner, jdir, out in jobs:
         text = build_library(load_cells(jdir, args.lef), corner)
@@ -307,4 +316,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    entry.run(main)

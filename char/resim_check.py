@@ -78,7 +78,7 @@ def main(argv=None):
     ap.add_argument('--tol', type=float, default=0.10)
     ap.add_argument('--work', default=None)
     a = ap.parse_args(argv)
-
+    C.entry.check(kit=True, files=[('Liberty', a.lib), ('netlist', a.netlist)], scratch=[a.work])
     lib = lp.parse_file(a.lib)
     hdr = {k: lp.fnum(lib.attrs[k]) for k in C._HDR_KEYS}
     vdd = lp.fnum(lib.attrs['nom_voltage'])
@@ -112,4 +112,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    C.entry.run(main)

@@ -41,6 +41,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
+import entry  # noqa: E402  (flow/, on the path through common)
 import characterize as CH  # noqa: E402  (ramp_time, crossing, integrate)
 
 SETTLE_NS = {'tt': 3.0, 'ss': 6.0, 'ff': 2.5}
@@ -515,10 +516,17 @@ def main(argv=None):
     ap.add_argument('--constraint-index', default=None,
                     help='comma list of transitions (ns) for the constraint tables (default: 0.0186,1.263, entries 1 and 3 of the kit 4x4)')
     args = ap.parse_args(argv)
+    corners = args.corner.split(',')
+    for c in corners:
+        if c not in C.CORNERS:
+            ap.error('unknown corner %s' % c)
+    entry.check(kit=True, files=[('spec', args.spec), ('netlist', args.netlist), ('LEF', args.lef)],
+                outputs=[args.out.replace('{corner}', c) for c in corners],
+                scratch=[args.work or 'build/char/work'])
+    C.read_subckt_ports(args.netlist, args.subckt)  # an unknown --subckt stops here
     spec = C.load_json(args.spec)
     if 'sequential' not in spec:
         ap.error('%s is not a sequential cell spec' % args.spec)
-    corners = args.corner.split(',')
     if len(corners) > 1 and '{corner}' not in args.out:
         ap.error("--out must contain '{corner}' with several corners")
     cidx = [float(x) for x in args.constraint_index.split(',')] if args.constraint_index else CONSTRAINT_INDEX
@@ -549,4 +557,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    entry.run(main)

@@ -20,6 +20,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
+import entry  # noqa: E402  (flow/, on the path through common)
 import func_check as F  # noqa: E402  (read_model, is_sequential, supply names)
 
 SLEW_NS = 0.08  # 0-100 % ramp of every input edge
@@ -140,12 +141,14 @@ def main(argv=None):
     ap.add_argument('--subckt')
     ap.add_argument('--model', required=True)
     ap.add_argument('--module')
-    ap.add_argument('--corner', default='tt')
+    ap.add_argument('--corner', default='tt', choices=sorted(C.CORNERS))
     ap.add_argument('--cycles', type=int, default=48)
     ap.add_argument('--seed', type=int, default=1)
     ap.add_argument('--period', type=float, default=None, help='ns (default 4, 8 at ss)')
     ap.add_argument('--work', default='build/char/seq_func')
     a = ap.parse_args(argv)
+    entry.check(kit=True, files=[('netlist', a.netlist), ('model', a.model)], scratch=[a.work])
+    C.read_subckt_ports(a.netlist, a.subckt)  # an unknown --subckt stops here
     module, ins, outs, text = F.read_model(a.model, a.module)
     if not F.is_sequential(text) or 'CLK' not in ins or len(outs) != 1:
         raise SystemExit('%s: expected a clocked model with a CLK input and one output' % a.model)
@@ -167,4 +170,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    entry.run(main)

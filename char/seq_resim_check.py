@@ -56,6 +56,8 @@ def main(argv=None):
     ap.add_argument('--tol', type=float, default=0.10)
     ap.add_argument('--work', default=None)
     a = ap.parse_args(argv)
+    C.entry.check(kit=True, files=[('Liberty', a.lib), ('spec', a.spec), ('netlist', a.netlist)],
+                  scratch=[a.work])
     spec = C.load_json(a.spec)
     lib = lp.parse_file(a.lib)
     if abs(lp.fnum(lib.attrs['nom_voltage']) - C.CORNERS[a.corner]['vdd']) > 1e-9:
@@ -89,4 +91,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    C.entry.run(main)

@@ -14,6 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import flowenv  # noqa: E402  (sets PDK=ihp-sg13g2)
+import entry  # noqa: E402
 
 
 def count_items(lyrdb):
@@ -48,6 +49,7 @@ def main():
                     help="KLayout threads (run_drc.py --density_thr, which sets them for every "
                          "deck); default 1, see below")
     a = ap.parse_args()
+    entry.check(kit=True, files=[("GDS", a.gds)], outputs=[a.run_dir], gds_cells=[(a.gds, [a.top])])
 
     cmd_base = [flowenv.PYTHON, str(flowenv.KLAYOUT_TECH / "drc" / "run_drc.py"),
                 "--path=" + str(Path(a.gds).resolve()), "--topcell=" + a.top, "--no_density",
@@ -92,4 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

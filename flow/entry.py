@@ -20,7 +20,9 @@ from pathlib import Path
 EXIT_ERROR = 2
 EXPECTED = (OSError, ValueError, LookupError, subprocess.SubprocessError, RuntimeError)
 
-_new_outputs = []  # outputs this run will create: removed when it ends in an error
+# (output, [its parent folders that did not exist]) for each output this run will create: on an
+# error the output goes, and each of those folders that is still empty (another run may share it)
+_new_outputs = []
 
 
 class Error(Exception):
@@ -52,11 +54,16 @@ def describe(e):
 
 def fail(message):
     """Remove this run's new outputs, print the one line and exit 2."""
-    for p in reversed(_new_outputs):
+    for p, parents in reversed(_new_outputs):
         if p.is_dir() and not p.is_symlink():
             shutil.rmtree(p, ignore_errors=True)
         elif p.exists() or p.is_symlink():
             p.unlink()
+        for d in parents:
+            try:
+                d.rmdir()
+            except OSError:
+                break
     sys.stdout.flush()
     sys.stderr.write("%s: error: %s\n" % (prog(), message))
     sys.exit(EXIT_ERROR)
@@ -98,7 +105,7 @@ def need_dir(what, path):
 
 def writable(path, new_outputs=None):
     """Check that path (a file or folder to write) can be made: its nearest existing ancestor
-    is a writable folder. The topmost part that does not exist yet is noted for removal."""
+    is a writable folder. A new path is noted, with the folders to be made above it."""
     p = Path(os.path.abspath(path))
     q = p
     while not q.exists() and q != q.parent:
@@ -112,10 +119,11 @@ def writable(path, new_outputs=None):
         raise Error("cannot write %s: %s is not a folder" % (path, q))
     if not os.access(q, os.W_OK | os.X_OK):
         raise Error("cannot write %s: folder %s is not writable" % (path, q))
-    top = p
-    while top.parent != q:
-        top = top.parent
-    (new_outputs if new_outputs is not None else _new_outputs).append(top)
+    parents, d = [], p.parent
+    while d != q:
+        parents.append(d)
+        d = d.parent
+    (new_outputs if new_outputs is not None else _new_outputs).append((p, parents))
     return p
 
 

@@ -6,10 +6,14 @@ p-well has no text layer in the kit's deck, so only the tap's VPW pin can name i
 and pin texts inside subcells do not become top-level ports.
 """
 import argparse
+import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import entry  # noqa: E402
 
 
 def main():
@@ -22,12 +26,10 @@ def main():
                          "not the A/Y/VNW texts of the cells inside (which would name nets the "
                          "block ties elsewhere, e.g. VNW to VDD in the plain copy)")
     a = ap.parse_args()
+    entry.check(files=[("GDS", a.gds)], outputs=[a.out], gds_cells=[(a.gds, [a.top])])
     ly = db.Layout()
     ly.read(a.gds)
     top = ly.cell(a.top)
-    if top is None:
-        print("flatten: no cell %s in %s" % (a.top, a.gds))
-        return 1
     if a.top_texts_only:
         for ci in top.called_cells():
             for li in ly.layer_indexes():
@@ -39,9 +41,11 @@ def main():
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     opt = db.SaveLayoutOptions()
     opt.select_cell(top.cell_index())
-    ly.write(a.out, opt)
+    tmp = "%s.tmp%d.gds" % (a.out, os.getpid())  # renamed when whole: make never sees half a GDS
+    ly.write(tmp, opt)
+    os.replace(tmp, a.out)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

@@ -10,7 +10,11 @@ VPW and P PMOS bulks on VNW (the sensors' other devices sit on the rails), VPW a
 apart from each other and from VDD and VSS.
 """
 import argparse
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import entry  # noqa: E402
 
 
 def bulk_nets(lvsdb):
@@ -66,6 +70,7 @@ def main():
     ap.add_argument("--lvsdb", required=True)
     ap.add_argument("--xref", help="N,P: NMOS on VPW and PMOS on VNW, nets found through LVS")
     a = ap.parse_args()
+    entry.check(files=[("lvsdb", a.lvsdb)])
     if a.xref:
         n, p = (int(v) for v in a.xref.split(","))
         problems = xref_check(a.lvsdb, n, p)
@@ -91,4 +96,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

@@ -15,6 +15,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import entry  # noqa: E402
+
 LAYERS = {"Metal1": ((8, 0), (8, 2), (8, 25)), "Metal2": ((10, 0), (10, 2), (10, 25))}
 PRBOUNDARY = (189, 4)
 
@@ -130,8 +133,11 @@ def main():
     ap.add_argument("--gds", required=True)
     ap.add_argument("--macros", default="", help="comma list; default: every LEF macro")
     a = ap.parse_args()
+    entry.check(files=[("LEF", a.lef), ("GDS", a.gds)])
     macros = parse_lef(a.lef)
     names = [n for n in a.macros.split(",") if n] or sorted(macros)
+    if any(n not in macros for n in names):
+        raise entry.Error("no macro %s in %s" % (", ".join(n for n in names if n not in macros), a.lef))
     ly = db.Layout()
     ly.read(a.gds)
     errs = []
@@ -147,4 +153,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

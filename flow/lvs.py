@@ -16,6 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import flowenv  # noqa: E402  (sets PDK=ihp-sg13g2)
+import entry  # noqa: E402
 
 
 def status_name(st):
@@ -79,6 +80,8 @@ def main():
     ap.add_argument("--netlist", required=True, help="CDL/SPICE with .subckt TOP")
     ap.add_argument("--run-dir", required=True)
     a = ap.parse_args()
+    entry.check(kit=True, files=[("GDS", a.gds), ("netlist", a.netlist)], outputs=[a.run_dir],
+                gds_cells=[(a.gds, [a.top])])
 
     run = flowenv.fresh_dir(a.run_dir)
     gds = Path(a.gds).resolve()
@@ -135,4 +138,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

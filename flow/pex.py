@@ -15,6 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import flowenv  # noqa: E402  (sets PDK=ihp-sg13g2)
+import entry  # noqa: E402
 
 TCL = """\
 gds read {gds}
@@ -65,6 +66,7 @@ def main():
     ap.add_argument("--allow-no-devices", action="store_true",
                     help="a physical-only cell (tap, filler) extracts to wiring and caps alone")
     a = ap.parse_args()
+    entry.check(kit=True, files=[("GDS", a.gds)], outputs=[a.out_dir], gds_cells=[(a.gds, [a.top])])
 
     out = flowenv.fresh_dir(a.out_dir)
     spice = out / (a.top + ".pex.spice")
@@ -105,4 +107,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

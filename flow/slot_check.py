@@ -14,6 +14,9 @@ import argparse
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import entry  # noqa: E402
+
 PAD_PITCH_UM = 80.0   # sg13g2_io pad width: the narrowest possible pitch
 PAD_HEIGHT_UM = 180.0  # sg13g2_io pad height
 
@@ -48,6 +51,7 @@ def main():
     ap.add_argument("--depth-um", type=float, default=PAD_HEIGHT_UM)
     ap.add_argument("--csv")
     a = ap.parse_args()
+    entry.check(files=[("GDS", g) for g in a.gds], outputs=[a.csv])
     rows, bad = [], 0
     for g in a.gds:
         try:
@@ -75,4 +79,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

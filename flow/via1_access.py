@@ -11,9 +11,13 @@ A pin is accessible when some Via1 position on the 5 nm grid has
 Layers: Metal1.pin 8/2, Metal1.text 8/25, Via1 19/0, Metal2 10/0. Exit 1 if a pin has none.
 """
 import argparse
+import os
 import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import entry  # noqa: E402
 
 SUPPLIES = {"VDD", "VSS", "VNW", "VPW"}
 V1_A, V1_B, V1_C, V1_C1 = 190, 220, 10, 50
@@ -79,6 +83,7 @@ def main():
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cells", required=True, nargs="+")
     a = ap.parse_args()
+    entry.check(files=[("GDS", a.gds)], gds_cells=[(a.gds, a.cells)])
     ly = db.Layout()
     ly.read(a.gds)
     bad = [b for c in a.cells for b in check_cell(ly, c)]
@@ -88,4 +93,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

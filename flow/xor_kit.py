@@ -19,6 +19,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import flowenv  # noqa: E402
+import entry  # noqa: E402
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 VARIANTS = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
@@ -49,6 +50,10 @@ def main():
     ap.add_argument("--report", required=True, help="CSV path; JSON goes next to it")
     ap.add_argument("--kit-gds", default=str(KIT_GDS), help=argparse.SUPPRESS)
     a = ap.parse_args()
+    report = Path(a.report)
+    entry.check(kit=True, files=[("GDS", a.gds), ("kit GDS", a.kit_gds)],
+                outputs=[report, report.with_name("xor_result.json")],
+                gds_cells=[(a.gds, [c for c in a.cells.split(",") if c])])
     t0 = time.time()
 
     ours_ly = db.Layout()
@@ -84,7 +89,6 @@ def main():
                 if same:
                     equal.append("%s(%s)=%s" % (name, vname, kname))
 
-    report = Path(a.report)
     report.parent.mkdir(parents=True, exist_ok=True)
     with open(report, "w", newline="") as f:
         w = csv.writer(f)
@@ -107,4 +111,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

@@ -14,13 +14,14 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, '..', '..'))
 sys.path.insert(0, os.path.join(ROOT, 'flow'))
 import checks  # noqa: E402
+import kit  # noqa: E402,F401  (PYTHON_EXE and the kit's defaults: flow/tools.env)
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument('--only', default='')
     a = ap.parse_args()
-    env = dict(os.environ, PYTHON_EXE=os.environ.get('PYTHON_EXE', sys.executable))
+    env = dict(os.environ)
     passed = failed = 0
     times = []
     for name, cmd in checks.sensor_checks():

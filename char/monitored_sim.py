@@ -10,6 +10,7 @@ Two decks (VDD 1.2 V at every corner, as the sensors were calibrated; VBN = 0, V
          char/sensor/fault.py) at 3 ns, out of C0N1 (chain 0, stage 1, NMOS off) into the
          p-well: FLAG_N_SIDE must rise within 20 ns and stay set, FLAG_P_SIDE stay low.
          RESET 80 ns after the pulse (as char/sensor does it): both flags below 10 % VDD.
+         (Limits: char/sensor/limits.py, WINDOW_S, FLAG_LEVEL = VDD/2, CLEAR_LEVEL.)
          The PMOS-side pulse 5 ns later, out of the NWell into C0N2: FLAG_P_SIDE must rise
          within 20 ns and stay set, FLAG_N_SIDE stay low. RESET 80 ns after it: both flags
          below 10 % VDD. Then every chain input toggles, 100 input edges in 10 ns (all in
@@ -36,6 +37,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "sensor"))
 import common as C  # noqa: E402
 import fault  # noqa: E402
+import limits  # noqa: E402
 import well_junctions  # noqa: E402
 
 VDD = 1.2
@@ -43,7 +45,7 @@ T_RESET = 1e-9
 T_FAULT_N = 3e-9
 T_RESET1 = T_FAULT_N + 80e-9      # the well is back at its tie (12-24 ns time constant)
 T_FAULT_P = T_RESET1 + 5e-9
-WINDOW = 20e-9
+WINDOW = limits.WINDOW_S
 T_RESET2 = T_FAULT_P + 80e-9
 T_SWITCH, SWITCH_PERIOD, SWITCH_EDGES = T_RESET2 + 4e-9, 2e-9, 10   # per input: 100 in all
 T_END_AWAKE = T_SWITCH + SWITCH_EDGES / 2 * SWITCH_PERIOD + 3e-9
@@ -183,7 +185,93 @@ def run(a, body, ports, mode):
     return d, ipk_n, ipk_p, time.time() - t0
 
 
-def main():
+def limits_default():
+    """The gates' limits (char/sensor/limits.py): window (s), flag and clear levels (V), the
+    edges OUT0 must make while the chains switch, the least input edges of the switching run.
+    The limit cases pass moved copies."""
+    return {"window": WINDOW, "flag": limits.FLAG_LEVEL * VDD, "clear": limits.CLEAR_LEVEL * VDD,
+            "out0_edges": SWITCH_EDGES, "min_edges": limits.NOISE_EDGES_MIN}
+
+
+def judge_awake(d, ipk_n, ipk_p, lim):
+    """[(gate, ok, what)] of the awake deck and the measured numbers behind them."""
+    t = d["time"]
+    fn, fp = d["v(flag_n_side)"], d["v(flag_p_side)"]
+    w, hi, lo = lim["window"], lim["flag"], lim["clear"]
+    out, res = [], {}
+    tn = first_cross(t, fn, hi, T_RESET + 0.1e-9)
+    res["response_n_ns"] = None if tn is None else (tn - T_FAULT_N) * 1e9
+    res["flag_n_held_min_v"] = float(fn[(t > T_FAULT_N + w) & (t < T_RESET1)].min())
+    out.append(("n_sets", tn is not None and T_FAULT_N < tn < T_FAULT_N + w and
+                res["flag_n_held_min_v"] > hi,
+                "NMOS-side pulse %.1f uA sets FLAG_N_SIDE (%s ns, window %.3f ns; held min %.4f V, "
+                "level %.4f V)" % (ipk_n * 1e6, "never" if tn is None else "%.3f" % res["response_n_ns"],
+                                   w * 1e9, res["flag_n_held_min_v"], hi)))
+    early = float(fp[(t > T_RESET + 0.1e-9) & (t < T_RESET1)].max())
+    res["flag_p_before_p_fault_v"] = early
+    out.append(("p_low_in_n", early < hi, "FLAG_P_SIDE stays low through the NMOS-side pulse "
+                "(max %.4f V, level %.4f V)" % (early, hi)))
+    mid = (t > T_RESET1 + 3e-9) & (t < T_FAULT_P)
+    cl1 = float(max(fn[mid].max(), fp[mid].max()))
+    res["flags_after_reset1_v"] = cl1
+    out.append(("reset1_clears", cl1 < lo, "RESET clears FLAG_N_SIDE (both flags max %.4f V after "
+                "it, level %.4f V)" % (cl1, lo)))
+    late = float(fn[(t > T_FAULT_P) & (t < T_RESET2)].max())
+    res["flag_n_during_p_fault_v"] = late
+    out.append(("n_low_in_p", late < hi, "FLAG_N_SIDE stays low through the PMOS-side pulse "
+                "(max %.4f V, level %.4f V)" % (late, hi)))
+    tp = first_cross(t, fp, hi, T_FAULT_P)
+    res["response_p_ns"] = None if tp is None else (tp - T_FAULT_P) * 1e9
+    res["flag_p_held_min_v"] = float(fp[(t > T_FAULT_P + w) & (t < T_RESET2)].min())
+    out.append(("p_sets", tp is not None and tp < T_FAULT_P + w and res["flag_p_held_min_v"] > hi,
+                "PMOS-side pulse %.1f uA sets FLAG_P_SIDE (%s ns, window %.3f ns; held min %.4f V, "
+                "level %.4f V)" % (ipk_p * 1e6, "never" if tp is None else "%.3f" % res["response_p_ns"],
+                                   w * 1e9, res["flag_p_held_min_v"], hi)))
+    after = (t > T_RESET2 + 3e-9) & (t < T_SWITCH)
+    cl = float(max(fn[after].max(), fp[after].max()))
+    res["flags_after_reset_v"] = cl
+    out.append(("reset2_clears", cl < lo, "RESET clears FLAG_P_SIDE (both flags max %.4f V after "
+                "it, level %.4f V)" % (cl, lo)))
+    sw = t >= T_SWITCH
+    mx = float(max(fn[sw].max(), fp[sw].max()))
+    n_edges = 10 * SWITCH_EDGES
+    out0 = d["v(out0)"][sw]
+    toggles = int(np.sum(np.abs(np.diff((out0 > VDD / 2).astype(int)))))
+    res.update({"switching_input_edges": n_edges, "switching_out0_edges": toggles,
+                "switching_flag_max_v": mx,
+                "switching_vpw_mv": float(1e3 * np.ptp(d["v(vpw)"][sw])),
+                "switching_vnw_mv": float(1e3 * np.ptp(d["v(vnw)"][sw]))})
+    out.append(("chains_switch", toggles == lim["out0_edges"],
+                "chains switch: OUT0 made %d of %d edges" % (toggles, lim["out0_edges"])))
+    out.append(("switching_clear", n_edges >= lim["min_edges"] and mx < hi,
+                "no flag while all chains switch (%d input edges, at least %d; flags max %.4f V, "
+                "level %.4f V, VPW moved %.1f mV, VNW %.1f mV)" % (n_edges, lim["min_edges"], mx, hi,
+                                                                   res["switching_vpw_mv"],
+                                                                   res["switching_vnw_mv"])))
+    fs = (t > T_FAULT_N) & (t < T_RESET1)
+    res["vpw_step_mv"] = float(1e3 * (d["v(vpw)"][fs].max() - d["v(vpw)"][t < T_FAULT_N][-1]))
+    fs = (t > T_FAULT_P) & (t < T_FAULT_P + WINDOW)
+    res["vnw_step_mv"] = float(1e3 * (d["v(vnw)"][t < T_FAULT_P][-1] - d["v(vnw)"][fs].min()))
+    return out, res
+
+
+def judge_sleep(d, lim):
+    t = d["time"]
+    fn, fp = d["v(flag_n_side)"], d["v(flag_p_side)"]
+    mx = float(max(fn[t > T_RESET + 0.1e-9].max(), fp[t > T_RESET + 0.1e-9].max()))
+    return [("sleep_low", mx < lim["flag"], "SLEEP holds both flags low through both pulses "
+             "(max %.4f V, level %.4f V)" % (mx, lim["flag"]))], {"sleep_flag_max_v": mx}
+
+
+def prepare(a):
+    """Well sizes, the inlined netlist and its victim and well nets of the arguments' block."""
+    a.wells = well_junctions.measure(a.gds)
+    ports, body, nets = inline_netlist(a.netlist, a.subckt)
+    print("victims and wells: %s" % ", ".join("%s = %s" % kv for kv in nets.items()))
+    return ports, body
+
+
+def arg_parser():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--subckt", default="yb_monitored")
@@ -194,74 +282,26 @@ def main():
     ap.add_argument("--pulses", default=os.path.join(ROOT, "reports/sensor/pulse_amplitudes.csv"))
     ap.add_argument("--work", required=True)
     ap.add_argument("--json")
-    a = ap.parse_args()
-    a.wells = well_junctions.measure(a.gds)
-    ports, body, nets = inline_netlist(a.netlist, a.subckt)
-    print("victims and wells: %s" % ", ".join("%s = %s" % kv for kv in nets.items()))
+    return ap
+
+
+def main():
+    a = arg_parser().parse_args()
+    ports, body = prepare(a)
     res, fails = {"corner": a.corner, "temp_c": a.temp, "vdd": VDD, "wells": a.wells}, []
     ch = a.wells["chains"]
     res["cj_pwell_ff"] = 1e15 * well_junctions.cap_dpwdnw(ch["pwell_area_um2"], ch["pwell_perim_um"], VDD)
-
-    def expect(ok, what):
-        print("%s: %s" % ("PASS" if ok else "FAIL", what), flush=True)
-        if not ok:
-            fails.append(what)
-
-    half = VDD / 2
+    lim = limits_default()
     for mode in a.only.split(","):
         d, ipk_n, ipk_p, secs = run(a, body, ports, mode)
-        t = d["time"]
-        fn, fp = d["v(flag_n_side)"], d["v(flag_p_side)"]
         res["ipk_n_ua"], res["ipk_p_ua"] = ipk_n * 1e6, ipk_p * 1e6
         res[mode + "_cpu_s"] = round(secs, 1)
-        if mode == "awake":
-            tn = first_cross(t, fn, half, T_RESET + 0.1e-9)
-            res["response_n_ns"] = None if tn is None else (tn - T_FAULT_N) * 1e9
-            expect(tn is not None and T_FAULT_N < tn < T_FAULT_N + WINDOW and
-                   fn[(t > T_FAULT_N + WINDOW) & (t < T_RESET1)].min() > half,
-                   "NMOS-side pulse %.1f uA sets FLAG_N_SIDE (%s ns)" % (
-                       ipk_n * 1e6, "never" if tn is None else "%.2f" % res["response_n_ns"]))
-            early = fp[(t > T_RESET + 0.1e-9) & (t < T_RESET1)].max()
-            res["flag_p_before_p_fault_v"] = float(early)
-            expect(early < half, "FLAG_P_SIDE stays low through the NMOS-side pulse (max %.3f V)" % early)
-            mid = (t > T_RESET1 + 3e-9) & (t < T_FAULT_P)
-            cl1 = max(fn[mid].max(), fp[mid].max())
-            res["flags_after_reset1_v"] = float(cl1)
-            expect(cl1 < 0.1 * VDD, "RESET clears FLAG_N_SIDE (both flags max %.3f V after it)" % cl1)
-            late = fn[(t > T_FAULT_P) & (t < T_RESET2)].max()
-            res["flag_n_during_p_fault_v"] = float(late)
-            expect(late < half, "FLAG_N_SIDE stays low through the PMOS-side pulse (max %.3f V)" % late)
-            tp = first_cross(t, fp, half, T_FAULT_P)
-            res["response_p_ns"] = None if tp is None else (tp - T_FAULT_P) * 1e9
-            expect(tp is not None and tp < T_FAULT_P + WINDOW and
-                   fp[(t > T_FAULT_P + WINDOW) & (t < T_RESET2)].min() > half,
-                   "PMOS-side pulse %.1f uA sets FLAG_P_SIDE (%s ns)" % (
-                       ipk_p * 1e6, "never" if tp is None else "%.2f" % res["response_p_ns"]))
-            after = (t > T_RESET2 + 3e-9) & (t < T_SWITCH)
-            cl = max(fn[after].max(), fp[after].max())
-            res["flags_after_reset_v"] = float(cl)
-            expect(cl < 0.1 * VDD, "RESET clears FLAG_P_SIDE (both flags max %.3f V after it)" % cl)
-            sw = t >= T_SWITCH
-            mx = max(fn[sw].max(), fp[sw].max())
-            n_edges = 10 * SWITCH_EDGES
-            out0 = d["v(out0)"][sw]
-            toggles = int(np.sum(np.abs(np.diff((out0 > half).astype(int)))))
-            res.update({"switching_input_edges": n_edges, "switching_out0_edges": toggles,
-                        "switching_flag_max_v": float(mx),
-                        "switching_vpw_mv": float(1e3 * np.ptp(d["v(vpw)"][sw])),
-                        "switching_vnw_mv": float(1e3 * np.ptp(d["v(vnw)"][sw]))})
-            expect(toggles == SWITCH_EDGES, "chains switch: OUT0 made %d of %d edges" % (toggles, SWITCH_EDGES))
-            expect(mx < half, "no flag while all chains switch (%d input edges; flags max %.3f V, "
-                   "VPW moved %.1f mV, VNW %.1f mV)" % (n_edges, mx, res["switching_vpw_mv"],
-                                                        res["switching_vnw_mv"]))
-            fs = (t > T_FAULT_N) & (t < T_RESET1)
-            res["vpw_step_mv"] = float(1e3 * (d["v(vpw)"][fs].max() - d["v(vpw)"][t < T_FAULT_N][-1]))
-            fs = (t > T_FAULT_P) & (t < T_FAULT_P + WINDOW)
-            res["vnw_step_mv"] = float(1e3 * (d["v(vnw)"][t < T_FAULT_P][-1] - d["v(vnw)"][fs].min()))
-        else:
-            mx = max(fn[t > T_RESET + 0.1e-9].max(), fp[t > T_RESET + 0.1e-9].max())
-            res["sleep_flag_max_v"] = float(mx)
-            expect(mx < half, "SLEEP holds both flags low through both pulses (max %.3f V)" % mx)
+        gates, measured = judge_awake(d, ipk_n, ipk_p, lim) if mode == "awake" else judge_sleep(d, lim)
+        res.update(measured)
+        for _, ok, what in gates:
+            print("%s: %s" % ("PASS" if ok else "FAIL", what), flush=True)
+            if not ok:
+                fails.append(what)
         print("  %s deck: %.1f s" % (mode, secs))
     res["pass"] = not fails
     if a.json:

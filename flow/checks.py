@@ -186,16 +186,16 @@ def sensor_checks():
           ("fault/sensor/flag_sets_y_half", ef + "check_flag_sets.py --y-scale 0.5" + TT + J),
           ("fault/sensor/calib_table_shifted", ef + "check_calib_edges.py --plant-scale 1.1" + J),
           ("fault/sensor/switching_y_large", ef + "check_noise.py --y-scale 2.5" + TT + J)]
-    # netlist damages (tests/sensor/plant_faults.py), each on a copy, against the check that
-    # must see it
+    # netlist damages (tests/sensor/plant_faults.py), each on a copy in its check's own
+    # folder (the checks run side by side), against the check that must see it
     for side in ("n", "p"):
-        d = "%s/%s" % (planted, side)
-        mk = ("%s %splant_faults.py --side %s --in schematics/sensors/yb_bbics_%s.spice "
-              "--out-dir %s > /dev/null && " % (PY, T, side, side, d))
         for dmg, chk, cond in (("sleep_open", "check_sleep.py", TT),
                                ("latch_cut", "check_latch_hold.py", TT),
                                ("bulk_drop", "check_flag_sets.py", TT),
                                ("reset_open", "check_reset.py", TT)):
+            d = "%s/%s/%s" % (planted, side, dmg)
+            mk = ("%s %splant_faults.py --side %s --in schematics/sensors/yb_bbics_%s.spice "
+                  "--out-dir %s --faults %s > /dev/null && " % (PY, T, side, side, d, dmg))
             c.append(("fault/sensor/%s_%s" % (dmg, side),
                       mk + ef + "%s --sides %s --sensor-%s %s/%s.spice%s%s"
                       % (chk, side, side, d, dmg, cond, J)))

@@ -4,18 +4,21 @@ The block and sensor netlists are parameters (files), connected by port name, so
 extracted layout can replace the hand-written schematics later. Decks run through
 char/common.py's ngspice runner and binary raw reader.
 """
+import atexit
 import hashlib
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, '..', '..'))
 sys.path.insert(0, os.path.join(ROOT, 'char'))
 import common  # noqa: E402
 import fault  # noqa: E402
+import limits  # noqa: E402
 
 SCH = os.path.join(ROOT, 'schematics', 'sensors')
 LOAD = os.path.join(SCH, 'yb_bbics_load.spice')
@@ -26,9 +29,11 @@ TEMPS = [-40.0, 27.0, 125.0]
 VDD = 1.2
 T_RESET = 1e-9     # RESET held high from 0 to this time
 T_FAULT = 4e-9     # fault start (after the latch settled from reset)
-WINDOW = 20e-9     # the flag must latch within this time after the fault start
-WORK = os.path.join(ROOT, 'build', 'sensor', 'work')
-TIMEOUT_S = 300   # one bench; a hung run is an error, never a silent pass
+WINDOW = limits.WINDOW_S     # the flag must latch within this time after the fault start
+# Decks run under a root of this process's own (SENSOR_WORK, else build/sensor/work/pid<pid>):
+# two checks running the same deck never share, nor delete, each other's folder.
+WORK = os.environ.get('SENSOR_WORK') or os.path.join(ROOT, 'build', 'sensor', 'work',
+                                                     'pid%d' % os.getpid())
 
 
 def model_lines(corner, temp):
@@ -134,22 +139,28 @@ def toggle_inputs(period, n_edges, t_start, slew=30e-12):
     return {k: spec for k in range(10)}
 
 
+_ROOTS = set()
+
+
 def run(text, tag=None, workdir=None, keep=False):
     """Run one deck in its own folder; return the raw file as dict name -> array.
 
-    Without a tag the folder is named after the deck's hash (parallel runs never collide);
-    it is removed afterwards unless keep is set.
+    The folder is new for every run (named after the tag, else the deck's hash, plus a unique
+    suffix), so parallel runs of one deck, in threads or processes, never meet; it is removed
+    afterwards unless keep is set. No wall-clock limit: ngspice's own step and iteration
+    limits end a run, and CI's own limit catches a hang.
     """
+    root = workdir or WORK
+    os.makedirs(root, exist_ok=True)
+    if root not in _ROOTS:
+        _ROOTS.add(root)
+        atexit.register(_remove_if_empty, root)
     tag = tag or hashlib.sha1(text.encode()).hexdigest()[:16]
-    d = os.path.join(workdir or WORK, tag)
-    os.makedirs(d, exist_ok=True)
+    d = tempfile.mkdtemp(prefix=tag + '-', dir=root)
     with open(os.path.join(d, 'bench.sp'), 'w') as f:
         f.write(text)
-    try:
-        p = subprocess.run(['ngspice', '-b', 'bench.sp'], cwd=d, stdout=subprocess.PIPE,
-                           stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError('ngspice timed out after %d s in %s' % (TIMEOUT_S, d))
+    p = subprocess.run(['ngspice', '-b', 'bench.sp'], cwd=d, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
     if p.returncode != 0 or re.search(r'^\s*(Error|.*fatal)', p.stdout, re.M | re.I):
         with open(os.path.join(d, 'bench.log'), 'w') as f:
             f.write(p.stdout)
@@ -158,6 +169,13 @@ def run(text, tag=None, workdir=None, keep=False):
     if not keep:
         shutil.rmtree(d, ignore_errors=True)
     return raw
+
+
+def _remove_if_empty(d):
+    try:
+        os.rmdir(d)
+    except OSError:     # a kept or failed run's folder stays for reading
+        pass
 
 
 def cross_time(t, v, level, rising=True, after=0.0):

@@ -1,12 +1,13 @@
 """Fault amplitude and X/Y calibration (bastos2012 sec. 4) on the sensor benches.
 
 - pulse amplitude: peak current whose pulse drives the victim node to 50 % VDD (bisection)
-- flag test: FLAG passes 50 % VDD within bench.WINDOW of the fault, not before it, and is
-  still set at the end of the window
+- flag test: FLAG passes limits.FLAG_LEVEL (50 % VDD) within bench.WINDOW of the fault, not
+  before it, and is still set at the end of the window
 - Ymin(X): smallest Y that latches the flag for the calibrated fault
 - Ymax(X): largest Y whose flag stays clear with no fault (block quiet)
 """
 import bench
+import limits
 import search
 
 VICTIM = {'n': 'C0N1', 'p': 'C0N2'}
@@ -19,14 +20,14 @@ NOMINAL = {'n': (1.0, 1.0), 'p': (1.0, 1.0)}   # sensor sizes while finding the 
                                              # (only its tie and input gate touch the well)
 
 
-def victim_reached(side, corner, temp, ipk, X=None, Y=None, **kw):
-    """True if the fault of peak ipk takes the victim node to 50 % VDD."""
+def victim_reached(side, corner, temp, ipk, X=None, Y=None, level=limits.VICTIM_LEVEL, **kw):
+    """True if the fault of peak ipk takes the victim node to level (a fraction of VDD)."""
     X, Y = (X, Y) if X else NOMINAL[side]
     r = bench.run(bench.deck(side, corner, temp, X, Y, fault_ipk=ipk,
                              tstop=bench.T_FAULT + 2e-9, saves=[VICTIM[side]], **kw))
     v = r['v(%s)' % VICTIM[side].lower()]
-    half = bench.VDD / 2
-    return bool(v.min() <= half) if side == 'n' else bool(v.max() >= half)
+    lv = level * bench.VDD
+    return bool(v.min() <= lv) if side == 'n' else bool(v.max() >= lv)
 
 
 def pulse_amplitude(side, corner, temp, jobs=1, **kw):
@@ -35,16 +36,28 @@ def pulse_amplitude(side, corner, temp, jobs=1, **kw):
     return ipk
 
 
-def flag_run(side, corner, temp, X, Y, ipk, **kw):
-    """Simulate; return dict flagged, false_flag (flag with no fault, or before it), t_resp (s), well peak (V)."""
-    r = bench.run(bench.deck(side, corner, temp, X, Y, fault_ipk=ipk,
+def flag_run(side, corner, temp, X, Y, ipk, window=bench.WINDOW, level=limits.FLAG_LEVEL, **kw):
+    """Simulate to the end of the window; return judge_flag's verdict on the run."""
+    r = bench.run(bench.deck(side, corner, temp, X, Y, fault_ipk=ipk, tstop=bench.T_FAULT + window,
                              saves=['FLAG', WELL[side]], **kw))
-    t, f = r['time'], r['v(flag)']
-    half = bench.VDD / 2
-    t_up = bench.cross_time(t, f, half, after=bench.T_RESET + 0.2e-9)
-    w = r['v(%s)' % WELL[side].lower()]
+    return judge_flag(r, side, ipk, window, level)
+
+
+def judge_flag(r, side, ipk, window=bench.WINDOW, level=limits.FLAG_LEVEL):
+    """dict flagged, false_flag (flag with no fault, or before it), t_resp (s), well peak (V).
+
+    Flagged: FLAG crosses level (a fraction of VDD) at or after the fault and by the end of
+    the window, and is still above it at the window's end (latched, not a glitch).
+    """
+    import numpy as np
+    end = bench.T_FAULT + window
+    m = r['time'] <= end
+    t, f = r['time'][m], r['v(flag)'][m]
+    lv = level * bench.VDD
+    t_up = bench.cross_time(t, f, lv, after=bench.T_RESET + 0.2e-9)
+    w = r['v(%s)' % WELL[side].lower()][m]
     w0 = w[t <= bench.T_FAULT][-1]
-    latched = bool(f[-1] > half)      # still set at the end of the window: latched, not a glitch
+    latched = bool(np.interp(end, t, f) > lv)
     # a flag raised without a fault is false whenever it comes; with a fault, only before it
     false_flag = t_up is not None and (ipk <= 0 or t_up < bench.T_FAULT)
     return {'flagged': t_up is not None and ipk > 0 and t_up >= bench.T_FAULT and latched,

@@ -7,8 +7,10 @@ PWL source (pwl_points); tests/sensor/check_fault_shape.py bounds its width, pea
 """
 import numpy as np
 
+import limits
+
 TR = 5e-12      # ion-track build-up constant: short against the 50 ps width
-FWHM_S = 50e-12
+FWHM_S = limits.FWHM_S
 
 
 def _shape(t, tr, tf):

@@ -20,6 +20,7 @@ import bench
 import calib
 import calibrate
 import jobs
+import limits
 
 
 def load_design(path):
@@ -75,7 +76,7 @@ def main(argv=None):
     if 'reset' in what:
         res = jobs.run_all(lambda k: behaviour.reset_clears(*k, *dp[k[0]], ipks[k], **kws(k[0])), conds,
                            a.jobs, 'reset')
-        half = bench.VDD / 2
+        half = limits.FLAG_LEVEL * bench.VDD
         write('reset.csv', ['side', 'corner', 'temp_c', 'flag_before_v', 'flag_after_max_v',
                              'cleared'],
               [[s, c, '%g' % t, '%.3f' % r['before'], '%.3f' % r['after_max'],
@@ -87,7 +88,7 @@ def main(argv=None):
         write('noise.csv', ['side', 'corner', 'temp_c', 'edges', 'flag_max_v', 'well_dev_mv',
                              'i_block_ua', 'clear'],
               [[s, c, '%g' % t, r['edges'], '%.3f' % r['flag_max'], '%.2f' % (r['well_dev'] * 1e3),
-                '%.1f' % (r['i_block'] * 1e6), int(r['flag_max'] < bench.VDD / 2)]
+                '%.1f' % (r['i_block'] * 1e6), int(r['flag_max'] < limits.FLAG_LEVEL * bench.VDD)]
                for (s, c, t), r in zip(conds, res)])
     if 'leakage' in what:
         tasks = [k + (sl,) for k in conds for sl in (False, True)]

@@ -5,8 +5,9 @@ For the given X (default: the design X of each side), at tt 27 C, re-simulate fo
 around the committed Ymin and Ymax:
   Ymin latches the flag for the calibrated fault, Ymin / (1 + TOL) does not;
   Ymax stays clear with no fault, Ymax * (1 + TOL) raises a false flag.
-The table was found by bisection to calib.Y_TOL (2 %), so TOL = 3 % brackets it; a table
-that was edited, or a netlist that changed after calibrating, fails here.
+The table was found by bisection to calib.Y_TOL (2 %), so TOL = limits.EDGE_TOL (3 %) brackets
+it; a table that was edited, or a netlist that changed after calibrating, fails here.
+--edges ymin or ymax judges one edge only (the limit cases move one edge at a time).
 """
 import csv
 import json
@@ -15,8 +16,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import _common as C
 import calib
+import limits
 
-TOL = 0.03
+TOL = limits.EDGE_TOL
 
 
 def main():
@@ -25,7 +27,9 @@ def main():
     ap.add_argument('--xs', default='', help='comma list of X (default: the design X per side)')
     ap.add_argument('--plant-scale', type=float, default=1.0,
                     help='planted: the table read with Ymin and Ymax multiplied by this')
+    ap.add_argument('--edges', default='ymin,ymax')
     a = ap.parse_args()
+    edges = a.edges.split(',')
     conds, dp, ipk, kw = C.setup(a)
     rows = list(csv.DictReader(open(a.table)))
     tasks = []
@@ -43,18 +47,24 @@ def main():
     def one(task):
         k, X, ymin, ymax = task
         s = k[0]
-        return (calib.flag_run(*k, X, ymin, ipk[k], **kw[s])['flagged'],
-                calib.flag_run(*k, X, ymin / (1 + TOL), ipk[k], **kw[s])['flagged'],
-                calib.flag_run(*k, X, ymax, 0.0, **kw[s])['false_flag'],
-                calib.flag_run(*k, X, ymax * (1 + TOL), 0.0, **kw[s])['false_flag'])
+        lo = hi = (None, None)
+        if 'ymin' in edges:
+            lo = (calib.flag_run(*k, X, ymin, ipk[k], **kw[s])['flagged'],
+                  calib.flag_run(*k, X, ymin / (1 + TOL), ipk[k], **kw[s])['flagged'])
+        if 'ymax' in edges:
+            hi = (calib.flag_run(*k, X, ymax, 0.0, **kw[s])['false_flag'],
+                  calib.flag_run(*k, X, ymax * (1 + TOL), 0.0, **kw[s])['false_flag'])
+        return lo + hi
     with ThreadPoolExecutor(a.jobs) as ex:
         res = list(ex.map(one, tasks))
     for (k, X, ymin, ymax), (at_min, below_min, at_max, above_max) in zip(tasks, res):
         tag = '%s %s %g C X=%g' % (k + (X,))
-        C.expect(at_min and not below_min, '%s Ymin %.3f is the edge (latches %s, at /%.2f %s)'
-                 % (tag, ymin, at_min, 1 + TOL, below_min))
-        C.expect(not at_max and above_max, '%s Ymax %.3f is the edge (false flag %s, at x%.2f %s)'
-                 % (tag, ymax, at_max, 1 + TOL, above_max))
+        if 'ymin' in edges:
+            C.expect(at_min and not below_min, '%s Ymin %.4f is the edge (latches %s, at /%.2f %s)'
+                     % (tag, ymin, at_min, 1 + TOL, below_min))
+        if 'ymax' in edges:
+            C.expect(not at_max and above_max, '%s Ymax %.4f is the edge (false flag %s, at x%.2f %s)'
+                     % (tag, ymax, at_max, 1 + TOL, above_max))
     C.finish()
 
 

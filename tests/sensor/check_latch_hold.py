@@ -6,8 +6,24 @@ from concurrent.futures import ThreadPoolExecutor
 
 import _common as C
 import bench
+import limits
 
 HOLD_S = 10e-3
+
+
+def hold(side, corner, temp, X, Y, state, n1_node='XS.N1', fn_node='XS.FN', **kw):
+    """FLAG (V) after HOLD_S from the latch started by .ic in state 'reset' or 'set'."""
+    n1 = bench.VDD if (side == 'n') == (state == 'reset') else 0.0
+    r = bench.run(bench.deck(side, corner, temp, X, Y, hold_ic={n1_node: n1, fn_node: bench.VDD - n1},
+                             tstop=HOLD_S, tstep=HOLD_S / 1000, saves=['FLAG'], **kw))
+    return float(r['v(flag)'][-1])
+
+
+def judge(state, flag, level=limits.FLAG_LEVEL):
+    """(ok, what): a set latch still reads set (FLAG above level x VDD), a reset one clear."""
+    lv = level * bench.VDD
+    return ((flag > lv) == (state == 'set'),
+            '%s state held for %g ms (FLAG %.4f V, level %.4f V)' % (state, HOLD_S * 1e3, flag, lv))
 
 
 def main():
@@ -19,17 +35,13 @@ def main():
     tasks = [(k, st) for k in conds for st in ('reset', 'set')]
 
     def one(t):
-        (s, c, T), st = t
-        n1 = bench.VDD if (s == 'n') == (st == 'reset') else 0.0
-        r = bench.run(bench.deck(s, c, T, *dp[s], hold_ic={a.n1: n1, a.fn: bench.VDD - n1},
-                                 tstop=HOLD_S, tstep=HOLD_S / 1000, saves=['FLAG'], **kw[s]))
-        return float(r['v(flag)'][-1])
+        k, st = t
+        return hold(*k, *dp[k[0]], st, a.n1, a.fn, **kw[k[0]])
     with ThreadPoolExecutor(a.jobs) as ex:
         res = list(ex.map(one, tasks))
     for (k, st), flag in zip(tasks, res):
-        want_high = st == 'set'
-        C.expect((flag > bench.VDD / 2) == want_high, '%s %s %g C %s state held for %g ms (FLAG %.3f V)'
-                 % (k + (st, HOLD_S * 1e3, flag)))
+        ok, what = judge(st, flag)
+        C.expect(ok, '%s %s %g C %s' % (k + (what,)))
     C.finish()
 
 

@@ -1,11 +1,21 @@
 #!/usr/bin/env python3
-"""No fault, all 10 chains toggling at full speed for >= 100 input edges: the flag stays
-clear (below 50 % VDD) from the end of reset to the end of the run."""
+"""No fault, all 10 chains toggling at full speed for >= limits.NOISE_EDGES_MIN (100) input
+edges: the flag stays clear (below limits.FLAG_LEVEL, 50 % VDD) from the end of reset to the
+end of the run."""
 from concurrent.futures import ThreadPoolExecutor
 
 import _common as C
 import behaviour
 import bench
+import limits
+
+
+def judge(r, level=limits.FLAG_LEVEL, min_edges=limits.NOISE_EDGES_MIN):
+    """(ok, what) of one switching run; level a fraction of VDD (the limit cases move both)."""
+    lv = level * bench.VDD
+    return (r['edges'] >= min_edges and r['flag_max'] < lv,
+            'flag clear over %d edges (at least %d; flag max %.4f V, level %.4f V, well moved %.1f mV)'
+            % (r['edges'], min_edges, r['flag_max'], lv, r['well_dev'] * 1e3))
 
 
 def main():
@@ -16,9 +26,8 @@ def main():
     with ThreadPoolExecutor(a.jobs) as ex:
         res = list(ex.map(lambda k: behaviour.noise(*k, *dp[k[0]], edges=a.edges, **kw[k[0]]), conds))
     for k, r in zip(conds, res):
-        C.expect(r['edges'] >= 100 and r['flag_max'] < bench.VDD / 2,
-                 '%s %s %g C flag clear over %d edges (flag max %.3f V, well moved %.1f mV)'
-                 % (k + (r['edges'], r['flag_max'], r['well_dev'] * 1e3)))
+        ok, what = judge(r)
+        C.expect(ok, '%s %s %g C %s' % (k + (what,)))
     C.finish()
 
 

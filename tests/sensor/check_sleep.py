@@ -1,13 +1,30 @@
 #!/usr/bin/env python3
-"""Sleep mode: the sensor's supply current asleep is below its awake current; awake the tie
-holds the well at the bias reference (moved 0.2 V towards forward bias), asleep the sleep
-transistor takes the well to its rail against the tie (within 10 % of the offset)."""
+"""Sleep mode: the sensor's supply current asleep is below its awake current
+(limits.SLEEP_RATIO_MAX) and above limits.SLEEP_I_MIN_A; awake the tie holds the well at the
+bias reference (moved 0.2 V towards forward bias; within limits.TIE_TOL_V), asleep the sleep
+transistor takes the well to its rail against the tie (within limits.RAIL_TOL of the offset)."""
 from concurrent.futures import ThreadPoolExecutor
 
 import _common as C
 import behaviour
+import limits
 
 OFFSET = 0.2
+
+
+def judge(aw, sl, taw, tsl, lim=None):
+    """[(gate, ok, what)] of one condition's four runs. lim: moved limits (the limit cases),
+    keys ratio_max, i_min, ref (the awake well's reference), tie_tol, rail, rail_tol."""
+    L = {'ratio_max': limits.SLEEP_RATIO_MAX, 'i_min': limits.SLEEP_I_MIN_A, 'ref': taw['ref'],
+         'tie_tol': limits.TIE_TOL_V, 'rail': tsl['rail'], 'rail_tol': limits.RAIL_TOL * OFFSET}
+    L.update(lim or {})
+    return [('current', L['i_min'] < sl['i_sensor'] < L['ratio_max'] * aw['i_sensor'],
+             'sleep current %.4g nA above %.4g nA and below %.4g x awake %.4g nA'
+             % (sl['i_sensor'] * 1e9, L['i_min'] * 1e9, L['ratio_max'], aw['i_sensor'] * 1e9)),
+            ('tie', abs(taw['well'] - L['ref']) < L['tie_tol'],
+             'awake well %.5f V at reference %.5f V (within %.4f V)' % (taw['well'], L['ref'], L['tie_tol'])),
+            ('rail', abs(tsl['well'] - L['rail']) < L['rail_tol'],
+             'asleep well %.5f V at rail %.5f V (within %.4f V)' % (tsl['well'], L['rail'], L['rail_tol']))]
 
 
 def main():
@@ -23,13 +40,8 @@ def main():
         res = list(ex.map(one, tasks))
     for i, k in enumerate(conds):
         (aw, taw), (sl, tsl) = res[2 * i], res[2 * i + 1]
-        tag = '%s %s %g C' % k
-        C.expect(0 < sl['i_sensor'] < aw['i_sensor'],
-                 '%s sleep current %.3g nA < awake %.3g nA' % (tag, sl['i_sensor'] * 1e9, aw['i_sensor'] * 1e9))
-        C.expect(abs(taw['well'] - taw['ref']) < 0.01,
-                 '%s awake well %.4f V at reference %.3f V' % (tag, taw['well'], taw['ref']))
-        C.expect(abs(tsl['well'] - tsl['rail']) < 0.1 * OFFSET,
-                 '%s asleep well %.4f V at rail %.2f V' % (tag, tsl['well'], tsl['rail']))
+        for _, ok, what in judge(aw, sl, taw, tsl):
+            C.expect(ok, '%s %s %g C %s' % (k + (what,)))
     C.finish()
 
 

@@ -10,7 +10,8 @@
 
 Each damage must change the netlist (the script fails otherwise), so a renamed device or
 net cannot make a planted fault silently vanish.
-Usage: plant_faults.py --side n|p --in NETLIST --out-dir DIR  -> DIR/<fault>.spice
+Usage: plant_faults.py --side n|p --in NETLIST --out-dir DIR [--faults F,..]  -> DIR/<fault>.spice
+(each check plants into a folder of its own: checks run side by side)
 """
 import argparse
 import os
@@ -64,10 +65,13 @@ def main():
     ap.add_argument('--side', choices=['n', 'p'], required=True)
     ap.add_argument('--in', dest='src', required=True)
     ap.add_argument('--out-dir', required=True)
+    ap.add_argument('--faults', default=','.join(FAULTS))
     a = ap.parse_args()
     text = open(a.src).read()
     os.makedirs(a.out_dir, exist_ok=True)
-    for f in FAULTS:
+    for f in a.faults.split(','):
+        if f not in FAULTS:
+            raise SystemExit('no fault %s (%s)' % (f, ', '.join(FAULTS)))
         p = os.path.join(a.out_dir, '%s.spice' % f)
         with open(p, 'w') as fh:
             fh.write('* planted fault %s on a copy of %s\n' % (f, os.path.basename(a.src)) + damage(text, a.side, f))

@@ -14,8 +14,9 @@ stays in build/). The CI checks are listed in flow/checks.py (`sensor/*`, `fault
 
 | file | one concept |
 |---|---|
+| limits.py | the gates' limits, one named constant each (levels, window, tolerances), read by the checks and their limit cases |
 | fault.py | bastos2012 eq. (1) pulse, 50 ps wide at half peak, as a PWL source |
-| bench.py | one deck: a sensor + the monitored block (both netlists are parameters) |
+| bench.py | one deck: a sensor + the monitored block (both netlists are parameters); each run in a folder of its own under this process's root (SENSOR_WORK, else build/sensor/work/pid<pid>), no wall-clock limit |
 | search.py | bisection on a monotone yes/no property (k probes a round) |
 | calib.py | victim-to-50 % test, flag test, Ymin(X), Ymax(X) |
 | pulse_table.py | fault amplitude per side / corner / temperature |
@@ -28,4 +29,5 @@ stays in build/). The CI checks are listed in flow/checks.py (`sensor/*`, `fault
 | layout_report.py | sensor_layout.md: the drawn sensors' size, DRC/LVS/PEX and the extracted sensors' response, reset, switching, leakage and overhead (point.py --sensor-n/--sensor-p on the extracted netlists) |
 | jobs.py | parallel tasks (SENSOR_JOBS or --jobs) |
 
-Design notes: DESIGN.md. Checks: tests/sensor/run_all.py.
+Design notes: DESIGN.md. Checks: tests/sensor/run_all.py. Each gate at its limit and just past
+it: tests/sensor/limit_cases.py, listed by flow/checks_sensor_limits.py (`gate/sensor/*`).

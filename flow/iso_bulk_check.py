@@ -65,14 +65,24 @@ def xref_check(lvsdb, n_nmos, n_pmos):
     return problems
 
 
+def counts(text):
+    """'N,P' -> (N, P), two whole numbers."""
+    try:
+        n, p = (int(v) for v in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError("want N,P (two whole numbers), not %r" % text)
+    return n, p
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--lvsdb", required=True)
-    ap.add_argument("--xref", help="N,P: NMOS on VPW and PMOS on VNW, nets found through LVS")
+    ap.add_argument("--xref", type=counts,
+                    help="N,P: NMOS on VPW and PMOS on VNW, nets found through LVS")
     a = ap.parse_args()
     entry.check(files=[("lvsdb", a.lvsdb)])
     if a.xref:
-        n, p = (int(v) for v in a.xref.split(","))
+        n, p = a.xref
         problems = xref_check(a.lvsdb, n, p)
         if problems:
             print("isolated bulk: FAIL (%s)" % "; ".join(problems))

@@ -1,8 +1,9 @@
 """Shared setup for the flow scripts: kit paths and environment.
 
-The paths and their defaults come from flow/kit.py (flow/tools.env): the machine sets
-PDK=sky130A, which kit.py overrides with the kit before any kit tool is started; a PDK naming
-another kit is refused by kit.require_kit(), which tool_env() calls.
+The paths and their defaults come from flow/kit.py (flow/tools.env): the machine's login
+environment sets PDK to another project's kit (PDK_MACHINE_DEFAULT), which kit.py overrides
+with ours before any kit tool is started; a PDK naming any other kit is refused by
+kit.require_kit(), which tool_env() calls.
 """
 import json
 import os

@@ -13,6 +13,9 @@ make setup all     # install what the machine lacks, build yabis, write every ce
 make test          # rebuild from source, then run every check; ends with 'N passed, N failed'
 ```
 `.ci/run` runs `make test`. `JOBS=N` sets the parallelism (default `nproc`).
+Tool and kit paths (`PYTHON_EXE`, `FLOW_HOME`, `PDK_ROOT`) default from `flow/tools.env`, the one
+place they are written; the environment wins. `PDK` may be unset, `ihp-sg13g2`, or the machine's
+stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a one-line error.
 
 ## Layout of the repository
 | folder | what |
@@ -62,6 +65,12 @@ make test          # rebuild from source, then run every check; ends with 'N pas
 
 ## The checks (flow/checks.py)
 - `unit/*`: C++ unit tests (ctest), including a GDS round trip through KLayout's reader; the cell catalog equals `cells.mk`.
+- `entry/<script>`: every entry point (yabis, the characterisers, Liberty writer, checkers, flow scripts, check
+  runner, block run) given a missing input or folder, an unwritable output folder, an unknown cell or corner,
+  `PDK=nokit` or a `PDK_ROOT` without the kit prints one line `<script>: error: ...`, exits non-zero and leaves
+  no output (`flow/entry.py` guards them; `tests/flow/entry_cases.py`); `gate/entry/*`, `fault/entry/*`: the
+  judge accepts a script exactly at that contract and catches one that tracebacks, prints two lines or none,
+  exits 0, leaves an output or names another error.
 - `drc/ctx_<cell>`, `drc/abutment_array`: the kit's `run_drc.py --no_density` (extra rules on), zero errors, counted from the lyrdb.
 - `lvs/<cell>`: the kit's `run_lvs.py --run_mode=deep` on the cell between two taps (flattened) against the hand-written schematic; decided from the lvsdb (every circuit Match, no port mismatch, same pin names). A lone tapless cell cannot pass: the p-well has no text layer, so only the tap's VPW pin names it.
 - `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Flip-flops: `char/seq_func_check.py`, 48 random clock cycles (random D, asynchronous reset pulses in both clock phases), Q sampled three times a cycle against the model. Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
@@ -90,6 +99,14 @@ make test          # rebuild from source, then run every check; ends with 'N pas
   sleep current below awake and well ties; latch states hold 10 ms. `fault/sensor/*`: each
   with a planted fault that must be caught (sleep transistor's contact removed, latch inner
   node cut, bulk tie dropped, reset devices open, Y mis-scaled, table shifted, pulse too wide).
+- `gate/sensor/*` (`flow/checks_sensor_limits.py`, `tests/sensor/limit_cases.py`): each sensor and
+  monitored-block gate with its limit (one constant in `char/sensor/limits.py`) placed just inside
+  the measured value (must pass) and just outside (must fail), tt 27 C: pulse width/charge/peak
+  (4 % of the tolerance), CDL twin W (0.9/1.1 nm), response window (1 % of the response), flag
+  level set/clear (1 mV), calibration edges and pulse table (edge bisected to 0.1 %, table placed
+  0.05 % beyond: at the edge and at 3 % from it), switching, sleep, latch hold, and every gate of
+  the extracted yb_monitored bench; `fault/sensor/gate-stale/*`: the same cases judged with the
+  nominal limits must fail.
 
 - Sensor layout (`flow/checks.py` sensor_layout_checks): `drc/yb_bbics_n|p`, `lvs/yb_bbics_n|p`
   (against `schematics/sensors/*.cdl`), `views/lef_matches_gds/yb_bbics_n|p`,

@@ -39,6 +39,7 @@ def write_json(path, data):
     path = Path(path)
     with tempfile.NamedTemporaryFile("w", dir=path.parent, suffix=".tmp", delete=False) as f:
         f.write(json.dumps(data, indent=2, sort_keys=True) + "\n")
+    os.chmod(f.name, 0o644)  # as a plain write would leave it (the temporary file is 0600)
     os.replace(f.name, path)
 
 

@@ -5,7 +5,7 @@ An entry point checks what it was given right after parsing its arguments, befor
 (a wrong kit, a missing input, an unknown cell, an output that cannot be written), and ends with
     if __name__ == "__main__":
         entry.run(main)
-run() turns the expected errors (Error, OSError, ValueError, LookupError, a failed subprocess,
+run() turns the expected errors (Error, OSError, ValueError, KeyError, a failed subprocess,
 RuntimeError from KLayout or ngspice, SystemExit with a message) into one line
 '<script>: error: ...' on stderr and exit 2, after removing each output that check() saw did not
 exist yet. A bug of ours (TypeError, AttributeError, ...) keeps its traceback.
@@ -18,7 +18,7 @@ import sys
 from pathlib import Path
 
 EXIT_ERROR = 2
-EXPECTED = (OSError, ValueError, LookupError, subprocess.SubprocessError, RuntimeError)
+EXPECTED = (OSError, ValueError, KeyError, subprocess.SubprocessError, RuntimeError)
 
 # (output, [its parent folders that did not exist]) for each output this run will create: on an
 # error the output goes, and each of those folders that is still empty (another run may share it)

@@ -127,8 +127,10 @@ def all_checks():
     c += structure_checks()
     c += monitored_checks()
     # The routed test block (flow/block/run.sh, our library only, kit comparison left to
-    # `make block BLOCK_KIT=1`): ORFS, DRC, LVS, OpenSTA at three corners; the run fails
-    # unless its LVS also catches a planted fault (two nets of the netlist swapped).
+    # `make block BLOCK_KIT=1`): ORFS, DRC, LVS, sign-off at three corners (own RC each, slack
+    # >= 0, design limits; those gates at and past their limits); the run fails unless its LVS
+    # also catches a planted fault (two nets of the netlist swapped) and every value the flow
+    # wrote and used equals flow/block/timing_spec.yaml (flow/checks_timing_spec.py).
     c.append(("block/routed", "BLOCK_SKIP_KIT=1 NUM_CORES=2 "
               "BLOCK_REPORT=%s/block/block_check.md "
               "bash flow/block/run.sh" % B))

@@ -9,7 +9,12 @@ export PLATFORM    = ihp-sg13g2
 export VERILOG_FILES = $(BLOCK_CASES)/$(BLOCK_DESIGN).v \
                        $(BLOCK_CASES)/yb_cell_sampler.v \
                        $(BLOCK_CASES)/yb_ring_osc.v
-export SDC_FILE = $(BLOCK_CASES)/$(BLOCK_DESIGN).sdc
+# The SDC is written from flow/block/timing_spec.yaml by timing_spec.py (run.py does it first).
+BLOCK_SPEC_DIR ?= $(YABIS_ROOT)/build/block/spec
+export SDC_FILE = $(BLOCK_SPEC_DIR)/$(BLOCK_DESIGN).sdc
+# Repair (setup, hold, slew, capacitance) at every sign-off corner, each with its own Liberty
+# (TYP_/SLOW_/FAST_LIB_FILES of the platform): the spec's clock is met at all three.
+export CORNERS = typ slow fast
 
 # 20 %: the 4-bit block then still spans the platform grid's TopMetal1 stripes (PDN-0185 at 35 %).
 export CORE_UTILIZATION = 20

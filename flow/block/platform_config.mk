@@ -36,6 +36,10 @@ ifeq ($(origin ABC_CLOCK_PERIOD_IN_PS), undefined)
 endif
 
 export MATCH_CELL_FOOTPRINT = 1
+# Clock tree of the 2x/4x buffers: with the inferred 1x buffer the tree's skew at the slow
+# corner (0.17 ns) made hold repair chain eleven buffers into a path that then missed setup
+# at 3.0 ns (timing_spec.yaml).
+export CTS_BUF_LIST ?= yb_buf_2 yb_buf_4
 export PLACE_SITE = CoreSite
 export IO_PLACER_V ?= Metal2
 export IO_PLACER_H ?= Metal3

@@ -67,6 +67,67 @@ def areas(stats):
             "n_logic": n_logic, "util": logic / core if core else None}
 
 
+def spec_section(s):
+    """The timing spec's values per corner and the measured slacks against them."""
+    spec, so = s.get("spec_corners"), s.get("signoff", {})
+    if not spec:
+        return []
+    cs = ("typ", "slow", "fast")
+    L = ["## Timing spec and sign-off per corner\n",
+         "From %s (one source: ORFS's SDC and each corner's STA settings are written from "
+         "it). Each corner's STA reads its own SPEF: OpenRCX on 6_final.odb with the corner's "
+         "rule file, then adjust_rc by its scales.\n" % s.get("spec", "?"),
+         "| quantity | " + " | ".join(cs) + " |", "| --- |" + " --- |" * len(cs)]
+    rows = (("clock period (ns)", "period_ns"), ("input / output delay (ns)", None),
+            ("clock uncertainty setup / hold (ns)", None), ("derate early / late", None),
+            ("max transition (ns)", "max_transition_ns"),
+            ("max capacitance (pF)", "max_capacitance_pf"), ("max fanout", "max_fanout"))
+    for label, key in rows:
+        cells = []
+        for c in cs:
+            e = spec[c]
+            if key:
+                cells.append("%g" % e[key])
+            elif label.startswith("input"):
+                cells.append("%g / %g" % (e["input_delay_ns"], e["output_delay_ns"]))
+            elif label.startswith("clock unc"):
+                cells.append("%g / %g" % (e["uncertainty_setup_ns"], e["uncertainty_hold_ns"]))
+            else:
+                cells.append("%g / %g" % (e["derate_early"], e["derate_late"]))
+        L.append("| %s | %s |" % (label, " | ".join(cells)))
+    L.append("| Liberty | %s |" % " | ".join(spec[c]["liberty"] for c in cs))
+    L.append("| RC: rule file, R x, C x | %s |" % " | ".join(
+        "%s, %g, %g" % (spec[c]["rc"]["rules"], spec[c]["rc"]["res_scale"],
+                        spec[c]["rc"]["cap_scale"]) for c in cs))
+    def num(c, f):
+        n = (so.get(c) or {}).get("numbers")
+        return f(n) if n else "n/a"
+    L.append("| SPEF total C (pF) / R (ohm) | %s |" % " | ".join(
+        "%.4f / %.0f" % (so[c]["rc"]["total_cap_pf"], so[c]["rc"]["total_res_ohm"])
+        if so.get(c) else "n/a" for c in cs))
+    for kind, unit in (("slew", "ns"), ("capacitance", "pF"), ("fanout", "")):
+        L.append("| worst max-%s slack%s (violators listed) | %s |" % (
+            kind, " (%s)" % unit if unit else "", " | ".join(num(c, lambda n: "%.4g (%d)" % (
+                n[kind]["slack"], n[kind]["violations"]) if n[kind] else "n/a") for c in cs)))
+    L.append("")
+    gc = s.get("gate_cases")
+    if gc:
+        L.append("Sign-off gates at their limits on this block (%s corner; setup/hold moved by "
+                 "the clock uncertainty, each limit set to the worst value found; the slacks "
+                 "are in the table of our block below):\n" % gc["corner"])
+        L.append("| gate | case | setting | verdict |\n| --- | --- | --- | --- |")
+        for x in gc["cases"]:
+            # the problems name measured numbers: only their count is printed (the report is
+            # compared number by number with a regenerated one)
+            L.append("| %s | %s | %s | %s |" % (
+                x["gate"], "at the limit (must pass)" if x["expect"] == "pass"
+                else "just past it (must fail)", x["how"],
+                ("passes" if not x["problems"] else "fails (%s)" % x["gate"])
+                + ("" if x["ok"] else " **WRONG**: %s" % "; ".join(x["problems"]))))
+        L.append("")
+    return L
+
+
 def main():
     run, out = Path(sys.argv[1]), Path(sys.argv[2])
     s = load(run / "summary.json") or {}
@@ -108,12 +169,27 @@ def main():
         L.append("| LVS | not run |")
     L.append("| planted fault: LVS with two nets of the netlist swapped | %s |"
              % s.get("fault_lvs_swap", "not run"))
+    so = s.get("signoff", {})
     for c in ("typ", "slow", "fast"):
-        n = sta[c]
-        L.append("| OpenSTA, %s Liberty, routed parasitics | %s |" % (
-            c, "not run" if n is None else
-            ("%d warnings" % n["warnings"] if n["warnings"] else "0 warnings")))
+        r = so.get(c)
+        L.append("| sign-off %s: OpenSTA, %s Liberty, own RC; no warning, slack >= 0, no limit "
+                 "violation | %s |" % (c, c, "not run" if r is None else
+                                       ("FAIL: " + "; ".join(r["problems"])) if r["problems"]
+                                       else "**pass**"))
+    gc = s.get("gate_cases")
+    if gc:
+        n_ok = sum(x["ok"] for x in gc["cases"])
+        L.append("| sign-off gates at their limit (pass) and just past it (fail), %s corner | "
+                 "%s |" % (gc["corner"], "**%d of %d as expected**" % (n_ok, len(gc["cases"]))
+                           if n_ok == len(gc["cases"]) else
+                           "FAIL: %d of %d as expected" % (n_ok, len(gc["cases"]))))
+    sc = s.get("spec_check")
+    L.append("| every value the flow wrote and used equals %s | %s |" % (
+        s.get("spec", "the timing spec"), "not run" if not sc else
+        "**%d values, 0 mismatches**" % sc["compared"] if not sc["mismatches"] else
+        "FAIL: %d of %d values differ" % (sc["mismatches"], sc["compared"])))
     L.append("")
+    L += spec_section(s)
 
     L.append("## Our block\n")
     if ours:
@@ -161,7 +237,9 @@ def main():
         L.append("The kit's cells carry their own well ties, so its rows need no tap cell; "
                  "ours carry none and rows get yb_tap every 20 um plus end caps. Both runs: "
                  "CORE_UTILIZATION and PLACE_DENSITY of flow/block/block_common.mk, "
-                 "SDC clock as in tests/cases/block/%s.sdc, no antenna repair.\n" % design)
+                 "the SDC written from %s, repair at its three corners (CORNERS), no antenna "
+                 "repair. The kit run's typ STA reads its own 6_final.spef (ORFS's extraction, "
+                 "the kit's rule file unscaled).\n" % s.get("spec", "the timing spec"))
     else:
         L.append("Kit run: %s.\n" % s.get("kit_flow", "not run"))
 

@@ -7,14 +7,20 @@ Steps (times in build/block/<design>/summary.json and reports/block.md):
   3. from 6_final.odb: write_cdl -include_fillers -masters yabis.cdl, cell statistics
   4. DRC: kit run_drc.py --no_density on 6_final.gds (flow/drc.py): zero errors required
   5. LVS: kit run_lvs.py deep (flow/lvs.py) against yabis.cdl + the written netlist
-  6. OpenSTA with our typ/slow/fast Liberty and the routed SPEF: zero warnings required
+  6. sign-off per corner of flow/block/timing_spec.yaml (typ/slow/fast, signoff.py): OpenRCX with
+     the corner's rule file and scales, OpenSTA with the corner's Liberty, its own SPEF and its
+     derates; zero warnings, setup and hold slack >= 0 and no design-limit violation required,
+     and each of these gates run at its limit and just past it on this block (slow corner);
+     every value the flow wrote and used equals the spec's (spec_check.py)
   7. the same Verilog on the kit's own library (flow/block/config_kit.mk), in parallel with 4-6
   8. planted fault: LVS against the written netlist with two nets swapped must fail
   9. reports/block.md (BLOCK_REPORT: another path, e.g. for the CI check)
-Design: yb_block (tests/cases/block; BLOCK_DESIGN names another design there). Exit status 0 only if
-the flow, DRC, LVS and STA all pass (the kit run is a comparison, not a verdict).
-Environment: NUM_CORES (default: all), BLOCK_DESIGN, BLOCK_SKIP_KIT=1, BLOCK_REPORT, YABIS_LIB_DIR,
-YABIS_GDS, GDS_WAIT_S (wait for a missing build/gds/yabis.gds, default 600).
+Design: yb_block (tests/cases/block; BLOCK_DESIGN names another design there); its SDC is written
+from the timing spec (BLOCK_SPEC, default flow/block/timing_spec.yaml) into build/block/spec/.
+Exit status 0 only if the flow, DRC, LVS, the sign-off and the spec compare all pass (the kit run
+is a comparison, not a verdict).
+Environment: NUM_CORES (default: all), BLOCK_DESIGN, BLOCK_SKIP_KIT=1, BLOCK_REPORT, BLOCK_SPEC,
+YABIS_LIB_DIR, YABIS_GDS (build/gds/yabis.gds, from `make cells`).
 """
 import datetime
 import json
@@ -37,8 +43,14 @@ FLOW_HOME = kit.FLOW_HOME
 BUILD = ROOT / "build" / "block"
 PY = kit.PYTHON
 KIT_PLATFORM = kit.PLATFORM
-CORNERS = (("typ", "yabis_typ_1p20V_25C.lib"), ("slow", "yabis_slow_1p08V_125C.lib"),
-           ("fast", "yabis_fast_1p32V_m40C.lib"))
+sys.path.insert(0, str(HERE))
+import timing_spec  # noqa: E402
+import spec_check  # noqa: E402
+import signoff  # noqa: E402
+SPEC_FILE = Path(os.environ.get("BLOCK_SPEC", HERE / "timing_spec.yaml"))
+SPEC_DIR = BUILD / "spec"  # the SDC ORFS reads and each corner's STA settings, from the spec
+# the corner whose gates also run at and past their limits: the one that sets the period
+GATE_CASE_CORNER = "slow"
 
 
 def log(msg):
@@ -64,7 +76,9 @@ def gds_cells(path):
 
 
 class Run:
-    def __init__(self):
+    def __init__(self, spec):
+        self.spec = spec
+        self.corners = tuple((c, spec["corners"][c]["liberty"]) for c in timing_spec.CORNERS)
         self.t0 = time.time()
         self.nproc = os.cpu_count() or 1
         self.cores = int(os.environ.get("NUM_CORES", self.nproc))
@@ -89,20 +103,15 @@ class Run:
         self.save()
 
     # ------------------------------------------------------------------ inputs
-    def wait_inputs(self):
-        wait = float(os.environ.get("GDS_WAIT_S", "600"))
-        t = time.time()
-        while not self.gds.is_file():
-            if time.time() - t > wait:
-                raise SystemExit("block: %s missing after %.0f s" % (self.gds, wait))
-            log("waiting for %s (built by make all)" % self.gds)
-            time.sleep(20)
-        for f in [self.lib_dir / "yabis.lef"] + [self.lib_dir / l for _, l in CORNERS]:
+    def check_inputs(self):
+        libs = [self.lib_dir / lib for _, lib in self.corners]
+        for f in [self.gds, self.lib_dir / "yabis.lef"] + libs:
             if not f.is_file():
-                raise SystemExit("block: missing %s" % f)
+                raise entry.Error("block: missing %s%s" % (
+                    f, " (make cells writes it)" if f == self.gds else ""))
 
     def choose_design(self):
-        lib = cells_in(self.lib_dir / CORNERS[0][1], r"^\s*cell\s*\(\s*(\w+)\s*\)")
+        lib = cells_in(self.lib_dir / self.corners[0][1], r"^\s*cell\s*\(\s*(\w+)\s*\)")
         lef = cells_in(self.lib_dir / "yabis.lef", r"^MACRO\s+(\w+)")
         gds = gds_cells(self.gds)
         design = os.environ.get("BLOCK_DESIGN", "yb_block")
@@ -142,6 +151,7 @@ class Run:
         env["PDK"] = "ihp-sg13g2"
         env["BLOCK_DESIGN"] = self.design
         env["BLOCK_CASES"] = str(CASES)
+        env["BLOCK_SPEC_DIR"] = str(SPEC_DIR)
         env.setdefault("YABIS_LIB_DIR", str(self.lib_dir))
         env.setdefault("YABIS_GDS", str(self.gds))
         cmd = ["make", "-C", str(work), "-f", str(FLOW_HOME / "Makefile"),
@@ -156,10 +166,13 @@ class Run:
 
     # ------------------------------------------------------------------ steps
     def run(self):
-        self.wait_inputs()
+        self.check_inputs()
         t = time.time()
         subprocess.run(["bash", str(HERE / "setup_platform.sh")], check=True)
         self.choose_design()
+        timing_spec.write(self.spec, SPEC_DIR)
+        self.s["spec"] = signoff.rel(SPEC_FILE)
+        self.s["spec_corners"] = self.spec["corners"]
         self.stage("setup", t)
 
         if self.missing:
@@ -206,7 +219,9 @@ class Run:
                 self.s["kit_flow"] = "routed"
                 self.post(kres, self.rundir / "kit_stats.json", None)
                 kit_lib = KIT_PLATFORM / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-                self.sta(kres, kit_lib, self.rundir / "sta_kit_typ.log")
+                signoff.sta(self.design, kit_lib, kres / "6_final.v", kres / "6_final.sdc",
+                            kres / "6_final.spef", self.rundir / "sta_kit_typ.log",
+                            corner_tcl=SPEC_DIR / "sta_typ.tcl")
             else:
                 self.s["kit_flow"] = "FAIL (see %s)" % (self.rundir / "orfs_kit.log")
                 self.s["problems"].append("kit comparison run failed: see orfs_kit.log")
@@ -243,15 +258,6 @@ class Run:
                                  stderr=subprocess.STDOUT)
         if rc != 0:
             self.fail("block_post.tcl failed: see %s" % stats.with_suffix(".log"))
-
-    def sta(self, res, lib, out):
-        env = dict(os.environ, STA_TOP=self.design, STA_LIB=str(lib),
-                   STA_NETLIST=str(res / "6_final.v"), STA_SDC=str(res / "6_final.sdc"),
-                   STA_SPEF=str(res / "6_final.spef"))
-        with open(out, "w") as f:
-            rc = subprocess.call(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "sta.tcl")],
-                                 env=env, stdout=f, stderr=subprocess.STDOUT)
-        return rc
 
     def checks(self, res):
         t = time.time()
@@ -297,23 +303,89 @@ class Run:
                 self.fail("planted fault not caught: " + self.s["fault_lvs_swap"])
 
         t = time.time()
-        for corner, lib in CORNERS:
-            out = self.rundir / ("sta_%s.log" % corner)
-            rc = self.sta(res, self.lib_dir / lib, out)
-            bad = re.findall(r"^(?:Warning|Error)\b.*$", out.read_text(errors="replace"), re.M)
-            if rc != 0 or bad:
-                self.fail("OpenSTA %s: exit %d, %d warnings/errors (first: %s)" % (
-                    corner, rc, len(bad), bad[0] if bad else "-"))
-            else:
-                log("OpenSTA %s: 0 warnings" % corner)
+        self.signoff(res)
         self.stage("sta", t)
+
+    def signoff(self, res):
+        """Step 6: per corner its own RC and STA, the gates, their limit cases, the spec compare."""
+        so, facts = self.rundir / "signoff", self.rundir / "spec"
+        so.mkdir()
+        facts.mkdir()
+        shutil.copy(res / "6_final.sdc", facts / "6_final.sdc")
+        self.s["signoff"] = {}
+        for corner, lib in self.corners:
+            e = self.spec["corners"][corner]
+            try:
+                rcx_log, spef, raw = signoff.extract(res / "6_final.odb", corner, e["rc"],
+                                                     KIT_PLATFORM, so)
+                rec = spec_check.rc_record(rcx_log, spef, raw)
+            except (subprocess.CalledProcessError, ValueError) as err:
+                self.fail("OpenRCX %s: %s (see %s)" % (corner, err, so / ("rcx_%s.log" % corner)))
+                continue
+            (facts / ("rc_%s.json" % corner)).write_text(json.dumps(rec, indent=1) + "\n")
+            out = self.rundir / ("sta_%s.log" % corner)
+            rc = signoff.sta(self.design, self.lib_dir / lib, res / "6_final.v", res / "6_final.sdc",
+                             spef, out, corner_tcl=SPEC_DIR / ("sta_%s.tcl" % corner),
+                             sdc_out=facts / ("sta_%s.sdc" % corner),
+                             used_out=facts / ("sta_%s_used.txt" % corner))
+            n = signoff.numbers(out.read_text(errors="replace"))
+            bad = (["sta exit %d" % rc] if rc else []) + signoff.problems(n)
+            self.s["signoff"][corner] = {"numbers": n, "problems": bad, "rc": rec}
+            if bad:
+                self.fail("OpenSTA %s: %s" % (corner, "; ".join(bad)))
+            else:
+                log("OpenSTA %s: setup %.3f / hold %.3f ns, no warning, no limit violation"
+                    % (corner, n["wns_max"], n["wns_min"]))
+            if corner == GATE_CASE_CORNER and rc == 0 and None not in (
+                    n["wns_max"], n["wns_min"], n["slew"], n["capacitance"], n["fanout"]):
+                self.gate_cases(res, corner, lib, spef, n)
+        if len(self.s["signoff"]) == len(self.corners):
+            self.spec_compare(facts)
+
+    def gate_cases(self, res, corner, lib, spef, n):
+        """The sign-off gates at their limit (must pass) and just past it (must fail)."""
+        def run_sta(extra, log_file):
+            return signoff.sta(self.design, self.lib_dir / lib, res / "6_final.v",
+                               res / "6_final.sdc", spef, log_file,
+                               corner_tcl=SPEC_DIR / ("sta_%s.tcl" % corner), extra_tcl=extra)
+        cases = signoff.gate_cases(n, timing_spec.sdc_values(self.spec), run_sta,
+                                   self.rundir / "gate_cases")
+        self.s["gate_cases"] = {"corner": corner, "cases": cases}
+        for c in cases:
+            if not c["ok"]:
+                self.fail("gate case %s (%s expected) on %s: %s" % (
+                    c["gate"], c["expect"], c["setting"], "; ".join(c["problems"]) or "passed"))
+        log("gate cases at %s: %d of %d as expected" % (corner, sum(c["ok"] for c in cases),
+                                                         len(cases)))
+
+    def spec_compare(self, facts):
+        cmp = spec_check.compare_run(self.spec, facts)
+        bad = cmp.failures()
+        (self.rundir / "spec_check.json").write_text(json.dumps(
+            {"spec": signoff.rel(SPEC_FILE), "compared": len(cmp.rows), "mismatches": bad,
+             "rows": cmp.rows}, indent=1) + "\n")
+        self.s["spec_check"] = {"compared": len(cmp.rows), "mismatches": len(bad)}
+        for r in bad:
+            self.fail("timing spec: %s %s is %s in the flow, %s in %s" % (
+                r["where"], r["what"], r["found"], r["spec"], signoff.rel(SPEC_FILE)))
+        if not bad:
+            log("timing spec: %d values of the flow equal %s" % (len(cmp.rows),
+                                                                signoff.rel(SPEC_FILE)))
 
 
 def main():
     design = os.environ.get("BLOCK_DESIGN", "yb_block")
-    entry.check(platform=True, files=[("block design", CASES / (design + ".v"))], scratch=[BUILD],
+    entry.check(platform=True, files=[("block design", CASES / (design + ".v")),
+                                      ("timing spec", SPEC_FILE)], scratch=[BUILD],
                 outputs=[os.environ.get("BLOCK_REPORT", ROOT / "reports" / "block.md")])
-    return Run().run()
+    try:
+        spec = timing_spec.load(SPEC_FILE)
+    except timing_spec.SpecError as e:
+        raise entry.Error("timing spec %s: %s" % (SPEC_FILE, e))
+    if spec["design"] != design:
+        raise entry.Error("%s is the timing spec of %s, not of %s (BLOCK_SPEC)"
+                          % (SPEC_FILE, spec["design"], design))
+    return Run(spec).run()
 
 
 if __name__ == "__main__":

@@ -1,0 +1,91 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design yb_block
+###############################################################################
+# Timing Constraints
+###############################################################################
+create_clock -name core_clock -period 3.0000 [get_ports {clk}]
+set_clock_uncertainty -setup 0.1000 core_clock
+set_clock_uncertainty -hold 0.0500 core_clock
+set_propagated_clock [get_clocks {core_clock}]
+set_input_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {a[0]}]
+set_input_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {a[1]}]
+set_input_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {a[2]}]
+set_input_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {a[3]}]
+set_input_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {a[4]}]
+set_input_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {a[5]}]
+set_input_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {a[6]}]
+set_input_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {a[7]}]
+set_input_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {din}]
+set_input_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {en}]
+set_input_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {osc_en}]
+set_input_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {rst_n}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {acc[0]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {acc[1]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {acc[2]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {acc[3]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {acc[4]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {acc[5]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {acc[6]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {acc[7]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {acc[8]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[0]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[10]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[11]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[12]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[13]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[14]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[15]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[16]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[17]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[18]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[1]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[2]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[3]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[4]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[5]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[6]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[7]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[8]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {cells[9]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {count[0]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {count[1]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {count[2]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {count[3]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {count[4]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {count[5]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {count[6]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {count[7]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[0]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[10]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[11]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[12]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[13]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[14]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[15]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[1]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[2]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[3]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[4]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[5]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[6]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[7]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[8]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {lfsr[9]}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {one}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {osc}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {sr_out}]
+set_output_delay 0.6000 -clock [get_clocks {core_clock}] -add_delay [get_ports {zero}]
+set_disable_timing -from {A} -to {Y} [get_cells {u_ring.u_n0}]
+###############################################################################
+# Environment
+###############################################################################
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+###############################################################################
+# Design Rules
+###############################################################################
+set_max_transition 0.6000 [current_design]
+set_max_capacitance 0.1500 [current_design]
+set_max_fanout 10.0000 [current_design]

@@ -19,6 +19,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import damage  # noqa: E402
 import drc_limit_rules  # noqa: E402
+import entry  # noqa: E402
 import flowenv  # noqa: E402
 
 B = ROOT / "build"
@@ -80,7 +81,7 @@ def verdict(case, rc, result, rule):
     if case == "at-limit":
         return rc == 0 and result["errors_total"] == 0, "%d errors" % result["errors_total"]
     named = sorted(per_rule)
-    return rc != 0 and named == [rule], "rules named: %s" % (", ".join(
+    return entry.found_fault(rc) and named == [rule], "rules named: %s" % (", ".join(
         "%s:%d" % (k, per_rule[k]) for k in named) or "none")
 
 

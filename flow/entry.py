@@ -18,6 +18,14 @@ import sys
 from pathlib import Path
 
 EXIT_ERROR = 2
+# A check that ran and found a fault exits 1: a planted fault counts as caught only then, never
+# on EXIT_ERROR (a damage that broke the input would otherwise pass for a caught fault).
+EXIT_FAILED = 1
+
+
+def found_fault(rc):
+    """True when a check's exit code says it ran and failed (not that it could not run)."""
+    return rc == EXIT_FAILED
 EXPECTED = (OSError, ValueError, KeyError, subprocess.SubprocessError, RuntimeError)
 
 # (output, [its parent folders that did not exist]) for each output this run will create: on an

@@ -11,6 +11,9 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import entry  # noqa: E402
+
 CELL, PIN, GAP, BAR = "yb_nand2_1", "A", 0.10, 0.20
 
 
@@ -44,7 +47,7 @@ def main():
     bad.write_text(box_in(lef.read_text()))
     p = subprocess.run([sys.executable, str(HERE / "router_pin_access.py"), "--lef", str(bad),
                         "--work", str(work), CELL], capture_output=True, text=True)
-    hit = p.returncode != 0 and re.search(r"BAD %s: no access point for .*\b%s\b" % (CELL, PIN),
+    hit = entry.found_fault(p.returncode) and re.search(r"BAD %s: no access point for .*\b%s\b" % (CELL, PIN),
                                           p.stdout) is not None
     print(p.stdout.strip())
     print("%s: %s pin %s boxed in by Metal2 %.2f um away" % ("CAUGHT" if hit else "MISSED",

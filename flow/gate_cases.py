@@ -10,6 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PYTHON = sys.executable
+sys.path.insert(0, str(ROOT / "flow"))
+import entry  # noqa: E402
 
 
 def run(args):
@@ -24,13 +26,13 @@ def run(args):
 
 def verdict(what, expect, rc, placed, reason=True):
     """expect 'pass' (at the limit): the gate passes (rc 0). expect 'fail' (past it): the gate
-    fails (rc != 0) and `reason` holds (it failed for the planted fault, nothing else).
+    fails (exit 1, never the guard's input error) and `reason` holds (it failed for the planted fault, nothing else).
     Either way the case must be `placed` where it was meant to be. -> exit code 0 / 1."""
     if expect == "pass":
         ok = placed and rc == 0
         word = "PASSES AT THE LIMIT" if ok else "WRONG"
     elif expect == "fail":
-        ok = placed and rc != 0 and reason
+        ok = placed and entry.found_fault(rc) and reason
         word = "CAUGHT" if ok else "MISSED"
     else:
         raise ValueError("expect is pass or fail, not %s" % expect)

@@ -22,6 +22,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import damage  # noqa: E402
+import entry  # noqa: E402
 import flowenv  # noqa: E402
 
 B = ROOT / "build"
@@ -31,7 +32,7 @@ run = flowenv.run_python
 
 
 def caught(what, rc, out, must_contain=None):
-    ok = rc != 0 and (must_contain is None or must_contain in out)
+    ok = entry.found_fault(rc) and (must_contain is None or must_contain in out)
     print("%s: %s" % ("CAUGHT" if ok else "MISSED", what))
     return 0 if ok else 1
 

@@ -24,6 +24,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import damage  # noqa: E402
+import entry  # noqa: E402
 import flowenv  # noqa: E402
 
 B = ROOT / "build"
@@ -76,7 +77,7 @@ def main():
     if a.fault == "drc-spacing":
         print(damage.damage_spacing(good, s, damage.METAL1, bad))
         rc_d, out_d = run([HERE / "drc.py", "--gds", bad, "--top", s, "--run-dir", work / "drc"])
-        ok = rc_d != 0 and "M1.b" in out_d
+        ok = entry.found_fault(rc_d) and "M1.b" in out_d
         print("DRC %s" % ("CAUGHT" if ok else "MISSED"))
         return 0 if ok else 1
     if a.fault == "nbulay-shrunk":
@@ -86,7 +87,7 @@ def main():
         rc_d, out_d = run([HERE / "drc.py", "--gds", bad, "--top", s, "--run-dir", work / "drc"])
         rc_l, _ = run([HERE / "lvs.py", "--gds", bad, "--top", s, "--netlist", cdl,
                        "--run-dir", work / "lvs"])
-        drc_ok, lvs_ok = rc_d != 0 and "nmosi.b" in out_d, rc_l != 0
+        drc_ok, lvs_ok = entry.found_fault(rc_d) and "nmosi.b" in out_d, entry.found_fault(rc_l)
         print("DRC %s, LVS %s" % ("CAUGHT" if drc_ok else "MISSED", "CAUGHT" if lvs_ok else "MISSED"))
         return 0 if drc_ok and lvs_ok else 1
 
@@ -99,7 +100,7 @@ def main():
         return 1
     print("%s: %d shapes of layer %d/%d removed at %s" % (a.fault, n, layer[0], layer[1], names))
     rc, _ = run([HERE / "lvs.py", "--gds", bad, "--top", s, "--netlist", cdl, "--run-dir", work / "lvs"])
-    caught = rc != 0
+    caught = entry.found_fault(rc)
     print("LVS %s" % ("CAUGHT" if caught else "MISSED"))
     if a.sim:
         rc_p, _ = run([HERE / "pex.py", "--gds", bad, "--top", s, "--out-dir", work / "pex"])

@@ -31,6 +31,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import damage  # noqa: E402
+import entry  # noqa: E402
 import flowenv  # noqa: E402
 import slot_check  # noqa: E402
 
@@ -85,8 +86,8 @@ def monitor_cut(s, work, bad):
     rc_s, out_s = run([ROOT / "char" / "monitored_sim.py", "--netlist",
                        work / "pex" / (s + ".pex.spice"), "--gds", B / "gds" / (s + ".gds"),
                        "--corner", "tt", "--temp", "27", "--only", "awake", "--work", work / "sim"])
-    lvs_ok = rc_l != 0
-    sim_ok = rc_p == 0 and rc_s != 0 and "FAIL: NMOS-side pulse" in out_s
+    lvs_ok = entry.found_fault(rc_l)
+    sim_ok = rc_p == 0 and entry.found_fault(rc_s) and "FAIL: NMOS-side pulse" in out_s
     print("LVS %s, bench %s" % ("CAUGHT" if lvs_ok else "MISSED", "CAUGHT" if sim_ok else "MISSED"))
     return 0 if lvs_ok and sim_ok else 1
 
@@ -108,7 +109,7 @@ def main():
         rc_l, out_l = run([HERE / "lvs.py", "--gds", bad, "--top", s, "--netlist",
                            ROOT / "schematics" / "structures" / (s + ".cdl"),
                            "--run-dir", work / "lvs"])
-        drc_ok = rc_d != 0 and "nmosi.b" in out_d
+        drc_ok = entry.found_fault(rc_d) and "nmosi.b" in out_d
         # ... and for the right reason: the layout's VPW is one net with VSS (the substrate).
         import json
         import re
@@ -118,7 +119,7 @@ def main():
         if s == "yb_monitored":  # its wells have no text: every NMOS bulk is now on VSS
             merged = nmos_bulks_on_vss(work / "lvs" / (s + ".lvsdb"))
         print("LVS %s VPW merged with VSS" % ("shows" if merged else "does NOT show"))
-        lvs_ok = rc_l != 0 and merged
+        lvs_ok = entry.found_fault(rc_l) and merged
         print("DRC %s, LVS %s" % ("CAUGHT" if drc_ok else "MISSED", "CAUGHT" if lvs_ok else "MISSED"))
         return 0 if drc_ok and lvs_ok else 1
     if a.fault == "lef-pin":
@@ -126,7 +127,7 @@ def main():
         print(damage.move_lef_pin(B / "lib" / "yabis_structures.lef", s, "VDD", 0.5, bad_lef))
         rc, out = run([HERE / "lef_gds_check.py", "--lef", bad_lef, "--gds",
                        B / "structures" / "flat" / (s + ".gds"), "--macros", s])
-        ok = rc != 0
+        ok = entry.found_fault(rc)
         print("%s: block LEF pin moved off its shape" % ("CAUGHT" if ok else "MISSED"))
         return 0 if ok else 1
     if a.fault == "sim-short":
@@ -141,7 +142,7 @@ def main():
         print("net %s shorted to VSS (10 ohm) in %s" % (a.net, bad_net))
         rc, out = run([ROOT / "char" / "structure_sim.py"] + a.sim.split()[:1] +
                       ["--netlist", bad_net] + a.sim.split()[1:] + ["--work", work / "sim"])
-        ok = rc != 0 and "FAIL" in out
+        ok = entry.found_fault(rc) and "FAIL" in out
         print("%s: output stuck at VSS" % ("CAUGHT" if ok else "MISSED"))
         return 0 if ok else 1
     if a.fault == "monitor-cut":
@@ -162,7 +163,7 @@ def main():
         rc_s, out_s = run([ROOT / "char" / "structure_sim.py"] + a.sim.split()[:1] +
                           ["--netlist", work / "pex" / (s + ".pex.spice"), "--subckt", s] +
                           a.sim.split()[1:] + ["--work", work / "sim"])
-        lvs_ok, sim_ok = rc_l != 0, rc_s != 0 and "FAIL" in out_s
+        lvs_ok, sim_ok = entry.found_fault(rc_l), entry.found_fault(rc_s) and "FAIL" in out_s
         print("LVS %s, sim %s" % ("CAUGHT" if lvs_ok else "MISSED", "CAUGHT" if sim_ok else "MISSED"))
         return 0 if lvs_ok and sim_ok else 1
     if a.fault == "metal3-gap":
@@ -183,7 +184,7 @@ def main():
         print(damage.add_box(B / "structures" / "flat" / (s + ".gds"), s, (30, 0),
                              (dbox.left, dbox.bottom, dbox.right, dbox.top), bad))
         rc, out = run([HERE / "drc.py", "--gds", bad, "--top", s, "--run-dir", work / "drc"])
-        ok = rc != 0 and "M3.b" in out
+        ok = entry.found_fault(rc) and "M3.b" in out
         print("%s: Metal3 closer than M3.b" % ("CAUGHT" if ok else "MISSED"))
         return 0 if ok else 1
     if a.fault == "wells-tied":
@@ -194,7 +195,7 @@ def main():
             print("LVS of %s failed: nothing to test the bulk check on" % s)
             return 1
         rc, out = run([HERE / "iso_bulk_check.py", "--lvsdb", work / "lvs" / (s + ".lvsdb")])
-        ok = rc != 0
+        ok = entry.found_fault(rc)
         print("%s: bulks on the rails" % ("CAUGHT" if ok else "MISSED"))
         return 0 if ok else 1
     # slot-oversize: one Metal1 box reaching 1 um beyond the slot width from the left edge
@@ -208,7 +209,7 @@ def main():
     top.write(str(bad))
     print("a Metal1 box %.1f um wide added to %s" % (box.width(), s))
     rc, out = run([HERE / "slot_check.py", "--gds", bad])
-    ok = rc != 0 and "DOES NOT FIT" in out
+    ok = entry.found_fault(rc) and "DOES NOT FIT" in out
     print("%s: structure wider than the slot" % ("CAUGHT" if ok else "MISSED"))
     return 0 if ok else 1
 

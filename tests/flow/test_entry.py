@@ -87,6 +87,13 @@ entry.run(main)
            "run: a made folder that another run wrote into stays")
 
 
+def test_found_fault():
+    import entry
+    expect(entry.found_fault(entry.EXIT_FAILED), "found_fault: a check's fail (exit 1) is a caught fault")
+    expect(not entry.found_fault(entry.EXIT_ERROR), "found_fault: the guard's input error is not")
+    expect(not entry.found_fault(0), "found_fault: a pass is not")
+
+
 def test_run_kinds():
     rc, _, err = py("import entry\ndef main():\n    raise SystemExit('no cell X in y.gds')\n"
                     "entry.run(main)")
@@ -193,6 +200,7 @@ def main():
             (t / str(i)).mkdir()
             test(t / str(i))
         test_run_kinds()
+        test_found_fault()
     print("%d failed" % len(FAILS) if FAILS else "all passed")
     return 1 if FAILS else 0
 

@@ -51,7 +51,7 @@ def judge_flag(r, side, ipk, window=bench.WINDOW, level=limits.FLAG_LEVEL):
     """
     import numpy as np
     end = bench.T_FAULT + window
-    m = r['time'] <= end
+    m = r['time'] <= end * (1 + 1e-9)     # ngspice's last point is tstop give or take rounding
     t, f = r['time'][m], r['v(flag)'][m]
     lv = level * bench.VDD
     t_up = bench.cross_time(t, f, lv, after=bench.T_RESET + 0.2e-9)

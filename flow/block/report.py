@@ -238,7 +238,9 @@ def main():
                  "ours carry none and rows get yb_tap every 20 um plus end caps. Both runs: "
                  "CORE_UTILIZATION and PLACE_DENSITY of flow/block/block_common.mk, "
                  "the SDC written from %s, repair at its three corners (CORNERS), no antenna "
-                 "repair. The kit run's typ STA reads its own 6_final.spef (ORFS's extraction, "
+                 "repair; our clock tree is built of yb_buf_2/yb_buf_4 (CTS_BUF_LIST of "
+                 "flow/block/platform_config.mk), the kit's of the buffers ORFS infers. The kit "
+                 "run's typ STA reads its own 6_final.spef (ORFS's extraction, "
                  "the kit's rule file unscaled).\n" % s.get("spec", "the timing spec"))
     else:
         L.append("Kit run: %s.\n" % s.get("kit_flow", "not run"))

@@ -23,7 +23,7 @@ PLANTS = {
     "block": {"exact": ("^yb_buf_1$", "count"), "slack": ("slack, slow", "value"),
               "text": ("^LVS", "verdict", "FAIL: planted"), "row": "^yb_nand2_1$"},
 }
-HEAVY_ROWS = ("structures", "sensor_layout")  # the block's kit rows: see flow/README_reports.md
+HEAVY_ROWS = ("structures", "sensor_layout")  # flow/block/report.py writes no made-by notes (yet)
 
 
 def regenerate():

@@ -109,19 +109,19 @@ def main(argv=None):
     elif a.drop_row:
         r = find_row(rows, a.drop_row)
         print("planted: regenerated side without line %d" % r.line)
-        reg[r.line - 1] = ""
+        reg[r.line - 1] = None
     elif a.extra_row:
         r = find_row(rows, a.extra_row)
         first = reg[r.line - 1].split("|")
         first[1] = " %s-extra " % first[1].strip()
         print("planted: regenerated side with an extra row after line %d" % r.line)
-        reg.insert(r.line, "|".join(first))
+        reg.insert(r.line, "|".join(first))  # after the row: line numbers above it hold
     elif a.heavy:
         heavy = [r for r in rows if r.provenance]
         if not heavy:
             raise SystemExit("report_plant: no row carries a made-by note")
         for r in heavy:
-            reg[r.line - 1] = ""
+            reg[r.line - 1] = None
             if a.heavy == "unmarked":
                 com[r.line - 1] = P.PROV.sub("rerun", com[r.line - 1])
             elif a.heavy == "wrong-target":
@@ -134,7 +134,8 @@ def main(argv=None):
     work = Path(a.work)
     work.mkdir(parents=True, exist_ok=True)
     (work / "committed.md").write_text("\n".join(com) + "\n")
-    (work / "regenerated.md").write_text("\n".join(reg) + "\n")
+    # a removed line goes, not blank: a blank line would end its table
+    (work / "regenerated.md").write_text("\n".join(x for x in reg if x is not None) + "\n")
     rc = report_compare.main([a.report, str(work / "committed.md"), str(work / "regenerated.md")])
     got = "pass" if rc == 0 else "fail"
     print("%s: comparison %sed, expected to %s" % ("PASS" if got == a.expect else "FAIL", got, a.expect))

@@ -4,11 +4,16 @@ Kinds of number and their tolerance (|committed - regenerated| <= tolerance):
   exact  counts, verdicts, sizes, areas, inputs copied from a committed table (pulse
          amplitudes, periods tried), extraction totals: 0.
   sim    simulated delays, frequencies, voltages, currents and what is computed from them:
-         SIM_UNITS units of the printed resolution (of the coarser of the two prints). Two
-         runs of the same benches on the same inputs gave the same values (spread measured
-         and stated in flow/README_reports.md), so the only slack left is one rounding step
-         of the printed digit, for a sub-resolution difference on another machine.
-  slack  the routed block's STA slacks and TNS (ns): SLACK_NS.
+         SIM_UNITS (1) unit of the printed resolution (of the coarser of the two prints).
+         Measured (2026-12-16, two runs of every sim/structures and sim/sensor_pex check on
+         the same netlists, 2 jobs): all 660 numbers of the structure JSONs and all
+         177 of the sensor benches were bit-identical (only the CPU seconds differed), and
+         both equal the committed reports' digits, as did a `make sensor-layout-heavy` run
+         (its CSVs byte-identical to the committed ones). ngspice gives the same numbers for
+         the same inputs; the one unit left is the rounding step a sub-resolution difference
+         (another machine's maths library) can flip, never a real change.
+  slack  the routed block's STA slacks and TNS (ns): SLACK_NS (0.001 ns, one unit of the
+         printed 3 decimals; the STA of one routed result is deterministic).
 Every number is exact unless a rule below names it. Sections listed in EXCLUDED hold no
 result (wall-clock times of the run); they are not compared, on either side.
 A committed row the regenerated report lacks passes only if it carries
@@ -49,6 +54,7 @@ REPORTS = {
     ], []),
     "block": Report([
         Rule(r"^Our block", r"value", None, r"slack", "slack"),
+        Rule(r"^Timing spec", r".", None, r"slew slack", "slack"),
     ], [r"^Run time"]),
 }
 

@@ -204,6 +204,37 @@ check(not problems and notes and n > 20,
       "the suite's rows alone regenerate the full report: %d compared, %d heavy-only, "
       "problems %s" % (n, len(notes), problems[:2]))
 
+# --- the structures report: ff rows of the monitored block (make monitored-heavy) carry the
+# made-by, tt/ss rows say rerun, and the flag counts keep the suite's corners apart
+import json  # noqa: E402
+import os  # noqa: E402
+import structure_report as SR  # noqa: E402
+
+fake = {"ipk_n_ua": 279.3, "response_n_ns": 3.53, "vpw_step_mv": 65.5, "ipk_p_ua": 363.3,
+        "response_p_ns": 4.72, "vnw_step_mv": 70.7, "flag_p_before_p_fault_v": 0.001,
+        "flag_n_during_p_fault_v": 0.0, "flags_after_reset1_v": 0.0, "flags_after_reset_v": 0.0,
+        "switching_flag_max_v": 0.0, "switching_vpw_mv": 39.2, "switching_vnw_mv": 38.6,
+        "sleep_flag_max_v": 0.004, "pass": True}
+sim_path = lambda s, c, t: work / ("%s_%s_%d.json" % (s, c, t))
+for c in ("tt", "ss", "ff"):
+    for t in (-40, 27, 125):
+        sim_path("yb_monitored", c, t).write_text(json.dumps(dict(fake, corner=c, temp_c=t)))
+        os.utime(sim_path("yb_monitored", c, t), (1797379200, 1797379200))  # 2026-12-16 UTC
+sim = lambda s, c, t: SR.load(sim_path(s, c, t))
+for heavy in (True, False):
+    text = "\n".join(["## Monitored block"] + SR.monitored_section(sim, sim_path, heavy)[1:])
+    rows = P.parse(text)
+    ff = [r for r in rows if r.table and r.key[0] == "ff"]
+    ci = [r for r in rows if r.table and r.key[0] in ("tt", "ss")]
+    check(len(ci) == 6 and not any(r.provenance for r in ci),
+          "heavy=%s: the six tt/ss rows carry no made-by" % heavy)
+    check(len(ff) == (3 if heavy else 0) and all(r.provenance == ("monitored-heavy", "2026-12-16") for r in ff),
+          "heavy=%s: %d ff rows, each made by make monitored-heavy on 2026-12-16" % (heavy, len(ff)))
+    counts = [r for r in rows if not r.table and "calibrated pulse in" in r.key[0]]
+    check(len(counts) == (4 if heavy else 2) and
+          sum(1 for r in counts if r.provenance) == (2 if heavy else 0),
+          "heavy=%s: flag counts at tt, ss without made-by, at ff with it" % heavy)
+
 if FAILS:
     print("%d check(s) failed" % len(FAILS))
     sys.exit(1)

@@ -5,10 +5,14 @@ Reads summary.json (written by run.sh step by step: verdicts, stage times) and t
 files it names. A stage that did not run or failed is reported as such, never left blank.
 Usage: report.py RUN_DIR OUT_MD
 """
+import datetime
 import json
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from report_parse import MADE_BY_COLUMN, provenance_note  # noqa: E402
 
 
 def load(p):
@@ -218,21 +222,26 @@ def main():
     if ours and kit:
         wn_o = (sta["typ"] or {}).get("wns_max")
         wn_k = (sta_kit or {}).get("wns_max")
-        L.append("| quantity | YABIS | kit (sg13g2_stdcell) | YABIS / kit |\n| --- | --- | --- | --- |")
-        L.append("| logic cells | %d | %d | %s |" % (ours["n_logic"], kit["n_logic"],
-                                                   ratio(ours["n_logic"], kit["n_logic"])))
-        L.append("| logic cell area (um^2) | %s | %s | %s |" % (fmt(ours["logic"]), fmt(kit["logic"]),
-                                                               ratio(ours["logic"], kit["logic"])))
-        L.append("| tap/end-cap area (um^2) | %s | %s | - |" % (fmt(ours["tap"]), fmt(kit["tap"])))
-        L.append("| core area (um^2) | %s | %s | %s |" % (fmt(ours["core"]), fmt(kit["core"]),
-                                                         ratio(ours["core"], kit["core"])))
-        L.append("| routed wirelength (um) | %s | %s | %s |" % (
-            fmt(r_ours.get("wirelength_um")), fmt(r_kit.get("wirelength_um")),
-            ratio(r_ours.get("wirelength_um"), r_kit.get("wirelength_um"))))
-        L.append("| worst setup slack, typ (ns) | %s | %s | - |" % (fmt(wn_o, 3), fmt(wn_k, 3)))
-        L.append("| ORFS flow time (s) | %s | %s | %s |" % (
-            fmt(st.get("orfs_ours")), fmt(st.get("orfs_kit")),
-            ratio(st.get("orfs_ours"), st.get("orfs_kit"))))
+        # CI routes our block only: these rows carry the heavy target and day that made them
+        # (flow/report_compare.py accepts them missing from a CI report only so)
+        day = datetime.datetime.fromtimestamp((run / "kit_stats.json").stat().st_mtime,
+                                              datetime.timezone.utc).strftime("%Y-%m-%d")
+        note = provenance_note("block BLOCK_KIT=1", day)
+        rows = [
+            ("logic cells", "%d" % ours["n_logic"], "%d" % kit["n_logic"],
+             ratio(ours["n_logic"], kit["n_logic"])),
+            ("logic cell area (um^2)", fmt(ours["logic"]), fmt(kit["logic"]),
+             ratio(ours["logic"], kit["logic"])),
+            ("tap/end-cap area (um^2)", fmt(ours["tap"]), fmt(kit["tap"]), "-"),
+            ("core area (um^2)", fmt(ours["core"]), fmt(kit["core"]), ratio(ours["core"], kit["core"])),
+            ("routed wirelength (um)", fmt(r_ours.get("wirelength_um")), fmt(r_kit.get("wirelength_um")),
+             ratio(r_ours.get("wirelength_um"), r_kit.get("wirelength_um"))),
+            ("worst setup slack, typ (ns)", fmt(wn_o, 3), fmt(wn_k, 3), "-"),
+            ("ORFS flow time (s)", fmt(st.get("orfs_ours")), fmt(st.get("orfs_kit")),
+             ratio(st.get("orfs_ours"), st.get("orfs_kit")))]
+        L.append("| quantity | YABIS | kit (sg13g2_stdcell) | YABIS / kit | %s |\n"
+                 "| --- | --- | --- | --- | --- |" % MADE_BY_COLUMN)
+        L += ["| %s | %s | %s | %s | %s |" % (row + (note,)) for row in rows]
         L.append("")
         L.append("The kit's cells carry their own well ties, so its rows need no tap cell; "
                  "ours carry none and rows get yb_tap every 20 um plus end caps. Both runs: "
@@ -241,7 +250,7 @@ def main():
                  "repair; our clock tree is built of yb_buf_2/yb_buf_4 (CTS_BUF_LIST of "
                  "flow/block/platform_config.mk), the kit's of the buffers ORFS infers. The kit "
                  "run's typ STA reads its own 6_final.spef (ORFS's extraction, "
-                 "the kit's rule file unscaled).\n" % s.get("spec", "the timing spec"))
+                 "the kit's rule file unscaled); %s.\n" % (s.get("spec", "the timing spec"), note))
     else:
         L.append("Kit run: %s.\n" % s.get("kit_flow", "not run"))
 

@@ -164,6 +164,9 @@ def test_readers_agree(tmp):
     expect(p.returncode == 0, "geom_gds_klayout: runs with PYTHON_EXE unset (default compiled in)")
 
 
+RECORDED_RUN = "tests/cases/block/spec_run/"
+
+
 def default_hits(paths, defaults):
     """'file: value' for each default path of tools.env written in one of the files."""
     hits = []
@@ -180,7 +183,9 @@ def test_one_place(tmp):
     d = kit.read_defaults()
     names = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"],
                            cwd=ROOT, capture_output=True, text=True).stdout.split()
-    files = [ROOT / f for f in names if not f.startswith(("build/", "docs/"))
+    # spec_run holds a block run's own outputs (copied from build/): they record the paths
+    # that run used, as any tool's log does; they set no default.
+    files = [ROOT / f for f in names if not f.startswith(("build/", "docs/", RECORDED_RUN))
              and f != "flow/tools.env" and (ROOT / f).is_file()]
     hits = default_hits(files, d)
     expect(files and not hits, "tools.env is the one place of the default paths (%d files)%s"

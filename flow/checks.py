@@ -140,11 +140,18 @@ def all_checks():
               ("lib-halved", first), ("xor-copy", first), ("dc-short", "yb_tap")]
     faults += [("lvs-cut --net " + output_of(cell), cell) for cell in logic + seq if has_arcs(cell)]
     faults += [("lib-halved", cell) for cell in seq[:1]] + [("via1-block --pin Q", cell) for cell in seq[:1]]
+    # LVS compares device sizes exactly: one device a grid step (5 nm) off either way fails
+    faults += [("lvs-size --param %s --delta-um %s" % (p, d), first)
+               for p in ("W", "L") for d in ("0.005", "-0.005")]
     for pair in mk.get("SWAP_PAIRS", []):
         cell, inputs = pair.split("=")
         faults.append(("lvs-swap --swap " + inputs, cell))
     for f, cell in faults:
-        c.append(("fault/%s/%s" % (f.split()[0], cell),
+        tag = f.split()[0]
+        if tag == "lvs-size":
+            w = f.split()
+            tag += "/%s%+gnm" % (w[2], float(w[4]) * 1e3)
+        c.append(("fault/%s/%s" % (tag, cell),
                   "%s flow/planted.py %s --cell %s" % (PY, f, cell)))
     c += sensor_checks()
     c += sensor_layout_checks()

@@ -465,3 +465,18 @@ def cut_flop_input(gds, top, out, flop="yb_dfrrq_1", pin="D", index=5):
     ly.write(str(out))
     return "removed %d Via1 on %s of %s #%d at %s: the stage is cut from the previous one" % (
         len(doomed), pin, flop, index, inst.trans.disp)
+
+
+def resize_device(cdl, param, delta_um, out):
+    """Change W or L of the first MOS line of a hand-written CDL by delta_um (a copy)."""
+    lines = Path(cdl).read_text().splitlines(keepends=True)
+    pat = re.compile(r"(\b%s=)([\d.]+)u" % param, re.I)
+    for i, line in enumerate(lines):
+        m = pat.search(line)
+        if line[:1].upper() == "M" and m:
+            new = round(float(m.group(2)) + delta_um, 6)
+            lines[i] = line[:m.start(2)] + ("%g" % new) + line[m.end(2):]
+            Path(out).parent.mkdir(parents=True, exist_ok=True)
+            Path(out).write_text("".join(lines))
+            return "%s of %s: %s -> %g um" % (param, line.split()[0], m.group(2), new)
+    raise ValueError("no MOS line with %s= in %s" % (param, cdl))

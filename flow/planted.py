@@ -7,6 +7,8 @@ check to FAIL on it (exit 0 = the fault was caught).
   planted.py lvs-contact   --cell C --net A   only Cont of A removed -> lvs.py fails
   planted.py lvs-cut       --cell C --net Y   inner node cut          -> lvs.py fails
   planted.py lvs-swap      --cell C --swap A,B inputs swapped         -> lvs.py fails
+  planted.py lvs-size      --cell C --param W --delta-um 0.005
+                           one device of the schematic 5 nm off       -> lvs.py fails
   planted.py lef-pin       --cell C --pin A   LEF pin moved off shape -> lef_gds_check fails
   planted.py lib-halved    --cell C           Liberty delay halved    -> resim_check fails
   planted.py xor-copy      --kit-cell K       kit cell copied         -> xor_kit fails
@@ -49,8 +51,14 @@ def main():
     ap.add_argument("--pin", default="A")
     ap.add_argument("--swap", default="A,B")
     ap.add_argument("--kit-cell", default="sg13g2_inv_1")
+    ap.add_argument("--param", choices=("W", "L"), default="W")
+    ap.add_argument("--delta-um", type=float, default=0.005)
     a = ap.parse_args()
-    work = B / "planted" / ("%s_%s" % (a.fault, a.cell))
+    # one folder per check: the cases of one fault on one cell differ in their arguments
+    variant = {"lvs-size": "_%s%+g" % (a.param, a.delta_um), "lvs-swap": "_" + a.swap.replace(",", "-"),
+               "lvs-cut": "_" + a.net, "lvs-contact": "_" + a.net, "lef-pin": "_" + a.pin,
+               "via1-block": "_" + a.pin}.get(a.fault, "")
+    work = B / "planted" / ("%s_%s%s" % (a.fault, a.cell, variant))
     work.mkdir(parents=True, exist_ok=True)
     top = "ctx_" + a.cell
     cdl = B / "lvs_ref" / (top + ".cdl")
@@ -71,6 +79,18 @@ def main():
         rc, out = run([HERE / "lvs.py", "--gds", bad_gds, "--top", top, "--netlist", cdl,
                        "--run-dir", work / "lvs"])
         return caught(a.fault, rc, out)
+    if a.fault == "lvs-size":
+        # LVS compares W and L exactly (the at-limit case is lvs/<cell> on the schematic as
+        # written): one device a grid step off must fail.
+        bad_cell = work / (a.cell + ".cdl")
+        print(damage.resize_device(ROOT / "schematics" / (a.cell + ".cdl"), a.param, a.delta_um,
+                                   bad_cell))
+        ctx = cdl.read_text().replace(str(ROOT / "schematics" / (a.cell + ".cdl")), str(bad_cell))
+        bad_ctx = work / (top + ".cdl")
+        bad_ctx.write_text(ctx)
+        rc, out = run([HERE / "lvs.py", "--gds", flat(a.cell), "--top", top, "--netlist", bad_ctx,
+                       "--run-dir", work / "lvs"])
+        return caught("%s of one device %+g um off the layout" % (a.param, a.delta_um), rc, out)
     if a.fault == "lef-pin":
         bad_lef = work / "yabis.lef"
         print(damage.move_lef_pin(B / "lib" / "yabis.lef", a.cell, a.pin, 0.5, bad_lef))

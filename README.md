@@ -12,7 +12,12 @@ DRC/LVS decks, Magic, ngspice with the PSP models, OpenSTA) check everything it 
 make setup all     # install what the machine lacks, build yabis, write every cell, view and report into build/
 make test          # rebuild from source, then run every check; ends with 'N passed, N failed'
 ```
-`.ci/run` runs `make test`. `JOBS=N` sets the parallelism (default `nproc`).
+`.ci/run` runs both (`make setup`, then `make test`), then prints `GAPS.md` (the figures not yet
+met) and repeats the suite's summary line last. `make setup` installs from Debian (cmake, g++,
+make, git) and PyPI (the Python modules the project imports, into the kit's Python) whatever is
+missing, and verifies the kit and the image's tools. `JOBS=N` sets the parallelism (default
+`nproc`, which follows `taskset`). `make release` archives the committed views and refuses while
+`GAPS.md` holds a row.
 Tool and kit paths (`PYTHON_EXE`, `FLOW_HOME`, `PDK_ROOT`) default from `flow/tools.env`, the one
 place they are written; the environment wins. `PDK` may be unset, `ihp-sg13g2`, or the machine's
 stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a one-line error.
@@ -61,7 +66,9 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 | `update-views-sensors` | after a deliberate change: `lib/yabis_sensors.lef`, `reports/sensor_layout.md`, `reports/sensor/layout/*.csv` |
 | `checks` | runs the suite (`flow/checks.py` lists it, `flow/run_checks.py` runs it) |
 | `test` | `all` then `checks` |
-| `block` | the routed test block `tests/cases/block` (ORFS on our library only; `BLOCK_KIT=1` adds the kit-library run for the comparison): DRC, LVS, OpenSTA -> `reports/block.md` |
+| `block` | the routed test block `tests/cases/block` (ORFS on our library only; `BLOCK_KIT=1` adds the kit-library run for the comparison): DRC, LVS, OpenSTA per corner on its own RC, sign-off against `flow/block/timing_spec.yaml` -> `reports/block.md` |
+| `gaps` | prints `GAPS.md` (`flow/gaps.py`) |
+| `release` | `build/release/yabis-<version>.tar.gz` (lib, models, schematics, reports); refused while `GAPS.md` holds a row |
 
 ## The checks (flow/checks.py)
 - `unit/*`: C++ unit tests (ctest), including a GDS round trip through KLayout's reader; the cell catalog equals `cells.mk`.
@@ -74,7 +81,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 - `drc/ctx_<cell>`, `drc/abutment_array`: the kit's `run_drc.py --no_density` (extra rules on), zero errors, counted from the lyrdb.
 - `lvs/<cell>`: the kit's `run_lvs.py --run_mode=deep` on the cell between two taps (flattened) against the hand-written schematic; decided from the lvsdb (every circuit Match, no port mismatch, same pin names). A lone tapless cell cannot pass: the p-well has no text layer, so only the tap's VPW pin names it.
 - `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Flip-flops: `char/seq_func_check.py`, 48 random clock cycles (random D, asynchronous reset pulses in both clock phases), Q sampled three times a cycle against the model. Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
-- `resim/<cell>`: one arc re-simulated on the extracted netlist at the mid-table point, within 10 % of the committed Liberty (flip-flops: clk->Q rise and fall, and the clear arc, by `char/seq_resim_check.py`).
+- `resim/<cell>`: one arc re-simulated on the extracted netlist at the mid-table point: delay and output transition, rise and fall, each within 10 % of the committed Liberty (flip-flops: clk->Q rise and fall, and the clear arc, by `char/seq_resim_check.py`).
 - `views/via1_access`: every signal pin of the flip-flops holds a Via1 Metal1 landing (0.29 x 0.21) inside its pin shape whose Metal2 landing keeps M2.b and whose via keeps V1.b from the cell's own Metal2/Via1 (`flow/via1_access.py`).
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
@@ -90,6 +97,16 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   no flag over 100 input edges of all chains, SLEEP holds both flags low). Planted:
   `fault/monitor-cut/yb_monitored` (the VPW wire to the sensor cut: LVS and the re-extracted
   bench must fail), `fault/nbulay-shrunk/yb_monitored` (DRC nmosi.b and LVS).
+- Timing spec (`flow/block/timing_spec.yaml`, the one source): per corner the clock period
+  (3.0 ns), input/output delays, clock uncertainty, `set_timing_derate -early/-late`, the design
+  limits (max_transition, max_capacitance, max_fanout), the Liberty file and the RC (OpenRCX with
+  the kit's rule file, scaled per corner by `adjust_rc`). ORFS's SDC and each corner's STA
+  settings are generated from it; `block/routed` fails unless `flow/block/spec_check.py` finds
+  every value the flow wrote and used (ORFS's `6_final.sdc`, each corner's `write_sdc`, Liberty,
+  SPEF and its measured RC scale) equal to the spec, and every corner has setup and hold slack
+  >= 0 and no limit violation. `spec/block_timing` runs the same compare on a recorded run
+  (`tests/cases/block/spec_run`); `fault/spec/*` plant one changed value (a derate, a limit, an
+  RC scale, the slow and fast SPEFs swapped) that must fail it.
 - `block/routed`: ORFS routes `tests/cases/block/yb_block.v` (counter, LFSR, shift register, registered adder, every logic cell and the ring oscillator) on our library only; the merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `views/router_pin_access`: OpenROAD's own `pin_access` (the detailed router's, whose DRT-0073 stops a block) finds an access point on every signal pin of every cell, placed alone in an R0 and a flipped row (planted: `fault/router-pin-access`, yb_nand2_1 A boxed in by Metal2 0.1 um away).
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation; also on yb_dffq_1's clk->Q), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
 - `sensor/*`: schematic-level proof of the bulk sensors (`tests/sensor`, design point and pulse
@@ -120,6 +137,54 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   below M1.b (DRC), a LEF pin moved;
   `fault/sensor_pex/*` on extracted-netlist copies (`tests/sensor/plant_extracted.py`): bulk
   port dropped (flag bench), RESET dropped (reset bench), M3 2.5x wider (switching bench).
+
+- `report/*` (`flow/checks_reports.py`, run after every other check): `reports/structures.md`,
+  `reports/sensor_layout.md` and `reports/block.md` regenerated from this run's results and
+  compared with the committed ones number by number (`flow/report_compare.py`, tolerances in
+  `flow/report_rules.py`: counts, verdicts and sizes exact; simulated figures to one unit of their
+  last printed digit, since two runs gave bit-identical numbers; slacks to 0.001 ns). Rows that only
+  a heavy target makes carry "made by `make <target>` on <date>" and are checked for it.
+- `gate/*` (`flow/checks_drc_limits.py`, `flow/checks_cell_limits.py`,
+  `flow/checks_sensor_limits.py`, `flow/checks_timing_spec.py`, `flow/checks_entry_points.py`,
+  and `release_checks` in `flow/checks.py`): the gate-limit cases of the table below.
+- A planted fault counts as caught only when its check exits 1 (it ran and failed); the entry
+  guard's input error (exit 2) never passes for a caught fault (`flow/entry.py found_fault`).
+
+## Gates and their limits
+Every pass/fail gate with the case at its limit (must pass) and the case just past it (must
+fail), each a check run in CI. Limits come from one named constant each (the kit's rule deck for
+DRC, `char/sensor/limits.py` for the sensors, `flow/block/timing_spec.yaml` for the block).
+
+| gate | limit | at the limit (passes) | past the limit (fails) | checks |
+|---|---|---|---|---|
+| DRC M1.b Metal1 space | 0.18 um | yb_nand2_1 B island moved to a 0.18 gap (pins and texts move with it): 0 errors | 0.175: M1.b only | `gate/drc/M1.b/{at,past}-limit/yb_nand2_1` |
+| DRC M1.a Metal1 width | 0.16 um | tap VSS rail narrowed to 0.16: 0 errors | 0.155: M1.a only | `gate/drc/M1.a/*` |
+| DRC nmosi.b nBuLay enclosure of iso-PWell Activ | 1.24 um | yb_bbics_n, nBuLay edge at 1.24: 0 errors | 1.235: nmosi.b only | `gate/drc/nmosi.b/*` |
+| LVS device size | exact W, L | `lvs/<cell>` as drawn | one device W or L +-5 nm | `fault/lvs-size/{W,L}{+,-}5nm/yb_inv_1` |
+| re-simulation, delay and transition, rise and fall | 10 % | +9 %, -9 % | +11 %, -11 % (only that quantity fails) | `gate/resim/{yb_inv_1,yb_dffq_1}/*` |
+| slot fit, width / depth | 80 / 180 um | exactly 80.000 / 180.000 | 80.005 / 180.005 | `gate/slot/yb_chains_iso/*` |
+| LEF pin on its shape | 0 offset | unmoved | 5 nm in +x, -x, +y, -y | `gate/lef-pin/yb_inv_1/A/*` |
+| DC test of a cell without logic | 1 nA | 0.9 nA (VDD-VSS, VNW-VPW) | 1.1 nA | `gate/dc/yb_fill_1/*` |
+| committed Liberty | 4 significant digits | last value still equal, up and down | first value that differs | `gate/liberty-4digits/*`, `char/test_units` |
+| sensor pulse width at half peak | 50 +- 0.5 ps | 49.52 / 50.48 ps | 49.48 / 50.52 ps | `gate/sensor/fault-shape/width/*` |
+| sensor pulse charge, peak (PWL) | +- 0.5 % | +- 0.48 % | +- 0.52 % | `gate/sensor/fault-shape/{charge,peak}/*` |
+| sensor CDL twin | W within 1 nm | M3 W +- 0.9 nm | +- 1.1 nm | `gate/sensor/cdl-twin/*` |
+| sensor response window | 20 ns | window 1 % above the measured response (n, p) | 1 % below | `gate/sensor/response-window/*` |
+| sensor flag level, set and clear | 50 % VDD | 1 mV inside | 1 mV outside | `gate/sensor/flag-level/*` |
+| calibration edges (Ymin, Ymax) | 3 % | table 0.05 % inside the bisected edge and the 3 % bound | 0.05 % outside | `gate/sensor/calib-edges/n/*` |
+| pulse table amplitude | 3 % | 0.05 % inside both ends | 0.05 % outside | `gate/sensor/pulse-edge/n` |
+| switching: flag, edge count | 50 % VDD, 100 edges | 1 mV above the flag max; 100 | 1 mV below; 101 required | `gate/sensor/noise/n` |
+| sleep: current ratio, tie 10 mV, rail 10 % | as named | 1 % / 1 mV inside | 1 % / 1 mV outside | `gate/sensor/sleep/n` |
+| latch hold level | 50 % VDD | 1 mV inside | 1 mV outside | `gate/sensor/latch-hold/n` |
+| monitored block, awake (set window, levels, RESET, OUT0 edges, 100 input edges) and sleep | 20 ns, 50 %, 10 %, 10, 100 | window +1 %, levels 1 mV inside, 10 edges, 100 | -1 %, 1 mV outside, 9 or 11, 101 | `gate/sensor/monitored/*` (planted: `fault/sensor/gate-stale/*`) |
+| timing spec vs what the flow wrote | 0.00005 (half the 4th decimal of write_sdc) | derate, limit, RC scale +- 0.00005 | +- 0.0001 | `gate/spec/*`, `fault/spec/*` |
+| each corner on its own RC | exact pairing | the recorded run | slow and fast SPEFs swapped | `spec/block_timing`, `fault/spec/rc-swap` |
+| block setup / hold slack, design limits | >= 0 | worst slack - 1e-6 (limit = worst value + 1e-6) | + 1e-4 | inside `block/routed` (`flow/block/signoff.py`) |
+| committed reports, exact figures | 0 | unchanged | +- one unit | `gate/report/*/exact`, `fault/report/*/exact` |
+| committed reports, simulated figures / slacks | 1 unit of the last digit / 0.001 ns | +- 1 unit / +- 0.001 | +- 2 units / +- 0.002 | `gate/report/*/{sim,slack}`, `fault/report/*` |
+| committed reports, heavy rows | made by a heavy target, dated | note kept, row absent in CI | note removed or names a CI target | `gate/report/*/heavy-dropped`, `fault/report/*/heavy-*` |
+| entry point error | 1 line, exit != 0, no traceback, nothing left | exactly that | 2 lines, none, exit 0, a traceback, a leftover file | `gate/entry/*`, `fault/entry/*`, `entry/<script>` |
+| release | 0 rows in GAPS.md | empty list: archived | one row, or no table: refused | `gate/release/*` |
 
 ## The cells (30)
 Logic (characterised at three corners, simulated after extraction): yb_inv_1/2/4, yb_buf_1/2/4,

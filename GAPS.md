@@ -6,7 +6,6 @@ it holds a row. A row leaves only when the figure is measured as met, in the pla
 
 | what | target | measured now | where measured |
 |---|---|---|---|
-| routed block, slow corner (slow 1.08 V 125 C) at its clock | setup and hold slack >= 0 at every corner | setup -0.879 ns, hold -0.134 ns at 2 ns (reports/block.md, 2026-12-16) | `block/routed` -> reports/block.md |
 | decap cells in the routed block | yb_decap_4/8 placed and through DRC/LVS in the routed block | never placed (DONT_USE_CELLS in flow/block/platform_config.mk) | `block/routed` |
 | chip top: die, pad ring, our own seal ring, bond pads, bulk-bias pads | a chip GDS clean in the kit's DRC and LVS | none drawn | (issue 11) |
 | antenna data in the LEF | ANTENNAGATEAREA / ANTENNADIFFAREA on every signal pin of lib/yabis.lef | none | lib/yabis.lef |

@@ -104,10 +104,18 @@ def fmt(x, spec='%.4g'):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument('--ours', required=True)
-    ap.add_argument('--kit', default=C.kit_lib_path('tt'))
+    ap.add_argument('--kit', default=None, help="default: the kit's typical Liberty")
     ap.add_argument('--map', required=True, help='ours=kit,ours=kit,...')
     ap.add_argument('--out', required=True)
     a = ap.parse_args(argv)
+    C.entry.check(kit=a.kit is None, files=[('Liberty', a.ours), ('kit Liberty', a.kit)],
+                  outputs=[a.out])
+    if a.kit is None:
+        a.kit = C.kit_lib_path('tt')
+        C.entry.check(files=[('kit Liberty', a.kit)])
+    bad = [x for x in a.map.split(',') if x and len(x.split('=')) != 2]
+    if bad:
+        raise C.entry.Error('--map: want ours=kit pairs, not %s' % ', '.join(bad))
     ours_lib = lp.parse_file(a.ours)
     kit_lib = lp.parse_file(a.kit)
     pairs = [tuple(x.split('=')) for x in a.map.split(',') if x]
@@ -173,4 +181,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    C.entry.run(main)

@@ -287,6 +287,12 @@ def arg_parser():
 
 def main():
     a = arg_parser().parse_args()
+    bad = [m for m in a.only.split(",") if m not in ("awake", "sleep")]
+    if bad:
+        raise C.entry.Error("--only %s: unknown deck %s (awake, sleep)" % (a.only, ", ".join(bad)))
+    C.entry.check(kit=True, files=[("netlist", a.netlist), ("GDS", a.gds), ("pulse table", a.pulses)],
+                  scratch=[a.work], outputs=[a.json],
+                  gds_cells=[(a.gds, ["yb_chains_iso", "yb_bbics_n"])])  # the wells measured
     ports, body = prepare(a)
     res, fails = {"corner": a.corner, "temp_c": a.temp, "vdd": VDD, "wells": a.wells}, []
     ch = a.wells["chains"]
@@ -312,4 +318,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    C.entry.run(main)

@@ -15,6 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import common as C  # noqa: E402
 
 
 def one(a, corner, temp):
@@ -25,6 +27,9 @@ def one(a, corner, temp):
                             "--netlist", a.netlist, "--subckt", a.subckt, "--corner", corner,
                             "--temp", str(temp), "--devices", a.devices, "--period", str(p),
                             "--work", str(Path(a.work) / tag)], capture_output=True, text=True)
+        if r.returncode == C.entry.EXIT_ERROR:  # could not run: no period found, an error
+            raise C.entry.Error("structure_sim.py at %s: %s" % (tag, (r.stderr.strip().splitlines()
+                                                                    or ["exit 2"])[-1]))
         last = (r.stdout.strip().splitlines() or ["(no output)"])[-1]
         print("%s %s C, T = %g ns: %s" % (corner, temp, p, "pass" if r.returncode == 0 else
                                           "FAIL: " + last), flush=True)
@@ -48,7 +53,13 @@ def main():
     ap.add_argument("--json", required=True)
     ap.add_argument("--jobs", type=int, default=1)
     a = ap.parse_args()
+    C.entry.check(kit=True, files=[("netlist", a.netlist)], scratch=[a.work], outputs=[a.json])
     conds = [c.split(":") for c in a.conditions.split(",")]
+    for c in conds:  # structure_sim.py's corners
+        if len(c) != 2 or c[0] not in ("tt", "ss"):
+            raise C.entry.Error("--conditions %s: want CORNER:TEMP, corner tt or ss, not '%s'"
+                                % (a.conditions, ":".join(c)))
+        float(c[1])
     with ThreadPoolExecutor(a.jobs) as ex:
         res = list(ex.map(lambda ct: one(a, ct[0], ct[1]), conds))
     Path(a.json).parent.mkdir(parents=True, exist_ok=True)
@@ -58,4 +69,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    C.entry.run(main)

@@ -159,15 +159,24 @@ def main():
     ap.add_argument("--work", required=True)
     ap.add_argument("--json")
     ARGS = ap.parse_args()
+    C.entry.check(kit=True, files=[("netlist", ARGS.netlist)], scratch=[ARGS.work],
+                  outputs=[ARGS.json])
     if ARGS.mode == "ring" and not ARGS.bias:
         ARGS.bias = ["nominal:0:0"]
     want = tuple(int(x) for x in ARGS.devices.split(","))
+    if len(want) != 2:
+        raise C.entry.Error("--devices %s: want NMOS,PMOS" % ARGS.devices)
+    for spec in ARGS.bias:
+        f = spec.split(":")
+        if len(f) != 3 or not all(re.fullmatch(r"[-+]?[0-9.]+", x) for x in f[1:]):
+            raise C.entry.Error("--bias %s: want NAME:VPW:VNW_OFFSET (volts)" % spec)
+    # an unknown subcircuit is bad input (exit 2), not a verdict on the netlist
+    _, ports = C.read_subckt_ports(ARGS.netlist, ARGS.subckt)
     got = device_counts(ARGS.netlist)
     if got != want:
         print("%s: FAIL, netlist holds %d NMOS / %d PMOS, expected %d / %d"
               % (ARGS.subckt, got[0], got[1], want[0], want[1]))
         return 1
-    _, ports = C.read_subckt_ports(ARGS.netlist, ARGS.subckt)
     vdd = C.CORNERS[ARGS.corner]["vdd"]
     if ARGS.mode == "shiftreg":
         rc, res = shiftreg_bench.run(ARGS, header(ARGS.corner, ARGS.temp), simulate, ports, vdd,
@@ -182,4 +191,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    C.entry.run(main)

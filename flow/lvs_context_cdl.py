@@ -9,6 +9,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+import entry  # noqa: E402
 
 
 def subckt_pins(cdl, name):
@@ -27,12 +29,12 @@ def main():
     a = ap.parse_args()
     cell_cdl = ROOT / "schematics" / (a.cell + ".cdl")
     tap_cdl = ROOT / "schematics" / "yb_tap.cdl"
+    entry.check(files=[("schematic", cell_cdl), ("tap schematic", tap_cdl)], outputs=[a.out])
     pins = subckt_pins(cell_cdl, a.cell)
     tap_pins = subckt_pins(tap_cdl, "yb_tap")
     missing = [p for p in tap_pins if p not in pins]
     if missing:
-        print("cell %s lacks the tap's supply pins %s" % (a.cell, missing))
-        return 1
+        raise entry.Error("cell %s lacks the tap's supply pins %s" % (a.cell, ", ".join(missing)))
     ctx = "ctx_" + a.cell
     lines = ["* LVS context of %s, written by flow/lvs_context_cdl.py" % a.cell,
              # quoted: KLayout's reader would take a "-" in the path for an operator
@@ -48,4 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

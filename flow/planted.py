@@ -28,6 +28,8 @@ import entry  # noqa: E402
 import flowenv  # noqa: E402
 
 B = ROOT / "build"
+FAULTS = ("drc-spacing", "lvs-contact", "lvs-cut", "lvs-swap", "lvs-size", "lef-pin", "lib-halved",
+          "xor-copy", "dc-short", "via1-block")
 
 
 run = flowenv.run_python
@@ -43,9 +45,26 @@ def flat(cell):
     return B / "flat" / ("ctx_%s.gds" % cell)
 
 
+def inputs(a):
+    """(what, path) the fault damages or checks against: a missing one is an error (exit 2),
+    never a fault caught."""
+    top = "ctx_" + a.cell
+    cdl = ("LVS reference", B / "lvs_ref" / (top + ".cdl"))
+    gds = ("flat GDS", flat(a.cell))
+    return {"drc-spacing": [gds], "lvs-contact": [gds, cdl], "lvs-cut": [gds, cdl],
+            "lvs-swap": [gds, cdl],
+            "lvs-size": [gds, cdl, ("schematic", ROOT / "schematics" / (a.cell + ".cdl"))],
+            "lef-pin": [("LEF", B / "lib" / "yabis.lef"), ("GDS", B / "gds" / "yabis.gds")],
+            "lib-halved": [("Liberty", ROOT / "lib" / "yabis_typ_1p20V_25C.lib"),
+                           ("netlist", B / "pex" / a.cell / (top + ".pex.spice")),
+                           ("spec", ROOT / "char" / "cells" / (a.cell + ".json"))],
+            "xor-copy": [("kit GDS", flowenv.STDCELL / "gds" / "sg13g2_stdcell.gds")],
+            "dc-short": [gds], "via1-block": [("GDS", B / "gds" / (a.cell + ".gds"))]}[a.fault]
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("fault")
+    ap.add_argument("fault", choices=FAULTS)
     ap.add_argument("--cell", default="yb_inv_1")
     ap.add_argument("--net", default="A")
     ap.add_argument("--pin", default="A")
@@ -54,6 +73,7 @@ def main():
     ap.add_argument("--param", choices=("W", "L"), default="W")
     ap.add_argument("--delta-um", type=float, default=0.005)
     a = ap.parse_args()
+    entry.check(kit=True, files=inputs(a))  # before the work folder: a bad case leaves nothing
     # one folder per check: the cases of one fault on one cell differ in their arguments
     variant = {"lvs-size": "_%s%+g" % (a.param, a.delta_um), "lvs-swap": "_" + a.swap.replace(",", "-"),
                "lvs-cut": "_" + a.net, "lvs-contact": "_" + a.net, "lef-pin": "_" + a.pin,
@@ -103,7 +123,7 @@ def main():
         rc0, out0 = run([ROOT / "char" / "damage_liberty.py", "--in", good, "--out", bad_lib,
                          "--cell", a.cell])
         if rc0 != 0:
-            return 1
+            raise entry.Error("damage_liberty.py could not halve %s's delays" % a.cell)
         net = B / "pex" / a.cell / (top + ".pex.spice")
         spec = ROOT / "char" / "cells" / (a.cell + ".json")
         if "sequential" in json.loads(spec.read_text()):
@@ -130,12 +150,13 @@ def main():
         pex = work / "pex"
         rc0, _ = run([HERE / "pex.py", "--gds", bad_gds, "--top", top, "--out-dir", pex,
                       "--allow-no-devices"])
+        if rc0 != 0:
+            raise entry.Error("extraction of the damaged copy failed: nothing to check")
         rc, out = run([ROOT / "char" / "dc_check.py", "--netlist", pex / (top + ".pex.spice"),
                        "--subckt", top, "--corner", "tt"])
         return caught("VSS shorted to VPW", rc, out)
-    print("unknown fault %s" % a.fault)
-    return 2
+    raise entry.Error("fault %s has no case" % a.fault)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

@@ -17,6 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import report_parse as P  # noqa: E402
 import report_rules as R  # noqa: E402
+import entry  # noqa: E402
 
 
 def _where(row):
@@ -83,12 +84,9 @@ def main(argv=None):
     ap.add_argument("committed")
     ap.add_argument("regenerated")
     a = ap.parse_args(argv)
-    texts = []
-    for p in (a.committed, a.regenerated):
-        if not Path(p).is_file():
-            print("report/%s: FAIL, %s missing" % (a.report, p))
-            return 1
-        texts.append(Path(p).read_text())
+    # a report missing is an error (exit 2), never a compare that failed
+    entry.check(files=[("committed report", a.committed), ("regenerated report", a.regenerated)])
+    texts = [Path(p).read_text() for p in (a.committed, a.regenerated)]
     problems, notes, n = compare(a.report, *texts)
     for s in notes:
         print("heavy: " + s)
@@ -101,4 +99,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

@@ -47,7 +47,7 @@ def remove_inside(gds, top, layer, rects_nm, out):
     li = ly.layer(*layer)
     boxes = [db.Box(*r) for r in rects_nm]   # the GDS is in nm (dbu 0.001 um)
     if abs(ly.dbu - 0.001) > 1e-12:
-        raise SystemExit("expected dbu 0.001")
+        raise entry.Error("expected dbu 0.001 in %s" % gds)
     doomed = [s for s in cell.shapes(li).each() if any(b.contains(s.bbox().p1) and
                                                         b.contains(s.bbox().p2) for b in boxes)]
     for s in doomed:
@@ -64,6 +64,10 @@ def main():
     a = ap.parse_args()
     s = a.sensor
     side = s[-1]
+    need = [("GDS", B / "gds" / (s + ".gds")), ("schematic", ROOT / "schematics" / "sensors" / (s + ".cdl"))]
+    need += ([("LEF", B / "lib" / "yabis_sensors.lef")] if a.fault == "lef-pin" else
+             [("marks", B / "gds" / (s + ".marks.json"))] if a.fault in CUTS else [])
+    entry.check(kit=True, files=need)  # before the work folder: a bad case leaves nothing
     work = flowenv.fresh_dir(B / "planted" / "sensor_layout" / ("%s_%s" % (a.fault, s)))
     good = B / "gds" / (s + ".gds")
     bad = work / (s + ".gds")
@@ -72,8 +76,9 @@ def main():
         bad_lef = work / "yabis_sensors.lef"
         print(damage.move_lef_pin(B / "lib" / "yabis_sensors.lef", s, "SLEEP", 0.5, bad_lef))
         rc, _ = run([HERE / "lef_gds_check.py", "--lef", bad_lef, "--gds", good, "--macros", s])
-        print("%s: sensor LEF pin moved off its shape" % ("CAUGHT" if rc else "MISSED"))
-        return 0 if rc else 1
+        ok = entry.found_fault(rc)  # exit 2 (could not check) is never a catch
+        print("%s: sensor LEF pin moved off its shape" % ("CAUGHT" if ok else "MISSED"))
+        return 0 if ok else 1
     if a.fault == "drc-spacing":
         print(damage.damage_spacing(good, s, damage.METAL1, bad))
         rc_d, out_d = run([HERE / "drc.py", "--gds", bad, "--top", s, "--run-dir", work / "drc"])
@@ -96,8 +101,7 @@ def main():
     rects = [r for n in names for r in marks[n]]
     n = remove_inside(good, s, layer, rects, bad)
     if n == 0:
-        print("the damage removed nothing (landmarks %s): nothing tested" % names)
-        return 1
+        raise entry.Error("the damage removed nothing (landmarks %s): nothing tested" % names)
     print("%s: %d shapes of layer %d/%d removed at %s" % (a.fault, n, layer[0], layer[1], names))
     rc, _ = run([HERE / "lvs.py", "--gds", bad, "--top", s, "--netlist", cdl, "--run-dir", work / "lvs"])
     caught = entry.found_fault(rc)
@@ -105,8 +109,7 @@ def main():
     if a.sim:
         rc_p, _ = run([HERE / "pex.py", "--gds", bad, "--top", s, "--out-dir", work / "pex"])
         if rc_p != 0:
-            print("extraction of the damaged copy failed: nothing simulated")
-            return 1
+            raise entry.Error("extraction of the damaged copy failed: nothing simulated")
         net = work / "pex" / (s + ".pex.spice")
         rc_s, _ = run([ROOT / "tests" / "sensor" / "expect_fail.py", "check_sleep.py", "--sides", side,
                        "--sensor-%s" % side, net, "--corners", "tt", "--temps=27", "--jobs", "1"])
@@ -116,4 +119,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

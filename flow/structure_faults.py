@@ -41,6 +41,19 @@ B = ROOT / "build"
 run = flowenv.run_python
 
 
+def inputs(fault, s):
+    """(what, path) the fault damages or checks against: a missing one is an error (exit 2),
+    never a fault caught."""
+    flat = ("flat GDS", B / "structures" / "flat" / (s + ".gds"))
+    gds = ("GDS", B / "gds" / (s + ".gds"))
+    cdl = ("schematic", ROOT / "schematics" / "structures" / (s + ".cdl"))
+    return {"nbulay-shrunk": [flat, cdl], "slot-oversize": [gds],
+            "lef-pin": [("LEF", B / "lib" / "yabis_structures.lef"), flat],
+            "sim-short": [("netlist", B / "structures" / "pex" / s / (s + ".pex.spice"))],
+            "wells-tied": [flat, cdl], "stage-cut": [gds, cdl], "metal3-gap": [flat],
+            "monitor-cut": [gds, flat, cdl]}[fault]
+
+
 def nmos_bulks_on_vss(lvsdb):
     """True when every NMOS of the extracted layout has its bulk on the net named VSS."""
     import klayout.db as db
@@ -71,7 +84,7 @@ def cut_vpw_wire(s, bad):
     cut = [sh for sh in shapes.each() if sh.bbox().bottom > y0 and sh.bbox().top < y1
            and sh.bbox().width() > sh.bbox().height()]
     if len(cut) != 1:
-        raise ValueError("expected one horizontal Metal2 in the channel, found %d" % len(cut))
+        raise entry.Error("expected one horizontal Metal2 in the channel, found %d" % len(cut))
     where = str(cut[0].dbbox())
     shapes.erase(cut[0])
     cell.write(str(bad))
@@ -83,6 +96,8 @@ def monitor_cut(s, work, bad):
     rc_l, out_l = run([HERE / "lvs.py", "--gds", bad, "--top", s, "--netlist",
                        ROOT / "schematics" / "structures" / (s + ".cdl"), "--run-dir", work / "lvs"])
     rc_p, out_p = run([HERE / "pex.py", "--gds", bad, "--top", s, "--out-dir", work / "pex"])
+    if rc_p != 0:
+        raise entry.Error("PEX of the damaged layout failed: nothing to simulate")
     rc_s, out_s = run([ROOT / "char" / "monitored_sim.py", "--netlist",
                        work / "pex" / (s + ".pex.spice"), "--gds", B / "gds" / (s + ".gds"),
                        "--corner", "tt", "--temp", "27", "--only", "awake", "--work", work / "sim"])
@@ -101,6 +116,9 @@ def main():
     ap.add_argument("--sim", default="", help="the structure_sim.py arguments after the netlist")
     a = ap.parse_args()
     s = a.structure
+    entry.check(kit=True, files=inputs(a.fault, s))  # before the work folder: nothing left
+    if a.fault in ("sim-short", "stage-cut") and not a.sim.split():
+        raise entry.Error("%s needs --sim \"MODE ARGS\" (structure_sim.py)" % a.fault)
     work = flowenv.fresh_dir(B / "planted" / ("%s_%s" % (a.fault, s)))
     bad = work / (s + ".gds")
     if a.fault == "nbulay-shrunk":
@@ -136,8 +154,7 @@ def main():
         bad_net = work / (s + ".pex.spice")
         text, n = re.subn(r"(?mi)^\.ends", "Rfault %s VSS 10\n.ends" % a.net, good.read_text(), 1)
         if n != 1 or not re.search(r"(?m)\s%s(\s|$)" % re.escape(a.net), good.read_text()):
-            print("no net %s / no .ends in %s" % (a.net, good))
-            return 1
+            raise entry.Error("no net %s / no .ends in %s: nothing to short" % (a.net, good))
         bad_net.write_text(text)
         print("net %s shorted to VSS (10 ohm) in %s" % (a.net, bad_net))
         rc, out = run([ROOT / "char" / "structure_sim.py"] + a.sim.split()[:1] +
@@ -153,13 +170,12 @@ def main():
         rc, _ = run([HERE / "flatten.py", "--gds", cut, "--top", s, "--out", bad,
                      "--top-texts-only"])
         if rc:
-            return 1
+            raise entry.Error("flatten.py failed on the damaged copy")
         rc_l, _ = run([HERE / "lvs.py", "--gds", bad, "--top", s, "--netlist",
                        ROOT / "schematics" / "structures" / (s + ".cdl"), "--run-dir", work / "lvs"])
         rc_p, _ = run([HERE / "pex.py", "--gds", bad, "--top", s, "--out-dir", work / "pex"])
         if rc_p:
-            print("PEX of the damaged layout failed: nothing to simulate")
-            return 1
+            raise entry.Error("PEX of the damaged layout failed: nothing to simulate")
         rc_s, out_s = run([ROOT / "char" / "structure_sim.py"] + a.sim.split()[:1] +
                           ["--netlist", work / "pex" / (s + ".pex.spice"), "--subckt", s] +
                           a.sim.split()[1:] + ["--work", work / "sim"])
@@ -172,8 +188,7 @@ def main():
         ly.read(str(B / "structures" / "flat" / (s + ".gds")))
         m3 = db.Region(ly.top_cells()[0].begin_shapes_rec(ly.layer(30, 0))).merged()
         if m3.is_empty():
-            print("no Metal3 in %s" % s)
-            return 1
+            raise entry.Error("no Metal3 in %s: no gap to plant" % s)
         # a box 0.10 um (below M3.b 0.21) outside the longest horizontal Metal3 edge (the
         # interior lies right of an edge: below one running +x, above one running -x)
         e = max((e for e in m3.edges().each() if e.dy() == 0), key=lambda e: e.length())
@@ -192,8 +207,7 @@ def main():
                       "--top", s, "--netlist", ROOT / "schematics" / "structures" / (s + ".cdl"),
                       "--run-dir", work / "lvs"])
         if rc0 != 0:
-            print("LVS of %s failed: nothing to test the bulk check on" % s)
-            return 1
+            raise entry.Error("LVS of %s failed: nothing to test the bulk check on" % s)
         rc, out = run([HERE / "iso_bulk_check.py", "--lvsdb", work / "lvs" / (s + ".lvsdb")])
         ok = entry.found_fault(rc)
         print("%s: bulks on the rails" % ("CAUGHT" if ok else "MISSED"))
@@ -215,4 +229,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

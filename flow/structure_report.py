@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from report_parse import provenance_note  # noqa: E402
+import entry  # noqa: E402
 
 TEMPS = (-40, 27, 125)
 CORNERS = (("tt", "tt, 1.20 V"), ("ss", "ss, 1.08 V"))  # the suite's (CI) corners
@@ -111,9 +112,13 @@ def main():
                     help="only the suite's results (CI): no ff monitored rows, no fmax, no R+C")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
+    # a missing result folder or file is reported as missing; the slot table lists the rows
+    entry.check(files=[("slot CSV", a.slot)], outputs=[a.out])
     if a.suite_only:
         a.fmax = a.rc_dir = None
     slots = list(csv.DictReader(open(a.slot)))
+    if not slots:
+        raise entry.Error("no structure in the slot CSV %s" % a.slot)
     names = [r["structure"] for r in slots]
     sim_path = lambda s, c, t: Path(a.sim_dir) / ("%s_%s_%d.json" % (s, c, t))
     sim = lambda s, c, t: load(sim_path(s, c, t))
@@ -274,4 +279,4 @@ def main():
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    entry.run(main)

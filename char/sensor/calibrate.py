@@ -13,6 +13,8 @@ import os
 
 import calib
 import jobs
+import grid_args
+from common import entry
 
 
 def read_pulses(path):
@@ -50,10 +52,14 @@ def main(argv=None):
     ap.add_argument('--jobs', type=int, default=jobs.default_jobs())
     ap.add_argument('--load', default=None)
     a = ap.parse_args(argv)
+    entry.check(kit=True, files=[('pulse table', a.pulses), ('load netlist', a.load)],
+                outputs=[a.out])
+    conds = grid_args.conditions(a.sides, a.corners, a.temps)
+    xs = parse_xs(a.xs)
     kw = {'load': a.load} if a.load else {}
     ipks = read_pulses(a.pulses)
-    tasks = [(s, c, float(t), float(x)) for s in a.sides.split(',') for c in a.corners.split(',')
-             for t in a.temps.split(',') for x in parse_xs(a.xs)]
+    grid_args.pulses_cover(ipks, conds, a.pulses)
+    tasks = [(s, c, t, float(x)) for s, c, t in conds for x in xs]
     res = jobs.run_all(lambda k: one(k, ipks, kw), tasks, a.jobs, 'calib')
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     with open(a.out, 'w', newline='') as f:
@@ -68,4 +74,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    main()
+    entry.run(main)

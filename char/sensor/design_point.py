@@ -21,6 +21,7 @@ import math
 import os
 
 from calib import Y_TOL   # the bisection's relative tolerance on each window edge
+from common import entry  # noqa: E402 (on the path through calib)
 
 WMIN = 0.15
 GRID = 0.005
@@ -94,9 +95,13 @@ def main(argv=None):
     ap.add_argument('--keep', default=None, help='previous design_point.json')
     ap.add_argument('--keep-sides', default='', help='comma list of sides to keep from --keep')
     a = ap.parse_args(argv)
+    entry.check(files=[('calibration', a.calib), ('kept design point', a.keep)], outputs=[a.out])
     rows = list(csv.DictReader(open(a.calib)))
     old = json.load(open(a.keep)) if a.keep else {}
     kept = [s for s in a.keep_sides.split(',') if s]
+    if [s for s in kept if s not in old]:
+        raise entry.Error('--keep-sides %s: no such side in %s' % (a.keep_sides, a.keep or
+                                                                    '(no --keep given)'))
     res = {s: (keep(rows, s, float(old[s]['X']), float(old[s]['Y'])) if s in kept
                else choose(rows, s)) for s in sorted({r['side'] for r in rows})}
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
@@ -110,4 +115,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    main()
+    entry.run(main)

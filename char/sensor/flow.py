@@ -26,17 +26,24 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, '..', '..'))
 REPORTS = os.path.join(ROOT, 'reports', 'sensor')
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, 'flow'))
+import entry  # noqa: E402
 ALL_CORNERS = 'tt,ss,ff'
 ALL_TEMPS = '-40,27,125'
 
 
-def step(times, name, outputs, cmd, resume):
+def step(times, name, outputs, cmd, resume, verdict=False):
     if resume and all(os.path.exists(o) for o in outputs):
         print('== %s: kept (%s)' % (name, ', '.join(os.path.basename(o) for o in outputs)))
         return
     print('== %s' % name, flush=True)
     t = time.time()
-    subprocess.run([sys.executable] + cmd, check=True, cwd=ROOT)
+    rc = subprocess.run([sys.executable] + cmd, cwd=ROOT).returncode
+    if rc and verdict:  # the checks ran and found a fault: their exit code is the verdict
+        raise SystemExit(rc)
+    if rc:  # the step said why on its own stderr
+        raise entry.Error('step %s failed (%s exited with %d)' % (name, os.path.basename(cmd[0]), rc))
     times[name] = round(time.time() - t, 1)
     print('== %s done in %.0f s' % (name, times[name]), flush=True)
 
@@ -106,7 +113,7 @@ def typ(a, times):
 
 
 def ci(a, times):
-    step(times, 'tests', [], [os.path.join(ROOT, 'tests', 'sensor', 'run_all.py')], False)
+    step(times, 'tests', [], [os.path.join(ROOT, 'tests', 'sensor', 'run_all.py')], False, True)
 
 
 def main():
@@ -123,6 +130,13 @@ def main():
                          'calibration allows it (design_point.py --keep)')
     a = ap.parse_args()
     a.out_dir = os.path.abspath(a.out_dir or os.path.join(ROOT, 'build', 'sensor', a.target))
+    # the out dir is a work folder: --resume picks up what a stopped run left, so it stays
+    entry.check(kit=a.target != 'ci', scratch=[a.out_dir],
+                files=[('design point', os.path.join(REPORTS, 'design_point.json')
+                        if a.keep_sides else None)])
+    if a.target != 'ci':
+        import grid_args
+        grid_args.conditions(a.keep_sides or 'n,p', a.corners, ALL_TEMPS)
     os.makedirs(a.out_dir, exist_ok=True)
     times = {}
     t0 = time.time()
@@ -137,4 +151,4 @@ def main():
 
 
 if __name__ == '__main__':
-    main()
+    entry.run(main)

@@ -23,6 +23,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, '..', '..'))
 sys.path.insert(0, os.path.join(ROOT, 'flow'))
 from report_parse import provenance_note  # noqa: E402
+import entry  # noqa: E402
 
 VDD = 1.2
 SENSORS = {'n': 'yb_bbics_n', 'p': 'yb_bbics_p'}
@@ -90,9 +91,15 @@ def main():
     ap.add_argument('--made-on', help='day the data were made (default: response.csv written)')
     ap.add_argument('--out', required=True)
     a = ap.parse_args()
+    # result folders may lack a run (reported as 'not run'); the data folder and sizes may not
+    entry.check(dirs=[('data folder', a.data)], files=[('LEF', a.lef), ('structures report', a.structures)],
+                outputs=[a.out])
     prov = provenance_note(HEAVY, a.made_on or made_on(a.data))
 
     sizes = lef_sizes(a.lef)
+    missing = [s for s in SENSORS.values() if s not in sizes]
+    if missing:
+        raise entry.Error('no macro %s in %s' % (', '.join(missing), a.lef))
     bw, bh = block_size(a.structures)
     resp = {key(r): r for r in rows(os.path.join(a.data, 'response.csv'))}
     sch = {key(r): r for r in rows(a.schematic_response)}
@@ -227,4 +234,4 @@ def main():
 
 
 if __name__ == '__main__':
-    main()
+    entry.run(main)

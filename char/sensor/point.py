@@ -21,6 +21,8 @@ import calib
 import calibrate
 import jobs
 import limits
+import grid_args
+from common import entry
 
 
 def load_design(path):
@@ -43,6 +45,14 @@ def main(argv=None):
     ap.add_argument('--sensor-n', default=None, help='sensor netlist (e.g. the extracted layout)')
     ap.add_argument('--sensor-p', default=None)
     a = ap.parse_args(argv)
+    entry.check(kit=True, files=[('design point', a.design), ('pulse table', a.pulses),
+                                 ('sensor netlist', a.sensor_n), ('sensor netlist', a.sensor_p),
+                                 ('load netlist', a.load)], outputs=[a.out_dir])
+    conds = grid_args.conditions(a.sides, a.corners, a.temps)
+    bad = [w for w in a.what.split(',') if w not in ('response', 'reset', 'noise', 'leakage')]
+    if bad:
+        raise entry.Error('--what: unknown bench %s (response, reset, noise, leakage)'
+                          % ', '.join(bad))
 
     def kws(side):
         kw = {'load': a.load} if a.load else {}
@@ -52,8 +62,10 @@ def main(argv=None):
         return kw
     dp = load_design(a.design)
     ipks = calibrate.read_pulses(a.pulses)
-    conds = [(s, c, float(t)) for s in a.sides.split(',') for c in a.corners.split(',')
-             for t in a.temps.split(',')]
+    grid_args.pulses_cover(ipks, conds, a.pulses)
+    missing = sorted({s for s, _, _ in conds} - set(dp))
+    if missing:
+        raise entry.Error('design point %s has no side %s' % (a.design, ', '.join(missing)))
     os.makedirs(a.out_dir, exist_ok=True)
     what = a.what.split(',')
 
@@ -105,4 +117,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    main()
+    entry.run(main)

@@ -19,6 +19,8 @@ import os
 import calib
 import fault
 import jobs
+import grid_args
+from common import entry
 
 
 def table_ua(ipk):
@@ -40,6 +42,10 @@ def main(argv=None):
     ap.add_argument('--sensor-p', default=None, help='extracted yb_bbics_p (needs --design)')
     ap.add_argument('--design', default=None, help='design_point.json of the drawn sensors')
     a = ap.parse_args(argv)
+    entry.check(kit=True, files=[('load netlist', a.load), ('sensor netlist', a.sensor_n),
+                                 ('sensor netlist', a.sensor_p), ('design point', a.design)],
+                outputs=[a.out])
+    tasks = grid_args.conditions(a.sides, a.corners, a.temps)
     kw = {s: ({'load': a.load} if a.load else {}) for s in 'np'}
     for s, net in (('n', a.sensor_n), ('p', a.sensor_p)):
         if net:
@@ -47,8 +53,6 @@ def main(argv=None):
                 raise SystemExit('--sensor-%s needs --design (the drawn point)' % s)
             d = json.load(open(a.design))[s]
             kw[s].update(sensor=net, X=float(d['X']), Y=float(d['Y']))
-    tasks = [(s, c, float(t)) for s in a.sides.split(',') for c in a.corners.split(',')
-             for t in a.temps.split(',')]
     res = jobs.run_all(lambda k: calib.pulse_amplitude(*k, **kw[k[0]]), tasks, a.jobs, 'pulse')
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     with open(a.out, 'w', newline='') as f:
@@ -63,4 +67,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    main()
+    entry.run(main)

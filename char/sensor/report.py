@@ -10,6 +10,7 @@ import os
 
 import bench
 import calib
+from common import entry
 import devices
 import paper_table
 import svgplot
@@ -246,6 +247,11 @@ def main(argv=None):
     ap.add_argument('--dir', required=True)
     a = ap.parse_args(argv)
     d = a.dir
+    entry.check(dirs=[('run folder', d)])  # before its files: one line on the folder itself
+    entry.check(files=[('calibration', os.path.join(d, 'calibration.csv')),
+                       ('design point', os.path.join(d, 'design_point.json'))],
+                outputs=[os.path.join(d, f) for f in ('calibration_typ27.csv', 'overhead.csv',
+                                                      'calibration.svg', 'calibration.md')])
     pul, cal = rd(d, 'pulse_amplitudes.csv'), rd(d, 'calibration.csv')
     dpj = json.load(open(os.path.join(d, 'design_point.json')))
     dp = {s: (float(dpj[s]['X']), float(dpj[s]['Y'])) for s in dpj if dpj[s].get('X')}
@@ -262,4 +268,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    main()
+    entry.run(main)

@@ -23,6 +23,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import entry  # noqa: E402
 import timing_spec as ts  # noqa: E402
 
 # a value written with 4 decimals equals the spec's when within half the last digit
@@ -179,12 +181,13 @@ def main(argv=None):
     ap.add_argument("--spec", default=str(ts.SPEC))
     ap.add_argument("--json")
     a = ap.parse_args(argv)
+    entry.check(files=[("spec", a.spec)], dirs=[("run folder", a.run_dir)], outputs=[a.json])
+    # a spec or run that cannot be read is an error (exit 2), never a mismatch found (exit 1)
     try:
         spec = ts.load(a.spec)
-        cmp = compare_run(spec, a.run_dir)
-    except (ts.SpecError, OSError, ValueError, KeyError) as e:
-        print("spec_check: ERROR %s" % e)
-        return 1
+    except ts.SpecError as e:
+        raise entry.Error("spec %s: %s" % (a.spec, e)) from None
+    cmp = compare_run(spec, a.run_dir)
     bad = cmp.failures()
     if a.json:
         Path(a.json).write_text(json.dumps({"spec": a.spec, "run_dir": a.run_dir,
@@ -198,4 +201,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

@@ -10,6 +10,9 @@ from pathlib import Path
 
 import yaml
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import entry  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 SPEC = HERE / "timing_spec.yaml"
 CORNERS = ("typ", "slow", "fast")
@@ -132,15 +135,15 @@ def main(argv=None):
     ap.add_argument("--spec", default=str(SPEC))
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
+    entry.check(files=[("spec", a.spec)], outputs=[a.out])
     try:
         spec = load(a.spec)
     except SpecError as e:
-        print("timing_spec: %s: %s" % (a.spec, e), file=sys.stderr)
-        return 1
+        raise entry.Error("spec %s: %s" % (a.spec, e)) from None
     write(spec, a.out)
     print("timing_spec: %s -> %s" % (a.spec, a.out))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    entry.run(main)

@@ -233,3 +233,198 @@ ENTRIES = {
          r"cannot write"),
     ],
 }
+
+
+# ---------------------------------------------------------------- structures, sensors, reports
+def sim_cmd(*args, netlist="{net}", subckt="yb_t", corner="tt", work="{new}/w"):
+    return cmd("char/structure_sim.py", "chains", "--netlist", netlist, "--subckt", subckt,
+               "--corner", corner, "--temp", "27", "--devices", "0,0", "--work", work, *args)
+
+
+def mon_cmd(*args, netlist="{net}", gds="{gds}", corner="tt"):
+    return cmd("char/monitored_sim.py", "--netlist", netlist, "--gds", gds, "--corner", corner,
+               "--temp", "27", "--work", "{new}/w", *args)
+
+
+PULSES = "reports/sensor/pulse_amplitudes.csv"
+DESIGN = "reports/sensor/design_point.json"
+SPEC_RUN = "tests/cases/block/spec_run"
+
+
+def sensor_cmd(script, *args):
+    return cmd("char/sensor/%s.py" % script, *args)
+
+
+def point_cmd(*args, design=DESIGN, pulses=PULSES, out="{new}/o"):
+    return sensor_cmd("point", "--design", design, "--pulses", pulses, "--out-dir", out, *args)
+
+
+def calib_cmd(*args, pulses=PULSES, out="{new}/c.csv"):
+    return sensor_cmd("calibrate", "--pulses", pulses, "--out", out, *args)
+
+
+def lay_cmd(*args, data="{tmp}", lef="lib/yabis_sensors.lef", out="{new}/l.md"):
+    return sensor_cmd("layout_report", "--data", data, "--lef", lef, "--structures",
+                      "reports/structures.md", "--drc-dir", "{tmp}", "--lvs-dir", "{tmp}",
+                      "--pex-dir", "{tmp}", "--out", out, *args)
+
+
+def sr_cmd(*args, slot="{tmp}/none.csv", out="{new}/s.md"):
+    return cmd("flow/structure_report.py", "--slot", slot, "--sim-dir", "{tmp}", "--lvs-dir",
+               "{tmp}", "--drc-dir", "{tmp}", "--out", out, *args)
+
+
+def fmax_cmd(*args, netlist="{net}", conditions="tt:27", out="{new}/f.json"):
+    return cmd("char/shiftreg_fmax.py", "--netlist", netlist, "--conditions", conditions,
+               "--work", "{new}/w", "--json", out, *args)
+
+
+def kc_cmd(*args, ours=LIB, kit=None, pairs="yb_inv_1=sg13g2_inv_1", out="{new}/k.md"):
+    return cmd("char/kit_compare.py", "--ours", ours, *(["--kit", kit] if kit else []),
+               "--map", pairs, "--out", out, *args)
+
+
+ENTRIES.update({
+    "structure_sim": [
+        (MISSING, sim_cmd(netlist="{tmp}/none.spice"), {}, r"netlist \S+/none.spice not found"),
+        (FOLDER, sim_cmd(netlist="{new}/x.spice"), {}, r"no folder"),
+        (UNWRITABLE, sim_cmd("--json", "{file}/x.json"), {}, r"cannot write .*is not a folder"),
+        (UNWRITABLE, sim_cmd(work="{file}/w"), {}, r"cannot write .*is not a folder"),
+        (CELL, sim_cmd(subckt="nosuchcell"), {}, r"no .subckt nosuchcell"),
+        (CORNER, sim_cmd(corner="xx"), {}, CORNER_RE),
+        (OTHER, sim_cmd("--bias", "fbb:0.3"), {}, r"--bias fbb:0.3: want NAME:VPW:VNW_OFFSET"),
+    ] + kit_cases(sim_cmd("--json", "{new}/x.json")),
+    "monitored_sim": [
+        (MISSING, mon_cmd(netlist="{tmp}/none.spice"), {}, r"netlist \S+ not found"),
+        (MISSING, mon_cmd(gds="{tmp}/none.gds"), {}, r"GDS \S+ not found"),
+        (UNWRITABLE, mon_cmd("--json", "{file}/x.json"), {}, r"cannot write"),
+        (CELL, mon_cmd(), {}, r"no cell yb_chains_iso, yb_bbics_n in \S+/tiny.gds"),
+        (CORNER, mon_cmd(corner="xx"), {}, CORNER_RE),
+        (OTHER, mon_cmd("--only", "awake,nosuchdeck"), {}, r"unknown deck nosuchdeck"),
+    ] + kit_cases(mon_cmd("--json", "{new}/x.json")),
+    "shiftreg_fmax": [
+        (MISSING, fmax_cmd(netlist="{tmp}/none.spice"), {}, r"netlist \S+ not found"),
+        (UNWRITABLE, fmax_cmd(out="{file}/f.json"), {}, r"cannot write"),
+        (CORNER, fmax_cmd(conditions="tt:27,xx:27"), {}, CORNER_RE),
+        (OTHER, fmax_cmd(conditions="tt:hot"), {}, r"could not convert string to float: 'hot'"),
+    ] + kit_cases(fmax_cmd()),
+    "kit_compare": [
+        (MISSING, kc_cmd(ours="{tmp}/none.lib", kit=LIB), {}, r"Liberty \S+/none.lib not found"),
+        (MISSING, kc_cmd(kit="{tmp}/none.lib"), {}, r"kit Liberty \S+/none.lib not found"),
+        (UNWRITABLE, kc_cmd(kit=LIB, out="{file}/k.md"), {}, r"cannot write"),
+        (CELL, kc_cmd(kit=LIB, pairs="nosuchcell=yb_inv_1"), {}, r"cell missing: nosuchcell"),
+        (OTHER, kc_cmd(kit=LIB, pairs="yb_inv_1"), {}, r"--map: want ours=kit pairs"),
+    ] + kit_cases(kc_cmd()),
+    "sensor_flow": [
+        (UNWRITABLE, sensor_cmd("flow", "typ", "--out-dir", "{file}/o"), {}, r"cannot write"),
+        (CORNER, sensor_cmd("flow", "heavy", "--corners", "tt,xx", "--out-dir", "{new}/o"), {},
+         CORNER_RE),
+        (OTHER, sensor_cmd("flow", "heavy", "--keep-sides", "x", "--out-dir", "{new}/o"), {},
+         r"unknown side 'x'"),
+    ] + kit_cases(sensor_cmd("flow", "typ", "--out-dir", "{new}/o")),
+    "sensor_point": [
+        (MISSING, point_cmd(design="{tmp}/none.json"), {}, r"design point \S+ not found"),
+        (MISSING, point_cmd(pulses="{tmp}/none.csv"), {}, r"pulse table \S+ not found"),
+        (MISSING, point_cmd("--sensor-n", "{tmp}/none.spice"), {}, r"sensor netlist \S+ not found"),
+        (UNWRITABLE, point_cmd(out="{file}/o"), {}, r"cannot write"),
+        (CORNER, point_cmd("--corners", "xx"), {}, CORNER_RE),
+        (OTHER, point_cmd("--temps=99"), {}, r"pulse table \S+ has no row for n tt 99 C"),
+        (OTHER, point_cmd("--what", "nosuchbench"), {}, r"unknown bench nosuchbench"),
+    ] + kit_cases(point_cmd()),
+    "sensor_calibrate": [
+        (MISSING, calib_cmd(pulses="{tmp}/none.csv"), {}, r"pulse table \S+ not found"),
+        (UNWRITABLE, calib_cmd(out="{file}/c.csv"), {}, r"cannot write"),
+        (CORNER, calib_cmd("--corners", "tt,xx"), {}, CORNER_RE),
+        (OTHER, calib_cmd("--sides", "q"), {}, r"unknown side 'q'"),
+        (OTHER, calib_cmd("--temps=99"), {}, r"has no row for n tt 99 C"),
+    ] + kit_cases(calib_cmd()),
+    "sensor_pulse_table": [
+        (MISSING, sensor_cmd("pulse_table", "--sensor-n", "{tmp}/none.spice", "--design", DESIGN,
+                             "--out", "{new}/p.csv"), {}, r"sensor netlist \S+ not found"),
+        (UNWRITABLE, sensor_cmd("pulse_table", "--out", "{file}/p.csv"), {}, r"cannot write"),
+        (CORNER, sensor_cmd("pulse_table", "--corners", "xx", "--out", "{new}/p.csv"), {},
+         CORNER_RE),
+        (OTHER, sensor_cmd("pulse_table", "--sensor-n", "{net}", "--out", "{new}/p.csv"), {},
+         r"--sensor-n needs --design"),
+    ] + kit_cases(sensor_cmd("pulse_table", "--out", "{new}/p.csv")),
+    "sensor_design_point": [
+        (MISSING, sensor_cmd("design_point", "--calib", "{tmp}/none.csv", "--out", "{new}/d.json"),
+         {}, r"calibration \S+ not found"),
+        (FOLDER, sensor_cmd("design_point", "--calib", "{new}/c.csv", "--out", "{new}/d.json"), {},
+         r"no folder"),
+        (UNWRITABLE, sensor_cmd("design_point", "--calib", "reports/sensor/calibration.csv",
+                                "--out", "{file}/d.json"), {}, r"cannot write"),
+        (OTHER, sensor_cmd("design_point", "--calib", "reports/sensor/calibration.csv",
+                           "--keep-sides", "n", "--out", "{new}/d.json"), {},
+         r"--keep-sides n: no such side in \(no --keep given\)"),
+    ],
+    "sensor_report": [
+        (FOLDER, sensor_cmd("report", "--dir", "{new}/d"), {}, r"run folder \S+ no such folder"),
+        (MISSING, sensor_cmd("report", "--dir", "{tmp}"), {}, r"calibration \S+ not found"),
+        (UNWRITABLE, sensor_cmd("report", "--dir", "{file}"), {}, r"is not a folder"),
+    ],
+    "sensor_layout_report": [
+        (MISSING, lay_cmd(lef="{tmp}/none.lef"), {}, r"LEF \S+ not found"),
+        (FOLDER, lay_cmd(data="{new}/d"), {}, r"data folder \S+ no such folder"),
+        (UNWRITABLE, lay_cmd(out="{file}/l.md"), {}, r"cannot write"),
+        (CELL, lay_cmd(lef="lib/yabis.lef"), {}, r"no macro yb_bbics_n, yb_bbics_p in"),
+    ],
+    "structure_report": [
+        (MISSING, sr_cmd(), {}, r"slot CSV \S+ not found"),
+        (UNWRITABLE, sr_cmd(slot="{file}", out="{file}/s.md"), {}, r"cannot write"),
+        (OTHER, sr_cmd(slot="{file}"), {}, r"no structure in the slot CSV"),
+    ],
+    "report_compare": [
+        (MISSING, cmd("flow/report_compare.py", "structures", "{tmp}/none.md",
+                      "reports/structures.md"), {}, r"committed report \S+ not found"),
+        (MISSING, cmd("flow/report_compare.py", "structures", "reports/structures.md",
+                      "{new}/r.md"), {}, r"regenerated report \S+: no folder"),
+        (OTHER, cmd("flow/report_compare.py", "nosuchreport", "reports/structures.md",
+                    "reports/structures.md"), {}, r"invalid choice: 'nosuchreport'"),
+    ],
+    "spec_check": [
+        (FOLDER, cmd("flow/block/spec_check.py", "--run-dir", "{new}/r"), {},
+         r"run folder \S+ no such folder"),
+        (MISSING, cmd("flow/block/spec_check.py", "--run-dir", SPEC_RUN, "--spec",
+                      "{tmp}/none.yaml"), {}, r"spec \S+ not found"),
+        (UNWRITABLE, cmd("flow/block/spec_check.py", "--run-dir", SPEC_RUN, "--json",
+                         "{file}/s.json"), {}, r"cannot write"),
+        (OTHER, cmd("flow/block/spec_check.py", "--run-dir", SPEC_RUN, "--spec", "{file}"), {},
+         r"spec \S+/afile: "),
+        # a run folder without the flow's files: an error, never a compare that failed
+        (MISSING, cmd("flow/block/spec_check.py", "--run-dir", "{tmp}", "--json", "{new}/s.json"),
+         {}, r"No such file or directory: \S+"),
+    ],
+    "timing_spec": [
+        (MISSING, cmd("flow/block/timing_spec.py", "--spec", "{tmp}/none.yaml", "--out",
+                      "{new}/o"), {}, r"spec \S+ not found"),
+        (UNWRITABLE, cmd("flow/block/timing_spec.py", "--out", "{file}/o"), {}, r"cannot write"),
+        (OTHER, cmd("flow/block/timing_spec.py", "--spec", "{file}", "--out", "{new}/o"), {},
+         r"spec \S+/afile: "),
+    ],
+    "lvs_context_cdl": [
+        (CELL, cmd("flow/lvs_context_cdl.py", "--cell", "nosuchcell", "--out", "{new}/c.cdl"), {},
+         r"schematic \S+/nosuchcell.cdl not found"),
+        (UNWRITABLE, cmd("flow/lvs_context_cdl.py", "--cell", "yb_inv_1", "--out",
+                         "{file}/c.cdl"), {}, r"cannot write"),
+    ],
+    # the planted-fault scripts: their work folders are fixed under build/planted; a case
+    # that cannot be made is an error (exit 2), never a fault caught (exit 0) or missed (1)
+    "structure_faults": [
+        (CELL, cmd("flow/structure_faults.py", "nbulay-shrunk", "--structure", "nosuchcell"), {},
+         r"flat GDS \S+/nosuchcell.gds not found"),
+        (OTHER, cmd("flow/structure_faults.py", "nosuchfault", "--structure", "yb_ring_iso"), {},
+         r"invalid choice: 'nosuchfault'"),
+    ] + kit_cases(cmd("flow/structure_faults.py", "nbulay-shrunk", "--structure", "yb_ring_iso")),
+    "planted": [
+        (CELL, cmd("flow/planted.py", "drc-spacing", "--cell", "nosuchcell"), {},
+         r"flat GDS \S+/ctx_nosuchcell.gds not found"),
+        (OTHER, cmd("flow/planted.py", "nosuchfault"), {}, r"invalid choice: 'nosuchfault'"),
+    ] + kit_cases(cmd("flow/planted.py", "drc-spacing", "--cell", "yb_inv_1")),
+    "sensor_layout_faults": [
+        (CELL, cmd("flow/sensor_layout_faults.py", "latch-cut", "--sensor", "nosuchcell"), {},
+         r"invalid choice: 'nosuchcell'"),
+        (OTHER, cmd("flow/sensor_layout_faults.py", "nosuchfault", "--sensor", "yb_bbics_n"), {},
+         r"invalid choice: 'nosuchfault'"),
+    ] + kit_cases(cmd("flow/sensor_layout_faults.py", "latch-cut", "--sensor", "yb_bbics_n")),
+})

@@ -19,6 +19,9 @@ import common as C  # noqa: E402
 import characterize as CH  # noqa: E402
 import liberty_parse as lp  # noqa: E402
 
+# The re-simulation gate: every checked quantity within 10 % of its table entry.
+TOL = 0.10
+
 KIND = {'primary_power': 'power', 'primary_ground': 'ground', 'nwell': 'nwell', 'pwell': 'pwell'}
 
 
@@ -75,7 +78,7 @@ def main(argv=None):
     ap.add_argument('--arc', type=int, default=0)
     ap.add_argument('--i', type=int, default=3)
     ap.add_argument('--j', type=int, default=3)
-    ap.add_argument('--tol', type=float, default=0.10)
+    ap.add_argument('--tol', type=float, default=TOL)
     ap.add_argument('--work', default=None)
     a = ap.parse_args(argv)
     C.entry.check(kit=True, files=[('Liberty', a.lib), ('netlist', a.netlist)], scratch=[a.work])

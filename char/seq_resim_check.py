@@ -53,7 +53,7 @@ def main(argv=None):
     ap.add_argument('--corner', required=True, choices=sorted(C.CORNERS))
     ap.add_argument('--i', type=int, default=3)
     ap.add_argument('--j', type=int, default=3)
-    ap.add_argument('--tol', type=float, default=0.10)
+    ap.add_argument('--tol', type=float, default=resim_check.TOL)
     ap.add_argument('--work', default=None)
     a = ap.parse_args(argv)
     C.entry.check(kit=True, files=[('Liberty', a.lib), ('spec', a.spec), ('netlist', a.netlist)],

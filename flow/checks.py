@@ -4,6 +4,7 @@ Checks read what `make all` wrote under build/; cell lists come from cells.mk.
 """
 import json
 import re
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -62,8 +63,9 @@ def all_checks():
         c.append(("unit/" + t, "ctest --test-dir %s/cmake -R '^%s$' --output-on-failure" % (B, t)))
     # The KLayout read-back test fails (never skips) when its interpreter is missing.
     c.append(("fault/unit/geom_gds_klayout-no-python",
-              "! PYTHON_EXE=/nonexistent/python3 %s/cmake/tests/geom/geom_gds_klayout "
-              "tests/geom/klayout_readback.py %s/planted/geom_klayout" % (B, B)))
+              expect_exit(1, "FAIL, no interpreter",
+                          "PYTHON_EXE=/nonexistent/python3 %s/cmake/tests/geom/geom_gds_klayout "
+                          "tests/geom/klayout_readback.py %s/planted/geom_klayout" % (B, B))))
     c.append(("unit/catalog_matches_cells_mk",
               "test \"$(%s/cmake/yabis --list)\" = \"%s\"" % (B, " ".join(sorted(row)))))
     for t in sorted((ROOT / "tests" / "char").glob("test_*.py")):
@@ -131,7 +133,7 @@ def all_checks():
     # >= 0, design limits; those gates at and past their limits); the run fails unless its LVS
     # also catches a planted fault (two nets of the netlist swapped) and every value the flow
     # wrote and used equals flow/block/timing_spec.yaml (flow/checks_timing_spec.py).
-    c.append(("block/routed", "BLOCK_SKIP_KIT=1 NUM_CORES=2 "
+    c.append(("block/routed", "rm -f %s/block/block_check.md && BLOCK_SKIP_KIT=1 NUM_CORES=2 " % B +
               "BLOCK_REPORT=%s/block/block_check.md "
               "bash flow/block/run.sh" % B))
     # Planted faults: each must be caught by its check.
@@ -141,8 +143,9 @@ def all_checks():
     faults += [("lvs-cut --net " + output_of(cell), cell) for cell in logic + seq if has_arcs(cell)]
     faults += [("lib-halved", cell) for cell in seq[:1]] + [("via1-block --pin Q", cell) for cell in seq[:1]]
     # LVS compares device sizes exactly: one device a grid step (5 nm) off either way fails
-    faults += [("lvs-size --param %s --delta-um %s" % (p, d), first)
-               for p in ("W", "L") for d in ("0.005", "-0.005")]
+    grid = checks_cell_limits.GRID_NM / 1000.0
+    faults += [("lvs-size --param %s --delta-um %g" % (p, d), first)
+               for p in ("W", "L") for d in (grid, -grid)]
     for pair in mk.get("SWAP_PAIRS", []):
         cell, inputs = pair.split("=")
         faults.append(("lvs-swap --swap " + inputs, cell))
@@ -164,10 +167,20 @@ def all_checks():
 def release_checks():
     """GAPS.md is a table that tools.gaps reads; `make release` is cut only from an empty one."""
     g = "tests/cases/gaps/"
+    # make exits 2 on any failed recipe: the refusal is told by gaps.py's own line
     return [("unit/gaps_table", "%s flow/gaps.py" % PY),
             ("gate/release/gaps-empty", "make -s release GAPS=%sempty.md" % g),
-            ("gate/release/gaps-one-row", "! make -s release GAPS=%sone_row.md" % g),
-            ("gate/release/gaps-no-table", "! make -s release GAPS=%sno_table.md" % g)]
+            ("gate/release/gaps-one-row", expect_exit(2, "release refused: GAPS.md holds 1 row",
+                                                      "make -s release GAPS=%sone_row.md" % g)),
+            ("gate/release/gaps-no-table", expect_exit(2, "gaps.py: error: %sno_table.md: no table"
+                                                       % g, "make -s release GAPS=%sno_table.md" % g))]
+
+
+def expect_exit(code, text, cmd):
+    """A shell check that passes only when cmd exits with `code` and prints `text`: a failing
+    case must fail for its own reason, not because a file or a tool is missing."""
+    return ("out=$(%s 2>&1); rc=$?; printf '%%s\\n' \"$out\"; test $rc -eq %d && "
+            "printf '%%s\\n' \"$out\" | grep -qF %s" % (cmd, code, shlex.quote(text)))
 
 
 def sensor_checks():

@@ -2,21 +2,36 @@
 committed Liberty digits. Each case is a check: at the limit it must pass, past it the gate
 must fail for the planted reason (flow/gate_cases.py)."""
 
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "char"))
+sys.path.insert(0, str(ROOT / "flow"))
+import dc_check  # noqa: E402
+import drc_limit_rules  # noqa: E402
+import resim_check  # noqa: E402
+
 PY = "$PYTHON_EXE"
 W = "build/gate_cases"
+GRID_NM = round(drc_limit_rules.grid_um() * 1000)  # the smallest step past a geometric limit
 
 # Re-simulation (10 %): char/checker quantity -> name; cells: one combinational, one flip-flop
 # (seq_resim_check's clk->Q arc, section 0, the first table group of each quantity).
 RESIM_QUANTITIES = {"cell_rise": "delay-rise", "cell_fall": "delay-fall",
                     "rise_transition": "transition-rise", "fall_transition": "transition-fall"}
 RESIM_CELLS = ("yb_inv_1", "yb_dffq_1")
-RESIM_OFFSETS = ((0.09, "pass"), (-0.09, "pass"), (0.11, "fail"), (-0.11, "fail"))
+RESIM_MARGIN = 0.01  # the cases sit 1 % of the table value inside and outside the tolerance
+RESIM_OFFSETS = tuple((sign * (resim_check.TOL + m), expect) for m, expect in
+                      ((-RESIM_MARGIN, "pass"), (RESIM_MARGIN, "fail")) for sign in (1, -1))
 SLOT_STRUCTURE = "yb_chains_iso"
 LEF_PIN = ("yb_inv_1", "A")
-LEF_MOVES = ((5, 0), (-5, 0), (0, 5), (0, -5))  # nm
+LEF_MOVES = ((GRID_NM, 0), (-GRID_NM, 0), (0, GRID_NM), (0, -GRID_NM))  # nm
 DC_CELL = "yb_fill_1"
 DC_PAIRS = ("VDD,VSS", "VNW,VPW")
-DC_LEAKS = ((0.9, "pass"), (1.1, "fail"))  # nA against the 1 nA limit
+DC_MARGIN = 0.1  # the planted leak sits 10 % of the limit under and over it
+DC_LEAKS = tuple((dc_check.LIMIT_A * 1e9 * (1 + m), expect) for m, expect in
+                 ((-DC_MARGIN, "pass"), (DC_MARGIN, "fail")))  # nA
 
 
 def pct(offset):
@@ -38,19 +53,20 @@ def resim_checks():
 def slot_checks():
     s = SLOT_STRUCTURE
     return [("gate/slot/%s/%s+%dnm" % (s, side, nm),
-             "%s flow/gate_slot.py --structure %s --side %s --over-nm %d --expect %s --work %s/slot"
-             % (PY, s, side, nm, expect, W))
-            for side in ("width", "depth") for nm, expect in ((0, "pass"), (5, "fail"))]
+             "%s flow/gate_slot.py --structure %s --side %s --over-nm %d --expect %s "
+             "--work %s/slot/%s_%d" % (PY, s, side, nm, expect, W, side, nm))
+            for side in ("width", "depth") for nm, expect in ((0, "pass"), (GRID_NM, "fail"))]
 
 
 def lef_checks():
     cell, pin = LEF_PIN
     cmd = ("%s flow/gate_lef_pin.py --cell %s --pin %s --dx-nm %%d --dy-nm %%d --expect %%s "
-           "--work %s/lef" % (PY, cell, pin, W))
-    c = [("gate/lef-pin/%s/%s/on-shape" % (cell, pin), cmd % (0, 0, "pass"))]
+           "--work %s/lef/%%s" % (PY, cell, pin, W))
+    c = [("gate/lef-pin/%s/%s/on-shape" % (cell, pin), cmd % (0, 0, "pass", "on-shape"))]
     for dx, dy in LEF_MOVES:
         axis, nm = ("x", dx) if dx else ("y", dy)
-        c.append(("gate/lef-pin/%s/%s/%s%+dnm" % (cell, pin, axis, nm), cmd % (dx, dy, "fail")))
+        tag = "%s%+dnm" % (axis, nm)
+        c.append(("gate/lef-pin/%s/%s/%s" % (cell, pin, tag), cmd % (dx, dy, "fail", tag)))
     return c
 
 

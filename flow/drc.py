@@ -81,8 +81,9 @@ def main():
         result.update(errors_total=None, per_rule={},
                       error="expected one *_full.lyrdb, found %d" % len(dbs))
         flowenv.write_json(run / "drc_result.json", result)
-        print("DRC %s: FAIL (no result database; see %s)" % (a.top, run / "run_drc.out"))
-        return 1
+        # no report: the tool made no verdict, so this is an error, never a found fault
+        print("DRC %s: ERROR (no result database; see %s)" % (a.top, run / "run_drc.out"))
+        return entry.EXIT_ERROR
     per_rule = count_items(dbs[0])
     total = sum(per_rule.values())
     result.update(errors_total=total, per_rule=per_rule, lyrdb=str(dbs[0]))

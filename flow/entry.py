@@ -8,19 +8,23 @@ An entry point checks what it was given right after parsing its arguments, befor
 run() turns the expected errors (Error, OSError, ValueError, KeyError, a failed subprocess,
 RuntimeError from KLayout or ngspice, SystemExit with a message) into one line
 '<script>: error: ...' on stderr and exit 2, after removing each output that check() saw did not
-exist yet. A bug of ours (TypeError, AttributeError, ...) keeps its traceback.
+exist yet. A bug of ours (TypeError, AttributeError, ...) keeps its traceback and exits 3.
 """
 import argparse
 import os
 import shutil
 import subprocess
 import sys
+import traceback
 from pathlib import Path
 
 EXIT_ERROR = 2
 # A check that ran and found a fault exits 1: a planted fault counts as caught only then, never
 # on EXIT_ERROR (a damage that broke the input would otherwise pass for a caught fault).
 EXIT_FAILED = 1
+# A bug of ours (an unexpected exception) keeps its traceback but not Python's exit 1, which
+# would read as a check's verdict.
+EXIT_CRASH = 3
 
 
 def found_fault(rc):
@@ -88,6 +92,9 @@ def run(main, *args):
         raise
     except (Error,) + EXPECTED as e:
         fail(describe(e))
+    except Exception:  # noqa: BLE001
+        traceback.print_exc()
+        sys.exit(EXIT_CRASH)
     sys.exit(rc)
 
 

@@ -100,6 +100,7 @@ def main():
               "lvsdb": str(lvsdb)}
     problems = []
     circuits = read_lvsdb(lvsdb) if lvsdb.is_file() else None
+    lvsdb_missing = circuits is None
     if circuits is None:
         problems.append("no lvsdb / no cross-reference (see %s)" % (run / "run_lvs.out"))
         circuits = []
@@ -129,9 +130,13 @@ def main():
     result["problems"] = problems
     result["status"] = "Match" if not problems else "Fail"
     flowenv.write_json(run / "lvs_result.json", result)
+    if lvsdb_missing:
+        # the tool died or could not read its input: no comparison was made, so no verdict
+        print("LVS %s: ERROR (%s)" % (a.top, problems[0]))
+        return entry.EXIT_ERROR
     if problems:
         print("LVS %s: FAIL (%s)" % (a.top, "; ".join(problems[:4])))
-        return 1
+        return entry.EXIT_FAILED
     c = [c for c in circuits if c["layout"] == a.top][0]
     print("LVS %s: Match (%d devices)" % (a.top, sum(c["devices_layout"].values())))
     return 0

@@ -10,6 +10,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+import entry  # noqa: E402
+
 SUPPLIES = {"VDD", "VSS"}
 
 
@@ -51,8 +54,9 @@ def main():
     rc = subprocess.call([sys.executable, str(ROOT / "flow" / "lvs.py"), "--gds", a.gds,
                           "--top", a.top, "--netlist", str(bad), "--run-dir", str(work / "lvs")],
                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    print("%s: routed-block LVS with %s" % ("CAUGHT" if rc != 0 else "MISSED", desc))
-    return 0 if rc != 0 else 1
+    caught = entry.found_fault(rc)  # LVS ran and found the swap (not: could not run)
+    print("%s: routed-block LVS with %s" % ("CAUGHT" if caught else "MISSED", desc))
+    return 0 if caught else 1
 
 
 if __name__ == "__main__":

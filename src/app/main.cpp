@@ -215,7 +215,8 @@ int main(int argc, char** argv) {
     if (staging) staging->abandon();
     return fail(e.code, e.what());
   } catch (const std::exception& e) {
+    // an output folder that cannot be made or written: bad set-up, the suite's input error (2)
     if (staging) staging->abandon();
-    return fail(1, e.what());
+    return fail(2, e.what());
   }
 }

@@ -92,6 +92,7 @@ def test_found_fault():
     expect(entry.found_fault(entry.EXIT_FAILED), "found_fault: a check's fail (exit 1) is a caught fault")
     expect(not entry.found_fault(entry.EXIT_ERROR), "found_fault: the guard's input error is not")
     expect(not entry.found_fault(0), "found_fault: a pass is not")
+    expect(not entry.found_fault(entry.EXIT_CRASH), "found_fault: a crash of ours is not")
 
 
 def test_run_kinds():
@@ -106,7 +107,8 @@ def test_run_kinds():
     expect(rc == 2 and len(err.splitlines()) == 1 and "--gds" in err,
            "run: an argparse error is one line (no usage)")
     rc, _, err = py("import entry\ndef main():\n    return None + 1\nentry.run(main)")
-    expect(rc == 1 and "Traceback" in err, "run: a bug of ours (TypeError) keeps its traceback")
+    expect(rc == entry.EXIT_CRASH and "Traceback" in err,
+           "run: a bug of ours (TypeError) keeps its traceback, exit 3 (never a verdict's 1)")
 
 
 def test_kit(tmp):

@@ -1,12 +1,14 @@
 """The committed reports against what this run measured (run after every other check:
 names start with report/).
 
-report/structures, report/sensor_layout, report/block regenerate their report into
-build/reports_ci/ from the results the suite's checks wrote and compare it with the committed
-one number by number (flow/report_compare.py, tolerances in flow/report_rules.py). The
-planted cases (gate/report/*: at a tolerance, must pass; fault/report/*: just past it, or a
-changed verdict, a row missing or extra, a heavy row without its provenance: must fail) run
-the same comparison on a changed copy of the committed report, so they need no build.
+report/structures, report/sensor_layout regenerate their report into build/reports_ci/ from
+the results the suite's checks wrote; report/block takes the one block/routed wrote, once
+flow/report_block_run.py has shown it is that run's. Each is compared with the committed one
+number by number (flow/report_compare.py: exit 1 on a mismatch, 2 on a missing input;
+tolerances in flow/report_rules.py). The planted cases (gate/report/*: at a tolerance, must
+pass; fault/report/*: just past it, or a changed verdict, a row missing or extra, a heavy row
+without its provenance, a block report of another run: must fail for that alone) run the same
+comparison on a changed copy of the committed report, so they need no build.
 """
 PY = "$PYTHON_EXE"
 B = "build"
@@ -23,7 +25,7 @@ PLANTS = {
     "block": {"exact": ("^yb_buf_1$", "count"), "slack": ("slack, slow", "value"),
               "text": ("^LVS", "verdict", "FAIL: planted"), "row": "^yb_nand2_1$"},
 }
-HEAVY_ROWS = ("structures", "sensor_layout")  # flow/block/report.py writes no made-by notes (yet)
+HEAVY_ROWS = ("structures", "sensor_layout", "block")  # reports whose rows carry made-by notes
 
 
 def regenerate():
@@ -42,8 +44,10 @@ def regenerate():
         "--out %s/sensor_layout.md" % (PY, SD, OUT, PY, OUT, B, SD, SD, SD, OUT))
     return {"structures": (structures, OUT + "/structures.md"),
             "sensor_layout": (sensor, OUT + "/sensor_layout.md"),
-            # block/routed writes it (BLOCK_REPORT in flow/checks.py)
-            "block": ("true", B + "/block/block_check.md")}
+            # block/routed writes it (BLOCK_REPORT in flow/checks.py) and deletes it first: a
+            # report missing is an error, one of another run than the summary beside it fails
+            "block": ("%s flow/report_block_run.py %s/block/block_check.md --block-dir %s/block"
+                      % (PY, B, B), B + "/block/block_check.md")}
 
 
 def planted(report):
@@ -78,6 +82,13 @@ def planted(report):
         for case in ("unmarked", "wrong-target"):
             c.append(("fault/report/%s/heavy-%s" % (report, case),
                       base + " --heavy %s --expect fail" % case + work("heavy-" + case)))
+    if report == "block":
+        # the stale-report guard of report/block: same minute passes; a minute either way fails;
+        # no report is an input error (exit 2, one line), never a comparison that ran
+        for case, expect in (("same", "pass"), ("earlier", "fail"), ("later", "fail"),
+                             ("missing", "error")):
+            c.append(("%s/report/block/run-%s" % ("gate" if expect == "pass" else "fault", case),
+                      base + " --block-run %s --expect %s" % (case, expect) + work("run-" + case)))
     return c
 
 

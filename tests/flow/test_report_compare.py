@@ -235,6 +235,115 @@ for heavy in (True, False):
           sum(1 for r in counts if r.provenance) == (2 if heavy else 0),
           "heavy=%s: flag counts at tt, ss without made-by, at ff with it" % heavy)
 
+# --- a planted case counts only for its own change (flow/report_plant_proof.py)
+import subprocess  # noqa: E402
+import report_block_run  # noqa: E402
+import report_plant as RP  # noqa: E402
+import report_plant_proof as PP  # noqa: E402
+
+R.REPORTS["unit"] = R.Report([R.Rule(r"^Ring", r"nominal", None, None, "sim")], [r"^Run time"])
+line = next(r.line for r in P.parse(base) if r.table and "-40" in r.key)
+for after, how, ok, what in (
+        (rep(f="1268"), "+at", True, "sim +1 unit read back is +at"),
+        (rep(f="1266"), "-at", True, "sim -1 unit read back is -at"),
+        (rep(f="1269"), "+past", True, "sim +2 units read back is +past"),
+        (rep(f="1269"), "+at", False, "a +at case 2 units off (past its target) is refused"),
+        (rep(f="1266"), "+at", False, "a +at case on the other side is refused"),
+        (rep(f="1267.5"), "+at", False, "a +at case half a unit off, printed finer, is refused"),
+        (rep(f="1268", s="27.99"), "+at", False, "a +at case that moved a second number is refused"),
+        (rep(), "+at", False, "a sim +at case that moved nothing is refused")):
+    why = PP.position("unit", base, after, line, how, "nominal")
+    check((not why) == ok, "%s (%s)" % (what, why or "holds"))
+check(not PP.position("unit", base, base, line, "+at", "size (µm)"),
+      "an exact +at case is the number unchanged (tolerance 0)")
+check(PP.position("unit", base, rep(s="27.99"), line, "+at", "size (µm)") != "",
+      "an exact +at case moved one unit is refused")
+broken, _, _ = RC.compare("unit", rep(v="No | Match"), base)
+fine, _, _ = RC.compare("unit", rep(v="**FAIL**"), base)
+want = [(line, "text differs: committed '**FAIL**', regenerated")]
+check(broken and PP.one_each(broken, want) and not PP.one_each(fine, want),
+      "a plant that broke the table (%s) is refused; the verdict changed alone counts" % broken[:1])
+two, _, _ = RC.compare("unit", rep(f="1269", s="27.99"), base)
+check(PP.one_each(two, [(line, "committed 1269, regenerated 1267")]) != "",
+      "a plant that fails for two problems is refused (%s)" % two)
+del R.REPORTS["unit"]
+
+# the whole case, through report_plant.py: the comparison's verdict alone is not enough
+plants = []  # each case its own work folder
+
+
+def plant(name, *args):
+    plants.append(work / "plant" / str(len(plants)))
+    return RP.main([name, str(ROOT / "reports" / (name + ".md")), "--work", str(plants[-1])]
+                   + list(args))
+
+
+check(plant("structures", "--row", "^yb_shiftreg$", "--column", "lvs", "--text", "No | Match",
+            "--expect", "fail") == 1,
+      "report_plant: a text plant with a '|' (columns differ) is refused though the comparison failed")
+check(plant("structures", "--row", "^yb_shiftreg$", "--column", "lvs", "--text", "NoMatch",
+            "--expect", "fail") == 0, "report_plant: the verdict text changed alone counts")
+real_shift = RP.shift_number
+
+
+def half_shift(*args):
+    """The planter moves the number by half its tolerance: inside it, not at it."""
+    tolerance = R.tolerance
+    R.tolerance = lambda k, a, b: tolerance(k, a, b) / 2
+    try:
+        return real_shift(*args)
+    finally:
+        R.tolerance = tolerance
+
+
+RP.shift_number = half_shift
+rc = plant("block", "--row", "slack, slow", "--column", "value", "--shift=+at", "--expect", "pass")
+RP.shift_number = real_shift
+d = plants[-1]
+inside, _, _ = RC.compare("block", (d / "committed.md").read_text(), (d / "regenerated.md").read_text())
+check(rc == 1 and not inside,
+      "report_plant: a +at slack case half the tolerance off is refused, though the comparison "
+      "passes it (rc %d, %s)" % (rc, inside[:1]))
+check(plant("block", "--row", "slack, slow", "--column", "value", "--shift=+at", "--expect", "pass") == 0,
+      "report_plant: the +at slack case at its tolerance counts")
+check(plant("block", "--heavy", "unmarked", "--expect", "fail") == 0,
+      "report_plant: block rows without their made-by fail, one problem each")
+
+# exit codes as the suite sees them: 1 a mismatch, 2 an input missing (one line)
+def exit_of(script, *args):
+    p = subprocess.run([sys.executable, str(ROOT / "flow" / script)] + [str(x) for x in args],
+                       capture_output=True, text=True)
+    return p.returncode, p.stderr.strip().splitlines()
+
+
+blk = ROOT / "reports" / "block.md"
+(work / "block_off.md").write_text(blk.read_text().replace("| yb_buf_1 |", "| yb_buf_1x |", 1))
+for args, want, what in (((blk, blk), 0, "a report against itself: exit 0"),
+                         ((blk, work / "block_off.md"), 1, "a mismatch: exit 1"),
+                         ((blk, work / "nope.md"), 2, "a regenerated report missing: exit 2"),
+                         ((work / "nope.md", blk), 2, "a committed report missing: exit 2")):
+    rc, err = exit_of("report_compare.py", "block", *args)
+    check(rc == want and (len(err) == 1 if want == 2 else not err),
+          "report_compare %s (rc %d, stderr %s)" % (what, rc, err))
+
+# the block report must be of the run whose summary lies beside it
+date, design = report_block_run.stamp(blk.read_text(), "reports/block.md")
+runs = work / "block_runs"
+(runs / design).mkdir(parents=True)
+for stamp_, want, what in ((date, 0, "the same run's summary: exit 0"),
+                           (date[:-1] + str((int(date[-1]) + 1) % 10), 1,
+                            "a summary a minute off (another run): exit 1")):
+    (runs / design / "summary.json").write_text(json.dumps({"date": stamp_, "design": design}))
+    rc, err = exit_of("report_block_run.py", blk, "--block-dir", runs)
+    check(rc == want and not err, "report_block_run: %s (rc %d, %s)" % (what, rc, err))
+(work / "nostamp.md").write_text("# Routed block\n")
+for args, what in (((work / "nope.md",), "no block report"), ((work / "nostamp.md",), "no run stamp"),
+                   ((blk, "--block-dir", work / "nope"), "no run folder")):
+    rc, err = exit_of("report_block_run.py", *args, *(() if "--block-dir" in args else
+                                                        ("--block-dir", runs)))
+    check(rc == 2 and len(err) == 1, "report_block_run: %s is an error in one line (rc %d, %s)"
+          % (what, rc, err))
+
 if FAILS:
     print("%d check(s) failed" % len(FAILS))
     sys.exit(1)

@@ -14,7 +14,9 @@ Two decks (VDD 1.2 V at every corner, as the sensors were calibrated; VBN = 0, V
          The PMOS-side pulse 5 ns later, out of the NWell into C0N2: FLAG_P_SIDE must rise
          within 20 ns and stay set, FLAG_N_SIDE stay low. RESET 80 ns after it: both flags
          below 10 % VDD. Then every chain input toggles, 100 input edges in 10 ns (all in
-         phase, the well's worst case): both flags must stay below VDD/2.
+         phase, the well's worst case): both flags must stay below VDD/2, over at least
+         limits.NOISE_EDGES_MIN input edges counted in the simulated inputs (VDD/2 crossings,
+         all chains summed).
   sleep  SLEEP high, RESET 0-1 ns, both pulses at 3 ns: both flags must stay below VDD/2.
 The victims and the wells are found in the extracted netlist by connectivity (C0N1 = drain
 of the devices gated by IN0, C0N2 = drain of those gated by C0N1, VPW / VNW = their bulks),
@@ -37,6 +39,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "sensor"))
 import common as C  # noqa: E402
 import fault  # noqa: E402
+import input_edges  # noqa: E402
 import limits  # noqa: E402
 import well_junctions  # noqa: E402
 
@@ -163,7 +166,8 @@ def deck(a, body, ports, mode):
         L.append(fault.source_line("IFAULTP", "VNW", "C0N2", ipk_p, T_FAULT_N))
         tstop = T_END_SLEEP
     L += ["* yb_monitored, extracted, inlined"] + body
-    sv = ["FLAG_N_SIDE", "FLAG_P_SIDE", "VPW", "VNW", "C0N1", "C0N2", "IN0", "OUT0"]
+    # every chain input: the switching gate counts the edges they made (judge_awake)
+    sv = ["FLAG_N_SIDE", "FLAG_P_SIDE", "VPW", "VNW", "C0N1", "C0N2", "OUT0"] + ins
     L += [".control", "set filetype=binary", "save %s i(VDD)" % " ".join("v(%s)" % s for s in sv),
           "tran %s %g" % (STEP, tstop), "write out.raw", ".endc", ".end"]
     return "\n".join(L) + "\n", ipk_n, ipk_p
@@ -234,17 +238,22 @@ def judge_awake(d, ipk_n, ipk_p, lim):
                 "it, level %.4f V)" % (cl, lo)))
     sw = t >= T_SWITCH
     mx = float(max(fn[sw].max(), fp[sw].max()))
-    n_edges = 10 * SWITCH_EDGES
+    # the input edges the simulation made while the flags are judged: VDD/2 crossings of
+    # every chain input the deck saved (all of them), summed over the chains
+    ins = sorted((k[2:-1].upper() for k in d if re.fullmatch(r"v\(in\d+\)", k)), key=lambda p: int(p[2:]))
+    each = input_edges.per_input(d, ins, VDD / 2, sw)
+    n_edges = sum(each.values())
     out0 = d["v(out0)"][sw]
     toggles = int(np.sum(np.abs(np.diff((out0 > VDD / 2).astype(int)))))
-    res.update({"switching_input_edges": n_edges, "switching_out0_edges": toggles,
+    res.update({"switching_input_edges": n_edges, "switching_input_edges_each": each,
+                "switching_out0_edges": toggles,
                 "switching_flag_max_v": mx,
                 "switching_vpw_mv": float(1e3 * np.ptp(d["v(vpw)"][sw])),
                 "switching_vnw_mv": float(1e3 * np.ptp(d["v(vnw)"][sw]))})
     out.append(("chains_switch", toggles == lim["out0_edges"],
                 "chains switch: OUT0 made %d of %d edges" % (toggles, lim["out0_edges"])))
     out.append(("switching_clear", n_edges >= lim["min_edges"] and mx < hi,
-                "no flag while all chains switch (%d input edges, at least %d; flags max %.4f V, "
+                "no flag while all chains switch (%d input edges simulated, at least %d; flags max %.4f V, "
                 "level %.4f V, VPW moved %.1f mV, VNW %.1f mV)" % (n_edges, lim["min_edges"], mx, hi,
                                                                    res["switching_vpw_mv"],
                                                                    res["switching_vnw_mv"])))

@@ -207,7 +207,10 @@ def sensor_checks():
           ("fault/sensor/report_table_edited", ef + "check_report.py --plant-edit"),
           ("fault/sensor/flag_sets_y_half", ef + "check_flag_sets.py --y-scale 0.5" + TT + J),
           ("fault/sensor/calib_table_shifted", ef + "check_calib_edges.py --plant-scale 1.1" + J),
-          ("fault/sensor/switching_y_large", ef + "check_noise.py --y-scale 2.5" + TT + J)]
+          ("fault/sensor/switching_y_large", ef + "check_noise.py --y-scale 2.5" + TT + J),
+          # the chains' stimulus 2 edges short of limits.NOISE_EDGES_MIN: the counted edges fall short
+          ("fault/sensor/switching_edges_short", ef + "--reason 'flag clear over' check_noise.py --edges %d"
+           % (checks_sensor_limits.limits.NOISE_EDGES_MIN - 2) + TT + J)]
     # netlist damages (tests/sensor/plant_faults.py), each on a copy in its check's own
     # folder (the checks run side by side), against the check that must see it
     for side in ("n", "p"):

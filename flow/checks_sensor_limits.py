@@ -90,4 +90,10 @@ def checks():
                        ("monitored/awake", "monitored --deck awake " + MONITORED),
                        ("monitored/sleep", "monitored --deck sleep " + MONITORED)):
         c.append(("fault/sensor/gate-stale/" + name, stale + args + " --plant-stale --jobs 1"))
+    # planted: the block's 10 chains toggle 2 edges fewer each (80 input edges, not 100; the
+    # PULSE stimulus makes whole periods); the switching gate counts the simulated edges, so
+    # its nominal case must fail
+    c.append(("fault/sensor/monitored_edges_short", (EF % "nominal limits, switching_clear")
+              + "limit_cases.py monitored --deck awake %s --plant-switch-edges %d --jobs 1"
+              % (MONITORED, limits.NOISE_EDGES_MIN // 10 - 2)))
     return c

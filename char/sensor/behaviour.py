@@ -7,10 +7,12 @@ import numpy as np
 
 import bench
 import calib
+import input_edges
 
 NOISE_PERIOD = 500e-12   # input period of every chain: an edge every 250 ps, about the
                          # 10-stage chain's own delay, so edges travel the chains back to back
 NOISE_EDGES = 100
+CHAINS = 10              # the monitored block's chains, IN0..IN9 (bench.deck drives them all)
 
 
 def _mean_after(t, v, t0):
@@ -22,21 +24,26 @@ def noise(side, corner, temp, X, Y, edges=NOISE_EDGES, period=NOISE_PERIOD, **kw
     """All 10 chains toggle `edges` times, no fault: flag must stay clear.
 
     Returns flag_max (V), well peak deviation from its quiet value (V), block average supply
-    current while switching (A), number of input edges simulated.
+    current while switching (A), and the input edges the simulation made over the window the
+    flag is judged in (crossings of VDD/2, input_edges.py): 'edges' the fewest of any chain
+    input (every chain made at least that many; the gate's count), 'edges_each' per input.
     """
     t_start = bench.T_RESET + 1e-9
     t_end = t_start + edges * period / 2
+    ins = ['IN%d' % k for k in range(CHAINS)]
     r = bench.run(bench.deck(side, corner, temp, X, Y, tstop=t_end + 2e-9, tstep=10e-12,
                              inputs=bench.toggle_inputs(period, edges, t_start),
-                             saves=['FLAG', calib.WELL[side]], **kw))
+                             saves=['FLAG', calib.WELL[side]] + ins, **kw))
     t = r['time']
     w = r['v(%s)' % calib.WELL[side].lower()]
     quiet = w[t <= t_start][-1]
     m = t >= t_start
-    return {'flag_max': float(r['v(flag)'][t > bench.T_RESET + 0.2e-9].max()),
+    judged = t > bench.T_RESET + 0.2e-9
+    each = input_edges.per_input(r, ins, bench.VDD / 2, judged)
+    return {'flag_max': float(r['v(flag)'][judged].max()),
             'well_dev': float(np.abs(w[m] - quiet).max()),
             'i_block': -_mean_after(t[m & (t <= t_end)], r['i(vdd)'][m & (t <= t_end)], t_start),
-            'edges': edges}
+            'edges': min(each.values()), 'edges_each': [each[k] for k in ins]}
 
 
 RESET_AFTER = 80e-9     # reset this long after the fault: the well has returned to its tie

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """No fault, all 10 chains toggling at full speed for >= limits.NOISE_EDGES_MIN (100) input
 edges: the flag stays clear (below limits.FLAG_LEVEL, 50 % VDD) from the end of reset to the
-end of the run."""
+end of the run. The edges are those the simulation made (behaviour.noise counts each chain
+input's crossings of VDD/2 over that window; the gate takes the fewest of any input), so
+--edges below the limit (the planted fault fault/sensor/switching_edges_short) fails."""
 from concurrent.futures import ThreadPoolExecutor
 
 import _common as C
@@ -14,8 +16,8 @@ def judge(r, level=limits.FLAG_LEVEL, min_edges=limits.NOISE_EDGES_MIN):
     """(ok, what) of one switching run; level a fraction of VDD (the limit cases move both)."""
     lv = level * bench.VDD
     return (r['edges'] >= min_edges and r['flag_max'] < lv,
-            'flag clear over %d edges (at least %d; flag max %.4f V, level %.4f V, well moved %.1f mV)'
-            % (r['edges'], min_edges, r['flag_max'], lv, r['well_dev'] * 1e3))
+            'flag clear over %d edges of every chain input, simulated (at least %d; flag max %.4f V, '
+            'level %.4f V, well moved %.1f mV)' % (r['edges'], min_edges, r['flag_max'], lv, r['well_dev'] * 1e3))
 
 
 def main():

@@ -28,6 +28,8 @@ exit 0 only if every case went as expected):
 --plant-stale (the multi-case modes' planted fault): every case is judged with the nominal
 limit (the committed table) instead of the moved one, as a gate that ignored its limit would
 be; the 'outside' cases then pass and the run must fail.
+--plant-switch-edges N (monitored awake): every chain input toggles N times, not
+monitored_sim.SWITCH_EDGES; the nominal switching gate, counting the simulated edges, must fail.
 """
 import argparse
 import csv
@@ -215,8 +217,9 @@ def noise(a):
     for name, level, edges, want in (
             ('level %.1f mV above the flag max' % (LEVEL_MARGIN_V * 1e3), lv + LEVEL_MARGIN_V, r['edges'], True),
             ('level %.1f mV below the flag max' % (LEVEL_MARGIN_V * 1e3), lv - LEVEL_MARGIN_V, r['edges'], False),
-            ('at least as many edges as run', limits.FLAG_LEVEL * bench.VDD, r['edges'], True),
-            ('one edge more than run', limits.FLAG_LEVEL * bench.VDD, r['edges'] + 1, False)):
+            # the edge limit placed on the count the simulation made (behaviour.noise measures it)
+            ('at least the %d edges measured' % r['edges'], limits.FLAG_LEVEL * bench.VDD, r['edges'], True),
+            ('one edge more than measured', limits.FLAG_LEVEL * bench.VDD, r['edges'] + 1, False)):
         ok, what = check_noise.judge(r, moved(level / bench.VDD, limits.FLAG_LEVEL),
                                      moved(edges, limits.NOISE_EDGES_MIN))
         expect_case(name, want, ok, what)
@@ -255,7 +258,9 @@ def monitored(a):
     sys.path.insert(0, os.path.join(C.ROOT, 'char'))
     import monitored_sim as M
     a.corner, a.temp, a.subckt = CORNER, TEMP, 'yb_monitored'
-    a.work = out_dir('monitored_%s' % a.deck)
+    a.work = out_dir('monitored_%s' % a.deck + ('_short%d' % a.plant_switch_edges if a.plant_switch_edges else ''))
+    if a.plant_switch_edges:     # planted: the chains' stimulus ends early (fewer edges per input)
+        M.SWITCH_EDGES = a.plant_switch_edges
     ports, body = M.prepare(a)
     d, ipk_n, ipk_p, _ = M.run(a, body, ports, a.deck)
     base = M.limits_default()
@@ -289,8 +294,9 @@ def monitored(a):
         cases += [('chains_switch', 'OUT0 edges expected as made (%d)' % n, {'out0_edges': n}, True),
                   ('chains_switch', 'one OUT0 edge more expected', {'out0_edges': n + 1}, False),
                   ('chains_switch', 'one OUT0 edge less expected', {'out0_edges': n - 1}, False),
-                  ('switching_clear', 'at least %d input edges required (as run)' % e, {'min_edges': e}, True),
-                  ('switching_clear', 'at least %d input edges required' % (e + 1), {'min_edges': e + 1}, False)]
+                  ('switching_clear', 'at least the %d input edges measured required' % e, {'min_edges': e}, True),
+                  ('switching_clear', 'at least %d input edges required (one more than measured)' % (e + 1),
+                   {'min_edges': e + 1}, False)]
     else:
         mx = res['sleep_flag_max_v']
         cases += [('sleep_low', 'flag level %.1f mV above the sleeping flags' % (m * 1e3), {'flag': mx + m}, True),
@@ -314,6 +320,9 @@ def main():
     ap.add_argument('--netlist')
     ap.add_argument('--gds')
     ap.add_argument('--plant-stale', action='store_true')
+    ap.add_argument('--plant-switch-edges', type=int, default=0,
+                    help='monitored: each chain input toggles this many times instead of '
+                    'monitored_sim.SWITCH_EDGES (the switching gate must see the shortfall)')
     a = ap.parse_args()
     global STALE
     STALE = a.plant_stale

@@ -94,9 +94,11 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   `views/lef_matches_gds/yb_monitored`, `slot/yb_monitored`, and
   `sim/structures/yb_monitored/<tt|ss>/<T>` (`char/monitored_sim.py`: the whole block extracted
   together: each calibrated pulse sets its own flag and not the other, RESET clears after each,
-  no flag over 100 input edges of all chains, SLEEP holds both flags low). Planted:
+  no flag over 100 input edges of all chains, counted in the simulated inputs, SLEEP holds
+  both flags low). Planted:
   `fault/monitor-cut/yb_monitored` (the VPW wire to the sensor cut: LVS and the re-extracted
-  bench must fail), `fault/nbulay-shrunk/yb_monitored` (DRC nmosi.b and LVS).
+  bench must fail), `fault/nbulay-shrunk/yb_monitored` (DRC nmosi.b and LVS),
+  `fault/sensor/monitored_edges_short` (8 edges per chain input: 80 counted, the switching gate fails).
 - Timing spec (`flow/block/timing_spec.yaml`, the one source): per corner the clock period
   (3.0 ns), input/output delays, clock uncertainty, `set_timing_derate -early/-late`, the design
   limits (max_transition, max_capacitance, max_fanout), the Liberty file and the RC (OpenRCX with
@@ -112,7 +114,9 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 - `sensor/*`: schematic-level proof of the bulk sensors (`tests/sensor`, design point and pulse
   table from `reports/sensor/`): pulse shape; CDL twin equals the simulated schematic; the pulse
   is the 50 % VDD threshold and the flag latches for it (tt/ss, -40/27/125 C); the committed
-  tt 27 C Ymin/Ymax are edges; flag clear over 100 edges of all chains switching; reset clears;
+  tt 27 C Ymin/Ymax are edges; flag clear over 100 edges of all chains switching (each chain
+  input's VDD/2 crossings counted in the simulation, `char/sensor/input_edges.py`; planted:
+  `fault/sensor/switching_edges_short`, 98 edges); reset clears;
   sleep current below awake and well ties; latch states hold 10 ms. `fault/sensor/*`: each
   with a planted fault that must be caught (sleep transistor's contact removed, latch inner
   node cut, bulk tie dropped, reset devices open, Y mis-scaled, table shifted, pulse too wide).
@@ -173,10 +177,10 @@ DRC, `char/sensor/limits.py` for the sensors, `flow/block/timing_spec.yaml` for 
 | sensor flag level, set and clear | 50 % VDD | 1 mV inside | 1 mV outside | `gate/sensor/flag-level/*` |
 | calibration edges (Ymin, Ymax) | 3 % | table 0.05 % inside the bisected edge and the 3 % bound | 0.05 % outside | `gate/sensor/calib-edges/n/*` |
 | pulse table amplitude | 3 % | 0.05 % inside both ends | 0.05 % outside | `gate/sensor/pulse-edge/n` |
-| switching: flag, edge count | 50 % VDD, 100 edges | 1 mV above the flag max; 100 | 1 mV below; 101 required | `gate/sensor/noise/n` |
+| switching: flag, edge count (simulated, fewest of any chain input) | 50 % VDD, 100 edges | 1 mV above the flag max; 100 (as measured) | 1 mV below; 101 required | `gate/sensor/noise/n` (planted: `fault/sensor/switching_edges_short`) |
 | sleep: current ratio, tie 10 mV, rail 10 % | as named | 1 % / 1 mV inside | 1 % / 1 mV outside | `gate/sensor/sleep/n` |
 | latch hold level | 50 % VDD | 1 mV inside | 1 mV outside | `gate/sensor/latch-hold/n` |
-| monitored block, awake (set window, levels, RESET, OUT0 edges, 100 input edges) and sleep | 20 ns, 50 %, 10 %, 10, 100 | window +1 %, levels 1 mV inside, 10 edges, 100 | -1 %, 1 mV outside, 9 or 11, 101 | `gate/sensor/monitored/*` (planted: `fault/sensor/gate-stale/*`) |
+| monitored block, awake (set window, levels, RESET, OUT0 edges, 100 input edges simulated, all chains summed) and sleep | 20 ns, 50 %, 10 %, 10, 100 | window +1 %, levels 1 mV inside, 10 edges, 100 (as measured) | -1 %, 1 mV outside, 9 or 11, 101 | `gate/sensor/monitored/*` (planted: `fault/sensor/gate-stale/*`, `fault/sensor/monitored_edges_short`) |
 | timing spec vs what the flow wrote | 0.00005 (half the 4th decimal of write_sdc) | derate, limit, RC scale +- 0.00005 | +- 0.0001 | `gate/spec/*`, `fault/spec/*` |
 | each corner on its own RC | exact pairing | the recorded run | slow and fast SPEFs swapped | `spec/block_timing`, `fault/spec/rc-swap` |
 | block setup / hold slack, design limits | >= 0 | worst slack - 1e-6 (limit = worst value + 1e-6) | + 1e-4 | inside `block/routed` (`flow/block/signoff.py`) |

@@ -143,7 +143,7 @@ def all_checks():
     faults += [("lvs-cut --net " + output_of(cell), cell) for cell in logic + seq if has_arcs(cell)]
     faults += [("lib-halved", cell) for cell in seq[:1]] + [("via1-block --pin Q", cell) for cell in seq[:1]]
     # LVS compares device sizes exactly: one device a grid step (5 nm) off either way fails
-    grid = checks_cell_limits.GRID_NM / 1000.0
+    grid = checks_cell_limits.grid_nm() / 1000.0
     faults += [("lvs-size --param %s --delta-um %g" % (p, d), first)
                for p in ("W", "L") for d in (grid, -grid)]
     for pair in mk.get("SWAP_PAIRS", []):

@@ -14,7 +14,13 @@ import resim_check  # noqa: E402
 
 PY = "$PYTHON_EXE"
 W = "build/gate_cases"
-GRID_NM = round(drc_limit_rules.grid_um() * 1000)  # the smallest step past a geometric limit
+
+
+def grid_nm():
+    """The smallest step past a geometric limit (the kit's grid; read when the checks are
+    built, so that importing the suite needs no kit)."""
+    return round(drc_limit_rules.grid_um() * 1000)
+
 
 # Re-simulation (10 %): char/checker quantity -> name; cells: one combinational, one flip-flop
 # (seq_resim_check's clk->Q arc, section 0, the first table group of each quantity).
@@ -26,7 +32,6 @@ RESIM_OFFSETS = tuple((sign * (resim_check.TOL + m), expect) for m, expect in
                       ((-RESIM_MARGIN, "pass"), (RESIM_MARGIN, "fail")) for sign in (1, -1))
 SLOT_STRUCTURE = "yb_chains_iso"
 LEF_PIN = ("yb_inv_1", "A")
-LEF_MOVES = ((GRID_NM, 0), (-GRID_NM, 0), (0, GRID_NM), (0, -GRID_NM))  # nm
 DC_CELL = "yb_fill_1"
 DC_PAIRS = ("VDD,VSS", "VNW,VPW")
 DC_MARGIN = 0.1  # the planted leak sits 10 % of the limit under and over it
@@ -55,7 +60,7 @@ def slot_checks():
     return [("gate/slot/%s/%s+%dnm" % (s, side, nm),
              "%s flow/gate_slot.py --structure %s --side %s --over-nm %d --expect %s "
              "--work %s/slot/%s_%d" % (PY, s, side, nm, expect, W, side, nm))
-            for side in ("width", "depth") for nm, expect in ((0, "pass"), (GRID_NM, "fail"))]
+            for side in ("width", "depth") for nm, expect in ((0, "pass"), (grid_nm(), "fail"))]
 
 
 def lef_checks():
@@ -63,7 +68,8 @@ def lef_checks():
     cmd = ("%s flow/gate_lef_pin.py --cell %s --pin %s --dx-nm %%d --dy-nm %%d --expect %%s "
            "--work %s/lef/%%s" % (PY, cell, pin, W))
     c = [("gate/lef-pin/%s/%s/on-shape" % (cell, pin), cmd % (0, 0, "pass", "on-shape"))]
-    for dx, dy in LEF_MOVES:
+    g = grid_nm()
+    for dx, dy in ((g, 0), (-g, 0), (0, g), (0, -g)):
         axis, nm = ("x", dx) if dx else ("y", dy)
         tag = "%s%+dnm" % (axis, nm)
         c.append(("gate/lef-pin/%s/%s/%s" % (cell, pin, tag), cmd % (dx, dy, "fail", tag)))

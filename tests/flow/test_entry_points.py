@@ -21,6 +21,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "flow"))
+import entry  # noqa: E402
 import entry_cases  # noqa: E402
 
 ERROR_LINE = re.compile(r"^\S+: error: ")
@@ -48,8 +50,9 @@ def fixtures(tmp):
 def judge(rc, out, err, pattern, leftovers):
     """Problems with one run (empty: the contract holds)."""
     problems = []
-    if rc == 0:
-        problems.append("exit 0")
+    if rc != entry.EXIT_ERROR:
+        # exit 1 is a check's "fault found"; bad input must never read as a verdict
+        problems.append("exit %d, not %d" % (rc, entry.EXIT_ERROR))
     if "Traceback" in out + err:
         problems.append("a traceback")
     lines = [ln for ln in err.splitlines() if ln.strip()]
@@ -114,7 +117,7 @@ PLANTS = {
                  "sys.stderr.write('p: error: bad input\\n'); sys.exit(2)", False),
     "wrong-error": ("sys.stderr.write('p: error: something else\\n'); sys.exit(2)", False),
     "one-line": ("sys.stderr.write('p: error: bad input\\n'); sys.exit(2)", True),
-    "exit-one": ("sys.stderr.write('p: error: bad input\\n'); sys.exit(1)", True),
+    "exit-one": ("sys.stderr.write('p: error: bad input\\n'); sys.exit(1)", False),
 }
 
 

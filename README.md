@@ -107,7 +107,8 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   every value the flow wrote and used (ORFS's `6_final.sdc`, each corner's `write_sdc`, Liberty,
   SPEF and its measured RC scale) equal to the spec, and every corner has setup and hold slack
   >= 0 and no limit violation. `spec/block_timing` runs the same compare on a recorded run
-  (`tests/cases/block/spec_run`); `fault/spec/*` plant one changed value (a derate, a limit, an
+  (`tests/cases/block/spec_run`: it proves the compare and guards the fixture; the live compare
+  is the one inside `block/routed`); `fault/spec/*` plant one changed value (a derate, a limit, an
   RC scale, the slow and fast SPEFs swapped) that must fail it.
 - `block/routed`: ORFS routes `tests/cases/block/yb_block.v` (counter, LFSR, shift register, registered adder, every logic cell and the ring oscillator) on our library only; the merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `views/router_pin_access`: OpenROAD's own `pin_access` (the detailed router's, whose DRT-0073 stops a block) finds an access point on every signal pin of every cell, placed alone in an R0 and a flipped row (planted: `fault/router-pin-access`, yb_nand2_1 A boxed in by Metal2 0.1 um away).
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation; also on yb_dffq_1's clk->Q), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
@@ -152,7 +153,8 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   `flow/checks_sensor_limits.py`, `flow/checks_timing_spec.py`, `flow/checks_entry_points.py`,
   and `release_checks` in `flow/checks.py`): the gate-limit cases of the table below.
 - A planted fault counts as caught only when its check exits 1 (it ran and failed); the entry
-  guard's input error (exit 2) never passes for a caught fault (`flow/entry.py found_fault`).
+  guard's input error (exit 2), a tool that wrote no report (exit 2) and a crash of ours (exit 3,
+  with its traceback) never pass for a caught fault (`flow/entry.py found_fault`).
 
 ## Gates and their limits
 Every pass/fail gate with the case at its limit (must pass) and the case just past it (must
@@ -187,7 +189,8 @@ DRC, `char/sensor/limits.py` for the sensors, `flow/block/timing_spec.yaml` for 
 | committed reports, exact figures | 0 | unchanged | +- one unit | `gate/report/*/exact`, `fault/report/*/exact` |
 | committed reports, simulated figures / slacks | 1 unit of the last digit / 0.001 ns | +- 1 unit / +- 0.001 | +- 2 units / +- 0.002 | `gate/report/*/{sim,slack}`, `fault/report/*` |
 | committed reports, heavy rows | made by a heavy target, dated | note kept, row absent in CI | note removed or names a CI target | `gate/report/*/heavy-dropped`, `fault/report/*/heavy-*` |
-| entry point error | 1 line, exit != 0, no traceback, nothing left | exactly that | 2 lines, none, exit 0, a traceback, a leftover file | `gate/entry/*`, `fault/entry/*`, `entry/<script>` |
+| block report from this run | same date stamp and design as the run's summary.json | same minute | a minute earlier or later; no report (exit 2) | `gate/report/block/run-same`, `fault/report/block/run-*` |
+| entry point error | 1 line, exit 2, no traceback, nothing left | exactly that | 2 lines, none, exit 0, a traceback, a leftover file | `gate/entry/*`, `fault/entry/*`, `entry/<script>` |
 | release | 0 rows in GAPS.md | empty list: archived | one row, or no table: refused | `gate/release/*` |
 
 ## The cells (30)

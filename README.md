@@ -206,15 +206,19 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 `reports/kit_comparison.md` compares each with its kit counterpart.
 
 ## Stage times
-CI as a new user meets it (2026-12-17, issue 10): a clean clone, `HOME` an empty folder,
-`PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 2,3 bash .ci/run` beside another pinned
-run on two other cores: 509 passed, 0 failed, **63.7 min wall / 123 CPU-min** (`make setup` and
+CI as a new user meets it (2026-12-17, issue 10, final tree 1a31b44): a clean clone, `HOME` an
+empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash .ci/run`: 539
+passed, 0 failed, **62.1 min wall / 119 CPU-min** (`make setup`, the build and `make all` 27.5
+min, the checks 34.6 min, 69 check-min: block/routed 425 s, sensor/flag_sets 149 s,
+drc/abutment_array 99 s). An earlier tree (44d4d5f), `taskset -c 2,3` beside another pinned
+run on two other cores: 509 passed, 0 failed, 63.7 min wall / 123 CPU-min (`make setup` and
 the build 1 min, `make all` 28.5 min, of which the flip-flops' characterisation 13.5 min after the
 logic cells' 14 min; the checks 34.7 min on 2 jobs, 69 check-min: block/routed 454 s,
 sensor/flag_sets 129 s, drc/abutment_array 103 s, char/test_seq_liberty 96 s; the 184 gate-limit,
 spec, entry-point, report and LVS-size checks of issue 10 about 12 check-min). The same tree one commit
 earlier, pinned to cores 0,1: 505 passed, 62.0 min wall / 119 CPU-min. On 6 cores of the 8
-(`taskset -c 2-7 make test JOBS=6`, build/ already made): 505 passed, 11.1 min wall / 62 CPU-min.
+(`taskset -c 2-7 make test JOBS=6`, build/ already made), final tree: 539 passed, 10.9 min wall /
+62 CPU-min.
 Still over CI's 60 minutes on 2 cores: a row of GAPS.md.
 
 Earlier measurements on the 8-core development machine (2026-12-16) while other jobs loaded it
@@ -255,7 +259,7 @@ block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_
 | whole check suite (317 checks, JOBS=6, beside `sensor-layout-heavy` on 2 jobs) | 10.4 min wall, 56 CPU-min |
 | `make all JOBS=2` from a clean build/, beside `sensor-heavy` on 6 jobs | 29.2 min wall, 57 CPU-min |
 | whole `make test` on a clean clone (`CI=true bash .ci/run`, 8 cores, idle machine, DRC on one KLayout thread) | 317 passed, 14.9 min wall, 99 CPU-min |
-| whole `.ci/run` on a clean clone pinned to 2 cores, empty HOME, no PYTHON_EXE/FLOW_HOME (2026-12-17, 509 checks) | 509 passed, 63.7 min wall, 123 CPU-min (make all 28.5 min, checks 34.7 min) |
+| whole `.ci/run` on a clean clone pinned to 2 cores, empty HOME, no PYTHON_EXE/FLOW_HOME (2026-12-17, final tree, 539 checks) | 539 passed, 62.1 min wall, 119 CPU-min (make all 27.5 min, checks 34.6 min) |
 | gate-limit cases (issue 10, pinned 2-core run): DRC M1.b/M1.a/nmosi.b at and past the limit (6) / resim +-9/11 % (32) / slot, LEF pin, DC, Liberty digits (17) / sensor and monitored gates with their planted stale-limit runs (40) / spec, entry, report, release, LVS-size cases (89) | 12-17 s each, 1.4 check-min / 0.9-2.9 s each, 0.9 check-min / under 1 s each / 0.5-75 s each, 8.2 check-min / 0-12 s each, 1.2 check-min |
 
 Characterisation uses a print step of 1/100 of the input ramp (4-20 ps); against 1/400 it

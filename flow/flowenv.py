@@ -43,11 +43,13 @@ def write_json(path, data):
     os.replace(f.name, path)
 
 
-def run_python(args):
+def run_python(args, show_all=False):
     """Run a project script (path and arguments) with the kit's Python from the repository
-    root, print its last line (the verdict of a check) and return (exit code, whole output)."""
+    root, print its last line (the verdict of a check; show_all: its whole output) and return
+    (exit code, whole output)."""
     p = subprocess.run([PYTHON] + [str(a) for a in args], capture_output=True, text=True,
                        cwd=ROOT)
-    out = (p.stdout + p.stderr).strip()
-    print(out.splitlines()[-1] if out else "(no output)")
+    out = p.stdout + p.stderr  # unstripped: readers match indented lines
+    text = out.strip()
+    print(text if show_all else text.splitlines()[-1] if text else "(no output)")
     return p.returncode, out

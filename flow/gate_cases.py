@@ -4,24 +4,19 @@ fed a case just past it must fail for the planted reason, as flow/planted.py `ca
 Each case also proves where it sits (`placed`): a case that missed its limit (a scaled entry
 off target, a box of the wrong size) decides nothing, so it fails whatever the gate says.
 """
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PYTHON = sys.executable
 sys.path.insert(0, str(ROOT / "flow"))
 import entry  # noqa: E402
+import flowenv  # noqa: E402
 
 
 def run(args):
-    """Run a project script with this Python from the repository root; print and return
+    """Run a project script from the repository root; print its whole output and return
     (exit code, whole output)."""
-    p = subprocess.run([PYTHON] + [str(a) for a in args], capture_output=True, text=True,
-                       cwd=ROOT)
-    out = p.stdout + p.stderr
-    sys.stdout.write(out)
-    return p.returncode, out
+    return flowenv.run_python(args, show_all=True)
 
 
 def verdict(what, expect, rc, placed, reason=True):

@@ -50,7 +50,7 @@ $(B)/pex/%.done: $(B)/flat/ctx_%.gds
 	$(PY) flow/pex.py --gds $< --top ctx_$* --out-dir $(B)/pex/$* --allow-no-devices > /dev/null
 	touch $@
 
-# Logic cells are characterised on their extracted netlist; physical cells need no bench.
+# Logic cells are characterised on their extracted netlist.
 char: pex $(ROW_CELLS:%=$(B)/char/%.done)
 $(LOGIC_CELLS:%=$(B)/char/%.done): $(B)/char/%.done: $(B)/pex/%.done char/cells/%.json
 	$(PY) char/characterize.py --spec char/cells/$*.json --netlist $(B)/pex/$*/ctx_$*.pex.spice --subckt ctx_$* \
@@ -63,9 +63,12 @@ $(SEQ_CELLS:%=$(B)/char/%.done): $(B)/char/%.done: $(B)/pex/%.done char/cells/%.
 	  --subckt ctx_$* --corner $(CORNERS) --out '$(B)/char/{corner}/$*.json' --lef $(B)/lib/yabis.lef \
 	  --jobs $(JOBS) --work $(B)/char/work/$*
 	touch $@
-$(PHYSICAL_CELLS:%=$(B)/char/%.done): $(B)/char/%.done: char/cells/%.json
-	$(PY) char/characterize.py --spec $< --corner $(CORNERS) --out '$(B)/char/{corner}/$*.json' \
-	  --lef $(B)/lib/yabis.lef
+# Physical cells: no tables; cell_leakage_power is the operating point of the extracted context
+# (a decap's gate leakage; a cell without devices draws none).
+$(PHYSICAL_CELLS:%=$(B)/char/%.done): $(B)/char/%.done: $(B)/pex/%.done char/cells/%.json
+	$(PY) char/characterize.py --spec char/cells/$*.json --netlist $(B)/pex/$*/ctx_$*.pex.spice \
+	  --subckt ctx_$* --corner $(CORNERS) --out '$(B)/char/{corner}/$*.json' --lef $(B)/lib/yabis.lef \
+	  --work $(B)/char/work/$*
 	touch $@
 
 lib: char

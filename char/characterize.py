@@ -97,12 +97,12 @@ def timing_deck(ctx, arc, side, slew, loads, settle):
                                      connections(ctx['spec'], k, ins, outs)))
         lines.append('CL%d out%d_%s 0 %.6gp' % (k, k, arc['to'], cl))
         saves += ['v(in%d)' % k, 'v(out%d_%s)' % (k, arc['to']), 'i(vdd%d)' % k, 'i(vin%d)' % k]
-    # Print step (it also caps ngspice's internal step): 1/100 of the input ramp, 4-20 ps.
-    # Measured on yb_nand2_1 against 1/400 (1-5 ps): delays within 0.2 %, transitions 1.1 %,
-    # at a third of the CPU time, which keeps full three-corner characterisation in CI.
+    # Print step: 1/100 of the input ramp, 4-20 ps. The step over an edge is set by
+    # C.TRANSIENT_ACCURACY; C.STEP_BOUND_NS bounds it between edges.
     tstep = min(max(tr / 100.0, 0.004), 0.02) * ctx.get('step_scale', 1.0)
+    lines.append(C.TRANSIENT_ACCURACY)
     lines += ['.control', 'set filetype=binary', 'save ' + ' '.join(saves),
-              'tran %.6gn %.6gn' % (tstep, t2), 'write %s.raw' % ctx['name_hint'], '.endc', '.end']
+              'tran %.6gn %.6gn 0 %.6gn' % (tstep, t2, C.STEP_BOUND_NS), 'write %s.raw' % ctx['name_hint'], '.endc', '.end']
     return '\n'.join(lines) + '\n', (t0, tr, t1, tf, t2)
 
 
@@ -159,9 +159,9 @@ def analyse_timing(ctx, raw, k, times, out_rises_with_input, cl):
         if None in (t_in, t_out, ta, tb) or t_out > te or tb > te:
             raise RuntimeError('%s: output did not switch (copy %d, edge %s)' % (
                 ctx['name_hint'], k, isfx))
-        # settled? output within 2% of its rail at the end of the window
+        # settled? output within C.SETTLED_FRACTION of its rail at the end of the window
         v_end = float(np.interp(te, t, vout))
-        if abs(v_end - (vdd if out_rise else 0.0)) > 0.02 * vdd:
+        if abs(v_end - (vdd if out_rise else 0.0)) > C.SETTLED_FRACTION * vdd:
             return None
         # charges (window times in ns -> s)
         # The energy needs the static (leakage) VDD current before and after the edge; it
@@ -326,7 +326,7 @@ def physical_only(spec, corner, netlist, subckt, work):
         name, ports = C.read_subckt_ports(netlist, subckt)
         ctx = dict(spec=spec, cell=spec['cell'], netlist=os.path.abspath(netlist), subckt=name,
                    ports=ports, corner=corner, vdd=out['vdd'], work=work)
-        out['cell_leakage_power'] = leakage_job(ctx, [{}])[0]
+        out['cell_leakage_power'] = leakage_job(ctx, [{}])[0] + 0.0  # no '-0' for a cell without devices
     return out
 
 

@@ -42,6 +42,24 @@ def kit_lib_path(corner):
                         CORNERS[corner]['kit'] + '.lib')
 
 
+# Characterisation transients: ngspice's defaults (reltol 1e-3, trtol 7) let its step grow to
+# the print step through an output edge of a few ps, so a fast output behind a slow input
+# came out up to 32 % slow (yb_dffq_1 clk->Q at 1 fF, issue 28). A tight local truncation
+# error makes the solver shorten its own steps over every edge; measured on yb_mux2_1 at tt
+# against a run with 1/20 of the print step: transitions within 0.5 % (16 % before).
+TRANSIENT_ACCURACY = '.options reltol=1e-5 trtol=0.2'
+# With that control the largest step need not follow the print step: a 50 ps bound gave the
+# same yb_mux2_1 tables (delays and transitions within 0.1 %, energies 0.3 %) at 43 % of the CPU.
+STEP_BOUND_NS = 0.05
+
+
+# An output edge's window ends only when the output is this close to its rail (fraction of
+# VDD): what is left of the edge flows in the next edge's window and is counted as its
+# internal energy. At 2 % it was up to 0.02 * C * VDD^2, half the internal energy of an edge
+# at 0.3 pF (yb_xor2_1, yb_nand3_1 at the slowest input; issue 28).
+SETTLED_FRACTION = 0.001
+
+
 def model_lines(corner):
     kit = kit_root()
     return [

@@ -16,6 +16,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
+import drive_limit  # noqa: E402
 import entry  # noqa: E402  (flow/, on the path through common)
 import seq_liberty  # noqa: E402
 
@@ -141,7 +142,7 @@ def write_cell(w, cell, delay_tmpl, power_tmpl):
         for r in related:
             w(r)
         if 'index_2' in cell:  # constant outputs (tie cells) have no tables
-            w('max_capacitance : %s;' % g(cell['index_2'][-1]))
+            w('max_capacitance : %s;' % g(drive_limit.max_capacitance(cell, out)))
         for arc in cell['arcs']:
             if arc['to'] != out:
                 continue

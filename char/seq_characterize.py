@@ -86,8 +86,13 @@ class Deck:
         self.saves += ['v(q%d)' % k, 'i(vdd%d)' % k]
         return k
 
-    def run(self, tstop, tmax_ns=0.02, gear=False):
-        lines = self.lines + (['.options method=gear'] if gear else [])
+    def run(self, tstop, tmax_ns=0.02, gear=False, edges=False):
+        """edges: the deck's figures are output edges (delay, transition, energy), taken with
+        C.TRANSIENT_ACCURACY; constraint and leakage decks judge levels and keep the default."""
+        lines = self.lines + ([C.TRANSIENT_ACCURACY] if edges else []) + (
+            ['.options method=gear'] if gear else [])
+        if edges:
+            tmax_ns = C.STEP_BOUND_NS
         lines += ['.control', 'set filetype=binary', 'save ' + ' '.join(self.saves),
                   'tran 10p %.6gn 0 %.6gn' % (tstop, tmax_ns), 'write %s.raw' % self.name,
                   '.endc', '.end']
@@ -144,7 +149,7 @@ def clk_q_job(ctx, i, slew):
         deck = Deck(ctx, 'clkq_%d' % i)
         for cl in ctx['idx2']:
             deck.add(dict(CLK=clk, D=d, **extra_static(spec, 1)), cl)
-        raw = deck.run(r3 + half)
+        raw = deck.run(r3 + half, edges=True)
         rows, ok, cin = [], True, []
         for k, cl in enumerate(ctx['idx2']):
             row = {}
@@ -181,7 +186,7 @@ def clear_job(ctx, i, slew):
         for cl in ctx['idx2']:
             deck.add({'CLK': (0, [(r1, True, tfast), (f1, False, tfast)]), 'D': (1, []),
                       rst: (1, [(tf, False, slew), (trr, True, slew)])}, cl)
-        raw = deck.run(trr + half)
+        raw = deck.run(trr + half, edges=True)
         rows, ok, cin = [], True, []
         for k, cl in enumerate(ctx['idx2']):
             r = measure_output(ctx, raw, k, tf, tf - tr / 2, trr - tr / 2, False, cl, rst.lower())
@@ -211,7 +216,7 @@ def measure_output(ctx, raw, k, t_in50, ts, te, rising, cl, in_node):
     t = raw['t_ns']
     q = raw['v(q%d)' % k]
     v_end, v_start = float(np.interp(te, t, q)), float(np.interp(ts, t, q))
-    if abs(v_end - (vdd if rising else 0.0)) > 0.02 * vdd:
+    if abs(v_end - (vdd if rising else 0.0)) > C.SETTLED_FRACTION * vdd:
         return None
     q_vdd = CH.integrate(t, -raw['i(vdd%d)' % k], ts, te) * 1e-9
     q_static = (static_current(raw, k, ts) * (t_in - ts) + static_current(raw, k, te) * (te - t_in)) * 1e-9

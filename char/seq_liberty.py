@@ -13,6 +13,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import drive_limit  # noqa: E402
 
 
 def _lw():
@@ -93,7 +94,7 @@ def write_cell(w, cell, delay_tmpl, power_tmpl):
         w('function : "%s";' % func)
         for r in related:
             w(r)
-        w('max_capacitance : %s;' % g(cell['index_2'][-1]))
+        w('max_capacitance : %s;' % g(drive_limit.max_capacitance(cell, out)))
         for arc in cell['arcs']:
             if arc['to'] != out:
                 continue

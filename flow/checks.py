@@ -18,6 +18,7 @@ import checks_timing_spec  # noqa: E402
 import checks_entry_points  # noqa: E402
 import checks_reports  # noqa: E402
 import checks_block_cells  # noqa: E402
+import checks_indep  # noqa: E402
 from cell_lists import cells_mk  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -78,21 +79,12 @@ def all_checks():
                           "%s char/func_check.py --netlist %s --subckt %s --model models/%s.v "
                           "--module %s --corner %s --work %s/func/%s_%s"
                           % (PY, net, ctx, cell, cell, corner, B, cell, corner)))
-            if has_arcs(cell):
-                c.append(("resim/" + cell,
-                          "%s char/resim_check.py --lib lib/yabis_typ_1p20V_25C.lib --cell %s "
-                          "--netlist %s --subckt %s --corner tt --work %s/resim/%s"
-                          % (PY, cell, net, ctx, B, cell)))
         elif cell in seq:
             for corner in ("tt", "ss"):
                 c.append(("sim/%s/%s" % (cell, corner),
                           "%s char/seq_func_check.py --netlist %s --subckt %s --model models/%s.v "
                           "--corner %s --work %s/func/%s_%s"
                           % (PY, net, ctx, cell, corner, B, cell, corner)))
-            c.append(("resim/" + cell,
-                      "%s char/seq_resim_check.py --lib lib/yabis_typ_1p20V_25C.lib --spec "
-                      "char/cells/%s.json --netlist %s --subckt %s --corner tt --work %s/resim/%s"
-                      % (PY, cell, net, ctx, B, cell)))
         else:
             c.append(("sim/%s/dc" % cell, "%s char/dc_check.py --netlist %s --subckt %s "
                       "--corner tt --work %s/dc/%s" % (PY, net, ctx, B, cell)))
@@ -128,12 +120,14 @@ def all_checks():
               "BLOCK_REPORT=%s/block/block_check.md "
               "bash flow/block/run.sh" % B))
     c += checks_block_cells.checks(expect_exit)
+    # Every Liberty entry type against the independent check's own simulation (char/indep).
+    c += checks_indep.checks(expect_exit)
     # Planted faults: each must be caught by its check.
     first = logic[0]
     faults = [("drc-spacing", first), ("lvs-contact", first), ("lef-pin", first),
-              ("lib-halved", first), ("xor-copy", first), ("dc-short", "yb_tap")]
+              ("xor-copy", first), ("dc-short", "yb_tap")]
     faults += [("lvs-cut --net " + output_of(cell), cell) for cell in logic + seq if has_arcs(cell)]
-    faults += [("lib-halved", cell) for cell in seq[:1]] + [("via1-block --pin Q", cell) for cell in seq[:1]]
+    faults += [("via1-block --pin Q", cell) for cell in seq[:1]]
     # LVS compares device sizes exactly: one device a grid step (5 nm) off either way fails
     grid = checks_cell_limits.grid_nm() / 1000.0
     faults += [("lvs-size --param %s --delta-um %g" % (p, d), first)

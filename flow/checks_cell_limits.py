@@ -1,5 +1,5 @@
-"""Cell-level gates at their limit and just past it: re-simulation, slot fit, LEF pin, DC test,
-committed Liberty digits. Each case is a check: at the limit it must pass, past it the gate
+"""Cell-level gates at their limit and just past it: slot fit, LEF pin, DC test, committed
+Liberty digits (the independent Liberty check's tolerances: flow/checks_indep.py). Each case is a check: at the limit it must pass, past it the gate
 must fail for the planted reason (flow/gate_cases.py)."""
 
 import sys
@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "flow"))
 import dc_check  # noqa: E402
 import drc_limit_rules  # noqa: E402
-import resim_check  # noqa: E402
 
 PY = "$PYTHON_EXE"
 W = "build/gate_cases"
@@ -22,14 +21,6 @@ def grid_nm():
     return round(drc_limit_rules.grid_um() * 1000)
 
 
-# Re-simulation (10 %): char/checker quantity -> name; cells: one combinational, one flip-flop
-# (seq_resim_check's clk->Q arc, section 0, the first table group of each quantity).
-RESIM_QUANTITIES = {"cell_rise": "delay-rise", "cell_fall": "delay-fall",
-                    "rise_transition": "transition-rise", "fall_transition": "transition-fall"}
-RESIM_CELLS = ("yb_inv_1", "yb_dffq_1")
-RESIM_MARGIN = 0.01  # the cases sit 1 % of the table value inside and outside the tolerance
-RESIM_OFFSETS = tuple((sign * (resim_check.TOL + m), expect) for m, expect in
-                      ((-RESIM_MARGIN, "pass"), (RESIM_MARGIN, "fail")) for sign in (1, -1))
 SLOT_STRUCTURE = "yb_chains_iso"
 LEF_PIN = ("yb_inv_1", "A")
 DC_CELL = "yb_fill_1"
@@ -37,22 +28,6 @@ DC_PAIRS = ("VDD,VSS", "VNW,VPW")
 DC_MARGIN = 0.1  # the planted leak sits 10 % of the limit under and over it
 DC_LEAKS = tuple((dc_check.LIMIT_A * 1e9 * (1 + m), expect) for m, expect in
                  ((-DC_MARGIN, "pass"), (DC_MARGIN, "fail")))  # nA
-
-
-def pct(offset):
-    return "%+d%%" % round(100 * offset)
-
-
-def resim_checks():
-    c = []
-    for cell in RESIM_CELLS:
-        for q, qname in RESIM_QUANTITIES.items():
-            for off, expect in RESIM_OFFSETS:
-                name = "gate/resim/%s/%s/%s" % (cell, qname, pct(off))
-                c.append((name, "%s flow/gate_resim.py --cell %s --quantity %s --offset %+.2f "
-                          "--expect %s --work %s/resim/%s_%s_%s"
-                          % (PY, cell, q, off, expect, W, cell, q, pct(off)[:-1])))
-    return c
 
 
 def slot_checks():
@@ -99,5 +74,5 @@ def liberty_digits_checks():
 def checks():
     """(name, shell command) pairs for flow/checks.py."""
     return ([("gate/unit/cell_limits", "%s tests/gates/test_cell_limits.py" % PY)] +
-            resim_checks() + slot_checks() + lef_checks() + dc_checks() +
+            slot_checks() + lef_checks() + dc_checks() +
             liberty_digits_checks())

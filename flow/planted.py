@@ -10,13 +10,11 @@ check to FAIL on it (exit 0 = the fault was caught).
   planted.py lvs-size      --cell C --param W --delta-um 0.005
                            one device of the schematic 5 nm off       -> lvs.py fails
   planted.py lef-pin       --cell C --pin A   LEF pin moved off shape -> lef_gds_check fails
-  planted.py lib-halved    --cell C           Liberty delay halved    -> resim_check fails
   planted.py xor-copy      --kit-cell K       kit cell copied         -> xor_kit fails
   planted.py dc-short      --cell C           VSS rail tied to VPW    -> dc_check fails
   planted.py via1-block    --cell C --pin Q   Metal2 over a pin       -> via1_access fails
 """
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -28,8 +26,8 @@ import entry  # noqa: E402
 import flowenv  # noqa: E402
 
 B = ROOT / "build"
-FAULTS = ("drc-spacing", "lvs-contact", "lvs-cut", "lvs-swap", "lvs-size", "lef-pin", "lib-halved",
-          "xor-copy", "dc-short", "via1-block")
+FAULTS = ("drc-spacing", "lvs-contact", "lvs-cut", "lvs-swap", "lvs-size", "lef-pin", "xor-copy",
+          "dc-short", "via1-block")
 
 
 run = flowenv.run_python
@@ -55,9 +53,6 @@ def inputs(a):
             "lvs-swap": [gds, cdl],
             "lvs-size": [gds, cdl, ("schematic", ROOT / "schematics" / (a.cell + ".cdl"))],
             "lef-pin": [("LEF", B / "lib" / "yabis.lef"), ("GDS", B / "gds" / "yabis.gds")],
-            "lib-halved": [("Liberty", ROOT / "lib" / "yabis_typ_1p20V_25C.lib"),
-                           ("netlist", B / "pex" / a.cell / (top + ".pex.spice")),
-                           ("spec", ROOT / "char" / "cells" / (a.cell + ".json"))],
             "xor-copy": [("kit GDS", flowenv.STDCELL / "gds" / "sg13g2_stdcell.gds")],
             "dc-short": [gds], "via1-block": [("GDS", B / "gds" / (a.cell + ".gds"))]}[a.fault]
 
@@ -117,22 +112,6 @@ def main():
         rc, out = run([HERE / "lef_gds_check.py", "--lef", bad_lef, "--gds", B / "gds" / "yabis.gds",
                        "--macros", a.cell])
         return caught("LEF pin moved off its shape", rc, out)
-    if a.fault == "lib-halved":
-        good = ROOT / "lib" / "yabis_typ_1p20V_25C.lib"
-        bad_lib = work / good.name
-        rc0, out0 = run([ROOT / "char" / "damage_liberty.py", "--in", good, "--out", bad_lib,
-                         "--cell", a.cell])
-        if rc0 != 0:
-            raise entry.Error("damage_liberty.py could not halve %s's delays" % a.cell)
-        net = B / "pex" / a.cell / (top + ".pex.spice")
-        spec = ROOT / "char" / "cells" / (a.cell + ".json")
-        if "sequential" in json.loads(spec.read_text()):
-            cmd = [ROOT / "char" / "seq_resim_check.py", "--spec", spec]
-        else:
-            cmd = [ROOT / "char" / "resim_check.py", "--cell", a.cell]
-        rc, out = run(cmd + ["--lib", bad_lib, "--netlist", net, "--subckt", top,
-                             "--corner", "tt", "--work", work / "resim"])
-        return caught("Liberty delay halved", rc, out)
     if a.fault == "xor-copy":
         bad = work / "kit_copy.gds"
         print(damage.rename_cell(flowenv.STDCELL / "gds" / "sg13g2_stdcell.gds", a.kit_cell,

@@ -20,8 +20,9 @@ import entry  # noqa: E402
 import checks  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-# these read the other checks' results: the reports, and the block that block/routed routes
-LATE = ("report/",) + checks.checks_block_cells.LATE
+# these read the other checks' results: the reports, the block that block/routed routes, and
+# the independent simulation that indep/liberty/* writes
+LATE = ("report/",) + checks.checks_block_cells.LATE + checks.checks_indep.LATE
 
 
 def run_one(name, cmd, logdir):

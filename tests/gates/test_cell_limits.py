@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Unit tests of the cell-level gate cases (flow/gate_*.py) and of the gates' own limits:
-resim_check.compare, slot_check.over, dc_check.supply_volts, damage_liberty.damage. No
+slot_check.over, dc_check.supply_volts, damage_liberty.damage. No
 simulation, no build/ input. Exit 1 on any failed check."""
 import io
 import sys
@@ -15,9 +15,6 @@ import dc_check  # noqa: E402
 import gate_cases  # noqa: E402
 import gate_dc  # noqa: E402
 import gate_liberty_digits  # noqa: E402
-import gate_resim  # noqa: E402
-import resim_check  # noqa: E402
-import seq_resim_check  # noqa: E402
 import slot_check  # noqa: E402
 
 FAILS = []
@@ -34,42 +31,6 @@ def quiet(f, *args, **kw):
         r = f(*args, **kw)
     return r, buf.getvalue()
 
-
-# resim_check.compare gates every quantity at 10 %, transitions included, on both sides
-KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-grid = [[1.0] * 7 for _ in range(7)]
-tables = {k: ([0.1] * 7, [0.01] * 7, grid) for k in KEYS}
-for k in KEYS:
-    for off, want in ((0.09, True), (-0.09, True), (0.11, False), (-0.11, False)):
-        sim = {q: 1.0 for q in KEYS}
-        sim[k] = 1.0 + off
-        ok, out = quiet(resim_check.compare, sim, tables, 3, 3, 0.10)
-        check(ok == want, "compare %s at %+d %%: %s" % (k, round(100 * off), "pass" if want else "fail"))
-        check(("FAIL" in out) == (not want), "compare prints FAIL only past the limit (%s %+d %%)"
-              % (k, round(100 * off)))
-# the case's table entry puts sim exactly at the offset: rel = (sim - table) / table
-for off in (0.09, -0.09, 0.11, -0.11):
-    t = gate_resim.target(0.333433, off)
-    check(abs(resim_check.relative(0.333433, t) - off) < 1e-12, "target() places rel at %+g" % off)
-
-# seq_resim_check.simulated: clk->Q gives four quantities, clear two
-rise, fall = {"delay": 1.0, "transition": 2.0}, {"delay": 3.0, "transition": 4.0}
-check(seq_resim_check.simulated("rising_edge", {"rise": rise, "fall": fall}) ==
-      {"cell_rise": 1.0, "rise_transition": 2.0, "cell_fall": 3.0, "fall_transition": 4.0},
-      "clk->Q row: delays and transitions, rise and fall")
-check(seq_resim_check.simulated("clear", fall) == {"cell_fall": 3.0, "fall_transition": 4.0},
-      "clear row: fall delay and transition")
-
-# gate_resim.sections reads the checker's printout, one dict per arc section
-out = ("resim yb_x rising_edge at tt: transition 0.3 ns\n"
-       "  cell_rise        table 0.30039  sim 0.333433  diff +11.00%  FAIL (> 10%)\n"
-       "  fall_transition  table 0.2  sim 0.2  diff +0.00%\n"
-       "resim yb_x clear at tt: transition 0.3 ns\n"
-       "  cell_fall        table 0.5  sim 0.46  diff -8.00%\nFAIL\n")
-secs = gate_resim.sections(out)
-check(len(secs) == 2 and secs[0]["cell_rise"] == (0.30039, 0.333433, True)
-      and secs[0]["fall_transition"][2] is False and secs[1]["cell_fall"] == (0.5, 0.46, False),
-      "sections(): two arcs, values and FAIL flags")
 
 # damage_liberty: one number scaled or set, nothing else
 lib = ('cell (yb_a) { pin (Y) { timing () { cell_rise (t) { values ("1, 2", "3, 4"); } '

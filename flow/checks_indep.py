@@ -1,0 +1,115 @@
+"""The independent check of the Liberty files (issue 28, char/indep): its own benches, no code
+shared with the characteriser.
+
+indep/liberty/<corner>: simulate every cell of the committed Liberty file at that corner
+(build/indep/<corner>.json) and compare every entry with it. The rest reads that simulation,
+so it runs in run_checks.py's late phase: indep/case/* holds the issue's table of entries;
+indep/fault/*: a damaged copy (a factor of 2, a swapped rise/fall, a flipped sense, min for
+max, a wrong function) must fail, naming the entry; gate/indep/*: one entry at each
+tolerance's limit passes and just past it fails, on that entry alone.
+"""
+import shlex
+
+PY = "$PYTHON_EXE"
+B = "build"
+I = "char/indep/"
+LIBS = {"tt": "lib/yabis_typ_1p20V_25C.lib", "ss": "lib/yabis_slow_1p08V_125C.lib",
+        "ff": "lib/yabis_fast_1p32V_m40C.lib"}
+CASE = "tests/fixtures/c-r1-liberty-independent/entries.csv"
+LATE = ("indep/case/", "indep/fault/", "gate/indep/")
+
+# (name, corner, plant.py arguments, the judge's line that must appear)
+FAULTS = (
+    ("x2/cell_rise/yb_inv_1", "tt", "scale --cell yb_inv_1 --pin Y --related A --entry cell_rise "
+     "--factor 2", "FAIL cell_rise yb_inv_1"),
+    ("x0.5/rise_transition/yb_nand2_1", "tt", "scale --cell yb_nand2_1 --pin Y --related A "
+     "--entry rise_transition --factor 0.5", "FAIL rise_transition yb_nand2_1"),
+    ("x2/rise_power/yb_nor2_1", "tt", "scale --cell yb_nor2_1 --pin Y --related A --entry "
+     "rise_power --factor 2", "FAIL rise_power yb_nor2_1"),
+    ("x0.5/capacitance/every-pin", "tt", "scale --cell '*' --entry capacitance --factor 0.5",
+     "FAIL capacitance yb_inv_1 A"),
+    ("x2/leakage_power/yb_and2_1", "tt", "scale --cell yb_and2_1 --entry leakage_power "
+     "--when 'A&B' --factor 2", "FAIL leakage_power yb_and2_1 when A&B"),
+    ("x2/cell_leakage_power/yb_decap_4", "tt", "scale --cell yb_decap_4 --entry "
+     "cell_leakage_power --factor 2", "FAIL cell_leakage_power yb_decap_4"),
+    ("x2/setup/yb_dfrrq_1", "tt", "scale --cell yb_dfrrq_1 --pin D --related setup_rising "
+     "--entry fall_constraint --factor 2", "FAIL setup_rising yb_dfrrq_1 D"),
+    ("x2/hold/yb_dffq_1", "ss", "scale --cell yb_dffq_1 --pin D --related hold_rising "
+     "--entry rise_constraint --factor 2", "FAIL hold_rising yb_dffq_1 D"),
+    ("x2/recovery/yb_dfrrq_1", "ss", "scale --cell yb_dfrrq_1 --pin RESET_B --related "
+     "recovery_rising --entry rise_constraint --factor 2", "FAIL recovery_rising yb_dfrrq_1"),
+    ("x2/removal/yb_dfrrq_1", "tt", "scale --cell yb_dfrrq_1 --pin RESET_B --related "
+     "removal_rising --entry rise_constraint --factor 2", "FAIL removal_rising yb_dfrrq_1"),
+    ("x2/max_capacitance/yb_nor3_1", "ss", "scale --cell yb_nor3_1 --pin Y --entry "
+     "max_capacitance --factor 2", "FAIL max_capacitance yb_nor3_1 Y"),
+    ("x2/cell_fall/yb_buf_1", "ff", "scale --cell yb_buf_1 --pin X --related A --entry "
+     "cell_fall --factor 2", "FAIL cell_fall yb_buf_1"),
+    ("swap/cell_rise-cell_fall/yb_inv_1", "tt", "swap --cell yb_inv_1 --pin Y --related A "
+     "--entry cell_rise,cell_fall", "FAIL cell_rise yb_inv_1"),
+    ("swap/clk-q-transitions/yb_dffq_1", "ss", "swap --cell yb_dffq_1 --pin Q --related CLK "
+     "--entry rise_transition,fall_transition", "FAIL rise_transition yb_dffq_1"),
+    ("flip-sense/yb_nand2_1", "tt", "flip-sense --cell yb_nand2_1 --pin Y --related A",
+     "FAIL timing_sense yb_nand2_1 A->Y"),
+    ("min-for-max/range/yb_mux2_1", "tt", "range-min-for-max --cell yb_mux2_1 --pin S --entry "
+     "rise_capacitance_range", "FAIL rise_capacitance_range yb_mux2_1 S"),
+    ("min-for-max/fast-tables-in-slow", "ss", "corner --cells-from %s" % LIBS["ff"],
+     "FAIL cell_rise yb_inv_1"),
+    ("function/yb_and2_1", "tt", "function --cell yb_and2_1 --pin X --to 'A|B'",
+     "FAIL function yb_and2_1 X"),
+    ("function/next_state/yb_dfrrq_1", "tt", "function --cell yb_dfrrq_1 --pin ff --entry "
+     "next_state --to '!D'", "FAIL function yb_dfrrq_1"),
+    ("function/clear/yb_dfrrq_1", "ff", "function --cell yb_dfrrq_1 --pin ff --entry clear "
+     "--to 'RESET_B'", "FAIL function yb_dfrrq_1"),
+)
+
+# (name, corner, limit_case.py arguments): each at its limit and past it, on both sides
+LIMITS = (
+    ("timing/yb_inv_1", "tt", "--cell yb_inv_1 --entry cell_rise --pin Y --related A --i 3 --j 3"),
+    ("power/yb_inv_1", "tt", "--cell yb_inv_1 --entry rise_power --pin Y --related A --i 3 --j 3"),
+    ("capacitance/yb_inv_1", "tt", "--cell yb_inv_1 --entry rise_capacitance --pin A"),
+    ("leakage/yb_and2_1", "tt", "--cell yb_and2_1 --entry leakage_power --when 'A&B'"),
+    ("constraint/yb_dfrrq_1", "tt", "--cell yb_dfrrq_1 --entry fall_constraint --pin D "
+     "--related setup_rising"),
+)
+# one side each: a range end, and max_capacitance (a smaller one is always proven)
+ONE_SIDED = (
+    ("range-low/yb_inv_1", "tt", "--cell yb_inv_1 --entry rise_capacitance_range --pin A --end low"),
+    ("range-high/yb_inv_1", "tt", "--cell yb_inv_1 --entry rise_capacitance_range --pin A "
+     "--end high"),
+    ("max_capacitance/yb_nor3_1", "ss", "--cell yb_nor3_1 --entry max_capacitance --pin Y"),
+)
+
+
+def sim(corner):
+    return "%s/indep/%s.json" % (B, corner)
+
+
+def judge(lib, corner, cells=""):
+    return "%s %sjudge.py --lib %s --sim %s --corner %s%s" % (
+        PY, I, lib, sim(corner), corner, (" --cells " + cells) if cells else "")
+
+
+def checks(expect_exit):
+    c = [("unit/indep/%s" % t, "%s tests/char/indep/test_%s.py" % (PY, t))
+         for t in ("liberty_reader", "boolexpr", "plant", "judge", "independence")]
+    for corner, lib in sorted(LIBS.items()):
+        c.append(("indep/liberty/%s" % corner,
+                  "%s %ssimulate.py --lib %s --corner %s --pex-dir %s/pex --out %s --jobs 1 "
+                  "--work %s/indep/work/%s && %s" % (PY, I, lib, corner, B, sim(corner), B,
+                                                     corner, judge(lib, corner))))
+    c.append(("indep/case/c-r1-liberty-independent", "%s %scase_rows.py --case %s --sim-dir "
+              "%s/indep --lib-dir lib" % (PY, I, CASE, B)))
+    for name, corner, args, text in FAULTS:
+        out = "%s/indep/planted/%s.lib" % (B, name.replace("/", "_"))
+        cells = "" if "--cells-from" in args else shlex.split(args)[2].replace("*", "")
+        plant = "%s %splant.py --lib %s --out %s %s" % (PY, I, LIBS[corner], out, args)
+        c.append(("indep/fault/" + name, "%s && %s" % (
+            plant, expect_exit(1, text, judge(out, corner, cells)))))
+    cases = [(n, co, a, side, at) for n, co, a in LIMITS for side in "+-" for at in ("limit", "past")]
+    cases += [(n, co, a, "+", at) for n, co, a in ONE_SIDED for at in ("limit", "past")]
+    for name, corner, args, side, at in cases:
+        label = "gate/indep/%s/%s%s" % (name, at, side if (name, corner, args) in LIMITS else "")
+        c.append((label, "%s %slimit_case.py --lib %s --sim %s --corner %s %s --side %s --at %s "
+                  "--work %s/indep/limits/%s" % (PY, I, LIBS[corner], sim(corner), corner, args,
+                                                 side, at, B, label.replace("/", "_"))))
+    return c

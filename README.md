@@ -33,7 +33,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 | `src/views` | LEF writers: row cells (a pin is all the Metal1 of its net, `src/cells/pin_nets.h`), and the structures as CLASS BLOCK (pins read from the layout's pin shapes) |
 | `schematics/` | hand-written CDL per cell; `schematics/structures/` for the structures (the LVS context ctx_<cell> = tap, cell, tap is a wrapper written at run time by `flow/lvs_context_cdl.py` around them) |
 | `models/` | Verilog model per cell |
-| `char/` | ngspice characterisation, Liberty writer, functional/DC/re-simulation checks, kit comparison |
+| `char/` | ngspice characterisation, Liberty writer, functional/DC checks, the independent Liberty check (`char/indep/`), kit comparison |
 | `flow/` | DRC, LVS, PEX, XOR, LEF checks, damages, planted faults, check runner |
 | `lib/` | committed LEF and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V −40 C) |
 | `reports/` | `kit_comparison.md`, `block.md` (the routed test block against the kit's library) |
@@ -81,7 +81,28 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 - `drc/ctx_<cell>`, `drc/abutment_array`: the kit's `run_drc.py --no_density` (extra rules on), zero errors, counted from the lyrdb.
 - `lvs/<cell>`: the kit's `run_lvs.py --run_mode=deep` on the cell between two taps (flattened) against the hand-written schematic; decided from the lvsdb (every circuit Match, no port mismatch, same pin names). A lone tapless cell cannot pass: the p-well has no text layer, so only the tap's VPW pin names it.
 - `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Flip-flops: `char/seq_func_check.py`, 48 random clock cycles (random D, asynchronous reset pulses in both clock phases), Q sampled three times a cycle against the model. Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
-- `resim/<cell>`: one arc re-simulated on the extracted netlist at the mid-table point: delay and output transition, rise and fall, each within 10 % of the committed Liberty (flip-flops: clk->Q rise and fall, and the clear arc, by `char/seq_resim_check.py`).
+- `indep/liberty/<tt|ss|ff>` (`char/indep/`, issue 28): every entry type of the three Liberty files against an independent simulation of the extracted netlists. Its own benches (ngspice's `.meas`, Gear integration), its own Liberty reader and function evaluator, and no import of the characteriser's modules (`unit/indep/independence`, which also catches a planted import). `simulate.py` runs every cell at that corner:
+  - every input vector's operating point: the function of each output, leakage per state, and their mean against cell_leakage_power;
+  - every arc at input transitions 1, 4 and 7 by loads 1, 4 and 7 of the 7x7 grid: delay, transition, internal energy, the input pin's charge, and the timing sense;
+  - every output at its max_capacitance with the largest input transition;
+  - flip-flops: a clock/data/clear sequence that the ff group must reproduce, clk->Q and clear at the same points, the data pin's charge, each constraint at the diagonal of its 2x2 table (the boundary must lie within 10 ps of the Liberty value), and 12 leakage states after 5 us of relaxation.
+
+  `judge.py` then compares. Tolerances (`char/indep/tolerances.py`):
+  - delay and transition: 5 %;
+  - internal energy: 10 % + 0.5 fJ;
+  - pin capacitance: the mean within 15 %, and each simulated value inside the range widened by 10 %;
+  - leakage: 15 % + 1 pW;
+  - the simulated transition at max_capacitance must be within max_transition.
+
+  An entry type that the Liberty holds and nothing compared fails too. Measured: 3009 entries per corner compared, 0 failed.
+- `indep/case/c-r1-liberty-independent`: every row of issue 28's table (`tests/fixtures/c-r1-liberty-independent`). Our simulated value must agree with the reviewers' independent value within the row's tolerance, and the committed Liberty with ours; at each max_capacitance row, both the table and the simulation must stay within max_transition.
+- `indep/fault/*`: a damaged copy of a committed Liberty file must fail on the damaged entry type (`char/indep/plant.py`):
+  - a factor of 2 or 1/2: cell_rise, cell_fall, rise_transition, rise_power, every pin capacitance, a leakage state, cell_leakage_power, setup, hold, recovery, removal, max_capacitance;
+  - rise and fall swapped: yb_inv_1 delays, yb_dffq_1 clk->Q transitions;
+  - a flipped timing sense;
+  - min for max: a capacitance range's maximum replaced by its minimum, and the fast corner's cells in the slow file;
+  - a wrong function: an output, a flip-flop's next_state and its clear.
+- `char/resim_check.py` and `char/seq_resim_check.py` re-run the characteriser's own bench. They are a round trip of the Liberty writer in `tests/char`, not a check of the Liberty, and no longer run as suite checks.
 - `views/via1_access`: every signal pin of the flip-flops holds a Via1 Metal1 landing (0.29 x 0.21) inside its pin shape whose Metal2 landing keeps M2.b and whose via keeps V1.b from the cell's own Metal2/Via1 (`flow/via1_access.py`).
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
@@ -112,7 +133,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   RC scale, the slow and fast SPEFs swapped) that must fail it.
 - `block/routed`: ORFS routes `tests/cases/block/yb_block.v` (counter, LFSR, shift register, registered adder, the ring oscillator, and `yb_cell_sampler.v`: one instance of every logic cell and of each decap, fed by a register of its own) on our library only. The Verilog's own instances are dont_touch from floorplan on (`flow/block/yabis_keep_explicit.tcl`; lifted for the PDN stage alone, whose global_connect skips dont_touch instances), since the flow otherwise removes them: global placement's `remove_buffers` took yb_buf_4, and floorplan's `eliminate_dead_logic` takes a decap. Every row cell of `cells.mk` must have an instance in `6_final.def` and among the top cell's instances of `6_final.gds` (`flow/block/cells_present.py`; a missing cell fails the run, named with its count in each stage's `.odb`); measured: 30 of 30, the clock tree 9 x yb_buf_2 (CTS chose no yb_buf_4). The merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `views/router_pin_access`: OpenROAD's own `pin_access` (the detailed router's, whose DRT-0073 stops a block) finds an access point on every signal pin of every cell, placed alone in an R0 and a flipped row (planted: `fault/router-pin-access`, yb_nand2_1 A boxed in by Metal2 0.1 um away).
 - `block/cells/case-c-r1-block-cells`: the same presence check on the routed block with the list of issue 27's case (`tests/fixtures/c-r1-block-cells`); `fault/block/cells/def-drop/yb_buf_4`, `fault/block/cells/gds-drop/yb_decap_8`: a copy of the block's DEF or GDS without that cell's instances (`flow/block/cells_plant.py`) must fail it, naming the cell; these run after `block/routed` (run_checks.py's late phase). `unit/flow/block_cells`: the check at its limit (one instance of each cell passes) and past it (none, in the DEF, the GDS or both, fails naming that cell alone).
-- `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), Liberty delay halved (re-simulation; also on yb_dffq_1's clk->Q), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
+- `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
 - `sensor/*`: schematic-level proof of the bulk sensors (`tests/sensor`, design point and pulse
   table from `reports/sensor/`): pulse shape; CDL twin equals the simulated schematic; the pulse
   is the 50 % VDD threshold and the flag latches for it (tt/ss, -40/27/125 C); the committed
@@ -168,7 +189,13 @@ DRC, `char/sensor/limits.py` for the sensors, `flow/block/timing_spec.yaml` for 
 | DRC M1.a Metal1 width | 0.16 um | tap VSS rail narrowed to 0.16: 0 errors | 0.155: M1.a only | `gate/drc/M1.a/*` |
 | DRC nmosi.b nBuLay enclosure of iso-PWell Activ | 1.24 um | yb_bbics_n, nBuLay edge at 1.24: 0 errors | 1.235: nmosi.b only | `gate/drc/nmosi.b/*` |
 | LVS device size | exact W, L | `lvs/<cell>` as drawn | one device W or L +-5 nm | `fault/lvs-size/{W,L}{+,-}5nm/yb_inv_1` |
-| re-simulation, delay and transition, rise and fall | 10 % | +9 %, -9 % | +11 %, -11 % (only that quantity fails) | `gate/resim/{yb_inv_1,yb_dffq_1}/*` |
+| independent Liberty check: delay (yb_inv_1 cell_rise) | 5 % of the simulated value | 99 % of the tolerance, up and down | 101 %, up and down (only that entry type fails) | `gate/indep/timing/yb_inv_1/*` |
+| independent Liberty check: internal energy (yb_inv_1 rise_power) | 10 % + 0.5 fJ | 99 % | 101 % | `gate/indep/power/yb_inv_1/*` |
+| independent Liberty check: pin capacitance (yb_inv_1 A rise_capacitance) | 15 % of the simulated mean | 99 % | 101 % | `gate/indep/capacitance/yb_inv_1/*` |
+| independent Liberty check: capacitance range (yb_inv_1 A) | every simulated value within the range widened by 10 % | each end 0.1 % inside | 0.1 % outside | `gate/indep/range-{low,high}/yb_inv_1/*` |
+| independent Liberty check: leakage state (yb_and2_1 when A&B) | 15 % + 1 pW | 99 % | 101 % | `gate/indep/leakage/yb_and2_1/*` |
+| independent Liberty check: constraint (yb_dfrrq_1 setup, D falling, 1st point) | 10 ps from the bracketed boundary | 9.9 ps | 10.1 ps | `gate/indep/constraint/yb_dfrrq_1/*` |
+| independent Liberty check: max_capacitance (yb_nor3_1, slow) | the largest simulated load within max_transition | that load | 0.1 % above it | `gate/indep/max_capacitance/yb_nor3_1/*` |
 | slot fit, width / depth | 80 / 180 um | exactly 80.000 / 180.000 | 80.005 / 180.005 | `gate/slot/yb_chains_iso/*` |
 | LEF pin on its shape | 0 offset | unmoved | 5 nm in +x, -x, +y, -y | `gate/lef-pin/yb_inv_1/A/*` |
 | DC test of a cell without logic | 1 nA | 0.9 nA (VDD-VSS, VNW-VPW) | 1.1 nA | `gate/dc/yb_fill_1/*` |
@@ -276,8 +303,13 @@ block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_
 | whole `.ci/run` on a clean clone pinned to 2 cores, empty HOME, no PYTHON_EXE/FLOW_HOME (2026-12-17, final tree, 539 checks) | 539 passed, 62.1 min wall, 119 CPU-min (make all 27.5 min, checks 34.6 min) |
 | gate-limit cases (issue 10, pinned 2-core run): DRC M1.b/M1.a/nmosi.b at and past the limit (6) / resim +-9/11 % (32) / slot, LEF pin, DC, Liberty digits (17) / sensor and monitored gates with their planted stale-limit runs (40) / spec, entry, report, release, LVS-size cases (89) | 12-17 s each, 1.4 check-min / 0.9-2.9 s each, 0.9 check-min / under 1 s each / 0.5-75 s each, 8.2 check-min / 0-12 s each, 1.2 check-min |
 
-Characterisation uses a print step of 1/100 of the input ramp (4-20 ps); against 1/400 it
-moved delays by under 0.2 % and transitions by about 1 % on yb_nand2_1, at a third of the CPU.
+Characterisation controls ngspice's step by its truncation error (`reltol=1e-5 trtol=0.2`): the solver
+then shortens its own step over each output edge, and a 50 ps bound holds it between edges. With
+ngspice's defaults the step stayed at the print step (up to 20 ps) through edges of 20-30 ps, and
+transitions at 1 fF came out 15-32 % slow (issue 28). Measured on yb_mux2_1 at tt against a run
+with 1/20 of the print step: delays and transitions within 0.5 %. An edge's window also ends only
+when the output is within 0.1 % of its rail, not 2 %. Otherwise the tail of a heavy load's edge
+was counted in the next edge's energy: yb_xor2_1 fall_power at 0.3 pF was 36 % high.
 
 ## Where the packages came from
 Everything the statement of work names ships with the machine image: the IHP SG13G2 kit 0.3.0

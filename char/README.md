@@ -11,6 +11,8 @@ char/sta_read_check.sh lib/yabis_*.lib                  # OpenSTA: any warning/e
 python3 char/compare_liberty.py lib build/lib            # structure identical, numbers equal to 4 digits
 python3 char/resim_check.py --lib lib/yabis_typ_1p20V_25C.lib --cell yb_inv_1 --netlist N --corner tt
 python3 char/damage_liberty.py --in LIB --out DAMAGED.lib --cell yb_inv_1   # halves cell_rise[4][4]
+python3 char/indep/simulate.py --lib LIB --corner tt --pex-dir build/pex --out build/indep/tt.json
+python3 char/indep/judge.py --lib LIB --sim build/indep/tt.json --corner tt
 python3 char/func_check.py --netlist N --model models/yb_inv_1.v --corner tt|ss
 python3 char/kit_compare.py --ours lib/yabis_typ_1p20V_25C.lib --map yb_inv_1=sg13g2_inv_1 --out reports/kit_comparison.md
 tests/char/run_all.sh
@@ -22,8 +24,14 @@ Corners: tt = mos_tt 1.20 V 25 C (yabis_typ_1p20V_25C), ss = mos_ss 1.08 V 125 C
 Cell spec (char/cells/<cell>.json, hand-written): cell, area (a LEF MACRO SIZE overrides it when
 --lef is given), footprint, inputs, outputs {pin: Liberty function}, arcs [{from, to, sense
 [, when]}], supplies {pin: power|ground|nwell|pwell}. A cell without inputs is physical-only
-(area, footprint, pg_pins, cell_leakage_power 0, or a DC figure if a netlist is given); flags
-is_filler_cell / is_tap_cell / is_decap_cell are copied to Liberty.
+(area, footprint, pg_pins, cell_leakage_power: the DC operating point of the netlist given, which
+`make char` always gives: a decap's gate leakage, 0 for a cell without devices; 0 without a
+netlist); flags is_filler_cell / is_tap_cell / is_decap_cell are copied to Liberty.
+
+`resim_check.py` / `seq_resim_check.py` re-run this characteriser's own bench at one table point:
+a round trip of the Liberty writer for the characterisation tests (tests/char), not an
+independent check. The independent check of every Liberty entry type is `char/indep/` (own
+benches, own Liberty reader, no import of this folder's modules).
 
 Method (all from the kit's own Liberty header and sg13g2_inv_1 tables):
 - index_1 / index_2 and templates TIMING_DELAY_7x7ds1 / POWER_7x7ds1 (ns, pF).
@@ -34,6 +42,14 @@ Method (all from the kit's own Liberty header and sg13g2_inv_1 tables):
 - One ngspice deck per (arc, input transition), holding 7 copies of the cell (one per load),
   each with its own VDD and input sources; rising then falling ramp; binary raw file analysed
   with numpy. Decks run in parallel (os.cpu_count()), ngspice with `set num_threads=1`.
+- Transient accuracy: `.options reltol=1e-5 trtol=0.2` (common.TRANSIENT_ACCURACY) on every
+  deck that measures output edges, so that ngspice shortens its own step over an edge of a few
+  ps; the print step (1/100 of the input ramp, 4-20 ps) only bounds the step elsewhere. With
+  ngspice's defaults the step stayed at that bound through fast edges: transitions at 1 fF came
+  out 15-32 % slow (yb_mux2_1 S->X at the slowest input, both flip-flops' clk->Q; issue 28).
+- max_capacitance of an output (char/drive_limit.py): the largest load at which every output
+  transition of its tables, at every input transition, stays within max_transition (the
+  largest index_1) less 2 %, interpolated linearly in load, written to 0.1 fF.
 - Internal energy (pJ) = VDD * (charge from VDD over the edge - leakage charge) - load charge
   (C_load * dV on a rising output). Leakage currents come from the DC leakage deck. With this
   convention fall_power of an inverter is slightly negative (the PMOS gate-source charge returns

@@ -81,7 +81,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 - `drc/ctx_<cell>`, `drc/abutment_array`: the kit's `run_drc.py --no_density` (extra rules on), zero errors, counted from the lyrdb.
 - `lvs/<cell>`: the kit's `run_lvs.py --run_mode=deep` on the cell between two taps (flattened) against the hand-written schematic; decided from the lvsdb (every circuit Match, no port mismatch, same pin names). A lone tapless cell cannot pass: the p-well has no text layer, so only the tap's VPW pin names it.
 - `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Flip-flops: `char/seq_func_check.py`, 48 random clock cycles (random D, asynchronous reset pulses in both clock phases), Q sampled three times a cycle against the model. Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
-- `indep/liberty/<tt|ss|ff>` (`char/indep/`, issue 28): every entry type of the three Liberty files against an independent simulation of the extracted netlists. Its own benches (ngspice's `.meas`, Gear integration), its own Liberty reader and function evaluator, and no import of the characteriser's modules (`unit/indep/independence`, which also catches a planted import). `simulate.py` runs every cell at that corner:
+- `indep/liberty/<tt|ss|ff>` (`char/indep/`, issue 28): every entry type of the three Liberty files against an independent simulation of the extracted netlists. Its own benches (ngspice's `.meas`, Gear integration), its own Liberty reader and function evaluator, and no import of the characteriser's modules (`unit/indep/independence`, which also catches a planted import; `unit/indep/*` test its reader, evaluator, damages, judge and bench parts). `simulate.py` runs every cell at that corner:
   - every input vector's operating point: the function of each output, leakage per state, and their mean against cell_leakage_power;
   - every arc at input transitions 1, 4 and 7 by loads 1, 4 and 7 of the 7x7 grid: delay, transition, internal energy, the input pin's charge, and the timing sense;
   - every output at its max_capacitance with the largest input transition;
@@ -195,7 +195,7 @@ DRC, `char/sensor/limits.py` for the sensors, `flow/block/timing_spec.yaml` for 
 | independent Liberty check: capacitance range (yb_inv_1 A) | every simulated value within the range widened by 10 % | each end 0.1 % inside | 0.1 % outside | `gate/indep/range-{low,high}/yb_inv_1/*` |
 | independent Liberty check: leakage state (yb_and2_1 when A&B) | 15 % + 1 pW | 99 % | 101 % | `gate/indep/leakage/yb_and2_1/*` |
 | independent Liberty check: constraint (yb_dfrrq_1 setup, D falling, 1st point) | 10 ps from the bracketed boundary | 9.9 ps | 10.1 ps | `gate/indep/constraint/yb_dfrrq_1/*` |
-| independent Liberty check: max_capacitance (yb_nor3_1, slow) | the largest simulated load within max_transition | that load | 0.1 % above it | `gate/indep/max_capacitance/yb_nor3_1/*` |
+| independent Liberty check: max_capacitance (yb_nor3_1, slow) | at most the load simulated at the largest input transition, whose output transition is within max_transition | that load | 0.1 % above it | `gate/indep/max_capacitance/yb_nor3_1/*` |
 | slot fit, width / depth | 80 / 180 um | exactly 80.000 / 180.000 | 80.005 / 180.005 | `gate/slot/yb_chains_iso/*` |
 | LEF pin on its shape | 0 offset | unmoved | 5 nm in +x, -x, +y, -y | `gate/lef-pin/yb_inv_1/A/*` |
 | DC test of a cell without logic | 1 nA | 0.9 nA (VDD-VSS, VNW-VPW) | 1.1 nA | `gate/dc/yb_fill_1/*` |
@@ -236,6 +236,17 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 one instance in the routed block, through its DRC and LVS (`reports/block.md`, cells per type);
 the decaps are there because the block's Verilog places one of each (the flow's fill uses the
 plain fillers only).
+
+Liberty limits and leakage (issue 28):
+- max_capacitance of an output is the largest load at which its tables keep every output
+  transition within max_transition (2.5074 ns) less 2 % (`char/drive_limit.py`). It is 0.3 pF,
+  the tables' end, on most outputs; the exceptions:
+  - typ: yb_nor3_1 0.193 pF; yb_nor2_1, yb_aoi21_1, yb_oai21_1, yb_xor2_1, yb_xnor2_1 0.292-0.295 pF;
+  - slow: yb_nor3_1 0.123 pF, yb_nand3_1 0.182 pF, yb_aoi21_1, yb_oai21_1, yb_nor2_1, yb_xor2_1
+    and yb_xnor2_1 0.188-0.189 pF, yb_nand2_1 0.267 pF;
+  - fast: none.
+- The decaps carry the gate leakage of their extracted netlist. yb_decap_4 / yb_decap_8: 48.6 /
+  145.7 pW at typ, 8.3 / 25.0 pW at slow, 244 / 733 pW at fast. The fillers and the tap draw none.
 
 
 ## Stage times

@@ -99,6 +99,14 @@ def checks(expect_exit):
                                                      corner, judge(lib, corner))))
     c.append(("indep/case/c-r1-liberty-independent", "%s %scase_rows.py --case %s --sim-dir "
               "%s/indep --lib-dir lib" % (PY, I, CASE, B)))
+    # the case's own planted fault: the landed tree's value of its first row back in a copy
+    landed = "%s/indep/planted/case-landed" % B
+    c.append(("indep/fault/case/landed-mux2-transition", "rm -rf %s && mkdir -p %s && cp lib/*.lib %s/ "
+              "&& %s %splant.py --lib %s --out %s/%s set --cell yb_mux2_1 --pin X --related S "
+              "--when 'A0&!A1' --entry fall_transition --i 6 --j 0 --value 0.035544 && %s" % (
+                  landed, landed, landed, PY, I, LIBS["tt"], landed, LIBS["tt"].split("/")[-1],
+                  expect_exit(1, "FAIL yb_mux2_1 S->X A0&!A1 fall_transition", "%s %scase_rows.py "
+                              "--case %s --sim-dir %s/indep --lib-dir %s" % (PY, I, CASE, B, landed)))))
     for name, corner, args, text in FAULTS:
         out = "%s/indep/planted/%s.lib" % (B, name.replace("/", "_"))
         cells = "" if "--cells-from" in args else shlex.split(args)[2].replace("*", "")

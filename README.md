@@ -94,7 +94,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   - leakage: 15 % + 1 pW;
   - the simulated transition at max_capacitance must be within max_transition.
 
-  An entry type that the Liberty holds and nothing compared fails too. Measured: 3009 entries per corner compared, 0 failed.
+  An entry type that the Liberty holds and nothing compared fails too. Measured: 3009 entries per corner compared, 0 failed. The landed tree's files, judged the same way, failed 28 (tt), 55 (ss) and 33 (ff) entries: transitions, max_capacitance, the decaps' leakage, and energies at 0.3 pF.
 - `indep/case/c-r1-liberty-independent`: every row of issue 28's table (`tests/fixtures/c-r1-liberty-independent`). Our simulated value must agree with the reviewers' independent value within the row's tolerance, and the committed Liberty with ours; at each max_capacitance row, both the table and the simulation must stay within max_transition. Planted: `indep/fault/case/landed-mux2-transition`, a copy with the landed tree's value of the first row (yb_mux2_1 fall_transition 0.035544 ns) must fail it. Measured on the landed tree's Liberty files: 11 of the 16 rows fail.
 - `indep/fault/*`: a damaged copy of a committed Liberty file must fail on the damaged entry type (`char/indep/plant.py`):
   - a factor of 2 or 1/2: cell_rise, cell_fall, rise_transition, rise_power, every pin capacitance, a leakage state, cell_leakage_power, setup, hold, recovery, removal, max_capacitance;

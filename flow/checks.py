@@ -88,6 +88,16 @@ def all_checks():
         else:
             c.append(("sim/%s/dc" % cell, "%s char/dc_check.py --netlist %s --subckt %s "
                       "--corner tt --work %s/dc/%s" % (PY, net, ctx, B, cell)))
+    # Magic writes the capacitors in an order of its own each run; pex.py sorts them, so that
+    # two extractions of one layout give one netlist, and the characteriser one Liberty.
+    c.append(("unit/flow/pex_canonical", "%s tests/flow/test_pex_canonical.py" % PY))
+    rep = "%s/pex_repeat" % B
+    c.append(("views/pex_repeatable/yb_dffq_1", " && ".join(
+        ["rm -rf %s" % rep] +
+        ["%s flow/pex.py --gds %s/flat/ctx_yb_dffq_1.gds --top ctx_yb_dffq_1 --out-dir %s/%s "
+         "> /dev/null" % (PY, B, rep, run) for run in ("a", "b")] +
+        ["cmp %s/a/ctx_yb_dffq_1.pex.spice %s/b/ctx_yb_dffq_1.pex.spice" % (rep, rep),
+         "cmp %s/a/ctx_yb_dffq_1.pex.spice %s/pex/yb_dffq_1/ctx_yb_dffq_1.pex.spice" % (rep, B)])))
     c.append(("drc/abutment_array", "%s flow/drc.py --gds %s/gds/abutment_array.gds "
               "--top abutment_array --run-dir %s/drc/abutment_array" % (PY, B, B)))
     c.append(("views/lef_matches_gds", "%s flow/lef_gds_check.py --lef %s/lib/yabis.lef --gds "

@@ -34,6 +34,27 @@ quit -noprompt
 """
 
 
+def canonical_capacitors(text):
+    """The netlist with its capacitor lines in one order: each line's two nodes sorted, the
+    lines sorted by nodes and value and numbered C0, C1... in place of Magic's. Magic writes
+    the same capacitors in an order (and node order) that changes from run to run, and
+    ngspice's round-off follows the order of the elements: two extractions of one layout gave
+    Liberty tables 0.1 % apart under a tight truncation error (issue 28)."""
+    lines = text.split("\n")
+    at = [k for k, line in enumerate(lines) if re.match(r"C\S*\s+\S+\s+\S+\s+\S", line)]
+    if not at:
+        return text
+    caps = []
+    for k in at:
+        words = lines[k].split()
+        a, b = sorted(words[1:3])
+        caps.append((a, b, " ".join(words[3:])))
+    body = ["C%d %s %s %s" % (n, a, b, rest) for n, (a, b, rest) in enumerate(sorted(caps))]
+    keep = [line for k, line in enumerate(lines) if k not in set(at)]
+    first = at[0]
+    return "\n".join(keep[:first] + body + keep[first:])
+
+
 def analyse(spice, top):
     """Check and summarise the netlist (continuation lines joined)."""
     text = re.sub(r"\n\+", " ", spice.read_text())
@@ -95,6 +116,8 @@ def main():
                             % (a.top, len(result["subckt_lines"])))
         if not a.allow_no_devices and not any(k.startswith("sg13_lv_") for k in result["devices"]):
             problems.append("no sg13_lv device in the netlist")
+    if spice.is_file():
+        spice.write_text(canonical_capacitors(spice.read_text()))
     result["problems"] = problems
     flowenv.write_json(out / "pex_result.json", result)
     if problems:

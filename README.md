@@ -104,6 +104,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   - a wrong function: an output, a flip-flop's next_state and its clear.
 - `char/resim_check.py` and `char/seq_resim_check.py` re-run the characteriser's own bench. They are a round trip of the Liberty writer in `tests/char`, not a check of the Liberty, and no longer run as suite checks.
 - `views/via1_access`: every signal pin of the flip-flops holds a Via1 Metal1 landing (0.29 x 0.21) inside its pin shape whose Metal2 landing keeps M2.b and whose via keeps V1.b from the cell's own Metal2/Via1 (`flow/via1_access.py`).
+- `views/pex_repeatable/yb_dffq_1`: two Magic extractions of one cell give byte-equal netlists, equal to the one characterised. Magic writes the same capacitors in an order of its own each run, and under the characteriser's tight truncation error that order moved Liberty entries by up to 0.1 % between two builds. `flow/pex.py` therefore sorts the capacitor lines (`unit/flow/pex_canonical`).
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
 - Structures (`flow/checks.py` structure_checks): `drc/<s>`, `lvs/<s>` (flattened; for the isolated ones also `flow/iso_bulk_check.py`: NMOS bulks only on VPW, PMOS bulks only on VNW, apart from VDD/VSS), `views/lef_matches_gds/<s>`, `views/structures_lef_committed`, `slot/structures` (bounding box within one pad-pitch slot), `sim/structures/<s>/<tt|ss>/<T>` (extracted: chains propagate; ring oscillates, starts only with EN, and forward/reverse bulk bias move its frequency the right way; shift register: a PRBS pattern appears at scan-out after exactly 16 clocks at 1 ns, and a reset with every stage at 1 clears all 16, `char/shiftreg_bench.py`). Faults: `fault/nbulay-shrunk/<s>` (DRC nmosi.b and LVS must fail), `fault/slot-oversize`, `fault/lef-pin/yb_ring_iso` and `/yb_shiftreg`, `fault/stage-cut/yb_shiftreg` (one flip-flop's D via removed: LVS and the extracted simulation must fail), `fault/metal3-gap/yb_shiftreg` (DRC M3.b), `fault/sim-short/<s>` (an output shorted to VSS in the extracted netlist), `fault/ring-bias-direction` (reverse bias labelled forward), `fault/wells-tied/yb_chains_plain` (the bulk check on the plain copy).

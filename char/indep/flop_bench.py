@@ -5,10 +5,10 @@ clear the clear pin and its active level. Jobs (each one ngspice deck):
 - sequence: clear, captures of 1 and 0, data moved while the clock is high, a falling clock
   edge, a clear with the clock low and one held through a clock edge; the stimulus and Q's
   level before every event are stored, for judge.py to replay the Liberty's ff group on them;
-- clk->Q at the clock transitions plan.GRID, loads plan.GRID and max_capacitance (delay,
+- clk->Q at plan.POINTS and max_capacitance (delay,
   transition, energy from the clock ramp's start to the next falling ramp's start; the
   clock's charge over its rising and falling ramps);
-- clear: Q = 1, the clear pin asserted with the clock low (its transitions plan.GRID);
+- clear: Q = 1, the clear pin asserted with the clock low (plan.POINTS);
 - the data pin's charge over its ramps with the clock low and high;
 - each constraint at the diagonal points of its table: copies with the data (or clear) pin
   moving BRACKET_NS later and earlier than the committed value, and a reference far on the
@@ -268,8 +268,10 @@ def constraint_job(cell, con, sense, i, j, corner, thr, run_dir):
     idx1, idx2, values = con['tables'][sense + '_constraint']
     value, sd, sc = values[i][j], idx1[i], idx2[j]
     tc, td = arc_bench.ramp_ns(sc, thr), arc_bench.ramp_ns(sd, thr)
-    reference = 0.6 + tc + td + abs(value)
-    half = tc + 2 * td + 2 * reference + 0.5
+    # the reference sits far on the passing side; each half period holds the ramps and the
+    # offsets up to the reference on either side of the second rising edge
+    reference = 0.6 + (tc + td) / 2 + abs(value)
+    half = tc + 2 * td + reference + 0.3
     r1 = 0.2 + tc
     f1, r2, f2 = r1 + half, r1 + 2 * half, r1 + 3 * half
     timing = (r1, f1, r2, f2, f1 + tc + td + 0.05)
@@ -374,14 +376,9 @@ def plan_cell(cell, corner, thr, work):
         result['arcs'].append({'from': arc['from'], 'to': arc['to'], 'when': arc['when'],
                                'type': arc['type'], 'points': []})
         job = clk_q_job if arc['type'] == 'rising_edge' else clear_job
-        idx2 = arc['tables']['cell_fall'][1]
-        max_cap = cell['pins'][arc['to']].get('max_capacitance')
-        for i in plan.GRID:
-            loads = [(j, idx2[j]) for j in plan.GRID]
-            if i == plan.GRID[-1] and max_cap is not None:
-                loads.append(('max_capacitance', max_cap))
-            settle = max(plan.settle_hint(arc, i, plan.GRID[-1] if j == 'max_capacitance' else j, c)
-                         for j, c in loads)
+        for i, loads in plan.points_by_slew(arc['tables']['cell_fall'],
+                                            cell['pins'][arc['to']].get('max_capacitance')):
+            settle = max(plan.settle_hint(arc, i, j, c) for j, c in loads)
             jobs.append((('arc', a), lambda job=job, arc=arc, i=i, loads=loads, settle=settle: job(
                 cell, arc, i, loads, settle, corner, thr, os.path.join(work, '%s_%d' % (arc['type'], i)))))
     for con in cell['constraints']:

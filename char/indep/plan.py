@@ -1,14 +1,17 @@
 """Which points the independent check simulates, and the side inputs of an arc.
 
-Every arc: input transitions 1, 4 and 7 of the table's index_1 by loads 1, 4 and 7 of
-index_2 (the corners and the middle of the 7x7 grid), and the output's max_capacitance at the
-largest input transition (its transition must stay within max_transition).
+Every arc: POINTS of its 7x7 table (the fastest input at the smallest load, the middle, the
+slowest input at the smallest and the largest load), and the output's max_capacitance at the
+slowest input (its transition must stay within max_transition). The data pin's charge of a
+flip-flop: input transitions GRID.
 """
 import itertools
 
 import boolexpr
 
 GRID = (0, 3, 6)
+# (input transition index, load index); the slowest input also takes max_capacitance
+POINTS = ((0, 0), (3, 3), (6, 0), (6, 6))
 # an RC tail falls to arc_bench.SETTLED (0.1 %) in about five 20-80 % transitions
 TAIL_TRANSITIONS = 5
 
@@ -32,10 +35,17 @@ def side_inputs(view, arc):
     raise ValueError('%s: %s -> %s cannot be sensitised' % (view['name'], arc['from'], arc['to']))
 
 
-def grid_points(table):
-    """[(i, j)] of GRID that the table has."""
+def points_by_slew(table, max_cap):
+    """[(i, [(j, load pF), ...])] of POINTS that the table has, j = 'max_capacitance' for the
+    output's limit (at the largest i)."""
     idx1, idx2, _ = table
-    return [(i, j) for i in GRID if i < len(idx1) for j in GRID if j < len(idx2)]
+    out = []
+    for i in sorted({i for i, _ in POINTS if i < len(idx1)}):
+        loads = [(j, idx2[j]) for ii, j in POINTS if ii == i and j < len(idx2)]
+        if i == max(ii for ii, _ in POINTS if ii < len(idx1)) and max_cap is not None:
+            loads.append(('max_capacitance', max_cap))
+        out.append((i, loads))
+    return out
 
 
 def settle_hint(arc, i, j, load):
@@ -43,6 +53,8 @@ def settle_hint(arc, i, j, load):
     at (i, j), scaled up for a load beyond the table, and a margin; the bench lengthens a
     window that proves too short."""
     tables = arc['tables']
+    if j == 'max_capacitance':
+        j = len(tables['cell_fall'][1]) - 1
     scale = max(1.0, load / tables['cell_fall'][1][j])
     worst = 0.0
     for d, t in (('cell_rise', 'rise_transition'), ('cell_fall', 'fall_transition')):

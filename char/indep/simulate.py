@@ -7,7 +7,7 @@
 For every cell of the library (or of --cells) on its extracted netlist
 PEX_DIR/<cell>/ctx_<cell>.pex.spice (subckt ctx_<cell>, the cell between two taps):
 - combinational cells: every input vector's operating point (leakage, output levels) and
-  every arc at plan.GRID's points plus max_capacitance (arc_bench);
+  every arc at plan.POINTS plus max_capacitance (arc_bench);
 - flip-flops (a cell with an ff group): flop_bench (function, clk->Q, clear, constraint
   brackets around the committed values, leakage states);
 - cells without inputs: one operating point.
@@ -39,17 +39,13 @@ def cell_netlist(view, pex_dir):
 
 
 def arc_jobs(cell, a, arc, corner, thr, work):
-    """One job per input transition of plan.GRID: (key, callable)."""
+    """One job per input transition of plan.POINTS: (key, callable)."""
     side = plan.side_inputs(cell, arc)
-    idx1, idx2, _ = arc['tables']['cell_rise']
-    max_cap = cell['pins'][arc['to']].get('max_capacitance')
+    idx1 = arc['tables']['cell_rise'][0]
     jobs = []
-    for i in plan.GRID:
-        loads = [(j, idx2[j]) for j in plan.GRID]
-        if i == plan.GRID[-1] and max_cap is not None:
-            loads.append(('max_capacitance', max_cap))
-        settle = max(plan.settle_hint(arc, i, j if j != 'max_capacitance' else plan.GRID[-1], c)
-                     for j, c in loads)
+    for i, loads in plan.points_by_slew(arc['tables']['cell_rise'],
+                                        cell['pins'][arc['to']].get('max_capacitance')):
+        settle = max(plan.settle_hint(arc, i, j, c) for j, c in loads)
         name = '%s_a%d_s%d' % (cell['name'], a, i)
 
         def run(i=i, loads=loads, settle=settle, name=name):

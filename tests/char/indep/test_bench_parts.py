@@ -31,8 +31,12 @@ check(plan.side_inputs(mux, {'from': 'S', 'to': 'X', 'when': 'A0&!A1'}) == {'A0'
 check(plan.side_inputs(mux, {'from': 'A0', 'to': 'X', 'when': ''}) == {'A1': 0, 'S': 0}, 'the first sensitising vector')
 check(raises(ValueError, plan.side_inputs, {'name': 'c', 'inputs': ['A', 'B'], 'outputs': {'Y': 'A'}},
              {'from': 'B', 'to': 'Y', 'when': ''}), 'an arc that cannot be sensitised is an error')
-check(plan.grid_points(([0] * 7, [0] * 7, None)) == [(i, j) for i in (0, 3, 6) for j in (0, 3, 6)], 'the 3x3 of a 7x7 grid')
-check(plan.grid_points(([0] * 2, [0] * 2, None)) == [(0, 0)], 'a small table keeps the points it has')
+idx = [0.1 * k for k in range(7)]
+check(plan.points_by_slew((idx, idx, None), 0.25) ==
+      [(0, [(0, 0.0)]), (3, [(3, idx[3])]), (6, [(0, 0.0), (6, idx[6]), ('max_capacitance', 0.25)])],
+      'POINTS of a 7x7 table, max_capacitance at the slowest input')
+check(plan.points_by_slew(([0.1, 0.2], [0.01, 0.3], None), None) == [(0, [(0, 0.01)])],
+      'a small table keeps the points it has; no max_capacitance, no probe')
 
 with tempfile.TemporaryDirectory() as d:
     net = os.path.join(d, 'n.spice')

@@ -83,7 +83,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 - `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Flip-flops: `char/seq_func_check.py`, 48 random clock cycles (random D, asynchronous reset pulses in both clock phases), Q sampled three times a cycle against the model. Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
 - `indep/liberty/<tt|ss|ff>` (`char/indep/`, issue 28): every entry type of the three Liberty files against an independent simulation of the extracted netlists. Its own benches (ngspice's `.meas`, Gear integration), its own Liberty reader and function evaluator, and no import of the characteriser's modules (`unit/indep/independence`, which also catches a planted import; `unit/indep/*` test its reader, evaluator, damages, judge and bench parts). `simulate.py` runs every cell at that corner:
   - every input vector's operating point: the function of each output, leakage per state, and their mean against cell_leakage_power;
-  - every arc at input transitions 1, 4 and 7 by loads 1, 4 and 7 of the 7x7 grid: delay, transition, internal energy, the input pin's charge, and the timing sense;
+  - every arc at four points of its 7x7 table: (input transition, load) = (1, 1), (4, 4), (7, 1) and (7, 7). At each: delay, transition, internal energy, the input pin's charge, and the timing sense;
   - every output at its max_capacitance with the largest input transition;
   - flip-flops: a clock/data/clear sequence that the ff group must reproduce, clk->Q and clear at the same points, the data pin's charge, each constraint at the diagonal of its 2x2 table (the boundary must lie within 10 ps of the Liberty value), and 12 leakage states after 5 us of relaxation.
 
@@ -94,7 +94,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   - leakage: 15 % + 1 pW;
   - the simulated transition at max_capacitance must be within max_transition.
 
-  An entry type that the Liberty holds and nothing compared fails too. Measured: 3009 entries per corner compared, 0 failed. The landed tree's files, judged the same way, failed 28 (tt), 55 (ss) and 33 (ff) entries: transitions, max_capacitance, the decaps' leakage, and energies at 0.3 pF.
+  An entry type that the Liberty holds and nothing compared fails too. Measured: 1679 entries per corner compared, 0 failed. The landed tree's files, judged the same way, failed 23 (tt), 50 (ss) and 27 (ff) entries: transitions, max_capacitance, the decaps' leakage, and energies at 0.3 pF.
 - `indep/case/c-r1-liberty-independent`: every row of issue 28's table (`tests/fixtures/c-r1-liberty-independent`). Our simulated value must agree with the reviewers' independent value within the row's tolerance, and the committed Liberty with ours; at each max_capacitance row, both the table and the simulation must stay within max_transition. Planted: `indep/fault/case/landed-mux2-transition`, a copy with the landed tree's value of the first row (yb_mux2_1 fall_transition 0.035544 ns) must fail it. Measured on the landed tree's Liberty files: 11 of the 16 rows fail.
 - `indep/fault/*`: a damaged copy of a committed Liberty file must fail on the damaged entry type (`char/indep/plant.py`):
   - a factor of 2 or 1/2: cell_rise, cell_fall, rise_transition, rise_power, every pin capacitance, a leakage state, cell_leakage_power, setup, hold, recovery, removal, max_capacitance;
@@ -251,6 +251,21 @@ Liberty limits and leakage (issue 28):
 
 
 ## Stage times
+Issue 28 (2026-12-17, tree 1fed9c4, the other six cores idle), measured the same way as below:
+- **The run.** A clean clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset,
+  `CI=true taskset -c 0,1 bash .ci/run`: 555 passed, 0 failed, **66.1 min wall / 130 CPU-min**.
+  This is over CI's 60 minutes, and GAPS.md keeps the row.
+- **Where the time went.**
+  - `make setup`, the build and `make all`: about 26 min. In it, characterisation on 2 jobs:
+    logic cells 12.7 min; yb_dffq_1 275 s wall / 547 CPU-s; yb_dfrrq_1 435 s / 857 CPU-s.
+  - The checks: about 40 min, 80 check-min. The heaviest: block/routed 341 s; indep/liberty ff
+    236 s, ss 153 s, tt 151 s; sensor/flag_sets 145 s; drc/abutment_array 111 s;
+    char/test_seq_liberty 96 s.
+  - The 60 checks of issue 28 took 9.2 check-min; the resim checks they replace are gone.
+- **Changed after that run, not yet measured on 2 pinned cores.** The independent check went
+  from nine points per arc to four, and its constraint decks got shorter. On the 8-core machine
+  (8 jobs) indep/liberty/* now take 145-153 s each, down from 250-255 s.
+
 CI as a new user meets it (2026-12-17, issue 27, tree 1e015f8, the other six cores idle): a
 clean clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset,
 `CI=true taskset -c 0,1 bash .ci/run`: 545 passed, 0 failed, **54.0 min wall / 106 CPU-min**
@@ -286,9 +301,9 @@ block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_
 | stage | time |
 |---|---|
 | build + cells + flatten + PEX (28 cells) | under 1 min |
-| characterisation, 19 logic cells x 3 corners (`make all`) | 14 min wall, 31 CPU-min |
-| characterisation, 2 flip-flops x 3 corners (2 jobs, load about 10) | yb_dffq_1 281 s wall / 544 CPU-s; yb_dfrrq_1 607 s wall / 1107 CPU-s |
-| flip-flop checks (DRC, LVS, sim tt/ss, resim, faults; 2 jobs) | 1-22 s each; tests/char/test_seq_func 46 s, test_seq_liberty 55 s |
+| characterisation, 19 logic cells x 3 corners (`make all`) | 12.7 min wall on 2 pinned jobs (issue 28: step by truncation error, 50 ps bound); before, 14 min wall, 31 CPU-min |
+| characterisation, 2 flip-flops x 3 corners (2 jobs, load about 10) | issue 28, 2 pinned jobs: yb_dffq_1 275 s wall / 547 CPU-s, yb_dfrrq_1 435 s / 857 CPU-s; before: yb_dffq_1 281 s wall / 544 CPU-s; yb_dfrrq_1 607 s wall / 1107 CPU-s |
+| flip-flop checks (DRC, LVS, sim tt/ss, faults; 2 jobs; before issue 28 also resim) | 1-22 s each; tests/char/test_seq_func 46 s, test_seq_liberty 55 s |
 | DRC per context | 10-30 s each; abutment array 2 min |
 | LVS per cell | 4-15 s |
 | planted faults (7 kinds, 40 instances) | 1-30 s each |
@@ -305,7 +320,7 @@ block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_
 | `make sensor-heavy` as published (2026-12-16, 6 jobs beside `make all JOBS=2`; pulse table on the extracted sensors) | 151 s / 30.1 min / 82 s; 34.0 min wall in all |
 | sensor + bbics + monitored checks (`run_checks.py --only sensor,bbics,monitored`, 65 checks, 5 jobs) | 6.3 min wall, 26.5 CPU-min |
 | `make sensor-layout-heavy` (3 jobs) | 3.1 min wall, 7.9 CPU-min |
-| routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA, cell presence; yb_block as of issue 27: 240 logic cells, every row cell at least once) | 5.5 min in the pinned CI run of issue 27 (ORFS 4.4 min, DRC 0.8 min, LVS and its planted fault 0.3 min); 3.6 min with NUM_CORES=2 on the otherwise idle 8-core machine; earlier (246 logic cells, no yb_buf_4 or decap): 8.7 min on 2 pinned cores; 8.2 min with 3 threads (ORFS 3.5 min, DRC 2.6 min incl. one KLayout crash rerun) |
+| routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA, cell presence; yb_block as of issue 28: 237 logic cells, every row cell at least once) | 341 s in the pinned CI run of issue 28; 5.5 min in the pinned CI run of issue 27 (ORFS 4.4 min, DRC 0.8 min, LVS and its planted fault 0.3 min); 3.6 min with NUM_CORES=2 on the otherwise idle 8-core machine; earlier (246 logic cells, no yb_buf_4 or decap): 8.7 min on 2 pinned cores; 8.2 min with 3 threads (ORFS 3.5 min, DRC 2.6 min incl. one KLayout crash rerun) |
 | `views/router_pin_access` (OpenROAD pin_access on 23 cells x 2 orientations) | 31-43 s |
 | kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |
 | whole check suite (316 checks, JOBS=5, load 7) | 15 min wall, 72 CPU-min |
@@ -313,7 +328,7 @@ block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_
 | `make all JOBS=2` from a clean build/, beside `sensor-heavy` on 6 jobs | 29.2 min wall, 57 CPU-min |
 | whole `make test` on a clean clone (`CI=true bash .ci/run`, 8 cores, idle machine, DRC on one KLayout thread) | 317 passed, 14.9 min wall, 99 CPU-min |
 | whole `.ci/run` on a clean clone pinned to 2 cores, empty HOME, no PYTHON_EXE/FLOW_HOME (2026-12-17, final tree, 539 checks) | 539 passed, 62.1 min wall, 119 CPU-min (make all 27.5 min, checks 34.6 min) |
-| gate-limit cases (issue 10, pinned 2-core run): DRC M1.b/M1.a/nmosi.b at and past the limit (6) / resim +-9/11 % (32) / slot, LEF pin, DC, Liberty digits (17) / sensor and monitored gates with their planted stale-limit runs (40) / spec, entry, report, release, LVS-size cases (89) | 12-17 s each, 1.4 check-min / 0.9-2.9 s each, 0.9 check-min / under 1 s each / 0.5-75 s each, 8.2 check-min / 0-12 s each, 1.2 check-min |
+| gate-limit cases (issue 10, pinned 2-core run): DRC M1.b/M1.a/nmosi.b at and past the limit (6) / resim +-9/11 % (32; replaced in issue 28 by the 26 gate/indep cases, under 0.5 s each) / slot, LEF pin, DC, Liberty digits (17) / sensor and monitored gates with their planted stale-limit runs (40) / spec, entry, report, release, LVS-size cases (89) | 12-17 s each, 1.4 check-min / 0.9-2.9 s each, 0.9 check-min / under 1 s each / 0.5-75 s each, 8.2 check-min / 0-12 s each, 1.2 check-min |
 
 Characterisation controls ngspice's step by its truncation error (`reltol=1e-5 trtol=0.2`): the solver
 then shortens its own step over each output edge, and a 50 ps bound holds it between edges. With

@@ -69,7 +69,7 @@ def leakage_row(view, sim_cell):
     return sum(s['leakage_pW'] for s in states) / len(states), view['cell_leakage_power']
 
 
-def max_cap_row(row, view, sim_cell, lib):
+def max_cap_row(row, view, sim_cell):
     limit = float(row['independent_value'].replace('<=', ''))
     pin = row['arc'].split('->')[1]
     cap = view['pins'][pin]['max_capacitance']
@@ -106,13 +106,13 @@ def main(argv=None):
             lib = liberty_reader.read(os.path.join(a.lib_dir, lib_name))
             entry.need_file('simulation', os.path.join(a.sim_dir, corner + '.json'))
             with open(os.path.join(a.sim_dir, corner + '.json')) as f:
-                cache[corner] = (lib, {c.name: cell_view.view(c) for c in lib.all('cell')}, json.load(f))
-        lib, views, sim = cache[corner]
+                cache[corner] = ({c.name: cell_view.view(c) for c in lib.all('cell')}, json.load(f))
+        views, sim = cache[corner]
         view, sim_cell = views[row['cell']], sim['cells'][row['cell']]
         where = '%s %s %s %s (%s, %s) %s' % (row['cell'], row['arc'], row['when'], row['entry'],
                                              row['slew'], row['load'], row['library'])
         if row['entry'].startswith('transition at max_capacitance'):
-            ok, text = max_cap_row(row, view, sim_cell, lib)
+            ok, text = max_cap_row(row, view, sim_cell)
         else:
             tol = float(row['tolerance'].rstrip('% ')) / 100.0
             if row['entry'] == 'cell_leakage_power':

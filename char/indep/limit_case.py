@@ -18,6 +18,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import boolexpr  # noqa: E402
 import cell_view  # noqa: E402
 import flop_bench  # noqa: E402
 import judge  # noqa: E402
@@ -55,7 +56,6 @@ def simulated(a, view, sim_cell):
         values = judge.simulated_caps(view, sim_cell)[a.pin][a.entry.split('_')[0]]
         return (min(values), max(values)), None
     if a.entry == 'leakage_power':
-        import boolexpr
         st = [s for s in sim_cell['states'] if boolexpr.evaluate(a.when, s['inputs'])][0]
         return st['leakage_pW'], T.LEAKAGE * abs(st['leakage_pW']) + T.LEAKAGE_FLOOR_PW
     if a.entry == 'max_capacitance':

@@ -65,7 +65,7 @@ def holder_span(text, a):
     for kind in ('timing', 'internal_power'):
         try:
             related = r'related_pin : "%s";' % re.escape(a.related)
-            if a.related.endswith('_rising') or a.related in ('rising_edge', 'clear'):
+            if a.related.endswith('_rising'):  # a constraint, named by its timing_type
                 related = r'timing_type : %s;' % re.escape(a.related)
             if a.when:
                 related += r'[^{}]*when : "%s";' % re.escape(a.when)

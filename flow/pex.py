@@ -50,7 +50,8 @@ def canonical_capacitors(text):
         a, b = sorted(words[1:3])
         caps.append((a, b, " ".join(words[3:])))
     body = ["C%d %s %s %s" % (n, a, b, rest) for n, (a, b, rest) in enumerate(sorted(caps))]
-    keep = [line for k, line in enumerate(lines) if k not in set(at)]
+    caps_at = set(at)
+    keep = [line for k, line in enumerate(lines) if k not in caps_at]
     first = at[0]
     return "\n".join(keep[:first] + body + keep[first:])
 

@@ -5,7 +5,8 @@ sensors, extracted together by Magic) at one corner and temperature.
   monitored_sim.py --netlist N --gds G --corner tt|ss --temp T [--only awake,sleep]
                    [--work D] [--json OUT]
 
-Two decks (VDD 1.2 V at every corner, as the sensors were calibrated; VBN = 0, VBP = VDD):
+Two decks (VDD the corner's, as the Liberty files and the sensor benches have it: tt 1.20 V,
+ss 1.08 V, char/sensor/supply.py; VBN = 0, VBP = VDD):
   awake  RESET 0-1 ns. The calibrated NMOS-side pulse (reports/sensor/pulse_amplitudes.csv,
          char/sensor/fault.py) at 3 ns, out of C0N1 (chain 0, stage 1, NMOS off) into the
          p-well: FLAG_N_SIDE must rise within 20 ns and stay set, FLAG_P_SIDE stay low.
@@ -41,9 +42,9 @@ import common as C  # noqa: E402
 import fault  # noqa: E402
 import input_edges  # noqa: E402
 import limits  # noqa: E402
+import supply  # noqa: E402
 import well_junctions  # noqa: E402
 
-VDD = 1.2
 T_RESET = 1e-9
 T_FAULT_N = 3e-9
 T_RESET1 = T_FAULT_N + 80e-9      # the well is back at its tie (12-24 ns time constant)
@@ -77,19 +78,30 @@ def one(values, what):
     return v.pop()
 
 
+def stage(devs, gate):
+    """(output, NMOS bulk, PMOS bulk) of the chain inverter gated by the net gate."""
+    ds = [d for d in devs if d[2] == gate]
+    if len(ds) != 2:
+        raise ValueError("%d devices gated by %s, expected an inverter" % (len(ds), gate))
+    # source on a rail, drain the output (Magic may write either terminal first)
+    outs = [d[1] if d[3] in ("VDD", "VSS") else d[3] for d in ds]
+    nm = [d for d in ds if d[5] == "sg13_lv_nmos"]
+    pm = [d for d in ds if d[5] == "sg13_lv_pmos"]
+    return one(outs, "output of the stage gated by " + gate), nm[0][4], pm[0][4]
+
+
+def chain_node(devs, chain, n_stage):
+    """Net of the n_stage-th inverter's output of chain `chain`, counted from its IN<chain>."""
+    net = "IN%d" % chain
+    for _ in range(n_stage):
+        net = stage(devs, net)[0]
+    return net
+
+
 def find_nets(devs):
     """C0N1, C0N2, VPW, VNW of the extracted netlist, by connectivity from IN0."""
-    def stage(gate):
-        ds = [d for d in devs if d[2] == gate]
-        if len(ds) != 2:
-            raise ValueError("%d devices gated by %s, expected an inverter" % (len(ds), gate))
-        # source on a rail, drain the output (Magic may write either terminal first)
-        outs = [d[1] if d[3] in ("VDD", "VSS") else d[3] for d in ds]
-        nm = [d for d in ds if d[5] == "sg13_lv_nmos"]
-        pm = [d for d in ds if d[5] == "sg13_lv_pmos"]
-        return one(outs, "output of the stage gated by " + gate), nm[0][4], pm[0][4]
-    c0n1, vpw, vnw = stage("IN0")
-    c0n2, vpw2, vnw2 = stage(c0n1)
+    c0n1, vpw, vnw = stage(devs, "IN0")
+    c0n2, vpw2, vnw2 = stage(devs, c0n1)
     return {"C0N1": c0n1, "C0N2": c0n2, "VPW": one([vpw, vpw2], "p-well"),
             "VNW": one([vnw, vnw2], "NWell")}
 
@@ -126,18 +138,19 @@ def pulses(path, side, corner, temp):
     raise ValueError("no pulse for %s %s %g C in %s" % (side, corner, temp, path))
 
 
-def pwl(*edges):
-    """PWL text from (t_on, t_off) high windows, 50 ps edges."""
+def pwl(vdd, *edges):
+    """PWL text from (t_on, t_off) windows high at vdd, 50 ps edges."""
     pts = ["0 0"]
     for on, off in edges:
-        pts += ["%g 0" % on, "%g %g" % (on + 50e-12, VDD), "%g %g" % (off, VDD),
+        pts += ["%g 0" % on, "%g %g" % (on + 50e-12, vdd), "%g %g" % (off, vdd),
                 "%g 0" % (off + 50e-12)]
     return "PWL(%s)" % " ".join(pts)
 
 
 def deck(a, body, ports, mode):
     kit = C.kit_root()
-    L = ["* yb_monitored %s %s %g C" % (mode, a.corner, a.temp), ".control", "set num_threads=1",
+    VDD = supply.vdd(a.corner)
+    L = ["* yb_monitored %s %s %g V %g C" % (mode, a.corner, VDD, a.temp), ".control", "set num_threads=1",
          "pre_osdi %s" % os.path.join(kit, "libs.tech/ngspice/osdi/psp103.osdi"), ".endc",
          ".lib %s mos_%s" % (os.path.join(kit, "libs.tech/ngspice/models/cornerMOSlv.lib"), a.corner),
          ".lib %s dio_%s" % (os.path.join(kit, "libs.tech/ngspice/models/cornerDIO.lib"), a.corner),
@@ -154,14 +167,14 @@ def deck(a, body, ports, mode):
         sw = "PULSE(0 %g %g 30p 30p %g %g %d)" % (VDD, T_SWITCH, half - 30e-12, SWITCH_PERIOD,
                                                  SWITCH_EDGES // 2)
         L += ["V%s %s 0 %s" % (p, p, sw) for p in ins]
-        L += ["VSLEEP SLEEP 0 0", "VRESET RESET 0 %s" % pwl((0, T_RESET), (T_RESET1, T_RESET1 + 1e-9),
-                                                           (T_RESET2, T_RESET2 + 1e-9))]
+        L += ["VSLEEP SLEEP 0 0", "VRESET RESET 0 %s" % pwl(VDD, (0, T_RESET), (T_RESET1, T_RESET1 + 1e-9),
+                                                                (T_RESET2, T_RESET2 + 1e-9))]
         L.append(fault.source_line("IFAULTN", "C0N1", "VPW", ipk_n, T_FAULT_N))
         L.append(fault.source_line("IFAULTP", "VNW", "C0N2", ipk_p, T_FAULT_P))
         tstop = T_END_AWAKE
     else:
         L += ["V%s %s 0 0" % (p, p) for p in ins]
-        L += ["VSLEEP SLEEP 0 %g" % VDD, "VRESET RESET 0 %s" % pwl((0, T_RESET))]
+        L += ["VSLEEP SLEEP 0 %g" % VDD, "VRESET RESET 0 %s" % pwl(VDD, (0, T_RESET))]
         L.append(fault.source_line("IFAULTN", "C0N1", "VPW", ipk_n, T_FAULT_N))
         L.append(fault.source_line("IFAULTP", "VNW", "C0N2", ipk_p, T_FAULT_N))
         tstop = T_END_SLEEP
@@ -189,12 +202,13 @@ def run(a, body, ports, mode):
     return d, ipk_n, ipk_p, time.time() - t0
 
 
-def limits_default():
-    """The gates' limits (char/sensor/limits.py): window (s), flag and clear levels (V), the
-    edges OUT0 must make while the chains switch, the least input edges of the switching run.
-    The limit cases pass moved copies."""
-    return {"window": WINDOW, "flag": limits.FLAG_LEVEL * VDD, "clear": limits.CLEAR_LEVEL * VDD,
-            "out0_edges": SWITCH_EDGES, "min_edges": limits.NOISE_EDGES_MIN}
+def limits_default(vdd):
+    """The gates' limits (char/sensor/limits.py) at supply vdd: window (s), flag and clear
+    levels (V), the edges OUT0 must make while the chains switch, the least input edges of the
+    switching run, and the supply (its half is where an input edge is counted). The limit
+    cases pass moved copies."""
+    return {"window": WINDOW, "flag": limits.FLAG_LEVEL * vdd, "clear": limits.CLEAR_LEVEL * vdd,
+            "out0_edges": SWITCH_EDGES, "min_edges": limits.NOISE_EDGES_MIN, "vdd": vdd}
 
 
 def judge_awake(d, ipk_n, ipk_p, lim):
@@ -241,10 +255,10 @@ def judge_awake(d, ipk_n, ipk_p, lim):
     # the input edges the simulation made while the flags are judged: VDD/2 crossings of
     # every chain input the deck saved (all of them), summed over the chains
     ins = sorted((k[2:-1].upper() for k in d if re.fullmatch(r"v\(in\d+\)", k)), key=lambda p: int(p[2:]))
-    each = input_edges.per_input(d, ins, VDD / 2, sw)
+    each = input_edges.per_input(d, ins, lim["vdd"] / 2, sw)
     n_edges = sum(each.values())
     out0 = d["v(out0)"][sw]
-    toggles = int(np.sum(np.abs(np.diff((out0 > VDD / 2).astype(int)))))
+    toggles = int(np.sum(np.abs(np.diff((out0 > lim["vdd"] / 2).astype(int)))))
     res.update({"switching_input_edges": n_edges, "switching_input_edges_each": each,
                 "switching_out0_edges": toggles,
                 "switching_flag_max_v": mx,
@@ -303,10 +317,11 @@ def main():
                   scratch=[a.work], outputs=[a.json],
                   gds_cells=[(a.gds, ["yb_chains_iso", "yb_bbics_n"])])  # the wells measured
     ports, body = prepare(a)
-    res, fails = {"corner": a.corner, "temp_c": a.temp, "vdd": VDD, "wells": a.wells}, []
+    vdd = supply.vdd(a.corner)
+    res, fails = {"corner": a.corner, "temp_c": a.temp, "vdd": vdd, "wells": a.wells}, []
     ch = a.wells["chains"]
-    res["cj_pwell_ff"] = 1e15 * well_junctions.cap_dpwdnw(ch["pwell_area_um2"], ch["pwell_perim_um"], VDD)
-    lim = limits_default()
+    res["cj_pwell_ff"] = 1e15 * well_junctions.cap_dpwdnw(ch["pwell_area_um2"], ch["pwell_perim_um"], vdd)
+    lim = limits_default(vdd)
     for mode in a.only.split(","):
         d, ipk_n, ipk_p, secs = run(a, body, ports, mode)
         res["ipk_n_ua"], res["ipk_p_ua"] = ipk_n * 1e6, ipk_p * 1e6

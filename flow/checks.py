@@ -19,6 +19,7 @@ import checks_entry_points  # noqa: E402
 import checks_reports  # noqa: E402
 import checks_block_cells  # noqa: E402
 import checks_indep  # noqa: E402
+import checks_sensor_case  # noqa: E402
 from cell_lists import cells_mk  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -121,6 +122,7 @@ def all_checks():
     c += release_checks()
     c += structure_checks()
     c += monitored_checks()
+    c += checks_sensor_case.checks(expect_exit)
     # The routed test block (flow/block/run.sh, our library only, kit comparison left to
     # `make block BLOCK_KIT=1`): ORFS, DRC, LVS, sign-off at three corners (own RC each, slack
     # >= 0, design limits; those gates at and past their limits); the run fails unless its LVS

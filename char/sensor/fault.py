@@ -38,12 +38,18 @@ def solve_tf(tr=TR, width=FWHM_S):
 
 
 TF = solve_tf()
-_t = np.linspace(0.0, 20 * TF, 200001)
-PEAK_PER_A = _shape(_t, TR, TF).max()   # peak current per unit amplitude A
 
 
-def amplitude_for_peak(ipk):
-    return ipk / PEAK_PER_A
+def peak_per_a(tr, tf):
+    """Peak current of the unit-amplitude pulse (dense grid)."""
+    return _shape(np.linspace(0.0, 20 * tf, 200001), tr, tf).max()
+
+
+PEAK_PER_A = peak_per_a(TR, TF)
+
+
+def amplitude_for_peak(ipk, tr=TR, tf=TF):
+    return ipk / (PEAK_PER_A if (tr, tf) == (TR, TF) else peak_per_a(tr, tf))
 
 
 def charge(ipk):
@@ -51,23 +57,25 @@ def charge(ipk):
     return amplitude_for_peak(ipk) * (TF - TR)
 
 
-def pwl_points(ipk, t0):
+def pwl_points(ipk, t0, tr=TR, tf=TF):
     """(t, I) samples of the pulse: 2 ps steps over the peak, then 6 ps, to 12 tf.
+    Other constants (tr, tf) than the benches' give another pulse of the same family (a
+    reviewer's case names its own pair).
 
     A PWL source puts a breakpoint at every sample, so the simulator steps through the
     pulse finely while a large print step keeps the rest of the bench fast. The sampled
     charge is checked against A*(tf - tr) by the unit test.
     """
-    a = amplitude_for_peak(ipk)
-    ts = list(np.arange(0.0, 40e-12, 2e-12)) + list(np.arange(40e-12, 12 * TF, 6e-12))
-    pts = [(t0 + t, a * float(_shape(t, TR, TF))) for t in ts]
-    pts.append((t0 + 12 * TF + 5e-12, 0.0))
+    a = amplitude_for_peak(ipk, tr, tf)
+    ts = list(np.arange(0.0, 40e-12, 2e-12)) + list(np.arange(40e-12, 12 * tf, 6e-12))
+    pts = [(t0 + t, a * float(_shape(t, tr, tf))) for t in ts]
+    pts.append((t0 + 12 * tf + 5e-12, 0.0))
     return pts
 
 
-def source_line(name, n_from, n_to, ipk, t0):
+def source_line(name, n_from, n_to, ipk, t0, tr=TR, tf=TF):
     """ngspice current source drawing the pulse out of n_from into n_to, starting at t0."""
-    body = ' '.join('%.5e %.5e' % p for p in pwl_points(ipk, t0))
+    body = ' '.join('%.5e %.5e' % p for p in pwl_points(ipk, t0, tr, tf))
     return '%s %s %s PWL(0 0 %s)' % (name, n_from, n_to, body)
 
 

@@ -323,6 +323,12 @@ def mon_cmd(*args, netlist="{net}", gds="{gds}", corner="tt"):
                "--temp", "27", "--work", "{new}/w", *args)
 
 
+def case_cmd(*args, netlist="{net}", gds="{gds}", case="tests/fixtures/c-r1-sensor-slow-supply/conditions.csv",
+             row="1"):
+    return cmd("char/monitored_case.py", "--netlist", netlist, "--gds", gds, "--case", case,
+               "--row", row, "--work", "{new}/w", *args)
+
+
 PULSES = "reports/sensor/pulse_amplitudes.csv"
 DESIGN = "reports/sensor/design_point.json"
 SPEC_RUN = "tests/cases/block/spec_run"
@@ -379,6 +385,15 @@ ENTRIES.update({
         (CORNER, mon_cmd(corner="xx"), {}, CORNER_RE),
         (OTHER, mon_cmd("--only", "awake,nosuchdeck"), {}, r"unknown deck nosuchdeck"),
     ] + kit_cases(mon_cmd("--json", "{new}/x.json")),
+    "monitored_case": [
+        (MISSING, case_cmd(netlist="{tmp}/none.spice"), {}, r"netlist \S+ not found"),
+        (MISSING, case_cmd(gds="{tmp}/none.gds"), {}, r"GDS \S+ not found"),
+        (MISSING, case_cmd(case="{tmp}/none.csv"), {}, r"case \S+ not found"),
+        (UNWRITABLE, case_cmd("--json", "{file}/x.json"), {}, r"cannot write"),
+        (CELL, case_cmd(), {}, r"no cell yb_chains_iso, yb_bbics_n in \S+/tiny.gds"),
+        (OTHER, case_cmd(row="12"), {}, r"--row 12: the case has rows 1..11"),
+        (OTHER, case_cmd(case="{net}"), {}, r"no header line"),
+    ] + kit_cases(case_cmd("--json", "{new}/x.json")),
     "shiftreg_fmax": [
         (MISSING, fmax_cmd(netlist="{tmp}/none.spice"), {}, r"netlist \S+ not found"),
         (UNWRITABLE, fmax_cmd(out="{file}/f.json"), {}, r"cannot write"),

@@ -21,7 +21,7 @@ LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
 
 .PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean \
         structures structure-sims structure-report structure-png shiftreg-fmax shiftreg-rc \
-        sensor-typ sensor-heavy sensor-publish sensor-layout sensor-layout-heavy update-views-sensors block \
+        sensor-typ sensor-heavy sensor-publish sensor-case-table sensor-layout sensor-layout-heavy update-views-sensors block \
         release gaps
 
 all: report structures sensor-layout
@@ -192,6 +192,18 @@ monitored-heavy: structures
 	  --netlist $(SB)/pex/yb_monitored/yb_monitored.pex.spice --gds $(B)/gds/yb_monitored.gds \
 	  --corner ff --temp $$t --work $(SB)/sim/work/yb_monitored_ff_$$t \
 	  --json $(SB)/sim/yb_monitored_ff_$$t.json || rc=1; done; exit $$rc
+
+# sensor-case-table: every row of the issue-29 case (the calibrated fault at the slow library's
+# 1.08 V) on the extracted monitored block, $(JOBS) rows at a time -> reports/sensor/slow_supply.csv,
+# the verdicts README and GAPS.md cite and the row checks compare against (about 12 CPU-min).
+SENSOR_CASE := tests/fixtures/c-r1-sensor-slow-supply/conditions.csv
+sensor-case-table: structures
+	rm -rf $(SB)/case_table && mkdir -p $(SB)/case_table
+	seq 1 $$(grep -v '^#' $(SENSOR_CASE) | grep -c .) | xargs -P $(JOBS) -I{} $(PY) char/monitored_case.py \
+	  --netlist $(SB)/pex/yb_monitored/yb_monitored.pex.spice --gds $(B)/gds/yb_monitored.gds \
+	  --case $(SENSOR_CASE) --row {} --work $(SB)/case_table/w{} --json $(SB)/case_table/r{}.json \
+	  > /dev/null || true
+	$(PY) char/monitored_case_table.py --out reports/sensor/slow_supply.csv $(SB)/case_table/r*.json
 
 # Routed test block (flow/block/run.sh): ORFS on our library, DRC, LVS, STA -> reports/block.md.
 # BLOCK_KIT=1 adds the same Verilog routed with the kit's library, for the comparison.

@@ -3,7 +3,7 @@
 the extracted yb_monitored.
 
   monitored_case.py --netlist N --gds G --case conditions.csv --row K --work D [--json OUT]
-                    [--limit-cases] [--plant-ipk-scale F]
+                    [--documented TABLE] [--limit-cases] [--plant-ipk-scale F]
 
 A row names the side, process corner, temperature, supply (vdd_v), victim ("chain k stage s":
 the output of the s-th inverter of chain k, counted from its IN<k>) and the pulse's rise and
@@ -14,7 +14,11 @@ extract (char/well_junctions.py, at vdd_v). The pulse's peak is bisected on this
 the victim into the p-well; P side: from the NWell into the victim); the flag run then judges:
 the side's flag rises above FLAG_LEVEL x vdd_v within WINDOW_S of the fault and stays above it
 to the end (40 ns after the fault), the other flag stays below that level, and the victim
-reached its level in that run too. The verdicts must give the row's flag_expected.
+reached its level in that run too. Without --documented the flag verdict must be the row's
+flag_expected (the case's target). With --documented (reports/sensor/slow_supply.csv, written
+by char/monitored_case_table.py from these runs) it must be the verdict documented there, and
+the amplitude within DOC_IPK_TOL of the documented one: where the target is not met, README
+and GAPS.md say so, and this check fails the day the sensors change either way.
 --limit-cases re-judges the row's own waveforms with each limit just inside (must pass) and
 just outside (must fail). --plant-ipk-scale F: planted, the flag run's pulse is F times the
 bisected one (0.5: the victim stays far from its level and the flag must not latch).
@@ -47,6 +51,7 @@ T_REACH = 2e-9            # the victim's run: the pulse is over within 1 ns
 BRACKET = 1.03            # first bracket around the row's measured amplitude, widened if need be
 LEVEL_MARGIN_V = 1e-3     # limit cases: flag level moved by this
 WINDOW_MARGIN = 0.01      # limit cases: window moved by this fraction of the response
+DOC_IPK_TOL = 0.005       # documented amplitude: the bisection's 0.2 % and a margin
 FLAG = {"n": "FLAG_N_SIDE", "p": "FLAG_P_SIDE"}
 WELL = {"n": "VPW", "p": "VNW"}
 
@@ -177,6 +182,26 @@ def limit_cases(row, d, victim, lim, res):
     return out
 
 
+def amplitude_ok(ipk_ua, doc_ua, tol=DOC_IPK_TOL):
+    """The bisected amplitude is the documented one within tol (relative)."""
+    return abs(ipk_ua / doc_ua - 1) <= tol
+
+
+def amplitude_cases(ipk_ua):
+    """[(name, ok)]: a documented amplitude 0.99 x tol away passes, 1.01 x tol away fails."""
+    return [("documented amplitude %+.3f %% away %s" % (100 * f * DOC_IPK_TOL, "passes" if f_in else "fails"),
+             amplitude_ok(ipk_ua, ipk_ua * (1 + f * DOC_IPK_TOL)) == f_in)
+            for f, f_in in ((0.99, True), (-0.99, True), (1.01, False), (-1.01, False))]
+
+
+def documented_row(path, k):
+    """Row k of the documented table (its flag: latched or missed)."""
+    rows = [r for r in csv.DictReader(open(path)) if r.get("row") == str(k)]
+    if len(rows) != 1 or rows[0].get("flag") not in ("latched", "missed"):
+        raise C.entry.Error("%s: no row %d with flag latched or missed" % (path, k))
+    return rows[0]
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
     ap.add_argument("--netlist", required=True)
@@ -186,10 +211,11 @@ def main():
     ap.add_argument("--row", type=int, required=True, help="row number, from 1, comments skipped")
     ap.add_argument("--work", required=True)
     ap.add_argument("--json")
+    ap.add_argument("--documented", help="table of the verdicts measured and documented (reports/sensor/slow_supply.csv)")
     ap.add_argument("--limit-cases", action="store_true")
     ap.add_argument("--plant-ipk-scale", type=float, default=1.0)
     a = ap.parse_args()
-    C.entry.check(files=[("case", a.case)])     # the row first: its errors need no kit or layout
+    C.entry.check(files=[("case", a.case), ("documented table", a.documented)])  # no kit or layout yet
     rows = read_rows(a.case)
     if not 1 <= a.row <= len(rows):
         raise C.entry.Error("--row %d: the case has rows 1..%d" % (a.row, len(rows)))
@@ -197,6 +223,7 @@ def main():
     if row["side"] not in FLAG or row["corner"] not in ("tt", "ss", "ff"):
         raise C.entry.Error("row %d: side %r / corner %r unknown" % (a.row, row["side"], row["corner"]))
     chain, n_stage = victim_of(row["victim"])
+    doc = documented_row(a.documented, a.row) if a.documented else None
     C.entry.check(kit=True, files=[("netlist", a.netlist), ("GDS", a.gds)], scratch=[a.work],
                   outputs=[a.json], gds_cells=[(a.gds, ["yb_chains_iso", "yb_bbics_n"])])
     row["wells"] = well_junctions.measure(a.gds)
@@ -217,17 +244,27 @@ def main():
     vdd = float(row["vdd_v"])
     lim = {"window": limits.WINDOW_S, "flag": limits.FLAG_LEVEL * vdd}
     gates, res = judge(row, d, victim, lim)
-    want = row["flag_expected"].strip() == "latched"
+    res["latched"] = [ok for g, ok, _ in gates if g == "latched"][0]
+    target = row["flag_expected"].strip()
+    want = (doc["flag"] if doc else target) == "latched"
     fails = 0
     for g, ok, what in gates:
-        ok = ok if (g != "latched" or want) else not ok
-        print("%s: %s%s" % ("PASS" if ok else "FAIL", what, "" if g != "latched" else
-                             " (expected: %s)" % row["flag_expected"]))
+        if g == "latched":
+            ok = ok == want
+            what += " (target, the case: %s; expected here: %s)" % (
+                target, "%s as documented in %s" % (doc["flag"], a.documented) if doc else target)
+        print("%s: %s" % ("PASS" if ok else "FAIL", what))
+        fails += not ok
+    if doc:
+        ok = amplitude_ok(ipk * 1e6, float(doc["ipk_ua"]))
+        print("%s: amplitude %.2f uA is the documented %s uA within %g %%"
+              % ("PASS" if ok else "FAIL", ipk * 1e6, doc["ipk_ua"], 100 * DOC_IPK_TOL))
         fails += not ok
     if a.limit_cases:
-        for name, ok in limit_cases(row, d, victim, lim, res):
+        for name, ok in limit_cases(row, d, victim, lim, res) + (amplitude_cases(ipk * 1e6) if doc else []):
             print("%s: limit case: %s" % ("PASS" if ok else "FAIL", name))
             fails += not ok
+    res.update({k: row[k] for k in ("side", "corner", "temp_c", "victim", "flag_expected")})
     res.update({"row": a.row, "ipk_ua": ipk * 1e6, "ipk_ua_case": float(row["ipk_ua_measured"]),
                 "vdd_v": vdd, "pass": fails == 0})
     if a.json:

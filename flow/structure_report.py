@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from report_parse import provenance_note  # noqa: E402
 import entry  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 TEMPS = (-40, 27, 125)
 CORNERS = (("tt", "tt, 1.20 V"), ("ss", "ss, 1.08 V"))  # the suite's (CI) corners
 HEAVY_CORNER = "ff"  # the monitored block at ff: `make monitored-heavy` only
@@ -39,7 +40,8 @@ def monitored_section(sim, sim_path, heavy):
          "pads VBN / VBP through the sensors' ties; SLEEP and RESET are shared, FLAG_N_SIDE and "
          "FLAG_P_SIDE are pins. One Magic extraction of the whole block; the well junctions Magic "
          "does not extract are added from the drawn wells (char/well_junctions.py). VDD 1.2 V at "
-         "every corner, as the sensors were calibrated; calibrated pulses of "
+         "every corner, the supply the sensors were designed and calibrated at (at the slow "
+         "library's own 1.08 V they miss the calibrated fault: next section); calibrated pulses of "
          "reports/sensor/pulse_amplitudes.csv into C0N1 (NMOS side), RESET 80 ns later, then from "
          "the NWell into C0N2 (PMOS side), RESET 80 ns later. Response: fault start to FLAG at VDD/2 (must be within 20 ns). Well step: "
          "the largest move of the well within the window. Switching: 100 input edges in 10 ns, "
@@ -97,6 +99,34 @@ def monitored_section(sim, sim_path, heavy):
                   w["pwell_area_um2"], min(j["vnw_step_mv"] for j in got),
                   max(j["vnw_step_mv"] for j in got),
                   ", ".join("%s %g °C" % (j["corner"], j["temp_c"]) for j in missed))]
+    return L
+
+
+def slow_supply_section(path):
+    """The issue-29 case on the extracted block (reports/sensor/slow_supply.csv, whose every row
+    the suite's sensor/case/* checks rerun and compare)."""
+    rows = list(csv.DictReader(open(path)))
+    L = ["", "## Monitored block at the slow library's supply (issue 29)", "",
+         "The case `tests/fixtures/c-r1-sensor-slow-supply`: the calibrated fault (bastos2012 "
+         "eq. (1), 50 ps wide, its peak bisected on this extraction until the victim just reaches "
+         "50 % of that VDD) into a chain node, VBP = VDD, RESET high to 5 ns; the flag must rise "
+         "above VDD/2 within 20 ns and stay set (`char/monitored_case.py`). Rows 1-8 are the slow "
+         "corner at its own supply (1.08 V; row 5 at 1.14 V), rows 9-11 the controls. "
+         "`sensor/case/c-r1-sensor-slow-supply/*` reruns every row and compares its verdict and "
+         "amplitude with this table (`reports/sensor/slow_supply.csv`, `make sensor-case-table`).", "",
+         "| row | side | corner | T (°C) | VDD (V) | victim | pulse (µA) | flag (target: latched) | "
+         "first rise (ns) | well step (mV) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        L.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
+            r["row"], r["side"], r["corner"], r["temp_c"], r["vdd_v"], r["victim"], r["ipk_ua"],
+            r["flag"] if r["flag"] == "latched" else "**missed**", r["response_ns"] or "never",
+            r["well_step_mv"]))
+    miss = [r for r in rows if r["flag"] != "latched"]
+    if miss:
+        L += ["", "**Finding.** The sensors as drawn miss the calibrated fault in %d of %d rows "
+              "(rows %s): they are calibrated at 1.2 V, and below it at the slow corner the "
+              "fault's well step is too small for them (GAPS.md)." % (
+                  len(miss), len(rows), ", ".join(r["row"] for r in miss))]
     return L
 
 
@@ -263,6 +293,7 @@ def main():
                     "; no period tried failed", prov))
     if "yb_monitored" in names:
         L += monitored_section(sim, sim_path, heavy=not a.suite_only)
+        L += slow_supply_section(ROOT / "reports" / "sensor" / "slow_supply.csv")
     L += ["", "## Not yet here", ""]
     if "yb_monitored" in names and any(
             j and not j["pass"] for j in (sim("yb_monitored", c, t) for c, _ in CORNERS for t in TEMPS)):

@@ -8,7 +8,6 @@ import numpy as np
 import bench
 import calib
 import input_edges
-import supply as rails
 
 NOISE_PERIOD = 500e-12   # input period of every chain: an edge every 250 ps, about the
                          # 10-stage chain's own delay, so edges travel the chains back to back
@@ -32,17 +31,16 @@ def noise(side, corner, temp, X, Y, edges=NOISE_EDGES, period=NOISE_PERIOD, **kw
     t_start = bench.T_RESET + 1e-9
     t_end = t_start + edges * period / 2
     ins = ['IN%d' % k for k in range(CHAINS)]
-    vdd = rails.vdd(corner)
     r = bench.run(bench.deck(side, corner, temp, X, Y, tstop=t_end + 2e-9, tstep=10e-12,
-                             inputs=bench.toggle_inputs(vdd, period, edges, t_start),
+                             inputs=bench.toggle_inputs(period, edges, t_start),
                              saves=['FLAG', calib.WELL[side]] + ins, **kw))
     t = r['time']
     w = r['v(%s)' % calib.WELL[side].lower()]
     quiet = w[t <= t_start][-1]
     m = t >= t_start
     judged = t > bench.T_RESET + 0.2e-9
-    each = input_edges.per_input(r, ins, vdd / 2, judged)
-    return {'vdd': vdd, 'flag_max': float(r['v(flag)'][judged].max()),
+    each = input_edges.per_input(r, ins, bench.VDD / 2, judged)
+    return {'flag_max': float(r['v(flag)'][judged].max()),
             'well_dev': float(np.abs(w[m] - quiet).max()),
             'i_block': -_mean_after(t[m & (t <= t_end)], r['i(vdd)'][m & (t <= t_end)], t_start),
             'edges': min(each.values()), 'edges_each': [each[k] for k in ins]}
@@ -64,7 +62,7 @@ def reset_clears(side, corner, temp, X, Y, ipk, **kw):
     r = bench.run(bench.deck(side, corner, temp, X, Y, fault_ipk=ipk, tstop=t_off + 6e-9,
                              tstep=100e-12, reset_pulses=[(t_on, t_off)], saves=['FLAG'], **kw))
     t, f = r['time'], r['v(flag)']
-    return {'vdd': rails.vdd(corner), 'before': float(f[t <= t_on][-1]),
+    return {'before': float(f[t <= t_on][-1]),
             'after_max': float(f[t >= t_off + 1e-9].max())}
 
 
@@ -78,7 +76,7 @@ def supply(side, corner, temp, X, Y, sleep, **kw):
                              saves=['FLAG'], **kw))
     t = r['time']
     t0 = SUPPLY_STOP - SUPPLY_AVG
-    return {'vdd': rails.vdd(corner), 'i_sensor': -_mean_after(t, r['i(vdds)'], t0),
+    return {'i_sensor': -_mean_after(t, r['i(vdds)'], t0),
             'i_block': -_mean_after(t, r['i(vdd)'], t0),
             'flag_end': float(r['v(flag)'][-1])}
 
@@ -89,10 +87,9 @@ def well_tie(side, corner, temp, X, Y, sleep, offset=0.2, **kw):
     Awake the tie must take the well to the reference; asleep the sleep transistor must
     take it to its rail against the tie. Returns the well voltage, reference and rail (V).
     """
-    vdd = rails.vdd(corner)
-    ref = offset if side == 'n' else vdd - offset
+    ref = offset if side == 'n' else bench.VDD - offset
     r = bench.run(bench.deck(side, corner, temp, X, Y, sleep=sleep, tstop=12e-9, tstep=100e-12,
                              saves=[calib.WELL[side]], vbn=ref if side == 'n' else 0.0,
-                             vbp=ref if side == 'p' else vdd, **kw))
+                             vbp=ref if side == 'p' else bench.VDD, **kw))
     return {'well': float(r['v(%s)' % calib.WELL[side].lower()][-1]), 'ref': ref,
-            'rail': 0.0 if side == 'n' else vdd, 'vdd': vdd}
+            'rail': 0.0 if side == 'n' else bench.VDD}

@@ -19,7 +19,6 @@ sys.path.insert(0, os.path.join(ROOT, 'char'))
 import common  # noqa: E402
 import fault  # noqa: E402
 import limits  # noqa: E402
-import supply  # noqa: E402
 
 SCH = os.path.join(ROOT, 'schematics', 'sensors')
 LOAD = os.path.join(SCH, 'yb_bbics_load.spice')
@@ -27,6 +26,7 @@ SENSOR = {'n': os.path.join(SCH, 'yb_bbics_n.spice'), 'p': os.path.join(SCH, 'yb
 SUBCKT = {'n': 'yb_bbics_n', 'p': 'yb_bbics_p'}
 CORNERS = ['tt', 'ss', 'ff', 'sf', 'fs']
 TEMPS = [-40.0, 27.0, 125.0]
+VDD = 1.2
 T_RESET = 1e-9     # RESET held high from 0 to this time
 T_FAULT = 4e-9     # fault start (after the latch settled from reset)
 WINDOW = limits.WINDOW_S     # the flag must latch within this time after the fault start
@@ -67,7 +67,7 @@ def _inst(name, netlist, subckt, conn, params=''):
 
 def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, tstop=T_FAULT + WINDOW,
          tstep=50e-12, load=LOAD, sensor=None, saves=None, extra=(), reset_pulses=(),
-         vbn=0.0, vbp=None, hold_ic=None):
+         vbn=0.0, vbp=VDD, hold_ic=None):
     """Text of one bench.
 
     side 'n': sensor on the p-well (victim C0N1, fault out of the node into the well);
@@ -75,17 +75,13 @@ def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, t
     The other well is held at its rail by a source. inputs: dict IN k -> source spec
     (default: all 0 V, so C0N1 high / C0N2 low). reset_pulses: extra (t_on, t_off) RESET pulses.
     vbn / vbp: the bulk-bias references the pads drive (default: the rails).
-    VDD is the corner's (supply.vdd: the library's supply of that process corner).
     hold_ic: {node: volts} -> instead of the usual run, a long transient (tstop, RESET low)
     from the operating point found with those nodes held at those values (.ic): a latch
     state that is not a DC state decays by leakage.
     """
     sensor = os.path.abspath(sensor or SENSOR[side])   # decks run in their own folders
-    VDD = supply.vdd(corner)
-    vbp = VDD if vbp is None else vbp
     load = os.path.abspath(load)
-    L = ['* yb_bbics bench side=%s corner=%s VDD=%g T=%g X=%g Y=%g ipk=%g'
-         % (side, corner, VDD, temp, X, Y, fault_ipk)]
+    L = ['* yb_bbics bench side=%s corner=%s T=%g X=%g Y=%g ipk=%g' % (side, corner, temp, X, Y, fault_ipk)]
     L += model_lines(corner, temp)
     L += ['.include %s' % load, '.include %s' % sensor]
     # the sensor has its own supply source VDDS so its current is measured apart from the block's
@@ -134,11 +130,11 @@ def deck(side, corner, temp, X, Y, *, fault_ipk=0.0, sleep=False, inputs=None, t
     return '\n'.join(L) + '\n'
 
 
-def toggle_inputs(vdd, period, n_edges, t_start, slew=30e-12):
-    """Every chain input toggles between 0 and vdd with the given period (all in phase: the well sees the
+def toggle_inputs(period, n_edges, t_start, slew=30e-12):
+    """Every chain input toggles with the given period (all in phase: the well sees the
     junction currents of all chains at once, the worst case), n_edges edges from t_start."""
     half = period / 2
-    spec = 'PULSE(0 %g %g %g %g %g %g %d)' % (vdd, t_start, slew, slew, half - slew, period,
+    spec = 'PULSE(0 %g %g %g %g %g %g %d)' % (VDD, t_start, slew, slew, half - slew, period,
                                               (n_edges + 1) // 2)
     return {k: spec for k in range(10)}
 

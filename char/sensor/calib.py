@@ -9,7 +9,6 @@
 import bench
 import limits
 import search
-import supply
 
 VICTIM = {'n': 'C0N1', 'p': 'C0N2'}
 WELL = {'n': 'VPW', 'p': 'VNW'}
@@ -27,7 +26,7 @@ def victim_reached(side, corner, temp, ipk, X=None, Y=None, level=limits.VICTIM_
     r = bench.run(bench.deck(side, corner, temp, X, Y, fault_ipk=ipk,
                              tstop=bench.T_FAULT + 2e-9, saves=[VICTIM[side]], **kw))
     v = r['v(%s)' % VICTIM[side].lower()]
-    lv = level * supply.vdd(corner)
+    lv = level * bench.VDD
     return bool(v.min() <= lv) if side == 'n' else bool(v.max() >= lv)
 
 
@@ -41,20 +40,20 @@ def flag_run(side, corner, temp, X, Y, ipk, window=bench.WINDOW, level=limits.FL
     """Simulate to the end of the window; return judge_flag's verdict on the run."""
     r = bench.run(bench.deck(side, corner, temp, X, Y, fault_ipk=ipk, tstop=bench.T_FAULT + window,
                              saves=['FLAG', WELL[side]], **kw))
-    return judge_flag(r, side, ipk, supply.vdd(corner), window, level)
+    return judge_flag(r, side, ipk, window, level)
 
 
-def judge_flag(r, side, ipk, vdd, window=bench.WINDOW, level=limits.FLAG_LEVEL):
+def judge_flag(r, side, ipk, window=bench.WINDOW, level=limits.FLAG_LEVEL):
     """dict flagged, false_flag (flag with no fault, or before it), t_resp (s), well peak (V).
 
-    Flagged: FLAG crosses level (a fraction of vdd, the run's supply) at or after the fault and by the end of
+    Flagged: FLAG crosses level (a fraction of VDD) at or after the fault and by the end of
     the window, and is still above it at the window's end (latched, not a glitch).
     """
     import numpy as np
     end = bench.T_FAULT + window
     m = r['time'] <= end * (1 + 1e-9)     # ngspice's last point is tstop give or take rounding
     t, f = r['time'][m], r['v(flag)'][m]
-    lv = level * vdd
+    lv = level * bench.VDD
     t_up = bench.cross_time(t, f, lv, after=bench.T_RESET + 0.2e-9)
     w = r['v(%s)' % WELL[side].lower()][m]
     w0 = w[t <= bench.T_FAULT][-1]

@@ -24,9 +24,8 @@ ROOT = os.path.abspath(os.path.join(HERE, '..', '..'))
 sys.path.insert(0, os.path.join(ROOT, 'flow'))
 from report_parse import provenance_note  # noqa: E402
 import entry  # noqa: E402
-import supply  # noqa: E402
 
-VDD = supply.vdd('tt')   # the overhead table is at tt 27 C
+VDD = 1.2
 SENSORS = {'n': 'yb_bbics_n', 'p': 'yb_bbics_p'}
 HEAVY = 'sensor-layout-heavy'
 # (corners, temperatures) of flow/checks.py's sim/sensor_pex checks, per table: flag_sets at
@@ -201,7 +200,7 @@ def main():
     # overhead, bastos2012 Fig. 3: one NMOS and one PMOS sensor on the 10 x 10 chains
     L += ['', '## Overhead (bastos2012 Fig. 3: one NMOS- and one PMOS-side sensor on the 10 chains of 10 inverters)', '',
           'Block: yb_chains_iso, %.2f x %.2f um = %.0f um2 (`reports/structures.md`). Power at tt 27 C,'
-          % (bw, bh, bw * bh), 'VDD = %g V; block switching power from the switching bench above (all 10' % VDD,
+          % (bw, bh, bw * bh), 'VDD = 1.2 V; block switching power from the switching bench above (all 10',
           'chains, an input edge every 250 ps), block quiet power from the leakage bench.', '',
           '| quantity | NMOS side | PMOS side | both | block | both / block |', '|---|---|---|---|---|---|']
     barea = bw * bh

@@ -22,7 +22,6 @@ import calibrate
 import jobs
 import limits
 import grid_args
-import supply
 from common import entry
 
 
@@ -89,10 +88,11 @@ def main(argv=None):
     if 'reset' in what:
         res = jobs.run_all(lambda k: behaviour.reset_clears(*k, *dp[k[0]], ipks[k], **kws(k[0])), conds,
                            a.jobs, 'reset')
+        half = limits.FLAG_LEVEL * bench.VDD
         write('reset.csv', ['side', 'corner', 'temp_c', 'flag_before_v', 'flag_after_max_v',
                              'cleared'],
               [[s, c, '%g' % t, '%.3f' % r['before'], '%.3f' % r['after_max'],
-                int(r['before'] > limits.FLAG_LEVEL * r['vdd'] and r['after_max'] < limits.FLAG_LEVEL * r['vdd'])]
+                int(r['before'] > half and r['after_max'] < half)]
                for (s, c, t), r in zip(conds, res)])
     if 'noise' in what:
         res = jobs.run_all(lambda k: behaviour.noise(*k, *dp[k[0]], edges=a.edges, **kws(k[0])), conds,
@@ -100,7 +100,7 @@ def main(argv=None):
         write('noise.csv', ['side', 'corner', 'temp_c', 'edges', 'flag_max_v', 'well_dev_mv',
                              'i_block_ua', 'clear'],
               [[s, c, '%g' % t, r['edges'], '%.3f' % r['flag_max'], '%.2f' % (r['well_dev'] * 1e3),
-                '%.1f' % (r['i_block'] * 1e6), int(r['flag_max'] < limits.FLAG_LEVEL * r['vdd'])]
+                '%.1f' % (r['i_block'] * 1e6), int(r['flag_max'] < limits.FLAG_LEVEL * bench.VDD)]
                for (s, c, t), r in zip(conds, res)])
     if 'leakage' in what:
         tasks = [k + (sl,) for k in conds for sl in (False, True)]

@@ -9,7 +9,6 @@ import json
 import os
 
 import bench
-import supply
 import calib
 from common import entry
 import devices
@@ -51,14 +50,14 @@ def overhead(d, dp, leak, noise):
     blk_leak = one(leak, 'n', 'i_block_leak_na')
     blk_sw = one(noise, 'n', 'i_block_ua')
     if None not in aw + sl and blk_leak:
-        p_aw = sum(aw) * 1e-9 * supply.vdd('tt')
-        p_sl = sum(sl) * 1e-9 * supply.vdd('tt')
+        p_aw = sum(aw) * 1e-9 * bench.VDD
+        p_sl = sum(sl) * 1e-9 * bench.VDD
         out += [('sensor_awake_power_uw', p_aw * 1e6), ('sensor_sleep_power_nw', p_sl * 1e9),
-                ('block_leakage_power_nw', blk_leak * 1e-9 * supply.vdd('tt') * 1e9),
+                ('block_leakage_power_nw', blk_leak * 1e-9 * bench.VDD * 1e9),
                 ('awake_over_block_leakage_pct', 100 * sum(aw) / blk_leak),
                 ('sleep_over_block_leakage_pct', 100 * sum(sl) / blk_leak)]
         if blk_sw:
-            out += [('block_switching_power_uw', blk_sw * supply.vdd('tt')),
+            out += [('block_switching_power_uw', blk_sw * bench.VDD),
                     ('awake_over_block_switching_pct', 100 * sum(aw) * 1e-3 / blk_sw)]
     a_s = sum(devices.area_um2(devices.read(bench.SENSOR[s], bench.SUBCKT[s], *dp[s])) for s in 'np')
     a_b = 10 * devices.area_um2(devices.read(bench.LOAD, 'yb_bbics_chain10'))

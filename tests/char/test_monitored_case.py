@@ -80,4 +80,28 @@ U.check(len(cases) == 6 and all(ok for _, ok in cases), 'six limit cases, each a
 # a judge that ignored its window would let the 'below' case pass: the limit cases see it
 U.check(not verdicts(d, dict(lim, window=res['response_ns'] * 1e-9 * 0.99))['latched'],
         'the window 1 % below the response fails the latch')
+
+# the documented table: its rows, the amplitude gate at its limit, the table writer
+doc = os.path.join(U.ROOT, 'reports', 'sensor', 'slow_supply.csv')
+r9 = MC.documented_row(doc, 9)
+U.check(r9['flag'] in ('latched', 'missed') and r9['victim'] == rows[8]['victim'],
+        'documented row 9 is the case\'s row 9 (%s)' % r9)
+for bad in (12, 0):
+    try:
+        MC.documented_row(doc, bad)
+        U.check(False, 'documented row %d refused' % bad)
+    except MC.C.entry.Error:
+        U.check(True, 'documented row %d refused' % bad)
+U.check(MC.amplitude_ok(100.0, 100.0 * (1 + 0.99 * MC.DOC_IPK_TOL)) and
+        not MC.amplitude_ok(100.0, 100.0 * (1 + 1.01 * MC.DOC_IPK_TOL)) and
+        not MC.amplitude_ok(100.0, 100.0 * (1 - 1.01 * MC.DOC_IPK_TOL)),
+        'amplitude gate: 0.99 x tol passes, 1.01 x tol either way fails')
+U.check(all(ok for _, ok in MC.amplitude_cases(239.68)), 'amplitude limit cases as expected')
+import monitored_case_table as T  # noqa: E402
+j = dict(res, row=3, side='n', corner='ss', temp_c='27', vdd_v=1.08, victim='chain5 stage5',
+         flag_expected='latched', ipk_ua=186.849, latched=False, response_ns=None)
+U.check(T.table_row(j) == {'row': 3, 'side': 'n', 'corner': 'ss', 'temp_c': '27', 'vdd_v': '1.08',
+                           'victim': 'chain5 stage5', 'target': 'latched', 'ipk_ua': '186.85',
+                           'flag': 'missed', 'response_ns': '', 'well_step_mv': '40.0'},
+        'table row of a missed run: %s' % T.table_row(j))
 U.finish()

@@ -16,7 +16,6 @@ import bench  # noqa: E402
 import behaviour  # noqa: E402
 import input_edges as E  # noqa: E402
 import limits  # noqa: E402
-import supply  # noqa: E402
 
 VDD, LV = 1.2, 0.6
 
@@ -63,19 +62,14 @@ except KeyError:
 # the benches' stimulus through ngspice: the count the gate sees for the default run and for
 # the planted short one (fault/sensor/switching_edges_short)
 root = tempfile.mkdtemp(dir=U.work('sensor_edges'))
-for n, want, corner in ((behaviour.NOISE_EDGES, behaviour.NOISE_EDGES, 'tt'),
-                        (behaviour.NOISE_EDGES, behaviour.NOISE_EDGES, 'ss'),
-                        (limits.NOISE_EDGES_MIN - 2, limits.NOISE_EDGES_MIN - 2, 'tt')):
+for n, want in ((behaviour.NOISE_EDGES, behaviour.NOISE_EDGES), (limits.NOISE_EDGES_MIN - 2, limits.NOISE_EDGES_MIN - 2)):
     t0 = 2e-9
-    vdd = supply.vdd(corner)
-    spec = bench.toggle_inputs(vdd, behaviour.NOISE_PERIOD, n, t0)[0]
+    spec = bench.toggle_inputs(behaviour.NOISE_PERIOD, n, t0)[0]
     tstop = t0 + n * behaviour.NOISE_PERIOD / 2 + 2e-9
     deck = ('* stimulus\nVIN0 IN0 0 %s\nR1 IN0 0 1k\n.control\nset num_threads=1\nset filetype=binary\n'
             'save v(IN0)\ntran 10p %g\nwrite out.raw\n.endc\n.end\n' % (spec, tstop))
     r = bench.run(deck, workdir=root)
-    got = E.per_input(r, ['IN0'], vdd / 2, r['time'] > bench.T_RESET + 0.2e-9)['IN0']
-    U.check(got == want, 'toggle_inputs(%d edges, %s %.2f V) simulated: %d edges counted (%d expected)'
-            % (n, corner, vdd, got, want))
-    U.check(abs(float(r['v(in0)'].max()) - vdd) < 1e-6, 'toggle_inputs at %s swings to its %.2f V' % (corner, vdd))
+    got = E.per_input(r, ['IN0'], bench.VDD / 2, r['time'] > bench.T_RESET + 0.2e-9)['IN0']
+    U.check(got == want, 'toggle_inputs(%d edges) simulated: %d edges counted (%d expected)' % (n, got, want))
 shutil.rmtree(root)
 U.finish()

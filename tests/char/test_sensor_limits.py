@@ -94,7 +94,7 @@ U.check(sorted(n.replace('gate/sensor/', '') for n in multi) == sorted(n.replace
 # the block's judges read the moved limits
 t = np.linspace(0, M.T_END_SLEEP, 101)
 d = {'time': t, 'v(flag_n_side)': np.full_like(t, 0.05), 'v(flag_p_side)': np.zeros_like(t)}
-lim = M.limits_default(1.2)
+lim = M.limits_default()
 U.check(M.judge_sleep(d, lim)[0][0][1] and not M.judge_sleep(d, dict(lim, flag=0.04))[0][0][1],
         'sleep gate: 0.05 V passes at VDD/2, fails at a 0.04 V level')
 

@@ -393,7 +393,15 @@ ENTRIES.update({
         (CELL, case_cmd(), {}, r"no cell yb_chains_iso, yb_bbics_n in \S+/tiny.gds"),
         (OTHER, case_cmd(row="12"), {}, r"--row 12: the case has rows 1..11"),
         (OTHER, case_cmd(case="{net}"), {}, r"no header line"),
+        (MISSING, case_cmd("--documented", "{tmp}/none.csv"), {}, r"documented table \S+ not found"),
+        (OTHER, case_cmd("--documented", "{net}"), {}, r"no row 1 with flag latched or missed"),
     ] + kit_cases(case_cmd("--json", "{new}/x.json")),
+    "monitored_case_table": [
+        (MISSING, cmd("char/monitored_case_table.py", "--out", "{new}/t.csv", "{tmp}/none.json"), {},
+         r"row result \S+/none.json not found"),
+        (UNWRITABLE, cmd("char/monitored_case_table.py", "--out", "{file}/t.csv", "{net}"), {},
+         r"cannot write"),
+    ],
     "shiftreg_fmax": [
         (MISSING, fmax_cmd(netlist="{tmp}/none.spice"), {}, r"netlist \S+ not found"),
         (UNWRITABLE, fmax_cmd(out="{file}/f.json"), {}, r"cannot write"),

@@ -7,23 +7,21 @@ from concurrent.futures import ThreadPoolExecutor
 import _common as C
 import bench
 import limits
-import supply
 
 HOLD_S = 10e-3
 
 
 def hold(side, corner, temp, X, Y, state, n1_node='XS.N1', fn_node='XS.FN', **kw):
     """FLAG (V) after HOLD_S from the latch started by .ic in state 'reset' or 'set'."""
-    vdd = supply.vdd(corner)
-    n1 = vdd if (side == 'n') == (state == 'reset') else 0.0
-    r = bench.run(bench.deck(side, corner, temp, X, Y, hold_ic={n1_node: n1, fn_node: vdd - n1},
+    n1 = bench.VDD if (side == 'n') == (state == 'reset') else 0.0
+    r = bench.run(bench.deck(side, corner, temp, X, Y, hold_ic={n1_node: n1, fn_node: bench.VDD - n1},
                              tstop=HOLD_S, tstep=HOLD_S / 1000, saves=['FLAG'], **kw))
     return float(r['v(flag)'][-1])
 
 
-def judge(state, flag, vdd, level=limits.FLAG_LEVEL):
-    """(ok, what): a set latch still reads set (FLAG above level x vdd), a reset one clear."""
-    lv = level * vdd
+def judge(state, flag, level=limits.FLAG_LEVEL):
+    """(ok, what): a set latch still reads set (FLAG above level x VDD), a reset one clear."""
+    lv = level * bench.VDD
     return ((flag > lv) == (state == 'set'),
             '%s state held for %g ms (FLAG %.4f V, level %.4f V)' % (state, HOLD_S * 1e3, flag, lv))
 
@@ -42,7 +40,7 @@ def main():
     with ThreadPoolExecutor(a.jobs) as ex:
         res = list(ex.map(one, tasks))
     for (k, st), flag in zip(tasks, res):
-        ok, what = judge(st, flag, supply.vdd(k[1]))
+        ok, what = judge(st, flag)
         C.expect(ok, '%s %s %g C %s' % (k + (what,)))
     C.finish()
 

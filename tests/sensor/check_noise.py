@@ -14,7 +14,7 @@ import limits
 
 def judge(r, level=limits.FLAG_LEVEL, min_edges=limits.NOISE_EDGES_MIN):
     """(ok, what) of one switching run; level a fraction of VDD (the limit cases move both)."""
-    lv = level * r['vdd']
+    lv = level * bench.VDD
     return (r['edges'] >= min_edges and r['flag_max'] < lv,
             'flag clear over %d edges of every chain input, simulated (at least %d; flag max %.4f V, '
             'level %.4f V, well moved %.1f mV)' % (r['edges'], min_edges, r['flag_max'], lv, r['well_dev'] * 1e3))

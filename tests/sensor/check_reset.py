@@ -11,7 +11,7 @@ import limits
 
 def judge(r, level=limits.FLAG_LEVEL):
     """(ok, what) of one reset run; level a fraction of VDD (the limit cases move it)."""
-    lv = level * r['vdd']
+    lv = level * bench.VDD
     return (r['before'] > lv and r['after_max'] < lv,
             'reset clears the flag (before %.4f V, after max %.4f V; level %.4f V)'
             % (r['before'], r['after_max'], lv))

@@ -44,7 +44,6 @@ import bench
 import calib
 import limits
 import search
-import supply
 
 WINDOW_MARGIN = 0.01     # of the measured response time
 LEVEL_MARGIN_V = 1e-3    # flag and clear levels, the sleep bench's well references
@@ -96,9 +95,9 @@ def flag_level(a):
     v = {'set-inside': r['before'] - LEVEL_MARGIN_V, 'set-outside': r['before'] + LEVEL_MARGIN_V,
          'clear-inside': r['after_max'] + LEVEL_MARGIN_V,
          'clear-outside': r['after_max'] - LEVEL_MARGIN_V}[a.case]
-    ok, what = check_reset.judge(r, v / r['vdd'])
+    ok, what = check_reset.judge(r, v / bench.VDD)
     C.expect(ok, '%s %s %g C %s [limit case %s: level %.4f V, FLAG_LEVEL %.4f V]'
-             % (k + (what, a.case, v, limits.FLAG_LEVEL * r['vdd'])))
+             % (k + (what, a.case, v, limits.FLAG_LEVEL * bench.VDD)))
 
 
 def expect_case(name, want_pass, ok, what):
@@ -205,8 +204,7 @@ def latch_hold(a):
         flag = H.hold(*k, X, Y, st, **kw)
         near, far = (flag - m, flag + m) if st == 'set' else (flag + m, flag - m)
         for v, want in ((near, True), (far, False)):
-            vdd = supply.vdd(k[1])
-            ok, what = H.judge(st, flag, vdd, moved(v / vdd, limits.FLAG_LEVEL))
+            ok, what = H.judge(st, flag, moved(v / bench.VDD, limits.FLAG_LEVEL))
             expect_case('%s: level %.1f mV %s the held flag' % (st, m * 1e3, 'below' if v < flag else 'above'),
                         want, ok, what)
 
@@ -220,9 +218,9 @@ def noise(a):
             ('level %.1f mV above the flag max' % (LEVEL_MARGIN_V * 1e3), lv + LEVEL_MARGIN_V, r['edges'], True),
             ('level %.1f mV below the flag max' % (LEVEL_MARGIN_V * 1e3), lv - LEVEL_MARGIN_V, r['edges'], False),
             # the edge limit placed on the count the simulation made (behaviour.noise measures it)
-            ('at least the %d edges measured' % r['edges'], limits.FLAG_LEVEL * r['vdd'], r['edges'], True),
-            ('one edge more than measured', limits.FLAG_LEVEL * r['vdd'], r['edges'] + 1, False)):
-        ok, what = check_noise.judge(r, moved(level / r['vdd'], limits.FLAG_LEVEL),
+            ('at least the %d edges measured' % r['edges'], limits.FLAG_LEVEL * bench.VDD, r['edges'], True),
+            ('one edge more than measured', limits.FLAG_LEVEL * bench.VDD, r['edges'] + 1, False)):
+        ok, what = check_noise.judge(r, moved(level / bench.VDD, limits.FLAG_LEVEL),
                                      moved(edges, limits.NOISE_EDGES_MIN))
         expect_case(name, want, ok, what)
 
@@ -265,7 +263,7 @@ def monitored(a):
         M.SWITCH_EDGES = a.plant_switch_edges
     ports, body = M.prepare(a)
     d, ipk_n, ipk_p, _ = M.run(a, body, ports, a.deck)
-    base = M.limits_default(supply.vdd(a.corner))
+    base = M.limits_default()
 
     def judge(lim):
         if a.deck == 'awake':

@@ -3,7 +3,10 @@
 YABIS generates, from C++17 source, the layouts of a bulk built-in current sensor (BBICS) test
 chip on the IHP SG13G2 130 nm open process kit, at 1.2 V on `sg13_lv` devices: tapless row cells
 with VNW/VPW bulk pins and tap cells, then (next issues) the NMOS/PMOS sleep-mode sensors, the
-isolated-NMOS monitored block, test structures, pads and seal ring. The program `yabis` has its
+isolated-NMOS monitored block, test structures, pads and seal ring. The sensors are calibrated
+and proven at 1.2 V (tt, ss and ff at -40/27/125 C); at the slow library's own supply (ss, 1.08 V,
+and at 1.14 V) both miss the calibrated fault at every temperature (`reports/structures.md`,
+`reports/sensor/slow_supply.csv`, GAPS.md). The program `yabis` has its
 own geometry core and GDSII writer (`src/geom`, no layout library); the kit's own tools (KLayout
 DRC/LVS decks, Magic, ngspice with the PSP models, OpenSTA) check everything it writes.
 
@@ -61,6 +64,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 | `sensor-typ` | sensor calibration X = 1..10 at tt 27 C, design point, report and plot (`build/sensor/typ`, about 30 CPU-min) |
 | `sensor-heavy` | the same at tt/ss/ff x -40/27/125 C plus response, reset, switching, leakage at the design point (`build/sensor/heavy`, hours) |
 | `sensor-publish` | after a deliberate change: the heavy run's tables, design point and report into `reports/sensor*` |
+| `sensor-case-table` | every row of issue 29's case (the calibrated fault at the slow library's 1.08 V) on the extracted monitored block -> `reports/sensor/slow_supply.csv`, the verdicts the suite compares against (about 6 CPU-min) |
 | `sensor-layout` | Magic extraction of the drawn sensors `build/gds/yb_bbics_{n,p}.gds` into `build/sensors/pex/` (part of `all`) |
 | `sensor-layout-heavy` | the extracted sensors on the monitored block at tt/ss/ff x -40/27/125 C (response, reset, leakage; switching at tt/ss 27 C), DRC/LVS, `build/reports/sensor_layout.md` (about 6 CPU-min) |
 | `update-views-sensors` | after a deliberate change: `lib/yabis_sensors.lef`, `reports/sensor_layout.md`, `reports/sensor/layout/*.csv` |
@@ -117,7 +121,15 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   `sim/structures/yb_monitored/<tt|ss>/<T>` (`char/monitored_sim.py`: the whole block extracted
   together: each calibrated pulse sets its own flag and not the other, RESET clears after each,
   no flag over 100 input edges of all chains, counted in the simulated inputs, SLEEP holds
-  both flags low). Planted:
+  both flags low; VDD 1.2 V at both corners, the supply the sensors were calibrated at).
+  `sensor/case/c-r1-sensor-slow-supply/<row>` (`char/monitored_case.py`, issue 29's case in
+  `tests/fixtures/c-r1-sensor-slow-supply`): each row on the extracted block at its own supply,
+  the amplitude bisected on this extraction until the victim (chain k, stage s, found by
+  connectivity) just reaches 50 % of that VDD; its flag verdict and amplitude must be the ones
+  documented in `reports/sensor/slow_supply.csv` (measured: the eight slow-corner rows at 1.08 and
+  1.14 V miss, the three controls at 1.2 V and tt 1.08 V latch); row 9 re-judges its waveforms
+  at each limit. Planted: `fault/sensor/case-pulse-half` (row 9, pulse halved) and
+  `fault/sensor/case-pulse-1.5x` (row 3, 1.5 times: it latches) must fail on the flag. Planted:
   `fault/monitor-cut/yb_monitored` (the VPW wire to the sensor cut: LVS and the re-extracted
   bench must fail), `fault/nbulay-shrunk/yb_monitored` (DRC nmosi.b and LVS),
   `fault/sensor/monitored_edges_short` (8 edges per chain input: 80 counted, the switching gate fails).
@@ -137,7 +149,9 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
 - `sensor/*`: schematic-level proof of the bulk sensors (`tests/sensor`, design point and pulse
   table from `reports/sensor/`): pulse shape; CDL twin equals the simulated schematic; the pulse
-  is the 50 % VDD threshold and the flag latches for it (tt/ss, -40/27/125 C); the committed
+  is the 50 % VDD threshold and the flag latches for it (tt and ss at 1.2 V, -40/27/125 C; the
+  schematic benches run every corner at 1.2 V, the calibration supply: at ss 1.08 V the extracted
+  block misses it, `sensor/case/*`); the committed
   tt 27 C Ymin/Ymax are edges; flag clear over 100 edges of all chains switching (each chain
   input's VDD/2 crossings counted in the simulation, `char/sensor/input_edges.py`; planted:
   `fault/sensor/switching_edges_short`, 98 edges); reset clears;
@@ -212,6 +226,7 @@ DRC, `char/sensor/limits.py` for the sensors, `flow/block/timing_spec.yaml` for 
 | sleep: current ratio, tie 10 mV, rail 10 % | as named | 1 % / 1 mV inside | 1 % / 1 mV outside | `gate/sensor/sleep/n` |
 | latch hold level | 50 % VDD | 1 mV inside | 1 mV outside | `gate/sensor/latch-hold/n` |
 | monitored block, awake (set window, levels, RESET, OUT0 edges, 100 input edges simulated, all chains summed) and sleep | 20 ns, 50 %, 10 %, 10, 100 | window +1 %, levels 1 mV inside, 10 edges, 100 (as measured) | -1 %, 1 mV outside, 9 or 11, 101 | `gate/sensor/monitored/*` (planted: `fault/sensor/gate-stale/*`, `fault/sensor/monitored_edges_short`) |
+| issue 29 case row (extracted block at the row's supply): flag window and levels, the other flag, the documented amplitude | 20 ns, 50 % VDD, 0.5 % | window 1 % above the response, levels 1 mV inside, amplitude 0.99 x 0.5 % away | 1 % below, 1 mV outside, 1.01 x 0.5 % either way | `sensor/case/c-r1-sensor-slow-supply/9-*` (`--limit-cases`), `char/test_monitored_case`; the documented verdict: `fault/sensor/case-pulse-*` |
 | timing spec vs what the flow wrote | 0.00005 (half the 4th decimal of write_sdc) | derate, limit, RC scale +- 0.00005 | +- 0.0001 | `gate/spec/*`, `fault/spec/*` |
 | each corner on its own RC | exact pairing | the recorded run | slow and fast SPEFs swapped | `spec/block_timing`, `fault/spec/rc-swap` |
 | every row cell in the routed block (DEF and GDS) | >= 1 instance | one instance of each | none of one cell, in the DEF, the GDS or both (named alone) | `unit/flow/block_cells`, `fault/block/cells/*` |

@@ -67,7 +67,7 @@ Shortest CLK period that passes the same test (periods tried 1, 0.8, 0.7, 0.6, 0
 
 ## Monitored block (yb_monitored: the chains + yb_bbics_n + yb_bbics_p), extracted
 
-yb_chains_iso (mirrored) between yb_bbics_p below and yb_bbics_n above; VPW (the isolated p-well) and VNW (NWell, ring and nBuLay) are internal nets, biased from the pads VBN / VBP through the sensors' ties; SLEEP and RESET are shared, FLAG_N_SIDE and FLAG_P_SIDE are pins. One Magic extraction of the whole block; the well junctions Magic does not extract are added from the drawn wells (char/well_junctions.py). VDD 1.2 V at every corner, as the sensors were calibrated; calibrated pulses of reports/sensor/pulse_amplitudes.csv into C0N1 (NMOS side), RESET 80 ns later, then from the NWell into C0N2 (PMOS side), RESET 80 ns later. Response: fault start to FLAG at VDD/2 (must be within 20 ns). Well step: the largest move of the well within the window. Switching: 100 input edges in 10 ns, all chains in phase.
+yb_chains_iso (mirrored) between yb_bbics_p below and yb_bbics_n above; VPW (the isolated p-well) and VNW (NWell, ring and nBuLay) are internal nets, biased from the pads VBN / VBP through the sensors' ties; SLEEP and RESET are shared, FLAG_N_SIDE and FLAG_P_SIDE are pins. One Magic extraction of the whole block; the well junctions Magic does not extract are added from the drawn wells (char/well_junctions.py). VDD 1.2 V at every corner, the supply the sensors were designed and calibrated at (at the slow library's own 1.08 V they miss the calibrated fault: next section); calibrated pulses of reports/sensor/pulse_amplitudes.csv into C0N1 (NMOS side), RESET 80 ns later, then from the NWell into C0N2 (PMOS side), RESET 80 ns later. Response: fault start to FLAG at VDD/2 (must be within 20 ns). Well step: the largest move of the well within the window. Switching: 100 input edges in 10 ns, all chains in phase.
 
 | corner | T (°C) | NMOS pulse (µA) | FLAG_N_SIDE | VPW step (mV) | PMOS pulse (µA) | FLAG_P_SIDE | VNW step (mV) | other flag during a pulse (V) | after RESET (V) | switching: flags max (V), VPW / VNW moved (mV) | SLEEP: flags max (V) | all | in CI |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -85,6 +85,26 @@ yb_chains_iso (mirrored) between yb_bbics_p below and yb_bbics_n above; VPW (the
 - FLAG_N_SIDE set by its calibrated pulse in 3 of 3 conditions at ff x -40/27/125 C (made by `make monitored-heavy` on 2026-12-16).
 - FLAG_P_SIDE set by its calibrated pulse in 6 of 6 conditions at tt, ss x -40/27/125 C.
 - FLAG_P_SIDE set by its calibrated pulse in 3 of 3 conditions at ff x -40/27/125 C (made by `make monitored-heavy` on 2026-12-16).
+
+## Monitored block at the slow library's supply (issue 29)
+
+The case `tests/fixtures/c-r1-sensor-slow-supply`: the calibrated fault (bastos2012 eq. (1), 50 ps wide, its peak bisected on this extraction until the victim just reaches 50 % of that VDD) into a chain node, VBP = VDD, RESET high to 5 ns; the flag must rise above VDD/2 within 20 ns and stay set (`char/monitored_case.py`). Rows 1-8 are the slow corner at its own supply (1.08 V; row 5 at 1.14 V), rows 9-11 the controls. `sensor/case/c-r1-sensor-slow-supply/*` reruns every row and compares its verdict and amplitude with this table (`reports/sensor/slow_supply.csv`, `make sensor-case-table`).
+
+| row | side | corner | T (°C) | VDD (V) | victim | pulse (µA) | flag (target: latched) | first rise (ns) | well step (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | n | ss | 27 | 1.08 | chain0 stage1 | 189.71 | **missed** | 15.00 | 42.6 |
+| 2 | n | ss | -40 | 1.08 | chain5 stage5 | 192.25 | **missed** | never | 40.7 |
+| 3 | n | ss | 27 | 1.08 | chain5 stage5 | 186.85 | **missed** | never | 38.9 |
+| 4 | n | ss | 125 | 1.08 | chain5 stage5 | 186.85 | **missed** | 17.75 | 38.8 |
+| 5 | n | ss | 27 | 1.14 | chain5 stage5 | 212.64 | **missed** | 12.90 | 44.4 |
+| 6 | p | ss | -40 | 1.08 | chain5 stage6 | 236.96 | **missed** | never | 41.6 |
+| 7 | p | ss | 27 | 1.08 | chain5 stage6 | 234.72 | **missed** | never | 39.9 |
+| 8 | p | ss | 125 | 1.08 | chain5 stage6 | 223.82 | **missed** | never | 38.9 |
+| 9 | n | ss | 27 | 1.20 | chain5 stage5 | 239.68 | latched | 7.30 | 50.3 |
+| 10 | n | tt | 27 | 1.08 | chain5 stage5 | 219.61 | latched | 8.20 | 46.6 |
+| 11 | p | ss | 27 | 1.20 | chain5 stage6 | 305.68 | latched | 11.45 | 52.4 |
+
+**Finding.** The sensors as drawn miss the calibrated fault in 8 of 11 rows (rows 1, 2, 3, 4, 5, 6, 7, 8): they are calibrated at 1.2 V, and below it at the slow corner the fault's well step is too small for them (GAPS.md).
 
 ## Not yet here
 

@@ -183,3 +183,30 @@ the other sensor):
   drawn points by default (`SENSOR_KEEP=n,p`; empty gives the bare rule).
 - Design-point benches (82 s): the flag sets at all 18 conditions, response 1.74-5.25 ns (N),
   1.70-5.93 ns (P) on the schematic bench.
+
+## At the slow library's own supply (issue 29, 2026-12-17)
+
+Every bench above runs VDD = 1.2 V at every corner; the slow Liberty corner is ss at 1.08 V.
+`char/monitored_case.py` runs the issue's case on the extracted yb_monitored at the row's own
+supply, the amplitude bisected there (`reports/sensor/slow_supply.csv`, `make sensor-case-table`,
+checked row by row by `sensor/case/c-r1-sensor-slow-supply/*`):
+- ss 1.08 V: both sides miss the calibrated fault at -40, 27 and 125 C (well step 38.8-42.6 mV
+  against 50.3-52.4 mV at 1.2 V); ss 27 C at 1.14 V misses too. At 1.2 V and at tt 1.08 V they
+  latch.
+- The schematic bench does not show it: at ss 1.08 V (schematic load, C0N1) the drawn sensors
+  latch at -40/27/125 C (N 5.3-8.6 ns, P 7.1-9.2 ns) with a well step of 50-55 mV. That bench's
+  victim needs 7 % less current to reach 50 % of VDD than the block's and its well moves 15-20 %
+  more per pulse: its Ymin is optimistic, as noted above for the NWell.
+- Resizing tried on copies of the extracted block (M3, and M6/M8/M12 for X, scaled in the
+  netlist; `monitored_case.py` on rows 2 and 6-8, `monitored_sim.py` at tt/ss/ff 125 C, with the
+  pulse table re-bisected at 1.08 V on the schematic bench). At the drawn X:
+  - N (X = 4) latches row 2 (ss -40 C, the worst) from Y = 7.8 (7.7 misses) and flags during
+    the PMOS-side pulse at tt 125 C from Y = 7.97 (7.8 passes);
+  - P (X = 1) latches row 8 (ss 125 C) from Y = 7.0 (6.8 misses) and flags while the chains
+    switch at tt 125 C at Y = 7.3 (7.13 passes).
+
+  Windows of about 2 % (N) and 4 % (P), the calibration's own resolution: not taken. At X = 7 the
+  N side latches row 2 from Y = 6.9 (6.7 misses), passes tt 125 C at 6.9 and, without a fault,
+  ff 125 C at 1.32 V up to 7.8 (7.9 flags): a wider window, not carried through (layout,
+  calibration and reports). The P side is the harder one; its X was not explored.
+- So the sensors are calibrated and proven at 1.2 V only; GAPS.md holds the row.

@@ -48,8 +48,12 @@ def peak_per_a(tr, tf):
 PEAK_PER_A = peak_per_a(TR, TF)
 
 
-def amplitude_for_peak(ipk, tr=TR, tf=TF):
-    return ipk / (PEAK_PER_A if (tr, tf) == (TR, TF) else peak_per_a(tr, tf))
+def amplitude_for_peak(ipk, tr=None, tf=None):
+    """Amplitude A of the pulse with peak ipk; (tr, tf) default to the module's own, read at
+    call time (the limit cases plant a changed TF)."""
+    if tr is None and tf is None:
+        return ipk / PEAK_PER_A
+    return ipk / peak_per_a(TR if tr is None else tr, TF if tf is None else tf)
 
 
 def charge(ipk):
@@ -57,7 +61,7 @@ def charge(ipk):
     return amplitude_for_peak(ipk) * (TF - TR)
 
 
-def pwl_points(ipk, t0, tr=TR, tf=TF):
+def pwl_points(ipk, t0, tr=None, tf=None):
     """(t, I) samples of the pulse: 2 ps steps over the peak, then 6 ps, to 12 tf.
     Other constants (tr, tf) than the benches' give another pulse of the same family (a
     reviewer's case names its own pair).
@@ -67,13 +71,14 @@ def pwl_points(ipk, t0, tr=TR, tf=TF):
     charge is checked against A*(tf - tr) by the unit test.
     """
     a = amplitude_for_peak(ipk, tr, tf)
+    tr, tf = (TR if tr is None else tr), (TF if tf is None else tf)
     ts = list(np.arange(0.0, 40e-12, 2e-12)) + list(np.arange(40e-12, 12 * tf, 6e-12))
     pts = [(t0 + t, a * float(_shape(t, tr, tf))) for t in ts]
     pts.append((t0 + 12 * tf + 5e-12, 0.0))
     return pts
 
 
-def source_line(name, n_from, n_to, ipk, t0, tr=TR, tf=TF):
+def source_line(name, n_from, n_to, ipk, t0, tr=None, tf=None):
     """ngspice current source drawing the pulse out of n_from into n_to, starting at t0."""
     body = ' '.join('%.5e %.5e' % p for p in pwl_points(ipk, t0, tr, tf))
     return '%s %s %s PWL(0 0 %s)' % (name, n_from, n_to, body)

@@ -81,6 +81,15 @@ U.check(len(cases) == 6 and all(ok for _, ok in cases), 'six limit cases, each a
 U.check(not verdicts(d, dict(lim, window=res['response_ns'] * 1e-9 * 0.99))['latched'],
         'the window 1 % below the response fails the latch')
 
+# the case's own pulse constants (tr 10 ps, tf 36.31 ps): peak and width as the case gives them
+import fault  # noqa: E402
+pts = np.array(fault.pwl_points(200e-6, 0.0, 10e-12, 36.31e-12))
+U.check(abs(pts[:, 1].max() / 200e-6 - 1) < 0.005 and abs(fault.fwhm(10e-12, 36.31e-12) - 50e-12) < 0.1e-12,
+        'tr 10 ps / tf 36.31 ps: peak %.2f uA of 200, width %.2f ps' % (pts[:, 1].max() * 1e6,
+                                                                      fault.fwhm(10e-12, 36.31e-12) * 1e12))
+U.check(fault.pwl_points(200e-6, 0.0) == fault.pwl_points(200e-6, 0.0, fault.TR, fault.TF),
+        'the benches\' pulse is the default of the family')
+
 # the documented table: its rows, the amplitude gate at its limit, the table writer
 doc = os.path.join(U.ROOT, 'reports', 'sensor', 'slow_supply.csv')
 r9 = MC.documented_row(doc, 9)

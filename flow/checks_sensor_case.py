@@ -8,6 +8,8 @@ documented in reports/sensor/slow_supply.csv (`make sensor-case-table`). The cas
 a row that changes either way fails here. The first latching row also re-judges its own
 waveforms with each limit just inside and just outside (LIMIT_ROW). Planted: the same row with
 the flag run's pulse halved, and a missing row with it 1.5 times, must each fail on the flag.
+sensor/case/gaps-row: GAPS.md holds a row naming the table exactly while a row misses its
+target (planted: GAPS.md without that row must fail).
 """
 import csv
 import os
@@ -42,6 +44,12 @@ def checks(expect_exit):
         run = "%s/case/%s/%s" % (sb, NAME, tag)
         c.append(("sensor/case/%s/%s" % (NAME, tag), "%s --row %d --work %s --json %s.json%s"
                   % (base, k, run, run, " --limit-cases" if k == LIMIT_ROW else "")))
+    gaps = "%s char/monitored_case_table.py --table %s --check-gaps" % (PY, DOCUMENTED)
+    c.append(("sensor/case/gaps-row", "%s GAPS.md" % gaps))
+    dropped = "%s/planted/%s/GAPS.md" % (sb, NAME)
+    c.append(("fault/sensor/case-gaps-row-dropped", "mkdir -p %s && grep -v 'slow_supply.csv' GAPS.md > %s && %s"
+              % (os.path.dirname(dropped), dropped, expect_exit(
+                  1, "GAPS.md rows naming slow_supply.csv: none", "%s %s" % (gaps, dropped)))))
     for name, row, scale in (("pulse-half", LIMIT_ROW, 0.5), ("pulse-1.5x", MISSED_ROW, 1.5)):
         run = "%s/planted/%s/%s" % (sb, NAME, name)
         c.append(("fault/sensor/case-%s" % name, expect_exit(

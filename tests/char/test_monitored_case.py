@@ -113,4 +113,12 @@ U.check(T.table_row(j) == {'row': 3, 'side': 'n', 'corner': 'ss', 'temp_c': '27'
                            'victim': 'chain5 stage5', 'target': 'latched', 'ipk_ua': '186.85',
                            'flag': 'missed', 'response_ns': '', 'well_step_mv': '40.0'},
         'table row of a missed run: %s' % T.table_row(j))
+
+# the table's claim check: GAPS.md names the table exactly while a row misses its target
+miss = [{'row': '1', 'flag': 'missed', 'target': 'latched'}, {'row': '2', 'flag': 'latched', 'target': 'latched'}]
+hit = [dict(r, flag='latched') for r in miss]
+listed = [['sensors', 't', 'm', '`reports/sensor/slow_supply.csv`']]
+for rows_, g, want in ((miss, listed, True), (miss, [], False), (hit, [], True), (hit, listed, False)):
+    ok, what = T.gaps_agree(rows_, g, 'slow_supply.csv')
+    U.check(ok == want, 'gaps_agree %s: %s' % (want, what))
 U.finish()

@@ -401,6 +401,12 @@ ENTRIES.update({
          r"row result \S+/none.json not found"),
         (UNWRITABLE, cmd("char/monitored_case_table.py", "--out", "{file}/t.csv", "{net}"), {},
          r"cannot write"),
+        (MISSING, cmd("char/monitored_case_table.py", "--check-gaps", "{tmp}/none.md", "--table",
+                      "reports/sensor/slow_supply.csv"), {}, r"GAPS list \S+/none.md not found"),
+        (OTHER, cmd("char/monitored_case_table.py", "--check-gaps", "{net}", "--table",
+                    "reports/sensor/slow_supply.csv"), {}, r"no table headed"),
+        (OTHER, cmd("char/monitored_case_table.py", "--table", "reports/sensor/slow_supply.csv"), {},
+         r"give --out and the row results"),
     ],
     "shiftreg_fmax": [
         (MISSING, fmax_cmd(netlist="{tmp}/none.spice"), {}, r"netlist \S+ not found"),

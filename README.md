@@ -129,7 +129,10 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   documented in `reports/sensor/slow_supply.csv` (measured: the eight slow-corner rows at 1.08 and
   1.14 V miss, the three controls at 1.2 V and tt 1.08 V latch); row 9 re-judges its waveforms
   at each limit. Planted: `fault/sensor/case-pulse-half` (row 9, pulse halved) and
-  `fault/sensor/case-pulse-1.5x` (row 3, 1.5 times: it latches) must fail on the flag. Planted:
+  `fault/sensor/case-pulse-1.5x` (row 3, 1.5 times: it latches) must fail on the flag.
+  `sensor/case/gaps-row` (`char/monitored_case_table.py --check-gaps`): GAPS.md holds a row
+  naming that table exactly while one of its rows misses the target (planted:
+  `fault/sensor/case-gaps-row-dropped`, GAPS.md without it). Planted:
   `fault/monitor-cut/yb_monitored` (the VPW wire to the sensor cut: LVS and the re-extracted
   bench must fail), `fault/nbulay-shrunk/yb_monitored` (DRC nmosi.b and LVS),
   `fault/sensor/monitored_edges_short` (8 edges per chain input: 80 counted, the switching gate fails).

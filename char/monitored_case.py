@@ -26,7 +26,7 @@ Exit 1 on any FAIL, 2 on a bad input.
 """
 import argparse
 import csv
-import json
+import itertools
 import os
 import re
 import sys
@@ -79,17 +79,12 @@ def victim_of(text):
 
 
 def deck(row, body, ports, victim, ipk, tstop, saves):
-    kit = C.kit_root()
     vdd, side = float(row["vdd_v"]), row["side"]
     L = ["* yb_monitored case row: %s %s %s C %g V, %s" % (side, row["corner"], row["temp_c"], vdd,
-                                                            row["victim"]),
-         ".control", "set num_threads=1",
-         "pre_osdi %s" % os.path.join(kit, "libs.tech/ngspice/osdi/psp103.osdi"), ".endc",
-         ".lib %s mos_%s" % (os.path.join(kit, "libs.tech/ngspice/models/cornerMOSlv.lib"), row["corner"]),
-         ".lib %s dio_%s" % (os.path.join(kit, "libs.tech/ngspice/models/cornerDIO.lib"), row["corner"]),
-         ".temp %s" % row["temp_c"], ".options nomod",
-         "VDD VDD 0 %g" % vdd, "VSS VSS 0 0", "VBN VBN 0 0", "VBP VBP 0 %g" % vdd,
-         "VSLEEP SLEEP 0 0", "VRESET RESET 0 %s" % M.pwl(vdd, (0, T_RESET))]
+                                                            row["victim"])]
+    L += M.model_lines(row["corner"], row["temp_c"])
+    L += ["VDD VDD 0 %g" % vdd, "VSS VSS 0 0", "VBN VBN 0 0", "VBP VBP 0 %g" % vdd,
+          "VSLEEP SLEEP 0 0", "VRESET RESET 0 %s" % M.pwl(vdd, (0, T_RESET))]
     L += well_junctions.spice_lines(row["wells"], "VPW", "VNW", "VDD", "VSS", vdd)
     for p in ports:
         if re.fullmatch(r"IN\d+", p):
@@ -119,7 +114,7 @@ def reached(row, v):
 
 def amplitude(row, body, ports, victim, work):
     """Smallest peak (A, within calib.I_TOL) whose pulse takes the victim to its level."""
-    runs = iter(range(10 ** 6))
+    runs = itertools.count()
 
     def pred(ipk):
         d = simulate(row, body, ports, victim, ipk, T_FAULT + T_REACH, [victim],

@@ -148,13 +148,18 @@ def pwl(vdd, *edges):
     return "PWL(%s)" % " ".join(pts)
 
 
-def deck(a, body, ports, mode):
+def model_lines(corner, temp):
+    """The kit's PSP models and diodes at this corner and temperature, one ngspice thread."""
     kit = C.kit_root()
-    L = ["* yb_monitored %s %s %g V %g C" % (mode, a.corner, VDD, a.temp), ".control", "set num_threads=1",
-         "pre_osdi %s" % os.path.join(kit, "libs.tech/ngspice/osdi/psp103.osdi"), ".endc",
-         ".lib %s mos_%s" % (os.path.join(kit, "libs.tech/ngspice/models/cornerMOSlv.lib"), a.corner),
-         ".lib %s dio_%s" % (os.path.join(kit, "libs.tech/ngspice/models/cornerDIO.lib"), a.corner),
-         ".temp %g" % a.temp, ".options nomod"]
+    return [".control", "set num_threads=1",
+            "pre_osdi %s" % os.path.join(kit, "libs.tech/ngspice/osdi/psp103.osdi"), ".endc",
+            ".lib %s mos_%s" % (os.path.join(kit, "libs.tech/ngspice/models/cornerMOSlv.lib"), corner),
+            ".lib %s dio_%s" % (os.path.join(kit, "libs.tech/ngspice/models/cornerDIO.lib"), corner),
+            ".temp %g" % float(temp), ".options nomod"]
+
+
+def deck(a, body, ports, mode):
+    L = ["* yb_monitored %s %s %g V %g C" % (mode, a.corner, VDD, a.temp)] + model_lines(a.corner, a.temp)
     L += ["VDD VDD 0 %g" % VDD, "VSS VSS 0 0", "VBN VBN 0 0", "VBP VBP 0 %g" % VDD]
     L += well_junctions.spice_lines(a.wells, "VPW", "VNW", "VDD", "VSS", VDD)
     ins = sorted((p for p in ports if re.match(r"IN\d+$", p)), key=lambda p: int(p[2:]))

@@ -36,7 +36,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 | `src/views` | LEF writers: row cells (a pin is all the Metal1 of its net, `src/cells/pin_nets.h`), and the structures as CLASS BLOCK (pins read from the layout's pin shapes) |
 | `schematics/` | hand-written CDL per cell; `schematics/structures/` for the structures (the LVS context ctx_<cell> = tap, cell, tap is a wrapper written at run time by `flow/lvs_context_cdl.py` around them) |
 | `models/` | Verilog model per cell |
-| `char/` | ngspice characterisation, Liberty writer, functional/DC checks, the independent Liberty check (`char/indep/`), kit comparison |
+| `char/` | ngspice characterisation, Liberty writer, functional/DC checks, the independent Liberty check (`char/indep/`), kit comparison; the sensors' benches (`char/sensor/`) and the extracted monitored block (`monitored_sim.py`, and `monitored_case.py` for a case's rows) |
 | `flow/` | DRC, LVS, PEX, XOR, LEF checks, damages, planted faults, check runner |
 | `lib/` | committed LEF and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V −40 C) |
 | `reports/` | `kit_comparison.md`, `block.md` (the routed test block against the kit's library) |

@@ -269,6 +269,15 @@ Liberty limits and leakage (issue 28):
 
 
 ## Stage times
+Issue 29 (2026-12-17, tree e8e7728, the other six cores idle but for a few short runs): a clean
+clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
+.ci/run`: 571 passed, 0 failed, **59.2 min wall**. `make setup`, the build and `make all` 21.5 min;
+the checks 37.7 min, 75.3 check-min (block/routed 448 s; indep/liberty ff 243 s, ss 154 s, tt
+118 s; sensor/flag_sets 126 s; sensor/flag_clear_switching 81 s; drc/abutment_array 78 s). The 16
+checks of issue 29 took 6.3 check-min (each case row 25-31 s). Under 60 minutes by 0.8 min on
+one run, while two runs of one tree have differed by 13 %: GAPS.md keeps the row. The final tree
+adds two checks of under a second (`sensor/case/gaps-row` and its planted fault).
+
 Issue 28 (2026-12-17, tree 1fed9c4, the other six cores idle), measured the same way as below:
 - **The run.** A clean clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset,
   `CI=true taskset -c 0,1 bash .ci/run`: 555 passed, 0 failed, **66.1 min wall / 130 CPU-min**.
@@ -337,6 +346,8 @@ block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_
 | `make sensor-heavy` (2026-12-16, 8 jobs, two runs): pulse table 18 conditions / X = 1..10 x 2 sides x 9 conditions (180 bisections) / design-point benches | 133-159 s / 25.4-27.5 min / 1.5-1.7 min; 29.1-31.8 min wall in all |
 | `make sensor-heavy` as published (2026-12-16, 6 jobs beside `make all JOBS=2`; pulse table on the extracted sensors) | 151 s / 30.1 min / 82 s; 34.0 min wall in all |
 | sensor + bbics + monitored checks (`run_checks.py --only sensor,bbics,monitored`, 65 checks, 5 jobs) | 6.3 min wall, 26.5 CPU-min |
+| issue 29 case rows on the extracted block (`sensor/case/*`: 11 rows and 2 planted runs; amplitude bisection, 7-9 short decks, then a 48 ns flag run) | 25-31 s each in the pinned CI run, 6.3 check-min with the unit and entry tests |
+| `make sensor-case-table` (11 rows, 8 jobs) | 53 s wall, 5.1 CPU-min |
 | `make sensor-layout-heavy` (3 jobs) | 3.1 min wall, 7.9 CPU-min |
 | routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA, cell presence; yb_block as of issue 28: 237 logic cells, every row cell at least once) | 341 s in the pinned CI run of issue 28; 5.5 min in the pinned CI run of issue 27 (ORFS 4.4 min, DRC 0.8 min, LVS and its planted fault 0.3 min); 3.6 min with NUM_CORES=2 on the otherwise idle 8-core machine; earlier (246 logic cells, no yb_buf_4 or decap): 8.7 min on 2 pinned cores; 8.2 min with 3 threads (ORFS 3.5 min, DRC 2.6 min incl. one KLayout crash rerun) |
 | `views/router_pin_access` (OpenROAD pin_access on 23 cells x 2 orientations) | 31-43 s |

@@ -208,5 +208,7 @@ checked row by row by `sensor/case/c-r1-sensor-slow-supply/*`):
   Windows of about 2 % (N) and 4 % (P), the calibration's own resolution: not taken. At X = 7 the
   N side latches row 2 from Y = 6.9 (6.7 misses), passes tt 125 C at 6.9 and, without a fault,
   ff 125 C at 1.32 V up to 7.8 (7.9 flags): a wider window, not carried through (layout,
-  calibration and reports). The P side is the harder one; its X was not explored.
+  calibration and reports). The P side is the harder one: at X = 2 it latches row 8 at
+  Y = 6.5 (6.0 misses) and re-sets after RESET at tt 125 C at 6.5 (6.0 passes); at X = 3,
+  Y = 6.5 it latches row 8 and re-sets at tt 125 C as well. At X = 1, Y = 7.1 passes tt 125 C.
 - So the sensors are calibrated and proven at 1.2 V only; GAPS.md holds the row.

@@ -274,9 +274,12 @@ clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true task
 .ci/run`: 571 passed, 0 failed, **59.2 min wall**. `make setup`, the build and `make all` 21.5 min;
 the checks 37.7 min, 75.3 check-min (block/routed 448 s; indep/liberty ff 243 s, ss 154 s, tt
 118 s; sensor/flag_sets 126 s; sensor/flag_clear_switching 81 s; drc/abutment_array 78 s). The 16
-checks of issue 29 took 6.3 check-min (each case row 25-31 s). Under 60 minutes by 0.8 min on
-one run, while two runs of one tree have differed by 13 %: GAPS.md keeps the row. The final tree
-adds two checks of under a second (`sensor/case/gaps-row` and its planted fault).
+checks of issue 29 took 6.3 check-min (each case row 25-31 s). The same command on tree e15ffad
+(two checks of under a second more, `sensor/case/gaps-row` and its planted fault; the other
+cores idle once its checks began): 573 passed, 0 failed, **74.5 min wall**: `make all` 24.3 min,
+the checks 50.0 min, 100 check-min, every check about a third slower (block/routed 499 s,
+indep/liberty ff 322 s; the case rows 38-44 s). One run under 60 minutes and one over it, on
+trees that differ by under a second of checks: GAPS.md keeps the row.
 
 Issue 28 (2026-12-17, tree 1fed9c4, the other six cores idle), measured the same way as below:
 - **The run.** A clean clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset,

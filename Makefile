@@ -195,7 +195,7 @@ monitored-heavy: structures
 
 # sensor-case-table: every row of the issue-29 case (the calibrated fault at the slow library's
 # 1.08 V) on the extracted monitored block, $(JOBS) rows at a time -> reports/sensor/slow_supply.csv,
-# the verdicts README and GAPS.md cite and the row checks compare against (about 12 CPU-min).
+# the verdicts README and GAPS.md cite and the row checks compare against (about 5 CPU-min).
 SENSOR_CASE := tests/fixtures/c-r1-sensor-slow-supply/conditions.csv
 sensor-case-table: structures
 	rm -rf $(SB)/case_table && mkdir -p $(SB)/case_table

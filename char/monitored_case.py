@@ -25,6 +25,7 @@ bisected one (0.5: the victim stays far from its level and the flag must not lat
 Exit 1 on any FAIL, 2 on a bad input.
 """
 import argparse
+import collections
 import csv
 import itertools
 import os
@@ -54,6 +55,9 @@ WINDOW_MARGIN = 0.01      # limit cases: window moved by this fraction of the re
 DOC_IPK_TOL = 0.005       # documented amplitude: the bisection's 0.2 % and a margin
 FLAG = {"n": "FLAG_N_SIDE", "p": "FLAG_P_SIDE"}
 WELL = {"n": "VPW", "p": "VNW"}
+# one row's bench: the case row, the drawn wells' junctions (well_junctions.measure), the
+# inlined extracted block (body, ports) and its victim net
+Bench = collections.namedtuple("Bench", "row wells body ports victim")
 
 
 def read_rows(path):
@@ -78,15 +82,16 @@ def victim_of(text):
     return int(m.group(1)), int(m.group(2))
 
 
-def deck(row, body, ports, victim, ipk, tstop, saves):
+def deck(b, ipk, tstop, saves):
+    row, victim = b.row, b.victim
     vdd, side = float(row["vdd_v"]), row["side"]
     L = ["* yb_monitored case row: %s %s %s C %g V, %s" % (side, row["corner"], row["temp_c"], vdd,
                                                             row["victim"])]
     L += M.model_lines(row["corner"], row["temp_c"])
     L += ["VDD VDD 0 %g" % vdd, "VSS VSS 0 0", "VBN VBN 0 0", "VBP VBP 0 %g" % vdd,
           "VSLEEP SLEEP 0 0", "VRESET RESET 0 %s" % M.pwl(vdd, (0, T_RESET))]
-    L += well_junctions.spice_lines(row["wells"], "VPW", "VNW", "VDD", "VSS", vdd)
-    for p in ports:
+    L += well_junctions.spice_lines(b.wells, "VPW", "VNW", "VDD", "VSS", vdd)
+    for p in b.ports:
         if re.fullmatch(r"IN\d+", p):
             L.append("V%s %s 0 0" % (p, p))
         elif re.fullmatch(r"OUT\d+", p):
@@ -94,15 +99,15 @@ def deck(row, body, ports, victim, ipk, tstop, saves):
     tr, tf = float(row["tr_ps"]) * 1e-12, float(row["tf_ps"]) * 1e-12
     n_from, n_to = (victim, "VPW") if side == "n" else ("VNW", victim)
     L.append(fault.source_line("IFAULT", n_from, n_to, ipk, T_FAULT, tr, tf))
-    L += ["* yb_monitored, extracted, inlined"] + body
+    L += ["* yb_monitored, extracted, inlined"] + b.body
     L += [".control", "set filetype=binary", "save %s" % " ".join("v(%s)" % s for s in saves),
           "tran %s %g" % (M.STEP, tstop), "write out.raw", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
-def simulate(row, body, ports, victim, ipk, tstop, saves, work):
+def simulate(b, ipk, tstop, saves, work):
     os.makedirs(work, exist_ok=True)
-    C.run_ngspice(deck(row, body, ports, victim, ipk, tstop, saves), work, "bench")
+    C.run_ngspice(deck(b, ipk, tstop, saves), work, "bench")
     return C.read_raw(os.path.join(work, "out.raw"))
 
 
@@ -112,20 +117,19 @@ def reached(row, v):
     return (bool(v.min() <= lv), float(v.min())) if row["side"] == "n" else (bool(v.max() >= lv), float(v.max()))
 
 
-def amplitude(row, body, ports, victim, work):
+def amplitude(b, work):
     """Smallest peak (A, within calib.I_TOL) whose pulse takes the victim to its level."""
     runs = itertools.count()
 
     def pred(ipk):
-        d = simulate(row, body, ports, victim, ipk, T_FAULT + T_REACH, [victim],
-                     os.path.join(work, "reach%d" % next(runs)))
-        return reached(row, d["v(%s)" % victim.lower()])[0]
-    m = float(row["ipk_ua_measured"]) * 1e-6
+        d = simulate(b, ipk, T_FAULT + T_REACH, [b.victim], os.path.join(work, "reach%d" % next(runs)))
+        return reached(b.row, d["v(%s)" % b.victim.lower()])[0]
+    m = float(b.row["ipk_ua_measured"]) * 1e-6
     ipk, _ = search.bisect(pred, m / BRACKET, m * BRACKET, rel_tol=calib.I_TOL)
     if ipk is None or ipk <= m / BRACKET * (1 + 1e-9):   # not bracketed: the whole range
         ipk, _ = search.bisect(pred, *calib.I_RANGE, rel_tol=calib.I_TOL)
     if ipk is None:
-        raise RuntimeError("no amplitude in %s A takes %s to its level" % (calib.I_RANGE, victim))
+        raise RuntimeError("no amplitude in %s A takes %s to its level" % (calib.I_RANGE, b.victim))
     return ipk
 
 
@@ -221,21 +225,21 @@ def main():
     doc = documented_row(a.documented, a.row) if a.documented else None
     C.entry.check(kit=True, files=[("netlist", a.netlist), ("GDS", a.gds)], scratch=[a.work],
                   outputs=[a.json], gds_cells=[(a.gds, ["yb_chains_iso", "yb_bbics_n"])])
-    row["wells"] = well_junctions.measure(a.gds)
     ports, body, _ = M.inline_netlist(a.netlist, a.subckt)
     victim = M.chain_node(M.devices(body), chain, n_stage)
+    b = Bench(row, well_junctions.measure(a.gds), body, ports, victim)
     print("row %d: %s side, %s %s C, %s V, victim %s = %s, tr %s ps tf %s ps" % (
         a.row, row["side"], row["corner"], row["temp_c"], row["vdd_v"], row["victim"], victim,
         row["tr_ps"], row["tf_ps"]))
     work = os.path.abspath(a.work)
-    ipk = amplitude(row, body, ports, victim, work)
+    ipk = amplitude(b, work)
     print("amplitude on this extraction: %.2f uA (the case measured %s uA on the landed layout)"
           % (ipk * 1e6, row["ipk_ua_measured"]))
     ipk_run = ipk * a.plant_ipk_scale
     if a.plant_ipk_scale != 1.0:
         print("planted: the flag run's pulse is %g x the amplitude (%.2f uA)" % (a.plant_ipk_scale, ipk_run * 1e6))
-    d = simulate(row, body, ports, victim, ipk_run, T_FAULT + T_HELD,
-                 [FLAG["n"], FLAG["p"], WELL[row["side"]], victim], os.path.join(work, "flag"))
+    d = simulate(b, ipk_run, T_FAULT + T_HELD, [FLAG["n"], FLAG["p"], WELL[row["side"]], victim],
+                 os.path.join(work, "flag"))
     vdd = float(row["vdd_v"])
     lim = {"window": limits.WINDOW_S, "flag": limits.FLAG_LEVEL * vdd}
     gates, res = judge(row, d, victim, lim)

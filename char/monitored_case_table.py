@@ -21,8 +21,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import common as C  # noqa: E402
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "flow"))
+import common as C  # noqa: E402  (it puts flow/ on the path)
 import gaps  # noqa: E402
 
 COLUMNS = ["row", "side", "corner", "temp_c", "vdd_v", "victim", "target", "ipk_ua", "flag",

@@ -3,6 +3,7 @@
 #   make all     build the generator, write cells, extract, characterise, write views/reports
 #   make test    all of the above, then every check (ends with 'N passed, N failed')
 include cells.mk
+comma := ,
 
 # Tool and kit defaults: flow/tools.env, the environment winning. PDK as flow/kit.py treats it:
 # unset or the machine's stray default -> the kit; any other kit is kept, and every script
@@ -21,7 +22,7 @@ LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
 
 .PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean \
         structures structure-sims structure-report structure-png shiftreg-fmax shiftreg-rc \
-        sensor-typ sensor-heavy sensor-publish sensor-case-table sensor-layout sensor-layout-heavy update-views-sensors block \
+        sensor-typ sensor-heavy sensor-publish sensor-case-table sensor-layout sensor-layout-heavy update-views-sensors block kit-pex kit-cells update-views-kit \
         release gaps
 
 all: report structures sensor-layout
@@ -75,10 +76,45 @@ lib: char
 	$(PY) char/liberty_writer.py --corners $(CORNERS) --json-root $(B)/char --out-dir $(B)/lib \
 	  --lef $(B)/lib/yabis.lef
 
-report: lib
+# The kit's counterparts (KIT_MAP) through our own flow at typ: extracted by Magic as ours are
+# and characterised on our arcs, so that the comparison measures cells, not two methods
+# (issue 30: yb_inv_1 has the kit's devices and read 0.918 against the kit's own Liberty).
+# Characterising them takes 11 min on 2 cores, so `kit-cells` is heavy and its Liberty is
+# committed (KIT_LIB_COMMITTED, `update-views-kit`); `all` extracts them (kit-pex) for the
+# suite's independent bench, which holds every published ratio (kit/like-for-like/*).
+KB        := $(B)/kit
+KIT_DIR   := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
+KIT_PAIRS := $(subst $(comma), ,$(KIT_MAP))
+KIT_CELLS := $(sort $(foreach p,$(KIT_PAIRS),$(lastword $(subst =, ,$(p)))))
+KIT_SEQ_CELLS := $(sort $(foreach p,$(KIT_PAIRS),$(if $(filter $(SEQ_CELLS),$(firstword \
+                   $(subst =, ,$(p)))),$(lastword $(subst =, ,$(p))))))
+KIT_LIB_NAME := sg13g2_through_yabis_typ_1p20V_25C
+KIT_LIB   := $(KB)/lib/$(KIT_LIB_NAME).lib
+KIT_LIB_COMMITTED := reports/$(KIT_LIB_NAME).lib
+
+report: lib kit-pex
 	mkdir -p $(B)/reports
-	$(PY) char/kit_compare.py --ours $(B)/lib/yabis_typ_1p20V_25C.lib --map $(KIT_MAP) \
-	  --out $(B)/reports/kit_comparison.md
+	$(PY) char/kit_compare.py --ours $(B)/lib/yabis_typ_1p20V_25C.lib --kit $(KIT_LIB_COMMITTED) \
+	  --map $(KIT_MAP) --out $(B)/reports/kit_comparison.md
+
+kit-pex: $(KIT_CELLS:%=$(KB)/pex/%.done)
+kit-cells: $(KIT_LIB)
+update-views-kit: kit-cells
+	cp $(KIT_LIB) $(KIT_LIB_COMMITTED)
+.SECONDARY: $(KIT_CELLS:%=$(KB)/pex/%.done) $(KIT_CELLS:%=$(KB)/spec/%.json)
+$(KB)/pex/%.done:
+	$(PY) flow/pex.py --gds $(KIT_DIR)/gds/sg13g2_stdcell.gds --top $* --out-dir $(KB)/pex/$* > /dev/null
+	touch $@
+$(KB)/spec/%.json: char/kit_spec.py cells.mk
+	$(PY) char/kit_spec.py --map $(KIT_MAP) --kit-cell $* --out $@
+$(KB)/char/%.done: $(KB)/pex/%.done $(KB)/spec/%.json
+	$(PY) char/$(if $(filter $*,$(KIT_SEQ_CELLS)),seq_,)characterize.py --spec $(KB)/spec/$*.json \
+	  --netlist $(KB)/pex/$*/$*.pex.spice --subckt $* --corner tt --out $(KB)/char/tt/$*.json \
+	  --lef $(KIT_DIR)/lef/sg13g2_stdcell.lef --jobs $(JOBS) --work $(KB)/char/work/$*
+	touch $@
+$(KIT_LIB): $(KIT_CELLS:%=$(KB)/char/%.done)
+	$(PY) char/liberty_writer.py --corner tt --json-dir $(KB)/char/tt --out $@ \
+	  --lef $(KIT_DIR)/lef/sg13g2_stdcell.lef --kit-cells $(KIT_LIB_NAME)
 
 # The test chip's structures (issue 5): flattened with their own pin texts only (LVS, PEX),
 # extracted by Magic. yabis writes their GDS and $(B)/lib/yabis_structures.lef with the cells.
@@ -86,7 +122,6 @@ STRUCTURES := yb_chains_iso yb_chains_plain yb_ring_iso yb_shiftreg
 SB := $(B)/structures
 # The monitored block (chains + both sensors; yabis draws it after the sensors).
 STRUCTURES += yb_monitored
-comma := ,
 structures: cells $(STRUCTURES:%=$(SB)/pex/%.done)
 .PRECIOUS: $(SB)/flat/%.gds
 $(SB)/flat/%.gds: $(B)/gds/%.gds

@@ -42,6 +42,10 @@ def kit_lib_path(corner):
                         CORNERS[corner]['kit'] + '.lib')
 
 
+def kit_lef_path():
+    return os.path.join(kit_root(), 'libs.ref', 'sg13g2_stdcell', 'lef', 'sg13g2_stdcell.lef')
+
+
 # Characterisation transients: ngspice's defaults (reltol 1e-3, trtol 7) let its step grow to
 # the print step through an output edge of a few ps, so a fast output behind a slow input
 # came out up to 32 % slow (yb_dffq_1 clk->Q at 1 fF, issue 28). A tight local truncation

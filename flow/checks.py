@@ -20,6 +20,7 @@ import checks_reports  # noqa: E402
 import checks_block_cells  # noqa: E402
 import checks_indep  # noqa: E402
 import checks_sensor_case  # noqa: E402
+import checks_kit_compare  # noqa: E402
 from cell_lists import cells_mk  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -117,6 +118,7 @@ def all_checks():
               "lib/yabis_*.lib" % B))
     c.append(("views/report_committed", "cmp reports/kit_comparison.md "
               "%s/reports/kit_comparison.md" % B))
+    c += checks_kit_compare.checks(expect_exit)
     c.append(("xor/kit_cells", "%s flow/xor_kit.py --gds %s/gds/yabis.gds --report %s/xor/xor.csv"
               % (PY, B, B)))
     c += release_checks()

@@ -91,7 +91,8 @@ def judge(lib, corner, cells=""):
 
 def checks(expect_exit):
     c = [("unit/indep/%s" % t, "%s tests/char/indep/test_%s.py" % (PY, t))
-         for t in ("liberty_reader", "boolexpr", "plant", "judge", "bench_parts", "independence")]
+         for t in ("liberty_reader", "boolexpr", "plant", "judge", "bench_parts", "independence",
+                                   "kit_like_for_like")]
     for corner, lib in sorted(LIBS.items()):
         c.append(("indep/liberty/%s" % corner,
                   "%s %ssimulate.py --lib %s --corner %s --pex-dir %s/pex --out %s --jobs 1 "

@@ -269,7 +269,12 @@ def main():
                  "repair. The kit's clock tree as built (the cells driving its nets): %s, of "
                  "the buffers ORFS infers. The kit "
                  "run's typ STA reads its own 6_final.spef (ORFS's extraction, "
-                 "the kit's rule file unscaled); %s.\n" % (
+                 "the kit's rule file unscaled). Each run is synthesised, repaired and timed "
+                 "with its own library's Liberty, ours from our characterisation and the kit's "
+                 "from the kit's own, which differ on one and the same cell (reports/"
+                 "kit_comparison.md, second table): the slack row, and the cell counts and areas "
+                 "that synthesis chose by those tables, compare the two methods as well as the "
+                 "two libraries; %s.\n" % (
                      s.get("spec", "the timing spec"), clock_tree(run / "kit_stats.json"), note))
     else:
         L.append("Kit run: %s.\n" % s.get("kit_flow", "not run"))

@@ -104,6 +104,7 @@ U.check('FAIL' in out, 'func_check fails on a wrong model')
 
 # kit comparison report
 rep = os.path.join(w, 'kit_comparison.md')
-out, _ = U.py('kit_compare.py', '--ours', tt_lib, '--map', 'yb_inv_1=sg13g2_inv_1', '--out', rep)
+out, _ = U.py('kit_compare.py', '--ours', tt_lib, '--kit', tt_lib, '--kit-own', tt_lib, '--map',
+              'yb_inv_1=yb_inv_1', '--out', rep)
 U.check(os.path.exists(rep) and 'yb_inv_1' in open(rep).read(), 'kit comparison written')
 U.finish()

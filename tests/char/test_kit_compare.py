@@ -1,21 +1,47 @@
 #!/usr/bin/env python3
-"""kit_compare.py on the kit's own Liberty: every ratio must be 1.000."""
+"""kit_compare.py: a Liberty against itself gives every ratio 1.000, in both tables; two files
+written by different programs (two characterisation methods) are refused (issue 30)."""
 import os
 import _util as U
 import common as C
 
 w = U.work('kit_compare')
-out = os.path.join(w, 'self.md')
+
+
+def rows_of(text, prefix):
+    return [r for r in text.splitlines() if r.startswith(prefix)]
+
+
+def all_one(row, n):
+    cols = [c.strip() for c in row.strip('|').split('|')][2:]
+    return len(cols) == n and all(c.endswith('= 1.000') for c in cols)
+
+
 kit = C.kit_lib_path('tt')
+ours = os.path.join(U.ROOT, 'lib', 'yabis_typ_1p20V_25C.lib')
 m = 'sg13g2_inv_1=sg13g2_inv_1,sg13g2_nand2_1=sg13g2_nand2_1,sg13g2_a21o_1=sg13g2_a21o_1,' \
     'sg13g2_buf_1=sg13g2_buf_1'
-U.py('kit_compare.py', '--ours', kit, '--kit', kit, '--map', m, '--out', out, quiet=True)
+out = os.path.join(w, 'self.md')
+U.py('kit_compare.py', '--ours', kit, '--kit', kit, '--kit-own', kit, '--map', m, '--out', out,
+     quiet=True)
 text = open(out).read()
-rows = [r for r in text.splitlines() if r.startswith('| sg13g2_')]
-U.check(len(rows) == 4, '4 cell rows')
-for r in rows:
-    cols = [c.strip() for c in r.strip('|').split('|')][2:]
-    U.check(len(cols) == 5 and all(c.endswith('= 1.000') for c in cols), 'ratios 1.000: %s' % r)
-mean = [r for r in text.splitlines() if r.startswith('| **mean ratio**')][0]
-U.check(mean.count('1.000') == 5, 'mean ratios 1.000')
+rows = rows_of(text, '| sg13g2_')
+U.check(len(rows) == 8, '4 cell rows in each of the two tables')
+U.check(all(all_one(r, 5) for r in rows[:4]), 'comparison: ratios 1.000')
+U.check(all(all_one(r, 4) for r in rows[4:]), 'method table: ratios 1.000')
+U.check(rows_of(text, '| **mean ratio**')[0].count('1.000') == 5, 'mean ratios 1.000')
+
+# one writer on both sides (our own Liberty twice): accepted
+mine = os.path.join(w, 'ours.md')
+U.py('kit_compare.py', '--ours', ours, '--kit', ours, '--kit-own', ours, '--map',
+     'yb_inv_1=yb_inv_1', '--out', mine, quiet=True)
+U.check(all_one(rows_of(open(mine).read(), '| yb_inv_1')[0], 5), 'ours against ours: 1.000')
+
+# the landed report's mistake: our Liberty over the kit's own, refused and nothing written
+mixed = os.path.join(w, 'mixed.md')
+text, _ = U.py('kit_compare.py', '--ours', ours, '--kit', kit, '--map', 'yb_inv_1=sg13g2_inv_1',
+               '--out', mixed, expect_rc=2, quiet=True)
+U.check('would compare two methods' in text and 'char/liberty_writer.py' in text,
+        'our Liberty against the kit\'s refused: %s' % text.strip())
+U.check(not os.path.exists(mixed), 'no report written')
 U.finish()

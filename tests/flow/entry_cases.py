@@ -362,9 +362,19 @@ def fmax_cmd(*args, netlist="{net}", conditions="tt:27", out="{new}/f.json"):
                "--work", "{new}/w", "--json", out, *args)
 
 
-def kc_cmd(*args, ours=LIB, kit=None, pairs="yb_inv_1=sg13g2_inv_1", out="{new}/k.md"):
-    return cmd("char/kit_compare.py", "--ours", ours, *(["--kit", kit] if kit else []),
-               "--map", pairs, "--out", out, *args)
+def kc_cmd(*args, ours=LIB, kit=LIB, pairs="yb_inv_1=sg13g2_inv_1", out="{new}/k.md"):
+    return cmd("char/kit_compare.py", "--ours", ours, "--kit", kit, "--map", pairs, "--out", out,
+               *args)
+
+
+def ks_cmd(*args, pairs="yb_inv_1=sg13g2_inv_1", cell="sg13g2_inv_1", out="{new}/s.json"):
+    return cmd("char/kit_spec.py", "--map", pairs, "--kit-cell", cell, "--out", out, *args)
+
+
+def like_cmd(*args, report="reports/kit_comparison.md", kit=LIB, pex="{tmp}", kit_pex="{tmp}"):
+    return cmd("char/indep/kit_like_for_like.py", "--report", report, "--ours-lib", LIB,
+               "--kit-lib", kit, "--pex-dir", pex, "--kit-pex-dir", kit_pex, "--work", "{new}/w",
+               *args)
 
 
 ENTRIES.update({
@@ -415,12 +425,37 @@ ENTRIES.update({
         (OTHER, fmax_cmd(conditions="tt:hot"), {}, r"could not convert string to float: 'hot'"),
     ] + kit_cases(fmax_cmd()),
     "kit_compare": [
-        (MISSING, kc_cmd(ours="{tmp}/none.lib", kit=LIB), {}, r"Liberty \S+/none.lib not found"),
+        (MISSING, kc_cmd(ours="{tmp}/none.lib"), {}, r"Liberty \S+/none.lib not found"),
         (MISSING, kc_cmd(kit="{tmp}/none.lib"), {}, r"kit Liberty \S+/none.lib not found"),
-        (UNWRITABLE, kc_cmd(kit=LIB, out="{file}/k.md"), {}, r"cannot write"),
-        (CELL, kc_cmd(kit=LIB, pairs="nosuchcell=yb_inv_1"), {}, r"cell missing: nosuchcell"),
-        (OTHER, kc_cmd(kit=LIB, pairs="yb_inv_1"), {}, r"--map: want ours=kit pairs"),
+        (MISSING, kc_cmd("--kit-own", "{tmp}/none.lib"), {}, r"kit's own Liberty \S+/none.lib not found"),
+        (UNWRITABLE, kc_cmd(out="{file}/k.md"), {}, r"cannot write"),
+        (CELL, kc_cmd(pairs="nosuchcell=yb_inv_1"), {}, r"cell missing: nosuchcell"),
+        (OTHER, kc_cmd(pairs="yb_inv_1"), {}, r"--map: want ours=kit pairs"),
+        (OTHER, kc_cmd(kit="{net}"), {}, r"by another tool: their ratio would compare two methods"),
     ] + kit_cases(kc_cmd()),
+    "kit_spec": [
+        (MISSING, ks_cmd("--kit-lib", "{tmp}/none.lib"), {}, r"kit Liberty \S+/none.lib not found"),
+        (MISSING, ks_cmd("--kit-lef", "{tmp}/none.lef"), {}, r"kit LEF \S+/none.lef not found"),
+        (FOLDER, ks_cmd("--spec-dir", "{tmp}/none"), {}, r"spec folder \S+/none: no such folder"),
+        (UNWRITABLE, ks_cmd(out="{file}/s.json"), {}, r"cannot write"),
+        (CELL, ks_cmd(pairs="yb_inv_1=nosuchcell", cell="nosuchcell"), {}, r"no cell nosuchcell"),
+        (CELL, ks_cmd(pairs="nosuchcell=sg13g2_inv_1"), {}, r"spec \S+/nosuchcell.json not found"),
+        (OTHER, ks_cmd(pairs="yb_inv_1"), {}, r"--map: want ours=kit pairs"),
+        (OTHER, ks_cmd(pairs="yb_buf_1=sg13g2_inv_1"), {}, r"yb_buf_1 computes A, sg13g2_inv_1 computes"),
+    ] + kit_cases(ks_cmd()),
+    "kit_like_for_like": [
+        (MISSING, like_cmd(report="{tmp}/none.md"), {}, r"report \S+/none.md not found"),
+        (MISSING, like_cmd(kit="{tmp}/none.lib"), {}, r"kit Liberty \S+/none.lib not found"),
+        (MISSING, like_cmd("--case", "{tmp}/none.md"), {}, r"case \S+/none.md not found"),
+        (FOLDER, like_cmd(kit_pex="{tmp}/none"), {}, r"kit extraction folder \S+/none: no such folder"),
+        (UNWRITABLE, like_cmd("--json", "{file}/x.json"), {}, r"cannot write"),
+        (OTHER, like_cmd(report="{net}"), {}, r"no comparison table"),
+        (CELL, like_cmd("--pairs", "nosuchcell=sg13g2_inv_1"), {}, r"no row nosuchcell / sg13g2_inv_1"),
+        (FOLDER, like_cmd("--pairs", "yb_inv_1=sg13g2_inv_1"), {},
+         r"extracted netlist \S+/ctx_yb_inv_1.pex.spice: no folder"),
+        (OTHER, like_cmd("--case", "tests/fixtures/c-r1-kit-like-for-like/README.md"), {},
+         r"--case holds one pair"),
+    ] + kit_cases(like_cmd()),
     "sensor_flow": [
         (UNWRITABLE, sensor_cmd("flow", "typ", "--out-dir", "{file}/o"), {}, r"cannot write"),
         (CORNER, sensor_cmd("flow", "heavy", "--corners", "tt,xx", "--out-dir", "{new}/o"), {},

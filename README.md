@@ -39,7 +39,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 | `char/` | ngspice characterisation, Liberty writer, functional/DC checks, the independent Liberty check (`char/indep/`), kit comparison; the sensors' benches (`char/sensor/`) and the extracted monitored block (`monitored_sim.py`, and `monitored_case.py` for a case's rows) |
 | `flow/` | DRC, LVS, PEX, XOR, LEF checks, damages, planted faults, check runner |
 | `lib/` | committed LEF and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V −40 C) |
-| `reports/` | `kit_comparison.md`, `block.md` (the routed test block against the kit's library) |
+| `reports/` | `kit_comparison.md` (our cells against the kit's, both through our own extraction and characterisation), `block.md` (the routed test block against the kit's library, each run timed by its own library's Liberty) |
 | `tests/` | C++ unit tests (`tests/geom`, `tests/unit`), characterisation tests (`tests/char`) |
 | `docs/references` | the reference papers, copied unchanged |
 
@@ -52,7 +52,10 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 | `pex` | `build/pex/<cell>/ctx_<cell>.pex.spice`: Magic extraction (C, coupling) |
 | `char` | NLDM 7x7 tables on the extracted netlists at tt/ss/ff (`build/char`) |
 | `lib` | `build/lib/yabis_<corner>.lib` |
-| `report` | `build/reports/kit_comparison.md` |
+| `kit-pex` | `build/kit/pex/<cell>/<cell>.pex.spice`: Magic extraction of the kit's counterparts of our cells (`KIT_MAP` in `cells.mk`) from the kit's GDS, as ours are extracted; part of `all` (the suite's independent bench runs on them) |
+| `kit-cells` | those cells through our own characterisers at typ, on a spec with the kit's pins and our arcs (`char/kit_spec.py`): `build/kit/lib/sg13g2_through_yabis_typ_1p20V_25C.lib` (heavy: 11.2 min wall / 21 CPU-min on 2 pinned cores, not in CI) |
+| `update-views-kit` | after a deliberate change: `kit-cells`, then its Liberty into `reports/sg13g2_through_yabis_typ_1p20V_25C.lib`, which `report` reads |
+| `report` | `build/reports/kit_comparison.md`: our typ Liberty against the committed `kit-cells` Liberty (like for like), and that against the kit's own Liberty (the difference of method, in its own table) |
 | `structures` | `build/structures/flat/<s>.gds` (flattened, the block's own pin texts only) and `build/structures/pex/<s>/` (Magic) for yb_chains_iso, yb_chains_plain, yb_ring_iso, yb_shiftreg, yb_monitored; part of `all` |
 | `structure-sims` | the structures' DRC, LVS and every extracted simulation of the suite (tt/ss x -40/27/125 C), through `flow/run_checks.py --only` (comma-separated filters) |
 | `structure-report` | `build/reports/structures.md`: sizes, slot fit, DRC/LVS, chain delays, ring frequency per temperature and bulk bias, shift-register timing, the monitored block |
@@ -183,6 +186,20 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   `fault/sensor_pex/*` on extracted-netlist copies (`tests/sensor/plant_extracted.py`): bulk
   port dropped (flag bench), RESET dropped (reset bench), M3 2.5x wider (switching bench).
 
+- `kit/like-for-like/*` (`flow/checks_kit_compare.py`, issue 30): the published
+  `reports/kit_comparison.md` (also `views/report_committed`: the build's equals it) against the
+  independent check's own benches (`char/indep/kit_like_for_like.py`, no characteriser code) run
+  on our extraction and the kit cell's, at the report's point (the middle of each arc's table,
+  typ): the delays of the rising and the falling output, the input pins' charge and every
+  input state's static power. Every published ratio (cell_rise, cell_fall, input cap, leakage;
+  flip-flops: delays and leakage) must lie within 2 % of the simulated ratio, on every row
+  (`every-row`). `case-c-r1-kit-like-for-like` runs the case `tests/fixtures/c-r1-kit-like-for-like`
+  (yb_inv_1 and sg13g2_inv_1, the same two devices): each cell's delays within 1 % of the
+  reviewers', the pair's delay ratios within 2 % of 1, and every gate at its limit and just past
+  it (`--limit-cases`). Planted: `fault/kit/like-for-like/landed-report`, the landed report (our
+  Liberty over the kit's own: 0.918 / 0.897), must fail. `kit_compare.py` itself refuses two
+  Liberty files whose first lines name different writers (`char/test_kit_compare`), and
+  `char/kit_spec.py` a counterpart of another function or other inputs (`char/test_kit_spec`).
 - `report/*` (`flow/checks_reports.py`, run after every other check): `reports/structures.md`,
   `reports/sensor_layout.md` and `reports/block.md` regenerated from this run's results and
   compared with the committed ones number by number (`flow/report_compare.py`, tolerances in
@@ -230,6 +247,8 @@ DRC, `char/sensor/limits.py` for the sensors, `flow/block/timing_spec.yaml` for 
 | latch hold level | 50 % VDD | 1 mV inside | 1 mV outside | `gate/sensor/latch-hold/n` |
 | monitored block, awake (set window, levels, RESET, OUT0 edges, 100 input edges simulated, all chains summed) and sleep | 20 ns, 50 %, 10 %, 10, 100 | window +1 %, levels 1 mV inside, 10 edges, 100 (as measured) | -1 %, 1 mV outside, 9 or 11, 101 | `gate/sensor/monitored/*` (planted: `fault/sensor/gate-stale/*`, `fault/sensor/monitored_edges_short`) |
 | issue 29 case row (extracted block at the row's supply): flag window and levels, the other flag, the documented amplitude | 20 ns, 50 % VDD, 0.5 % | window 1 % above the response, levels 1 mV inside, amplitude 0.99 x 0.5 % away | 1 % below, 1 mV outside, 1.01 x 0.5 % either way | `sensor/case/c-r1-sensor-slow-supply/9-*` (`--limit-cases`), `char/test_monitored_case`; the documented verdict: `fault/sensor/case-pulse-*` |
+| kit comparison like for like: each published ratio against one bench on both extractions (`cell_rise`, `cell_fall`, input cap, leakage of yb_inv_1 / sg13g2_inv_1) | 2 % | 0.99 x 2 % above and below the simulated ratio | 1.01 x 2 %, above and below (only that column fails) | `kit/like-for-like/case-c-r1-kit-like-for-like` (`--limit-cases`); planted: `fault/kit/like-for-like/landed-report` |
+| the case's delays (each cell, rise and fall) against the reviewers' | 1 % | 0.99 x 1 % either way | 1.01 x 1 % either way | the same check |
 | timing spec vs what the flow wrote | 0.00005 (half the 4th decimal of write_sdc) | derate, limit, RC scale +- 0.00005 | +- 0.0001 | `gate/spec/*`, `fault/spec/*` |
 | each corner on its own RC | exact pairing | the recorded run | slow and fast SPEFs swapped | `spec/block_timing`, `fault/spec/rc-swap` |
 | every row cell in the routed block (DEF and GDS) | >= 1 instance | one instance of each | none of one cell, in the DEF, the GDS or both (named alone) | `unit/flow/block_cells`, `fault/block/cells/*` |
@@ -251,7 +270,19 @@ Physical: yb_tap (3 sites, ties NWell
 and p-well to Metal2 pins VNW/VPW), yb_fill_1/2/4/8, yb_decap_4/8. Cells carry no ties; their
 PMOS may sit closer than NW.c to their own edge, so **rows must begin and end with yb_tap**
 (an end cap), as the abutment array does.
-`reports/kit_comparison.md` compares each with its kit counterpart. Each of the 30 has at least
+`reports/kit_comparison.md` compares each logic cell with its kit counterpart at typ, both
+measured by one method: the kit's cell is extracted by Magic as ours are and characterised by our
+programs on our arcs (`make kit-cells`, its Liberty committed as `reports/sg13g2_through_yabis_typ_1p20V_25C.lib`), so a cell drawn with the kit's devices scores 1.00
+(yb_inv_1 / sg13g2_inv_1: delays 1.000 / 1.000, input cap 1.015, leakage 1.000). Over the 21
+pairs the mean ratios are 1.002 (cell_rise), 1.007 (cell_fall), 1.088 (input cap), 1.046
+(leakage), 0.973 (area); the larger differences are cells drawn otherwise than the kit's:
+yb_oai21_1 cell_rise 0.874, yb_buf_4 cell_fall 1.181, yb_buf_1 and yb_or2_1 input cap 1.34 and
+1.30, the flip-flops' clk->Q 1.10-1.21 (yb_dffq_1 stands against sg13g2_dfrbpq_1, RESET_B held
+inactive: the kit has no flip-flop without a clear). The report's second table is the difference
+of method alone, the kit's cells through our flow against the kit's own Liberty: delays
+0.90-1.10 of the kit's (0.917 / 0.897 on sg13g2_inv_1), input cap 1.13-1.49, leakage 0.54-0.92.
+Our Liberty read beside the kit's (a block mixing both libraries, `reports/block.md`'s kit run)
+carries that difference, not a difference of cells. Each of the 30 has at least
 one instance in the routed block, through its DRC and LVS (`reports/block.md`, cells per type);
 the decaps are there because the block's Verilog places one of each (the flow's fill uses the
 plain fillers only).

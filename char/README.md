@@ -14,7 +14,11 @@ python3 char/damage_liberty.py --in LIB --out DAMAGED.lib --cell yb_inv_1   # ha
 python3 char/indep/simulate.py --lib LIB --corner tt --pex-dir build/pex --out build/indep/tt.json
 python3 char/indep/judge.py --lib LIB --sim build/indep/tt.json --corner tt
 python3 char/func_check.py --netlist N --model models/yb_inv_1.v --corner tt|ss
-python3 char/kit_compare.py --ours lib/yabis_typ_1p20V_25C.lib --map yb_inv_1=sg13g2_inv_1 --out reports/kit_comparison.md
+python3 char/kit_spec.py --map yb_inv_1=sg13g2_inv_1 --kit-cell sg13g2_inv_1 --out build/kit/spec/sg13g2_inv_1.json
+python3 char/kit_compare.py --ours lib/yabis_typ_1p20V_25C.lib --kit build/kit/lib/sg13g2_through_yabis_typ_1p20V_25C.lib \
+        --map yb_inv_1=sg13g2_inv_1 --out reports/kit_comparison.md
+python3 char/indep/kit_like_for_like.py --report reports/kit_comparison.md --ours-lib LIB --kit-lib KITLIB \
+        --pex-dir build/pex --kit-pex-dir build/kit/pex --work DIR
 tests/char/run_all.sh
 ```
 

@@ -79,8 +79,10 @@ def mid_point(fig):
     return None
 
 
-def match_arcs(ours, kit):
-    """Pairs (our key, kit key): same related pin and output; 'when' equal if both have it."""
+def match_arcs(ours, kit, strict=False):
+    """Pairs (our key, kit key): same related pin and output; 'when' equal if both have it.
+    strict: every arc of ours must find the same 'when' (two files of one method carry the same
+    arcs; another arc would be another point measured)."""
     pairs = []
     for k in ours:
         cands = [q for q in kit if q[0] == k[0]]
@@ -92,6 +94,9 @@ def match_arcs(ours, kit):
         same_when = [q for q in cands if q[2] == k[2]]
         if same_when:
             pairs.append((k, same_when[0]))
+        elif strict:
+            raise C.entry.Error('arc %s -> %s%s of ours has no like arc in the kit cell' % (
+                k[0], k[1], (' when ' + k[2]) if k[2] else ''))
         elif cands:
             pairs.append((k, sorted(cands)[0]))
     return pairs
@@ -119,7 +124,7 @@ def writer_of(path):
     return m.group(1) if m else None
 
 
-def pair_values(co, ck):
+def pair_values(co, ck, strict):
     """{column: (ours, kit)} of two cells, delays at our table's middle point."""
     fo, fk = cell_figures(co), cell_figures(ck)
     p = mid_point(fo)
@@ -127,7 +132,7 @@ def pair_values(co, ck):
             'leak': (fo['leak'], fk['leak'])}
     for tname in ('cell_rise', 'cell_fall'):
         vo, vk = [], []
-        for ko, kk in match_arcs(fo['arcs'], fk['arcs']):
+        for ko, kk in match_arcs(fo['arcs'], fk['arcs'], strict):
             if tname not in fo['arcs'][ko] or tname not in fk['arcs'][kk]:
                 continue  # a clear arc has only cell_fall
             vo.append(lookup(fo['arcs'][ko][tname], *p))
@@ -136,7 +141,7 @@ def pair_values(co, ck):
     return vals, p
 
 
-def table(lib_a, lib_b, pairs, cols):
+def table(lib_a, lib_b, pairs, cols, strict):
     """Markdown rows (each pair, then the mean and geometric-mean ratios) and the point read."""
     ratios = {c: [] for c in cols}
     rows, point = [], None
@@ -145,7 +150,7 @@ def table(lib_a, lib_b, pairs, cols):
         if co is None or ck is None:
             raise SystemExit('cell missing: %s in ours? %s; %s in kit? %s' % (
                 o, co is not None, k, ck is not None))
-        vals, p = pair_values(co, ck)
+        vals, p = pair_values(co, ck, strict)
         point = point or p
         row = [o, k]
         for c in cols:
@@ -191,9 +196,9 @@ def main(argv=None):
                                                          a.kit, writer_of(a.kit) or 'another tool'))
     ours_lib, kit_lib, own_lib = (lp.parse_file(x) for x in (a.ours, a.kit, a.kit_own))
     pairs = [tuple(x.split('=')) for x in a.map.split(',') if x]
-    rows, point = table(ours_lib, kit_lib, pairs, COLS)
+    rows, point = table(ours_lib, kit_lib, pairs, COLS, strict=True)
     kit_cells = sorted({k for _, k in pairs})
-    method_rows, _ = table(kit_lib, own_lib, [(k, k) for k in kit_cells], COLS[1:])
+    method_rows, _ = table(kit_lib, own_lib, [(k, k) for k in kit_cells], COLS[1:], strict=False)
     at = ('input transition %s ns and load %s pF (middle entries of index_1 and index_2), mean '
           'over the arcs both cells have' % (fmt(point[0]) if point else '-',
                                              fmt(point[1]) if point else '-'))

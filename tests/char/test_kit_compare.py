@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """kit_compare.py: a Liberty against itself gives every ratio 1.000, in both tables; two files
-written by different programs (two characterisation methods) are refused (issue 30)."""
+written by different programs (two characterisation methods) are refused (issue 30), and so is
+an arc of ours without the same arc in the kit cell."""
 import os
 import _util as U
 import common as C
@@ -36,6 +37,12 @@ mine = os.path.join(w, 'ours.md')
 U.py('kit_compare.py', '--ours', ours, '--kit', ours, '--kit-own', ours, '--map',
      'yb_inv_1=yb_inv_1', '--out', mine, quiet=True)
 U.check(all_one(rows_of(open(mine).read(), '| yb_inv_1')[0], 5), 'ours against ours: 1.000')
+
+# one method, but another arc: yb_xor2_1's arcs carry a 'when' that yb_nand2_1's lack
+other = os.path.join(w, 'other_arc.md')
+text, _ = U.py('kit_compare.py', '--ours', ours, '--kit', ours, '--kit-own', ours, '--map',
+               'yb_nand2_1=yb_xor2_1', '--out', other, expect_rc=2, quiet=True)
+U.check('arc A -> Y of ours has no like arc in the kit cell' in text, 'an unlike arc refused: %s' % text.strip())
 
 # the landed report's mistake: our Liberty over the kit's own, refused and nothing written
 mixed = os.path.join(w, 'mixed.md')

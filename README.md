@@ -198,7 +198,8 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   reviewers', the pair's delay ratios within 2 % of 1, and every gate at its limit and just past
   it (`--limit-cases`). Planted: `fault/kit/like-for-like/landed-report`, the landed report (our
   Liberty over the kit's own: 0.918 / 0.897), must fail. `kit_compare.py` itself refuses two
-  Liberty files whose first lines name different writers (`char/test_kit_compare`), and
+  Liberty files whose first lines name different writers, and an arc of ours without the same
+  arc (input, `when`) in the kit cell (`char/test_kit_compare`), and
   `char/kit_spec.py` a counterpart of another function or other inputs (`char/test_kit_spec`).
 - `report/*` (`flow/checks_reports.py`, run after every other check): `reports/structures.md`,
   `reports/sensor_layout.md` and `reports/block.md` regenerated from this run's results and

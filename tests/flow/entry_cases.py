@@ -170,6 +170,8 @@ ENTRIES = {
                      "--out-dir", "{new}/lib"), {}, CORNER_RE),
         (UNWRITABLE, cmd("char/liberty_writer.py", "--corner", "tt", "--json-dir", "{tmp}", "--out",
                          "{file}/x.lib"), {}, r"cannot write"),
+        (OTHER, cmd("char/liberty_writer.py", "--corners", "tt", "--json-root", "{tmp}", "--out-dir",
+                    "{new}/lib", "--kit-cells", "k"), {}, r"--kit-cells needs --corner"),
         # a folder without cell JSONs: nothing to write, and nothing written
         (OTHER, cmd("char/liberty_writer.py", "--corner", "tt", "--json-dir", "{tmp}", "--out",
                     "{new}/x.lib"), {}, r"no cell JSON in"),

@@ -278,12 +278,13 @@ programs on our arcs (`make kit-cells`, its Liberty committed as `reports/sg13g2
 pairs the mean ratios are 1.002 (cell_rise), 1.007 (cell_fall), 1.088 (input cap), 1.046
 (leakage), 0.973 (area); the larger differences are cells drawn otherwise than the kit's:
 yb_oai21_1 cell_rise 0.874, yb_buf_4 cell_fall 1.181, yb_buf_1 and yb_or2_1 input cap 1.34 and
-1.30, the flip-flops' clk->Q 1.10-1.21 (yb_dffq_1 stands against sg13g2_dfrbpq_1, RESET_B held
-inactive: the kit has no flip-flop without a clear). The report's second table is the difference
+1.30, the flip-flops' cell_rise 1.101 and 1.181 and yb_dffq_1's cell_fall 1.211 (yb_dffq_1
+stands against sg13g2_dfrbpq_1, RESET_B held inactive: the kit has no flip-flop without a
+clear). The report's second table is the difference
 of method alone, the kit's cells through our flow against the kit's own Liberty: delays
-0.90-1.10 of the kit's (0.917 / 0.897 on sg13g2_inv_1), input cap 1.13-1.49, leakage 0.54-0.92.
-Our Liberty read beside the kit's (a block mixing both libraries, `reports/block.md`'s kit run)
-carries that difference, not a difference of cells. Each of the 30 has at least
+0.895-1.095 of the kit's (0.917 / 0.897 on sg13g2_inv_1), input cap 1.133-1.490, leakage 0.535-0.915.
+Our Liberty set beside the kit's own (as in `reports/block.md`, where each run is synthesised
+and timed by its own library's Liberty) carries that difference as well as that of the cells. Each of the 30 has at least
 one instance in the routed block, through its DRC and LVS (`reports/block.md`, cells per type);
 the decaps are there because the block's Verilog places one of each (the flow's fill uses the
 plain fillers only).

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Compare our cells with the kit's: area, mid-table delays, input capacitance, leakage.
 
-  kit_compare.py --ours lib/yabis_typ_1p20V_25C.lib --kit build/kit/lib/KIT_THROUGH_OURS.lib
+  kit_compare.py --ours lib/yabis_typ_1p20V_25C.lib --kit reports/sg13g2_through_yabis_typ_1p20V_25C.lib
                  --map yb_inv_1=sg13g2_inv_1,yb_nand2_1=sg13g2_nand2_1 --out reports/kit_comparison.md
                  [--kit-own KIT.lib]
 
---kit is the kit's cells characterised by our own flow (`make kit-cells`): a ratio of two
+--kit is the kit's cells characterised by our own flow (`make update-views-kit`): a ratio of two
 Liberty files made by two methods compares the methods as much as the cells (issue 30), so a
 pair of files whose first lines name different writers is refused. --kit-own (default the
 kit's sg13g2_stdcell_typ_1p20V_25C.lib) gives a second table, our characterisation of the kit's
@@ -24,6 +24,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
+import kit_spec  # noqa: E402
 import liberty_parse as lp  # noqa: E402
 
 
@@ -187,15 +188,12 @@ def main(argv=None):
     if a.kit_own is None:
         a.kit_own = C.kit_lib_path('tt')
         C.entry.check(files=[("kit's own Liberty", a.kit_own)])
-    bad = [x for x in a.map.split(',') if x and len(x.split('=')) != 2]
-    if bad:
-        raise C.entry.Error('--map: want ours=kit pairs, not %s' % ', '.join(bad))
+    pairs = kit_spec.pairs_of(a.map)
     if writer_of(a.ours) != writer_of(a.kit):
         raise C.entry.Error('%s was written by %s, %s by %s: their ratio would compare two '
                             'methods, not two cells' % (a.ours, writer_of(a.ours) or 'another tool',
                                                          a.kit, writer_of(a.kit) or 'another tool'))
     ours_lib, kit_lib, own_lib = (lp.parse_file(x) for x in (a.ours, a.kit, a.kit_own))
-    pairs = [tuple(x.split('=')) for x in a.map.split(',') if x]
     rows, point = table(ours_lib, kit_lib, pairs, COLS, strict=True)
     kit_cells = sorted({k for _, k in pairs})
     method_rows, _ = table(kit_lib, own_lib, [(k, k) for k in kit_cells], COLS[1:], strict=False)

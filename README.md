@@ -302,6 +302,17 @@ Liberty limits and leakage (issue 28):
 
 
 ## Stage times
+Issue 30 (2026-12-17, tree 4619dff; later commits change README and one argument parser only):
+a clean clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c
+0,1 bash .ci/run`, the other six cores idle: 580 passed, 0 failed, **115.4 min wall**. `make
+setup`, the build and `make all` 41.1 min; the checks 74.3 min, 148.6 check-min. This session's
+machine is slower than the one of issue 29's runs, check by check: block/routed 727 s (448),
+indep/liberty ff 383 s (243), ss 265 s (154), tt 213 s (118), drc/abutment_array 175 s (78),
+sensor/flag_sets 206 s (126). What issue 30 adds: `kit-pex` in `make all`, 30 s (20 Magic
+runs), and 3.0 check-min of checks (`kit/like-for-like/every-row` 150.5 s, the others under
+10 s each). `make kit-cells`, heavy and not in CI: 11.2 min wall / 20.7 CPU-min on 2 pinned
+cores (of which sg13g2_dfrbpq_1 about 2 min).
+
 Issue 29 (2026-12-17, tree e8e7728, the other six cores idle but for a few short runs): a clean
 clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
 .ci/run`: 571 passed, 0 failed, **59.2 min wall**. `make setup`, the build and `make all` 21.5 min;

@@ -326,17 +326,23 @@ def write_json(path, obj):
     os.replace(tmp.name, path)
 
 
-def lef_area(lef_path, macro):
-    """MACRO <macro> ... SIZE w BY h ; -> w*h, or None."""
-    if not lef_path or not os.path.exists(lef_path):
-        return None
+def lef_macro(lef_path, macro):
+    """The text between MACRO <macro> and its END, or None."""
     with open(lef_path) as f:
         text = f.read()
     m = re.search(r'^\s*MACRO\s+%s\s*$(.*?)^\s*END\s+%s\s*$' % (re.escape(macro), re.escape(macro)),
                   text, re.M | re.S)
-    if not m:
+    return m.group(1) if m else None
+
+
+def lef_area(lef_path, macro):
+    """MACRO <macro> ... SIZE w BY h ; -> w*h, or None."""
+    if not lef_path or not os.path.exists(lef_path):
         return None
-    s = re.search(r'SIZE\s+([0-9.eE+-]+)\s+BY\s+([0-9.eE+-]+)', m.group(1))
+    body = lef_macro(lef_path, macro)
+    if body is None:
+        return None
+    s = re.search(r'SIZE\s+([0-9.eE+-]+)\s+BY\s+([0-9.eE+-]+)', body)
     if not s:
         return None
     return round(float(s.group(1)) * float(s.group(2)), 6)

@@ -38,14 +38,11 @@ def pairs_of(map_text):
 
 def lef_supplies(lef_path, macro):
     """{pin: 'power'|'ground'} of MACRO's PINs whose USE is POWER or GROUND."""
-    with open(lef_path) as f:
-        text = f.read()
-    m = re.search(r'^\s*MACRO\s+%s\s*$(.*?)^\s*END\s+%s\s*$' % (re.escape(macro), re.escape(macro)),
-                  text, re.M | re.S)
-    if not m:
+    body = C.lef_macro(lef_path, macro)
+    if body is None:
         raise entry.Error('%s: no MACRO %s' % (lef_path, macro))
     out = {}
-    for pin in re.finditer(r'^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$', m.group(1), re.M | re.S):
+    for pin in re.finditer(r'^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$', body, re.M | re.S):
         use = re.search(r'\bUSE\s+(\w+)', pin.group(2))
         if use and use.group(1) in LEF_USE:
             out[pin.group(1)] = LEF_USE[use.group(1)]

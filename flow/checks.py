@@ -21,6 +21,7 @@ import checks_block_cells  # noqa: E402
 import checks_indep  # noqa: E402
 import checks_sensor_case  # noqa: E402
 import checks_kit_compare  # noqa: E402
+import checks_pex_parasitics  # noqa: E402
 from cell_lists import cells_mk  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,6 +101,9 @@ def all_checks():
          "> /dev/null" % (PY, B, rep, run) for run in ("a", "b")] +
         ["cmp %s/a/ctx_yb_dffq_1.pex.spice %s/b/ctx_yb_dffq_1.pex.spice" % (rep, rep),
          "cmp %s/a/ctx_yb_dffq_1.pex.spice %s/pex/yb_dffq_1/ctx_yb_dffq_1.pex.spice" % (rep, B)])))
+    # Every extraction carries its parasitics, and they reach the Liberty (issue 31).
+    c += checks_pex_parasitics.checks(expect_exit, row, cells_mk()["KIT_MAP"][0],
+                                      list(STRUCTURES) + ["yb_monitored"], list(SENSORS))
     c.append(("drc/abutment_array", "%s flow/drc.py --gds %s/gds/abutment_array.gds "
               "--top abutment_array --run-dir %s/drc/abutment_array" % (PY, B, B)))
     c.append(("views/lef_matches_gds", "%s flow/lef_gds_check.py --lef %s/lib/yabis.lef --gds "

@@ -2,9 +2,12 @@
 """Parasitic extraction of one cell with Magic (kit magicrc), ngspice format.
 
 Writes OUT/CELL.pex.spice and OUT/pex_result.json. Passes when the netlist has
-a '.subckt CELL' line and at least one sg13_lv device (Magic writes the kit
-MOS as subcircuit instances, X... sg13_lv_nmos). Each run gets its own dir:
-Magic writes .ext files into the current directory.
+a '.subckt CELL' line, at least one sg13_lv device (Magic writes the kit
+MOS as subcircuit instances, X... sg13_lv_nmos) and the parasitics of its wires
+(flow/pex_parasitics.py: every port at or above its wire's plate floor and
+coupled to some net besides the substrate, every gate net above zero, and,
+without --resistance, all the capacitance of Magic's .ext). Each run gets its own dir: Magic writes .ext files into the current
+directory.
 """
 import argparse
 import re
@@ -16,6 +19,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import flowenv  # noqa: E402  (sets PDK=ihp-sg13g2)
 import entry  # noqa: E402
+import pex_parasitics  # noqa: E402
 
 TCL = """\
 gds read {gds}
@@ -105,8 +109,8 @@ def main():
                               "pex.tcl"], stdout=log, stderr=subprocess.STDOUT,
                              stdin=subprocess.DEVNULL, env=flowenv.tool_env(), cwd=out)
     dt = time.time() - t0
-    result = {"top": a.top, "tool_exit": rc, "seconds": round(dt, 2),
-              "resistance": r, "netlist": str(spice)}
+    result = {"top": a.top, "tool_exit": rc, "seconds": round(dt, 2), "resistance": r,
+              "netlist": str(spice), "gds": str(Path(a.gds).resolve())}
     problems = []
     if not spice.is_file():
         problems.append("no netlist written (see magic.log)")
@@ -117,6 +121,10 @@ def main():
                             % (a.top, len(result["subckt_lines"])))
         if not a.allow_no_devices and not any(k.startswith("sg13_lv_") for k in result["devices"]):
             problems.append("no sg13_lv device in the netlist")
+        # A netlist of devices alone passes every other check (issue 31).
+        lacking, result["parasitics"] = pex_parasitics.check(
+            spice, a.gds, a.top, out / (a.top + ".ext"), kept=not r)
+        problems += lacking
     if spice.is_file():
         spice.write_text(canonical_capacitors(spice.read_text()))
     result["problems"] = problems
@@ -124,9 +132,10 @@ def main():
     if problems:
         print("PEX %s: FAIL (%s)" % (a.top, "; ".join(problems)))
         return 1
-    print("PEX %s: %s, %d capacitors (%.3f fF total), %d resistors" % (
+    print("PEX %s: %s, %d capacitors (%.3f fF total), %d resistors; %s" % (
         a.top, ", ".join("%d %s" % (n, k) for k, n in sorted(result["devices"].items())),
-        result["capacitors"], result["total_cap_fF"], result["resistors"]))
+        result["capacitors"], result["total_cap_fF"], result["resistors"],
+        result["parasitics"]))
     return 0
 
 

@@ -379,6 +379,21 @@ def like_cmd(*args, report="reports/kit_comparison.md", kit=LIB, pex="{tmp}", ki
                *args)
 
 
+def pp_cmd(net="{net}", gds="{gds}", top="yb_t"):
+    return cmd("flow/pex_parasitics.py", "--netlist", net, "--gds", gds, "--top", top)
+
+
+def pd_cmd(spec="char/cells/yb_xor2_1.json", net="{net}", ext="build/char/tt/yb_xor2_1.json",
+           work="{new}/w"):
+    return cmd("flow/pex_delay_check.py", "--spec", spec, "--netlist", net, "--subckt", "yb_t",
+               "--extracted-char", ext, "--work", work)
+
+
+def dc_cmd(case="tests/fixtures/c-r1-pex-parasitics/README.md", gds="{gds}", work="{new}/w"):
+    return cmd("flow/pex_damage_case.py", "--case", case, "--work", work, "--extraction", gds,
+               "yb_t")
+
+
 ENTRIES.update({
     "structure_sim": [
         (MISSING, sim_cmd(netlist="{tmp}/none.spice"), {}, r"netlist \S+/none.spice not found"),
@@ -570,4 +585,29 @@ ENTRIES.update({
         (OTHER, cmd("flow/sensor_layout_faults.py", "nosuchfault", "--sensor", "yb_bbics_n"), {},
          r"invalid choice: 'nosuchfault'"),
     ] + kit_cases(cmd("flow/sensor_layout_faults.py", "latch-cut", "--sensor", "yb_bbics_n")),
+    # issue 31: the parasitics of an extraction, and their reach into one cell's delays
+    "pex_parasitics": [
+        (MISSING, pp_cmd(net="{tmp}/none.spice"), {}, r"netlist \S+/none.spice not found"),
+        (MISSING, pp_cmd(gds="{tmp}/none.gds"), {}, r"GDS \S+/none.gds not found"),
+        (MISSING, cmd("flow/pex_parasitics.py", "--results", "{tmp}"), {},
+         r"extraction result \S+/pex_result.json not found"),
+        (CELL, pp_cmd(top="nosuchcell"), {}, r"no cell nosuchcell in"),
+        (OTHER, cmd("flow/pex_parasitics.py", "--netlist", "{net}"), {}, r"go together"),
+        (OTHER, cmd("flow/pex_parasitics.py"), {}, r"nothing to check"),
+    ] + kit_cases(pp_cmd()),
+    "pex_delay_check": [
+        (MISSING, pd_cmd(spec="{tmp}/none.json"), {}, r"spec \S+/none.json not found"),
+        (MISSING, pd_cmd(net="{tmp}/none.spice"), {}, r"netlist \S+/none.spice not found"),
+        (MISSING, pd_cmd(ext="{tmp}/none.json"), {}, r"characterisation \S+/none.json not found"),
+        (UNWRITABLE, pd_cmd(work="{file}/w"), {}, r"cannot write .*is not a folder"),
+        (OTHER, pd_cmd(ext="{net}"), {}, r"is not a characterisation \(JSON\)"),
+        (CORNER, pd_cmd(ext="build/char/ss/yb_xor2_1.json"), {}, r"is not a tt characterisation"),
+    ] + kit_cases(pd_cmd()),
+    "pex_damage_case": [
+        (MISSING, dc_cmd(case="{tmp}/none.md"), {}, r"case \S+/none.md not found"),
+        (MISSING, dc_cmd(gds="{tmp}/none.gds"), {}, r"GDS \S+/none.gds not found"),
+        (UNWRITABLE, dc_cmd(work="{file}/w"), {}, r"cannot write .*is not a folder"),
+        (OTHER, dc_cmd(case="{net}"), {}, r"the case names no damage"),
+    ] + kit_cases(dc_cmd()),
+
 })

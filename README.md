@@ -49,7 +49,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 | `build` | CMake build of `yabis` and the unit tests (`build/cmake`) |
 | `cells` | `build/gds/*.gds` (each cell, `ctx_<cell>` between taps, `abutment_array`), `build/lib/yabis.lef` |
 | `flat` | `build/flat/ctx_<cell>.gds`: the tap context flattened for LVS and PEX |
-| `pex` | `build/pex/<cell>/ctx_<cell>.pex.spice`: Magic extraction (C, coupling) |
+| `pex` | `build/pex/<cell>/ctx_<cell>.pex.spice`: Magic extraction (C, coupling); `flow/pex.py` refuses a netlist without its parasitics (every extraction of `all`, see `pex/*` below) |
 | `char` | NLDM 7x7 tables on the extracted netlists at tt/ss/ff (`build/char`) |
 | `lib` | `build/lib/yabis_<corner>.lib` |
 | `kit-pex` | `build/kit/pex/<cell>/<cell>.pex.spice`: Magic extraction of the kit's counterparts of our cells (`KIT_MAP` in `cells.mk`) from the kit's GDS, as ours are extracted; part of `all` (the suite's independent bench runs on them) |
@@ -112,6 +112,48 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 - `char/resim_check.py` and `char/seq_resim_check.py` re-run the characteriser's own bench. They are a round trip of the Liberty writer in `tests/char`, not a check of the Liberty, and no longer run as suite checks.
 - `views/via1_access`: every signal pin of the flip-flops holds a Via1 Metal1 landing (0.29 x 0.21) inside its pin shape whose Metal2 landing keeps M2.b and whose via keeps V1.b from the cell's own Metal2/Via1 (`flow/via1_access.py`).
 - `views/pex_repeatable/yb_dffq_1`: two Magic extractions of one cell give byte-equal netlists, equal to the one characterised. Magic writes the same capacitors in an order of its own each run, and under the characteriser's tight truncation error that order moved Liberty entries by up to 0.1 % between two builds. `flow/pex.py` therefore sorts the capacitor lines (`unit/flow/pex_canonical`).
+- `pex/*` (`flow/checks_pex_parasitics.py`, issue 31): an extraction without its parasitics
+  is refused. `flow/pex.py` gates every Magic run of `make all` (row cells in their tap context,
+  the kit's counterparts, the structures, the sensors) with `flow/pex_parasitics.py`, and
+  `pex/parasitics/every-extraction` reads all 57 netlists again. A netlist fails when:
+  - a port carries less capacitance than its wire's plate floor, eps0 x area / sum(t/er) of
+    the kit's process stack (`libs.tech/parasitics/itf`, not Magic's tech file): Metal1 over
+    the field 28.68 aF/um2, GatPoly 60.45, areas per labelled net read from the GDS by KLayout;
+  - a gate net carries none;
+  - a port couples to no net but the substrate node the .ext names;
+  - the netlist's total capacitance differs from the one in Magic's .ext, beyond the round-off
+    of both files. Magic writes a capacitor under 1 aF as 0, so such a 0 may hide up to
+    0.001 fF. Not held for an R+C extraction (`shiftreg-rc`): Magic spreads a split net's
+    capacitance over its pieces in another file.
+
+  Measured on the 57: each netlist's least port/floor ratio lies between 11.4 (yb_decap_8
+  VDD) and 47.3 (yb_shiftreg VSS); every .ext total kept.
+
+  What the extraction gates catch:
+  - Magic's `ext2spice cthresh` raised from 0 to 0.002 fF or more: refused on every cell
+    that has a capacitor under the new threshold. yb_inv_1 and sg13g2_inv_1 have none under
+    0.01 fF, and are refused from 0.1 fF;
+  - `extract no coupling` (all charge on the substrate node): refused on the coupling test.
+
+  The plate floor alone is loose (every port at 11 times its floor or more): it catches only
+  a loss of nearly all of a port's capacitance, for example the case's `cthresh infinite`.
+
+  Other checks:
+  - `pex/delay/yb_xor2_1` (`flow/pex_delay_check.py`): the characteriser on the extracted
+    netlist (the `make all` JSON), against the same characteriser on that netlist with every
+    capacitor taken out. At the lightest table entry (fastest input, 1 fF load), every arc's
+    cell_rise and cell_fall and every input pin's rise and fall capacitance must be at least
+    1.05 times the device-only value. Measured: 1.10-1.29 (delays), 1.17-1.21 (capacitances).
+    With `extract no coupling` one of the 12 ratios falls under the limit (1.048).
+  - `pex/parasitics/case-c-r1-pex-parasitics` (`flow/pex_damage_case.py`): the case's one-line
+    damage (`tests/fixtures/c-r1-pex-parasitics`, taken from its README) applied to a copy of
+    pex.py. The copy must be refused, for missing parasitics, on yb_inv_1 and the tap in
+    context, sg13g2_inv_1, yb_ring_iso and yb_bbics_n. The undamaged copy must pass on each.
+    On the landed pex.py the damaged copy passes, so the check fails.
+  - Planted faults: `fault/pex/parasitics/devices-only` (yb_inv_1's netlist with every
+    capacitor line cut) and `fault/pex/delay/no-parasitics` (one characterisation given as
+    both: 12 of 12 ratios at 1) must fail. `unit/flow/pex_parasitics` and
+    `unit/flow/pex_delay_check` hold each gate at its limit and one step past it.
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
 - `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
 - Structures (`flow/checks.py` structure_checks): `drc/<s>`, `lvs/<s>` (flattened; for the isolated ones also `flow/iso_bulk_check.py`: NMOS bulks only on VPW, PMOS bulks only on VNW, apart from VDD/VSS), `views/lef_matches_gds/<s>`, `views/structures_lef_committed`, `slot/structures` (bounding box within one pad-pitch slot), `sim/structures/<s>/<tt|ss>/<T>` (extracted: chains propagate; ring oscillates, starts only with EN, and forward/reverse bulk bias move its frequency the right way; shift register: a PRBS pattern appears at scan-out after exactly 16 clocks at 1 ns, and a reset with every stage at 1 clears all 16, `char/shiftreg_bench.py`). Faults: `fault/nbulay-shrunk/<s>` (DRC nmosi.b and LVS must fail), `fault/slot-oversize`, `fault/lef-pin/yb_ring_iso` and `/yb_shiftreg`, `fault/stage-cut/yb_shiftreg` (one flip-flop's D via removed: LVS and the extracted simulation must fail), `fault/metal3-gap/yb_shiftreg` (DRC M3.b), `fault/sim-short/<s>` (an output shorted to VSS in the extracted netlist), `fault/ring-bias-direction` (reverse bias labelled forward), `fault/wells-tied/yb_chains_plain` (the bulk check on the plain copy).
@@ -250,6 +292,10 @@ DRC, `char/sensor/limits.py` for the sensors, `flow/block/timing_spec.yaml` for 
 | issue 29 case row (extracted block at the row's supply): flag window and levels, the other flag, the documented amplitude | 20 ns, 50 % VDD, 0.5 % | window 1 % above the response, levels 1 mV inside, amplitude 0.99 x 0.5 % away | 1 % below, 1 mV outside, 1.01 x 0.5 % either way | `sensor/case/c-r1-sensor-slow-supply/9-*` (`--limit-cases`), `char/test_monitored_case`; the documented verdict: `fault/sensor/case-pulse-*` |
 | kit comparison like for like: each published ratio against one bench on both extractions (`cell_rise`, `cell_fall`, input cap, leakage of yb_inv_1 / sg13g2_inv_1) | 2 % | 0.99 x 2 % above and below the simulated ratio | 1.01 x 2 %, above and below (only that column fails) | `kit/like-for-like/case-c-r1-kit-like-for-like` (`--limit-cases`); planted: `fault/kit/like-for-like/landed-report` |
 | the case's delays (each cell, rise and fall) against the reviewers' | 1 % | 0.99 x 1 % either way | 1.01 x 1 % either way | the same check |
+| extraction: port capacitance / plate floor | >= floor, > 0 | at the floor; a port without one and a gate net at 0.001 fF | 0.00001 fF under; 0 | `unit/flow/pex_parasitics`, `pex/parasitics/*`, `fault/pex/parasitics/devices-only` |
+| extraction: coupling | each port to some net besides the substrate node | one 0.001 fF capacitor | that capacitor written 0 | `unit/flow/pex_parasitics` |
+| extraction: the .ext's capacitance kept | bounds overlap (round-off of both files) | 0.14940 / 0.15060 fF against 0.1494-0.1506 | 0.14939 / 0.15061 | `unit/flow/pex_parasitics` |
+| extracted / device-only delay and input cap (yb_xor2_1, lightest entry) | 1.05 | each kind at 1.05 | each kind alone 1e-9 under | `unit/flow/pex_delay_check`, `pex/delay/yb_xor2_1`, `fault/pex/delay/no-parasitics` |
 | timing spec vs what the flow wrote | 0.00005 (half the 4th decimal of write_sdc) | derate, limit, RC scale +- 0.00005 | +- 0.0001 | `gate/spec/*`, `fault/spec/*` |
 | each corner on its own RC | exact pairing | the recorded run | slow and fast SPEFs swapped | `spec/block_timing`, `fault/spec/rc-swap` |
 | every row cell in the routed block (DEF and GDS) | >= 1 instance | one instance of each | none of one cell, in the DEF, the GDS or both (named alone) | `unit/flow/block_cells`, `fault/block/cells/*` |

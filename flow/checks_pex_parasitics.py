@@ -33,11 +33,13 @@ def checks(expect_exit, row, kit_map, structures, sensors):
     # Planted: yb_inv_1's extraction with every capacitor line taken out.
     bare = "%s/planted/pex_devices_only.spice" % B
     c.append(("fault/pex/parasitics/devices-only", expect_exit(
-        1, "FAIL ctx_yb_inv_1: port", "mkdir -p %s/planted && grep -v '^C' %s/pex/yb_inv_1/ctx_yb_inv_1.pex.spice "
-        "> %s && %s flow/pex_parasitics.py --netlist %s --gds %s/flat/ctx_yb_inv_1.gds "
-        "--top ctx_yb_inv_1" % (B, B, bare, PY, bare, B))))
-    delay = ("%s flow/pex_delay_check.py --spec char/cells/%s.json --netlist %s/pex/%s/ctx_%s.pex.spice "
-             "--subckt ctx_%s --extracted-char %s/char/tt/%s.json" % (
+        1, "FAIL ctx_yb_inv_1: port",
+        "mkdir -p %s/planted && grep -v '^C' %s/pex/yb_inv_1/ctx_yb_inv_1.pex.spice > %s && "
+        "%s flow/pex_parasitics.py --netlist %s --gds %s/flat/ctx_yb_inv_1.gds --top ctx_yb_inv_1"
+        % (B, B, bare, PY, bare, B))))
+    delay = ("%s flow/pex_delay_check.py --spec char/cells/%s.json "
+             "--netlist %s/pex/%s/ctx_%s.pex.spice --subckt ctx_%s "
+             "--extracted-char %s/char/tt/%s.json" % (
                  PY, DELAY_CELL, B, DELAY_CELL, DELAY_CELL, DELAY_CELL, B, DELAY_CELL))
     c.append(("pex/delay/" + DELAY_CELL, delay + " --work %s/pex_delay/%s" % (B, DELAY_CELL)))
     c.append(("fault/pex/delay/no-parasitics", expect_exit(

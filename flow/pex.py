@@ -6,8 +6,8 @@ a '.subckt CELL' line, at least one sg13_lv device (Magic writes the kit
 MOS as subcircuit instances, X... sg13_lv_nmos) and the parasitics of its wires
 (flow/pex_parasitics.py: every port at or above its wire's plate floor and
 coupled to some net besides the substrate, every gate net above zero, and,
-without --resistance, all the capacitance of Magic's .ext). Each run gets its own dir: Magic writes .ext files into the current
-directory.
+without --resistance, all the capacitance of Magic's .ext). Each run gets its
+own dir: Magic writes .ext files into the current directory.
 """
 import argparse
 import re

@@ -327,7 +327,8 @@ def check(netlist, gds, top, ext=None, kept=True):
     summary = "%d ports, %d gate nets; %s%s" % (
         len(ports), len(gate_nets(text)),
         "least ratio to the plate floor %.2f (%s)" % low if low else "no port with a floor",
-        "" if ext_text is None else "; coupled%s" % (", the .ext's capacitance kept" if kept else ""))
+        "" if ext_text is None else
+        "; coupled%s" % (", the .ext's capacitance kept" if kept else ""))
     return found, summary
 
 

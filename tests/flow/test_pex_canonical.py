@@ -6,16 +6,9 @@ unchanged."""
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "flow"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from _verdict import check, done  # noqa: E402
 import pex  # noqa: E402
-
-FAILS = []
-
-
-def check(cond, what):
-    print(("ok    " if cond else "FAIL  ") + what)
-    if not cond:
-        FAILS.append(what)
 
 
 HEAD = ".subckt ctx_c VSS VDD Y A\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
@@ -29,5 +22,4 @@ check(a == HEAD + "C0 A Y 0.2f\nC1 VDD a_1# 0.01f\nC2 VSS Y 0.3f\n.ends\n",
 changed = pex.canonical_capacitors(ONE.replace("0.3f", "0.4f"))
 check(changed != a and "C2 VSS Y 0.4f" in changed, "a different value stays different")
 check(pex.canonical_capacitors(HEAD + ".ends\n") == HEAD + ".ends\n", "no capacitors: unchanged")
-print("%d failed" % len(FAILS))
-sys.exit(1 if FAILS else 0)
+done()

@@ -7,27 +7,11 @@ import copy
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "flow"))
-import entry  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from _verdict import check, raises, done  # noqa: E402
 import pex_delay_check as D  # noqa: E402
 
-FAILS = []
 JUST_UNDER = 1 - 1e-9
-
-
-def check(cond, what):
-    print(("ok    " if cond else "FAIL  ") + what)
-    if not cond:
-        FAILS.append(what)
-
-
-def raises(fn, what):
-    try:
-        fn()
-    except entry.Error:
-        check(True, what)
-        return
-    check(False, what)
 
 
 def table(lightest, rest=9.0):
@@ -66,5 +50,4 @@ raises(lambda: D.ratios(cell(1, 1, 1, 1, name="yb_other"), DEV), "two cells are 
 other_arc = copy.deepcopy(DEV)
 other_arc["arcs"][0]["side_inputs"] = {"B": 1}
 raises(lambda: D.ratios(DEV, other_arc), "an arc the device-only run lacks is refused")
-print("%d failed" % len(FAILS))
-sys.exit(1 if FAILS else 0)
+done()

@@ -10,27 +10,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "flow"))
-import entry  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from _verdict import check, raises, done  # noqa: E402
 import pex_parasitics as P  # noqa: E402
 
-FAILS = []
 LAST_DIGIT_FF = 0.00001  # Magic writes capacitors in fF with five decimals
-
-
-def check(cond, what):
-    print(("ok    " if cond else "FAIL  ") + what)
-    if not cond:
-        FAILS.append(what)
-
-
-def raises(fn, what):
-    try:
-        fn()
-    except entry.Error:
-        check(True, what)
-        return
-    check(False, what)
 
 
 # --- the plate floor per area from a stack
@@ -185,5 +169,4 @@ check(abs(w["B"]["GatPoly"] - 0.5) < 1e-9 and abs(w["B"]["Metal1"]) < 1e-9,
       "B: GatPoly over the field only; its Metal1 lies over the GatPoly (%s)" % w.get("B"))
 check("C" not in w, "a sub-cell's label names no net")
 
-print("%d failed" % len(FAILS))
-sys.exit(1 if FAILS else 0)
+done()

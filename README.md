@@ -348,6 +348,17 @@ Liberty limits and leakage (issue 28):
 
 
 ## Stage times
+Issue 31 (2026-12-17, tree d27efae; later commits change README and GAPS.md only): a clean
+clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
+.ci/run`: 590 passed, 0 failed, **48.8 min wall**. `make setup`, the build and `make all` 18.3
+min, while the suite ran on the other six cores for its first 20 min; the checks 30.5 min,
+61.0 check-min (block/routed 261 s, indep/liberty ff 171 s, ss 94 s, tt 94 s, sensor/flag_sets
+89 s, drc/abutment_array 66 s). This session's machine is faster again than issue 30's
+(block/routed 727 s there). What issue 31 adds: the extraction gate inside each of the 57 Magic
+runs of `make all`, 1.6 s in all (`pex/parasitics/every-extraction` reads them again in 1.6 s),
+and 1.1 check-min of checks (`pex/delay/yb_xor2_1` 55.5 s, one characterisation of yb_xor2_1
+at typ; the case 8.5 s; the others under 2 s).
+
 Issue 30 (2026-12-17, tree 4619dff; later commits change README and one argument parser only):
 a clean clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c
 0,1 bash .ci/run`, the other six cores idle: 580 passed, 0 failed, **115.4 min wall**. `make

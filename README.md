@@ -130,9 +130,12 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   VDD) and 47.3 (yb_shiftreg VSS); every .ext total kept.
 
   What the extraction gates catch:
-  - Magic's `ext2spice cthresh` raised from 0 to 0.002 fF or more: refused on every cell
-    that has a capacitor under the new threshold. yb_inv_1 and sg13g2_inv_1 have none under
-    0.01 fF, and are refused from 0.1 fF;
+  - Magic's `ext2spice cthresh` raised from 0 (measured on six extractions: yb_inv_1,
+    yb_xor2_1, yb_dffq_1, sg13g2_inv_1, yb_bbics_n, yb_shiftreg): at 0.002, 0.005 and
+    0.01 fF yb_xor2_1, yb_dffq_1, yb_bbics_n and yb_shiftreg are refused (the .ext total).
+    The two inverters have no capacitor under 0.01 fF, so nothing changes for them; at 0.1 fF
+    all six are refused. A loss smaller than the round-off bound (for yb_dffq_1, 16 capacitors
+    written 0, about 0.017 fF) passes;
   - `extract no coupling` (all charge on the substrate node): refused on the coupling test.
 
   The plate floor alone is loose (every port at 11 times its floor or more): it catches only

@@ -135,7 +135,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
     0.01 fF yb_xor2_1, yb_dffq_1, yb_bbics_n and yb_shiftreg are refused (the .ext total).
     The two inverters have no capacitor under 0.01 fF, so nothing changes for them; at 0.1 fF
     all six are refused. A loss smaller than the round-off bound (for yb_dffq_1, 16 capacitors
-    written 0, about 0.017 fF) passes;
+    written 0: up to 0.013 fF) passes;
   - `extract no coupling` (all charge on the substrate node): refused on the coupling test.
 
   The plate floor alone is loose (every port at 11 times its floor or more): it catches only

@@ -104,9 +104,10 @@ def main():
     extracted = characterisation(a.extracted_char)
     devices = characterisation(a.devices_char or
                                characterise(a.spec, a.netlist, a.subckt, a.work))
-    lines, short = verdict(ratios(extracted, devices))
+    rows = ratios(extracted, devices)
+    lines, short = verdict(rows)
     print("\n".join(lines))
-    least = min(e / d for _, e, d in ratios(extracted, devices))
+    least = min(e / d for _, e, d in rows)
     print("%s: %s, %d of %d extracted / device-only ratios below %.2f (least %.4f)" % (
         "FAIL" if short else "PASS", extracted["cell"], short, len(lines), 1 + MIN_SLOWDOWN, least))
     return 1 if short else 0

@@ -2,14 +2,21 @@
 
 pex/parasitics/every-extraction: every netlist that `make all` extracted (row cells in their
 tap context, the kit's counterparts, the structures, the sensors) read again from its
-pex_result.json, the GDS and top named there: each port at or above its wire's plate floor,
-each gate net above zero (flow/pex_parasitics.py, the gate pex.py applies to each run).
+pex_result.json, the GDS and top named there: each port at or above its wire's plate floor and
+coupled to a net besides the substrate, each gate net above zero, the .ext's capacitance kept
+(flow/pex_parasitics.py, the gate pex.py applies to each run).
 pex/delay/yb_xor2_1: the characteriser on its extraction against the same on the netlist
 without capacitors; every lightest-entry delay and input capacitance >= 1.05 times.
 pex/parasitics/case-c-r1-pex-parasitics: the case's one-line damage to pex.py refused on one
 extraction of each kind, the undamaged copy passing on each. Planted: the delay check fed one
 characterisation as both must fail, and so must yb_inv_1's netlist with its capacitors cut.
 """
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "char"))
+from kit_spec import pairs_of  # noqa: E402  (the one reader of KIT_MAP)
+
 PY = "$PYTHON_EXE"
 B = "build"
 NAME = "c-r1-pex-parasitics"
@@ -17,12 +24,8 @@ DELAY_CELL = "yb_xor2_1"
 KIT_GDS = "$PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 
-def kit_cells(kit_map):
-    return sorted({pair.split("=")[1] for pair in kit_map.split(",")})
-
-
 def checks(expect_exit, row, kit_map, structures, sensors):
-    kit = kit_cells(kit_map)
+    kit = sorted({k for _, k in pairs_of(kit_map)})
     folders = (["%s/pex/%s" % (B, c) for c in row] + ["%s/kit/pex/%s" % (B, k) for k in kit]
                + ["%s/structures/pex/%s" % (B, s) for s in structures]
                + ["%s/sensors/pex/%s" % (B, s) for s in sensors])

@@ -5,7 +5,7 @@ that the netlist lacks its parasitics, and the undamaged copy must pass on each.
 must be placed: OLD occurs exactly once in pex.py, else the case decides nothing.
 
   pex_damage_case.py --case tests/fixtures/c-r1-pex-parasitics/README.md --work DIR
-      --extraction GDS TOP [--extraction GDS TOP ...] [--allow-no-devices]
+      --extraction GDS TOP [--extraction GDS TOP ...]   (each run with --allow-no-devices)
 """
 import argparse
 import os

@@ -6,7 +6,7 @@
 
 Combinational cells: every input combination is applied as DC levels (one ngspice deck, one
 copy of the cell per combination, DC operating point).  Each output is read as 1 above
-0.8*VDD, 0 below 0.2*VDD; anything between fails.  The expected values come from the Verilog
+0.8*VDD, 0 below 0.2*VDD; anything between fails (char/logic_levels.py, the gate's limits).  The expected values come from the Verilog
 model, simulated by Icarus Verilog with a generated testbench that $display's the outputs for
 every input combination.  Ports of the subckt that are not model ports are supplies:
 VDD/VNW -> VDD, VSS/VPW -> 0 (or as the --spec "supplies" says).
@@ -22,6 +22,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
+import logic_levels as L  # noqa: E402
 import entry  # noqa: E402  (flow/, on the path through common)
 
 SUPPLY_BY_NAME = {'vdd': 'power', 'vss': 'ground', 'vnw': 'nwell', 'vpw': 'pwell',
@@ -161,29 +162,33 @@ class CombinationalCheck:
         C.run_ngspice('\n'.join(lines) + '\n', self.work, 'func')
         raw = C.read_raw(os.path.join(self.work, 'func.raw'))
         fails = 0
-        print('%s  (%s, VDD %g V; 1 > %.3g V, 0 < %.3g V)' % (
-            ' '.join(self.ins) + ' | ' + ' '.join(self.outs), a.corner, vdd, 0.8 * vdd, 0.2 * vdd))
+        levels = []
+        print('%s  (%s, VDD %g V; %s)' % (
+            ' '.join(self.ins) + ' | ' + ' '.join(self.outs), a.corner, vdd, L.limits_text(vdd)))
         for k, combo in enumerate(combos):
             exp = self.truth[combo]
             got = []
             msgs = []
             for o, e in zip(self.outs, exp):
                 v = float(raw[('v(o%d_%s)' % (k, o)).lower()][0])
-                lvl = 1 if v > 0.8 * vdd else 0 if v < 0.2 * vdd else None
+                lvl = L.read(v, vdd)
                 got.append(lvl)
+                if e in (0, 1):
+                    levels.append((e, v))
                 if e not in (0, 1):
                     msgs.append('%s: model gives %s' % (o, e))
                 elif lvl is None:
-                    msgs.append('%s=%.3f V undecided' % (o, v))
+                    msgs.append('%s=%.3f V %s' % (o, v, L.UNDECIDED))
                 elif lvl != e:
                     msgs.append('%s=%.3f V, model %d' % (o, v, e))
                 else:
                     msgs.append('%s=%.3f V' % (o, v))
-            bad = any(('undecided' in m or 'model' in m) for m in msgs)
+            bad = any((L.UNDECIDED in m or 'model' in m) for m in msgs)
             fails += bad
             print('%s | %s   %s%s' % (' '.join(map(str, combo)),
                                       ' '.join('-' if g is None else str(g) for g in got),
                                       ', '.join(msgs), '  FAIL' if bad else ''))
+        print(L.margins_line(levels))
         return fails == 0
 
 

@@ -9,7 +9,8 @@ quarter period before the rising CLK edge; an active-low reset input (a model in
 RESET_B, RESET or a name ending in _B/_N other than CLK) gets random asynchronous pulses
 at either clock phase, kept an eighth of a period from the rising edges. Q is sampled three
 times a cycle (before the rising edge, in the high phase, before the next cycle); ngspice
-reads 1 above 0.8 VDD and 0 below 0.2 VDD. Samples where the model says x (no clock or
+reads 1 above 0.8 VDD and 0 below 0.2 VDD, x (undecided) between (char/logic_levels.py, the
+gate's limits). Samples where the model says x (no clock or
 reset seen yet) are skipped; any other difference fails. Exit 0 pass, 1 fail.
 """
 import argparse
@@ -22,6 +23,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
 import entry  # noqa: E402  (flow/, on the path through common)
 import func_check as F  # noqa: E402  (read_model, is_sequential, supply names)
+import logic_levels as L  # noqa: E402
 
 SLEW_NS = 0.08  # 0-100 % ramp of every input edge
 
@@ -95,11 +97,9 @@ def spice_run(netlist, subckt, ins, out, ev, init, samples, corner, work, tstop)
     raw = C.read_raw(os.path.join(work, 'seqf.raw'))
     import numpy as np
     t, q = raw['time'] * 1e9, raw['v(q)']
-    got = []
-    for s in samples:
-        v = float(np.interp(s, t, q))
-        got.append('1' if v > 0.8 * vdd else '0' if v < 0.2 * vdd else 'x')
-    return got
+    volts = [float(np.interp(s, t, q)) for s in samples]
+    got = [{1: '1', 0: '0', None: 'x'}[L.read(v, vdd)] for v in volts]
+    return got, volts
 
 
 def verilog_run(model, module, ins, out, ev, init, samples, work):
@@ -158,11 +158,15 @@ def main(argv=None):
     work = os.path.abspath(a.work)
     os.makedirs(work, exist_ok=True)
     want = verilog_run(a.model, module, ins, outs[0], ev, init, samples, work)
-    got = spice_run(a.netlist, a.subckt, ins, outs[0], ev, init, samples, a.corner, work, tstop)
+    got, volts = spice_run(a.netlist, a.subckt, ins, outs[0], ev, init, samples, a.corner, work,
+                           tstop)
     checked = [(k, w, g) for k, (w, g) in enumerate(zip(want, got)) if w in '01']
     bad = [(k, w, g) for k, w, g in checked if w != g]
     for k, w, g in bad[:10]:
-        print('MISMATCH at %.3f ns: model %s=%s, netlist %s' % (samples[k], outs[0], w, g))
+        print('MISMATCH at %.3f ns: model %s=%s, netlist %s (%.3f V%s)' % (
+            samples[k], outs[0], w, g, volts[k], ', ' + L.UNDECIDED if g == 'x' else ''))
+    print('%s, VDD %g V' % (L.limits_text(C.CORNERS[a.corner]['vdd']), C.CORNERS[a.corner]['vdd']))
+    print(L.margins_line([(int(w), volts[k]) for k, w, _ in checked]))
     print('%s %s: %d samples checked (%d x skipped), %d mismatches (%s corner, period %g ns)' % (
         'FAIL' if bad or not checked else 'PASS', module, len(checked), len(samples) - len(checked),
         len(bad), a.corner, period))

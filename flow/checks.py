@@ -22,6 +22,7 @@ import checks_indep  # noqa: E402
 import checks_sensor_case  # noqa: E402
 import checks_kit_compare  # noqa: E402
 import checks_pex_parasitics  # noqa: E402
+import checks_func_levels  # noqa: E402
 from cell_lists import cells_mk  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,6 +92,8 @@ def all_checks():
         else:
             c.append(("sim/%s/dc" % cell, "%s char/dc_check.py --netlist %s --subckt %s "
                       "--corner tt --work %s/dc/%s" % (PY, net, ctx, B, cell)))
+    # The levels those functional checks read, at their limits (issue 32).
+    c += checks_func_levels.checks()
     # Magic writes the capacitors in an order of its own each run; pex.py sorts them, so that
     # two extractions of one layout give one netlist, and the characteriser one Liberty.
     c.append(("unit/flow/pex_canonical", "%s tests/flow/test_pex_canonical.py" % PY))

@@ -394,7 +394,21 @@ def dc_cmd(case="tests/fixtures/c-r1-pex-parasitics/README.md", gds="{gds}", wor
                "yb_t")
 
 
+def gl_cmd(cases="tests/cases/func_levels", netlist="inv_high_0p801.spice", corner="tt",
+           work="{new}/w", char="char"):
+    return cmd("flow/gate_func_levels.py", "--cases", cases, "--netlist", netlist, "--corner",
+               corner, "--work", work, "--char", char)
+
+
 ENTRIES.update({
+    "gate_func_levels": [
+        (MISSING, gl_cmd(cases="{tmp}"), {}, r"case table \S+/README.md not found"),
+        (MISSING, gl_cmd(netlist="none.spice"), {}, r"netlist \S+/none.spice not found"),
+        (FOLDER, gl_cmd(char="{tmp}/none"), {}, r"checks folder \S+/none: no such folder"),
+        (UNWRITABLE, gl_cmd(work="{file}/w"), {}, r"cannot write .*is not a folder"),
+        (CORNER, gl_cmd(corner="xx"), {}, CORNER_RE),
+        (OTHER, gl_cmd(netlist="dff_core.spice"), {}, r"README.md has no row for dff_core.spice"),
+    ] + kit_cases(gl_cmd()),
     "structure_sim": [
         (MISSING, sim_cmd(netlist="{tmp}/none.spice"), {}, r"netlist \S+/none.spice not found"),
         (FOLDER, sim_cmd(netlist="{new}/x.spice"), {}, r"no folder"),

@@ -6,9 +6,9 @@
 
 Combinational cells: every input combination is applied as DC levels (one ngspice deck, one
 copy of the cell per combination, DC operating point).  Each output is read as 1 above
-0.8*VDD, 0 below 0.2*VDD; anything between fails (char/logic_levels.py, the gate's limits).  The expected values come from the Verilog
-model, simulated by Icarus Verilog with a generated testbench that $display's the outputs for
-every input combination.  Ports of the subckt that are not model ports are supplies:
+0.8*VDD, 0 below 0.2*VDD; anything between fails (char/logic_levels.py, the gate's limits).
+The expected values come from the Verilog model, simulated by Icarus Verilog with a generated
+testbench that $display's the outputs for every input combination.  Ports of the subckt that are not model ports are supplies:
 VDD/VNW -> VDD, VSS/VPW -> 0 (or as the --spec "supplies" says).
 Sequential cells (a model with edge-triggered always blocks) get their own checker class
 later: see CHECKERS.  Exit 0 pass, 1 fail.

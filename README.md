@@ -87,7 +87,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   exits 0, leaves an output or names another error.
 - `drc/ctx_<cell>`, `drc/abutment_array`: the kit's `run_drc.py --no_density` (extra rules on), zero errors, counted from the lyrdb.
 - `lvs/<cell>`: the kit's `run_lvs.py --run_mode=deep` on the cell between two taps (flattened) against the hand-written schematic; decided from the lvsdb (every circuit Match, no port mismatch, same pin names). A lone tapless cell cannot pass: the p-well has no text layer, so only the tap's VPW pin names it.
-- `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Flip-flops: `char/seq_func_check.py`, 48 random clock cycles (random D, asynchronous reset pulses in both clock phases), Q sampled three times a cycle against the model. Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
+- `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Flip-flops: `char/seq_func_check.py`, 48 random clock cycles (random D, asynchronous reset pulses in both clock phases), Q sampled three times a cycle against the model. Both read an output as 1 above 0.8 x VDD and 0 below 0.2 x VDD, a level between as undecided, which fails (`char/logic_levels.py`, one reading for both), and print the lowest level read where the model says 1 and the highest where it says 0: on the extracted cells these lie within 15 uV of their rails (the farthest: yb_dfrrq_1's low level at tt). `gate/func-levels/*` hold these limits (issue 32; table of gates), and `char/test_logic_levels` pins the two numbers 1 uV either side. Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
 - `indep/liberty/<tt|ss|ff>` (`char/indep/`, issue 28): every entry type of the three Liberty files against an independent simulation of the extracted netlists. Its own benches (ngspice's `.meas`, Gear integration), its own Liberty reader and function evaluator, and no import of the characteriser's modules (`unit/indep/independence`, which also catches a planted import; `unit/indep/*` test its reader, evaluator, damages, judge and bench parts). `simulate.py` runs every cell at that corner:
   - every input vector's operating point: the function of each output, leakage per state, and their mean against cell_leakage_power;
   - every arc at four points of its 7x7 table: (input transition, load) = (1, 1), (4, 4), (7, 1) and (7, 7). At each: delay, transition, internal energy, the input pin's charge, and the timing sense;
@@ -279,6 +279,8 @@ DRC, `char/sensor/limits.py` for the sensors, `flow/block/timing_spec.yaml` for 
 | independent Liberty check: max_capacitance (yb_nor3_1, slow) | at most the load simulated at the largest input transition, whose output transition is within max_transition | that load | 0.1 % above it | `gate/indep/max_capacitance/yb_nor3_1/*` |
 | slot fit, width / depth | 80 / 180 um | exactly 80.000 / 180.000 | 80.005 / 180.005 | `gate/slot/yb_chains_iso/*` |
 | LEF pin on its shape | 0 offset | unmoved | 5 nm in +x, -x, +y, -y | `gate/lef-pin/yb_inv_1/A/*` |
+| functional check, combinational (`char/func_check.py`): output levels | 1 above 0.8 x VDD, 0 below 0.2 x VDD, undecided between | an inverter (B source) whose high level is 0.801 x VDD, or whose low level is 0.199 x VDD; the issue's case at 0.81 / 0.19; at tt and ss | 0.799 / 0.201 (the issue's 0.79 / 0.21): fails on the undecided level alone | `gate/func-levels/combinational/*`, `gate/func-levels/case-c-r1-func-levels/*` |
+| functional check, sequential (`char/seq_func_check.py`, Q sampled three times a cycle): output levels | the same | a behavioural D flip-flop (tests/cases/func_levels/dff_core.spice) whose Q high level is 0.801 or 0.81 x VDD, or low level 0.199 or 0.19; tt and ss | 0.799 / 0.79, 0.201 / 0.21: fails on undecided samples alone | `gate/func-levels/sequential/*`; planted: `fault/func-levels/logic_levels-damage` (either threshold moved 0.01 either way, or a level between read as the nearer rail, must be caught by an inverter case and a flip-flop case) |
 | DC test of a cell without logic | 1 nA | 0.9 nA (VDD-VSS, VNW-VPW) | 1.1 nA | `gate/dc/yb_fill_1/*` |
 | committed Liberty | 4 significant digits | last value still equal, up and down | first value that differs | `gate/liberty-4digits/*`, `char/test_units` |
 | sensor pulse width at half peak | 50 +- 0.5 ps | 49.52 / 50.48 ps | 49.48 / 50.52 ps | `gate/sensor/fault-shape/width/*` |

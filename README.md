@@ -353,6 +353,14 @@ Liberty limits and leakage (issue 28):
 
 
 ## Stage times
+Issue 32 (2026-12-18, tree 8b07b33; later commits change README, GAPS.md and a docstring
+only): a clean clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true
+taskset -c 0,1 bash .ci/run`: 626 passed, 0 failed, **49.5 min wall**. `make setup`, the build
+and `make all` 18.0 min, while the suite ran on the other six cores for its first 14 min; the
+checks 31.6 min, 63.2 check-min (block/routed 265 s, indep/liberty ff 169 s, tt 102 s, ss 101
+s, sensor/flag_sets 93 s, drc/abutment_array 74 s). What issue 32 adds: 36 checks, 53
+check-s in all (`fault/func-levels/logic_levels-damage` 25 s, each level case 0.5-0.9 s).
+
 Issue 31 (2026-12-17, tree d27efae; later commits change README and GAPS.md only): a clean
 clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
 .ci/run`: 590 passed, 0 failed, **48.8 min wall**. `make setup`, the build and `make all` 18.3

@@ -8,8 +8,9 @@ Combinational cells: every input combination is applied as DC levels (one ngspic
 copy of the cell per combination, DC operating point).  Each output is read as 1 above
 0.8*VDD, 0 below 0.2*VDD; anything between fails (char/logic_levels.py, the gate's limits).
 The expected values come from the Verilog model, simulated by Icarus Verilog with a generated
-testbench that $display's the outputs for every input combination.  Ports of the subckt that are not model ports are supplies:
-VDD/VNW -> VDD, VSS/VPW -> 0 (or as the --spec "supplies" says).
+testbench that $display's the outputs for every input combination.  Ports of the subckt that
+are not model ports are supplies: VDD/VNW -> VDD, VSS/VPW -> 0 (or as the --spec "supplies"
+says).
 Sequential cells (a model with edge-triggered always blocks) get their own checker class
 later: see CHECKERS.  Exit 0 pass, 1 fail.
 """
@@ -173,11 +174,11 @@ class CombinationalCheck:
                 v = float(raw[('v(o%d_%s)' % (k, o)).lower()][0])
                 lvl = L.read(v, vdd)
                 got.append(lvl)
-                if e in (0, 1):
-                    levels.append((e, v))
                 if e not in (0, 1):
                     msgs.append('%s: model gives %s' % (o, e))
-                elif lvl is None:
+                    continue
+                levels.append((e, v))
+                if lvl is None:
                     msgs.append('%s=%.3f V %s' % (o, v, L.UNDECIDED))
                 elif lvl != e:
                     msgs.append('%s=%.3f V, model %d' % (o, v, e))

@@ -10,8 +10,8 @@ RESET_B, RESET or a name ending in _B/_N other than CLK) gets random asynchronou
 at either clock phase, kept an eighth of a period from the rising edges. Q is sampled three
 times a cycle (before the rising edge, in the high phase, before the next cycle); ngspice
 reads 1 above 0.8 VDD and 0 below 0.2 VDD, x (undecided) between (char/logic_levels.py, the
-gate's limits). Samples where the model says x (no clock or
-reset seen yet) are skipped; any other difference fails. Exit 0 pass, 1 fail.
+gate's limits). Samples where the model says x (no clock or reset seen yet) are skipped; any
+other difference fails. Exit 0 pass, 1 fail.
 """
 import argparse
 import os
@@ -165,7 +165,8 @@ def main(argv=None):
     for k, w, g in bad[:10]:
         print('MISMATCH at %.3f ns: model %s=%s, netlist %s (%.3f V%s)' % (
             samples[k], outs[0], w, g, volts[k], ', ' + L.UNDECIDED if g == 'x' else ''))
-    print('%s, VDD %g V' % (L.limits_text(C.CORNERS[a.corner]['vdd']), C.CORNERS[a.corner]['vdd']))
+    vdd = C.CORNERS[a.corner]['vdd']
+    print('%s, VDD %g V' % (L.limits_text(vdd), vdd))
     print(L.margins_line([(int(w), volts[k]) for k, w, _ in checked]))
     print('%s %s: %d samples checked (%d x skipped), %d mismatches (%s corner, period %g ns)' % (
         'FAIL' if bad or not checked else 'PASS', module, len(checked), len(samples) - len(checked),

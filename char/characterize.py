@@ -7,7 +7,9 @@
 --corner may be a comma list (tt,ss,ff); then --out must contain '{corner}'.
 The netlist's port order is unknown: ports are connected by name.
 
-Per arc (from spec "arcs"), for each of the kit's 7 input transitions one ngspice deck holds
+Per arc (from spec "arcs") and per side state that sensitises it (every one meeting its `when`;
+the tables hold, entry by entry, the largest over those states: a timing tool uses an arc
+without `when` in all of them), for each of the kit's 7 input transitions one ngspice deck holds
 7 copies of the cell (one per load of the kit's index_2), each with its own VDD and input
 source, driven by a rising then a falling linear ramp whose threshold-to-threshold time equals
 the index value (times slew_derate_from_library).  The binary raw file is analysed with numpy:
@@ -36,11 +38,14 @@ SETTLE_NS = {'tt': 4.0, 'ff': 3.0, 'ss': 8.0}
 
 
 # ---------------------------------------------------------------- arc set-up
-def sensitize(spec, arc):
-    """Side-input values that make `to` depend on `from`; returns (side dict, out for from=1)."""
+def sensitizing_states(spec, arc):
+    """Every side-input state (meeting the arc's `when`) under which `to` follows `from`, in
+    counting order; returns ([side dict, ...], out for from=1). A timing tool uses an arc
+    without `when` in each of these states, so its tables must hold the slowest (issue 40)."""
     fn = C.parse_function(spec['outputs'][arc['to']])
     others = [p for p in spec['inputs'] if p != arc['from']]
     when = C.parse_function(arc['when']) if arc.get('when') else None
+    states, senses = [], set()
     for vals in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, vals))
         if when and not when(side):
@@ -48,8 +53,22 @@ def sensitize(spec, arc):
         lo = fn(dict(side, **{arc['from']: 0}))
         hi = fn(dict(side, **{arc['from']: 1}))
         if lo != hi:
-            return side, hi
-    raise ValueError('arc %s->%s cannot be sensitised' % (arc['from'], arc['to']))
+            states.append(side)
+            senses.add(hi)
+    if not states:
+        raise ValueError('arc %s->%s cannot be sensitised' % (arc['from'], arc['to']))
+    if len(senses) > 1:
+        raise ValueError('arc %s->%s follows its input in both senses: give each a `when`' % (
+            arc['from'], arc['to']))
+    return states, senses.pop()
+
+
+def slowest(per_state):
+    """One table set from several states' (same keys, same shape): entry by entry the largest,
+    the figure an arc without `when` must hold for every state (delay, transition, energy)."""
+    first = per_state[0]
+    return {k: [[max(t[k][i][j] for t in per_state) for j in range(len(row))]
+                for i, row in enumerate(first[k])] for k in first}
 
 
 def connections(spec, k, inputs_nodes, outputs_nodes):
@@ -185,12 +204,12 @@ def analyse_timing(ctx, raw, k, times, out_rises_with_input, cl):
     return res
 
 
-def run_timing_job(ctx, a, arc, side, out_hi_when_from_hi, i, slew, loads):
+def run_timing_job(ctx, a, arc, side, out_hi_when_from_hi, i, slew, loads, v=0):
     settle = SETTLE_NS[ctx['corner']]
     for attempt in range(4):
-        # The arc index keeps two arcs of the same pins (xor: A->X when B, when !B) from
-        # sharing a deck and raw file while both run.
-        c = dict(ctx, arc=arc, name_hint='t%d_%s_%s_%d' % (a, arc['from'], arc['to'], i))
+        # The arc and state indices keep two arcs of the same pins (xor: A->X when B, when !B)
+        # and two side states of one arc from sharing a deck and raw file while both run.
+        c = dict(ctx, arc=arc, name_hint='t%d_v%d_%s_%s_%d' % (a, v, arc['from'], arc['to'], i))
         deck, times = timing_deck(c, arc, side, slew, loads, settle)
         C.run_ngspice(deck, ctx['work'], c['name_hint'])
         raw = C.read_raw(os.path.join(ctx['work'], c['name_hint'] + '.raw'))
@@ -245,21 +264,45 @@ def plan_corner(spec, netlist, subckt, corner, work, hdr, step_scale=1.0):
     jobs = []
     arcs_setup = []
     for a, arc in enumerate(spec.get('arcs', [])):
-        side, hi = sensitize(spec, arc)
+        sides, hi = sensitizing_states(spec, arc)
         sense = 'positive_unate' if hi else 'negative_unate'
         if arc.get('sense') and arc['sense'] != sense:
             raise ValueError('arc %s->%s: spec says %s, function gives %s under %s' % (
-                arc['from'], arc['to'], arc['sense'], sense, side))
-        arcs_setup.append((arc, side, hi, sense))
-        for i, slew in enumerate(idx1):
-            jobs.append(('t', a, (lambda a=a, arc=arc, side=side, hi=hi, i=i, slew=slew:
-                                  run_timing_job(ctx, a, arc, side, hi, i, slew, idx2))))
+                arc['from'], arc['to'], arc['sense'], sense, sides))
+        arcs_setup.append((arc, sides, hi, sense))
+        for v, side in enumerate(sides):
+            for i, slew in enumerate(idx1):
+                jobs.append(('t', (a, v), (lambda a=a, v=v, arc=arc, side=side, hi=hi, i=i, slew=slew:
+                                           run_timing_job(ctx, a, arc, side, hi, i, slew, idx2, v))))
     states = [dict(zip(spec['inputs'], v))
               for v in itertools.product((0, 1), repeat=len(spec['inputs']))]
     jobs.append(('l', None, lambda: leakage_job(ctx, states)))
 
     def state_key(st):
         return tuple(int(st[p]) for p in spec['inputs'])
+
+    def state_tables(results, key, arc, side, leak_i, cin):
+        """The six tables of one arc in one side state; its input charges go into cin."""
+        tabs = {k: [[None] * len(idx2) for _ in idx1] for k in
+                ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition',
+                 'rise_power', 'fall_power')}
+        for (kind, kk, _), r in results:
+            if kind != 't' or kk != key:
+                continue
+            i, rows = r
+            for j, edges in enumerate(rows):
+                for e in edges:
+                    o = 'rise' if e['out_rise'] else 'fall'
+                    tabs['cell_' + o][i][j] = e['delay']
+                    tabs[o + '_transition'][i][j] = e['transition']
+                    # static VDD current (A) in the state before / after the edge
+                    before = dict(side, **{arc['from']: 0 if e['in_rise'] else 1})
+                    after = dict(side, **{arc['from']: 1 if e['in_rise'] else 0})
+                    q_leak = (leak_i[state_key(before)] * e['t_pre_ns'] +
+                              leak_i[state_key(after)] * e['t_post_ns']) * 1e-9
+                    tabs[o + '_power'][i][j] = vdd * (e['q_dyn_C'] - q_leak) * 1e12  # pJ
+                    cin[arc['from']]['rise' if e['in_rise'] else 'fall'].append(e['cin_pF'])
+        return tabs
 
     def assemble(results):
         out = {'cell': spec['cell'], 'corner': corner, 'library': C.CORNERS[corner]['lib'],
@@ -270,28 +313,11 @@ def plan_corner(spec, netlist, subckt, corner, work, hdr, step_scale=1.0):
         cin = {p: {'rise': [], 'fall': []} for p in spec['inputs']}
         leak = [r for (kind, _, _), r in results if kind == 'l'][0]
         leak_i = {state_key(st): v * 1e-12 / vdd for st, v in zip(states, leak)}  # A
-        for a, (arc, side, hi, sense) in enumerate(arcs_setup):
-            tabs = {k: [[None] * len(idx2) for _ in idx1] for k in
-                    ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition',
-                     'rise_power', 'fall_power')}
-            for (kind, aa, _), r in results:
-                if kind != 't' or aa != a:
-                    continue
-                i, rows = r
-                for j, edges in enumerate(rows):
-                    for e in edges:
-                        o = 'rise' if e['out_rise'] else 'fall'
-                        tabs['cell_' + o][i][j] = e['delay']
-                        tabs[o + '_transition'][i][j] = e['transition']
-                        # static VDD current (A) in the state before / after the edge
-                        before = dict(side, **{arc['from']: 0 if e['in_rise'] else 1})
-                        after = dict(side, **{arc['from']: 1 if e['in_rise'] else 0})
-                        q_leak = (leak_i[state_key(before)] * e['t_pre_ns'] +
-                                  leak_i[state_key(after)] * e['t_post_ns']) * 1e-9
-                        tabs[o + '_power'][i][j] = vdd * (e['q_dyn_C'] - q_leak) * 1e12  # pJ
-                        cin[arc['from']]['rise' if e['in_rise'] else 'fall'].append(e['cin_pF'])
+        for a, (arc, sides, hi, sense) in enumerate(arcs_setup):
+            per_state = [state_tables(results, (a, v), arc, side, leak_i, cin)
+                         for v, side in enumerate(sides)]
             entry = {'from': arc['from'], 'to': arc['to'], 'sense': sense,
-                     'side_inputs': side, 'tables': tabs}
+                     'side_states': sides, 'tables': slowest(per_state)}
             if arc.get('when'):
                 entry['when'] = arc['when']
             out['arcs'].append(entry)

@@ -6,7 +6,8 @@
 
 Everything about the cell (pins, function, arcs, pg pins, thresholds, index values) is read
 from the Liberty file; the bench is the one characterize.py uses (ports connected by name).
-Entry (i, j) is 0-based: the default 3,3 is entry 4,4 of a 7x7 table.  cell_rise,
+Entry (i, j) is 0-based: the default 3,3 is entry 4,4 of a 7x7 table.  Every side state
+that sensitises the arc is simulated and the largest of each figure kept.  cell_rise,
 cell_fall, rise_transition and fall_transition must each be within --tol (relative,
 (sim - table) / table) of the table.  Exit 0 pass, 1 fail.
 """
@@ -99,15 +100,20 @@ def main(argv=None):
     work = os.path.abspath(a.work or os.path.join('build', 'char', 'resim', a.corner, a.cell))
     ctx = dict(spec=spec, cell=a.cell, netlist=os.path.abspath(a.netlist), subckt=name,
                ports=ports, corner=a.corner, vdd=vdd, hdr=hdr, work=work)
-    side, hi = CH.sensitize(spec, arc)
-    _, rows = CH.run_timing_job(ctx, a.arc, arc, side, hi, a.i, slew, [load])
-    sim = {}
-    for e in rows[0]:
-        o = 'rise' if e['out_rise'] else 'fall'
-        sim['cell_' + o] = e['delay']
-        sim[o + '_transition'] = e['transition']
-    print('resim %s %s->%s (%s) at %s, input transition %g ns, load %g pF, side inputs %s' % (
-        a.cell, arc['from'], arc['to'], arc['sense'], a.corner, slew, load, side or '{}'))
+    sides, hi = CH.sensitizing_states(spec, arc)
+    per_state = []
+    for v, side in enumerate(sides):
+        _, rows = CH.run_timing_job(ctx, a.arc, arc, side, hi, a.i, slew, [load], v)
+        sim = {}
+        for e in rows[0]:
+            o = 'rise' if e['out_rise'] else 'fall'
+            sim['cell_' + o] = [[e['delay']]]
+            sim[o + '_transition'] = [[e['transition']]]
+        per_state.append(sim)
+    sim = {k: t[0][0] for k, t in CH.slowest(per_state).items()}
+    print('resim %s %s->%s (%s) at %s, input transition %g ns, load %g pF, the slowest of side '
+          'states %s' % (a.cell, arc['from'], arc['to'], arc['sense'], a.corner, slew, load,
+                         sides))
     keys = ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')
     ok = compare({k: sim[k] for k in keys}, tab, a.i, a.j, a.tol)
     print('PASS' if ok else 'FAIL')

@@ -5,8 +5,10 @@ indep/liberty/<corner>: simulate every cell of the committed Liberty file at tha
 (build/indep/<corner>.json) and compare every entry with it. The rest reads that simulation,
 so it runs in run_checks.py's late phase: indep/case/* holds the issue's table of entries;
 indep/fault/*: a damaged copy (a factor of 2, a swapped rise/fall, a flipped sense, min for
-max, a wrong function) must fail, naming the entry; gate/indep/*: one entry at each
-tolerance's limit passes and just past it fails, on that entry alone.
+max, an arc without `when` at its fastest side state, a wrong function) must fail, naming the
+entry; gate/indep/*: one entry at each tolerance's limit passes and just past it fails, on that
+entry alone. indep/case/c-r2-worst-vector: issue 40's rows, each state of an arc without
+`when` under the committed Liberty's value (worst_vector_case.py).
 """
 import shlex
 
@@ -16,6 +18,8 @@ I = "char/indep/"
 LIBS = {"tt": "lib/yabis_typ_1p20V_25C.lib", "ss": "lib/yabis_slow_1p08V_125C.lib",
         "ff": "lib/yabis_fast_1p32V_m40C.lib"}
 CASE = "tests/fixtures/c-r1-liberty-independent/entries.csv"
+WORST_CASE = "tests/fixtures/c-r2-worst-vector/vectors.csv"
+LANDED_SHORT = 0.05  # a landed value this far under its slowest state fails the case
 LATE = ("indep/case/", "indep/fault/", "gate/indep/")
 
 # (name, corner, plant.py arguments, the judge's line that must appear)
@@ -54,6 +58,14 @@ FAULTS = (
      "rise_capacitance_range", "FAIL rise_capacitance_range yb_mux2_1 S"),
     ("min-for-max/fast-tables-in-slow", "ss", "corner --cells-from %s" % LIBS["ff"],
      "FAIL cell_rise yb_inv_1"),
+    # issue 40: an arc without `when` holding its fastest side state, the fastest first in
+    # counting order (aoi21 B1, mux2 A1) and last (oai21 B1 falling: A1 = A2 = 1)
+    ("fastest-state/yb_aoi21_1-B1", "tt", "fastest-state --cell yb_aoi21_1 --pin Y --related B1 "
+     "--sim %s" % "build/indep/tt.json", "FAIL cell_rise yb_aoi21_1 B1->Y"),
+    ("fastest-state/yb_mux2_1-A1", "ss", "fastest-state --cell yb_mux2_1 --pin X --related A1 "
+     "--sim %s" % "build/indep/ss.json", "FAIL cell_fall yb_mux2_1 A1->X"),
+    ("fastest-state/yb_oai21_1-B1", "tt", "fastest-state --cell yb_oai21_1 --pin Y --related B1 "
+     "--sim %s" % "build/indep/tt.json", "FAIL cell_fall yb_oai21_1 B1->Y"),
     ("function/yb_and2_1", "tt", "function --cell yb_and2_1 --pin X --to 'A|B'",
      "FAIL function yb_and2_1 X"),
     ("function/next_state/yb_dfrrq_1", "tt", "function --cell yb_dfrrq_1 --pin ff --entry "
@@ -92,7 +104,7 @@ def judge(lib, corner, cells=""):
 def checks(expect_exit):
     c = [("unit/indep/%s" % t, "%s tests/char/indep/test_%s.py" % (PY, t))
          for t in ("liberty_reader", "boolexpr", "plant", "judge", "bench_parts", "independence",
-                                   "kit_like_for_like")]
+                   "kit_like_for_like", "worst_vector_case")]
     for corner, lib in sorted(LIBS.items()):
         c.append(("indep/liberty/%s" % corner,
                   "%s %ssimulate.py --lib %s --corner %s --pex-dir %s/pex --out %s --jobs 1 "
@@ -108,6 +120,7 @@ def checks(expect_exit):
                   landed, landed, landed, PY, I, LIBS["tt"], landed, LIBS["tt"].split("/")[-1],
                   expect_exit(1, "FAIL yb_mux2_1 S->X A0&!A1 fall_transition", "%s %scase_rows.py "
                               "--case %s --sim-dir %s/indep --lib-dir %s" % (PY, I, CASE, B, landed)))))
+    c += worst_vector_checks(expect_exit)
     for name, corner, args, text in FAULTS:
         out = "%s/indep/planted/%s.lib" % (B, name.replace("/", "_"))
         cells = "" if "--cells-from" in args else shlex.split(args)[2].replace("*", "")
@@ -122,3 +135,52 @@ def checks(expect_exit):
                   "--work %s/indep/limits/%s" % (PY, I, LIBS[corner], sim(corner), corner, args,
                                                  side, at, B, label.replace("/", "_"))))
     return c
+
+
+def worst_vector_checks(expect_exit):
+    """Issue 40's case: every row holds; its gates at their limits; the landed values of its
+    rows put back in a copy of the Liberty files must fail it."""
+    run = "%s %sworst_vector_case.py --case %s --sim-dir %s/indep" % (PY, I, WORST_CASE, B)
+    c = [("indep/case/c-r2-worst-vector", run + " --lib-dir lib"),
+         ("gate/indep/worst-vector/limits", run + " --lib-dir lib --limit-cases")]
+    landed = "%s/indep/planted/case-worst-vector" % B
+    plants = []
+    for row in landed_rows():
+        lib = LIBS[row["corner"]]
+        plants.append("%s %splant.py --lib %s/%s --out %s/%s set --cell %s --pin %s --related %s "
+                      "--entry %s --i %d --j %d --value %s" % (
+                          PY, I, landed, lib.split("/")[-1], landed, lib.split("/")[-1],
+                          row["cell"], row["to"], row["from"], row["edge"], row["i"], row["j"],
+                          row["liberty_ns"]))
+    c.append(("indep/fault/case/landed-fastest-state", "rm -rf %s && mkdir -p %s && cp lib/*.lib "
+              "%s/ && %s && %s" % (landed, landed, landed, " && ".join(plants),
+                                   expect_exit(1, "FAIL yb_aoi21_1@ss B1->Y", run + " --lib-dir " + landed))))
+    return c
+
+
+def landed_rows():
+    """The case's distinct (cell, corner, arc, edge, point) whose landed Liberty value lies
+    under its slowest state, with that value; the point's indices from the committed Liberty's
+    delay template, which every arc's table uses."""
+    import csv
+    import re
+    with open(WORST_CASE) as f:
+        rows = list(csv.DictReader(ln for ln in f if ln.strip() and not ln.startswith("#")))
+    out, slowest = {}, {}
+    for r in rows:
+        cell, _, corner = r["cell"].partition("@")
+        frm, to = r["arc"].split("->")
+        key = (cell, corner or "tt", frm, to, r["edge"], r["input_transition_ns"], r["load_pf"])
+        out[key] = r["liberty_ns"]
+        slowest[key] = max(slowest.get(key, 0.0), float(r["simulated_ns"]))
+    # the controls, whose landed value held, are left out: the mend keeps them as they were
+    out = {k: v for k, v in out.items() if float(v) < slowest[k] * (1 - LANDED_SHORT)}
+    index = {}
+    for corner, lib in LIBS.items():
+        with open(lib) as f:
+            m = re.search(r'lu_table_template \(TIMING_DELAY_7x7ds1\) \{[^}]*index_1 \("([^"]*)"\);'
+                          r'\s*index_2 \("([^"]*)"\);', f.read())
+        index[corner] = [[float(x) for x in m.group(k).split(",")] for k in (1, 2)]
+    return [dict(cell=k[0], corner=k[1], **{"from": k[2]}, to=k[3], edge=k[4],
+                 i=index[k[1]][0].index(float(k[5])), j=index[k[1]][1].index(float(k[6])),
+                 liberty_ns=v) for k, v in sorted(out.items())]

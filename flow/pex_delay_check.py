@@ -37,10 +37,10 @@ def ratios(extracted, devices):
         raise entry.Error("two cells: %s and %s" % (extracted["cell"], devices["cell"]))
     i, j = LIGHTEST
     rows = []
-    arcs_d = {(a["from"], json.dumps(a.get("side_inputs"), sort_keys=True)): a
+    arcs_d = {(a["from"], json.dumps(a.get("side_states"), sort_keys=True)): a
               for a in devices["arcs"]}
     for a in extracted["arcs"]:
-        key = (a["from"], json.dumps(a.get("side_inputs"), sort_keys=True))
+        key = (a["from"], json.dumps(a.get("side_states"), sort_keys=True))
         if key not in arcs_d:
             raise entry.Error("arc %s %s missing from the device-only run" % key)
         for t in DELAYS:

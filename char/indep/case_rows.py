@@ -21,6 +21,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cell_view  # noqa: E402
 import liberty_reader  # noqa: E402
+import worst_state  # noqa: E402
 import ngspice_deck  # noqa: E402,F401  (puts flow/ on the path)
 import entry  # noqa: E402
 
@@ -37,7 +38,7 @@ def interpolate(xs, ys, x):
 def simulated_point(sim_cell, arc_from, to, when, slew, load):
     for arc in sim_cell['arcs']:
         if (arc['from'], arc['to'], arc['when']) == (arc_from, to, when):
-            for p in arc['points']:
+            for p in worst_state.points(arc):
                 if abs(p['slew'] - slew) < 1e-9 and abs(p['load'] - load) < 1e-9:
                     return arc, p
     return None, None
@@ -80,7 +81,8 @@ def max_cap_row(row, view, sim_cell):
         for kind in ('rise_transition', 'fall_transition'):
             idx1, idx2, values = arc['tables'][kind]
             worst_table = max(worst_table, interpolate(idx2, values[idx1.index(float(row['slew']))], cap))
-    probes = [e['transition'] for arc in sim_cell['arcs'] if arc['to'] == pin for p in arc['points']
+    probes = [e['transition'] for arc in sim_cell['arcs'] if arc['to'] == pin
+              for p in worst_state.points(arc)
               if p['j'] == 'max_capacitance' and abs(p['load'] - cap) < 1e-12 for e in p['edges']]
     ok = worst_table <= limit and probes and max(probes) <= limit
     return ok, 'max_capacitance %g pF: table %.4g ns, simulated %s ns, limit %g ns' % (

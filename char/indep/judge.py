@@ -6,7 +6,8 @@
 Entries compared (tolerances.py): the header's voltage and temperature; each output's
 function (every input vector's operating point; a flip-flop's ff group replayed on the
 simulated sequence); each arc's timing_sense; cell_rise, cell_fall, rise_transition,
-fall_transition, rise_power, fall_power at the simulated points; capacitance,
+fall_transition, rise_power, fall_power at the simulated points, each against the largest over
+the side states that sensitise the arc (worst_state.py, issue 40); capacitance,
 rise/fall_capacitance and their ranges; leakage_power per state and cell_leakage_power;
 max_capacitance (the simulated transition at max_capacitance and the largest input transition
 within max_transition); setup, hold, recovery and removal (the simulation brackets the
@@ -26,6 +27,7 @@ import flop_bench  # noqa: E402
 import liberty_reader  # noqa: E402
 import ngspice_deck as nd  # noqa: E402
 import tolerances as T  # noqa: E402
+import worst_state  # noqa: E402
 import entry  # noqa: E402  (flow/, on the path through ngspice_deck)
 
 
@@ -71,7 +73,7 @@ def check_arcs(v, view, sim, max_transition):
                      'positive_unate' if same == {True} else 'negative_unate')
             v.check('timing_sense', sense == arc['sense'], where,
                     'liberty %s, simulated %s' % (arc['sense'], sense))
-        for p in sarc['points']:
+        for p in worst_state.points(sarc):
             if p['j'] == 'max_capacitance':
                 continue
             for kind, table in arc['tables'].items():
@@ -98,7 +100,8 @@ def check_max_capacitance(v, view, sim, max_transition):
         if 'max_capacitance' not in attrs:
             continue
         where = '%s %s' % (view['name'], pin)
-        probes = [(p, e) for sarc in sim['arcs'] if sarc['to'] == pin for p in sarc['points']
+        probes = [(p, e) for sarc in sim['arcs'] if sarc['to'] == pin
+                  for p in worst_state.points(sarc)
                   if p['j'] == 'max_capacitance' for e in p['edges']]
         if not probes:
             v.check('max_capacitance', False, where, 'no simulated point at max_capacitance')

@@ -9,8 +9,9 @@
 For each pair of the report's first table (or --pairs), the independent check's own benches
 simulate our cell (PEX_DIR/<cell>/ctx_<cell>.pex.spice) and the kit's (KIT_PEX_DIR/<cell>/
 <cell>.pex.spice, extracted alone: the kit's cells tie their own wells) at the typical corner,
-at the middle entry of each arc's table: delay of the rising and the falling output, the input
-pin's charge, and every input state's static power. The Liberty files give only the arcs,
+at the middle entry of each arc's table: delay of the rising and the falling output (the
+slowest of the side states that sensitise the arc, as the arc's tables hold), the input pin's
+charge, and every input state's static power. The Liberty files give only the arcs,
 the point and the windows. A published ratio (cell_rise, cell_fall, input cap, leakage) must
 lie within TOLERANCE of the ratio of the two simulations. A flip-flop is held on its delays
 and leakage (its pins' charges come from other benches than a combinational input's).
@@ -33,6 +34,7 @@ import liberty_reader  # noqa: E402
 import ngspice_deck as nd  # noqa: E402
 import plan  # noqa: E402
 import state_bench  # noqa: E402
+import worst_state  # noqa: E402
 import entry  # noqa: E402  (flow/, on the path through ngspice_deck)
 
 CORNER = 'tt'
@@ -107,12 +109,18 @@ def measure(cell, thr, work):
             edges = job(cell, arc, i, [(j, load)], settle, CORNER, thr, run_dir)[0]['edges']
             key = (arc['from'], arc['type'])
         else:
-            side = plan.side_inputs(cell, arc)
-            edges = arc_bench.simulate(cell, arc, side, slew, [load], settle, CORNER, thr,
-                                       run_dir, 'mid')[0]['edges']
-            key = (arc['from'], tuple(sorted(side.items())))
+            # every side state, the slowest kept: what the Liberty's arc holds (issue 40)
+            sides = plan.sensitising_states(cell, arc)
+            sarc = dict(arc, points=[])
+            for v, side in enumerate(sides):
+                row = arc_bench.simulate(cell, arc, side, slew, [load], settle, CORNER, thr,
+                                         '%s_v%d' % (run_dir, v), 'mid')[0]
+                sarc['points'].append(dict(row, i=i, j=j))
+            all_edges = [e for p in sarc['points'] for e in p['edges']]
+            edges = worst_state.points(sarc)[0]['edges']
+            key = (arc['from'], tuple(tuple(sorted(side.items())) for side in sides))
         arcs[key] = {e['output']: e['delay'] for e in edges}
-        arcs[key]['cin'] = [e['cin'] for e in edges] if not flop else []
+        arcs[key]['cin'] = [e['cin'] for e in all_edges] if not flop else []
     if flop:
         states = flop_bench.leakage_job(cell, CORNER, thr, os.path.join(work, 'leak'))
     else:

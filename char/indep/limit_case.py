@@ -25,6 +25,7 @@ import judge  # noqa: E402
 import liberty_reader  # noqa: E402
 import plant  # noqa: E402
 import tolerances as T  # noqa: E402
+import worst_state  # noqa: E402
 import entry  # noqa: E402  (flow/, on the path through ngspice_deck)
 
 FRACTION = {'limit': 0.99, 'past': 1.01}
@@ -36,7 +37,7 @@ def simulated(a, view, sim_cell):
     """(simulated value, allowed difference) of the entry."""
     if a.entry in plant.TABLES and 'constraint' not in a.entry:
         arc = [s for s in sim_cell['arcs'] if s['from'] == a.related and s['to'] == a.pin][0]
-        point = [p for p in arc['points'] if p['i'] == a.i and p['j'] == a.j][0]
+        point = [p for p in worst_state.points(arc) if p['i'] == a.i and p['j'] == a.j][0]
         out = 'rise' if 'rise' in a.entry else 'fall'
         edge = [e for e in point['edges'] if e['output'] == out][0]
         if a.entry.endswith('_power'):

@@ -1,4 +1,4 @@
-"""Which points the independent check simulates, and the side inputs of an arc.
+"""Which points the independent check simulates, and the side states of an arc.
 
 Every arc: POINTS of its 7x7 table (the fastest input at the smallest load, the middle, the
 slowest input at the smallest and the largest load), and the output's max_capacitance at the
@@ -20,19 +20,23 @@ def vectors(pins):
     return [dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins))]
 
 
-def side_inputs(view, arc):
-    """First assignment of the other inputs (meeting the arc's `when`) under which the output
-    follows the arc's input; ValueError if there is none."""
+def sensitising_states(view, arc):
+    """Every assignment of the other inputs (meeting the arc's `when`) under which the output
+    follows the arc's input, in counting order: a timing tool uses an arc without `when` in
+    each, so each is simulated (issue 40). ValueError if there is none."""
     others = [p for p in view['inputs'] if p != arc['from']]
     function = view['outputs'][arc['to']]
+    states = []
     for side in vectors(others):
         if arc['when'] and not boolexpr.evaluate(arc['when'], side):
             continue
         low = boolexpr.evaluate(function, dict(side, **{arc['from']: 0}))
         high = boolexpr.evaluate(function, dict(side, **{arc['from']: 1}))
         if low != high:
-            return side
-    raise ValueError('%s: %s -> %s cannot be sensitised' % (view['name'], arc['from'], arc['to']))
+            states.append(side)
+    if not states:
+        raise ValueError('%s: %s -> %s cannot be sensitised' % (view['name'], arc['from'], arc['to']))
+    return states
 
 
 def points_by_slew(table, max_cap):

@@ -8,6 +8,7 @@
   plant.py ... function --cell C --pin P --to EXPR        (a ff group's attribute: --pin ff)
   plant.py ... corner --cells-from OTHER.lib             (every cell of OTHER, this header)
   plant.py ... set --cell C --entry KIND --value V --pin P [--related R] [--when W] [--i I --j J]
+  plant.py ... fastest-state --sim SIM.json --cell C --pin P --related R [--when W]
 
 KIND: a table (cell_rise, rise_transition, rise_power, rise_constraint...; in the timing or
 internal_power group of pin P related to R, or of the constraint type given as --related
@@ -15,6 +16,7 @@ TYPE), a pin attribute (capacitance, rise_capacitance, max_capacitance...), a ra
 leakage_power / cell_leakage_power. The text outside the damage is kept byte for byte.
 """
 import argparse
+import json
 import os
 import re
 import sys
@@ -166,12 +168,37 @@ def damage(text, a):
     raise ValueError('unknown damage %s' % a.how)
 
 
+def fastest_state(text, a, sim):
+    """Every simulated point of the arc of pin a.pin related to a.related (a.when) set to its
+    fastest side state: that state's delay, transition and energy for each output edge (the
+    landed tables of issue 40, where the first state in counting order was the fastest). sim:
+    simulate.py's JSON of the cell's corner."""
+    arcs = [s for s in sim['cells'][a.cell]['arcs']
+            if (s['from'], s['to'], s['when']) == (a.related, a.pin, a.when or '')]
+    if not arcs or len(arcs[0].get('sides', [])) < 2:
+        raise ValueError('%s %s->%s: fewer than two side states simulated' % (a.cell, a.related, a.pin))
+    best = {}
+    for p in arcs[0]['points']:
+        if p['j'] == 'max_capacitance':
+            continue
+        for e in p['edges']:
+            key = (p['i'], p['j'], e['output'])
+            if key not in best or e['delay'] < best[key]['delay']:
+                best[key] = e
+    for (i, j, out), e in sorted(best.items()):
+        for kind, figure in (('cell_' + out, 'delay'), (out + '_transition', 'transition'),
+                             (out + '_power', 'energy')):
+            one = argparse.Namespace(**dict(vars(a), how='set', entry=kind, i=i, j=j, value=e[figure]))
+            text = damage(text, one)
+    return text
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument('--lib', required=True)
     ap.add_argument('--out', required=True)
     ap.add_argument('how', choices=['scale', 'set', 'swap', 'flip-sense', 'range-min-for-max',
-                                    'function', 'corner'])
+                                    'function', 'corner', 'fastest-state'])
     ap.add_argument('--cell')
     ap.add_argument('--entry', default='')
     ap.add_argument('--pin')
@@ -183,11 +210,19 @@ def main(argv=None):
     ap.add_argument('--j', type=int, default=0)
     ap.add_argument('--to')
     ap.add_argument('--cells-from')
+    ap.add_argument('--sim', help="fastest-state: simulate.py's JSON")
     a = ap.parse_args(argv)
-    entry.check(files=[('Liberty', a.lib), ('Liberty', a.cells_from)], outputs=[a.out])
+    entry.check(files=[('Liberty', a.lib), ('Liberty', a.cells_from), ('simulation', a.sim)],
+                outputs=[a.out])
     with open(a.lib) as f:
         text = f.read()
-    out = damage(text, a)
+    if a.how == 'fastest-state':
+        if not a.sim:
+            ap.error('fastest-state needs --sim')
+        with open(a.sim) as f:
+            out = fastest_state(text, a, json.load(f))
+    else:
+        out = damage(text, a)
     if out == text:
         raise ValueError('the damage changed nothing')
     liberty_reader.parse(out)  # still a Liberty file

@@ -7,7 +7,8 @@
 For every cell of the library (or of --cells) on its extracted netlist
 PEX_DIR/<cell>/ctx_<cell>.pex.spice (subckt ctx_<cell>, the cell between two taps):
 - combinational cells: every input vector's operating point (leakage, output levels) and
-  every arc at plan.POINTS plus max_capacitance (arc_bench);
+  every arc at plan.POINTS plus max_capacitance (arc_bench), in every side state that
+  sensitises it (plan.sensitising_states; judge.py holds the table to the slowest);
 - flip-flops (a cell with an ff group): flop_bench (function, clk->Q, clear, constraint
   brackets around the committed values, leakage states);
 - cells without inputs: one operating point.
@@ -39,21 +40,24 @@ def cell_netlist(view, pex_dir):
 
 
 def arc_jobs(cell, a, arc, corner, thr, work):
-    """One job per input transition of plan.POINTS: (key, callable)."""
-    side = plan.side_inputs(cell, arc)
+    """One job per side state and input transition of plan.POINTS: (key, callable); each
+    simulated point names its side state."""
+    sides = plan.sensitising_states(cell, arc)
     idx1 = arc['tables']['cell_rise'][0]
     jobs = []
-    for i, loads in plan.points_by_slew(arc['tables']['cell_rise'],
-                                        cell['pins'][arc['to']].get('max_capacitance')):
-        settle = max(plan.settle_hint(arc, i, j, c) for j, c in loads)
-        name = '%s_a%d_s%d' % (cell['name'], a, i)
+    for v, side in enumerate(sides):
+        for i, loads in plan.points_by_slew(arc['tables']['cell_rise'],
+                                            cell['pins'][arc['to']].get('max_capacitance')):
+            settle = max(plan.settle_hint(arc, i, j, c) for j, c in loads)
+            name = '%s_a%d_v%d_s%d' % (cell['name'], a, v, i)
 
-        def run(i=i, loads=loads, settle=settle, name=name):
-            rows = arc_bench.simulate(cell, arc, side, idx1[i], [c for _, c in loads], settle,
-                                      corner, thr, os.path.join(work, name), name)
-            return [dict(row, i=i, j=j, slew=idx1[i]) for (j, _), row in zip(loads, rows)]
-        jobs.append((('arc', a), run))
-    return side, jobs
+            def run(i=i, loads=loads, settle=settle, name=name, side=side):
+                rows = arc_bench.simulate(cell, arc, side, idx1[i], [c for _, c in loads], settle,
+                                          corner, thr, os.path.join(work, name), name)
+                return [dict(row, i=i, j=j, slew=idx1[i], side=side)
+                        for (j, _), row in zip(loads, rows)]
+            jobs.append((('arc', a), run))
+    return sides, jobs
 
 
 def plan_cell(cell, corner, thr, work):
@@ -65,9 +69,9 @@ def plan_cell(cell, corner, thr, work):
     jobs = [(('states',), lambda: state_bench.simulate(
         cell, states, corner, os.path.join(work, cell['name'] + '_op'), cell['name'] + '_op'))]
     for a, arc in enumerate(cell['arcs']):
-        side, more = arc_jobs(cell, a, arc, corner, thr, work)
+        sides, more = arc_jobs(cell, a, arc, corner, thr, work)
         result['arcs'].append({'from': arc['from'], 'to': arc['to'], 'when': arc['when'],
-                               'side': side, 'points': []})
+                               'sides': sides, 'points': []})
         jobs += more
     return result, jobs
 

@@ -18,7 +18,7 @@ print('NAND2, 3 corners, %d CPUs: %.1f s' % (os.cpu_count(), dt))
 for corner in ('tt', 'ss', 'ff'):
     d = C.load_json(os.path.join(w, 'json', corner, 'yb_nand2_1.json'))
     a, b = d['arcs']
-    U.check(a['side_inputs'] == {'B': 1} and b['side_inputs'] == {'A': 1}, '%s side inputs' % corner)
+    U.check(a['side_states'] == [{'B': 1}] and b['side_states'] == [{'A': 1}], '%s side states' % corner)
     U.check(len(d['leakage']) == 4, '%s 4 leakage states' % corner)
     U.check(a['tables']['cell_fall'][3][3] != b['tables']['cell_fall'][3][3],
             '%s arcs A and B differ (%.4f / %.4f ns fall)' % (

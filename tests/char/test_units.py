@@ -33,8 +33,8 @@ except ValueError:
 # sensitisation of arcs
 import characterize as CH
 spec = C.load_json(os.path.join(U.CASES, 'yb_nand2_1.json'))
-side, hi = CH.sensitize(spec, spec['arcs'][1])
-U.check(side == {'A': 1} and hi == 0, 'nand2 B arc needs A=1 (%s)' % side)
+sides, hi = CH.sensitizing_states(spec, spec['arcs'][1])
+U.check(sides == [{'A': 1}] and hi == 0, 'nand2 B arc needs A=1 (%s)' % sides)
 
 # kit Liberty header facts the benches use
 hdr = C.kit_header('tt')

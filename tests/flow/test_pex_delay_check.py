@@ -22,7 +22,7 @@ def table(lightest, rest=9.0):
 
 def cell(rise, fall, cap_r, cap_f, name="yb_c"):
     return {"cell": name, "inputs": ["A"],
-            "arcs": [{"from": "A", "side_inputs": {"B": 0},
+            "arcs": [{"from": "A", "side_states": [{"B": 0}],
                       "tables": {"cell_rise": table(rise), "cell_fall": table(fall)}}],
             "pins": {"A": {"rise_capacitance": cap_r, "fall_capacitance": cap_f}}}
 
@@ -48,6 +48,6 @@ check([r[0].split()[-1] for r in rows] == ["cell_rise", "cell_fall", "rise_capac
       "the lightest entry [0][0] is read, not another")
 raises(lambda: D.ratios(cell(1, 1, 1, 1, name="yb_other"), DEV), "two cells are refused")
 other_arc = copy.deepcopy(DEV)
-other_arc["arcs"][0]["side_inputs"] = {"B": 1}
+other_arc["arcs"][0]["side_states"] = [{"B": 1}]
 raises(lambda: D.ratios(DEV, other_arc), "an arc the device-only run lacks is refused")
 done()

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The pieces of char/indep's benches that need no simulator: ramps and waveforms (waves,
-arc_bench.ramp_ns), side inputs and points (plan), the Liberty header (cell_view.header),
+arc_bench.ramp_ns), side states and points (plan), the worst of the side states (worst_state),
+the Liberty header (cell_view.header),
 ports and instances (ngspice_deck), an edge's energy (arc_bench.energy)."""
 import os
 import tempfile
@@ -12,6 +13,7 @@ import liberty_reader as lr
 import ngspice_deck as nd
 import plan
 import waves
+import worst_state
 
 THR = cell_view.header(lr.read(TINY))
 check(THR == {'input': 0.5, 'output': 0.5, 'lower': 0.2, 'upper': 0.8, 'derate': 1.0},
@@ -27,10 +29,41 @@ check(raises(ValueError, waves.pwl, 1, [(1.0, True, 0.3)], 1.2, THR), 'an event 
 check([waves.level_at(0, [(1.0, True, 0.3), (3.0, False, 0.3)], t) for t in (0.5, 2.0, 4.0)] == [0, 1, 0], 'level_at')
 
 mux = {'name': 'm', 'inputs': ['A0', 'A1', 'S'], 'outputs': {'X': '(A0&!S)|(A1&S)'}}
-check(plan.side_inputs(mux, {'from': 'S', 'to': 'X', 'when': 'A0&!A1'}) == {'A0': 1, 'A1': 0}, 'side inputs under when')
-check(plan.side_inputs(mux, {'from': 'A0', 'to': 'X', 'when': ''}) == {'A1': 0, 'S': 0}, 'the first sensitising vector')
-check(raises(ValueError, plan.side_inputs, {'name': 'c', 'inputs': ['A', 'B'], 'outputs': {'Y': 'A'}},
+check(plan.sensitising_states(mux, {'from': 'S', 'to': 'X', 'when': 'A0&!A1'}) == [{'A0': 1, 'A1': 0}],
+      'side states under when: the one that meets it')
+check(plan.sensitising_states(mux, {'from': 'A0', 'to': 'X', 'when': ''}) == [{'A1': 0, 'S': 0}, {'A1': 1, 'S': 0}],
+      'an arc without when: every sensitising state, in counting order')
+aoi = {'name': 'a', 'inputs': ['A1', 'A2', 'B1'], 'outputs': {'Y': '!((A1&A2)|B1)'}}
+check(plan.sensitising_states(aoi, {'from': 'B1', 'to': 'Y', 'when': ''}) ==
+      [{'A1': 0, 'A2': 0}, {'A1': 0, 'A2': 1}, {'A1': 1, 'A2': 0}], 'aoi21 B1: three states')
+check(raises(ValueError, plan.sensitising_states, {'name': 'c', 'inputs': ['A', 'B'], 'outputs': {'Y': 'A'}},
              {'from': 'B', 'to': 'Y', 'when': ''}), 'an arc that cannot be sensitised is an error')
+
+
+def edges(rise_out_delay, fall_out_delay, energy=0.002):
+    return [{'input': 'rise', 'output': 'fall', 'delay': fall_out_delay, 'transition': fall_out_delay / 2,
+             'energy': energy, 'cin': 0.001},
+            {'input': 'fall', 'output': 'rise', 'delay': rise_out_delay, 'transition': rise_out_delay / 2,
+             'energy': -energy, 'cin': 0.002}]
+
+
+fast = {'i': 0, 'j': 0, 'side': {'A1': 0, 'A2': 0}, 'edges': edges(0.03, 0.05, 0.001)}
+slow = {'i': 0, 'j': 0, 'side': {'A1': 1, 'A2': 0}, 'edges': edges(0.05, 0.04, 0.003)}
+other = {'i': 3, 'j': 3, 'side': {'A1': 0, 'A2': 0}, 'edges': edges(0.4, 0.3)}
+for order in ([fast, slow, other], [slow, other, fast]):
+    merged = worst_state.points({'from': 'B1', 'to': 'Y', 'points': order})
+    at00 = [p for p in merged if (p['i'], p['j']) == (0, 0)][0]
+    rise = [e for e in at00['edges'] if e['output'] == 'rise'][0]
+    fall = [e for e in at00['edges'] if e['output'] == 'fall'][0]
+    check(len(merged) == 2 and at00['states'] == 2 and rise['delay'] == 0.05 and fall['delay'] == 0.05
+          and rise['transition'] == 0.025 and fall['energy'] == 0.003 and rise['energy'] == -0.001,
+          'worst state, %s first: each figure the largest of the states' % order[0]['side'])
+check(fast['edges'][0]['delay'] == 0.05 and slow['edges'][1]['delay'] == 0.05, 'merging leaves the points alone')
+check(worst_state.state_points({'points': [fast, slow, other]}, {'A1': 0, 'A2': 0}) == [fast, other],
+      "one state's points")
+flipped = dict(slow, edges=[dict(e, output='rise') for e in slow['edges']])
+check(raises(ValueError, worst_state.points, {'from': 'B1', 'to': 'Y', 'points': [fast, flipped]}),
+      'a state that switches the output the other way is an error')
 idx = [0.1 * k for k in range(7)]
 check(plan.points_by_slew((idx, idx, None), 0.25) ==
       [(0, [(0, 0.0)]), (3, [(3, idx[3])]), (6, [(0, 0.0), (6, idx[6]), ('max_capacitance', 0.25)])],

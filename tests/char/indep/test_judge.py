@@ -6,7 +6,7 @@ constraint whose simulated bracket does not hold fails."""
 import argparse
 import copy
 
-from _verdict import TINY, check, done
+from _verdict import TINY, check, done, raises
 import cell_view
 import judge
 import liberty_reader as lr
@@ -115,6 +115,28 @@ check(failures(TEXT, sim)[1] == ['setup_rising'], 'a constraint that passes on b
 sim = copy.deepcopy(SIM)
 sim['cells']['t_inv']['arcs'][0]['points'] = []
 check('cell_rise' in failures(TEXT, sim)[1], 'a table that nothing compared fails')
+# issue 40: an arc sensitised by two side states. The Liberty holds the slower; a copy that
+# holds the faster (plant.fastest_state) fails on delay and transition, whichever state the
+# simulation lists first.
+for fast_first in (True, False):
+    sim = copy.deepcopy(SIM)
+    arc = sim['cells']['t_inv']['arcs'][0]
+    slow_points = [dict(p, side={'X': 0}) for p in arc['points']]
+    fast_points = [dict(p, side={'X': 1}, edges=[dict(e, delay=0.8 * e['delay'], transition=0.8 * e['transition'])
+                                                  for e in p['edges']]) for p in arc['points']]
+    arc['sides'] = [{'X': 0}, {'X': 1}]
+    arc['points'] = fast_points + slow_points if fast_first else slow_points + fast_points
+    order = 'the faster state %s' % ('first' if fast_first else 'last')
+    check(failures(TEXT, sim)[1] == [], '%s: the Liberty at the slower state passes' % order)
+    a = argparse.Namespace(cell='t_inv', pin='Y', related='A', when=None, entry='')
+    planted = plant.fastest_state(TEXT, a, sim)
+    check(failures(planted, sim)[1] == ['cell_fall', 'cell_rise', 'fall_transition', 'rise_transition'],
+          '%s: the Liberty at the faster state fails on delay and transition (%s)' % (
+              order, failures(planted, sim)[1]))
+one_state = copy.deepcopy(SIM)
+one_state['cells']['t_inv']['arcs'][0]['sides'] = [{}]
+check(raises(ValueError, plant.fastest_state, TEXT, argparse.Namespace(
+    cell='t_inv', pin='Y', related='A', when=None, entry=''), one_state), 'fastest-state needs two states')
 # the flop replay: a simulated Q that disagrees with the ff group
 sim = copy.deepcopy(SIM)
 sim['cells']['t_dff']['sequence']['samples'][2]['Q'] = 0

@@ -326,14 +326,18 @@ PMOS may sit closer than NW.c to their own edge, so **rows must begin and end wi
 measured by one method: the kit's cell is extracted by Magic as ours are and characterised by our
 programs on our arcs (`make kit-cells`, its Liberty committed as `reports/sg13g2_through_yabis_typ_1p20V_25C.lib`), so a cell drawn with the kit's devices scores 1.00
 (yb_inv_1 / sg13g2_inv_1: delays 1.000 / 1.000, input cap 1.015, leakage 1.000). Over the 21
-pairs the mean ratios are 1.002 (cell_rise), 1.007 (cell_fall), 1.088 (input cap), 1.046
+pairs the mean ratios are 1.003 (cell_rise), 1.009 (cell_fall), 1.088 (input cap), 1.046
 (leakage), 0.973 (area); the larger differences are cells drawn otherwise than the kit's:
 yb_oai21_1 cell_rise 0.874, yb_buf_4 cell_fall 1.181, yb_buf_1 and yb_or2_1 input cap 1.34 and
 1.30, the flip-flops' cell_rise 1.101 and 1.181 and yb_dffq_1's cell_fall 1.211 (yb_dffq_1
 stands against sg13g2_dfrbpq_1, RESET_B held inactive: the kit has no flip-flop without a
 clear). The report's second table is the difference
 of method alone, the kit's cells through our flow against the kit's own Liberty: delays
-0.895-1.095 of the kit's (0.917 / 0.897 on sg13g2_inv_1), input cap 1.133-1.490, leakage 0.535-0.915.
+0.896-1.095 of the kit's (0.917 / 0.897 on sg13g2_inv_1), input cap 1.133-1.490, leakage 0.535-0.915.
+Both Liberty files hold, in an arc without `when`, the slowest of the states that sensitise it
+(issue 40), as the kit's own does (its sg13g2_a21oi_1 B1 arc without `when` is the largest of
+its three `when` arcs): our characterisation of sg13g2_a21oi_1 now reads 0.959 of the kit's
+cell_rise, 0.895 when it held the first state.
 Our Liberty set beside the kit's own (as in `reports/block.md`, where each run is synthesised
 and timed by its own library's Liberty) carries that difference as well as that of the cells. Each of the 30 has at least
 one instance in the routed block, through its DRC and LVS (`reports/block.md`, cells per type);

@@ -19,8 +19,9 @@ python3 char/kit_compare.py --ours lib/yabis_typ_1p20V_25C.lib --kit build/kit/l
         --map yb_inv_1=sg13g2_inv_1 --out reports/kit_comparison.md
 python3 char/indep/kit_like_for_like.py --report reports/kit_comparison.md --ours-lib LIB --kit-lib KITLIB \
         --pex-dir build/pex --kit-pex-dir build/kit/pex --work DIR
-tests/char/run_all.sh
 ```
+The tests of this folder are tests/char/test_*.py and tests/char/indep/test_*.py, each run by the
+suite (`char/test_*`, `unit/indep/*`).
 
 Corners: tt = mos_tt 1.20 V 25 C (yabis_typ_1p20V_25C), ss = mos_ss 1.08 V 125 C
 (yabis_slow_1p08V_125C), ff = mos_ff 1.32 V -40 C (yabis_fast_1p32V_m40C).
@@ -42,8 +43,13 @@ Method (all from the kit's own Liberty header and sg13g2_inv_1 tables):
 - delay 50 % -> 50 %; transition 20 % -> 80 % divided by slew_derate_from_library (1).
 - Input: linear ramp whose 20-80 % time equals index_1 (ramp 0-100 % = index / 0.6).
 - Benches connect the subckt by port name (Magic's port order is arbitrary); VNW on VDD, VPW on
-  VSS; side inputs from the first vector that sensitises the arc (or the arc's `when`).
-- One ngspice deck per (arc, input transition), holding 7 copies of the cell (one per load),
+  VSS. An arc is simulated in every state of the other inputs that sensitises it (among those
+  that meet its `when`), and each entry of its tables is the largest over those states: a timing
+  tool uses an arc without `when` in all of them (issue 40; yb_aoi21_1 B1 has three such
+  states, yb_oai21_1 B1 three, yb_mux2_1 A0 and A1 two each). Internal energy is the largest
+  too. Flip-flop arcs: clear with CLK low and D = 1 (the other CLK / D states move it by at most
+  1.6 %, measured at tt and ss).
+- One ngspice deck per (arc, side state, input transition), holding 7 copies of the cell (one per load),
   each with its own VDD and input sources; rising then falling ramp; binary raw file analysed
   with numpy. Decks run in parallel (os.cpu_count()), ngspice with `set num_threads=1`.
 - Transient accuracy: `.options reltol=1e-5 trtol=0.2` (common.TRANSIENT_ACCURACY) on every

@@ -90,7 +90,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 - `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Flip-flops: `char/seq_func_check.py`, 48 random clock cycles (random D, asynchronous reset pulses in both clock phases), Q sampled three times a cycle against the model. Both read an output as 1 above 0.8 x VDD and 0 below 0.2 x VDD, a level between as undecided, which fails (`char/logic_levels.py`, one reading for both), and print the lowest level read where the model says 1 and the highest where it says 0: on the extracted cells these lie within 15 uV of their rails (the farthest: yb_dfrrq_1's low level at tt). `gate/func-levels/*` hold these limits (issue 32; table of gates), and `char/test_logic_levels` pins the two numbers 1 uV either side. Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
 - `indep/liberty/<tt|ss|ff>` (`char/indep/`, issue 28): every entry type of the three Liberty files against an independent simulation of the extracted netlists. Its own benches (ngspice's `.meas`, Gear integration), its own Liberty reader and function evaluator, and no import of the characteriser's modules (`unit/indep/independence`, which also catches a planted import; `unit/indep/*` test its reader, evaluator, damages, judge and bench parts). `simulate.py` runs every cell at that corner:
   - every input vector's operating point: the function of each output, leakage per state, and their mean against cell_leakage_power;
-  - every arc at four points of its 7x7 table: (input transition, load) = (1, 1), (4, 4), (7, 1) and (7, 7). At each: delay, transition, internal energy, the input pin's charge, and the timing sense;
+  - every arc at four points of its 7x7 table: (input transition, load) = (1, 1), (4, 4), (7, 1) and (7, 7). At each: delay, transition, internal energy, the input pin's charge, and the timing sense. The arc is simulated in every state of the other inputs that sensitises it (and meets its `when`); the judge holds each figure to the largest of those states (`char/indep/worst_state.py`), since a timing tool uses an arc without `when` in all of them (issue 40: yb_aoi21_1 B1 and yb_oai21_1 B1 three states each, yb_mux2_1 A0 and A1 two each; every other arc one);
   - every output at its max_capacitance with the largest input transition;
   - flip-flops: a clock/data/clear sequence that the ff group must reproduce, clk->Q and clear at the same points, the data pin's charge, each constraint at the diagonal of its 2x2 table (the boundary must lie within 10 ps of the Liberty value), and 12 leakage states after 5 us of relaxation.
 
@@ -101,13 +101,15 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   - leakage: 15 % + 1 pW;
   - the simulated transition at max_capacitance must be within max_transition.
 
-  An entry type that the Liberty holds and nothing compared fails too. Measured: 1679 entries per corner compared, 0 failed. The landed tree's files, judged the same way, failed 23 (tt), 50 (ss) and 27 (ff) entries: transitions, max_capacitance, the decaps' leakage, and energies at 0.3 pF.
+  An entry type that the Liberty holds and nothing compared fails too. Measured: 1679 entries per corner compared, 0 failed. The landed tree's files, judged the same way, failed 23 (tt), 50 (ss) and 27 (ff) entries: transitions, max_capacitance, the decaps' leakage, and energies at 0.3 pF. The files landed before issue 40, which held the first sensitising state in counting order, fail 33 (tt), 33 (ss) and 26 (ff) entries against every state: yb_aoi21_1 B1 and yb_mux2_1 A0 / A1 delays, transitions and energies (up to 34 % under the slowest state), and yb_aoi21_1 Y's max_capacitance (0.2947 pF then, 0.293 pF at the slowest state's transitions).
 - `indep/case/c-r1-liberty-independent`: every row of issue 28's table (`tests/fixtures/c-r1-liberty-independent`). Our simulated value must agree with the reviewers' independent value within the row's tolerance, and the committed Liberty with ours; at each max_capacitance row, both the table and the simulation must stay within max_transition. Planted: `indep/fault/case/landed-mux2-transition`, a copy with the landed tree's value of the first row (yb_mux2_1 fall_transition 0.035544 ns) must fail it. Measured on the landed tree's Liberty files: 11 of the 16 rows fail.
+- `indep/case/c-r2-worst-vector`: every row of issue 40's table (`tests/fixtures/c-r2-worst-vector`): one state of an arc without `when` at one table point, with the reviewers' simulated delay. The independent check's simulation of that same state must agree with it within 2 % (`char/indep/worst_vector_case.py`; measured: within 1.2 %), and the committed Liberty's arc must hold at least that delay less the 5 % delay tolerance. `gate/indep/worst-vector/limits` places both gates on every row. Planted: `indep/fault/case/landed-fastest-state`, the landed values of the rows that failed put back in a copy of the files, must fail it. Measured: the landed files fail 13 of the 30 rows (every yb_aoi21_1 B1 row of a slower state, at tt and ss; yb_mux2_1 A0's slower state at the first two points, 3.0 % under at the third, and A1's at all three), the files of this tree none. The oai21 rows (controls) pass both.
 - `indep/fault/*`: a damaged copy of a committed Liberty file must fail on the damaged entry type (`char/indep/plant.py`):
   - a factor of 2 or 1/2: cell_rise, cell_fall, rise_transition, rise_power, every pin capacitance, a leakage state, cell_leakage_power, setup, hold, recovery, removal, max_capacitance;
   - rise and fall swapped: yb_inv_1 delays, yb_dffq_1 clk->Q transitions;
   - a flipped timing sense;
   - min for max: a capacitance range's maximum replaced by its minimum, and the fast corner's cells in the slow file;
+  - an arc without `when` holding its fastest side state at every simulated point (`fastest-state`; issue 40): yb_aoi21_1 B1 at tt and yb_mux2_1 A1 at ss, where the fastest state comes first in counting order, and yb_oai21_1 B1 at tt, whose falling output is fastest in the last state (A1 = A2 = 1);
   - a wrong function: an output, a flip-flop's next_state and its clear.
 - `char/resim_check.py` and `char/seq_resim_check.py` re-run the characteriser's own bench. They are a round trip of the Liberty writer in `tests/char`, not a check of the Liberty, and no longer run as suite checks.
 - `views/via1_access`: every signal pin of the flip-flops holds a Via1 Metal1 landing (0.29 x 0.21) inside its pin shape whose Metal2 landing keeps M2.b and whose via keeps V1.b from the cell's own Metal2/Via1 (`flow/via1_access.py`).
@@ -235,7 +237,8 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   `reports/kit_comparison.md` (also `views/report_committed`: the build's equals it) against the
   independent check's own benches (`char/indep/kit_like_for_like.py`, no characteriser code) run
   on our extraction and the kit cell's, at the report's point (the middle of each arc's table,
-  typ): the delays of the rising and the falling output, the input pins' charge and every
+  typ): the delays of the rising and the falling output (the slowest of the arc's side states,
+  as both Liberty files hold), the input pins' charge and every
   input state's static power. Every published ratio (cell_rise, cell_fall, input cap, leakage;
   flip-flops: delays and leakage) must lie within 2 % of the simulated ratio, on every row
   (`every-row`). `case-c-r1-kit-like-for-like` runs the case `tests/fixtures/c-r1-kit-like-for-like`
@@ -277,6 +280,8 @@ DRC, `char/sensor/limits.py` for the sensors, `flow/block/timing_spec.yaml` for 
 | independent Liberty check: leakage state (yb_and2_1 when A&B) | 15 % + 1 pW | 99 % | 101 % | `gate/indep/leakage/yb_and2_1/*` |
 | independent Liberty check: constraint (yb_dfrrq_1 setup, D falling, 1st point) | 10 ps from the bracketed boundary | 9.9 ps | 10.1 ps | `gate/indep/constraint/yb_dfrrq_1/*` |
 | independent Liberty check: max_capacitance (yb_nor3_1, slow) | at most the load simulated at the largest input transition, whose output transition is within max_transition | that load | 0.1 % above it | `gate/indep/max_capacitance/yb_nor3_1/*` |
+| issue 40's case (`char/indep/worst_vector_case.py`): our simulation of the row's state | within 2 % of the reviewers' value | 99 % of that, up and down, on every row | 101 %, up and down (only agree fails) | `gate/indep/worst-vector/limits` |
+| issue 40's case: the Liberty's arc without `when` at the row's point | at least the row's delay less 5 % | 99 % of the 5 % under it | 101 % under it (only holds fails) | `gate/indep/worst-vector/limits` |
 | slot fit, width / depth | 80 / 180 um | exactly 80.000 / 180.000 | 80.005 / 180.005 | `gate/slot/yb_chains_iso/*` |
 | LEF pin on its shape | 0 offset | unmoved | 5 nm in +x, -x, +y, -y | `gate/lef-pin/yb_inv_1/A/*` |
 | functional check, combinational (`char/func_check.py`): output levels | 1 above 0.8 x VDD, 0 below 0.2 x VDD, undecided between | an inverter (B source) whose high level is 0.801 x VDD, or whose low level is 0.199 x VDD; the issue's case at 0.81 / 0.19; at tt and ss | 0.799 / 0.201 (the issue's 0.79 / 0.21): fails on the undecided level alone | `gate/func-levels/combinational/*`, `gate/func-levels/case-c-r1-func-levels/*` |
@@ -337,7 +342,9 @@ of method alone, the kit's cells through our flow against the kit's own Liberty:
 Both Liberty files hold, in an arc without `when`, the slowest of the states that sensitise it
 (issue 40), as the kit's own does (its sg13g2_a21oi_1 B1 arc without `when` is the largest of
 its three `when` arcs): our characterisation of sg13g2_a21oi_1 now reads 0.959 of the kit's
-cell_rise, 0.895 when it held the first state.
+cell_rise, 0.895 when it held the first state. Unlike the kit's, ours has no `when` arcs beside
+them, so a hold (min-delay) analysis through these arcs also reads the slowest state: yb_aoi21_1
+B1 rise at 1 fF (tt) reads 0.0505 ns where the fastest state takes 0.0332 ns.
 Our Liberty set beside the kit's own (as in `reports/block.md`, where each run is synthesised
 and timed by its own library's Liberty) carries that difference as well as that of the cells. Each of the 30 has at least
 one instance in the routed block, through its DRC and LVS (`reports/block.md`, cells per type);

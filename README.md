@@ -364,6 +364,19 @@ Liberty limits and leakage (issue 28):
 
 
 ## Stage times
+Issue 40 (2026-12-18, tree b86320e; later commits change README and GAPS.md only): a clean
+clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
+.ci/run`, the other six cores idle: 636 passed, 0 failed, **77.3 min wall**, over CI's 60
+minutes. `make setup`, the build and `make all` 28.8 min; the checks 48.5 min, 96.9 check-min
+(block/routed 497 s, indep/liberty ff 276 s, ss 180 s, tt 146 s, sensor/flag_sets 140 s,
+drc/abutment_array 122 s). This session's machine is slower than issue 32's check by check
+(block/routed 497 s against 265 s, drc/abutment_array 122 s against 74 s, none of it changed
+here). What issue 40 adds: the characterisation of the three cells with several side states
+(yb_aoi21_1, yb_oai21_1: 108 decks each, was 66; yb_mux2_1: 129, was 87) took 104, 81 and 123 s
+on the 2 pinned jobs, about 2 min more than their old deck counts would; the independent check
+simulates 18 more decks per corner (inside indep/liberty/*, kit/like-for-like/every-row); the
+10 new checks take 5 check-s in all.
+
 Issue 32 (2026-12-18, tree 8b07b33; later commits change README, GAPS.md and a docstring
 only): a clean clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true
 taskset -c 0,1 bash .ci/run`: 626 passed, 0 failed, **49.5 min wall**. `make setup`, the build
@@ -456,7 +469,7 @@ block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_
 | stage | time |
 |---|---|
 | build + cells + flatten + PEX (28 cells) | under 1 min |
-| characterisation, 19 logic cells x 3 corners (`make all`) | 12.7 min wall on 2 pinned jobs (issue 28: step by truncation error, 50 ps bound); before, 14 min wall, 31 CPU-min |
+| characterisation, 19 logic cells x 3 corners (`make all`) | issue 40, every side state of an arc (1065 decks): 15.3 min wall on 2 pinned jobs on a slower machine; issue 28: 12.7 min wall on 2 pinned jobs (step by truncation error, 50 ps bound); before, 14 min wall, 31 CPU-min |
 | characterisation, 2 flip-flops x 3 corners (2 jobs, load about 10) | issue 28, 2 pinned jobs: yb_dffq_1 275 s wall / 547 CPU-s, yb_dfrrq_1 435 s / 857 CPU-s; before: yb_dffq_1 281 s wall / 544 CPU-s; yb_dfrrq_1 607 s wall / 1107 CPU-s |
 | flip-flop checks (DRC, LVS, sim tt/ss, faults; 2 jobs; before issue 28 also resim) | 1-22 s each; tests/char/test_seq_func 46 s, test_seq_liberty 55 s |
 | DRC per context | 10-30 s each; abutment array 2 min |

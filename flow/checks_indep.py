@@ -10,6 +10,8 @@ entry; gate/indep/*: one entry at each tolerance's limit passes and just past it
 entry alone. indep/case/c-r2-worst-vector: issue 40's rows, each state of an arc without
 `when` under the committed Liberty's value (worst_vector_case.py).
 """
+import csv
+import re
 import shlex
 
 PY = "$PYTHON_EXE"
@@ -61,11 +63,11 @@ FAULTS = (
     # issue 40: an arc without `when` holding its fastest side state, the fastest first in
     # counting order (aoi21 B1, mux2 A1) and last (oai21 B1 falling: A1 = A2 = 1)
     ("fastest-state/yb_aoi21_1-B1", "tt", "fastest-state --cell yb_aoi21_1 --pin Y --related B1 "
-     "--sim %s" % "build/indep/tt.json", "FAIL cell_rise yb_aoi21_1 B1->Y"),
+     "--sim %s/indep/tt.json" % B, "FAIL cell_rise yb_aoi21_1 B1->Y"),
     ("fastest-state/yb_mux2_1-A1", "ss", "fastest-state --cell yb_mux2_1 --pin X --related A1 "
-     "--sim %s" % "build/indep/ss.json", "FAIL cell_fall yb_mux2_1 A1->X"),
+     "--sim %s/indep/ss.json" % B, "FAIL cell_fall yb_mux2_1 A1->X"),
     ("fastest-state/yb_oai21_1-B1", "tt", "fastest-state --cell yb_oai21_1 --pin Y --related B1 "
-     "--sim %s" % "build/indep/tt.json", "FAIL cell_fall yb_oai21_1 B1->Y"),
+     "--sim %s/indep/tt.json" % B, "FAIL cell_fall yb_oai21_1 B1->Y"),
     ("function/yb_and2_1", "tt", "function --cell yb_and2_1 --pin X --to 'A|B'",
      "FAIL function yb_and2_1 X"),
     ("function/next_state/yb_dfrrq_1", "tt", "function --cell yb_dfrrq_1 --pin ff --entry "
@@ -162,8 +164,6 @@ def landed_rows():
     """The case's distinct (cell, corner, arc, edge, point) whose landed Liberty value lies
     under its slowest state, with that value; the point's indices from the committed Liberty's
     delay template, which every arc's table uses."""
-    import csv
-    import re
     with open(WORST_CASE) as f:
         rows = list(csv.DictReader(ln for ln in f if ln.strip() and not ln.startswith("#")))
     out, slowest = {}, {}

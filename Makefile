@@ -23,6 +23,7 @@ LIBS  := yabis_typ_1p20V_25C yabis_slow_1p08V_125C yabis_fast_1p32V_m40C
 .PHONY: all setup build cells flat pex char lib report update-views drc lvs checks test clean \
         structures structure-sims structure-report structure-png shiftreg-fmax shiftreg-rc \
         sensor-typ sensor-heavy sensor-publish sensor-case-table sensor-layout sensor-layout-heavy update-views-sensors block kit-pex kit-cells update-views-kit \
+        pin-access \
         release gaps
 
 all: report structures sensor-layout
@@ -239,6 +240,13 @@ sensor-case-table: structures
 	  --case $(SENSOR_CASE) --row {} --work $(SB)/case_table/w{} --json $(SB)/case_table/r{}.json \
 	  > /dev/null || true
 	$(PY) char/monitored_case_table.py --out reports/sensor/slow_supply.csv $(SB)/case_table/r*.json
+
+# OpenROAD's pin access at every phase class of every cell (7 x 8 x R0/MX/MY/R180, two layer
+# sets; about two CPU-hours): after a deliberate change to a cell or the platform, refresh the
+# record that views/router_pin_access holds the LEF to.
+pin-access: cells
+	$(PY) flow/router_pin_access.py --lef $(B)/lib/yabis.lef --jobs $(JOBS) \
+	  --work $(B)/router_pin_access_sweep --write-record reports/router_pin_access.csv
 
 # Routed test block (flow/block/run.sh): ORFS on our library, DRC, LVS, STA -> reports/block.md.
 # BLOCK_KIT=1 adds the same Verilog routed with the kit's library, for the comparison.

@@ -49,6 +49,27 @@ def unit_tests():
     return re.findall(r"Test\s+#\d+:\s+(\S+)", out)
 
 
+def router_pin_access_checks():
+    """OpenROAD's detailed router reaches every signal pin at every phase class of every cell
+    (issue 41). The whole sweep is `make pin-access` (two CPU-hours): its record must match
+    this LEF row by row, and yb_nand3_1, the cell the issue named, runs live against its rows."""
+    case = "tests/fixtures/c-r2-pin-access-phase"
+    landed = "%s flow/fault_pin_access_landed.py %%s %s/lib/yabis.lef %s/landed_macros.lef " \
+             "%s/placements.csv %s/planted/pin_access_landed_%%s" % (PY, B, case, case, B)
+    return [
+        ("unit/flow/pin_access", "%s tests/flow/test_pin_access.py" % PY),
+        ("views/router_pin_access", "%s flow/router_pin_access.py --lef %s/lib/yabis.lef "
+         "--record reports/router_pin_access.csv --stale-fails --live yb_nand3_1 --jobs 2 "
+         "--work %s/router_pin_access" % (PY, B, B)),
+        ("fault/router-pin-access/yb_nand2_1", "%s flow/fault_router_pin_access.py "
+         "%s/lib/yabis.lef %s/planted/router_pin_access" % (PY, B, B)),
+        ("fault/router-pin-access/landed-yb_nand3_1", landed % ("sweep", "sweep")),
+        ("case/c-r2-pin-access-phase", "%s flow/pin_access_case.py --placements %s/placements.csv "
+         "--lef %s/lib/yabis.lef --jobs 2 --work %s/pin_access_case" % (PY, case, B, B)),
+        ("fault/case/c-r2-pin-access-phase/landed", landed % ("case", "case")),
+    ]
+
+
 def all_checks():
     mk = cells_mk()
     logic, physical = mk["LOGIC_CELLS"], mk["PHYSICAL_CELLS"]
@@ -114,11 +135,7 @@ def all_checks():
     # Flip-flop pins take a router's Via1 (the other cells: see the pin-access work).
     c.append(("views/via1_access", "%s flow/via1_access.py --gds %s/gds/yabis.gds --cells %s"
               % (PY, B, " ".join(seq))))
-    # OpenROAD's detailed router finds an access point on every signal pin (DRT-0073 otherwise)
-    c.append(("views/router_pin_access", "%s flow/router_pin_access.py --lef %s/lib/yabis.lef "
-              "--work %s/router_pin_access" % (PY, B, B)))
-    c.append(("fault/router-pin-access/yb_nand2_1", "%s flow/fault_router_pin_access.py "
-              "%s/lib/yabis.lef %s/planted/router_pin_access" % (PY, B, B)))
+    c += router_pin_access_checks()
     c.append(("views/lef_committed", "cmp lib/yabis.lef %s/lib/yabis.lef" % B))
     c.append(("views/liberty_committed", "%s char/compare_liberty.py lib %s/lib" % (PY, B)))
     c.append(("views/liberty_opensta", "bash char/sta_read_check.sh --work %s/sta "

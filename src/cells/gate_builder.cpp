@@ -141,13 +141,15 @@ void GateBuilder::to_rail(int seg, int col, int t) {
 void GateBuilder::pin(const std::string& name, const Rect& r) { add_metal1_pin(cell_, r, name); }
 
 Rect GateBuilder::input_pin(const std::string& name, int seg, int g, int t, Coord dx,
-                            Stripe which, Widen widen) {
+                            Stripe which, Widen widen, Reach reach) {
   poly_contact(seg, g, t, dx, which);
   const Coord x = gate_x(seg, g) + dx, y = track(t);
   // M1.a wide and tall enough for M1.d; a Via1 from the router lands on it.
   const Coord grow = kVia1Landing - rule::M1_a;
+  const Coord top = reach == Reach::NextTrack ? track(t + 1) + rule::M1_a / 2
+                                              : y + kInputPinHalfHeight;
   const Rect r(x - rule::M1_a / 2 - (widen == Widen::Left ? grow : 0), y - kInputPinHalfHeight,
-               x + rule::M1_a / 2 + (widen == Widen::Right ? grow : 0), y + kInputPinHalfHeight);
+               x + rule::M1_a / 2 + (widen == Widen::Right ? grow : 0), top);
   pin(name, r);
   return r;
 }

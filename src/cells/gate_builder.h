@@ -32,6 +32,12 @@ enum class Stripe { Both, N, P };
 // width (V1.a + 2 V1.c): a router's Via1 centred on the bar then keeps M1.b to the blocker.
 enum class Widen { None, Left, Right };
 
+// An input bar whose neighbours' centres lie under two Metal2 pitches away reaches up to the
+// next channel track: the router's Via1s on the three bars of a nand3 then find different
+// heights at every place against the tracks, where bars of one height left two Metal2
+// landings closer than M2.b at some places (issue 41).
+enum class Reach { Track, NextTrack };
+
 class GateBuilder {
  public:
   // extra_sites widens the cell beyond its Activ (room for pins and wiring).
@@ -68,7 +74,8 @@ class GateBuilder {
   void pin(const std::string& name, const Rect& r);
   // Poly contact plus its Metal1 pin bar (M1.a x 0.6 um) named `name`; returns the bar.
   Rect input_pin(const std::string& name, int seg, int g, int t, Coord dx = 0,
-                 Stripe which = Stripe::Both, Widen widen = Widen::None);
+                 Stripe which = Stripe::Both, Widen widen = Widen::None,
+                 Reach reach = Reach::Track);
   // Via1 at p (M1 landing with V1.c/V1.c1) and Metal2 wires (M2.a wide) for nets that must
   // cross Metal1 wiring inside a cell.
   void via1(Point p);

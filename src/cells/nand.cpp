@@ -41,7 +41,7 @@ geom::Cell& draw_nand3_1(geom::Library& lib) {
   b.wire({at(b.col_x(0, 2), 6), at(b.col_x(0, 2), 8)});
   b.column_pin("Y", c3, 0, 6);
   b.input_pin("A", 0, 0, 3, -120);
-  b.input_pin("B", 0, 1, 3, -60);
+  b.input_pin("B", 0, 1, 3, -60, Stripe::Both, Widen::None, Reach::NextTrack);
   b.input_pin("C", 0, 2, 3, -90, Stripe::Both, Widen::Left);
   return b.cell();
 }

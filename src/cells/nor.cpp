@@ -36,7 +36,7 @@ geom::Cell& draw_nor3_1(geom::Library& lib) {
   b.column_pin("Y", c3, 1, 8);
   // Pads spread for Gat.b between neighbours and M1.b to the Y column.
   b.input_pin("A", 0, 0, 3, -120);
-  b.input_pin("B", 0, 1, 3, -60);
+  b.input_pin("B", 0, 1, 3, -60, Stripe::Both, Widen::None, Reach::NextTrack);
   b.input_pin("C", 0, 2, 3, -90, Stripe::Both, Widen::Left);
   return b.cell();
 }

@@ -9,6 +9,7 @@ a case goes under it or under {file}). The pattern must be found in the one erro
 Wrong kits are named `nokit` only.
 """
 
+PLACEMENTS = "tests/fixtures/c-r2-pin-access-phase/placements.csv"
 NOKIT_PDK = {"PDK": "nokit"}
 NOKIT_ROOT = {"PDK_ROOT": "{nokit}"}
 NOKIT_FLOW = {"FLOW_HOME": "{nokit}"}
@@ -127,7 +128,29 @@ ENTRIES = {
                    "nosuchcell"), {}, r"no macro with a signal pin named nosuchcell"),
         (ROOT, cmd("flow/router_pin_access.py", "--lef", "lib/yabis.lef", "--work", "{new}/w"),
          NOKIT_FLOW, r"ORFS platform ihp-sg13g2 not found under FLOW_HOME=\S+/nokit"),
+        (MISSING, cmd("flow/router_pin_access.py", "--lef", "lib/yabis.lef", "--work", "{new}/w",
+                      "--record", "{tmp}/none.csv"), {}, r"record \S+/none.csv not found"),
+        (OTHER, cmd("flow/router_pin_access.py", "--lef", "lib/yabis.lef", "--work", "{new}/w",
+                    "--jobs", "0"), {}, r"--jobs must be at least 1"),
     ] + kit_cases(cmd("flow/router_pin_access.py", "--lef", "lib/yabis.lef", "--work", "{new}/w")),
+    "pin_access_case": [
+        (MISSING, cmd("flow/pin_access_case.py", "--placements", "{tmp}/none.csv", "--lef",
+                      "lib/yabis.lef", "--work", "{new}/w"), {}, r"placements \S+ not found"),
+        (UNWRITABLE, cmd("flow/pin_access_case.py", "--placements", PLACEMENTS, "--lef",
+                         "lib/yabis.lef", "--work", "{file}/w"), {}, r"cannot write"),
+        (OTHER, cmd("flow/pin_access_case.py", "--placements", "{net}", "--lef", "lib/yabis.lef",
+                    "--work", "{new}/w"), {}, r"columns .*want cell,orient,x_um,y_um,measured"),
+        (CELL, cmd("flow/pin_access_case.py", "--placements", PLACEMENTS, "--lef",
+                   "lib/yabis_sensors.lef", "--work", "{new}/w"), {},
+         r"no macro with a signal pin named yb_nand3_1, yb_nor3_1"),
+        (OTHER, cmd("flow/pin_access_case.py", "--placements", PLACEMENTS, "--lef",
+                    "lib/yabis.lef", "--work", "{new}/w", "--core-origin", "4.8"), {},
+         r"--core-origin 4.8: want X,Y"),
+        (ROOT, cmd("flow/pin_access_case.py", "--placements", PLACEMENTS, "--lef",
+                   "lib/yabis.lef", "--work", "{new}/w"), NOKIT_FLOW,
+         r"ORFS platform ihp-sg13g2 not found under FLOW_HOME=\S+/nokit"),
+    ] + kit_cases(cmd("flow/pin_access_case.py", "--placements", PLACEMENTS, "--lef",
+                      "lib/yabis.lef", "--work", "{new}/w")),
     "characterize": [
         (MISSING, cmd("char/characterize.py", "--spec", "{tmp}/none.json", "--corner", "tt",
                       "--out", "{new}/x.json"), {}, r"spec \S+ not found"),

@@ -1,10 +1,10 @@
 """One OpenROAD `pin_access` run over instances placed by the caller, and its verdict per instance.
 
-The detailed router decides: "[WARNING DRT-0073] No access point for inst/pin" names a pin it
+The detailed router decides: "[ERROR DRT-0073] No access point for inst/pin" names a pin it
 cannot reach, "[WARNING DRT-0087] No valid pattern for unique instance X" an instance whose pins
 can each be reached but not all at once, and "[ERROR DRT-0085] Valid access pattern combination
-not found for X" the error that stops global route. Every warning of a run is printed before
-the error, so one run names every instance that fails.
+not found for X" the error that stops global route. Every pin's DRT-0073 and every warning
+are printed before the run stops, so one run names every instance that fails.
 
 DRT groups instances into unique instances (master, orientation and offset against the tracks)
 and names only one of each group; callers place one instance per class, so every name is one.
@@ -114,8 +114,9 @@ def failures(log, names):
 
 
 def completed(log):
-    """pin_access reached its end (DRT-0166), or stopped on the error that names instances."""
-    return "DRT-0166" in log or "DRT-0085" in log
+    """pin_access reached its end (DRT-0166), or stopped on an error that names what failed
+    (DRT-0073 for pins, DRT-0085 for patterns: both are errors in this OpenROAD)."""
+    return any(code in log for code in ("DRT-0166", "DRT-0073", "DRT-0085"))
 
 
 def run(work, tech, lef, tracks, die, core, placements, macros, layers=None, tag="pa",

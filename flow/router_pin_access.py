@@ -119,7 +119,7 @@ def main():
             recorded[s] = row
         if s not in recorded or s.cell in live:
             todo.append(s)
-    stale = [s for s in todo if s not in recorded and s.cell not in live]
+    stale = [s for s in sweeps if s not in recorded]
     if a.record and a.stale_fails and stale:
         for s in stale:
             print("STALE %s (%s): no row of %s has this run's key" % (s.cell, s.layers, a.record))

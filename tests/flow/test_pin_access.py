@@ -71,7 +71,7 @@ def test_phases(macros, tracks, site):
 
 
 def test_log():
-    log = ("[WARNING DRT-0073] No access point for p3/A (yb_nand2_1).\n"
+    log = ("[ERROR DRT-0073] No access point for p3/A (yb_nand2_1).\n"
            "[WARNING DRT-0087] No valid pattern for unique instance p7, master is yb_nand3_1.\n"
            "[ERROR DRT-0085] Valid access pattern combination not found for \np9\n"
            "[ERROR DRT-0085] Valid access pattern combination not found for \n"
@@ -80,8 +80,9 @@ def test_log():
     check(got == {"p3": {"A"}, "p7": {"pattern"}, "p9": {"pattern"}},
           "a log's pins without access and instances without a pattern are read: %s" % got)
     check(par.completed(log) and par.completed("[INFO DRT-0166] Complete pin access.")
+          and par.completed("[ERROR DRT-0073] No access point for p1/A (yb_inv_1).")
           and not par.completed("[ERROR PPL-0024] Number of IO pins"),
-          "a run counts only when pin access ended or stopped on DRT-0085")
+          "a run counts only when pin access ended or stopped on DRT-0073 or DRT-0085")
 
 
 def test_record(lef_text, site):

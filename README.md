@@ -74,6 +74,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 | `checks` | runs the suite (`flow/checks.py` lists it, `flow/run_checks.py` runs it) |
 | `test` | `all` then `checks` |
 | `block` | the routed test block `tests/cases/block` (ORFS on our library only; `BLOCK_KIT=1` adds the kit-library run for the comparison): DRC, LVS, OpenSTA per corner on its own RC, sign-off against `flow/block/timing_spec.yaml` -> `reports/block.md` |
+| `pin-access` | OpenROAD's `pin_access` on every signal cell at every phase class against the platform's tracks (7 x-phases x 8 y-phases x R0/MX/MY/R180, two layer sets), each instance alone -> `reports/router_pin_access.csv`, the record `views/router_pin_access` holds the LEF to (heavy: 26.4 min wall / 118 CPU-min on 6 jobs, not in CI) |
 | `gaps` | prints `GAPS.md` (`flow/gaps.py`) |
 | `release` | `build/release/yabis-<version>.tar.gz` (lib, models, schematics, reports); refused while `GAPS.md` holds a row |
 
@@ -197,7 +198,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   (`tests/cases/block/spec_run`: it proves the compare and guards the fixture; the live compare
   is the one inside `block/routed`); `fault/spec/*` plant one changed value (a derate, a limit, an
   RC scale, the slow and fast SPEFs swapped) that must fail it.
-- `block/routed`: ORFS routes `tests/cases/block/yb_block.v` (counter, LFSR, shift register, registered adder, the ring oscillator, and `yb_cell_sampler.v`: one instance of every logic cell and of each decap, fed by a register of its own) on our library only. The Verilog's own instances are dont_touch from floorplan on (`flow/block/yabis_keep_explicit.tcl`; lifted for the PDN stage alone, whose global_connect skips dont_touch instances), since the flow otherwise removes them: global placement's `remove_buffers` took yb_buf_4, and floorplan's `eliminate_dead_logic` takes a decap. Every row cell of `cells.mk` must have an instance in `6_final.def` and among the top cell's instances of `6_final.gds` (`flow/block/cells_present.py`; a missing cell fails the run, named with its count in each stage's `.odb`); measured: 30 of 30, the clock tree 9 x yb_buf_2 (CTS chose no yb_buf_4). The merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `views/router_pin_access`: OpenROAD's own `pin_access` (the detailed router's, whose DRT-0073 stops a block) finds an access point on every signal pin of every cell, placed alone in an R0 and a flipped row (planted: `fault/router-pin-access`, yb_nand2_1 A boxed in by Metal2 0.1 um away).
+- `block/routed`: ORFS routes `tests/cases/block/yb_block.v` (counter, LFSR, shift register, registered adder, the ring oscillator, and `yb_cell_sampler.v`: one instance of every logic cell and of each decap, fed by a register of its own) on our library only. The Verilog's own instances are dont_touch from floorplan on (`flow/block/yabis_keep_explicit.tcl`; lifted for the PDN stage alone, whose global_connect skips dont_touch instances), since the flow otherwise removes them: global placement's `remove_buffers` took yb_buf_4, and floorplan's `eliminate_dead_logic` takes a decap. Every row cell of `cells.mk` must have an instance in `6_final.def` and among the top cell's instances of `6_final.gds` (`flow/block/cells_present.py`; a missing cell fails the run, named with its count in each stage's `.odb`); measured: 30 of 30, the clock tree 9 x yb_buf_2 (CTS chose no yb_buf_4). The merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `views/router_pin_access` (issue 41): OpenROAD's own `pin_access` (the detailed router's; its DRT-0073 "no access point" and DRT-0085 "valid access pattern combination not found" stop a block's global route) reaches every signal pin of every cell at every place a cell can take against the ihp-sg13g2 platform's tracks. Sites (0.48 um) against the vertical Metal2/Metal4 tracks (0.42 um) repeat every 3.36 um, rows (3.78 um) against the horizontal Metal1/Metal3 tracks (0.48 um) every 30.24 um: 7 x-phases x 8 y-phases, in R0, MX, MY and R180 (our LEF says `SYMMETRY X Y`, and the block's detailed placement mirrors cells: 16 FN and 16 S instances in `block/routed`), 224 classes per cell, counted from the tracks file and the site (`flow/pin_access_phases.py`). Each cell is placed once in each class, alone (4 empty sites and 2 empty rows around it), every pin on a net of its own, in a floorplan whose core starts 10 sites and 2 rows from the die's corner, where the tracks start; `pin_access` runs from Metal1 up (the tool's default) and between the block's routing layers (Metal2-Metal5). The phases assume a core corner on the site grid from the die's corner, as in the case and the routed block (37 sites, 5 rows); another offset would give other classes, which the sweep does not hold. A whole sweep takes the router 118 CPU-min (the flip-flops 5 s per class), so `make pin-access` writes `reports/router_pin_access.csv`, one row per cell and layer set with the failing classes and a SHA-256 key over what OpenROAD read: its version, the tech LEF, the tracks file, the cell's MACRO block and the site, the script and netlist of the run (`flow/pin_access_record.py`). The check fails when a row's key differs from this LEF's (any change to a cell, the platform or the tool), and runs yb_nand3_1 live against its two rows, which must agree. Measured on the landed library: yb_nand3_1 and yb_nor3_1 found no valid pattern at 8 of their 224 classes each (x 0.06 um past a Metal2 track; in R0 and MY at y 0.00 and 0.24 um past a Metal1 track, in MX and R180 at 0.06 and 0.30), in both layer sets; the other 21 cells passed all 224. Their three input bars (0.16-0.21 um wide, 0.43-0.51 um apart) spanned the same heights: where B's only on-track Via1 lay near its edge, C's Via1 had to sit off track, and their Metal2 landings came within 0.195 um (M2.b 0.21) with no other height to move to. Pin B now reaches the next channel track (bar 1.28-2.00 um, `Reach::NextTrack` in `src/cells/gate_builder.h`); both cells pass all 224 classes in both layer sets, and so does every other cell. `case/c-r2-pin-access-phase` (`flow/pin_access_case.py`, `tests/fixtures/c-r2-pin-access-phase`): each line of issue 41's table placed alone at its coordinates, with `place_pins` as the case says, in both layer sets: 12 lines, 0 fail (on the landed LEF: the 9 lines the issue measured fail, the 3 controls pass). Planted: `fault/router-pin-access/yb_nand2_1` (A boxed in by Metal2 0.1 um away: no access point at any class), `fault/router-pin-access/landed-yb_nand3_1` (the landed yb_nand3_1 macro put back: the sweep fails it) and `fault/case/c-r2-pin-access-phase/landed` (both landed macros put back: the case must fail on exactly the lines the issue measured); `unit/flow/pin_access`: the 7 x 8 classes from the platform's tracks, the grid's coverage, the log reader, the key, and a record row that matches (stands in for the run), is stale (fails), or is forged (a live run disagrees and fails).
 - `block/cells/case-c-r1-block-cells`: the same presence check on the routed block with the list of issue 27's case (`tests/fixtures/c-r1-block-cells`); `fault/block/cells/def-drop/yb_buf_4`, `fault/block/cells/gds-drop/yb_decap_8`: a copy of the block's DEF or GDS without that cell's instances (`flow/block/cells_plant.py`) must fail it, naming the cell; these run after `block/routed` (run_checks.py's late phase). `unit/flow/block_cells`: the check at its limit (one instance of each cell passes) and past it (none, in the DEF, the GDS or both, fails naming that cell alone).
 - `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
 - `sensor/*`: schematic-level proof of the bulk sensors (`tests/sensor`, design point and pulse
@@ -282,6 +283,7 @@ DRC, `char/sensor/limits.py` for the sensors, `flow/block/timing_spec.yaml` for 
 | independent Liberty check: max_capacitance (yb_nor3_1, slow) | at most the load simulated at the largest input transition, whose output transition is within max_transition | that load | 0.1 % above it | `gate/indep/max_capacitance/yb_nor3_1/*` |
 | issue 40's case (`char/indep/worst_vector_case.py`): our simulation of the row's state | within 2 % of the reviewers' value | 99 % of that, up and down, on every row | 101 %, up and down (only agree fails) | `gate/indep/worst-vector/limits` |
 | issue 40's case: the Liberty's arc without `when` at the row's point | at least the row's delay less 5 % | 99 % of the 5 % under it | 101 % under it (only holds fails) | `gate/indep/worst-vector/limits` |
+| pin-access sweep coverage (`flow/pin_access_phases.py require_every_class`) | every (cell, orientation, phase class) once: 224 per cell | the full grid of yb_inv_1 and yb_dfrrq_1 (448 places) | one class dropped; one class held twice (another dropped) | `unit/flow/pin_access` |
 | slot fit, width / depth | 80 / 180 um | exactly 80.000 / 180.000 | 80.005 / 180.005 | `gate/slot/yb_chains_iso/*` |
 | LEF pin on its shape | 0 offset | unmoved | 5 nm in +x, -x, +y, -y | `gate/lef-pin/yb_inv_1/A/*` |
 | functional check, combinational (`char/func_check.py`): output levels | 1 above 0.8 x VDD, 0 below 0.2 x VDD, undecided between | an inverter (B source) whose high level is 0.801 x VDD, or whose low level is 0.199 x VDD; the issue's case at 0.81 / 0.19; at tt and ss | 0.799 / 0.201 (the issue's 0.79 / 0.21): fails on the undecided level alone | `gate/func-levels/combinational/*`, `gate/func-levels/case-c-r1-func-levels/*` |
@@ -491,7 +493,8 @@ block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_
 | `make sensor-case-table` (11 rows, 8 jobs) | 53 s wall, 5.1 CPU-min |
 | `make sensor-layout-heavy` (3 jobs) | 3.1 min wall, 7.9 CPU-min |
 | routed block `block/routed` (ORFS 2 threads, DRC, LVS, planted fault, STA, cell presence; yb_block as of issue 28: 237 logic cells, every row cell at least once) | 341 s in the pinned CI run of issue 28; 5.5 min in the pinned CI run of issue 27 (ORFS 4.4 min, DRC 0.8 min, LVS and its planted fault 0.3 min); 3.6 min with NUM_CORES=2 on the otherwise idle 8-core machine; earlier (246 logic cells, no yb_buf_4 or decap): 8.7 min on 2 pinned cores; 8.2 min with 3 threads (ORFS 3.5 min, DRC 2.6 min incl. one KLayout crash rerun) |
-| `views/router_pin_access` (OpenROAD pin_access on 23 cells x 2 orientations) | 31-43 s |
+| `views/router_pin_access` (issue 41: the record's 46 keys, and yb_nand3_1's 224 classes live in both layer sets, 2 jobs) / `fault/router-pin-access/*` (one cell, one layer set) / the case and its planted run (12 lines x 2 layer sets, 2 jobs) / `unit/flow/pin_access` | 28 s / 30-53 s / 5 s each / 8 s (4 jobs beside other work); before, one R0 and one MX place per cell: 31-43 s |
+| `make pin-access` (23 cells x 224 classes x 2 layer sets, 6 jobs, one thread each) | 26.4 min wall, 118 CPU-min: measured on the landed library: yb_dfrrq_1 25 min and yb_dffq_1 16 min of CPU per layer set, yb_mux2_1 4.5 min, yb_inv_1 2 s; yb_nand3_1 after the mend about 25 s |
 | kit comparison run (`make block BLOCK_KIT=1`, beside our checks) | about 2 min more |
 | whole check suite (316 checks, JOBS=5, load 7) | 15 min wall, 72 CPU-min |
 | whole check suite (317 checks, JOBS=6, beside `sensor-layout-heavy` on 2 jobs) | 10.4 min wall, 56 CPU-min |

@@ -1,4 +1,5 @@
 // Row cells: frame, pins and sizes; the LEF writer's pins follow the layout's pin shapes.
+#include <algorithm>
 #include <sstream>
 #include <string>
 
@@ -75,6 +76,34 @@ int main() {
     for (size_t p = tl.find("RECT", hi); p != std::string::npos && p < end_hi; p = tl.find("RECT", p + 1))
       ++rects;
     CHECK(rects > 1);
+  }
+  // yb_nand3_1 and yb_nor3_1: pin B, between A and C, reaches the next channel track, so the
+  // router's Via1s on the three bars find different heights at every place (issue 41).
+  for (const char* name : {"yb_nand3_1", "yb_nor3_1"}) {
+    const auto* cell = lib.find(name);
+    CHECK(cell != nullptr);
+    std::vector<cells::CellEntry> one;
+    for (const auto& e : cells)
+      if (e.cell == cell) one.push_back(e);
+    std::ostringstream t;
+    views::write_lef(t, one);
+    const std::string tl = t.str();
+    auto top_of = [&](const std::string& pin) {
+      const auto at = tl.find("PIN " + pin + "\n"), end = tl.find("END " + pin + "\n");
+      double top = -1;
+      for (size_t p = tl.find("RECT", at); p != std::string::npos && p < end;
+           p = tl.find("RECT", p + 1)) {
+        std::istringstream r(tl.substr(p + 4));
+        double x0, y0, x1, y1;
+        r >> x0 >> y0 >> x1 >> y1;
+        top = std::max(top, y1);
+      }
+      return top;
+    };
+    const double a = top_of("A"), b = top_of("B"), c = top_of("C");
+    CHECK(a > 0 && a == c);
+    // B ends at the next track plus half a bar width (2.00 um), A and C at 1.88 um
+    CHECK(b > a + 0.1);
   }
   return yabis_test::report("test_row_cells");
 }

@@ -366,6 +366,17 @@ Liberty limits and leakage (issue 28):
 
 
 ## Stage times
+Issue 41 (2026-12-18, tree 2db56f9; later commits change README and GAPS.md only): a clean
+clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
+.ci/run`, the other six cores idle: 641 passed, 0 failed, **83.3 min wall**, over CI's 60
+minutes. `make setup`, the build and `make all` 30.9 min; the checks 52.3 min, 104.6 check-min
+(block/routed 627 s, indep/liberty ff 270 s, ss 238 s, tt 151 s, sensor/flag_sets 148 s,
+drc/abutment_array 122 s). What issue 41 adds: the pin-access checks take 139 check-s in all
+(`views/router_pin_access` 35 s, its two planted faults 55 and 27 s, the case and its planted
+run 8 and 6 s, `unit/flow/pin_access` 8 s), against about 40 s for the old two-place check; the
+whole sweep (118 CPU-min) is `make pin-access`, outside CI. block/routed took 627 s against
+issue 40's 497 s on the same kind of machine; its block now has 241 logic cells (was 237).
+
 Issue 40 (2026-12-18, tree b86320e; later commits change README and GAPS.md only): a clean
 clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
 .ci/run`, the other six cores idle: 636 passed, 0 failed, **77.3 min wall**, over CI's 60

@@ -19,6 +19,16 @@ static bool has_label(const geom::Cell& c, geom::Layer l, const std::string& t) 
   return false;
 }
 
+// The LEF the writer gives for one cell of the library alone.
+static std::string lef_of(const std::vector<cells::CellEntry>& cells, const geom::Cell* cell) {
+  std::vector<cells::CellEntry> one;
+  for (const auto& e : cells)
+    if (e.cell == cell) one.push_back(e);
+  std::ostringstream t;
+  views::write_lef(t, one);
+  return t.str();
+}
+
 int main() {
   geom::Library lib("t");
   const auto cells = cells::build_row_cells(lib);
@@ -61,14 +71,8 @@ int main() {
   // Own-net metal is pin, not obstruction: yb_tiehi's HI pin holds its column and the
   // contact patches on it (as OBS they hid the pin from the router).
   {
-    const auto* tie = lib.find("yb_tiehi");
-    CHECK(tie != nullptr);
-    std::vector<cells::CellEntry> one;
-    for (const auto& e : cells)
-      if (e.cell == tie) one.push_back(e);
-    std::ostringstream t;
-    views::write_lef(t, one);
-    const std::string tl = t.str();
+    CHECK(lib.find("yb_tiehi") != nullptr);
+    const std::string tl = lef_of(cells, lib.find("yb_tiehi"));
     const auto hi = tl.find("PIN HI"), end_hi = tl.find("END HI");
     CHECK(hi != std::string::npos && end_hi != std::string::npos);
     // the HI column plus its contact patches: more than one RECT
@@ -80,14 +84,8 @@ int main() {
   // yb_nand3_1 and yb_nor3_1: pin B, between A and C, reaches the next channel track, so the
   // router's Via1s on the three bars find different heights at every place (issue 41).
   for (const char* name : {"yb_nand3_1", "yb_nor3_1"}) {
-    const auto* cell = lib.find(name);
-    CHECK(cell != nullptr);
-    std::vector<cells::CellEntry> one;
-    for (const auto& e : cells)
-      if (e.cell == cell) one.push_back(e);
-    std::ostringstream t;
-    views::write_lef(t, one);
-    const std::string tl = t.str();
+    CHECK(lib.find(name) != nullptr);
+    const std::string tl = lef_of(cells, lib.find(name));
     auto top_of = [&](const std::string& pin) {
       const auto at = tl.find("PIN " + pin + "\n"), end = tl.find("END " + pin + "\n");
       double top = -1;

@@ -136,9 +136,11 @@ def main():
                 disagree.append(s)
         else:
             verdict[s] = [f for f in recorded[s]["failing"].split(";") if f]
-    print("router_pin_access: %d cells x %d places (7 x-phases x 8 y-phases x R0/MX/MY/R180 "
-          "here) x %d layer sets; %d runs now, %d rows from the record"
-          % (len(cells), len(sweeps[0].places), len(sweeps) // len(cells), len(todo),
+    nx, ny = phases.periods(tracks, phases.read_site(lef_text))
+    print("router_pin_access: %d cells x %d places (%d x-phases x %d y-phases x %s) x %d layer "
+          "sets; %d runs now, %d rows from the record"
+          % (len(cells), len(sweeps[0].places), nx, ny, "/".join(phases.ORIENTS),
+             len(sweeps) // len(cells), len(todo),
              len(sweeps) - len(todo)))
     for s in sweeps:
         bad = verdict[s]

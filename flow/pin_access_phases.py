@@ -19,7 +19,6 @@ from pin_access_run import Placement
 # are far coarser and never touch a cell's pins.
 ACCESS_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4")
 ORIENTS = ("R0", "MX", "MY", "R180")
-GRID_UM = Fraction(1, 100)  # placements are snapped to 0.01 um
 # Empty sites beside an instance and empty rows between instance rows: each instance alone.
 GAP_SITES = 4
 GAP_ROWS = 2

@@ -77,11 +77,12 @@ def verilog(placements, macros, ports):
     return "module pa_top();\n  wire %s;\n%s\nendmodule\n" % (", ".join(nets), "\n".join(body))
 
 
-def tcl(tech, lef, tracks, vfile, die, core, placements, layers=None, ports=False, threads=1):
+def tcl(tech, lef, tracks, vfile, die, core, placements, layers=None, ports=False):
     """The OpenROAD script: read, floorplan (die and core as (x0, y0, x1, y1) um), tracks,
     place each instance, place the ports if any, pin_access (between `layers` when given)."""
-    lines = ["set_thread_count %d" % threads, "read_lef %s" % tech, "read_lef %s" % lef, "read_verilog %s" % vfile,
-             "link_design pa_top",
+    # One thread per run: callers run several OpenROADs at once, each deterministic.
+    lines = ["set_thread_count 1", "read_lef %s" % tech, "read_lef %s" % lef,
+             "read_verilog %s" % vfile, "link_design pa_top",
              "initialize_floorplan -die_area {%.2f %.2f %.2f %.2f} "
              "-core_area {%.2f %.2f %.2f %.2f} -site CoreSite" % (tuple(die) + tuple(core)),
              "source %s" % tracks]
@@ -119,18 +120,17 @@ def completed(log):
     return any(code in log for code in ("DRT-0166", "DRT-0073", "DRT-0085"))
 
 
-def run(work, tech, lef, tracks, die, core, placements, macros, layers=None, tag="pa",
-        ports=False, threads=1):
+def run(work, tech, lef, tracks, die, core, placements, macros, layers=None, ports=False):
     """Write the netlist and script under `work`, run OpenROAD once; return its log."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    vfile = work / (tag + "_top.v")
+    vfile = work / "pa_top.v"
     vfile.write_text(verilog(placements, macros, ports))
-    script = work / (tag + ".tcl")
+    script = work / "pa.tcl"
     script.write_text(tcl(Path(tech).resolve(), Path(lef).resolve(), Path(tracks).resolve(),
-                          vfile.resolve(), die, core, placements, layers, ports, threads))
+                          vfile.resolve(), die, core, placements, layers, ports))
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
                        capture_output=True, text=True)
     log = p.stdout + p.stderr
-    (work / (tag + ".log")).write_text(log)
+    (work / "pa.log").write_text(log)
     return log

@@ -41,9 +41,8 @@ LAYER_SETS = {"default": None, "Metal2-Metal5": par.BLOCK_LAYERS}
 class Sweep:
     """One cell under one layer set: its placements, floorplan, script and key."""
 
-    def __init__(self, cell, layers, macros, lef_text, tracks, texts, version):
+    def __init__(self, cell, layers, macros, lef_text, site, tracks, texts, version):
         self.cell, self.layers = cell, layers
-        site = phases.read_site(lef_text)
         origin = (site[0] * CORE_SITES, site[1] * CORE_ROWS)
         self.macros = {cell: macros[cell]}
         self.places, top = phases.grid(self.macros, tracks, site, origin)
@@ -108,8 +107,9 @@ def main():
     cells = sorted(a.cells or macros)
     texts = {"tech": Path(a.tech).read_text(), "tracks": Path(a.tracks).read_text()}
     tracks = phases.read_tracks(texts["tracks"])
+    site = phases.read_site(lef_text)
     version = record.tool_version()
-    sweeps = [Sweep(c, layers, macros, lef_text, tracks, texts, version)
+    sweeps = [Sweep(c, layers, macros, lef_text, site, tracks, texts, version)
               for c in cells for layers in LAYER_SETS if not a.layers or layers in a.layers]
     rec = record.read(a.record) if a.record else {}
     recorded, todo = {}, []
@@ -136,7 +136,7 @@ def main():
                 disagree.append(s)
         else:
             verdict[s] = [f for f in recorded[s]["failing"].split(";") if f]
-    nx, ny = phases.periods(tracks, phases.read_site(lef_text))
+    nx, ny = phases.periods(tracks, site)
     print("router_pin_access: %d cells x %d places (%d x-phases x %d y-phases x %s) x %d layer "
           "sets; %d runs now, %d rows from the record"
           % (len(cells), len(sweeps[0].places), nx, ny, "/".join(phases.ORIENTS),

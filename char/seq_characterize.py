@@ -86,12 +86,13 @@ class Deck:
         self.saves += ['v(q%d)' % k, 'i(vdd%d)' % k]
         return k
 
-    def run(self, tstop, tmax_ns=0.02, gear=False, edges=False):
-        """edges: the deck's figures are output edges (delay, transition, energy), taken with
-        C.TRANSIENT_ACCURACY; constraint and leakage decks judge levels and keep the default."""
-        lines = self.lines + ([C.TRANSIENT_ACCURACY] if edges else []) + (
+    def run(self, tstop, tmax_ns=0.02, gear=False, accurate=False):
+        """accurate: C.TRANSIENT_ACCURACY, for output edges (delay, transition, energy) and
+        constraint boundaries (with the default, yb_dffq_1's hold at tt (1.263, 0.0186) sat
+        13 ps early, issue 42); the data-charge and leakage decks keep the default."""
+        lines = self.lines + ([C.TRANSIENT_ACCURACY] if accurate else []) + (
             ['.options method=gear'] if gear else [])
-        if edges:
+        if accurate:
             tmax_ns = C.STEP_BOUND_NS
         lines += ['.control', 'set filetype=binary', 'save ' + ' '.join(self.saves),
                   'tran 10p %.6gn 0 %.6gn' % (tstop, tmax_ns), 'write %s.raw' % self.name,
@@ -149,7 +150,7 @@ def clk_q_job(ctx, i, slew):
         deck = Deck(ctx, 'clkq_%d' % i)
         for cl in ctx['idx2']:
             deck.add(dict(CLK=clk, D=d, **extra_static(spec, 1)), cl)
-        raw = deck.run(r3 + half, edges=True)
+        raw = deck.run(r3 + half, accurate=True)
         rows, ok, cin = [], True, []
         for k, cl in enumerate(ctx['idx2']):
             row = {}
@@ -186,7 +187,7 @@ def clear_job(ctx, i, slew):
         for cl in ctx['idx2']:
             deck.add({'CLK': (0, [(r1, True, tfast), (f1, False, tfast)]), 'D': (1, []),
                       rst: (1, [(tf, False, slew), (trr, True, slew)])}, cl)
-        raw = deck.run(trr + half, edges=True)
+        raw = deck.run(trr + half, accurate=True)
         rows, ok, cin = [], True, []
         for k, cl in enumerate(ctx['idx2']):
             r = measure_output(ctx, raw, k, tf, tf - tr / 2, trr - tr / 2, False, cl, rst.lower())
@@ -326,7 +327,7 @@ def search_job(ctx, kind, sense, i, j, seed=None):
             w = constraint_waves(spec, kind, sense, tau, sd, sc, hdr, s)
             deck.add(w[0], CONSTRAINT_LOAD)
             refs.append(w[1:])
-        raw = deck.run(refs[0][1] + 0.5)
+        raw = deck.run(refs[0][1] + 0.5, accurate=True)
         if with_ref:
             ok0, ref_delay = judge(ctx, raw, 0, *refs.pop(0), None)
             if not ok0:

@@ -8,7 +8,8 @@ indep/fault/*: a damaged copy (a factor of 2, a swapped rise/fall, a flipped sen
 max, an arc without `when` at its fastest side state, a wrong function) must fail, naming the
 entry; gate/indep/*: one entry at each tolerance's limit passes and just past it fails, on that
 entry alone. indep/case/c-r2-worst-vector: issue 40's rows, each state of an arc without
-`when` under the committed Liberty's value (worst_vector_case.py).
+`when` under the committed Liberty's value (worst_vector_case.py). indep/case/c-r2-one-entry:
+issue 42's single entries halved, each caught on that entry (one_entry_case.py).
 """
 import csv
 import re
@@ -21,6 +22,7 @@ LIBS = {"tt": "lib/yabis_typ_1p20V_25C.lib", "ss": "lib/yabis_slow_1p08V_125C.li
         "ff": "lib/yabis_fast_1p32V_m40C.lib"}
 CASE = "tests/fixtures/c-r1-liberty-independent/entries.csv"
 WORST_CASE = "tests/fixtures/c-r2-worst-vector/vectors.csv"
+ONE_ENTRY_CASE = "tests/fixtures/c-r2-one-entry/damages.csv"
 LANDED_SHORT = 0.05  # a landed value this far under its slowest state fails the case
 LATE = ("indep/case/", "indep/fault/", "gate/indep/")
 
@@ -106,7 +108,7 @@ def judge(lib, corner, cells=""):
 def checks(expect_exit):
     c = [("unit/indep/%s" % t, "%s tests/char/indep/test_%s.py" % (PY, t))
          for t in ("liberty_reader", "boolexpr", "plant", "judge", "bench_parts", "independence",
-                   "kit_like_for_like", "worst_vector_case")]
+                   "kit_like_for_like", "worst_vector_case", "one_entry_case")]
     for corner, lib in sorted(LIBS.items()):
         c.append(("indep/liberty/%s" % corner,
                   "%s %ssimulate.py --lib %s --corner %s --pex-dir %s/pex --out %s --jobs 1 "
@@ -123,6 +125,7 @@ def checks(expect_exit):
                   expect_exit(1, "FAIL yb_mux2_1 S->X A0&!A1 fall_transition", "%s %scase_rows.py "
                               "--case %s --sim-dir %s/indep --lib-dir %s" % (PY, I, CASE, B, landed)))))
     c += worst_vector_checks(expect_exit)
+    c += one_entry_checks(expect_exit)
     for name, corner, args, text in FAULTS:
         out = "%s/indep/planted/%s.lib" % (B, name.replace("/", "_"))
         cells = "" if "--cells-from" in args else shlex.split(args)[2].replace("*", "")
@@ -158,6 +161,26 @@ def worst_vector_checks(expect_exit):
               "%s/ && %s && %s" % (landed, landed, landed, " && ".join(plants),
                                    expect_exit(1, "FAIL yb_aoi21_1@ss B1->Y", run + " --lib-dir " + landed))))
     return c
+
+
+def one_entry_checks(expect_exit):
+    """Issue 42's case: one entry damaged in a copy of each committed file must be caught on
+    that entry. Planted: the simulation thinned to the four points the landed tree sampled;
+    the case must then miss, and the judge fail every entry the thinned simulation lacks."""
+    run = "%s %sone_entry_case.py --case %s --lib-dir lib --work %s/indep/one_entry/" % (
+        PY, I, ONE_ENTRY_CASE, B)
+    thin = "%s/indep/planted/landed-points" % B
+    thinned = " && ".join("%s %sthin_sim.py --sim %s --out %s/%s.json" % (PY, I, sim(c), thin, c)
+                          for c in sorted(LIBS))
+    return [
+        ("indep/case/c-r2-one-entry", run + "case --sim-dir %s/indep" % B),
+        ("indep/fault/case/c-r2-one-entry/landed-points", "rm -rf %s && %s && %s" % (
+            thin, thinned, expect_exit(1, "MISSED tt damage 1 (cell_rise yb_nand2_1 A->Y",
+                                       run + "planted --sim-dir " + thin))),
+        ("indep/fault/landed-points/judge-tt", "%s %sthin_sim.py --sim %s --out %s-tt.json && %s" % (
+            PY, I, sim("tt"), thin, expect_exit(
+                1, "FAIL cell_rise yb_inv_1 A->Y (0.0186 ns, 0.0234 pF): entry (0,1) not simulated",
+                "%s %sjudge.py --lib %s --sim %s-tt.json --corner tt" % (PY, I, LIBS["tt"], thin))))]
 
 
 def landed_rows():

@@ -5,12 +5,12 @@ clear the clear pin and its active level. Jobs (each one ngspice deck):
 - sequence: clear, captures of 1 and 0, data moved while the clock is high, a falling clock
   edge, a clear with the clock low and one held through a clock edge; the stimulus and Q's
   level before every event are stored, for judge.py to replay the Liberty's ff group on them;
-- clk->Q at plan.POINTS and max_capacitance (delay,
+- clk->Q at every point of its table and max_capacitance (delay,
   transition, energy from the clock ramp's start to the next falling ramp's start; the
   clock's charge over its rising and falling ramps);
-- clear: Q = 1, the clear pin asserted with the clock low (plan.POINTS);
+- clear: Q = 1, the clear pin asserted with the clock low (every point of its table);
 - the data pin's charge over its ramps with the clock low and high;
-- each constraint at the diagonal points of its table: copies with the data (or clear) pin
+- each constraint at every point of its table: copies with the data (or clear) pin
   moving BRACKET_NS later and earlier than the committed value, and a reference far on the
   passing side. A copy passes when Q makes the expected transition, ends within GLITCH of
   its rail, crosses the output threshold once, and its clk->Q stays within PUSHOUT of the
@@ -384,11 +384,12 @@ def plan_cell(cell, corner, thr, work):
     for con in cell['constraints']:
         for kind in sorted(con['tables']):
             sense = kind.split('_')[0]
-            n = len(con['tables'][kind][0])
-            for i in range(n):
-                jobs.append((('constraint',), lambda con=con, sense=sense, i=i: constraint_job(
-                    cell, con, sense, i, i, corner, thr,
-                    os.path.join(work, 'con_%s_%s_%d' % (con['type'], sense, i)))))
+            idx1, idx2, _ = con['tables'][kind]
+            for i in range(len(idx1)):
+                for j in range(len(idx2)):
+                    jobs.append((('constraint',), lambda con=con, sense=sense, i=i, j=j: constraint_job(
+                        cell, con, sense, i, j, corner, thr,
+                        os.path.join(work, 'con_%s_%s_%d_%d' % (con['type'], sense, i, j)))))
     return result, jobs
 
 

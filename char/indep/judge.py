@@ -6,13 +6,14 @@
 Entries compared (tolerances.py): the header's voltage and temperature; each output's
 function (every input vector's operating point; a flip-flop's ff group replayed on the
 simulated sequence); each arc's timing_sense; cell_rise, cell_fall, rise_transition,
-fall_transition, rise_power, fall_power at the simulated points, each against the largest over
-the side states that sensitise the arc (worst_state.py, issue 40); capacitance,
+fall_transition, rise_power, fall_power at every point of the table (an entry no simulated
+point compared fails, issue 42), each against the largest over the side states that sensitise
+the arc (worst_state.py, issue 40); capacitance,
 rise/fall_capacitance and their ranges; leakage_power per state and cell_leakage_power;
 max_capacitance (the simulated transition at max_capacitance and the largest input transition
-within max_transition); setup, hold, recovery and removal (the simulation brackets the
-committed value within flop_bench.BRACKET_NS). An entry type the Liberty holds that nothing
-compared fails too. One line per failure, a count per entry type; exit 1 on any failure.
+within max_transition); setup, hold, recovery and removal at every point of their tables (the
+simulation brackets the committed value within flop_bench.BRACKET_NS). An entry type the
+Liberty holds that nothing compared fails too. One line per failure, a count per entry type; exit 1 on any failure.
 """
 import argparse
 import json
@@ -73,8 +74,13 @@ def check_arcs(v, view, sim, max_transition):
                      'positive_unate' if same == {True} else 'negative_unate')
             v.check('timing_sense', sense == arc['sense'], where,
                     'liberty %s, simulated %s' % (arc['sense'], sense))
+        seen = {kind: set() for kind in arc['tables']}
         for p in worst_state.points(sarc):
             if p['j'] == 'max_capacitance':
+                continue
+            if p['states'] < len(sarc.get('sides', [])):
+                v.check('arcs', False, '%s (%g ns, %g pF)' % (where, p['slew'], p['load']),
+                        'simulated in %d of %d side states' % (p['states'], len(sarc['sides'])))
                 continue
             for kind, table in arc['tables'].items():
                 idx1, idx2, values = table
@@ -85,6 +91,8 @@ def check_arcs(v, view, sim, max_transition):
                 out = 'rise' if 'rise' in kind else 'fall'
                 figure = 'energy' if kind.endswith('_power') else (
                     'delay' if kind.startswith('cell_') else 'transition')
+                if edge_of(p, out):
+                    seen[kind].add((p['i'], p['j']))
                 for e in edge_of(p, out):
                     lib = values[p['i']][p['j']]
                     if figure == 'energy':
@@ -92,7 +100,19 @@ def check_arcs(v, view, sim, max_transition):
                     else:
                         ok = T.within(lib, e[figure], T.TIMING)
                     v.check(kind, ok, at, T.describe(lib, e[figure]))
+        for kind, (idx1, idx2, _) in sorted(arc['tables'].items()):
+            unseen(v, kind, where, idx1, idx2, seen[kind])
     check_max_capacitance(v, view, sim, max_transition)
+
+
+def unseen(v, kind, where, idx1, idx2, seen):
+    """Every entry of a table that no simulated point compared fails (issue 42: an entry off the
+    sampled points was never looked at)."""
+    for i, slew in enumerate(idx1):
+        for j, load in enumerate(idx2):
+            if (i, j) not in seen:
+                v.check(kind, False, '%s (%g ns, %g pF)' % (where, slew, load),
+                        'entry (%d,%d) not simulated' % (i, j))
 
 
 def check_max_capacitance(v, view, sim, max_transition):
@@ -223,6 +243,7 @@ def check_flop(v, view, sim):
                 'the ff group gives Q=%d, simulated %d' % (want, sample['Q']))
     lib = {(c['type'], c['pin'], kind.split('_')[0]): c['tables'][kind]
            for c in view['constraints'] for kind in c['tables']}
+    seen = {key: set() for key in lib}
     for rec in sim['constraints']:
         where = '%s %s %s %s (%d,%d)' % (view['name'], rec['pin'], rec['type'], rec['sense'],
                                          rec['i'], rec['j'])
@@ -230,6 +251,7 @@ def check_flop(v, view, sim):
         if table is None:
             v.check(rec['type'], False, where, 'not in the Liberty')
             continue
+        seen[(rec['type'], rec['pin'], rec['sense'])].add((rec['i'], rec['j']))
         value = table[2][rec['i']][rec['j']]
         bracket = rec['passes'] == [False, True]
         close = abs(value - rec['value']) <= flop_bench.BRACKET_NS * (1 + 1e-6)
@@ -237,28 +259,22 @@ def check_flop(v, view, sim):
                 'liberty %.4g ns; simulated: %s at %.4g ns, %s at %.4g ns' % (
                     value, 'passes' if rec['passes'][0] else 'fails', rec['offsets'][0],
                     'passes' if rec['passes'][1] else 'fails', rec['offsets'][1]))
+    for (ctype, pin, sense), (idx1, idx2, _) in sorted(lib.items()):
+        unseen(v, ctype, '%s %s %s %s' % (view['name'], pin, ctype, sense), idx1, idx2,
+               seen[(ctype, pin, sense)])
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument('--lib', required=True)
-    ap.add_argument('--sim', required=True)
-    ap.add_argument('--corner', required=True, choices=sorted(nd.CORNERS))
-    ap.add_argument('--cells', default='')
-    a = ap.parse_args(argv)
-    entry.check(files=[('Liberty', a.lib), ('simulation', a.sim)])
-    lib = liberty_reader.read(a.lib)
-    with open(a.sim) as f:
-        sim = json.load(f)
-    if sim['corner'] != a.corner:
-        raise ValueError('%s was simulated at %s, not %s' % (a.sim, sim['corner'], a.corner))
+def judge_library(lib, sim, corner, wanted=()):
+    """Verdicts of a parsed Liberty file against simulate.py's JSON (a dict) at corner; wanted:
+    the cells to judge (all if empty)."""
+    if sim['corner'] != corner:
+        raise ValueError('the simulation is of %s, not %s' % (sim['corner'], corner))
     v = Verdicts()
-    _, vdd, temp = nd.CORNERS[a.corner]
+    _, vdd, temp = nd.CORNERS[corner]
     v.check('header', lib.number('nom_voltage') == vdd and lib.number('nom_temperature') == temp,
             lib.name, 'nom_voltage %s V, nom_temperature %s C; corner %s is %g V, %g C' % (
-                lib.attrs['nom_voltage'], lib.attrs['nom_temperature'], a.corner, vdd, temp))
+                lib.attrs['nom_voltage'], lib.attrs['nom_temperature'], corner, vdd, temp))
     max_transition = lib.number('default_max_transition')
-    wanted = [c for c in a.cells.split(',') if c]
     for cell in lib.all('cell'):
         view = cell_view.view(cell)
         if wanted and view['name'] not in wanted:
@@ -276,6 +292,22 @@ def main(argv=None):
         done = {k for k in v.count if v.count[k] > before[k]}
         for kind in sorted(present_types(view) - done):
             v.check(kind, False, view['name'], 'the Liberty holds it, nothing compared it')
+    return v
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument('--lib', required=True)
+    ap.add_argument('--sim', required=True)
+    ap.add_argument('--corner', required=True, choices=sorted(nd.CORNERS))
+    ap.add_argument('--cells', default='')
+    a = ap.parse_args(argv)
+    entry.check(files=[('Liberty', a.lib), ('simulation', a.sim)])
+    with open(a.sim) as f:
+        sim = json.load(f)
+    if sim['corner'] != a.corner:
+        raise ValueError('%s was simulated at %s, not %s' % (a.sim, sim['corner'], a.corner))
+    v = judge_library(liberty_reader.read(a.lib), sim, a.corner, [c for c in a.cells.split(',') if c])
     for line in v.failures:
         print(line)
     print('compared: ' + ', '.join('%s %d' % kv for kv in sorted(v.count.items())))

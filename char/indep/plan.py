@@ -1,17 +1,14 @@
 """Which points the independent check simulates, and the side states of an arc.
 
-Every arc: POINTS of its 7x7 table (the fastest input at the smallest load, the middle, the
-slowest input at the smallest and the largest load), and the output's max_capacitance at the
-slowest input (its transition must stay within max_transition). The data pin's charge of a
-flip-flop: input transitions GRID.
+Every arc: every point of its table (issue 42: a single entry off a sampled point went
+unseen), and the output's max_capacitance at the slowest input (its transition must stay
+within max_transition). The data pin's charge of a flip-flop: input transitions GRID.
 """
 import itertools
 
 import boolexpr
 
 GRID = (0, 3, 6)
-# (input transition index, load index); the slowest input also takes max_capacitance
-POINTS = ((0, 0), (3, 3), (6, 0), (6, 6))
 # an RC tail falls to arc_bench.SETTLED (0.1 %) in about five 20-80 % transitions
 TAIL_TRANSITIONS = 5
 
@@ -40,13 +37,13 @@ def sensitising_states(view, arc):
 
 
 def points_by_slew(table, max_cap):
-    """[(i, [(j, load pF), ...])] of POINTS that the table has, j = 'max_capacitance' for the
+    """[(i, [(j, load pF), ...])]: every point of the table, j = 'max_capacitance' for the
     output's limit (at the largest i)."""
     idx1, idx2, _ = table
     out = []
-    for i in sorted({i for i, _ in POINTS if i < len(idx1)}):
-        loads = [(j, idx2[j]) for ii, j in POINTS if ii == i and j < len(idx2)]
-        if i == max(ii for ii, _ in POINTS if ii < len(idx1)) and max_cap is not None:
+    for i in range(len(idx1)):
+        loads = [(j, idx2[j]) for j in range(len(idx2))]
+        if i == len(idx1) - 1 and max_cap is not None:
             loads.append(('max_capacitance', max_cap))
         out.append((i, loads))
     return out

@@ -2,6 +2,7 @@
 """Plant one damage in a copy of a Liberty file, for the independent check to catch.
 
   plant.py --lib LIB --out DAMAGED.lib scale --cell C --entry KIND --factor F [--pin P] [--related R]
+  plant.py ... scale-entry --cell C --entry TABLE --factor F --pin P --related R [--when W] --i I --j J
   plant.py ... swap --cell C --related R --pin P --kinds cell_rise,cell_fall
   plant.py ... flip-sense --cell C --related R --pin P
   plant.py ... range-min-for-max --cell C --pin P [--entry rise_capacitance_range]
@@ -112,11 +113,16 @@ def entry_spans(text, a):
     return [attr_span(text, h0, h1, a.entry)]
 
 
-def set_table_entry(seg, i, j, value):
+def map_table_entry(seg, i, j, fn):
+    """The table's entry (i, j) replaced by fn(its value), every other character kept."""
     row = list(re.finditer(r'"([^"]*)"', seg))[i]
     cols = row.group(1).split(',')
-    cols[j] = (' ' if j else '') + '%g' % value
+    cols[j] = (' ' if j else '') + '%g' % fn(float(cols[j]))
     return seg[:row.start(1)] + ','.join(cols) + seg[row.end(1):]
+
+
+def set_table_entry(seg, i, j, value):
+    return map_table_entry(seg, i, j, lambda _: value)
 
 
 def replace(text, spans, fn):
@@ -128,6 +134,11 @@ def replace(text, spans, fn):
 def damage(text, a):
     if a.how == 'scale':
         return replace(text, entry_spans(text, a), lambda seg: map_numbers(seg, lambda x: x * a.factor))
+    if a.how == 'scale-entry':  # one entry of a table (issue 42)
+        if a.entry not in TABLES:
+            raise ValueError('scale-entry needs a table, not %s' % a.entry)
+        return replace(text, entry_spans(text, a),
+                       lambda seg: map_table_entry(seg, a.i, a.j, lambda x: x * a.factor))
     if a.how == 'set':
         if a.entry in TABLES:
             return replace(text, entry_spans(text, a), lambda seg: set_table_entry(seg, a.i, a.j, a.value))
@@ -197,7 +208,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument('--lib', required=True)
     ap.add_argument('--out', required=True)
-    ap.add_argument('how', choices=['scale', 'set', 'swap', 'flip-sense', 'range-min-for-max',
+    ap.add_argument('how', choices=['scale', 'scale-entry', 'set', 'swap', 'flip-sense', 'range-min-for-max',
                                     'function', 'corner', 'fastest-state'])
     ap.add_argument('--cell')
     ap.add_argument('--entry', default='')

@@ -7,8 +7,8 @@
 For every cell of the library (or of --cells) on its extracted netlist
 PEX_DIR/<cell>/ctx_<cell>.pex.spice (subckt ctx_<cell>, the cell between two taps):
 - combinational cells: every input vector's operating point (leakage, output levels) and
-  every arc at plan.POINTS plus max_capacitance (arc_bench), in every side state that
-  sensitises it (plan.sensitising_states; judge.py holds the table to the slowest);
+  every arc at every point of its table plus max_capacitance (arc_bench), in every side state
+  that sensitises it (plan.sensitising_states; judge.py holds the table to the slowest);
 - flip-flops (a cell with an ff group): flop_bench (function, clk->Q, clear, constraint
   brackets around the committed values, leakage states);
 - cells without inputs: one operating point.
@@ -40,8 +40,8 @@ def cell_netlist(view, pex_dir):
 
 
 def arc_jobs(cell, a, arc, corner, thr, work):
-    """One job per side state and input transition of plan.POINTS: (key, callable); each
-    simulated point names its side state."""
+    """One job per side state and input transition (a deck with every load): (key, callable);
+    each simulated point names its side state."""
     sides = plan.sensitising_states(cell, arc)
     idx1 = arc['tables']['cell_rise'][0]
     jobs = []

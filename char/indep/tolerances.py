@@ -9,7 +9,8 @@ TIMING = 0.05
 POWER = 0.10
 POWER_FLOOR_PJ = 0.0005
 # pin capacitance: the Liberty's mean over the 7x7 grid against the mean of the simulated
-# points (plan.POINTS); each simulated value inside the Liberty's range widened by RANGE
+# points (every point of the table); each simulated value inside the Liberty's range widened
+# by RANGE
 CAPACITANCE = 0.15
 RANGE = 0.10
 # leakage per state and per cell, relative, with a floor for cells without devices

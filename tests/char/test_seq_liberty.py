@@ -10,7 +10,8 @@ import _util as U
 import common as C
 
 w = U.work('seq_liberty')
-shutil.rmtree(os.path.join(w, 'json'), ignore_errors=True)
+for old in ('json', 'work'):
+    shutil.rmtree(os.path.join(w, old), ignore_errors=True)
 cell = 'yb_dfrrq_1'
 
 
@@ -44,6 +45,13 @@ rr, rm = cons['recovery_rising']['rise_constraint'][0][0], cons['removal_rising'
 U.check(rr + rm > 0, 'RESET_B: recovery %.4f + removal %.4f ns is a positive window' % (rr, rm))
 U.check(all(d['pins'][p]['rise_capacitance'] > 0 for p in d['inputs']), 'pin capacitances')
 U.check(len(d['leakage']) == 12 and d['cell_leakage_power'] > 0, '12 leakage states')
+# issue 42: a constraint boundary taken with ngspice's default accuracy sat up to 13 ps off
+# the tight-accuracy one, so every constraint deck carries the clk->Q decks' accuracy
+deck_dir = os.path.join(w, 'work', 'tt', cell)
+decks = [os.path.join(deck_dir, n) for n in os.listdir(deck_dir) if n.endswith('.sp')]
+con_decks = [p for p in decks if os.path.basename(p).startswith('c_')]
+U.check(con_decks and all(C.TRANSIENT_ACCURACY in open(p).read() for p in con_decks),
+        '%d constraint decks, each with %s' % (len(con_decks), C.TRANSIENT_ACCURACY))
 
 # Re-simulation off the table grid: the bilinear table value stays within 10 %.
 import numpy as np  # noqa: E402

@@ -10,6 +10,7 @@ Wrong kits are named `nokit` only.
 """
 
 PLACEMENTS = "tests/fixtures/c-r2-pin-access-phase/placements.csv"
+ONE_ENTRY = "tests/fixtures/c-r2-one-entry/damages.csv"
 NOKIT_PDK = {"PDK": "nokit"}
 NOKIT_ROOT = {"PDK_ROOT": "{nokit}"}
 NOKIT_FLOW = {"FLOW_HOME": "{nokit}"}
@@ -301,6 +302,23 @@ ENTRIES = {
         (MISSING, cmd("char/indep/worst_vector_case.py", "--case",
                       "tests/fixtures/c-r2-worst-vector/vectors.csv", "--sim-dir", "{tmp}",
                       "--lib-dir", "lib"), {}, r"simulation \S+/tt.json not found"),
+    ],
+    "indep_one_entry_case": [
+        (MISSING, cmd("char/indep/one_entry_case.py", "--case", "{tmp}/none.csv", "--sim-dir",
+                      "{tmp}", "--lib-dir", "lib", "--work", "{new}/w"), {}, r"case \S+ not found"),
+        (FOLDER, cmd("char/indep/one_entry_case.py", "--case", ONE_ENTRY, "--sim-dir", "{new}/s",
+                     "--lib-dir", "lib", "--work", "{new}/w"), {},
+         r"simulation folder \S+: no such folder"),
+        (OTHER, cmd("char/indep/one_entry_case.py", "--case", "{net}", "--sim-dir", "{tmp}",
+                    "--lib-dir", "lib", "--work", "{new}/w"), {}, r"columns .*want cell,pin,related"),
+        (MISSING, cmd("char/indep/one_entry_case.py", "--case", ONE_ENTRY, "--sim-dir", "{tmp}",
+                      "--lib-dir", "lib", "--work", "{new}/w"), {}, r"simulation \S+/ff.json not found"),
+    ],
+    "indep_thin_sim": [
+        (MISSING, cmd("char/indep/thin_sim.py", "--sim", "{tmp}/none.json", "--out", "{new}/t.json"),
+         {}, r"simulation \S+/none.json not found"),
+        (UNWRITABLE, cmd("char/indep/thin_sim.py", "--sim", "{file}", "--out", "{file}/t.json"), {},
+         r"cannot write"),
     ],
     "indep_plant_fastest_state": [
         (MISSING, cmd("char/indep/plant.py", "--lib", LIB, "--out", "{new}/d.lib", "fastest-state",

@@ -65,11 +65,14 @@ flipped = dict(slow, edges=[dict(e, output='rise') for e in slow['edges']])
 check(raises(ValueError, worst_state.points, {'from': 'B1', 'to': 'Y', 'points': [fast, flipped]}),
       'a state that switches the output the other way is an error')
 idx = [0.1 * k for k in range(7)]
-check(plan.points_by_slew((idx, idx, None), 0.25) ==
-      [(0, [(0, 0.0)]), (3, [(3, idx[3])]), (6, [(0, 0.0), (6, idx[6]), ('max_capacitance', 0.25)])],
-      'POINTS of a 7x7 table, max_capacitance at the slowest input')
-check(plan.points_by_slew(([0.1, 0.2], [0.01, 0.3], None), None) == [(0, [(0, 0.01)])],
-      'a small table keeps the points it has; no max_capacitance, no probe')
+every = plan.points_by_slew((idx, idx, None), 0.25)
+check([i for i, _ in every] == list(range(7)) and
+      all([j for j, _ in loads] == list(range(7)) for _, loads in every[:-1]) and
+      every[-1][1] == [(j, idx[j]) for j in range(7)] + [('max_capacitance', 0.25)],
+      'every point of a 7x7 table, max_capacitance at the slowest input (issue 42)')
+check(plan.points_by_slew(([0.1, 0.2], [0.01, 0.3], None), None) ==
+      [(0, [(0, 0.01), (1, 0.3)]), (1, [(0, 0.01), (1, 0.3)])],
+      'a 2x2 table: its four points; no max_capacitance, no probe')
 
 with tempfile.TemporaryDirectory() as d:
     net = os.path.join(d, 'n.spice')

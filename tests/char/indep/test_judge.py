@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""char/indep/judge.py on tests/cases/indep/tiny.lib and a simulation made here that agrees
-with it: the Liberty passes; each damage of plant.py fails on its own entry type; an entry 1 %
-inside a tolerance passes and 1 % outside fails; an entry type nothing compared fails; a
-constraint whose simulated bracket does not hold fails."""
+"""char/indep/judge.py on tests/cases/indep/tiny.lib and a simulation that agrees with it
+(_tiny_sim.py): the Liberty passes; each damage of plant.py fails on its own entry type; an
+entry 1 % inside a tolerance passes and 1 % outside fails; an entry type nothing compared
+fails; a constraint whose simulated bracket does not hold fails; an entry no simulated point
+compared fails (issue 42)."""
 import argparse
 import copy
 
 from _verdict import TINY, check, done, raises
-import cell_view
+from _tiny_sim import INV, SIM
 import judge
 import liberty_reader as lr
 import plant
@@ -16,45 +17,8 @@ import tolerances as T
 TEXT = open(TINY).read()
 
 
-def edge(inp, out, delay, transition, energy, cin=0.002):
-    return dict(input=inp, output=out, delay=delay, transition=transition, energy=energy, cin=cin)
-
-
-INV = {'kind': 'combinational',
-       'states': [{'inputs': {'A': 0}, 'leakage_pW': 100.0, 'outputs': {'Y': 1}},
-                  {'inputs': {'A': 1}, 'leakage_pW': 200.0, 'outputs': {'Y': 0}}],
-       'arcs': [{'from': 'A', 'to': 'Y', 'when': '', 'points': [
-           {'i': 0, 'j': 0, 'slew': 0.1, 'load': 0.01,
-            'edges': [edge('rise', 'fall', 0.08, 0.04, 0.001), edge('fall', 'rise', 0.10, 0.05, 0.004)]},
-           {'i': 1, 'j': 1, 'slew': 2.5, 'load': 0.3,
-            'edges': [edge('rise', 'fall', 0.85, 1.20, 0.004), edge('fall', 'rise', 1.10, 1.60, 0.007)]},
-           {'i': 1, 'j': 'max_capacitance', 'slew': 2.5, 'load': 0.2,
-            'edges': [edge('rise', 'fall', 0.7, 0.9, 0.004), edge('fall', 'rise', 0.9, 1.2, 0.007)]}]}]}
-DFF = {'kind': 'flop', 'arcs': [], 'data_cap': None,
-       'states': [{'inputs': {'CLK': 0, 'D': 0, 'RB': 1, 'Q': 0}, 'leakage_pW': 300.0}],
-       'sequence': {'pins': {'CLK': [0, [[3.0, True, 0.1]]], 'D': [0, [[2.0, True, 0.1]]],
-                             'RB': [0, [[1.0, True, 0.1]]]},
-                    'samples': [{'t': 0.5, 'inputs': {}, 'Q': 0}, {'t': 2.8, 'inputs': {}, 'Q': 0},
-                                {'t': 3.8, 'inputs': {}, 'Q': 1}]},
-       'constraints': [{'type': 'setup_rising', 'pin': 'D', 'sense': 'rise', 'i': 0, 'j': 0,
-                        'value': 0.05, 'offsets': [0.045, 0.055], 'passes': [False, True]}]}
-SIM = {'corner': 'tt', 'cells': {'t_inv': INV, 't_dff': DFF}}
-
-
 def failures(text, sim=SIM):
-    v = judge.Verdicts()
-    lib = lr.parse(text)
-    for cell in lib.all('cell'):
-        view = cell_view.view(cell)
-        s = sim['cells'][view['name']]
-        before = dict(v.count)
-        judge.check_states(v, view, s)
-        judge.check_arcs(v, view, s, lib.number('default_max_transition'))
-        judge.check_caps(v, view, s)
-        if view['ff'] is not None:
-            judge.check_flop(v, view, s)
-        for kind in sorted(judge.present_types(view) - {k for k in v.count if v.count[k] > before.get(k, 0)}):
-            v.check(kind, False, view['name'], 'nothing compared it')
+    v = judge.judge_library(lr.parse(text), sim, 'tt')
     return v, sorted({line.split()[1] for line in v.failures})
 
 
@@ -105,7 +69,7 @@ for frac, want in ((0.99, []), (1.01, ['cell_rise'])):
 
 # a transition at max_capacitance beyond max_transition
 sim = copy.deepcopy(SIM)
-sim['cells']['t_inv']['arcs'][0]['points'][2]['edges'][1]['transition'] = 2.51
+sim['cells']['t_inv']['arcs'][0]['points'][4]['edges'][1]['transition'] = 2.51
 check(failures(TEXT, sim)[1] == ['max_capacitance'], 'a simulated transition over max_transition fails')
 # a constraint bracket that does not hold
 sim = copy.deepcopy(SIM)
@@ -115,6 +79,31 @@ check(failures(TEXT, sim)[1] == ['setup_rising'], 'a constraint that passes on b
 sim = copy.deepcopy(SIM)
 sim['cells']['t_inv']['arcs'][0]['points'] = []
 check('cell_rise' in failures(TEXT, sim)[1], 'a table that nothing compared fails')
+# issue 42: one entry off the points a sparse simulation held. Every entry is compared: a
+# single entry halved fails on its entry type alone, and an entry no point simulated fails
+for i, j in ((0, 1), (1, 0)):
+    text = damaged('set', entry='cell_rise', i=i, j=j,
+                   value=0.5 * INV['arcs'][0]['points'][1 + i]['edges'][1]['delay'], **ARC)
+    check(failures(text)[1] == ['cell_rise'], 'cell_rise (%d,%d) halved fails' % (i, j))
+sim = copy.deepcopy(SIM)
+del sim['cells']['t_inv']['arcs'][0]['points'][1]
+v, kinds = failures(TEXT, sim)
+check(kinds == ['cell_fall', 'cell_rise', 'fall_power', 'fall_transition', 'rise_power',
+                'rise_transition'] and all('(0.1 ns, 0.3 pF)' in f and 'not simulated' in f
+                                           for f in v.failures),
+      'a point missing from the simulation fails each table there (%s)' % v.failures[:1])
+sim = copy.deepcopy(SIM)
+del sim['cells']['t_dff']['constraints'][2]
+v, kinds = failures(TEXT, sim)
+check(kinds == ['setup_rising'] and 'entry (1,0) not simulated' in v.failures[0],
+      'a constraint point missing from the simulation fails (%s)' % v.failures)
+sim = copy.deepcopy(SIM)
+sim['cells']['t_inv']['arcs'][0]['sides'] = [{'X': 0}, {'X': 1}]
+for p in sim['cells']['t_inv']['arcs'][0]['points']:
+    p['side'] = {'X': 0}
+v, kinds = failures(TEXT, sim)
+check('arcs' in kinds and any('1 of 2 side states' in f for f in v.failures),
+      'a point simulated in one of two side states fails')
 # issue 40: an arc sensitised by two side states. The Liberty holds the slower; a copy that
 # holds the faster (plant.fastest_state) fails on delay and transition, whichever state the
 # simulation lists first.

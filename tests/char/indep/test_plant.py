@@ -47,6 +47,13 @@ check(v['t_dff']['ff']['clear'] == 'RB' and v['t_dff']['ff']['next_state'] == 'D
 v, _ = damaged('set', cell='t_inv', pin='Y', related='A', entry='rise_power', i=1, j=0, value=0.5)
 check(v['t_inv']['arcs'][0]['tables']['rise_power'][2] == [[0.004, 0.005], [0.5, 0.007]],
       'set: one table entry (the internal_power group)')
+v, out = damaged('scale-entry', cell='t_inv', pin='Y', related='A', entry='cell_rise', i=1, j=0,
+                 factor=0.5)
+check(v['t_inv']['arcs'][0]['tables']['cell_rise'][2] == [[0.1, 0.9], [0.15, 1.1]] and
+      out == TEXT.replace('"0.30, 1.10"', '"0.15, 1.10"'),
+      'scale-entry: one table entry halved, the other characters kept (issue 42)')
+check(raises(ValueError, damaged, 'scale-entry', cell='t_inv', pin='A', entry='capacitance',
+             factor=0.5), 'scale-entry on an attribute that is no table is an error')
 v, _ = damaged('set', cell='t_inv', pin='A', entry='fall_capacitance_range', j=1, value=0.003)
 check(v['t_inv']['pins']['A']['fall_capacitance_range'] == [0.0018, 0.003], 'set: a range end')
 v, _ = damaged('set', cell='t_dff', pin='D', related='setup_rising', entry='rise_constraint',

@@ -91,9 +91,9 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 - `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Flip-flops: `char/seq_func_check.py`, 48 random clock cycles (random D, asynchronous reset pulses in both clock phases), Q sampled three times a cycle against the model. Both read an output as 1 above 0.8 x VDD and 0 below 0.2 x VDD, a level between as undecided, which fails (`char/logic_levels.py`, one reading for both), and print the lowest level read where the model says 1 and the highest where it says 0: on the extracted cells these lie within 15 uV of their rails (the farthest: yb_dfrrq_1's low level at tt). `gate/func-levels/*` hold these limits (issue 32; table of gates), and `char/test_logic_levels` pins the two numbers 1 uV either side. Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
 - `indep/liberty/<tt|ss|ff>` (`char/indep/`, issue 28): every entry type of the three Liberty files against an independent simulation of the extracted netlists. Its own benches (ngspice's `.meas`, Gear integration), its own Liberty reader and function evaluator, and no import of the characteriser's modules (`unit/indep/independence`, which also catches a planted import; `unit/indep/*` test its reader, evaluator, damages, judge and bench parts). `simulate.py` runs every cell at that corner:
   - every input vector's operating point: the function of each output, leakage per state, and their mean against cell_leakage_power;
-  - every arc at four points of its 7x7 table: (input transition, load) = (1, 1), (4, 4), (7, 1) and (7, 7). At each: delay, transition, internal energy, the input pin's charge, and the timing sense. The arc is simulated in every state of the other inputs that sensitises it (and meets its `when`); the judge holds each figure to the largest of those states (`char/indep/worst_state.py`), since a timing tool uses an arc without `when` in all of them (issue 40: yb_aoi21_1 B1 and yb_oai21_1 B1 three states each, yb_mux2_1 A0 and A1 two each; every other arc one);
+  - every arc at every point of its 7x7 table (issue 42: until then four points, (1, 1), (4, 4), (7, 1) and (7, 7), and a single entry elsewhere went unseen). At each: delay, transition, internal energy, the input pin's charge, and the timing sense. The arc is simulated in every state of the other inputs that sensitises it (and meets its `when`); the judge holds each figure to the largest of those states (`char/indep/worst_state.py`), since a timing tool uses an arc without `when` in all of them (issue 40: yb_aoi21_1 B1 and yb_oai21_1 B1 three states each, yb_mux2_1 A0 and A1 two each; every other arc one);
   - every output at its max_capacitance with the largest input transition;
-  - flip-flops: a clock/data/clear sequence that the ff group must reproduce, clk->Q and clear at the same points, the data pin's charge, each constraint at the diagonal of its 2x2 table (the boundary must lie within 10 ps of the Liberty value), and 12 leakage states after 5 us of relaxation.
+  - flip-flops: a clock/data/clear sequence that the ff group must reproduce, clk->Q and clear at every point of their 7x7 tables, the data pin's charge, each constraint at every point of its 2x2 table (the boundary must lie within 10 ps of the Liberty value; until issue 42 only the diagonal), and 12 leakage states after 5 us of relaxation.
 
   `judge.py` then compares. Tolerances (`char/indep/tolerances.py`):
   - delay and transition: 5 %;
@@ -102,9 +102,10 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   - leakage: 15 % + 1 pW;
   - the simulated transition at max_capacitance must be within max_transition.
 
-  An entry type that the Liberty holds and nothing compared fails too. Measured: 1679 entries per corner compared, 0 failed. The landed tree's files, judged the same way, failed 23 (tt), 50 (ss) and 27 (ff) entries: transitions, max_capacitance, the decaps' leakage, and energies at 0.3 pF. The files landed before issue 40, which held the first sensitising state in counting order, fail 33 (tt), 33 (ss) and 26 (ff) entries against every state: yb_aoi21_1 B1 and yb_mux2_1 A0 / A1 delays, transitions and energies (up to 34 % under the slowest state), and yb_aoi21_1 Y's max_capacitance (0.2947 pF then, 0.293 pF at the slowest state's transitions).
+  An entry type that the Liberty holds and nothing compared fails too, and so does each entry of a table that no simulated point compared (`judge.py`, issue 42), and a point simulated in fewer side states than sensitise its arc. Measured: 13669 entries per corner compared, 0 failed (1679 when four points were sampled). Issue 42: the files landed before it, judged at every point, failed 1 entry at tt and 1 at ff, both constraints off the diagonal, at a data transition of 1.263 ns and a clock transition of 0.0186 ns: yb_dffq_1 hold (D rising) -0.0895 ns where the independent bench's boundary lies between -0.080 and -0.070 ns, and yb_dfrrq_1 recovery at ff 0.4504 ns against 0.430-0.440 ns. The characteriser had bisected its constraints with ngspice's default accuracy; with the accuracy of its clk->Q decks (below) its own search moves to -0.0782 and 0.4382 ns, at the same CPU, and every constraint deck now carries it (`char/test_seq_liberty` checks each deck). The flip-flops' constraint entries changed by up to a few ps (30 numbers per file); no other entry changed. The landed tree's files, judged the same way, failed 23 (tt), 50 (ss) and 27 (ff) entries: transitions, max_capacitance, the decaps' leakage, and energies at 0.3 pF. The files landed before issue 40, which held the first sensitising state in counting order, fail 33 (tt), 33 (ss) and 26 (ff) entries against every state: yb_aoi21_1 B1 and yb_mux2_1 A0 / A1 delays, transitions and energies (up to 34 % under the slowest state), and yb_aoi21_1 Y's max_capacitance (0.2947 pF then, 0.293 pF at the slowest state's transitions).
 - `indep/case/c-r1-liberty-independent`: every row of issue 28's table (`tests/fixtures/c-r1-liberty-independent`). Our simulated value must agree with the reviewers' independent value within the row's tolerance, and the committed Liberty with ours; at each max_capacitance row, both the table and the simulation must stay within max_transition. Planted: `indep/fault/case/landed-mux2-transition`, a copy with the landed tree's value of the first row (yb_mux2_1 fall_transition 0.035544 ns) must fail it. Measured on the landed tree's Liberty files: 11 of the 16 rows fail.
 - `indep/case/c-r2-worst-vector`: every row of issue 40's table (`tests/fixtures/c-r2-worst-vector`): one state of an arc without `when` at one table point, with the reviewers' simulated delay. The independent check's simulation of that same state must agree with it within 2 % (`char/indep/worst_vector_case.py`; measured: within 1.2 %), and the committed Liberty's arc must hold at least that delay less the 5 % delay tolerance. `gate/indep/worst-vector/limits` places both gates on every row. Planted: `indep/fault/case/landed-fastest-state`, the landed values of the rows that failed put back in a copy of the files, must fail it. Measured: the landed files fail 13 of the 30 rows (every yb_aoi21_1 B1 row of a slower state, at tt and ss; yb_mux2_1 A0's slower state at the first two points, 3.0 % under at the third, and A1's at all three), the files of this tree none. The oai21 rows (controls) pass both.
+- `indep/case/c-r2-one-entry`: issue 42's case (`tests/fixtures/c-r2-one-entry`): one table entry halved in a copy of each committed file, three damages (yb_nand2_1 A->Y cell_rise at 0.174 ns, 0.108 pF; yb_mux2_1 S->X when A0&!A1 fall_transition at 0.0966 ns, 0.039 pF; yb_dfrrq_1 CLK->Q cell_fall at 1.263 ns, 0.0234 pF), nine copies. Each must fail the judge on that entry alone, compared with a simulated value (`char/indep/one_entry_case.py`, which writes the copies with `plant.py scale-entry` and checks that each differs from its file in that row alone and that the case's index values are the table's). Measured: 9 of 9 caught (tt damage 1: Liberty 0.196087 ns, simulated 0.392157 ns; the case's own bench gives 0.3922). The landed check (its judge and four-point simulation) passed all three damaged copies of the typical file. Planted: `indep/fault/case/c-r2-one-entry/landed-points`, the simulation thinned to the landed tree's four points and the constraints' diagonal (`char/indep/thin_sim.py`), must make the case miss; `indep/fault/landed-points/judge-tt`, the judge on that thinned simulation must fail the committed typical file on every entry it lacks.
 - `indep/fault/*`: a damaged copy of a committed Liberty file must fail on the damaged entry type (`char/indep/plant.py`):
   - a factor of 2 or 1/2: cell_rise, cell_fall, rise_transition, rise_power, every pin capacitance, a leakage state, cell_leakage_power, setup, hold, recovery, removal, max_capacitance;
   - rise and fall swapped: yb_inv_1 delays, yb_dffq_1 clk->Q transitions;

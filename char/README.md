@@ -57,6 +57,9 @@ Method (all from the kit's own Liberty header and sg13g2_inv_1 tables):
   ps; the print step (1/100 of the input ramp, 4-20 ps) only bounds the step elsewhere. With
   ngspice's defaults the step stayed at that bound through fast edges: transitions at 1 fF came
   out 15-32 % slow (yb_mux2_1 S->X at the slowest input, both flip-flops' clk->Q; issue 28).
+  The flip-flops' constraint decks carry it too (issue 42): with the defaults, a boundary at a
+  slow data and fast clock transition came out 11-13 ps off (yb_dffq_1 hold at tt, yb_dfrrq_1
+  recovery at ff), at the same CPU.
 - max_capacitance of an output (char/drive_limit.py): the largest load at which every output
   transition of its tables, at every input transition, stays within max_transition (the
   largest index_1) less 2 %, interpolated linearly in load, written to 0.1 fF.

@@ -23,6 +23,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # these read the other checks' results: the reports, the block that block/routed routes, and
 # the independent simulation that indep/liberty/* writes
 LATE = ("report/",) + checks.checks_block_cells.LATE + checks.checks_indep.LATE
+# what the late phase reads is made by these; the longest single-thread checks, they start
+# first so that on many cores the late phase does not wait on them (issue 42 made the
+# independent simulation several times longer)
+FIRST = ("block/routed", "indep/liberty/")
 
 
 def run_one(name, cmd, logdir):
@@ -52,7 +56,8 @@ def main():
     passed = failed = 0
     rows = []
     late = [(n, c) for n, c in todo if n.startswith(LATE)]
-    for phase in ([t for t in todo if t not in late], late):
+    early = sorted((t for t in todo if t not in late), key=lambda t: not t[0].startswith(FIRST))
+    for phase in (early, late):
         with cf.ThreadPoolExecutor(max_workers=a.jobs) as pool:
             futs = [pool.submit(run_one, n, c, logdir) for n, c in phase]
             for fut in cf.as_completed(futs):

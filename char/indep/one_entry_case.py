@@ -14,13 +14,13 @@ that row of that table alone) and judges it against simulate.py's JSON of the co
 the damaged entry compared with a simulated value. Exit 1 when a copy is missed.
 """
 import argparse
-import csv
 import difflib
 import json
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import case_csv  # noqa: E402
 import cell_view  # noqa: E402
 import judge  # noqa: E402
 import liberty_reader  # noqa: E402
@@ -33,12 +33,7 @@ COLUMNS = ('cell', 'pin', 'related', 'when', 'entry', 'row', 'column', 'input_tr
 
 
 def read_case(path):
-    with open(path) as f:
-        lines = [ln for ln in f if ln.strip() and not ln.startswith('#')]
-    reader = csv.DictReader(lines)
-    if tuple(reader.fieldnames or ()) != COLUMNS:
-        raise ValueError('%s: columns %s, want %s' % (path, reader.fieldnames, ','.join(COLUMNS)))
-    rows = list(reader)
+    rows = case_csv.read(path, COLUMNS)
     for r in rows:
         if r['entry'] not in plant.TABLES or int(r['row']) < 1 or int(r['column']) < 1:
             raise ValueError('%s: %s %s (%s, %s) is no table entry' % (

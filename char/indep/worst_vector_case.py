@@ -16,12 +16,12 @@ delay and the landed Liberty's value. Two gates a row:
 that gate alone), both ways for agree, downwards for holds. Exit 1 on any failure.
 """
 import argparse
-import csv
 import json
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import case_csv  # noqa: E402
 import cell_view  # noqa: E402
 import liberty_reader  # noqa: E402
 import tolerances as T  # noqa: E402
@@ -41,13 +41,8 @@ COLUMNS = ('cell', 'arc', 'edge', 'input_transition_ns', 'load_pf', 'side', 'sim
 
 def read_case(path):
     """The rows as dicts with their numbers, corner and side state parsed."""
-    with open(path) as f:
-        lines = [ln for ln in f if ln.strip() and not ln.startswith('#')]
-    reader = csv.DictReader(lines)
-    if tuple(reader.fieldnames or ()) != COLUMNS:
-        raise ValueError('%s: columns %s, want %s' % (path, reader.fieldnames, ','.join(COLUMNS)))
     rows = []
-    for r in reader:
+    for r in case_csv.read(path, COLUMNS):
         cell, _, corner = r['cell'].partition('@')
         side = {}
         for pair in r['side'].split():

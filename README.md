@@ -367,6 +367,19 @@ Liberty limits and leakage (issue 28):
 
 
 ## Stage times
+Issue 42 (2026-12-18, tree cbbeb13; later commits change README and GAPS.md only): a clean
+clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
+.ci/run`, the other six cores nearly idle: 647 passed, 0 failed, **96.5 min wall**, over CI's
+60 minutes. `make setup`, the build and `make all` 30.1 min; the checks 66.4 min, 132.7
+check-min. What issue 42 adds: the independent check simulates every point of every table (49
+per arc and side state, 4 per constraint table) where it simulated four: indep/liberty ff 947
+s, tt 856 s, ss 792 s (were 270, 151 and 238 s in issue 41's run), 32 check-min more; on 8
+jobs here one corner takes 6 min wall and 940 CPU-s (198 CPU-s before). The six new checks take
+5 check-s in all. The characteriser's constraint decks at the tight accuracy cost the same CPU
+(measured on yb_dfrrq_1's slow setup table: 31.9 s against 31.4 s). `flow/run_checks.py` now
+starts block/routed and indep/liberty/* first, since the late phase reads what they write;
+then block/routed 663 s.
+
 Issue 41 (2026-12-18, tree 2db56f9; later commits change README and GAPS.md only): a clean
 clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
 .ci/run`, the other six cores idle: 641 passed, 0 failed, **83.3 min wall**, over CI's 60

@@ -13,7 +13,8 @@ rise/fall_capacitance and their ranges; leakage_power per state and cell_leakage
 max_capacitance (the simulated transition at max_capacitance and the largest input transition
 within max_transition); setup, hold, recovery and removal at every point of their tables (the
 simulation brackets the committed value within flop_bench.BRACKET_NS). An entry type the
-Liberty holds that nothing compared fails too. One line per failure, a count per entry type; exit 1 on any failure.
+Liberty holds that nothing compared fails too. One line per failure, a count per entry type;
+exit 1 on any failure.
 """
 import argparse
 import json
@@ -61,10 +62,19 @@ def edge_of(point, output):
     return [e for e in point['edges'] if e['output'] == output]
 
 
+def arc_name(cell, arc):
+    """How a failure line names an arc: 'cell FROM->TO[ when W]'."""
+    return '%s %s->%s%s' % (cell, arc['from'], arc['to'], (' when ' + arc['when']) if arc['when'] else '')
+
+
+def point_name(where, slew, load):
+    """How a failure line names a table point of an arc."""
+    return '%s (%g ns, %g pF)' % (where, slew, load)
+
+
 def check_arcs(v, view, sim, max_transition):
     for arc, sarc in zip(view['arcs'], sim['arcs']):
-        where = '%s %s->%s%s' % (view['name'], arc['from'], arc['to'],
-                                 (' when ' + arc['when']) if arc['when'] else '')
+        where = arc_name(view['name'], arc)
         if (sarc['from'], sarc['to'], sarc['when']) != (arc['from'], arc['to'], arc['when']):
             v.check('arcs', False, where, 'the simulation holds %s->%s instead' % (sarc['from'], sarc['to']))
             continue
@@ -79,12 +89,12 @@ def check_arcs(v, view, sim, max_transition):
             if p['j'] == 'max_capacitance':
                 continue
             if p['states'] < len(sarc.get('sides', [])):
-                v.check('arcs', False, '%s (%g ns, %g pF)' % (where, p['slew'], p['load']),
+                v.check('arcs', False, point_name(where, p['slew'], p['load']),
                         'simulated in %d of %d side states' % (p['states'], len(sarc['sides'])))
                 continue
             for kind, table in arc['tables'].items():
                 idx1, idx2, values = table
-                at = '%s (%g ns, %g pF)' % (where, p['slew'], p['load'])
+                at = point_name(where, p['slew'], p['load'])
                 if idx1[p['i']] != p['slew'] or idx2[p['j']] != p['load']:
                     v.check(kind, False, at, 'the table index differs from the simulated point')
                     continue
@@ -111,7 +121,7 @@ def unseen(v, kind, where, idx1, idx2, seen):
     for i, slew in enumerate(idx1):
         for j, load in enumerate(idx2):
             if (i, j) not in seen:
-                v.check(kind, False, '%s (%g ns, %g pF)' % (where, slew, load),
+                v.check(kind, False, point_name(where, slew, load),
                         'entry (%d,%d) not simulated' % (i, j))
 
 
@@ -268,7 +278,7 @@ def judge_library(lib, sim, corner, wanted=()):
     """Verdicts of a parsed Liberty file against simulate.py's JSON (a dict) at corner; wanted:
     the cells to judge (all if empty)."""
     if sim['corner'] != corner:
-        raise ValueError('the simulation is of %s, not %s' % (sim['corner'], corner))
+        raise ValueError('the simulation was made at %s, not %s' % (sim['corner'], corner))
     v = Verdicts()
     _, vdd, temp = nd.CORNERS[corner]
     v.check('header', lib.number('nom_voltage') == vdd and lib.number('nom_temperature') == temp,
@@ -305,8 +315,6 @@ def main(argv=None):
     entry.check(files=[('Liberty', a.lib), ('simulation', a.sim)])
     with open(a.sim) as f:
         sim = json.load(f)
-    if sim['corner'] != a.corner:
-        raise ValueError('%s was simulated at %s, not %s' % (a.sim, sim['corner'], a.corner))
     v = judge_library(liberty_reader.read(a.lib), sim, a.corner, [c for c in a.cells.split(',') if c])
     for line in v.failures:
         print(line)

@@ -72,7 +72,8 @@ def damaged_copy(text, r):
     i, j = int(r['row']) - 1, int(r['column']) - 1
     view = next(cell_view.view(c) for c in liberty_reader.parse(text).all('cell')
                 if c.name == r['cell'])
-    idx1, idx2, _ = arc_of(view, r)['tables'][r['entry']]
+    arc = arc_of(view, r)
+    idx1, idx2, _ = arc['tables'][r['entry']]
     if (idx1[i], idx2[j]) != (float(r['input_transition_ns']), float(r['load_pf'])):
         raise ValueError('%s %s (%s, %s): the table holds (%g ns, %g pF), the case %s ns, %s pF' % (
             r['cell'], r['entry'], r['row'], r['column'], idx1[i], idx2[j],
@@ -85,9 +86,8 @@ def damaged_copy(text, r):
     if len(changed) != 2:
         raise ValueError('%s %s: the copy differs in %d lines, not one' % (
             r['cell'], r['entry'], len(changed) // 2))
-    where = 'FAIL %s %s %s->%s%s (%g ns, %g pF): ' % (
-        r['entry'], r['cell'], r['related'], r['pin'], (' when ' + r['when']) if r['when'] else '',
-        idx1[i], idx2[j])
+    where = 'FAIL %s %s: ' % (r['entry'], judge.point_name(judge.arc_name(r['cell'], arc),
+                                                          idx1[i], idx2[j]))
     return out, where
 
 

@@ -70,6 +70,26 @@ def router_pin_access_checks():
     ]
 
 
+def abutment_checks():
+    """Every cell beside every other in the arrays: as drawn (a right edge against a left
+    edge), and in opposite orientations (right against right, left against left; issue 43),
+    each array with the kit's DRC; and a shape near an edge, clean beside a tap, that only a
+    mirrored neighbour exposes: the case's, on the right edge, and ours, on the left."""
+    c = [("unit/flow/abutment_edge_plant", "%s tests/flow/test_abutment_edge_plant.py" % PY)]
+    for arr in ("abutment_array", "abutment_array_opposed"):
+        c.append(("drc/" + arr, "%s flow/drc.py --gds %s/gds/%s.gds --top %s --run-dir %s/drc/%s"
+                  % (PY, B, arr, arr, B, arr)))
+    arr = "abutment_array_opposed"
+    for plants, name, where in (("tests/fixtures/c-r2-mixed-abutment/plants.csv", "right-right",
+                                 "c-r2-mixed-abutment/"),
+                                ("tests/cases/abutment_edge/plants.csv", "left-left", "")):
+        c.append(("fault/abutment-edge/%s%s" % (where, name),
+                  "%s flow/abutment_edge_plant.py --plants %s --name %s --gds %s/gds/%s.gds "
+                  "--top %s --work %s/planted/abutment_edge/%s" % (PY, plants, name, B, arr, arr,
+                                                                   B, name)))
+    return c
+
+
 def all_checks():
     mk = cells_mk()
     logic, physical = mk["LOGIC_CELLS"], mk["PHYSICAL_CELLS"]
@@ -128,8 +148,7 @@ def all_checks():
     # Every extraction carries its parasitics, and they reach the Liberty (issue 31).
     c += checks_pex_parasitics.checks(expect_exit, row, cells_mk()["KIT_MAP"][0],
                                       list(STRUCTURES) + ["yb_monitored"], list(SENSORS))
-    c.append(("drc/abutment_array", "%s flow/drc.py --gds %s/gds/abutment_array.gds "
-              "--top abutment_array --run-dir %s/drc/abutment_array" % (PY, B, B)))
+    c += abutment_checks()
     c.append(("views/lef_matches_gds", "%s flow/lef_gds_check.py --lef %s/lib/yabis.lef --gds "
               "%s/gds/yabis.gds" % (PY, B, B)))
     # Flip-flop pins take a router's Via1 (the other cells: see the pin-access work).

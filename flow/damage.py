@@ -13,6 +13,9 @@ import klayout.db as db
 CONT = (6, 0)
 METAL1 = (8, 0)
 VIA1 = (19, 0)
+PR_BOUNDARY = (189, 4)
+# The layers a case may name, by the kit's names.
+BY_NAME = {"Cont": CONT, "Metal1": METAL1, "Via1": VIA1}
 TEXT_LAYERS = [(8, 25), (8, 2), (10, 25), (10, 2)]
 
 
@@ -321,6 +324,27 @@ def add_box(gds, top, layer, box_um, out):
     cell.shapes(_layer(ly, layer)).insert(db.DBox(*box_um))
     _write(cell, out)
     return "added %s box %s" % (layer, box_um)
+
+
+def add_box_to_cell(gds, cell_name, layer, box_um, out):
+    """Add one rectangle (x0, y0, x1, y1 in um, the cell's own coordinates) on `layer` to
+    the cell itself, hierarchy kept: every placement of it, in every orientation, carries it.
+    The rectangle must lie inside the cell's prBoundary (a damage of that cell alone)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(cell_name)
+    if cell is None:
+        raise ValueError("cell %s not in %s" % (cell_name, gds))
+    box = db.DBox(*box_um)
+    frame = db.Region(cell.shapes(_layer(ly, PR_BOUNDARY))).bbox().to_dtype(ly.dbu)
+    if frame.empty():
+        raise ValueError("cell %s has no prBoundary" % cell_name)
+    if not (frame.contains(box.p1) and frame.contains(box.p2)):
+        raise ValueError("box %s is not inside the prBoundary %s of %s" % (box_um, frame, cell_name))
+    cell.shapes(_layer(ly, layer)).insert(box)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return "added %s box %s to %s" % (layer, box_um, cell_name)
 
 
 NBULAY = (32, 0)

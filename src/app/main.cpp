@@ -117,8 +117,12 @@ void write_all(const fs::path& out, const fs::path& shown, std::ostream& report)
     geom::write_gds(lib, ctx, (out / "gds" / (ctx.name() + ".gds")).string());
     all.push_back(e.cell);
   }
-  const geom::Cell& arr = blocks::abutment_array(lib, all, *tap);
-  geom::write_gds(lib, arr, (out / "gds" / "abutment_array.gds").string());
+  for (const auto& [name, pairs] :
+       {std::pair{"abutment_array", blocks::kSameOrientation},
+        std::pair{"abutment_array_opposed", blocks::kOppositeOrientation}}) {
+    const geom::Cell& arr = blocks::abutment_array(lib, name, all, *tap, pairs);
+    geom::write_gds(lib, arr, (out / "gds" / (arr.name() + ".gds")).string());
+  }
   {
     std::ofstream lef(out / "lib" / "yabis.lef");
     views::write_lef(lef, row_cells);

@@ -33,28 +33,33 @@ Cell& between_taps(geom::Library& lib, const Cell& cell, const Cell& tap) {
   return ctx;
 }
 
-Cell& abutment_array(geom::Library& lib, const std::vector<const Cell*>& cells, const Cell& tap) {
-  Cell& arr = lib.new_cell("abutment_array");
+Cell& abutment_array(geom::Library& lib, const std::string& name,
+                     const std::vector<const Cell*>& cells, const Cell& tap,
+                     const std::vector<PairOrientation>& pairs) {
+  Cell& arr = lib.new_cell(name);
   // Segments stay well inside LU.a: each is a tap and two cells.
   constexpr int kSegmentsPerRow = 8;
   int segment = 0;
   Coord x = 0;
-  const int total = 2 * static_cast<int>(cells.size() * cells.size());
-  for (bool mirror : {false, true})
+  const int total = static_cast<int>(pairs.size() * cells.size() * cells.size());
+  for (const PairOrientation& p : pairs)
     for (const Cell* a : cells)
       for (const Cell* b : cells) {
         const int row_index = segment / kSegmentsPerRow;
         const bool flip = row_index % 2 == 1;
         const Coord row_y = row_index * row::kHeight;
+        // The tap turns with a pair that turns as one; beside a pair of opposite
+        // orientations it stays as drawn, so that its right edge meets a mirrored cell's.
+        const bool tap_mirrored = p.first_mirrored && p.second_mirrored;
         if (segment % kSegmentsPerRow == 0) x = 0;
-        x = place(arr, tap, x, row_y, mirror, flip);
-        x = place(arr, *a, x, row_y, mirror, flip);
-        x = place(arr, *b, x, row_y, mirror, flip);
+        x = place(arr, tap, x, row_y, tap_mirrored, flip);
+        x = place(arr, *a, x, row_y, p.first_mirrored, flip);
+        x = place(arr, *b, x, row_y, p.second_mirrored, flip);
         ++segment;
         // Rows end in a tap as they begin (an end cap): a cell's PMOS may sit closer
         // than NW.c to its own edge, as long as a neighbour's NWell continues there.
         if (segment % kSegmentsPerRow == 0 || segment == total)
-          place(arr, tap, x, row_y, mirror, flip);
+          place(arr, tap, x, row_y, tap_mirrored, flip);
       }
   return arr;
 }

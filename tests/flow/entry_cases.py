@@ -15,6 +15,15 @@ NOKIT_PDK = {"PDK": "nokit"}
 NOKIT_ROOT = {"PDK_ROOT": "{nokit}"}
 NOKIT_FLOW = {"FLOW_HOME": "{nokit}"}
 
+ABUTMENT_PLANTS = "tests/fixtures/c-r2-mixed-abutment/plants.csv"
+NO_FRAME = "tests/cases/abutment_edge/no_frame.csv"
+
+
+def ae_cmd(plants=ABUTMENT_PLANTS, name="right-right", gds="{gds}", top="yb_t", work="{new}/w"):
+    return ["{py}", "flow/abutment_edge_plant.py", "--plants", plants, "--name", name, "--gds",
+            gds, "--top", top, "--work", work]
+
+
 MISSING, FOLDER, UNWRITABLE, CELL, CORNER, KIT, ROOT, OTHER = (
     "missing input", "input in a missing folder", "unwritable output folder", "unknown cell",
     "unknown corner", "nokit (PDK)", "nokit (PDK_ROOT)", "bad value")
@@ -654,6 +663,17 @@ ENTRIES.update({
          r"flat GDS \S+/ctx_nosuchcell.gds not found"),
         (OTHER, cmd("flow/planted.py", "nosuchfault"), {}, r"invalid choice: 'nosuchfault'"),
     ] + kit_cases(cmd("flow/planted.py", "drc-spacing", "--cell", "yb_inv_1")),
+    # issue 43: an abutment-edge plant on an abutment array
+    "abutment_edge_plant": [
+        (MISSING, ae_cmd(plants="{tmp}/none.csv"), {}, r"plants \S+/none.csv not found"),
+        (MISSING, ae_cmd(gds="{tmp}/none.gds"), {}, r"GDS \S+/none.gds not found"),
+        (CELL, ae_cmd(top="nosuchcell"), {}, r"no cell nosuchcell in"),
+        (CELL, ae_cmd(), {}, r"no cell yb_decap_4 in"),
+        (UNWRITABLE, ae_cmd(work="{file}/w"), {}, r"cannot write .*is not a folder"),
+        (OTHER, ae_cmd(plants="{net}"), {}, r"columns .*want name,cell,layer"),
+        (OTHER, ae_cmd(name="nosuchplant"), {}, r"0 rows named nosuchplant"),
+        (OTHER, ae_cmd(plants=NO_FRAME, name="no-frame"), {}, r"cell yb_t has no prBoundary"),
+    ] + kit_cases(ae_cmd()),
     "sensor_layout_faults": [
         (CELL, cmd("flow/sensor_layout_faults.py", "latch-cut", "--sensor", "nosuchcell"), {},
          r"invalid choice: 'nosuchcell'"),

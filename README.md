@@ -32,7 +32,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 | `src/tech` | SG13G2 layers by kit name (`layers.h`), rules by kit rule name (`rules.h`: `M1_b` is M1.b), row frame |
 | `src/devices` | MOS primitive owning the front-end rules, contacts, Via1 |
 | `src/cells` | row cells: frame, `GateBuilder` (track-grid logic cells), one file per family; `catalog.cpp` lists them |
-| `src/blocks` | DRC contexts (each cell between taps; the abutment array); the test structures: rows of cells, Metal2 wiring on the cells' pin names, the block frame (supply straps, isolated p-well or wells tied to the rails), inverter chains, ring oscillator, shift register (`shift_register.cpp`: Metal3 over the flip-flops' Metal2, vias searched inside pins by `via_stack.cpp`), the monitored block (`monitored.cpp`: chains + both sensors) |
+| `src/blocks` | DRC contexts (each cell between taps; the abutment arrays, as drawn and in opposite orientations); the test structures: rows of cells, Metal2 wiring on the cells' pin names, the block frame (supply straps, isolated p-well or wells tied to the rails), inverter chains, ring oscillator, shift register (`shift_register.cpp`: Metal3 over the flip-flops' Metal2, vias searched inside pins by `via_stack.cpp`), the monitored block (`monitored.cpp`: chains + both sensors) |
 | `src/views` | LEF writers: row cells (a pin is all the Metal1 of its net, `src/cells/pin_nets.h`), and the structures as CLASS BLOCK (pins read from the layout's pin shapes) |
 | `schematics/` | hand-written CDL per cell; `schematics/structures/` for the structures (the LVS context ctx_<cell> = tap, cell, tap is a wrapper written at run time by `flow/lvs_context_cdl.py` around them) |
 | `models/` | Verilog model per cell |
@@ -47,7 +47,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
 | target | makes |
 |---|---|
 | `build` | CMake build of `yabis` and the unit tests (`build/cmake`) |
-| `cells` | `build/gds/*.gds` (each cell, `ctx_<cell>` between taps, `abutment_array`), `build/lib/yabis.lef` |
+| `cells` | `build/gds/*.gds` (each cell, `ctx_<cell>` between taps, `abutment_array`, `abutment_array_opposed`), `build/lib/yabis.lef` |
 | `flat` | `build/flat/ctx_<cell>.gds`: the tap context flattened for LVS and PEX |
 | `pex` | `build/pex/<cell>/ctx_<cell>.pex.spice`: Magic extraction (C, coupling); `flow/pex.py` refuses a netlist without its parasitics (every extraction of `all`, see `pex/*` below) |
 | `char` | NLDM 7x7 tables on the extracted netlists at tt/ss/ff (`build/char`) |
@@ -86,7 +86,8 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   no output (`flow/entry.py` guards them; `tests/flow/entry_cases.py`); `gate/entry/*`, `fault/entry/*`: the
   judge accepts a script exactly at that contract and catches one that tracebacks, prints two lines or none,
   exits 0, leaves an output or names another error.
-- `drc/ctx_<cell>`, `drc/abutment_array`: the kit's `run_drc.py --no_density` (extra rules on), zero errors, counted from the lyrdb.
+- `drc/ctx_<cell>`, `drc/abutment_array`, `drc/abutment_array_opposed`: the kit's `run_drc.py --no_density` (extra rules on), zero errors, counted from the lyrdb.
+- The abutment arrays (issue 43; `src/blocks/drc_contexts.cpp`): for every ordered pair (a, b) of the 30 row cells (the tap among them), a segment tap | a | b, prBoundaries abutted; eight segments a row, a tap closing each row, rows alternating normal and flipped (MX / R180) so that they share rails. `abutment_array`: both cells as drawn, then both mirrored (MY), 1800 segments: a right edge meets a left edge. `abutment_array_opposed`: a as drawn and b mirrored, then a mirrored and b as drawn, 1800 segments: a right edge meets a right edge and a left edge a left edge, each cell its own mirror image too. The LEF gives every row cell `SYMMETRY X Y`, so a placer may abut any two edges: `unit/unit_test_drc_contexts` (`tests/unit/test_drc_contexts.cpp`) requires all 1830 meetings of the 60 edges (two to a cell, taken two at a time, an edge with its own mirror image too) in the two arrays, and no gap in a row (it fails on the landed array alone: read back from its GDS, 901 meetings, of which 1 of like edges, yb_decap_8's right edge against the tap's where the mirrored half begins; the opposed array holds all 930). Vertical neighbours are whatever the rows stack, not every pair. Planted: `fault/abutment-edge/c-r2-mixed-abutment/right-right` (the case, `tests/fixtures/c-r2-mixed-abutment`) and `fault/abutment-edge/left-left` (ours, `tests/cases/abutment_edge/plants.csv`), a Metal1 rectangle added to yb_decap_4 0.08 um inside its right edge, or its left (`flow/abutment_edge_plant.py`), must make the kit's DRC of `abutment_array_opposed` name M1.b. Measured: 1 M1.b marker each; the same damaged cell gives 0 errors in `ctx_yb_decap_4` and in `abutment_array`. `unit/flow/abutment_edge_plant`: the damage lands in every placement of the cell, in its orientation, and a box outside the prBoundary or a bad row of the table is refused.
 - `lvs/<cell>`: the kit's `run_lvs.py --run_mode=deep` on the cell between two taps (flattened) against the hand-written schematic; decided from the lvsdb (every circuit Match, no port mismatch, same pin names). A lone tapless cell cannot pass: the p-well has no text layer, so only the tap's VPW pin names it.
 - `sim/<cell>/tt|ss`: ngspice on the extracted netlist, every input vector, against the Verilog model (Icarus). Flip-flops: `char/seq_func_check.py`, 48 random clock cycles (random D, asynchronous reset pulses in both clock phases), Q sampled three times a cycle against the model. Both read an output as 1 above 0.8 x VDD and 0 below 0.2 x VDD, a level between as undecided, which fails (`char/logic_levels.py`, one reading for both), and print the lowest level read where the model says 1 and the highest where it says 0: on the extracted cells these lie within 15 uV of their rails (the farthest: yb_dfrrq_1's low level at tt). `gate/func-levels/*` hold these limits (issue 32; table of gates), and `char/test_logic_levels` pins the two numbers 1 uV either side. Cells without logic: `sim/<cell>/dc`, the four supplies extract as four ports and, driven at four different voltages, draw under 1 nA.
 - `indep/liberty/<tt|ss|ff>` (`char/indep/`, issue 28): every entry type of the three Liberty files against an independent simulation of the extracted netlists. Its own benches (ngspice's `.meas`, Gear integration), its own Liberty reader and function evaluator, and no import of the characteriser's modules (`unit/indep/independence`, which also catches a planted import; `unit/indep/*` test its reader, evaluator, damages, judge and bench parts). `simulate.py` runs every cell at that corner:
@@ -329,7 +330,7 @@ input and clocked-inverter feedback (schematics/yb_dfrrq_1.cdl); clocks cross th
 Physical: yb_tap (3 sites, ties NWell
 and p-well to Metal2 pins VNW/VPW), yb_fill_1/2/4/8, yb_decap_4/8. Cells carry no ties; their
 PMOS may sit closer than NW.c to their own edge, so **rows must begin and end with yb_tap**
-(an end cap), as the abutment array does.
+(an end cap), as the abutment arrays do.
 `reports/kit_comparison.md` compares each logic cell with its kit counterpart at typ, both
 measured by one method: the kit's cell is extracted by Magic as ours are and characterised by our
 programs on our arcs (`make kit-cells`, its Liberty committed as `reports/sg13g2_through_yabis_typ_1p20V_25C.lib`), so a cell drawn with the kit's devices scores 1.00
@@ -499,7 +500,7 @@ block/routed 523 s, sensor/flag_sets 136 s, drc/abutment_array 111 s, char/test_
 | characterisation, 19 logic cells x 3 corners (`make all`) | issue 40, every side state of an arc (1065 decks): 15.3 min wall on 2 pinned jobs on a slower machine; issue 28: 12.7 min wall on 2 pinned jobs (step by truncation error, 50 ps bound); before, 14 min wall, 31 CPU-min |
 | characterisation, 2 flip-flops x 3 corners (2 jobs, load about 10) | issue 28, 2 pinned jobs: yb_dffq_1 275 s wall / 547 CPU-s, yb_dfrrq_1 435 s / 857 CPU-s; before: yb_dffq_1 281 s wall / 544 CPU-s; yb_dfrrq_1 607 s wall / 1107 CPU-s |
 | flip-flop checks (DRC, LVS, sim tt/ss, faults; 2 jobs; before issue 28 also resim) | 1-22 s each; tests/char/test_seq_func 46 s, test_seq_liberty 55 s |
-| DRC per context | 10-30 s each; abutment array 2 min |
+| DRC per context | 10-30 s each; each abutment array about 1.5-2 min (issue 43, 8-core machine: `abutment_array_opposed` 93 s, each planted run on it about 95 s) |
 | LVS per cell | 4-15 s |
 | planted faults (7 kinds, 40 instances) | 1-30 s each |
 | structures (issue 5): DRC / LVS / extracted sims (18) / faults (8) | 29-64 s / 8-21 s / 3-11 s each / 2-65 s each; about 6 CPU-min in all |

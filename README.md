@@ -368,6 +368,14 @@ Liberty limits and leakage (issue 28):
 
 
 ## Stage times
+Issue 43 (2026-12-18, tree 32eea97; later commits change README and GAPS.md only): a clean
+clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
+.ci/run`, the other six cores nearly idle: 653 passed, 0 failed, **95.0 min wall**, over CI's
+60 minutes. `make setup`, the build and `make all` 29.1 min; the checks 65.9 min, 131.8
+check-min (indep/liberty ff 899 s, tt 793 s, ss 737 s, block/routed 639 s). What issue 43 adds:
+6 checks, 280 check-s: drc/abutment_array_opposed 88 s, its planted runs right-right 88 s and
+left-left 102 s, the unit tests and entry cases under 3 s (drc/abutment_array 103 s).
+
 Issue 42 (2026-12-18, tree cbbeb13; later commits change README and GAPS.md only): a clean
 clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
 .ci/run`, the other six cores nearly idle: 647 passed, 0 failed, **96.5 min wall**, over CI's

@@ -11,7 +11,8 @@
 #include "../geom/check.h"
 #include "blocks/drc_contexts.h"
 #include "cells/catalog.h"
-#include "tech/layers.h"
+#include "tech/row.h"
+#include "views/lef_text.h"
 
 using namespace yabis;
 using geom::Orient;
@@ -23,25 +24,21 @@ enum class Edge { Left, Right };
 using Side = std::pair<std::string, Edge>;  // a cell's own edge, as drawn
 using Meeting = std::pair<Side, Side>;      // sorted: the same meeting seen from either cell
 
-Rect boundary(const geom::Cell& c) {
-  for (const auto& s : c.shapes())
-    if (s.layer == tech::prBoundary) return s.poly.bbox();
-  return Rect();
-}
+Meeting meet(const Side& p, const Side& q) { return p < q ? Meeting{p, q} : Meeting{q, p}; }
 
 bool turned_left_right(Orient o) { return o == Orient::MY || o == Orient::R180; }
 
 Meeting meeting(const geom::Instance& west, const geom::Instance& east) {
   Side w{west.cell->name(), turned_left_right(west.xf.orient) ? Edge::Left : Edge::Right};
   Side e{east.cell->name(), turned_left_right(east.xf.orient) ? Edge::Right : Edge::Left};
-  return w < e ? Meeting{w, e} : Meeting{e, w};
+  return meet(w, e);
 }
 
 // Every pair of neighbours in the array's rows; `gaps` counts neighbours that do not abut.
 std::set<Meeting> meetings(const geom::Cell& arr, int& gaps) {
   std::map<geom::Coord, std::vector<std::pair<Rect, const geom::Instance*>>> rows;
   for (const auto& inst : arr.instances()) {
-    const Rect r = inst.xf.apply(boundary(*inst.cell));
+    const Rect r = inst.xf.apply(views::boundary_of(*inst.cell));
     rows[r.y0].push_back({r, &inst});
   }
   std::set<Meeting> found;
@@ -65,8 +62,7 @@ size_t unmet(const std::set<Meeting>& found, const std::vector<const geom::Cell*
   size_t n = 0;
   for (size_t i = 0; i < sides.size(); ++i)
     for (size_t j = i; j < sides.size(); ++j)
-      n += !found.count(sides[i] < sides[j] ? Meeting{sides[i], sides[j]}
-                                            : Meeting{sides[j], sides[i]});
+      n += !found.count(meet(sides[i], sides[j]));
   return n;
 }
 
@@ -95,9 +91,8 @@ int main() {
     for (const auto* b : all) {
       const Side ar{a->name(), Edge::Right}, al{a->name(), Edge::Left};
       const Side br{b->name(), Edge::Right}, bl{b->name(), Edge::Left};
-      missing_same += !in_same.count(ar < bl ? Meeting{ar, bl} : Meeting{bl, ar});
-      missing_opposed += !in_opposed.count(ar < br ? Meeting{ar, br} : Meeting{br, ar});
-      missing_opposed += !in_opposed.count(al < bl ? Meeting{al, bl} : Meeting{bl, al});
+      missing_same += !in_same.count(meet(ar, bl));
+      missing_opposed += !in_opposed.count(meet(ar, br)) + !in_opposed.count(meet(al, bl));
     }
   CHECK_EQ(missing_same, 0);
   CHECK_EQ(missing_opposed, 0);
@@ -112,9 +107,9 @@ int main() {
   // A flipped row is the row below it mirrored in x (MX / R180), sharing its rail.
   for (const auto* arr : {&same, &opposed})
     for (const auto& inst : arr->instances()) {
-      const Rect r = inst.xf.apply(boundary(*inst.cell));
+      const Rect r = inst.xf.apply(views::boundary_of(*inst.cell));
       const bool flipped = inst.xf.orient == Orient::MX || inst.xf.orient == Orient::R180;
-      CHECK_EQ(flipped, (r.y0 / (boundary(*tap).height())) % 2 == 1);
+      CHECK_EQ(flipped, (r.y0 / row::kHeight) % 2 == 1);
     }
   return yabis_test::report("test_drc_contexts");
 }

@@ -49,6 +49,12 @@ def unit_tests():
     return re.findall(r"Test\s+#\d+:\s+(\S+)", out)
 
 
+def drc_check(top, run_root=B):
+    """drc/<top>: the kit's DRC of build/gds/<top>.gds, its run folder under run_root/drc."""
+    return ("drc/" + top, "%s flow/drc.py --gds %s/gds/%s.gds --top %s --run-dir %s/drc/%s"
+            % (PY, B, top, top, run_root, top))
+
+
 def router_pin_access_checks():
     """OpenROAD's detailed router reaches every signal pin at every phase class of every cell
     (issue 41). The whole sweep is `make pin-access` (two CPU-hours): its record must match
@@ -76,9 +82,7 @@ def abutment_checks():
     each array with the kit's DRC; and a shape near an edge, clean beside a tap, that only a
     mirrored neighbour exposes: the case's, on the right edge, and ours, on the left."""
     c = [("unit/flow/abutment_edge_plant", "%s tests/flow/test_abutment_edge_plant.py" % PY)]
-    for arr in ("abutment_array", "abutment_array_opposed"):
-        c.append(("drc/" + arr, "%s flow/drc.py --gds %s/gds/%s.gds --top %s --run-dir %s/drc/%s"
-                  % (PY, B, arr, arr, B, arr)))
+    c += [drc_check(arr) for arr in ("abutment_array", "abutment_array_opposed")]
     arr = "abutment_array_opposed"
     for plants, name, where in (("tests/fixtures/c-r2-mixed-abutment/plants.csv", "right-right",
                                  "c-r2-mixed-abutment/"),
@@ -109,8 +113,7 @@ def all_checks():
         c.append(("char/" + t.stem, "%s %s" % (PY, t.relative_to(ROOT))))
     for cell in row:
         ctx = "ctx_" + cell
-        c.append(("drc/" + ctx, "%s flow/drc.py --gds %s/gds/%s.gds --top %s --run-dir %s/drc/%s"
-                  % (PY, B, ctx, ctx, B, ctx)))
+        c.append(drc_check(ctx))
         net = "%s/pex/%s/%s.pex.spice" % (B, cell, ctx)
         # KLayout drops device-less circuits, so fillers and the tap have no LVS of their
         # own: their DC test below proves the four supplies stay four nets, and the tap is
@@ -284,8 +287,7 @@ def structure_checks():
     sb = B + "/structures"
     for s, (iso, nmos, pmos) in STRUCTURES.items():
         flat = "%s/flat/%s.gds" % (sb, s)
-        c.append(("drc/" + s, "%s flow/drc.py --gds %s/gds/%s.gds --top %s --run-dir %s/drc/%s"
-                  % (PY, B, s, s, sb, s)))
+        c.append(drc_check(s, sb))
         lvs = ("%s flow/lvs.py --gds %s --top %s --netlist schematics/structures/%s.cdl "
                "--run-dir %s/lvs/%s" % (PY, flat, s, s, sb, s))
         if iso:
@@ -347,8 +349,7 @@ def monitored_checks():
     and the extracted bench of the whole block at tt/ss x -40/27/125 C; planted faults."""
     s, sb = "yb_monitored", B + "/structures"
     flat = "%s/flat/%s.gds" % (sb, s)
-    c = [("drc/" + s, "%s flow/drc.py --gds %s/gds/%s.gds --top %s --run-dir %s/drc/%s"
-          % (PY, B, s, s, sb, s)),
+    c = [drc_check(s, sb),
          ("lvs/" + s, "%s flow/lvs.py --gds %s --top %s --netlist schematics/structures/%s.cdl "
           "--run-dir %s/lvs/%s && %s flow/iso_bulk_check.py --lvsdb %s/lvs/%s/%s.lvsdb "
           "--xref 102,102" % (PY, flat, s, s, sb, s, PY, sb, s, s)),

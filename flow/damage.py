@@ -10,10 +10,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from lef_gds_check import PRBOUNDARY as PR_BOUNDARY  # one place for the layer (189, 4)
+
 CONT = (6, 0)
 METAL1 = (8, 0)
 VIA1 = (19, 0)
-PR_BOUNDARY = (189, 4)
 # The layers a case may name, by the kit's names.
 BY_NAME = {"Cont": CONT, "Metal1": METAL1, "Via1": VIA1}
 TEXT_LAYERS = [(8, 25), (8, 2), (10, 25), (10, 2)]

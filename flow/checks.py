@@ -94,6 +94,25 @@ def abutment_checks():
     return c
 
 
+def xor_checks():
+    """No cell of ours is a kit cell or a near copy of one (issue 44: a kit cell with a 10 nm
+    change passed): the landed library, the measures at their limit, and near copies built
+    from the kit, the case's and ours, which must each be named."""
+    c = [("xor/kit_cells", "%s flow/xor_kit.py --gds %s/gds/yabis.gds --report %s/xor/xor.csv"
+          % (PY, B, B)),
+         ("unit/flow/kit_likeness", "%s tests/flow/test_kit_likeness.py" % PY),
+         ("unit/flow/near_copy_plant", "%s tests/flow/test_near_copy_plant.py" % PY)]
+    case = "tests/fixtures/c-r2-xor-near-copy/copies.csv"
+    for name, cells in (("with-control", "yb_near_inv,yb_exact_nand2"), ("near-alone", "yb_near_inv"),
+                        ("moved-5nm", "yb_moved_inv"), ("mirrored", "yb_near_inv_mirrored")):
+        c.append(("fault/xor-near-copy/c-r2-xor-near-copy/" + name,
+                  "%s flow/near_copy_plant.py --copies %s --cells %s --work %s/planted/xor_near_copy/%s"
+                  % (PY, case, cells, B, name)))
+    c.append(("fault/xor-near-copy/ours", "%s flow/near_copy_plant.py --copies "
+              "tests/cases/xor_near_copy/copies.csv --work %s/planted/xor_near_copy/ours" % (PY, B)))
+    return c
+
+
 def all_checks():
     mk = cells_mk()
     logic, physical = mk["LOGIC_CELLS"], mk["PHYSICAL_CELLS"]
@@ -165,8 +184,7 @@ def all_checks():
     c.append(("views/report_committed", "cmp reports/kit_comparison.md "
               "%s/reports/kit_comparison.md" % B))
     c += checks_kit_compare.checks(expect_exit)
-    c.append(("xor/kit_cells", "%s flow/xor_kit.py --gds %s/gds/yabis.gds --report %s/xor/xor.csv"
-              % (PY, B, B)))
+    c += xor_checks()
     c += release_checks()
     c += structure_checks()
     c += monitored_checks()

@@ -24,6 +24,13 @@ def ae_cmd(plants=ABUTMENT_PLANTS, name="right-right", gds="{gds}", top="yb_t", 
             gds, "--top", top, "--work", work]
 
 
+NEAR_COPIES = "tests/fixtures/c-r2-xor-near-copy/copies.csv"
+
+
+def nc_cmd(copies=NEAR_COPIES, cells="yb_near_inv", work="{new}/w"):
+    return ["{py}", "flow/near_copy_plant.py", "--copies", copies, "--cells", cells, "--work", work]
+
+
 MISSING, FOLDER, UNWRITABLE, CELL, CORNER, KIT, ROOT, OTHER = (
     "missing input", "input in a missing folder", "unwritable output folder", "unknown cell",
     "unknown corner", "nokit (PDK)", "nokit (PDK_ROOT)", "bad value")
@@ -674,6 +681,13 @@ ENTRIES.update({
         (OTHER, ae_cmd(name="nosuchplant"), {}, r"0 rows named nosuchplant"),
         (OTHER, ae_cmd(plants=NO_FRAME, name="no-frame"), {}, r"cell yb_t has no prBoundary"),
     ] + kit_cases(ae_cmd()),
+    # issue 44: near copies of kit cells, which xor_kit.py must name
+    "near_copy_plant": [
+        (MISSING, nc_cmd(copies="{tmp}/none.csv"), {}, r"copies table \S+/none.csv not found"),
+        (UNWRITABLE, nc_cmd(work="{file}/w"), {}, r"cannot write .*is not a folder"),
+        (OTHER, nc_cmd(copies="{net}"), {}, r"columns .*want name,kit_cell,changes"),
+        (OTHER, nc_cmd(cells="nosuchcopy"), {}, r"no row named nosuchcopy"),
+    ] + kit_cases(nc_cmd()),
     "sensor_layout_faults": [
         (CELL, cmd("flow/sensor_layout_faults.py", "latch-cut", "--sensor", "nosuchcell"), {},
          r"invalid choice: 'nosuchcell'"),

@@ -163,7 +163,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
     both: 12 of 12 ratios at 1) must fail. `unit/flow/pex_parasitics` and
     `unit/flow/pex_delay_check` hold each gate at its limit and one step past it.
 - `views/*`: LEF pins lie on the GDS pin shapes with their texts; committed LEF, Liberty and report equal the regenerated ones; OpenSTA reads every Liberty file with no warning.
-- `xor/kit_cells`: XOR of Activ, GatPoly, Metal1 against every kit cell (4 orientations) finds no equal.
+- `xor/kit_cells` (`flow/xor_kit.py`, measures in `flow/kit_likeness.py`; issue 44): no cell of ours is a kit cell or a near copy of one. For each of our 30 cells and each of the kit's 84, the merged Activ, GatPoly and Metal1 are compared in 8 orientations (R0, R90, R180, R270 and their mirrors), each moved by candidate shifts: the corners and centres of the three layers' bounding box and of each layer's, and the 3 shifts most often seen between the centres of the two cells' polygons. Two measures, each the least over those alignments: *apart*, the XOR as a fraction of the two cells' summed area on the three layers; *uncovered*, the kit cell's area that ours does not cover, as a fraction of the kit cell's (only kit cells with a transistor, GatPoly over Activ: the fill and antenna cells are rails and diffusion that every row cell covers). A pair under 1/10 on either fails; 1/10 exactly passes. A pair whose per-layer area differences alone reach 1/10 is not aligned (those differences bound each measure from below in any alignment). The alignments are a set, not every shift: a measure can read farther than the true least, never nearer. Measured on the landed library, every pair aligned (`--all-pairs`, 3.1 min): nearest apart 0.311 (yb_buf_1 against sg13g2_nand2_1; the issue's own XOR found the same pair at 31 %), nearest uncovered 0.364 (sg13g2_or2_1 in yb_buf_4). For scale, the kit's cells come nearer each other: sg13g2_nand2_1 is 0.066 apart from sg13g2_inv_2 and covers all but 0.040 of sg13g2_inv_1; sg13g2_dfrbp_1 covers all but 0.071 of sg13g2_dfrbpq_1. Not looked for: a kit cell changed by more than a tenth of its area, or only part of one (a few of its transistors) inside a cell of ours. `unit/flow/kit_likeness` holds each measure at 1/10 (passes) and one dbu past it (fails), for a shape added, removed and moved (apart) and a shape left out of a kit cell with a transistor while ours holds much else (uncovered); a near copy found in each orientation, moved off the origin; the bounds never above their measures on 20 random pairs. Planted (`flow/near_copy_plant.py`, a table of kit cells copied whole under our names and changed, which `xor_kit.py` must name, each one): `fault/xor-near-copy/c-r2-xor-near-copy/*`, the case (`tests/fixtures/c-r2-xor-near-copy`: sg13g2_inv_1 with a 10 x 200 nm Metal1 rectangle, with and without the unchanged sg13g2_nand2_1 beside it; the largest Metal1 shape moved by 5 nm; the near copy mirrored), and `fault/xor-near-copy/ours` (`tests/cases/xor_near_copy/copies.csv`: 9 copies of 6 kit cells: a flip-flop with the rectangle, a GatPoly and an Activ shape moved by 5 nm, the whole cell moved, turned, mirrored, a 1 x 3 um Metal1 plate added, several changes at once). Measured: all 13 named. Apart 0.0016-0.43 % for the copies with small changes, 0 for the exact ones; uncovered 0 wherever only shapes were added. The plates: sg13g2_dfrbp_1's is 2.4 % apart, sg13g2_inv_1's at least 21 % by its area alone, so uncovered (0) alone names it. The landed check named only the exact copies (the control, the moved sg13g2_nor2_1, the flipped sg13g2_dfrbp_1) and passed the other 10.
 - Structures (`flow/checks.py` structure_checks): `drc/<s>`, `lvs/<s>` (flattened; for the isolated ones also `flow/iso_bulk_check.py`: NMOS bulks only on VPW, PMOS bulks only on VNW, apart from VDD/VSS), `views/lef_matches_gds/<s>`, `views/structures_lef_committed`, `slot/structures` (bounding box within one pad-pitch slot), `sim/structures/<s>/<tt|ss>/<T>` (extracted: chains propagate; ring oscillates, starts only with EN, and forward/reverse bulk bias move its frequency the right way; shift register: a PRBS pattern appears at scan-out after exactly 16 clocks at 1 ns, and a reset with every stage at 1 clears all 16, `char/shiftreg_bench.py`). Faults: `fault/nbulay-shrunk/<s>` (DRC nmosi.b and LVS must fail), `fault/slot-oversize`, `fault/lef-pin/yb_ring_iso` and `/yb_shiftreg`, `fault/stage-cut/yb_shiftreg` (one flip-flop's D via removed: LVS and the extracted simulation must fail), `fault/metal3-gap/yb_shiftreg` (DRC M3.b), `fault/sim-short/<s>` (an output shorted to VSS in the extracted netlist), `fault/ring-bias-direction` (reverse bias labelled forward), `fault/wells-tied/yb_chains_plain` (the bulk check on the plain copy).
 - Monitored block (`flow/checks.py` monitored_checks): yb_monitored = yb_chains_iso with
   yb_bbics_n on its isolated p-well (VPW) and yb_bbics_p on its NWell (VNW), one slot.
@@ -202,7 +202,7 @@ stray default (overridden); any other kit, or a `PDK_ROOT` without the kit, is a
   RC scale, the slow and fast SPEFs swapped) that must fail it.
 - `block/routed`: ORFS routes `tests/cases/block/yb_block.v` (counter, LFSR, shift register, registered adder, the ring oscillator, and `yb_cell_sampler.v`: one instance of every logic cell and of each decap, fed by a register of its own) on our library only. The Verilog's own instances are dont_touch from floorplan on (`flow/block/yabis_keep_explicit.tcl`; lifted for the PDN stage alone, whose global_connect skips dont_touch instances), since the flow otherwise removes them: global placement's `remove_buffers` took yb_buf_4, and floorplan's `eliminate_dead_logic` takes a decap. Every row cell of `cells.mk` must have an instance in `6_final.def` and among the top cell's instances of `6_final.gds` (`flow/block/cells_present.py`; a missing cell fails the run, named with its count in each stage's `.odb`); measured: 30 of 30, the clock tree 9 x yb_buf_2 (CTS chose no yb_buf_4). The merged GDS passes the kit's `run_drc.py --no_density` with zero errors and `run_lvs.py` deep against `write_cdl -include_fillers`; OpenSTA reads the three Liberty files with zero warnings and times the routed block; a planted fault (two nets of the written netlist swapped) must fail that LVS. `views/router_pin_access` (issue 41): OpenROAD's own `pin_access` (the detailed router's; its DRT-0073 "no access point" and DRT-0085 "valid access pattern combination not found" stop a block's global route) reaches every signal pin of every cell at every place a cell can take against the ihp-sg13g2 platform's tracks. Sites (0.48 um) against the vertical Metal2/Metal4 tracks (0.42 um) repeat every 3.36 um, rows (3.78 um) against the horizontal Metal1/Metal3 tracks (0.48 um) every 30.24 um: 7 x-phases x 8 y-phases, in R0, MX, MY and R180 (our LEF says `SYMMETRY X Y`, and the block's detailed placement mirrors cells: 16 FN and 16 S instances in `block/routed`), 224 classes per cell, counted from the tracks file and the site (`flow/pin_access_phases.py`). Each cell is placed once in each class, alone (4 empty sites and 2 empty rows around it), every pin on a net of its own, in a floorplan whose core starts 10 sites and 2 rows from the die's corner, where the tracks start; `pin_access` runs from Metal1 up (the tool's default) and between the block's routing layers (Metal2-Metal5). The phases assume a core corner on the site grid from the die's corner, as in the case and the routed block (37 sites, 5 rows); another offset would give other classes, which the sweep does not hold. A whole sweep takes the router 118 CPU-min (the flip-flops 5 s per class), so `make pin-access` writes `reports/router_pin_access.csv`, one row per cell and layer set with the failing classes and a SHA-256 key over what OpenROAD read: its version, the tech LEF, the tracks file, the cell's MACRO block and the site, the script and netlist of the run (`flow/pin_access_record.py`). The check fails when a row's key differs from this LEF's (any change to a cell, the platform or the tool), and runs yb_nand3_1 live against its two rows, which must agree. Measured on the landed library: yb_nand3_1 and yb_nor3_1 found no valid pattern at 8 of their 224 classes each (x 0.06 um past a Metal2 track; in R0 and MY at y 0.00 and 0.24 um past a Metal1 track, in MX and R180 at 0.06 and 0.30), in both layer sets; the other 21 cells passed all 224. Their three input bars (0.16-0.21 um wide, 0.43-0.51 um apart) spanned the same heights: where B's only on-track Via1 lay near its edge, C's Via1 had to sit off track, and their Metal2 landings came within 0.195 um (M2.b 0.21) with no other height to move to. Pin B now reaches the next channel track (bar 1.28-2.00 um, `Reach::NextTrack` in `src/cells/gate_builder.h`); both cells pass all 224 classes in both layer sets, and so does every other cell. `case/c-r2-pin-access-phase` (`flow/pin_access_case.py`, `tests/fixtures/c-r2-pin-access-phase`): each line of issue 41's table placed alone at its coordinates, with `place_pins` as the case says, in both layer sets: 12 lines, 0 fail (on the landed LEF: the 9 lines the issue measured fail, the 3 controls pass). Planted: `fault/router-pin-access/yb_nand2_1` (A boxed in by Metal2 0.1 um away: no access point at any class), `fault/router-pin-access/landed-yb_nand3_1` (the landed yb_nand3_1 macro put back: the sweep fails it) and `fault/case/c-r2-pin-access-phase/landed` (both landed macros put back: the case must fail on exactly the lines the issue measured); `unit/flow/pin_access`: the 7 x 8 classes from the platform's tracks, the grid's coverage, the log reader, the key, and a record row that matches (stands in for the run), is stale (fails), or is forged (a live run disagrees and fails).
 - `block/cells/case-c-r1-block-cells`: the same presence check on the routed block with the list of issue 27's case (`tests/fixtures/c-r1-block-cells`); `fault/block/cells/def-drop/yb_buf_4`, `fault/block/cells/gds-drop/yb_decap_8`: a copy of the block's DEF or GDS without that cell's instances (`flow/block/cells_plant.py`) must fail it, naming the cell; these run after `block/routed` (run_checks.py's late phase). `unit/flow/block_cells`: the check at its limit (one instance of each cell passes) and past it (none, in the DEF, the GDS or both, fails naming that cell alone).
-- `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), kit cell copied (XOR), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
+- `fault/*`: planted damages, each must be caught: M1 gap below M1.b (DRC), the only contact of input A removed (LVS), the output node cut in every logic cell (LVS), two inputs swapped in every asymmetric cell (LVS), LEF pin moved (LEF check), kit cell copied (XOR; near copies: `xor/kit_cells` above), VSS shorted to VPW in a tap (DC test), Metal2 over a flip-flop pin (Via1 access).
 - `sensor/*`: schematic-level proof of the bulk sensors (`tests/sensor`, design point and pulse
   table from `reports/sensor/`): pulse shape; CDL twin equals the simulated schematic; the pulse
   is the 50 % VDD threshold and the flag latches for it (tt and ss at 1.2 V, -40/27/125 C; the

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Near copies of kit cells, planted: each row of a table copies a kit cell whole (every
 layer) under our name and changes it a little; the GDS of the rows goes to xor_kit.py, which
-must fail and name every one of them (exit 0 = all caught, 1 = one or more missed).
+must fail and name every one of them beside the kit cell it was copied from (exit 0 = all
+caught, 1 = one or more missed).
 
   near_copy_plant.py --copies tests/fixtures/c-r2-xor-near-copy/copies.csv
       --cells yb_near_inv,yb_exact_nand2 --work build/planted/xor_near_copy/with-control
@@ -160,8 +161,8 @@ def main():
         print("MISSED: xor_kit.py exited %d on %s" % (rc, ", ".join(names)))
         return 1
     near = json.loads((work / "xor_result.json").read_text())["near"]
-    named = {n.split("(")[0] for n in near}
-    missed = [n for n in names if n not in named]
+    named = {(n["ours"], n["kit"]) for n in near}
+    missed = [r["name"] for r in rows if (r["name"], r["kit_cell"]) not in named]
     for r in rows:
         print("%s: %s (%s, %s)" % ("MISSED" if r["name"] in missed else "CAUGHT", r["name"],
                                    r["kit_cell"], r["changes"] or "exact copy"))

@@ -121,7 +121,8 @@ def main():
                    + ["area_%s_dbu2" % n for n in kl.LAYERS] + ["fraction", "near"])
         w.writerows(rows)
     result = {"gds": a.gds, "cells": names, "kit_cells": len(kit), "near_copy_below": str(NEAR_COPY),
-              "pairs_aligned": len(rows), "near": [describe(n) for n in near], "missing": missing,
+              "pairs_aligned": len(rows), "near": [{"ours": o, "kit": k, "measure": m, "orientation": h.orientation,
+                        "fraction": float(h.fraction)} for o, k, m, h in near], "missing": missing,
               "nearest_aligned": {"%s %s" % nm: [k, float(f)] for nm, (k, f) in nearest.items()},
               "seconds": round(time.time() - t0, 2)}
     flowenv.write_json(report.with_name("xor_result.json"), result)

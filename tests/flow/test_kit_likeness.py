@@ -72,8 +72,8 @@ def gate(name, ours, kit, want_near, measure):
     rc, out = flowenv.run_python([ROOT / "flow" / "xor_kit.py", "--gds", work / "ours.gds",
                                   "--report", work / "xor.csv", "--kit-gds", work / "kit.gds"])
     near = json.loads((work / "xor_result.json").read_text())["near"]
-    ok = rc == (1 if want_near else 0) and (not want_near or any(measure in n for n in near))
-    check(ok, "%s: exit %d, near %s" % (name, rc, near))
+    ok = rc == (1 if want_near else 0) and (not want_near or any(n["measure"] == measure for n in near))
+    check(ok, "%s: exit %d, near %s" % (name, rc, [(n["measure"], n["fraction"]) for n in near]))
 
 
 def fraction(measure, ours, kit):

@@ -7,6 +7,7 @@ passes) or one step past it (which fails), for each measure and kind of change:
 Also: a near copy is found in each of the 8 orientations and moved off the origin; the area
 bounds never exceed the measure they bound; a kit cell with no transistor is only compared
 whole. Exit 0 when every assertion holds."""
+import csv
 import json
 import random
 import sys
@@ -64,16 +65,20 @@ def regions(layers):
     return {n: db.Region([db.Box(*b) for b in layers.get(n, [])]).merged() for n in kl.LAYERS}
 
 
-def gate(name, ours, kit, want_near, measure):
-    """xor_kit.py on `ours` against a kit of the one cell `kit`: exit 1 (near) or 0."""
+def gate(name, ours, kit, want_near, measure, extra=()):
+    """xor_kit.py on `ours` against a kit of the one cell `kit`: exit 1 (near) or 0. Returns
+    the report's rows."""
     work = WORK / name
     write(work / "ours.gds", {"ours": ours})
     write(work / "kit.gds", {"kitcell": kit})
     rc, out = flowenv.run_python([ROOT / "flow" / "xor_kit.py", "--gds", work / "ours.gds",
-                                  "--report", work / "xor.csv", "--kit-gds", work / "kit.gds"])
+                                  "--report", work / "xor.csv", "--kit-gds", work / "kit.gds",
+                                  *extra])
     near = json.loads((work / "xor_result.json").read_text())["near"]
     ok = rc == (1 if want_near else 0) and (not want_near or any(n["measure"] == measure for n in near))
     check(ok, "%s: exit %d, near %s" % (name, rc, [(n["measure"], n["fraction"]) for n in near]))
+    with open(work / "xor.csv") as f:
+        return list(csv.DictReader(f))
 
 
 def fraction(measure, ours, kit):
@@ -87,6 +92,9 @@ def limits():
     past = with_boxes(PLATE, [(ADDED[0], ADDED[1], ADDED[2] - 1, ADDED[3])])
     check(fraction("apart", at, PLATE) == Fraction(1, 10), "added at the limit measures 1/10")
     gate("apart-added-at-limit", at, PLATE, False, "apart")
+    rows = gate("apart-added-at-limit-aligned", at, PLATE, False, "apart", ["--all-pairs"])
+    check([(r["measure"], r["fraction"], r["near"]) for r in rows] == [("apart", "0.100000", "0")],
+          "the same pair aligned (--all-pairs): 1/10 in the report, not near")
     gate("apart-added-past-limit", past, PLATE, True, "apart")
     # apart, a shape removed: ours is the plate, the kit the plate and ADDED (the same 1/10)
     gate("apart-removed-at-limit", PLATE, at, False, "apart")

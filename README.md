@@ -368,6 +368,16 @@ Liberty limits and leakage (issue 28):
 
 
 ## Stage times
+Issue 44 (2026-12-19, tree 9f57742; later commits change README and GAPS.md only): a clean
+clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
+.ci/run`, the other six cores idle: 661 passed, 0 failed, **148.8 min wall**, over CI's 60
+minutes, on a machine about 1.5 times slower check by check than issue 43's (block/routed 977 s
+against 639 s, indep/liberty ff 1402 s against 899 s). `make setup`, the build and `make all`
+43.8 min; the checks 105.0 min, 210.0 check-min. What issue 44 adds: 8 checks, 51 check-s:
+fault/xor-near-copy/ours 40.6 s, the case's four planted runs 0.6-1.2 s, unit/flow/kit_likeness
+4.3 s, entry/near_copy_plant 2.9 s, unit/flow/near_copy_plant 0.3 s; xor/kit_cells, which now
+aligns 535 pairs and measures, 43.0 s (22.7 s on the machine of the session that wrote it).
+
 Issue 43 (2026-12-18, tree 32eea97; later commits change README and GAPS.md only): a clean
 clone, `HOME` an empty folder, `PYTHON_EXE` and `FLOW_HOME` unset, `CI=true taskset -c 0,1 bash
 .ci/run`, the other six cores nearly idle: 653 passed, 0 failed, **95.0 min wall**, over CI's
